@@ -6,7 +6,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard design/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist loop blocks test check clean
+.PHONY: all netlist loop blocks test signoff clean
 
 all: netlist
 
@@ -20,6 +20,19 @@ build/netlist/%.spice: design/%.sch
 	  --tcl 'set undo_type memory' -o $(CURDIR)/build/netlist/$* $(CURDIR)/$< >xschem.log 2>&1
 	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' \
 	  build/netlist/$*/$*.spice > $@
+
+# BENCHES AND TESTS
+loop: netlist
+	signoff sim signoff/sylvan_tick.toml loop --corner tt
+
+blocks: netlist
+	signoff sim signoff/sylvan_tick.toml blocks --corner tt
+
+test: netlist
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlist
+	signoff run signoff/sylvan_tick.toml
 
 clean:
 	rm -rf build

@@ -283,3 +283,21 @@ def reference_spur_dbc(edges, f_ref):
     if beta == 0:
         return -math.inf
     return 20 * math.log10(beta / 2)
+
+
+def settle_to_final(t, v, tolerance, window):
+    """Last time the waveform lies outside final * (1 +- tolerance), where final is its mean over the last window."""
+    t, v = _series(t, v)
+    if t[-1] - t[0] <= window:
+        raise MeasureError("the waveform is shorter than the final window")
+    tail = t >= t[-1] - window
+    final = np.trapezoid(v[tail], t[tail]) / (t[tail][-1] - t[tail][0])
+    if final == 0:
+        raise MeasureError("the final value is zero, so a relative band has no width")
+    outside = np.nonzero(np.abs(v - final) > tolerance * abs(final))[0]
+    if outside.size == 0:
+        return 0.0
+    last = outside[-1]
+    if last + 1 >= t.size:
+        raise MeasureError("the waveform is still outside its band at the end")
+    return float(t[last + 1] - t[0])

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import concurrent.futures
 import os
 import re
 import resource
@@ -11,6 +12,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import bands  # noqa: E402
 import measure  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -104,9 +106,8 @@ def cell_lines(folder, behavioural):
             if cell in behavioural or cell == "delay_cell" and "ring" in behavioural:
                 continue
             path = ROOT / f"build/netlist/{cell}.spice"
-            if not path.exists():
-                raise BenchError(f"{path} is missing; run make netlist")
-            lines.append(f'.include "{path}"')
+            if path.exists():
+                lines.append(f'.include "{path}"')
     if "ring" not in behavioural:
         lines.append(f'.include "{ROOT}/design/ring.spice"')
     lines.append(f'.include "{ROOT}/design/sylvan_tick_core.spice"')
@@ -145,6 +146,202 @@ def run_ngspice(deck, folder, name, minutes):
     return text, after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
 
 
+# BLOCK DECKS
+
+def deck_head(title, corner, folder, behavioural=()):
+    return [f"* {title} at {corner.name}", *header_lines(corner, folder), *cell_lines(folder, list(behavioural))]
+
+
+def supply_lines(vdd):
+    return [f"vdda vdda 0 {vdd}", f"vddd vddd 0 {vdd}", "vss vss 0 0"]
+
+
+def band_lines(vdd, band):
+    lines = []
+    for bit in range(3):
+        level = vdd * (band >> bit & 1)
+        lines += [f"vb{bit} b{bit} 0 {level}", f"vb{bit}n b{bit}n 0 {vdd - level}"]
+    return lines
+
+
+def oscillator_lines(vdd, up=0, dn=0, startup=0, buffers=True):
+    """Bias and ring with the eight phase buffers as their load, each buffer with its serializer load.
+
+    Without buffers each phase carries the buffers' input capacitance instead (25 fF, from the phase_buffer bench).
+    """
+    lines = [f"vpd pd 0 0", f"vstartup startup_en 0 {vdd * startup}",
+             f"vup up 0 {vdd * up}", f"vupb upb 0 {vdd * (1 - up)}", f"vdn dn 0 {vdd * dn}", f"vdnb dnb 0 {vdd * (1 - dn)}",
+             "vsel sel 0 0", "vbyp byp 0 0",
+             "xbias vdda vss vctrl vbn vbp b0 b1 b2 b0n b1n b2n pd startup_en up upb dn dnb replica_bias",
+             f"vring vdda_ring 0 {vdd}",
+             "xring vdda_ring vss vbn vbp b0 b1 b2 b0n b1n b2n p0 p1 p2 p3 p4 p5 p6 p7 ring"]
+    if not buffers:
+        lines += [f"xinput{k} p{k} vss cparasitic C=25f" for k in range(8)]
+    for k in range(8 if buffers else 0):
+        lines += [f"xbuf{k} vddd vss p{k} p{(k + 4) % 8} byp sel ph{k} phase_buffer",
+                  f"xload{k} ph{k} vss cparasitic C={SERIALIZER_LOAD:.4g}",
+                  f"xclock{k} dummy{k} ph{k} vddd vss sg13g2_inv_1"]
+    return lines
+
+
+def echo_values(text, tag):
+    """Rows that a deck echoed as 'TAG value value ...'."""
+    rows = []
+    for line in text.split("\n"):
+        words = line.split()
+        if words[:1] == [tag]:
+            try:
+                rows.append([float(word) for word in words[1:]])
+            except ValueError:
+                raise BenchError(f"unreadable line from ngspice: {line.strip()}") from None
+    if not rows:
+        raise BenchError(f"ngspice printed no {tag} line")
+    return rows
+
+
+def preset_voltage(corner, folder):
+    lines = deck_head("loop filter preset", corner, folder) + supply_lines(corner.vdd) + [
+        f"vpreset preset 0 {corner.vdd}", "vpd pd 0 0", "xfilter vdda vss vctrl preset pd loop_filter",
+        ".control", "op", "echo PRESET $&v(vctrl)", ".endc", ".end"]
+    text, _ = run_ngspice("\n".join(lines) + "\n", folder, "preset", 5)
+    return echo_values(text, "PRESET")[0][0]
+
+
+def ring_sweep(corner, folder, band, voltages):
+    """Frequency and swing of the ring at each vctrl, with the ring started from a state near its orbit."""
+    vdd = corner.vdd
+    period_guess = 40e-9
+    lines = deck_head(f"ring sweep, band {band}", corner, folder) + supply_lines(vdd) + band_lines(vdd, band) + [
+        f"vset vset 0 {voltages[0]}", "rset vset vctrl 100", "cset vctrl 0 1p",
+        *oscillator_lines(vdd),
+        f".ic v(p0)={vdd} v(p4)={vdd / 2} v(p1)={vdd} v(p5)={vdd / 2} v(p2)={vdd / 2} v(p6)={vdd} v(p3)={vdd / 2} v(p7)={vdd}",
+        ".control", "set numdgt=12"]
+    for index, volts in enumerate(voltages):
+        lines += [f"alter vset = {volts}", f"tran 10p {period_guess:.3g}",
+                  "let swing = v(p0) - v(p4)",
+                  "meas tran t_first when swing=0 rise=4", "meas tran t_last when swing=0 rise=6",
+                  "meas tran p_high max v(p0) from=t_first to=t_last", "meas tran p_low min v(p0) from=t_first to=t_last",
+                  "meas tran i_ring avg i(vring) from=t_first to=t_last",
+                  f"echo SWEEP {volts} $&t_first $&t_last $&p_high $&p_low $&i_ring", "destroy all"]
+    lines += [".endc", ".end"]
+    text, _ = run_ngspice("\n".join(lines) + "\n", folder, f"ring_band{band}", 20)
+    rows = []
+    for volts, t_first, t_last, high, low, current in echo_values(text, "SWEEP"):
+        if not t_last > t_first > 0:
+            raise BenchError(f"band {band} does not oscillate at vctrl = {volts} V")
+        rows.append({"vctrl": volts, "f": 2 / (t_last - t_first), "high": high, "low": low, "i_ring": -current})
+    return rows
+
+
+def pump_sweep(corner, folder, band, ratio, low, high, step=0.01):
+    """Main pump currents and the ring's tail current against vctrl, the pump output held at vctrl."""
+    vdd = corner.vdd
+    r1, r0 = RATIO_CODES[ratio]
+    lines = deck_head(f"pump sweep, band {band}, N = {ratio}", corner, folder) + supply_lines(vdd) + band_lines(vdd, band) + [
+        "vout vctrl 0 0.6", f"vr1 r1 0 {vdd * r1}", f"vr0 r0 0 {vdd * r0}",
+        *oscillator_lines(vdd, buffers=False),
+        "xpump vdda vss pump_up pump_upb pump_dn pump_dnb vctrl vbn b0 b1 b2 b0n b1n b2n r1 r0 pd charge_pump",
+        "vpump_up pump_up 0 0", f"vpump_upb pump_upb 0 {vdd}", "vpump_dn pump_dn 0 0", f"vpump_dnb pump_dnb 0 {vdd}",
+        ".control"]
+    cases = [("idle", 0, 0), ("up", 1, 0), ("dn", 0, 1)]
+    name = f"pump_band{band}_n{ratio}"
+    for tag, up, dn in cases:
+        lines += [f"alter vpump_up = {vdd * up}", f"alter vpump_upb = {vdd * (1 - up)}",
+                  f"alter vpump_dn = {vdd * dn}", f"alter vpump_dnb = {vdd * (1 - dn)}",
+                  f"dc vout {low:.4f} {high:.4f} {step}", "set wr_singlescale", "set numdgt=12",
+                  f"wrdata {name}_{tag}.txt i(vout) i(vring) v(vbp)", "destroy all"]
+    lines += [".endc", ".end"]
+    run_ngspice("\n".join(lines) + "\n", folder, name, 10)
+    idle, up, dn = (measure.read_wrdata(folder / f"{name}_{tag}.txt", ["i(vout)", "i(vring)", "v(vbp)"], single_scale=True)
+                    for tag, _, _ in cases)
+    vctrl = idle["i(vout)"][0]
+    if not all(np.array_equal(vctrl, other["i(vout)"][0]) for other in (up, dn)):
+        raise BenchError("the pump sweeps differ in their points")
+    # Current into vctrl from the source: a sinking UP leg draws from it.
+    return {"vctrl": vctrl, "up": idle["i(vout)"][1] - up["i(vout)"][1], "dn": dn["i(vout)"][1] - idle["i(vout)"][1],
+            "tail": -idle["i(vring)"][1] / 4, "vbp": idle["v(vbp)"][1]}
+
+
+def bias_node(corner, folder, band, vctrl, probe=2e-6):
+    """vbp against a probe current, and with the second pump's UP and DN held on."""
+    vdd = corner.vdd
+    lines = deck_head(f"vbp node, band {band}", corner, folder) + supply_lines(vdd) + band_lines(vdd, band) + [
+        f"vset vctrl 0 {vctrl}", "iprobe vbp 0 0", *oscillator_lines(vdd, buffers=False), ".control",
+        "op", "echo NODE $&v(vbp) $&v(vbn) $&i(vring)", "destroy all",
+        f"alter iprobe = {probe}", "op", "echo NODE $&v(vbp) $&v(vbn) $&i(vring)", "destroy all",
+        "alter iprobe = 0", f"alter vup = {vdd}", f"alter vupb = 0", "op", "echo NODE $&v(vbp) $&v(vbn) $&i(vring)", "destroy all",
+        "alter vup = 0", f"alter vupb = {vdd}", f"alter vdn = {vdd}", "alter vdnb = 0", "op",
+        "echo NODE $&v(vbp) $&v(vbn) $&i(vring)", ".endc", ".end"]
+    text, _ = run_ngspice("\n".join(lines) + "\n", folder, f"vbp_band{band}", 5)
+    rows = echo_values(text, "NODE")
+    if len(rows) != 4:
+        raise BenchError("the vbp deck printed the wrong number of points")
+    (vbp, vbn, _), (vbp_probe, _, _), (vbp_up, _, _), (vbp_dn, _, _) = rows
+    resistance = (vbp - vbp_probe) / probe
+    return {"vbp": vbp, "vbn": vbn, "r_vbp": resistance, "i2_up": (vbp - vbp_up) / resistance,
+            "i2_dn": (vbp_dn - vbp) / resistance, "offset": vbp - vctrl}
+
+
+def bias_start(corner, folder, band):
+    """Time for vbn to settle within 1% of its final value from all nodes at zero, with the start-up enabled."""
+    vdd = corner.vdd
+    lines = deck_head(f"bias start-up, band {band}", corner, folder) + supply_lines(vdd) + band_lines(vdd, band) + [
+        f"vpreset preset 0 {vdd}", "xfilter vdda vss vctrl preset pd loop_filter",
+        *oscillator_lines(vdd, startup=1, buffers=False),
+        ".tran 20p 0.7u uic", ".save v(vbn)",
+        ".control", "run", "set wr_singlescale", "set numdgt=12", "wrdata start.txt v(vbn)", ".endc", ".end"]
+    run_ngspice("\n".join(lines) + "\n", folder, "bias_start", 15)
+    t, vbn = measure.read_wrdata(folder / "start.txt", ["vbn"], single_scale=True)["vbn"]
+    return measure.settle_to_final(t, vbn, 0.01, 0.1e-6)
+
+
+def pfd_check(corner, folder):
+    """UP and DN with pfd_en low while both clocks run, then the UP width for a 1 ns late feedback edge."""
+    vdd = corner.vdd
+    lines = deck_head("pfd enable", corner, folder) + supply_lines(vdd) + [
+        f"vref ref_source 0 pulse(0 {vdd} 2n 100p 100p {T_REF / 2 - 100e-12} {T_REF})", "rref ref_source ref 50",
+        f"vfb fb_source 0 pulse(0 {vdd} 3n 100p 100p {T_REF / 2 - 100e-12} {T_REF})", "rfb fb_source fb 50",
+        f"ven pfd_en 0 {pwl([(0, 0), (100e-9, 1)], vdd)}",
+        "xpfd vddd vss ref fb pfd_en up upb dn dnb pfd",
+        *(f"xload_{name} {name} vss cparasitic C=10f" for name in ("up", "upb", "dn", "dnb")),
+        ".tran 10p 160n",
+        ".control", "run",
+        "meas tran up_off max v(up) from=1n to=99n", "meas tran dn_off max v(dn) from=1n to=99n",
+        f"meas tran up_rise when v(up)={vdd / 2} rise=1 from=100n", f"meas tran up_fall when v(up)={vdd / 2} fall=1 from=100n",
+        f"meas tran dn_rise when v(dn)={vdd / 2} rise=1 from=100n", f"meas tran dn_fall when v(dn)={vdd / 2} fall=1 from=100n",
+        "echo PFD $&up_off $&dn_off $&up_rise $&up_fall $&dn_rise $&dn_fall", ".endc", ".end"]
+    text, _ = run_ngspice("\n".join(lines) + "\n", folder, "pfd_enable", 10)
+    up_off, dn_off, up_rise, up_fall, dn_rise, dn_fall = echo_values(text, "PFD")[0]
+    return {"pfd_disabled_peak_mv": 1e3 * max(up_off, dn_off), "pfd_up_width_ns": 1e9 * (up_fall - up_rise),
+            "pfd_dn_width_ns": 1e9 * (dn_fall - dn_rise)}
+
+
+# OSCILLATOR PLAN
+
+def parallel(function, arguments, workers=2):
+    with concurrent.futures.ThreadPoolExecutor(workers) as pool:
+        return list(pool.map(lambda item: function(*item), arguments))
+
+
+def oscillator_plan(corner, folder):
+    """Preset, usable control range and frequency span of every band at this corner."""
+    v_preset = preset_voltage(corner, folder)
+    low, high = max(0.2, v_preset - 0.4), min(corner.vdd - 0.15, v_preset + 0.4)
+    pumps = parallel(lambda band, ratio: pump_sweep(corner, folder, band, ratio, low, high),
+                     [(band, ratio) for band in range(8) for ratio in (8, 12)])
+    usable = {}
+    for index, band in enumerate(range(8)):
+        ranges = [bands.usable_range(pump["vctrl"], pump["up"], pump["dn"], pump["tail"], v_preset, vbp=pump["vbp"])
+                  for pump in pumps[2 * index:2 * index + 2]]
+        usable[band] = (max(r[0] for r in ranges), min(r[1] for r in ranges))
+    sweeps = parallel(lambda band: ring_sweep(corner, folder, band, [usable[band][0], v_preset, usable[band][1]]),
+                      [(band,) for band in range(8)])
+    frequencies = {band: [row["f"] for row in sweep] for band, sweep in enumerate(sweeps)}
+    return {"preset": v_preset, "usable": usable, "pumps": dict(zip([(b, r) for b in range(8) for r in (8, 12)], pumps)),
+            "sweeps": dict(enumerate(sweeps)), "spans": bands.spans(frequencies),
+            "presets": {band: sweep[1]["f"] for band, sweep in enumerate(sweeps)}}
+
+
 # LOOP
 
 def loop_deck(corner, folder, behavioural, band, ratio, tstop, tstep):
@@ -174,14 +371,16 @@ def loop_deck(corner, folder, behavioural, band, ratio, tstop, tstep):
              f".tran {tstep:.4g} {tstop:.6g} 0 {tstep:.4g}",
              ".save v(xcore.refb) v(fb) v(ph0) v(xcore.vctrl) i(vdda) i(vddd)",
              ".control", "run",
-             "set wr_singlescale", "set wr_vecnames",
+             "set wr_singlescale", "set wr_vecnames", "set numdgt=15",
              "wrdata loop.txt v(xcore.refb) v(fb) v(ph0) v(xcore.vctrl) i(vdda) i(vddd)",
              ".endc", ".end"]
     return "\n".join(lines) + "\n", t_close
 
 
 def loop_figures(folder, corner, t_close, t_end):
-    waves = measure.read_wrdata(folder / "loop.txt", ["refb", "fb", "ph0", "vctrl", "idda", "iddd"], single_scale=True)
+    names = ["v(xcore.refb)", "v(fb)", "v(ph0)", "v(xcore.vctrl)", "i(vdda)", "i(vddd)"]
+    waves = dict(zip(["refb", "fb", "ph0", "vctrl", "idda", "iddd"],
+                     measure.read_wrdata(folder / "loop.txt", names, single_scale=True).values()))
     half = corner.vdd / 2
     ref_edges = measure.crossings(*waves["refb"], half, "rise")
     fb_edges = measure.crossings(*waves["fb"], half, "rise")
@@ -197,14 +396,64 @@ def loop_figures(folder, corner, t_close, t_end):
             "reference_spur_dbc": spur, "output_mhz": measure.frequency(window) / 1e6}
 
 
+def run_folder(corner, bench):
+    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / bench / corner.name))
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder
+
+
+def print_figures(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}", flush=True)
+
+
+def plan_figures(plan, ratio=12):
+    target = ratio * F_REF
+    low, high, overlap = bands.coverage(plan["spans"])
+    band, margin = bands.pick_band(plan["spans"], target)
+    figures = {"range_low_mhz": low / 1e6, "range_high_mhz": high / 1e6, "band_overlap_pct": overlap,
+               "band_reach_pct": bands.reach(plan["spans"], plan["presets"]), "preset_v": plan["preset"]}
+    for number in range(8):
+        figures[f"preset_b{number}_mhz"] = plan["presets"][number] / 1e6
+        figures[f"usable_low_b{number}_v"], figures[f"usable_high_b{number}_v"] = plan["usable"][number]
+    return figures, band, margin
+
+
+def blocks(arguments):
+    corner = corner_from_environment(arguments.corner)
+    folder = run_folder(corner, "blocks")
+    plan = oscillator_plan(corner, folder)
+    figures, band, margin = plan_figures(plan)
+    print_figures(figures)
+
+    # Currents that follow the band
+    more = {}
+    for number in range(8):
+        pump = plan["pumps"][(number, 12)]
+        v_preset = plan["preset"]
+        more[f"id_b{number}_ua"] = np.interp(v_preset, pump["vctrl"], pump["tail"]) * 1e6
+        more[f"pump_up_b{number}_ua"] = np.interp(v_preset, pump["vctrl"], pump["up"]) * 1e6
+        more[f"pump_dn_b{number}_ua"] = np.interp(v_preset, pump["vctrl"], pump["dn"]) * 1e6
+    nodes = parallel(lambda number: bias_node(corner, folder, number, plan["preset"]), [(number,) for number in range(8)])
+    for number, node in enumerate(nodes):
+        more[f"vbp_kohm_b{number}"] = node["r_vbp"] / 1e3
+        more[f"pump2_up_b{number}_ua"] = node["i2_up"] * 1e6
+        more[f"vbp_offset_b{number}_mv"] = node["offset"] * 1e3
+    more["bias_start_us"] = bias_start(corner, folder, band) * 1e6
+    more |= pfd_check(corner, folder)
+    print_figures(more)
+    log(f"blocks at {corner.name}: band {band} holds {F_REF * 12 / 1e6:.0f} MHz with {100 * margin:.1f}% margin")
+
+
 def loop(arguments):
     corner = corner_from_environment(arguments.corner)
-    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build/loop" / corner.name))
-    folder.mkdir(parents=True, exist_ok=True)
+    folder = run_folder(corner, "loop")
     behavioural = [name for name in arguments.behavioural.split(",") if name]
     band = arguments.band
     if band is None:
-        raise BenchError("no band given, and the ring sweep is not run here yet")
+        plan = oscillator_plan(corner, folder)
+        figures, band, margin = plan_figures(plan, arguments.ratio)
+        log(f"ring sweep at {corner.name}: band {band}, margin {100 * margin:.1f}%")
     tstop = FIRST_EDGE + (RESET_CYCLES + BIAS_CYCLES) * T_REF + CLOCK_TO_Q + SETTLE_WINDOW + 20e-9
     tstep = 1 / (50 * arguments.ratio * F_REF)
     deck, t_close = loop_deck(corner, folder, behavioural, band, arguments.ratio, tstop, tstep)
@@ -213,13 +462,12 @@ def loop(arguments):
     figures["loop_cpu_min"] = cpu / 60
     figures["band"] = band
     log(f"loop at {corner.name}: band {band}, CPU {cpu / 60:.1f} min, behavioural: {', '.join(behavioural) or 'none'}")
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(figures)
 
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("bench", choices=["loop"])
+    parser.add_argument("bench", choices=["blocks", "loop"])
     parser.add_argument("--corner", default="tt", choices=sorted(KNOWN_CORNERS))
     parser.add_argument("--behavioural", default="", help="cells replaced by their stand-ins, with commas between them")
     parser.add_argument("--band", type=int)
@@ -227,8 +475,8 @@ def main():
     parser.add_argument("--minutes", type=float, default=100)
     arguments = parser.parse_args()
     try:
-        {"loop": loop}[arguments.bench](arguments)
-    except (BenchError, measure.MeasureError) as error:
+        {"blocks": blocks, "loop": loop}[arguments.bench](arguments)
+    except (BenchError, measure.MeasureError, bands.BandError) as error:
         log(f"pll_bench: {error}")
         return 1
     return 0

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
-from measure import (MeasureError, average_power, crossings, frequency, period_jitter_pp,  # noqa: E402
+from measure import (MeasureError, average_power, crossings, frequency, period_jitter_pp, settle_to_final,  # noqa: E402
                      phase_errors, read_wrdata, reference_spur_dbc, settle_time,
                      time_interval_error)
 
@@ -275,3 +275,29 @@ def test_reference_spur_ignores_other_errors(f_out, beta, f_mod):
 def test_reference_spur_too_short():
     with pytest.raises(MeasureError):
         reference_spur_dbc(modulated_edges(0.02, periods=3.9), F_REF)
+
+
+# SETTLING TO A FINAL VALUE
+def test_settle_to_final_of_a_known_exponential():
+    t = np.linspace(0, 2e-6, 20001)
+    v = 0.6 * (1 - np.exp(-t / 50e-9))
+    # within 1% once exp(-t/tau) < 0.01, at tau * ln(100)
+    assert settle_to_final(t, v, 0.01, 0.1e-6) == pytest.approx(50e-9 * math.log(100), abs=1e-9)
+
+
+def test_settle_to_final_takes_the_last_excursion_in_either_order():
+    t = np.linspace(0, 1e-6, 1001)
+    early, late = np.full_like(t, 1.0), np.full_like(t, 1.0)
+    early[100], early[300] = 1.5, 1.05
+    late[100], late[300] = 1.05, 1.5
+    assert settle_to_final(t, early, 0.01, 0.1e-6) == pytest.approx(t[301])
+    assert settle_to_final(t, late, 0.01, 0.1e-6) == pytest.approx(t[301])
+
+
+def test_settle_to_final_rejects_short_or_unsettled_data():
+    t = np.linspace(0, 1e-6, 101)
+    with pytest.raises(MeasureError):
+        settle_to_final(t, np.ones_like(t), 0.01, 2e-6)
+    ramp = np.linspace(0, 1, 101)
+    with pytest.raises(MeasureError):
+        settle_to_final(t, ramp, 0.001, 0.05e-6)
