@@ -6,7 +6,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard design/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist loop blocks test signoff clean
+.PHONY: all netlist loop loop-corners blocks plots test signoff clean
 
 all: netlist
 
@@ -25,8 +25,15 @@ build/netlist/%.spice: design/%.sch
 loop: netlist
 	signoff sim signoff/sylvan_tick.toml loop --corner tt
 
+loop-corners: netlist
+	for corner in ss ff; do $(PYTHON) benches/pll_bench.py loop --corner $$corner --any-corner; done
+
 blocks: netlist
 	signoff sim signoff/sylvan_tick.toml blocks --corner tt
+
+# Plots from the last blocks and loop runs at tt, committed in doc/
+plots:
+	$(PYTHON) benches/plots.py
 
 test: netlist
 	$(PYTHON) -m pytest -q tests

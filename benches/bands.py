@@ -6,7 +6,7 @@ class BandError(ValueError):
 
 
 def usable_range(vctrl, up, dn, tail, v_preset, tolerance=0.10, vbp=None, tracking=0.010):
-    """The span of vctrl around the preset where both pumps stay within tolerance of x * I_D.
+    """The span of vctrl at or nearest the preset where both pumps stay within tolerance of x * I_D.
 
     x is each pump's own ratio to the tail current at the preset voltage. Where vbp is given, it must
     also follow vctrl within the tracking error.
@@ -34,9 +34,11 @@ def usable_range(vctrl, up, dn, tail, v_preset, tolerance=0.10, vbp=None, tracki
             raise BandError("vbp must have one value for each vctrl")
         good &= np.abs(vbp - vctrl) <= tracking
 
-    centre = int(np.argmin(np.abs(vctrl - v_preset)))
-    if not good[centre]:
-        raise BandError("the pumps are already out of tolerance at the preset")
+    if not good.any():
+        raise BandError("the pumps or vbp are out of tolerance over the whole sweep")
+    # Where the preset itself is out of tolerance, the good span nearest to it is taken.
+    candidates = np.nonzero(good)[0]
+    centre = int(candidates[np.argmin(np.abs(vctrl[candidates] - v_preset))])
     low = centre
     while low > 0 and good[low - 1]:
         low -= 1
@@ -83,10 +85,13 @@ def reach(band_spans, presets):
     return float(worst)
 
 
-def pick_band(band_spans, target):
-    """The band that holds the target with the largest margin to either end, as a share of the target."""
-    margins = {band: min(high - target, target - low) / target for band, (low, high) in band_spans.items()}
-    band = max(margins, key=margins.get)
-    if margins[band] < 0:
+def pick_band(band_spans, presets, target):
+    """The band whose preset frequency lies nearest the target, as the search picks it, if its span holds the target.
+
+    Returns the band and its preset error as a share of the target.
+    """
+    holding = [band for band, (low, high) in band_spans.items() if low <= target <= high]
+    if not holding:
         raise BandError(f"no band reaches {target / 1e6:.1f} MHz")
-    return band, margins[band]
+    band = min(holding, key=lambda number: abs(presets[number] - target))
+    return band, (presets[band] - target) / target

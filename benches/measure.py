@@ -301,3 +301,14 @@ def settle_to_final(t, v, tolerance, window):
     if last + 1 >= t.size:
         raise MeasureError("the waveform is still outside its band at the end")
     return float(t[last + 1] - t[0])
+
+
+def edge_delays(starts, ends):
+    """For each start edge, the delay to the first end edge after it; starts with no later end are dropped."""
+    starts = _edges(starts, 1, "start edges")
+    ends = _edges(ends, 1, "end edges")
+    index = np.searchsorted(ends, starts, side="right")
+    kept = index < ends.size
+    if not kept.any():
+        raise MeasureError("no end edge follows a start edge")
+    return ends[index[kept]] - starts[kept]

@@ -1,6 +1,8 @@
 #!/usr/bin/env python3
 import argparse
 import concurrent.futures
+import dataclasses
+import json
 import os
 import re
 import resource
@@ -23,6 +25,7 @@ BEHAVIOURAL = ROOT / "benches/behavioural/blocks.spice"
 LEAF_CELLS = ["delay_cell", "replica_bias", "charge_pump", "loop_filter", "pfd", "tspc_divider", "phase_buffer", "ref_buffer"]
 
 F_REF = 50e6
+C1 = 40e-12
 T_REF = 1 / F_REF
 RATIO_CODES = {8: (0, 0), 10: (0, 1), 12: (1, 0)}
 
@@ -149,7 +152,9 @@ def run_ngspice(deck, folder, name, minutes):
 # BLOCK DECKS
 
 def deck_head(title, corner, folder, behavioural=()):
-    return [f"* {title} at {corner.name}", *header_lines(corner, folder), *cell_lines(folder, list(behavioural))]
+    """The last .temp wins in ngspice, so a deck may run its corner's models at another temperature."""
+    return [f"* {title} at {corner.name}", *header_lines(corner, folder), f".temp {corner.temp}",
+            *cell_lines(folder, list(behavioural))]
 
 
 def supply_lines(vdd):
@@ -213,13 +218,13 @@ def ring_sweep(corner, folder, band, voltages):
     period_guess = 40e-9
     lines = deck_head(f"ring sweep, band {band}", corner, folder) + supply_lines(vdd) + band_lines(vdd, band) + [
         f"vset vset 0 {voltages[0]}", "rset vset vctrl 100", "cset vctrl 0 1p",
-        *oscillator_lines(vdd),
+        *oscillator_lines(vdd, buffers=False),
         f".ic v(p0)={vdd} v(p4)={vdd / 2} v(p1)={vdd} v(p5)={vdd / 2} v(p2)={vdd / 2} v(p6)={vdd} v(p3)={vdd / 2} v(p7)={vdd}",
         ".control", "set numdgt=12"]
     for index, volts in enumerate(voltages):
         lines += [f"alter vset = {volts}", f"tran 10p {period_guess:.3g}",
                   "let swing = v(p0) - v(p4)",
-                  "meas tran t_first when swing=0 rise=4", "meas tran t_last when swing=0 rise=6",
+                  "meas tran t_first when swing=0 rise=3", "meas tran t_last when swing=0 rise=5",
                   "meas tran p_high max v(p0) from=t_first to=t_last", "meas tran p_low min v(p0) from=t_first to=t_last",
                   "meas tran i_ring avg i(vring) from=t_first to=t_last",
                   f"echo SWEEP {volts} $&t_first $&t_last $&p_high $&p_low $&i_ring", "destroy all"]
@@ -316,6 +321,68 @@ def pfd_check(corner, folder):
             "pfd_dn_width_ns": 1e9 * (dn_fall - dn_rise)}
 
 
+def netlist_text(folder):
+    if "SIGNOFF_NETLIST" in os.environ:
+        return Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    return "\n".join((ROOT / f"build/netlist/{cell}.spice").read_text() for cell in LEAF_CELLS
+                     if (ROOT / f"build/netlist/{cell}.spice").exists())
+
+
+def inner_nodes(text, cell):
+    """Nets of a subcircuit that are not its ports."""
+    body = subcircuits(text).get(cell)
+    if body is None:
+        raise BenchError(f"the netlist holds no {cell}")
+    lines = body.replace("\n+", " ").split("\n")
+    ports = {word.lower() for word in lines[0].split()[2:]}
+    nodes = set()
+    for line in lines[1:]:
+        words = [word for word in line.split() if "=" not in word]
+        if not words or words[0][0].lower() not in "xmrc":
+            continue
+        nodes.update(word.lower() for word in words[1:-1])
+    return sorted(nodes - ports - {"0"})
+
+
+def divider_check(corner, folder, states=8, seed=7):
+    """Ratio of the divider from seeded random power-up states at each N, with reset held, then released."""
+    vdd = corner.vdd
+    nodes = inner_nodes(netlist_text(folder), "tspc_divider")
+    generator = np.random.default_rng(seed)
+    failures, cases = 0, 0
+    for ratio, (r1, r0) in RATIO_CODES.items():
+        period = 1 / (ratio * F_REF)
+        for state in range(states):
+            levels = generator.choice([0.0, vdd], size=len(nodes))
+            t_release = 3e-9
+            t_end = t_release + 8.5 * ratio * period
+            lines = deck_head(f"divider, N = {ratio}, state {state}", corner, folder) + supply_lines(vdd) + [
+                f"vclk clk_source 0 pulse(0 {vdd} 0.3n 40p 40p {period / 2 - 40e-12:.4e} {period:.4e})",
+                "rclk clk_source clk 50", f"vrst rst 0 {pwl([(0, 1), (t_release, 0)], vdd)}",
+                f"vr1 r1 0 {vdd * r1}", f"vr0 r0 0 {vdd * r0}",
+                "xdiv vddd vss clk rst r1 r0 out tspc_divider",
+                "xload_pfd pfd_clock out vddd vss sg13g2_inv_1", "xload_count count_clock out vddd vss sg13g2_inv_1",
+                "xwire out vss cparasitic C=20f",
+                ".ic " + " ".join(f"v(xdiv.{node})={level:g}" for node, level in zip(nodes, levels)),
+                f".tran {period / 50:.4e} {t_end:.4e} 0 {period / 50:.4e} uic", ".save v(out)",
+                ".control", "run", "set wr_singlescale", "set numdgt=12", f"wrdata divider_{ratio}_{state}.txt v(out)",
+                ".endc", ".end"]
+            run_ngspice("\n".join(lines) + "\n", folder, f"divider_{ratio}_{state}", 5)
+            t, out = measure.read_wrdata(folder / f"divider_{ratio}_{state}.txt", ["v(out)"], single_scale=True)["v(out)"]
+            cases += 1
+            held = out[(t > 1.5e-9) & (t < t_release)]
+            try:
+                edges = measure.crossings(t, out, vdd / 2, "rise")
+                periods = np.diff(edges[edges > t_release])[-6:]
+                good = periods.size == 6 and np.allclose(periods, ratio * period, rtol=0.01) and np.ptp(held) < 0.1 * vdd
+            except measure.MeasureError:
+                good = False
+            if not good:
+                failures += 1
+                log(f"divider: N = {ratio}, power-up state {state} fails")
+    return {"divider_cases": cases, "divider_failures": failures}
+
+
 # OSCILLATOR PLAN
 
 def parallel(function, arguments, workers=2):
@@ -337,6 +404,8 @@ def oscillator_plan(corner, folder):
     sweeps = parallel(lambda band: ring_sweep(corner, folder, band, [usable[band][0], v_preset, usable[band][1]]),
                       [(band,) for band in range(8)])
     frequencies = {band: [row["f"] for row in sweep] for band, sweep in enumerate(sweeps)}
+    (folder / "plan.json").write_text(json.dumps({"corner": corner.name, "preset": v_preset, "usable": usable,
+                                                   "sweeps": sweeps}, indent=1))
     return {"preset": v_preset, "usable": usable, "pumps": dict(zip([(b, r) for b in range(8) for r in (8, 12)], pumps)),
             "sweeps": dict(enumerate(sweeps)), "spans": bands.spans(frequencies),
             "presets": {band: sweep[1]["f"] for band, sweep in enumerate(sweeps)}}
@@ -396,6 +465,33 @@ def loop_figures(folder, corner, t_close, t_end):
             "reference_spur_dbc": spur, "output_mhz": measure.frequency(window) / 1e6}
 
 
+def mismatch(arguments):
+    """Delay of ring stage 1 and of phase buffer 0 in one mismatch sample, at 600 MHz on the band the plan picks."""
+    corner = corner_from_environment(arguments.corner)
+    folder = run_folder(corner, "mismatch")
+    vdd = corner.vdd
+    band = arguments.band if arguments.band is not None else 6
+    v_preset = preset_voltage(corner, folder)
+    lines = deck_head(f"stage and buffer delay, band {band}", corner, folder) + supply_lines(vdd) + band_lines(vdd, band) + [
+        f"vset vctrl 0 {v_preset}", *oscillator_lines(vdd),
+        f".ic v(p0)={vdd} v(p4)={vdd / 2} v(p1)={vdd} v(p5)={vdd / 2} v(p2)={vdd / 2} v(p6)={vdd} v(p3)={vdd / 2} v(p7)={vdd}",
+        ".tran 10p 30n", ".save v(p0) v(p4) v(p7) v(p3) v(ph0)",
+        ".control", "run", "set wr_singlescale", "set numdgt=12", "wrdata delays.txt v(p0) v(p4) v(p7) v(p3) v(ph0)",
+        ".endc", ".end"]
+    run_ngspice("\n".join(lines) + "\n", folder, "delays", 10)
+    names = ["v(p0)", "v(p4)", "v(p7)", "v(p3)", "v(ph0)"]
+    waves = measure.read_wrdata(folder / "delays.txt", names, single_scale=True)
+    t = waves["v(p0)"][0]
+    stage_out = measure.crossings(t, waves["v(p0)"][1] - waves["v(p4)"][1], 0.0, "rise")
+    stage_in = measure.crossings(t, waves["v(p7)"][1] - waves["v(p3)"][1], 0.0, "rise")
+    buffer_out = measure.crossings(t, waves["v(ph0)"][1], vdd / 2, "rise")
+    late = stage_out[stage_out > 15e-9]
+    stage = measure.edge_delays(stage_in[stage_in > 15e-9], stage_out)
+    buffer = measure.edge_delays(late, buffer_out)
+    print_figures({"stage_delay_ps": 1e12 * float(np.mean(stage)), "buffer_delay_ps": 1e12 * float(np.mean(buffer)),
+                   "frequency_mhz": measure.frequency(late) / 1e6})
+
+
 def run_folder(corner, bench):
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / bench / corner.name))
     folder.mkdir(parents=True, exist_ok=True)
@@ -410,13 +506,67 @@ def print_figures(figures):
 def plan_figures(plan, ratio=12):
     target = ratio * F_REF
     low, high, overlap = bands.coverage(plan["spans"])
-    band, margin = bands.pick_band(plan["spans"], target)
+    band, margin = bands.pick_band(plan["spans"], plan["presets"], target)
     figures = {"range_low_mhz": low / 1e6, "range_high_mhz": high / 1e6, "band_overlap_pct": overlap,
                "band_reach_pct": bands.reach(plan["spans"], plan["presets"]), "preset_v": plan["preset"]}
     for number in range(8):
         figures[f"preset_b{number}_mhz"] = plan["presets"][number] / 1e6
         figures[f"usable_low_b{number}_v"], figures[f"usable_high_b{number}_v"] = plan["usable"][number]
     return figures, band, margin
+
+
+def band_hold(corner, folder, target=12 * F_REF, extremes=(-40.0, 105.0)):
+    """Margin with which the band picked at each temperature extreme still holds the target at the other.
+
+    Both runs keep the corner's process and supply. The band is the one whose preset frequency lies nearest
+    the target, as the search picks it.
+    """
+    picked, at = {}, {}
+    for temperature in extremes:
+        here = dataclasses.replace(corner, temp=temperature)
+        place = folder / f"temp{temperature:+.0f}"
+        place.mkdir(exist_ok=True)
+        v_preset = preset_voltage(here, place)
+        presets = parallel(lambda band: ring_sweep(here, place, band, [v_preset])[0]["f"], [(band,) for band in range(8)])
+        picked[temperature] = min(range(8), key=lambda band: abs(presets[band] - target))
+        at[temperature] = (here, place, v_preset)
+    margins = {}
+    for chosen, other in (extremes, extremes[::-1]):
+        band = picked[chosen]
+        here, place, v_preset = at[other]
+        low, high = max(0.2, v_preset - 0.4), min(here.vdd - 0.15, v_preset + 0.4)
+        ranges = [bands.usable_range(pump["vctrl"], pump["up"], pump["dn"], pump["tail"], v_preset, vbp=pump["vbp"])
+                  for pump in parallel(lambda ratio: pump_sweep(here, place, band, ratio, low, high), [(8,), (12,)])]
+        usable = (max(r[0] for r in ranges), min(r[1] for r in ranges))
+        frequencies = [row["f"] for row in ring_sweep(here, place, band, list(usable))]
+        margins[chosen] = 100 * min(max(frequencies) - target, target - min(frequencies)) / target
+        log(f"band hold: band {band} picked at {chosen:+.0f} C spans {min(frequencies) / 1e6:.0f} to "
+            f"{max(frequencies) / 1e6:.0f} MHz at {other:+.0f} C")
+    return {"band_hold_margin_pct": min(margins.values()), "band_picked_cold": picked[extremes[0]],
+            "band_picked_hot": picked[extremes[1]]}
+
+
+def loop_constants(plan, node, band, ratio=12, stages=4):
+    """C_B, g_m and I_D of the band that holds the target, and the loop's f_n and zeta refitted from them.
+
+    Two secants of the ring sweep give K_VCO at the preset. The symmetric load gives g_m = 2 I_D / V_ov
+    with V_ov = omega / K_VCO, and the ring gives C_B = pi g_m / (n omega).
+    """
+    sweep = plan["sweeps"][band]
+    (v_low, f_high), (v_preset, f_preset), (v_high, f_low) = ((row["vctrl"], row["f"]) for row in sweep)
+    k_vco = 0.5 * ((f_high - f_preset) / (v_preset - v_low) + (f_preset - f_low) / (v_high - v_preset))
+    pump = plan["pumps"][(band, ratio)]
+    tail = float(np.interp(v_preset, pump["vctrl"], pump["tail"]))
+    i_pump = float(np.interp(v_preset, pump["vctrl"], 0.5 * (pump["up"] + pump["dn"])))
+    overdrive = f_preset / k_vco
+    g_m = 2 * tail / overdrive
+    c_b = np.pi * g_m / (stages * 2 * np.pi * f_preset)
+    resistance = node["i2_up"] * node["r_vbp"] / i_pump
+    omega_n = np.sqrt(i_pump * k_vco / (ratio * C1))
+    return {"kvco_mhz_per_v": k_vco / 1e6, "id_ua": tail * 1e6, "gm_ms": g_m * 1e3, "cb_ff": c_b * 1e15,
+            "pump_ua": i_pump * 1e6, "x_ratio": i_pump / tail, "y_ratio": node["i2_up"] / tail,
+            "r_equivalent_kohm": resistance / 1e3, "loop_fn_mhz": omega_n / (2 * np.pi) / 1e6,
+            "loop_zeta": resistance * C1 * omega_n / 2}
 
 
 def blocks(arguments):
@@ -434,26 +584,34 @@ def blocks(arguments):
         more[f"id_b{number}_ua"] = np.interp(v_preset, pump["vctrl"], pump["tail"]) * 1e6
         more[f"pump_up_b{number}_ua"] = np.interp(v_preset, pump["vctrl"], pump["up"]) * 1e6
         more[f"pump_dn_b{number}_ua"] = np.interp(v_preset, pump["vctrl"], pump["dn"]) * 1e6
+    ratios = [more[f"pump_up_b{number}_ua"] / more[f"id_b{number}_ua"] for number in range(8)]
+    more["pump_band_spread_pct"] = 100 * (max(ratios) / min(ratios) - 1)
     nodes = parallel(lambda number: bias_node(corner, folder, number, plan["preset"]), [(number,) for number in range(8)])
     for number, node in enumerate(nodes):
         more[f"vbp_kohm_b{number}"] = node["r_vbp"] / 1e3
         more[f"pump2_up_b{number}_ua"] = node["i2_up"] * 1e6
         more[f"vbp_offset_b{number}_mv"] = node["offset"] * 1e3
+    more |= loop_constants(plan, nodes[band], band)
     more["bias_start_us"] = bias_start(corner, folder, band) * 1e6
+    more |= band_hold(corner, folder)
     more |= pfd_check(corner, folder)
+    more |= divider_check(corner, folder)
     print_figures(more)
-    log(f"blocks at {corner.name}: band {band} holds {F_REF * 12 / 1e6:.0f} MHz with {100 * margin:.1f}% margin")
+    log(f"blocks at {corner.name}: band {band} holds {F_REF * 12 / 1e6:.0f} MHz, preset {100 * margin:+.1f}% off")
 
 
 def loop(arguments):
     corner = corner_from_environment(arguments.corner)
+    if corner.name != "tt" and not arguments.any_corner:
+        raise BenchError(f"the whole transistor loop is run at tt only: one corner takes over an hour of CPU, so {corner.name} "
+                         "waits for the two-run form (make loop-corners runs it outside CI)")
     folder = run_folder(corner, "loop")
     behavioural = [name for name in arguments.behavioural.split(",") if name]
     band = arguments.band
     if band is None:
         plan = oscillator_plan(corner, folder)
         figures, band, margin = plan_figures(plan, arguments.ratio)
-        log(f"ring sweep at {corner.name}: band {band}, margin {100 * margin:.1f}%")
+        log(f"ring sweep at {corner.name}: band {band}, preset {100 * margin:+.1f}% off the target")
     tstop = FIRST_EDGE + (RESET_CYCLES + BIAS_CYCLES) * T_REF + CLOCK_TO_Q + SETTLE_WINDOW + 20e-9
     tstep = 1 / (50 * arguments.ratio * F_REF)
     deck, t_close = loop_deck(corner, folder, behavioural, band, arguments.ratio, tstop, tstep)
@@ -467,15 +625,16 @@ def loop(arguments):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("bench", choices=["blocks", "loop"])
+    parser.add_argument("bench", choices=["blocks", "loop", "mismatch"])
     parser.add_argument("--corner", default="tt", choices=sorted(KNOWN_CORNERS))
     parser.add_argument("--behavioural", default="", help="cells replaced by their stand-ins, with commas between them")
     parser.add_argument("--band", type=int)
     parser.add_argument("--ratio", type=int, default=12, choices=sorted(RATIO_CODES))
     parser.add_argument("--minutes", type=float, default=100)
+    parser.add_argument("--any-corner", action="store_true", help="run the whole loop at a corner other than tt")
     arguments = parser.parse_args()
     try:
-        {"blocks": blocks, "loop": loop}[arguments.bench](arguments)
+        {"blocks": blocks, "loop": loop, "mismatch": mismatch}[arguments.bench](arguments)
     except (BenchError, measure.MeasureError, bands.BandError) as error:
         log(f"pll_bench: {error}")
         return 1

@@ -1,4 +1,4 @@
-tspc_divider testbench: ratio from random power-up states, reset hold, top frequency
+tspc_divider testbench
 
 * CORNER
 * tt is the default. For ss use mos_ss, cap_wcs, supply=1.14, .temp 105 and corner=1,
@@ -15,7 +15,7 @@ tspc_divider testbench: ratio from random power-up states, reset hold, top frequ
 .param freq=600e6 r1=1 r0=0
 .csparam supply=supply
 
-* Set sweep to 1 to search for the highest working clock as well (about 3 min more).
+* Set sweep to 1 to also search for the highest working clock (a few minutes more).
 .csparam sweep=0
 
 * SUPPLIES AND CONTROLS

@@ -43,6 +43,14 @@ def test_usable_range_stops_where_vbp_leaves_vctrl():
         usable_range(vctrl, up, dn, tail, 0.6, vbp=vbp[:-1])
 
 
+def test_usable_range_takes_the_nearest_span_when_the_preset_is_out():
+    vctrl, up, dn, tail = pump_case()
+    vbp = vctrl - np.where(vctrl > 0.655, 0.02, 0.0)
+    assert usable_range(vctrl, up, dn, tail, 0.67, vbp=vbp) == pytest.approx((0.30, 0.65))
+    vbp = vctrl - np.where(vctrl < 0.705, 0.02, 0.0)
+    assert usable_range(vctrl, up, dn, tail, 0.67, vbp=vbp) == pytest.approx((0.71, 0.90))
+
+
 @pytest.mark.parametrize("change", ["short", "falling", "outside", "dead"])
 def test_usable_range_rejects_bad_sweeps(change):
     vctrl, up, dn, tail = pump_case()
@@ -100,12 +108,20 @@ def test_reach_is_negative_when_a_preset_is_outside_its_band():
     assert reach({0: (85.0, 120.0)}, {0: 130.0}) < 0
 
 
-def test_pick_band_takes_the_largest_margin():
-    plan = {0: (400e6, 620e6), 1: (550e6, 750e6), 2: (580e6, 900e6)}
-    assert pick_band(plan, 600e6)[0] == 1
-    assert pick_band({k: plan[k] for k in (2, 1, 0)}, 600e6)[0] == 1
+def test_pick_band_takes_the_nearest_preset_that_holds_the_target():
+    plan = {0: (400e6, 620e6), 1: (450e6, 750e6), 2: (580e6, 900e6)}
+    presets = {0: 500e6, 1: 590e6, 2: 700e6}
+    assert pick_band(plan, presets, 600e6) == (1, pytest.approx(-10 / 600))
+    reordered = {k: plan[k] for k in (2, 1, 0)}
+    assert pick_band(reordered, presets, 600e6)[0] == 1
+
+
+def test_pick_band_skips_a_near_preset_whose_span_misses():
+    plan = {0: (400e6, 590e6), 1: (610e6, 750e6), 2: (500e6, 900e6)}
+    presets = {0: 595e6, 1: 605e6, 2: 700e6}
+    assert pick_band(plan, presets, 600e6)[0] == 2
 
 
 def test_pick_band_fails_when_no_band_reaches():
     with pytest.raises(BandError):
-        pick_band({0: (400e6, 500e6)}, 600e6)
+        pick_band({0: (400e6, 500e6)}, {0: 450e6}, 600e6)

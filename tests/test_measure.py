@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
-from measure import (MeasureError, average_power, crossings, frequency, period_jitter_pp, settle_to_final,  # noqa: E402
+from measure import (MeasureError, average_power, crossings, edge_delays, frequency, period_jitter_pp, settle_to_final,  # noqa: E402
                      phase_errors, read_wrdata, reference_spur_dbc, settle_time,
                      time_interval_error)
 
@@ -301,3 +301,19 @@ def test_settle_to_final_rejects_short_or_unsettled_data():
     ramp = np.linspace(0, 1, 101)
     with pytest.raises(MeasureError):
         settle_to_final(t, ramp, 0.001, 0.05e-6)
+
+
+# EDGE DELAYS
+def test_edge_delays_pair_each_start_with_the_next_end():
+    starts = np.array([1.0, 2.0, 3.0]) * 1e-9
+    ends = starts + 40e-12
+    assert edge_delays(starts, ends) == pytest.approx([40e-12] * 3)
+    # the reverse pairing is a whole period less a delay, never a negative delay
+    assert edge_delays(ends, starts) == pytest.approx([960e-12] * 2)
+
+
+def test_edge_delays_fail_without_a_later_edge():
+    with pytest.raises(MeasureError):
+        edge_delays([2e-9], [1e-9])
+    with pytest.raises(MeasureError):
+        edge_delays([], [1e-9])
