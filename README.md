@@ -18,7 +18,24 @@ sylvan-tick is a self-biased ring PLL for the PHY of a wide stacked-memory inter
 
 ## Results
 
-RESULTS_TABLE
+The whole loop runs on transistors at the typical corner (tt, 1.2 V, 27 °C): every analog block as its schematic with the kit's junction areas and estimated wire loads, the kit's standard cells in the PFD, the divider clock input and the dummies, and each phase buffer loaded by its serializer input. The bench drives the control lines in the sequencer's order (RESET for 2 reference cycles, BIAS for 32 with the start-up enabled, then CLOSE with the band override), because the control logic is not built yet. The reference comes through 50 ohm with 100 ps edges. Nothing here is from an extracted layout or from the phase-domain model.
+
+| Figure | Limit | Value | Run (view) |
+|---|---|---|---|
+| Settling time from CLOSE, N = 12 (lock_typical) | at most 3 us | 1.88 us | loop, tt (schematic) |
+| Static phase error | at most 100 ps | 22.9 ps | loop, tt (schematic) |
+| Power at 600 MHz, buffers loaded | at most 14 mW | 11.2 mW | loop, tt (schematic) |
+| Reference spur (stretch) | at most -40 dBc | -37.0 dBc, missed | loop, tt (schematic) |
+| Lowest frequency in the usable control range | at most 400 MHz | 162 MHz | blocks, tt (schematic) |
+| Highest frequency in the usable control range | at least 600 MHz | 1350 MHz | blocks, tt (schematic) |
+| Least overlap of adjacent bands | at least 15% | 91% | blocks, tt (schematic) |
+| CPU time of the loop run | | 71.8 min | loop, tt |
+
+The loop run is `make loop` (`signoff sim signoff/sylvan_tick.toml loop --corner tt`). It first sweeps the ring and picks band 6, whose preset frequency lies nearest 600 MHz, then simulates 4.2 us from reset release with trap at 50 steps a cycle. settle_us runs from CLOSE to the last time the phase error at the PFD inputs leaves a band of 20 ps either side of its mean over the 10 reference cycles before CLOSE + 3.5 us. Its CPU time of 72 minutes is over the 30 minutes a corner that CI aims at, so CI runs the whole loop at tt only. The other corners, the bandwidth, peaking, lock-time and jitter rows of the model, the logic and the layout are listed in `signoff/pending` with their reasons. The block figures are in `doc/datasheet.md`.
+
+![Lock transient](doc/lock_tt.png) ![Tuning curves](doc/tuning_tt.png)
+
+The two plots are made by `make plots` (`benches/plots.py`) from the loop and blocks runs at tt.
 
 ## Set-up
 
