@@ -33,7 +33,6 @@ RATIO_CODES = {8: (0, 0), 10: (0, 1), 12: (1, 0)}
 RESET_CYCLES = 2
 BIAS_CYCLES = 32
 SETTLE_WINDOW = 3.5e-6
-STEP_RESPONSE = 1.5e-6
 FIRST_EDGE = 5e-9
 CLOCK_TO_Q = 0.3e-9
 
@@ -212,29 +211,38 @@ def preset_voltage(corner, folder):
     return echo_values(text, "PRESET")[0][0]
 
 
-def ring_sweep(corner, folder, band, voltages):
-    """Frequency and swing of the ring at each vctrl, with the ring started from a state near its orbit."""
+def ring_sweep(corner, folder, band, voltages, tag=""):
+    """Frequency and swing of the ring at each vctrl, started from a state near its orbit.
+
+    A point where the ring gives fewer than three rising crossings after 10 ns reads as None.
+    """
     vdd = corner.vdd
-    period_guess = 40e-9
+    name = f"ring_band{band}{tag}"
     lines = deck_head(f"ring sweep, band {band}", corner, folder) + supply_lines(vdd) + band_lines(vdd, band) + [
         f"vset vset 0 {voltages[0]}", "rset vset vctrl 100", "cset vctrl 0 1p",
         *oscillator_lines(vdd, buffers=False),
         f".ic v(p0)={vdd} v(p4)={vdd / 2} v(p1)={vdd} v(p5)={vdd / 2} v(p2)={vdd / 2} v(p6)={vdd} v(p3)={vdd / 2} v(p7)={vdd}",
-        ".control", "set numdgt=12"]
+        ".control", "set wr_singlescale", "set numdgt=12"]
     for index, volts in enumerate(voltages):
-        lines += [f"alter vset = {volts}", f"tran 10p {period_guess:.3g}",
-                  "let swing = v(p0) - v(p4)",
-                  "meas tran t_first when swing=0 rise=3", "meas tran t_last when swing=0 rise=5",
-                  "meas tran p_high max v(p0) from=t_first to=t_last", "meas tran p_low min v(p0) from=t_first to=t_last",
-                  "meas tran i_ring avg i(vring) from=t_first to=t_last",
-                  f"echo SWEEP {volts} $&t_first $&t_last $&p_high $&p_low $&i_ring", "destroy all"]
+        lines += [f"alter vset = {volts}", "tran 10p 40n", f"wrdata {name}_{index}.txt v(p0) v(p4) i(vring)", "destroy all"]
     lines += [".endc", ".end"]
-    text, _ = run_ngspice("\n".join(lines) + "\n", folder, f"ring_band{band}", 20)
+    run_ngspice("\n".join(lines) + "\n", folder, name, 20)
     rows = []
-    for volts, t_first, t_last, high, low, current in echo_values(text, "SWEEP"):
-        if not t_last > t_first > 0:
-            raise BenchError(f"band {band} does not oscillate at vctrl = {volts} V")
-        rows.append({"vctrl": volts, "f": 2 / (t_last - t_first), "high": high, "low": low, "i_ring": -current})
+    for index, volts in enumerate(voltages):
+        waves = measure.read_wrdata(folder / f"{name}_{index}.txt", ["v(p0)", "v(p4)", "i(vring)"], single_scale=True)
+        t, p0 = waves["v(p0)"]
+        try:
+            edges = measure.crossings(t, p0 - waves["v(p4)"][1], 0.0, "rise")
+        except measure.MeasureError:
+            edges = np.array([])
+        edges = edges[edges > 10e-9][-4:]
+        if edges.size < 3:
+            rows.append({"vctrl": volts, "f": None})
+            continue
+        window = (t >= edges[0]) & (t <= edges[-1])
+        current = np.trapezoid(waves["i(vring)"][1][window], t[window]) / (edges[-1] - edges[0])
+        rows.append({"vctrl": volts, "f": measure.frequency(edges), "high": float(p0[window].max()),
+                     "low": float(p0[window].min()), "i_ring": -float(current)})
     return rows
 
 
@@ -390,6 +398,22 @@ def parallel(function, arguments, workers=2):
         return list(pool.map(lambda item: function(*item), arguments))
 
 
+def walk_back(corner, folder, band, sweep, v_preset, step=0.025, tries=8):
+    """The usable range ends where the ring stops, so an end that does not oscillate is walked towards the preset."""
+    if sweep[1]["f"] is None:
+        raise BenchError(f"band {band} does not oscillate at the preset ({v_preset:.3f} V)")
+    sweep = list(sweep)
+    for end, direction in ((0, 1), (2, -1)):
+        count = 0
+        while sweep[end]["f"] is None:
+            count += 1
+            volts = sweep[end]["vctrl"] + direction * step
+            if count > tries or (volts - v_preset) * direction > 0:
+                raise BenchError(f"band {band} stops between its preset and {sweep[end]['vctrl']:.3f} V")
+            sweep[end] = ring_sweep(corner, folder, band, [volts], tag=f"_end{end}_{count}")[0]
+    return sweep
+
+
 def oscillator_plan(corner, folder):
     """Preset, usable control range and frequency span of every band at this corner."""
     v_preset = preset_voltage(corner, folder)
@@ -403,6 +427,8 @@ def oscillator_plan(corner, folder):
         usable[band] = (max(r[0] for r in ranges), min(r[1] for r in ranges))
     sweeps = parallel(lambda band: ring_sweep(corner, folder, band, [usable[band][0], v_preset, usable[band][1]]),
                       [(band,) for band in range(8)])
+    sweeps = [walk_back(corner, folder, band, sweep, v_preset) for band, sweep in enumerate(sweeps)]
+    usable = {band: (sweep[0]["vctrl"], sweep[2]["vctrl"]) for band, sweep in enumerate(sweeps)}
     frequencies = {band: [row["f"] for row in sweep] for band, sweep in enumerate(sweeps)}
     (folder / "plan.json").write_text(json.dumps({"corner": corner.name, "preset": v_preset, "usable": usable,
                                                    "sweeps": sweeps}, indent=1))
@@ -528,6 +554,8 @@ def band_hold(corner, folder, target=12 * F_REF, extremes=(-40.0, 105.0)):
         place.mkdir(exist_ok=True)
         v_preset = preset_voltage(here, place)
         presets = parallel(lambda band: ring_sweep(here, place, band, [v_preset])[0]["f"], [(band,) for band in range(8)])
+        if None in presets:
+            raise BenchError(f"band {presets.index(None)} does not oscillate at its preset at {temperature:+.0f} C")
         picked[temperature] = min(range(8), key=lambda band: abs(presets[band] - target))
         at[temperature] = (here, place, v_preset)
     margins = {}
@@ -538,7 +566,8 @@ def band_hold(corner, folder, target=12 * F_REF, extremes=(-40.0, 105.0)):
         ranges = [bands.usable_range(pump["vctrl"], pump["up"], pump["dn"], pump["tail"], v_preset, vbp=pump["vbp"])
                   for pump in parallel(lambda ratio: pump_sweep(here, place, band, ratio, low, high), [(8,), (12,)])]
         usable = (max(r[0] for r in ranges), min(r[1] for r in ranges))
-        frequencies = [row["f"] for row in ring_sweep(here, place, band, list(usable))]
+        sweep = walk_back(here, place, band, ring_sweep(here, place, band, [usable[0], v_preset, usable[1]]), v_preset)
+        frequencies = [sweep[0]["f"], sweep[2]["f"]]
         margins[chosen] = 100 * min(max(frequencies) - target, target - min(frequencies)) / target
         log(f"band hold: band {band} picked at {chosen:+.0f} C spans {min(frequencies) / 1e6:.0f} to "
             f"{max(frequencies) / 1e6:.0f} MHz at {other:+.0f} C")
@@ -584,6 +613,9 @@ def blocks(arguments):
         more[f"id_b{number}_ua"] = np.interp(v_preset, pump["vctrl"], pump["tail"]) * 1e6
         more[f"pump_up_b{number}_ua"] = np.interp(v_preset, pump["vctrl"], pump["up"]) * 1e6
         more[f"pump_dn_b{number}_ua"] = np.interp(v_preset, pump["vctrl"], pump["dn"]) * 1e6
+        eight = plan["pumps"][(number, 8)]
+        more[f"pump_up_n8_b{number}_ua"] = np.interp(v_preset, eight["vctrl"], eight["up"]) * 1e6
+        more[f"pump_dn_n8_b{number}_ua"] = np.interp(v_preset, eight["vctrl"], eight["dn"]) * 1e6
     ratios = [more[f"pump_up_b{number}_ua"] / more[f"id_b{number}_ua"] for number in range(8)]
     more["pump_band_spread_pct"] = 100 * (max(ratios) / min(ratios) - 1)
     nodes = parallel(lambda number: bias_node(corner, folder, number, plan["preset"]), [(number,) for number in range(8)])

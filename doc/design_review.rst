@@ -21,8 +21,8 @@ covering part is not built yet stand in ``signoff/pending`` under that part.
      - blocks the specification
      - Preset from a diode-connected replica load at a fixed overdrive. Band centres from 290 to 850 MHz
        at typical. Each band reaches 15% either side of its preset at every corner.
-     - ``blocks`` bench at tt, ss and ff (range_low, range_high, band_overlap rows, band_reach_pct).
-       The search itself waits for the control logic (pending ``control_logic``).
+     - ``blocks`` bench at tt, ss and ff (range_low, range_high, band_overlap and the own row
+       band_reach). The search itself waits for the control logic (pending ``control_logic``).
    * - R2
      - Binary search ends on band 4 at 536 MHz for a 600 MHz target and sets cal_fail on a good part.
      - blocks the specification
@@ -33,14 +33,15 @@ covering part is not built yet stand in ``signoff/pending`` under that part.
        band 2.
      - blocks the specification
      - pfd_en holds the PFD in reset through RESET, BIAS and SEARCH.
-     - ``blocks`` bench: pfd_en low with both clocks running must leave UP and DN low
-       (pfd_disabled_peak_mv).
+     - Own row ``pfd_disabled`` on the blocks bench: pfd_en low with both clocks running must leave UP
+       and DN below 60 mV.
    * - R4
      - The band code stopped at the replica, so the pumps did not follow the band and the damping scaled
        with the band's frequency.
      - blocks the specification
      - Matching band slices in the vbp buffer replica and in both pumps.
-     - ``blocks`` bench: tail current, both pump currents and the vbp resistance per band.
+     - Own row ``pump_follows_band`` (main pump ratio to I_D within 10% over the bands), with the second
+       pump current and the vbp resistance per band printed by the blocks bench.
    * - R5
      - Lock was a frequency test, and WAIT_LOCK had no exit.
      - blocks the specification
@@ -55,13 +56,14 @@ covering part is not built yet stand in ``signoff/pending`` under that part.
      - A TSPC stage can power up in a divide-by-2 loop, so N = 12 behaves as N = 4.
      - blocks the specification
      - Asynchronous reset held through RESET, BIAS and any RATIO change, released on ph0.
-     - ``blocks`` bench: the divider from fixed-seed power-up states at each ratio
-       (divider_failures).
+     - Own row ``divider_power_up``: the divider from 8 seeded power-up states at each ratio, reset and
+       released, must count exactly N.
    * - R8
      - The first-cut loop constants did not fit the ring's power and gave zeta of about 0.5.
      - blocks the specification
      - C_B about 0.4 pF, C1 = 40 pF, x(12) about 1/110, y/b about 0.22.
-     - ``blocks`` bench: I_D, pump currents, vbp resistance and the fitted loop constants per corner.
+     - ``blocks`` bench: K_VCO, I_D, g_m, C_B, x, y and the refitted f_n and zeta at each corner
+       (1.13 MHz and 1.17 at tt).
    * - R9
      - A continuous-time model put the bandwidth at 2.50 MHz where the sampled loop gives 2.98 MHz.
      - costs margin
@@ -71,18 +73,19 @@ covering part is not built yet stand in ``signoff/pending`` under that part.
      - The phase-spacing sigma was a 3-sigma budget against the worst of 288 draws.
      - blocks the specification
      - Ring sigma at most 1.5 ps, buffers at most 2 ps, systematic skew at most 3 ps.
-     - Short fixed-seed mismatch runs of a delay stage and a phase buffer, recorded in the datasheet;
-       the full phases bench is pending ``phases_bench``.
+     - Own rows ``stage_sigma`` and ``buffer_sigma``: 12 fixed-seed mismatch samples of a ring stage and
+       a phase buffer at tt. The full phases bench is pending ``phases_bench``.
    * - R11
      - One 4 us loop run could not hold settling, a hold and the step response.
      - blocks the specification
      - Step at CLOSE + 3.5 us, 5.5 us run, CPU time recorded at typical.
-     - ``loop`` bench prints loop_cpu_min. The step and model comparison are pending ``phase_model``.
+     - ``loop`` bench prints loop_cpu_min (71.8 min at tt, in the README). The step and the model
+       comparison are pending ``phase_model``.
    * - R12
      - BIAS lasted 0.64 us against a 1 us start-up allowance.
      - costs margin
      - The bias starts within 0.5 us.
-     - ``blocks`` bench: bias_start_us from all nodes at zero.
+     - Own row ``bias_start``: from all nodes at zero to vbn within 1% (62 ns at tt).
    * - A1
      - A band chosen at -40 °C need not reach its target at 105 °C. SEARCH can leave the target 12% from
        the preset and a band need reach only 15%, so little is left for drift.
@@ -90,7 +93,9 @@ covering part is not built yet stand in ``signoff/pending`` under that part.
      - A band chosen at any temperature and supply must hold its frequency over the full ranges. The
        usable control range is sized for this, and the band picked at each temperature extreme is swept
        at the other.
-     - See the band-hold entry in ``signoff/pending`` and the datasheet.
+     - Own row ``band_hold`` on the blocks bench at every corner. It misses at tt (the band picked at
+       -40 °C spans 697 to 1131 MHz at 105 °C) and stands in ``signoff/pending``; see
+       ``doc/attempts/band_hold.md``.
    * - A2
      - A RATIO write in BIAS, or loss of lock after the reference paused, restarts at SEARCH without
        BIAS, so the ring may never start.

@@ -26,14 +26,18 @@ The whole loop runs on transistors at the typical corner (tt, 1.2 V, 27 °C): ev
 | Static phase error | at most 100 ps | 22.9 ps | loop, tt (schematic) |
 | Power at 600 MHz, buffers loaded | at most 14 mW | 11.2 mW | loop, tt (schematic) |
 | Reference spur (stretch) | at most -40 dBc | -37.0 dBc, missed | loop, tt (schematic) |
-| Lowest frequency in the usable control range | at most 400 MHz | 162 MHz | blocks, tt (schematic) |
-| Highest frequency in the usable control range | at least 600 MHz | 1350 MHz | blocks, tt (schematic) |
-| Least overlap of adjacent bands | at least 15% | 91% | blocks, tt (schematic) |
+| Lowest frequency in the usable control range | at most 400 MHz | 162, 123, 272 MHz | blocks, tt, ss, ff (schematic) |
+| Highest frequency in the usable control range | at least 600 MHz | 1350, 932, 1920 MHz | blocks, tt, ss, ff (schematic) |
+| Least overlap of adjacent bands | at least 15% | 91, 91, 92% | blocks, tt, ss, ff (schematic) |
 | CPU time of the loop run | | 71.8 min | loop, tt |
 
 The loop run is `make loop` (`signoff sim signoff/sylvan_tick.toml loop --corner tt`). It first sweeps the ring and picks band 6, whose preset frequency lies nearest 600 MHz, then simulates 4.2 us from reset release with trap at 50 steps a cycle. settle_us runs from CLOSE to the last time the phase error at the PFD inputs leaves a band of 20 ps either side of its mean over the 10 reference cycles before CLOSE + 3.5 us. Its CPU time of 72 minutes is over the 30 minutes a corner that CI aims at, so CI runs the whole loop at tt only. The other corners, the bandwidth, peaking, lock-time and jitter rows of the model, the logic and the layout are listed in `signoff/pending` with their reasons. The block figures are in `doc/datasheet.md`.
 
 ![Lock transient](doc/lock_tt.png) ![Tuning curves](doc/tuning_tt.png)
+
+The project's own rows from the design review run on the same benches. At tt, ss and ff the PFD stays off while pfd_en is low, the pumps follow the band within 4%, the divider counts right from 24 seeded power-up states and the bias starts within 0.1 us. Three own rows miss and stand in `signoff/pending` with their attempts in `doc/attempts/`: the band picked at one temperature extreme does not hold 600 MHz at the other at tt and ff, a band reaches only 6% below its preset at ff, and the 12-sample mismatch run gives a stage sigma of 3.2 ps and a buffer sigma of 4.5 ps at tt.
+
+The loop was first closed on behavioural stand-ins for every analog block (`benches/behavioural/blocks.spice`, run by `benches/pll_bench.py loop --band 4 --behavioural ring,replica_bias,charge_pump,loop_filter,pfd,tspc_divider,phase_buffer,ref_buffer`), which settled in 2.4 us with 2.8 ps of static error. The blocks were then swapped for their transistors. The stand-ins stay as a bench and never enter the IP.
 
 The two plots are made by `make plots` (`benches/plots.py`) from the loop and blocks runs at tt.
 

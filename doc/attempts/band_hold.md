@@ -21,3 +21,12 @@ therefore cut at 0.65 V, and band 6 cannot come down to 600 MHz within it.
 The fix lies in the replica bias: the amplifier must track vctrl within 10 mV up to at least 0.75 V
 at 105 °C, or the preset must follow the ring's own overdrive more closely over temperature. It is not
 made yet, so the row stands in `signoff/pending`.
+
+## band_reach at ff, attempt 1
+
+Run: `signoff sim signoff/sylvan_tick.toml blocks --corner ff` (schematic). The row `band_reach`
+gives 5.8% against 15%. The preset sits at 0.710 V at ff and -40 °C, and vbp leaves vctrl by more
+than 10 mV above 0.720 V, so every band can move down by only about 6% from its preset. At the same
+run band_hold gives -56%. The cause is the same as above: the preset lies at the top of the range
+over which the bias amplifier tracks. Lowering the preset's overdrive and widening the amplifier's
+input range are the fixes to try; until then both rows stand in `signoff/pending`.

@@ -1,0 +1,24 @@
+# stage_sigma and buffer_sigma
+
+The own rows `stage_sigma` and `buffer_sigma` hold the review's phase-spacing budget (R10): a ring
+stage's delay sigma at most 1.5 ps and a phase buffer's at most 2 ps.
+
+## Attempt 1
+
+Run: `signoff sim signoff/sylvan_tick.toml mismatch --corner tt --samples 12` (schematic, 12
+fixed-seed samples of the kit's mismatch models, band 6 at the preset, about 635 MHz). The buffer is
+driven by the ring itself and carries its serializer load.
+
+| Row | Sigma | Limit |
+|---|---|---|
+| stage_sigma | 3.20 ps | 1.5 ps |
+| buffer_sigma | 4.48 ps | 2 ps |
+
+The phase buffer alone, driven by 100 ps edges in `benches/phase_buffer_tb.sp`, gave 0.8 to 1.9 ps
+over three seeds. Driven by the ring, whose differential edges are several times slower, the input
+pair's offset turns into more delay, so the sigma more than doubles. The ring stage's sigma comes
+mostly from its input pair (40/0.13 um) and the loads' threshold spread at a small overdrive.
+
+Both rows stand in `signoff/pending`. The fixes to try are a larger, longer input pair in the buffer
+with a faster first stage, and larger load and input devices in the delay cell, both weighed against
+the ring's power and the vbp pole.
