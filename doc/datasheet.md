@@ -2,6 +2,12 @@
 
 Every figure below is from the schematic (xschem leaf cells and SPICE levels, with the kit's junction areas and estimated cap_cpara wire loads). Nothing is from an extracted layout yet, and no figure is from the phase-domain model, which is not built yet. Each table names the run that made it.
 
+## Design notes
+
+- Each delay cell has a base slice of 12 tail units and seven unit slices of 4 units, grouped 1, 2 and 4 under the band bits b0, b1 and b2. Code k enables exactly k unit slices, so the bands are monotonic as with a thermometer decoder, while the ring carries three switched groups instead of seven. Each group is opened at both ends: a pmos switch on each side of the load and an nmos switch under the tail.
+- The replica bias, both pumps and the vbp buffer carry the same grouping, so every current follows the band.
+- In the loop run each serializer input is its equivalent of 31.2 fF of cap_cpara (four CLK pins at the kit's Liberty capacitance and 20 fF of wire), not four flip-flops, which would add over 1,000 transistors. The phase-buffer bench compares both loads (below).
+
 ## Oscillator and bias
 
 Run: `signoff sim signoff/sylvan_tick.toml blocks --corner tt` (blocks bench, tt, 1.2 V, 27 °C). The ring sweeps carry 25 fF on each phase for the phase-buffer inputs.
