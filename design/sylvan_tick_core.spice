@@ -1,22 +1,26 @@
 * sylvan_tick_core: the analog core of sylvan-tick
 .subckt sylvan_tick_core vdda vddd vss ref_clk pd bypass startup_en preset pfd_en div_rst
-+ b0 b1 b2 r1 r0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 fb
++ t0 t1 t2 t3 t4 t5 t6 r1 r0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 fb phase_ok
 
 * BAND COMPLEMENTS
-xband0 b0n b0 vddd vss sg13g2_inv_1
-xband1 b1n b1 vddd vss sg13g2_inv_1
-xband2 b2n b2 vddd vss sg13g2_inv_1
+xtherm0 t0n t0 vddd vss sg13g2_inv_1
+xtherm1 t1n t1 vddd vss sg13g2_inv_1
+xtherm2 t2n t2 vddd vss sg13g2_inv_1
+xtherm3 t3n t3 vddd vss sg13g2_inv_1
+xtherm4 t4n t4 vddd vss sg13g2_inv_1
+xtherm5 t5n t5 vddd vss sg13g2_inv_1
+xtherm6 t6n t6 vddd vss sg13g2_inv_1
 
 * REFERENCE PATH
 xref vddd vss ref_clk refb ref_buffer
 xrefn refn refb vddd vss sg13g2_inv_1
-xpfd vddd vss refb fb pfd_en up upb dn dnb pfd
+xpfd vddd vss refb fb pfd_en up upb dn dnb phase_ok pfd
 
 * LOOP
-xpump vdda vss up upb dn dnb vctrl vbn b0 b1 b2 b0n b1n b2n r1 r0 pd charge_pump
+xpump vdda vss up upb dn dnb vctrl vbn t0 t1 t2 t3 t4 t5 t6 t0n t1n t2n t3n t4n t5n t6n r1 r0 pd charge_pump
 xfilter vdda vss vctrl preset pd loop_filter
-xbias vdda vss vctrl vbn vbp b0 b1 b2 b0n b1n b2n pd startup_en up upb dn dnb replica_bias
-xring vdda vss vbn vbp b0 b1 b2 b0n b1n b2n p0 p1 p2 p3 p4 p5 p6 p7 ring
+xbias vdda vss vctrl vbn vbp t0 t1 t2 t3 t4 t5 t6 t0n t1n t2n t3n t4n t5n t6n pd startup_en up upb dn dnb replica_bias
+xring vdda vss vbn vbp t0 t1 t2 t3 t4 t5 t6 t0n t1n t2n t3n t4n t5n t6n p0 p1 p2 p3 p4 p5 p6 p7 ring
 
 * PHASE BUFFERS
 * Phases 0 to 3 carry the reference in bypass, phases 4 to 7 its complement.

@@ -1,0 +1,95 @@
+import dataclasses
+
+import numpy as np
+
+import bands
+import measure
+
+from pll.bias import preset_voltage
+from pll.common import BenchError, F_REF, band_lines, deck_head, log, oscillator_lines, parallel, run_ngspice, supply_lines
+from pll.pump import pump_sweep
+
+
+def ring_sweep(corner, folder, band, voltages, tag=""):
+    """Frequency and swing of the ring at each vctrl, started from a state near its orbit.
+
+    A point where the ring gives fewer than three rising crossings after 10 ns reads as None.
+    """
+    vdd = corner.vdd
+    name = f"ring_band{band}{tag}"
+    lines = deck_head(f"ring sweep, band {band}", corner, folder) + supply_lines(vdd) + band_lines(vdd, band) + [
+        f"vset vset 0 {voltages[0]}", "rset vset vctrl 100", "cset vctrl 0 1p",
+        *oscillator_lines(vdd, buffers=False),
+        f".ic v(p0)={vdd} v(p4)={vdd / 2} v(p1)={vdd} v(p5)={vdd / 2} v(p2)={vdd / 2} v(p6)={vdd} v(p3)={vdd / 2} v(p7)={vdd}",
+        ".control", "set wr_singlescale", "set numdgt=12"]
+    for index, volts in enumerate(voltages):
+        lines += [f"alter vset = {volts}", "tran 10p 40n", f"wrdata {name}_{index}.txt v(p0) v(p4) i(vring)", "destroy all"]
+    lines += [".endc", ".end"]
+    run_ngspice("\n".join(lines) + "\n", folder, name, 20)
+    rows = []
+    for index, volts in enumerate(voltages):
+        waves = measure.read_wrdata(folder / f"{name}_{index}.txt", ["v(p0)", "v(p4)", "i(vring)"], single_scale=True)
+        t, p0 = waves["v(p0)"]
+        try:
+            edges = measure.crossings(t, p0 - waves["v(p4)"][1], 0.0, "rise")
+        except measure.MeasureError:
+            edges = np.array([])
+        edges = edges[edges > 10e-9][-4:]
+        if edges.size < 3:
+            rows.append({"vctrl": volts, "f": None})
+            continue
+        window = (t >= edges[0]) & (t <= edges[-1])
+        current = np.trapezoid(waves["i(vring)"][1][window], t[window]) / (edges[-1] - edges[0])
+        rows.append({"vctrl": volts, "f": measure.frequency(edges), "high": float(p0[window].max()),
+                     "low": float(p0[window].min()), "i_ring": -float(current)})
+    return rows
+
+
+def walk_back(corner, folder, band, sweep, v_preset, step=0.025, tries=8):
+    """The usable range ends where the ring stops, so an end that does not oscillate is walked towards the preset."""
+    if sweep[1]["f"] is None:
+        raise BenchError(f"band {band} does not oscillate at the preset ({v_preset:.3f} V)")
+    sweep = list(sweep)
+    for end, direction in ((0, 1), (2, -1)):
+        count = 0
+        while sweep[end]["f"] is None:
+            count += 1
+            volts = sweep[end]["vctrl"] + direction * step
+            if count > tries or (volts - v_preset) * direction > 0:
+                raise BenchError(f"band {band} stops between its preset and {sweep[end]['vctrl']:.3f} V")
+            sweep[end] = ring_sweep(corner, folder, band, [volts], tag=f"_end{end}_{count}")[0]
+    return sweep
+
+
+def band_hold(corner, folder, target=12 * F_REF, extremes=(-40.0, 105.0)):
+    """Margin with which the band picked at each temperature extreme still holds the target at the other.
+
+    Both runs keep the corner's process and supply. The band is the one whose preset frequency lies nearest
+    the target, as the search picks it.
+    """
+    picked, at = {}, {}
+    for temperature in extremes:
+        here = dataclasses.replace(corner, temp=temperature)
+        place = folder / f"temp{temperature:+.0f}"
+        place.mkdir(exist_ok=True)
+        v_preset = preset_voltage(here, place)
+        presets = parallel(lambda band: ring_sweep(here, place, band, [v_preset])[0]["f"], [(band,) for band in range(8)])
+        if None in presets:
+            raise BenchError(f"band {presets.index(None)} does not oscillate at its preset at {temperature:+.0f} C")
+        picked[temperature] = min(range(8), key=lambda band: abs(presets[band] - target))
+        at[temperature] = (here, place, v_preset)
+    margins = {}
+    for chosen, other in (extremes, extremes[::-1]):
+        band = picked[chosen]
+        here, place, v_preset = at[other]
+        low, high = max(0.2, v_preset - 0.4), min(here.vdd - 0.15, v_preset + 0.4)
+        ranges = [bands.usable_range(pump["vctrl"], pump["up"], pump["dn"], pump["tail"], v_preset, vbp=pump["vbp"])
+                  for pump in parallel(lambda ratio: pump_sweep(here, place, band, ratio, low, high), [(8,), (12,)])]
+        usable = (max(r[0] for r in ranges), min(r[1] for r in ranges))
+        sweep = walk_back(here, place, band, ring_sweep(here, place, band, [usable[0], v_preset, usable[1]]), v_preset)
+        frequencies = [sweep[0]["f"], sweep[2]["f"]]
+        margins[chosen] = 100 * min(max(frequencies) - target, target - min(frequencies)) / target
+        log(f"band hold: band {band} picked at {chosen:+.0f} C spans {min(frequencies) / 1e6:.0f} to "
+            f"{max(frequencies) / 1e6:.0f} MHz at {other:+.0f} C")
+    return {"band_hold_margin_pct": min(margins.values()), "band_picked_cold": picked[extremes[0]],
+            "band_picked_hot": picked[extremes[1]]}
