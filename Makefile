@@ -6,7 +6,9 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard design/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist loop loop-corners blocks plots test signoff clean
+.PHONY: all netlist loop loop-full blocks logic crossings tuning plots test signoff clean
+
+CORNER ?= tt
 
 all: netlist
 
@@ -25,11 +27,23 @@ build/netlist/%.spice: design/%.sch
 loop: netlist
 	signoff sim signoff/sylvan_tick.toml loop --corner tt
 
-loop-corners: netlist
-	for corner in ss ff; do $(PYTHON) benches/pll_bench.py loop --corner $$corner --any-corner; done
+# Whole transistor loop from reset release, about 75 CPU-minutes a corner, so it stays out of CI
+loop-full: netlist
+	$(PYTHON) benches/pll_bench.py loop-full --corner $(CORNER) --minutes 240
 
 blocks: netlist
 	signoff sim signoff/sylvan_tick.toml blocks --corner tt
+
+logic:
+	$(PYTHON) benches/logic_bench.py
+
+# Each block's shortest bench at the crossings of the corners' ranges, recorded in doc/crossings.md
+crossings: netlist
+	$(PYTHON) benches/crossings.py
+
+# Every band at ten or more control voltages at each corner, for doc/tuning.png
+tuning: netlist
+	$(PYTHON) benches/tuning.py
 
 # Plots from the last blocks and loop runs at tt, committed in doc/
 plots:

@@ -9,9 +9,10 @@ import measure  # noqa: E402
 from pll.blocks import blocks  # noqa: E402
 from pll.common import KNOWN_CORNERS, RATIO_CODES, BenchError, log  # noqa: E402
 from pll.loop import loop  # noqa: E402
+from pll.loop_full import loop_full  # noqa: E402
 from pll.mismatch import mismatch  # noqa: E402
 
-BENCHES = {"blocks": blocks, "loop": loop, "mismatch": mismatch}
+BENCHES = {"blocks": blocks, "loop": loop, "loop-full": loop_full, "mismatch": mismatch}
 
 
 def main():
@@ -22,7 +23,6 @@ def main():
     parser.add_argument("--band", type=int)
     parser.add_argument("--ratio", type=int, default=12, choices=sorted(RATIO_CODES))
     parser.add_argument("--minutes", type=float, default=100)
-    parser.add_argument("--any-corner", action="store_true", help="run the whole loop at a corner other than tt")
     arguments = parser.parse_args()
     try:
         BENCHES[arguments.bench](arguments)
