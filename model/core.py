@@ -1,0 +1,436 @@
+import json
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+from model.loop import LoopParameters, ModelError, SampledLoop
+
+BANDS = 8
+RATIOS = {0: 8, 1: 10, 2: 12}
+LOCK_WINDOW = 0.5e-9             # s, threshold of the pfd's lock sampler
+
+
+class CoreError(ValueError):
+    pass
+
+
+# PARAMETERS
+
+@dataclass(frozen=True)
+class CoreParameters:
+    source: str
+    f_ref: float
+    band_frequency: tuple
+    k_vco: tuple
+    k_vbp: tuple
+    preset: float
+    control_range: tuple
+    tail_current: tuple
+    pump_ratio: dict
+    pump2_ratio: float
+    r_vbp: tuple
+    vbp_pole: tuple
+    c1: float
+    bias_start: float
+    leakage: float = 0.0
+    reset_pulse: float = 0.0
+    pump_mismatch: float = 0.0
+
+    @property
+    def period(self):
+        return 1.0 / self.f_ref
+
+    def loop(self, band, ratio):
+        """Loop constants on one band at one ratio."""
+        tail = self.tail_current[band]
+        return LoopParameters(ratio=ratio, k_vco=self.k_vco[band], k_vbp=self.k_vbp[band],
+                              i_pump=tail * self.pump_ratio[ratio], i_pump2=tail * self.pump2_ratio,
+                              r_vbp=self.r_vbp[band], vbp_pole_hz=self.vbp_pole[band], c1=self.c1,
+                              f_ref=self.f_ref, leakage=self.leakage, reset_pulse=self.reset_pulse,
+                              pump_mismatch=self.pump_mismatch)
+
+
+def _number(values, key, positive=True):
+    if key not in values:
+        raise CoreError(f"missing parameter {key}")
+    value = values[key]
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise CoreError(f"{key} must be a finite number, not {value!r}")
+    if positive and value <= 0:
+        raise CoreError(f"{key} must be positive, not {value!r}")
+    return float(value)
+
+
+def _per_band(values, key):
+    value = values.get(key)
+    if isinstance(value, list):
+        if len(value) != BANDS:
+            raise CoreError(f"{key} needs {BANDS} values, one a band, not {len(value)}")
+        return tuple(_number({key: item}, key) for item in value)
+    return (_number(values, key),) * BANDS
+
+
+def parameters_from_dict(values):
+    if not isinstance(values, dict):
+        raise CoreError("the parameters must be a JSON object")
+    known = {"source", "f_ref_hz", "band_frequency_hz", "k_vco_hz_per_v", "k_vbp_hz_per_v", "preset_v",
+             "control_range_v", "tail_current_a", "pump_ratio", "pump2_ratio", "r_vbp_ohm", "vbp_pole_hz",
+             "c1_f", "bias_start_s", "leakage_a", "reset_pulse_s", "pump_mismatch"}
+    unknown = sorted(set(values) - known)
+    if unknown:
+        raise CoreError(f"unknown parameters {unknown}")
+    source = values.get("source")
+    if not isinstance(source, str) or not source.strip():
+        raise CoreError("source must say where the parameters come from")
+
+    if not isinstance(values.get("band_frequency_hz"), list):
+        raise CoreError(f"band_frequency_hz must list {BANDS} frequencies")
+    band_frequency = _per_band(values, "band_frequency_hz")
+    if any(high <= low for low, high in zip(band_frequency, band_frequency[1:])):
+        raise CoreError("band frequencies must rise with the band")
+    if not isinstance(values.get("tail_current_a"), list):
+        raise CoreError(f"tail_current_a must list {BANDS} currents")
+
+    window = values.get("control_range_v")
+    if not isinstance(window, list) or len(window) != 2:
+        raise CoreError("control_range_v must be [low, high]")
+    low = _number({"control_range_v": window[0]}, "control_range_v")
+    high = _number({"control_range_v": window[1]}, "control_range_v")
+    preset = _number(values, "preset_v")
+    if not low < preset < high:
+        raise CoreError(f"the preset {preset} V must lie inside the control range [{low}, {high}] V")
+
+    ratios = values.get("pump_ratio")
+    if not isinstance(ratios, dict) or sorted(ratios) != ["10", "12", "8"]:
+        raise CoreError('pump_ratio must give x for "8", "10" and "12"')
+    pump_ratio = {int(key): _number(ratios, key) for key in ratios}
+
+    return CoreParameters(
+        source=source, f_ref=_number(values, "f_ref_hz"), band_frequency=band_frequency,
+        k_vco=_per_band(values, "k_vco_hz_per_v"), k_vbp=_per_band(values, "k_vbp_hz_per_v"),
+        preset=preset, control_range=(low, high), tail_current=_per_band(values, "tail_current_a"),
+        pump_ratio=pump_ratio, pump2_ratio=_number(values, "pump2_ratio"), r_vbp=_per_band(values, "r_vbp_ohm"),
+        vbp_pole=_per_band(values, "vbp_pole_hz"), c1=_number(values, "c1_f"),
+        bias_start=_number(values, "bias_start_s"),
+        leakage=_number(values, "leakage_a", positive=False) if "leakage_a" in values else 0.0,
+        reset_pulse=_number(values, "reset_pulse_s", positive=False) if "reset_pulse_s" in values else 0.0,
+        pump_mismatch=_number(values, "pump_mismatch", positive=False) if "pump_mismatch" in values else 0.0)
+
+
+def load_parameters(path):
+    """Core parameters of one corner from a JSON file.
+
+    The file holds these keys:
+
+        source              where the numbers come from
+        f_ref_hz            reference frequency
+        band_frequency_hz   ring frequency at the preset, one value a band, rising
+        k_vco_hz_per_v      ring gain on vctrl with vbp following, per band or one value
+        k_vbp_hz_per_v      ring gain on vbp with vctrl held, per band or one value
+        preset_v            vctrl at the preset
+        control_range_v     [low, high], the usable control range
+        tail_current_a      replica tail current I_D, one value a band
+        pump_ratio          {"8": x, "10": x, "12": x}, main pump current over I_D
+        pump2_ratio         second pump current over I_D
+        r_vbp_ohm           resistance of the vbp node, per band or one value
+        vbp_pole_hz         pole of the vbp node, per band or one value
+        c1_f                loop capacitor
+        bias_start_s        time the start-up needs to build the bias from zero
+
+    and may add leakage_a, reset_pulse_s and pump_mismatch as the loop model
+    takes them. A missing, unknown or malformed key raises CoreError.
+    """
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise CoreError(f"cannot read {path}: {error}") from error
+    try:
+        values = json.loads(text)
+    except json.JSONDecodeError as error:
+        raise CoreError(f"{path} is not valid JSON: {error}") from error
+    return parameters_from_dict(values)
+
+
+# CONTROLS
+
+@dataclass(frozen=True)
+class Controls:
+    pd_core: bool = False
+    bypass_core: bool = False
+    startup_en: bool = False
+    preset: bool = True
+    pfd_en: bool = False
+    div_rst: bool = True
+    therm: int = 0
+    ratio_sel: int = 2
+
+
+class _RecordingLoop(SampledLoop):
+    """The sampled loop with every divided-clock edge kept in loop time.
+
+    The loop's own look-ahead runs on plain SampledLoop copies, so only real
+    edges are recorded here.
+    """
+
+    def __init__(self, *args, **kwargs):
+        self.edges = []
+        super().__init__(*args, **kwargs)
+
+    def _divided_edge(self, enabled):
+        self.edges.append(self._time)
+        super()._divided_edge(enabled)
+
+    def limit_speed(self, highest):
+        # The main pump stops at the fast end of the usable control range.
+        if -self.vctrl_offset > highest:
+            self._speed = highest
+            self._publish()
+
+
+# CORE
+
+class AnalogCore:
+    """Bias, ring, divider and loop of the core in reference cycles.
+
+    Times are seconds from the first call. Each cycle() covers one reference
+    period from the rising edge that the controls follow, and pause() covers a
+    stretch with no reference edges. phase_ok comes out one cycle after the
+    reference edge that it judges, as the pfd's retiming flip-flop gives it.
+
+    The main pump is taken to stop at the fast end of the usable control range.
+    Past its slow end the ring loses its swing and the self-biased loop falls
+    into its zero-current state, so the bias collapses until a BIAS period with
+    the start-up enabled rebuilds it, as it does in power-down and bypass.
+    """
+
+    def __init__(self, parameters):
+        if not isinstance(parameters, CoreParameters):
+            raise CoreError("parameters must be CoreParameters")
+        self.p = parameters
+        self.time = 0.0
+        self.bias_ok = False
+        self.violations = []
+        self._startup = 0.0
+        self._controls = Controls()
+        self._band = 0
+        self._ratio = 12
+        self._speed = 0.0              # V, vctrl below the preset
+        self._ring_cycles = 0.0        # ring cycles since the last divided edge
+        self._divider_running = False
+        self._window = 0
+        self._sampled = True
+        self._loop = None
+
+    @classmethod
+    def from_file(cls, path):
+        return cls(load_parameters(path))
+
+    # Ring
+
+    def ring_running(self):
+        return self.bias_ok and not self._controls.pd_core
+
+    def ring_frequency(self):
+        """Ring frequency (Hz) outside the closed loop, from the band and the held vctrl."""
+        return self.p.band_frequency[self._band] + self.p.k_vco[self._band] * self._speed
+
+    def target(self):
+        return self._ratio * self.p.f_ref
+
+    def loop_state(self):
+        """(phase error in s, relative frequency error) of the closed loop, or None while it is open."""
+        if self._loop is None:
+            return None
+        return self._loop.phase_error, self._loop.frequency_error
+
+    # Cycles
+
+    def cycle(self, controls):
+        """(divided-clock rising edges as offsets in [0, T_ref), phase_ok) for one reference cycle."""
+        self._apply(controls)
+        edges = self._advance(self.p.period, reference_edge=True)
+        ok = self._sampled
+        self._sampled = self._sample()
+        self._window += 1
+        return edges, ok
+
+    def pause(self, duration):
+        """Divided-clock edges (offsets) while the reference stops for duration seconds."""
+        if isinstance(duration, bool) or not isinstance(duration, (int, float)) or not 0 < duration < math.inf:
+            raise CoreError("a pause must last a positive time")
+        return self._advance(float(duration), reference_edge=False)
+
+    def _sample(self):
+        # The lock sampler flags a wide UP or DN pulse. With the PFD held off
+        # there are no pulses, and with no divided clock UP stays high.
+        if not self._controls.pfd_en:
+            return True
+        if self._loop is None:
+            return False
+        error = self._errors.get(self._window)
+        return error is None or abs(error) < LOCK_WINDOW
+
+    def _apply(self, controls):
+        previous = self._controls
+        self._controls = controls
+        band = bin(controls.therm & 0x7F).count("1")
+        if controls.therm & 0x7F != (1 << band) - 1:
+            self.violations.append(f"{self.time * 1e6:.3f} us: therm {controls.therm:07b} is not a thermometer code")
+        if controls.ratio_sel not in RATIOS:
+            self.violations.append(f"{self.time * 1e6:.3f} us: ratio_sel {controls.ratio_sel} is not a ratio")
+        self._band = band
+        self._ratio = RATIOS.get(controls.ratio_sel, 12)
+
+        # Bias
+        if controls.pd_core or controls.bypass_core:
+            self.bias_ok = False
+            self._startup = 0.0
+        elif not self.bias_ok:
+            self._startup = self._startup + self.p.period if controls.startup_en else 0.0
+            self.bias_ok = self._startup >= self.p.bias_start * (1 - 1e-9)
+
+        # Divider
+        released = previous.div_rst and not controls.div_rst
+        if released and not self.bias_ok:
+            self.violations.append(f"{self.time * 1e6:.3f} us: divider released with the bias collapsed")
+        if controls.div_rst or not self.ring_running():
+            self._divider_running = False
+            self._ring_cycles = 0.0
+        elif released:
+            self._divider_running = True
+            self._ring_cycles = 0.0
+
+        # Preset and loop
+        if controls.preset:
+            self._speed = 0.0
+        closing = controls.pfd_en and self._divider_running and self.ring_running()
+        if not closing:
+            if self._loop is not None:
+                self._speed = self._loop_speed()
+            self._loop = None
+        elif self._loop is None:
+            self._open_loop()
+
+    def _open_loop(self, origin=None, now=None):
+        # The divider's next edge lies N ring cycles on from its last, and the
+        # enabled PFD pairs it with the next reference edge, the loop's edge 0.
+        if origin is None:
+            origin, window = self.time + self.p.period, self._window + 1
+        else:
+            window = self._window
+        frequency = self.ring_frequency()
+        now = self.time if now is None else now
+        error = (self._ratio - self._ring_cycles) / frequency - (origin - now)
+        parameters = self.p.loop(self._band, self._ratio)
+        self._loop = _RecordingLoop(parameters, phase_error=error, frequency_error=frequency / self.target() - 1)
+        self._loop_origin = origin
+        self._loop_window = window
+        self._loop_steps = 0
+        self._loop_covered = -math.inf
+        self._loop_taken = 0
+        self._loop_speed0 = -self._loop.vctrl_offset - self._speed
+        self._errors = {}
+
+    def _loop_speed(self):
+        return -self._loop.vctrl_offset - self._loop_speed0
+
+    def _advance(self, length, reference_edge):
+        start = self.time
+        end = start + length
+        if self._loop is not None and reference_edge:
+            edges = self._advance_loop(start, end)
+        elif self._loop is not None:
+            edges = self._pause_loop(start, end)
+        elif self._divider_running and self.ring_running():
+            edges = self._advance_free(start, end)
+        else:
+            edges = []
+        self.time = end
+        return [edge - start for edge in edges]
+
+    def _advance_free(self, start, end):
+        frequency = self.ring_frequency()
+        edges = []
+        time = start + (self._ratio - self._ring_cycles) / frequency
+        while time < end:
+            edges.append(time)
+            time += self._ratio / frequency
+        self._ring_cycles = self._ratio - (time - end) * frequency
+        return edges
+
+    def _advance_loop(self, start, end):
+        loop = self._loop
+        try:
+            while self._loop is not None and self._loop_covered < end - 1e-15:
+                error = loop.step()
+                self._errors[self._loop_window + self._loop_steps] = error
+                self._loop_steps += 1
+                self._loop_covered = self._loop_origin + self._loop_steps * self.p.period
+                self._check_range()
+        except ModelError:
+            self._collapse()
+
+        edges = []
+        for local in loop.edges[self._loop_taken:]:
+            absolute = local + self._loop_origin
+            if absolute >= end:
+                break
+            edges.append(max(absolute, start))
+            self._loop_taken += 1
+        return edges
+
+    def _pause_loop(self, start, end, step=20e-12):
+        """The closed loop with the reference stopped: the first divided edge sets DN, and DN stays on."""
+        loop = self._loop
+        parameters = loop.p
+        band = self._band
+        frequency = self.target() * (1 + loop.frequency_error)
+        speed = self._loop_speed()
+        kick = frequency - self.p.band_frequency[band] - self.p.k_vco[band] * speed
+        last = loop.edges[-1] + self._loop_origin if loop.edges else start
+        cycles = min(max((start - last) * frequency, 0.0), self._ratio * (1 - 1e-9))
+        self._loop = None
+
+        slope = (parameters.leakage - parameters.i_pump * (1 + parameters.pump_mismatch / 2)) / parameters.c1
+        kick_target = -parameters.k_vbp * parameters.i_pump2 * parameters.r_vbp
+        decay = step * 2 * math.pi * parameters.vbp_pole_hz
+        slow_end = self.p.preset - self.p.control_range[1]
+        edges = []
+        down = False
+        time = start
+        while time < end:
+            frequency = self.p.band_frequency[band] + self.p.k_vco[band] * speed + kick
+            if frequency <= 0 or speed < slow_end:
+                self._collapse()
+                return edges
+            cycles += frequency * step
+            if cycles >= self._ratio:
+                cycles -= self._ratio
+                edges.append(time)
+                down = True
+            speed += (slope if down else parameters.leakage / parameters.c1) * step
+            kick += ((kick_target if down else 0.0) - kick) * min(decay, 1.0)
+            time += step
+
+        # The returning reference edge ends DN and pairs with the next divided edge.
+        self._speed = speed
+        self._ring_cycles = cycles
+        self._open_loop(origin=end, now=end)
+        return edges
+
+    def _check_range(self):
+        low, high = self.p.control_range
+        speed = self._loop_speed()
+        if speed < self.p.preset - high:
+            self._collapse()
+        else:
+            self._loop.limit_speed(self.p.preset - low + self._loop_speed0)
+
+    def _collapse(self):
+        self.bias_ok = False
+        self._startup = 0.0
+        self._divider_running = False
+        self._ring_cycles = 0.0
+        self._speed = 0.0
+        self._loop = None

@@ -1,0 +1,238 @@
+import json
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from model.core import AnalogCore, Controls, CoreError, load_parameters, parameters_from_dict  # noqa: E402
+
+CASES = ROOT / "tests" / "cases" / "logic"
+PERIOD = 20e-9
+BIAS = Controls(startup_en=True, preset=True, div_rst=True, therm=0b0111111, ratio_sel=2)
+SEARCH = Controls(preset=True, div_rst=False, therm=0b0111111, ratio_sel=2)
+CLOSE = Controls(preset=False, div_rst=True, therm=0b0111111, ratio_sel=2)
+CLOSED = Controls(preset=False, div_rst=False, pfd_en=True, therm=0b0111111, ratio_sel=2)
+
+
+def typical():
+    return json.loads((CASES / "typical.json").read_text())
+
+
+def core(**changes):
+    values = typical()
+    values.update(changes)
+    return AnalogCore(parameters_from_dict(values))
+
+
+def band6_at(frequency):
+    """The typical part with every band scaled so that band 6 runs at frequency."""
+    bands = typical()["band_frequency_hz"]
+    return core(band_frequency_hz=[band * frequency / bands[6] for band in bands])
+
+
+def run(part, controls, cycles):
+    return [part.cycle(controls) for _ in range(cycles)]
+
+
+def biased(part):
+    run(part, BIAS, 32)
+    assert part.bias_ok
+    return part
+
+
+# DIVIDED CLOCK IN SEARCH
+
+def test_ring_five_percent_fast_counts_33_in_a_trial():
+    # 630 MHz / 12 gives an edge every 19.048 ns from release; the window of
+    # cycles 4 to 35 holds edges 5 to 37.
+    part = biased(band6_at(1.05 * 600e6))
+    cycles = run(part, SEARCH, 36)
+    first = cycles[0][0][0]
+    assert first == pytest.approx(12 / 630e6, rel=1e-9)
+    window = sum(len(edges) for edges, _ in cycles[4:36])
+    assert window == 33
+
+
+@pytest.mark.parametrize("frequency, expected", [(606e6, 32), (630e6, 33), (570e6, 31), (310e6, 16)])
+def test_trial_count_follows_frequency(frequency, expected):
+    part = biased(band6_at(frequency))
+    cycles = run(part, SEARCH, 36)
+    edges = [index * PERIOD + offset for index, (found, _) in enumerate(cycles) for offset in found]
+    inside = [time for time in edges if 4 * PERIOD <= time < 36 * PERIOD]
+    step = 12 / frequency
+    assert len(inside) == math.floor(36 * PERIOD / step) - math.ceil(4 * PERIOD / step) + 1 == expected
+
+
+def test_ratio_sets_the_division():
+    part = biased(band6_at(606e6))
+    counts = {}
+    for code, ratio in ((0, 8), (1, 10), (2, 12)):
+        part.cycle(Controls(preset=True, div_rst=True, therm=0b0111111, ratio_sel=code))
+        controls = Controls(preset=True, div_rst=False, therm=0b0111111, ratio_sel=code)
+        counts[ratio] = sum(len(edges) for edges, _ in run(part, controls, 32))
+    assert counts == {8: 48, 10: 38, 12: 32}
+
+
+def test_divider_held_in_reset_gives_no_edges():
+    part = biased(core())
+    held = Controls(preset=True, div_rst=True, therm=0b0111111)
+    assert all(not edges for edges, _ in run(part, held, 50))
+
+
+# BIAS
+
+def test_bias_collapses_in_power_down_and_returns_only_after_bias():
+    part = biased(core())
+    part.cycle(Controls(pd_core=True, therm=0b0111111))
+    assert not part.bias_ok
+
+    # No start-up: the ring stays dead and a release is a violation
+    run(part, Controls(preset=True, div_rst=True, therm=0b0111111), 40)
+    assert not part.bias_ok
+    assert all(not edges for edges, _ in run(part, SEARCH, 40))
+    assert any("bias collapsed" in violation for violation in part.violations)
+
+    # 0.5 us of start-up is 25 cycles, and an interrupted start-up begins again
+    run(part, BIAS, 24)
+    assert not part.bias_ok
+    part.cycle(Controls(preset=True, div_rst=True, therm=0b0111111))
+    run(part, BIAS, 24)
+    assert not part.bias_ok
+    part.cycle(BIAS)
+    assert part.bias_ok
+
+
+def test_bypass_collapses_the_bias():
+    part = biased(core())
+    part.cycle(Controls(pd_core=True, bypass_core=True, therm=0b0111111))
+    assert not part.bias_ok
+
+
+# CLOSED LOOP
+
+def close(part, cycles):
+    run(part, SEARCH, 36)
+    part.cycle(CLOSE)
+    return run(part, CLOSED, cycles)
+
+
+@pytest.mark.parametrize("frequency, sign", [(630e6, -1), (570e6, 1)])
+def test_first_error_sign_follows_the_ring(frequency, sign):
+    # A fast ring's divided edge leads the reference, so its error is negative
+    part = biased(band6_at(frequency))
+    close(part, 1)
+    error, frequency_error = part.loop_state()
+    assert math.copysign(1, error) == sign
+    # and its first pump pulse moves the ring toward 600 MHz
+    assert math.copysign(1, frequency_error - (frequency / 600e6 - 1)) == sign
+
+
+def test_loop_locks_and_phase_ok_follows_the_error():
+    part = biased(core())
+    cycles = close(part, 300)
+    flags = [ok for _, ok in cycles]
+    assert not all(flags[2:40])
+    assert all(flags[150:])
+    error, frequency_error = part.loop_state()
+    assert abs(error) < 20e-12 and abs(frequency_error) < 1e-4
+    assert all(len(edges) == 1 for edges, _ in cycles[150:])
+
+
+def test_leaky_part_holds_frequency_out_of_phase():
+    part = biased(AnalogCore(load_parameters(CASES / "leaky_vctrl.json")))
+    cycles = close(part, 400)
+    error, _ = part.loop_state()
+    assert -1.5e-9 < error < -0.5e-9
+    assert not any(ok for _, ok in cycles[100:])
+    assert all(len(edges) == 1 for edges, _ in cycles[300:])
+
+
+def test_slow_part_rails_and_never_locks():
+    part = biased(AnalogCore(load_parameters(CASES / "bands_all_slow.json")))
+    part.cycle(Controls(startup_en=True, preset=True, div_rst=True, therm=0b1111111, ratio_sel=2))
+    controls = [Controls(preset=True, div_rst=False, therm=0b1111111), Controls(preset=False, therm=0b1111111),
+                Controls(preset=False, div_rst=False, pfd_en=True, therm=0b1111111)]
+    run(part, controls[0], 10)
+    part.cycle(controls[1])
+    cycles = run(part, controls[2], 400)
+    assert not any(ok for _, ok in cycles[10:])
+    _, frequency_error = part.loop_state()
+    # 343 MHz plus 0.1 V at 2 GHz/V is 543 MHz at most
+    assert frequency_error < 543 / 600 - 1 + 0.01
+
+
+# PAUSED REFERENCE
+
+@pytest.mark.parametrize("pause, survives", [(0.3e-6, True), (2e-6, False)])
+def test_pause_slows_the_ring_and_a_long_one_collapses_the_bias(pause, survives):
+    part = biased(core())
+    close(part, 300)
+    edges = part.pause(pause)
+    gaps = [later - earlier for earlier, later in zip(edges, edges[1:])]
+    assert len(gaps) >= 5
+    assert all(later > earlier for earlier, later in zip(gaps, gaps[1:]))
+    assert part.bias_ok == survives
+
+
+def test_pause_rejects_a_bad_length():
+    part = core()
+    for length in (0.0, -1e-6, math.inf, "1e-6"):
+        with pytest.raises(CoreError):
+            part.pause(length)
+
+
+def test_controls_that_are_no_thermometer_code_are_recorded():
+    part = core()
+    part.cycle(Controls(therm=0b0000101))
+    assert any("thermometer" in violation for violation in part.violations)
+
+
+# PARAMETER FILE
+
+def test_typical_file_loads():
+    parameters = load_parameters(CASES / "typical.json")
+    assert parameters.band_frequency[6] == 622e6
+    assert parameters.pump_ratio[8] == pytest.approx(parameters.pump_ratio[12] * 12 / 8, rel=1e-4)
+    assert parameters.loop(6, 12).i_pump == pytest.approx(645e-6 / 110, rel=1e-3)
+
+
+def test_missing_file_raises(tmp_path):
+    with pytest.raises(CoreError):
+        load_parameters(tmp_path / "none.json")
+
+
+def test_garbled_file_raises(tmp_path):
+    path = tmp_path / "garbled.json"
+    path.write_text((CASES / "typical.json").read_text()[:-40])
+    with pytest.raises(CoreError):
+        load_parameters(path)
+
+
+@pytest.mark.parametrize("change", [
+    {"band_frequency_hz": [233e6, 298e6]},
+    {"band_frequency_hz": [686e6, 622e6, 558e6, 493e6, 429e6, 364e6, 298e6, 233e6]},
+    {"k_vco_hz_per_v": "4 GHz/V"},
+    {"preset_v": 0.9},
+    {"control_range_v": [0.534]},
+    {"pump_ratio": {"8": 0.0136, "12": 0.0091}},
+    {"c1_f": -40e-12},
+    {"bias_start_s": float("nan")},
+    {"source": ""},
+    {"kit": "nokit"},
+])
+def test_bad_parameters_raise(change):
+    values = typical()
+    values.update(change)
+    with pytest.raises(CoreError):
+        parameters_from_dict(values)
+
+
+def test_missing_parameter_raises():
+    values = typical()
+    del values["r_vbp_ohm"]
+    with pytest.raises(CoreError):
+        parameters_from_dict(values)
