@@ -86,6 +86,81 @@ covering part is not built yet stand in ``signoff/pending`` under that part.
      - costs margin
      - The bias starts within 0.5 us.
      - Own row ``bias_start``: from all nodes at zero to vbn within 1% (62 ns at tt).
+   * - R13
+     - A ten-cycle transistor run started from the settling run's vctrl measures the hand-off: a ring
+       0.5% off its fit drifts 89 to 257 ps in four cycles, so a good loop reads 180 ps of phase error.
+     - blocks the specification
+     - phase_error_ps from the settling run's settled mean. The ten cycles run twice from one start, with
+       and without the step, and their difference is the step response.
+     - ``loop`` bench at tt, ss and ff: settle_us and phase_error_ps from the settling run,
+       count_errors and correction_sign (own rows) and model_error_pct from the two transistor runs.
+   * - R14
+     - Equal slices give band steps of 28% at the bottom and 10% at the top, and a top band of 636 MHz
+       at ss on the schematic falls to 286 to 509 MHz once drawn.
+     - blocks the specification
+     - Seven geometric thermometer slices (12 units, then 2, 4, 4, 6, 6, 8 and 8), floorplan wire loads
+       on the ring, top band at 800 MHz or more at ss, divider checked at the top band's highest
+       frequency.
+     - ``blocks`` bench at tt, ss and ff (range_low, range_high, band_overlap, band_reach, the top band
+       printed as range_high_mhz, the divider at 1.25 times it). The refit from the extracted ring
+       waits for the layout (pending ``layout``).
+   * - R15
+     - f_n = 0.75 MHz slows settling to about 2.97 us against 3 us, and 10% pump mismatch with a 600 ps
+       reset pulse raises the static phase error to 105 ps.
+     - blocks the specification
+     - Refit to f_n of about 0.85 MHz and zeta of about 1.2. UP/DN mismatch at most 5% at the locked point.
+     - ``blocks`` bench: the model's bandwidth and peaking at N = 8 and 12, the pump mismatch at the
+       locked point (own row ``pump_mismatch``). ``loop`` bench: settle_us and phase_error_ps.
+   * - R16
+     - The bias amplifier stops tracking near 0.65 V, so the band picked cold needs the range above that
+       ceiling when hot (-56% at ff).
+     - blocks the specification
+     - A second amplifier stage, so that vbn no longer depends on the input's common mode.
+     - Own rows ``band_hold`` and ``band_reach`` on the ``blocks`` bench at tt, ss and ff.
+   * - R17
+     - CI had no CPU total and reached about 250 CPU-minutes before phases, layout, logic and flow.
+     - blocks the specification
+     - A CPU table of about 180 CPU-minutes, the two-run loop, faults aimed at short benches.
+     - Each bench prints its CPU time a corner (blocks_cpu_min, loop_cpu_min). The totals are in the
+       README.
+   * - R18
+     - The loop resistor took a volt on vbp as a volt on vctrl. K_vbp is 1.5 to 1.7 GHz/V against a K_VCO
+       of 4.0 GHz/V, so zeta was about 0.47, not 1.17.
+     - blocks the specification
+     - Measure K_vbp, take R = I2 r_vbp K_vbp / (K_VCO I_pump), raise y, keep the kick where K_vbp holds.
+     - ``blocks`` bench: K_vbp of the bands used at N = 8 and 12 at every corner, fed to the model.
+   * - R19
+     - Power-down leaves the eight phase buffers on (9.3 mA at tt, 13.7 mA at ff).
+     - blocks the specification
+     - Footers from NOR(pd, bypass), outputs held, no static path through the bypass select, and a
+       power-down current row.
+     - Comes with the phase buffer's rework before the layout (pending ``power_down``).
+   * - R20
+     - The start-up takes 810 ns at ss, 1.14 V, -40 °C, past the 0.5 us row and the end of BIAS.
+     - blocks the specification
+     - A start-up that works until vbn is sensed high, run at both temperature ends of each corner.
+     - Own row ``bias_start``: the blocks bench runs the start-up at -40 °C and 105 °C at the corner's
+       process and supply and prints the worst. Also run at the crossings (``doc/crossings.md``).
+   * - R21
+     - The mismatch bench charged each sample's frequency shift to every stage, and the phase buffer is
+       the real risk (13.8 ps of worst spacing in 8 samples).
+     - blocks the specification
+     - Sigma about each sample's own mean, and the matching work aimed at the phase buffer.
+     - Comes with the phase buffer's rework before the layout (pending ``stage_sigma``,
+       ``buffer_sigma`` and ``phases_bench``).
+   * - R22
+     - ph0 leads ref_clk by about 157 ps at the pins, which phase_error_ps at the PFD inputs never saw.
+     - blocks the specification
+     - A delay in the reference path matched to the divider's clock-to-output. phase_error_ps from the
+       ref_clk pin to ph0 at its buffer output.
+     - ``loop`` bench: the path skew measured edge by edge in the transistor run is added to the
+       settling run's offset in phase_error_ps at tt, ss and ff.
+   * - R23
+     - With reset state 101 the divider's first edge comes two ring cycles early at N = 12.
+     - costs margin
+     - Reset state 100. Pumps benched at N = 10. Divider benched at 1.25 times the top band.
+     - ``blocks`` bench: divider_power_up (own row) at 1.25 times range_high_mhz with the first edge
+       checked at N = 8, 10 and 12, and the pump sweeps at N = 8, 10 and 12.
    * - A1
      - A band chosen at -40 °C need not reach its target at 105 °C. SEARCH can leave the target 12% from
        the preset and a band need reach only 15%, so little is left for drift.

@@ -1,42 +1,53 @@
-import numpy as np
+import resource
 
-from pll.bias import bias_node, bias_start
-from pll.common import F_REF, corner_from_environment, log, parallel, print_figures, run_folder
+from pll.bias import bias_start
+from pll.common import F_REF, corner_from_environment, log, print_figures, run_folder
 from pll.divider import divider_check
+from pll.model_rows import core_parameters, dynamics_figures, jitter_figures, lock_time, measure_loops
 from pll.pfd import pfd_check
-from pll.plan import loop_constants, oscillator_plan, plan_figures
+from pll.plan import oscillator_plan, plan_figures, ring_constants
+from pll.pump import pump_check
 from pll.ring import band_hold
+
+JITTER_CORNERS = ("ss",)
+
+
+def cpu_minutes():
+    used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    return sum(usage.ru_utime + usage.ru_stime for usage in used) / 60
 
 
 def blocks(arguments):
     corner = corner_from_environment(arguments.corner)
     folder = run_folder(corner, "blocks")
+
+    # Bands and their usable control range
     plan = oscillator_plan(corner, folder)
     figures, band, margin = plan_figures(plan)
     print_figures(figures)
+    more = ring_constants(plan, band)
 
-    # Currents that follow the band
-    more = {}
-    for number in range(8):
-        pump = plan["pumps"][(number, 12)]
-        v_preset = plan["preset"]
-        more[f"id_b{number}_ua"] = np.interp(v_preset, pump["vctrl"], pump["tail"]) * 1e6
-        more[f"pump_up_b{number}_ua"] = np.interp(v_preset, pump["vctrl"], pump["up"]) * 1e6
-        more[f"pump_dn_b{number}_ua"] = np.interp(v_preset, pump["vctrl"], pump["dn"]) * 1e6
-        eight = plan["pumps"][(number, 8)]
-        more[f"pump_up_n8_b{number}_ua"] = np.interp(v_preset, eight["vctrl"], eight["up"]) * 1e6
-        more[f"pump_dn_n8_b{number}_ua"] = np.interp(v_preset, eight["vctrl"], eight["dn"]) * 1e6
-    ratios = [more[f"pump_up_b{number}_ua"] / more[f"id_b{number}_ua"] for number in range(8)]
-    more["pump_band_spread_pct"] = 100 * (max(ratios) / min(ratios) - 1)
-    nodes = parallel(lambda number: bias_node(corner, folder, number, plan["preset"]), [(number,) for number in range(8)])
-    for number, node in enumerate(nodes):
-        more[f"vbp_kohm_b{number}"] = node["r_vbp"] / 1e3
-        more[f"pump2_up_b{number}_ua"] = node["i2_up"] * 1e6
-        more[f"vbp_offset_b{number}_mv"] = node["offset"] * 1e3
-    more |= loop_constants(plan, nodes[band], band)
-    more["bias_start_us"] = bias_start(corner, folder, band) * 1e6
-    more |= band_hold(corner, folder)
+    # Pumps, bias node and PFD on the bands the search keeps
+    pump = pump_check(corner, folder, plan, band, 12 * F_REF)
+    more |= pump
+    more["pump_band_spread_pct"] = max(pump[f"pump_follows_band_n{ratio}_pct"] for ratio in (8, 10, 12))
     more |= pfd_check(corner, folder)
-    more |= divider_check(corner, folder)
+    loops, constants = measure_loops(corner, folder, plan, more["pfd_reset_pulse_ps"] * 1e-12)
+    more |= constants
+    more["vbp_pole_mhz"] = min(constants[f"vbp_pole_n{ratio}_mhz"] for ratio in (8, 10, 12))
+
+    # Model rows
+    more |= dynamics_figures(loops)
+    more |= bias_start(corner, folder, band)
+    more |= lock_time(folder, core_parameters(corner, plan, loops, more["bias_start_us"] * 1e-6))
+    if corner.name in JITTER_CORNERS:
+        more |= jitter_figures(corner, folder, loops[12])
+
+    # Temperature hold and divider
+    more |= band_hold(corner, folder)
+    more |= divider_check(corner, folder, figures["range_high_mhz"])
+
+    more["blocks_cpu_min"] = cpu_minutes()
     print_figures(more)
-    log(f"blocks at {corner.name}: band {band} holds {F_REF * 12 / 1e6:.0f} MHz, preset {100 * margin:+.1f}% off")
+    log(f"blocks at {corner.name}: band {band} holds {F_REF * 12 / 1e6:.0f} MHz, preset {100 * margin:+.1f}% off, "
+        f"{more['blocks_cpu_min']:.1f} CPU-minutes")

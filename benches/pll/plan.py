@@ -45,24 +45,17 @@ def plan_figures(plan, ratio=12):
     return figures, band, margin
 
 
-def loop_constants(plan, node, band, ratio=12, stages=4):
-    """C_B, g_m and I_D of the band that holds the target, and the loop's f_n and zeta refitted from them.
+def ring_constants(plan, band, stages=4):
+    """K_VCO, I_D, g_m and C_B of a band at the preset.
 
-    Two secants of the ring sweep give K_VCO at the preset. The symmetric load gives g_m = 2 I_D / V_ov
-    with V_ov = omega / K_VCO, and the ring gives C_B = pi g_m / (n omega).
+    Two secants of the ring sweep give K_VCO. The symmetric load gives g_m = 2 I_D / V_ov with
+    V_ov = omega / K_VCO, and the ring gives C_B = pi g_m / (n omega).
     """
     sweep = plan["sweeps"][band]
     (v_low, f_high), (v_preset, f_preset), (v_high, f_low) = ((row["vctrl"], row["f"]) for row in sweep)
     k_vco = 0.5 * ((f_high - f_preset) / (v_preset - v_low) + (f_preset - f_low) / (v_high - v_preset))
-    pump = plan["pumps"][(band, ratio)]
-    tail = float(np.interp(v_preset, pump["vctrl"], pump["tail"]))
-    i_pump = float(np.interp(v_preset, pump["vctrl"], 0.5 * (pump["up"] + pump["dn"])))
+    tail = sweep[1]["i_ring"] / stages
     overdrive = f_preset / k_vco
     g_m = 2 * tail / overdrive
     c_b = np.pi * g_m / (stages * 2 * np.pi * f_preset)
-    resistance = node["i2_up"] * node["r_vbp"] / i_pump
-    omega_n = np.sqrt(i_pump * k_vco / (ratio * C1))
-    return {"kvco_mhz_per_v": k_vco / 1e6, "id_ua": tail * 1e6, "gm_ms": g_m * 1e3, "cb_ff": c_b * 1e15,
-            "pump_ua": i_pump * 1e6, "x_ratio": i_pump / tail, "y_ratio": node["i2_up"] / tail,
-            "r_equivalent_kohm": resistance / 1e3, "loop_fn_mhz": omega_n / (2 * np.pi) / 1e6,
-            "loop_zeta": resistance * C1 * omega_n / 2}
+    return {"kvco_preset_ghz_per_v": k_vco / 1e9, "id_preset_ua": tail * 1e6, "gm_ms": g_m * 1e3, "cb_ff": c_b * 1e15}

@@ -1,0 +1,155 @@
+import json
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+import bands
+
+from pll.bias import bias_node
+from pll.common import BANDS, F_REF, ROOT, BenchError, log, parallel
+from pll.pump import locked_voltage, pump_at
+from pll.ring import k_vbp, ring_sweep
+
+sys.path.insert(0, str(ROOT))
+from model.loop import LoopParameters, ModelError, bandwidth_peaking, damping, natural_frequency  # noqa: E402
+
+RATIOS = (8, 10, 12)
+C1 = 40e-12
+GAIN_STEP = 0.015
+
+
+def local_gain(rows):
+    """K_VCO (Hz/V, positive when the ring slows as vctrl rises) and the frequency at the midpoint of two sweep rows."""
+    if len(rows) != 2 or any(row.get("f") is None for row in rows):
+        raise BenchError("the gain sweep needs two oscillating points")
+    (v_low, f_low), (v_high, f_high) = ((row["vctrl"], row["f"]) for row in rows)
+    if v_high <= v_low:
+        raise BenchError("the gain sweep's points must rise in vctrl")
+    gain = (f_low - f_high) / (v_high - v_low)
+    if gain <= 0:
+        raise BenchError(f"the ring does not slow as vctrl rises ({gain / 1e9:.2f} GHz/V)")
+    return gain, 0.5 * (f_low + f_high)
+
+
+def lock_point(rows, target):
+    """vctrl at which the line through two sweep rows reaches the target."""
+    gain, middle = local_gain(rows)
+    v_middle = 0.5 * (rows[0]["vctrl"] + rows[1]["vctrl"])
+    return v_middle + (middle - target) / gain
+
+
+def operating_point(corner, folder, plan, ratio):
+    """Band the search keeps at N, its locked vctrl and the ring's local gains there."""
+    target = ratio * F_REF
+    band, _ = bands.pick_band(plan["spans"], plan["presets"], target)
+    v_guess = locked_voltage(plan["sweeps"][band], target)
+    rows = ring_sweep(corner, folder, band, [v_guess - GAIN_STEP, v_guess + GAIN_STEP], tag=f"_gain_n{ratio}")
+    v_lock = lock_point(rows, target)
+    k_vco, _ = local_gain(rows)
+    return {"band": band, "v_lock": v_lock, "k_vco": k_vco}
+
+
+def loop_parameters(point, pump, node, gain_vbp, ratio, reset_pulse=0.0):
+    """Loop constants at one ratio from the block figures measured at its operating point."""
+    i_pump = 0.5 * (pump["up"] + pump["dn"])
+    try:
+        return LoopParameters(ratio=ratio, k_vco=point["k_vco"], k_vbp=gain_vbp, i_pump=i_pump,
+                              i_pump2=0.5 * (node["i2_up"] + node["i2_dn"]), r_vbp=node["r_vbp"],
+                              vbp_pole_hz=node["vbp_pole"], c1=C1, f_ref=F_REF, reset_pulse=reset_pulse,
+                              pump_mismatch=(pump["dn"] - pump["up"]) / i_pump)
+    except ModelError as error:
+        raise BenchError(f"loop constants at N = {ratio}: {error}") from None
+
+
+def measure_loops(corner, folder, plan, reset_pulse):
+    """Loop constants at N = 8, 10 and 12, each on the band the search keeps and at its locked vctrl."""
+    points = {ratio: operating_point(corner, folder, plan, ratio) for ratio in RATIOS}
+    gains = parallel(lambda ratio: k_vbp(corner, folder, points[ratio]["band"], points[ratio]["v_lock"]),
+                     [(ratio,) for ratio in RATIOS])
+    nodes = parallel(lambda ratio: bias_node(corner, folder, points[ratio]["band"], points[ratio]["v_lock"]),
+                     [(ratio,) for ratio in RATIOS])
+    loops, figures = {}, {}
+    for ratio, gain, node in zip(RATIOS, gains, nodes):
+        point = points[ratio]
+        pump = pump_at(corner, folder, point["v_lock"], bands=[point["band"]], ratios=[ratio])[(point["band"], ratio)]
+        parameters = loop_parameters(point, pump, node, gain["k_vbp_hz_per_v"], ratio, reset_pulse)
+        loops[ratio] = {"parameters": parameters, "point": point, "pump": pump, "node": node}
+        figures |= {f"band_n{ratio}": point["band"], f"lock_vctrl_n{ratio}_v": point["v_lock"],
+                    f"kvco_n{ratio}_ghz_per_v": point["k_vco"] / 1e9, f"kvbp_n{ratio}_ghz_per_v": parameters.k_vbp / 1e9,
+                    f"id_n{ratio}_ua": pump["tail"] * 1e6, f"pump_n{ratio}_ua": parameters.i_pump * 1e6,
+                    f"pump2_n{ratio}_ua": parameters.i_pump2 * 1e6, f"r_vbp_n{ratio}_ohm": parameters.r_vbp,
+                    f"vbp_pole_n{ratio}_mhz": parameters.vbp_pole_hz / 1e6,
+                    f"fn_n{ratio}_mhz": natural_frequency(parameters) / 1e6, f"zeta_n{ratio}": damping(parameters)}
+    return loops, figures
+
+
+def dynamics_figures(loops):
+    """Closed-loop bandwidth and peaking of the reference-rate sampled model at each ratio."""
+    figures = {}
+    for ratio, loop in loops.items():
+        try:
+            bandwidth, peaking = bandwidth_peaking(loop["parameters"])
+        except ModelError as error:
+            raise BenchError(f"the model at N = {ratio}: {error}") from None
+        figures[f"bandwidth_n{ratio}_mhz"] = bandwidth / 1e6
+        figures[f"peaking_n{ratio}_db"] = peaking
+    return figures
+
+
+def core_parameters(corner, plan, loops, bias_start_s):
+    """The analog core's parameters for the logic bench's model, in model/core.py's format."""
+    presets = [plan["presets"][band] for band in range(BANDS)]
+    gains = []
+    for band in range(BANDS):
+        (v_low, f_high), _, (v_high, f_low) = ((row["vctrl"], row["f"]) for row in plan["sweeps"][band])
+        gains.append((f_high - f_low) / (v_high - v_low))
+    tails = [plan["sweeps"][band][1]["i_ring"] / 4 for band in range(BANDS)]
+    reference = loops[12]
+    vbp_share = reference["parameters"].k_vbp / reference["point"]["k_vco"]
+    x = {str(ratio): loop["parameters"].i_pump / loop["pump"]["tail"] for ratio, loop in loops.items()}
+    y = reference["parameters"].i_pump2 / reference["pump"]["tail"]
+    low = max(plan["usable"][band][0] for band in range(BANDS))
+    high = min(plan["usable"][band][1] for band in range(BANDS))
+    return {"source": f"blocks bench at {corner.name} ({corner.process}, {corner.vdd} V, {corner.temp} C), schematic",
+            "f_ref_hz": F_REF, "band_frequency_hz": presets, "k_vco_hz_per_v": gains,
+            "k_vbp_hz_per_v": [gain * vbp_share for gain in gains], "preset_v": plan["preset"],
+            "control_range_v": [low, high], "tail_current_a": tails, "pump_ratio": x, "pump2_ratio": y,
+            "r_vbp_ohm": reference["parameters"].r_vbp, "vbp_pole_hz": reference["parameters"].vbp_pole_hz,
+            "c1_f": C1, "bias_start_s": bias_start_s, "reset_pulse_s": reference["parameters"].reset_pulse,
+            "pump_mismatch": reference["parameters"].pump_mismatch}
+
+
+def lock_time(folder, parameters, minutes=10):
+    """Reset release to lock flag, worst of N = 8, 10 and 12, from the RTL run against the model in Icarus."""
+    path = folder / "core_parameters.json"
+    path.write_text(json.dumps(parameters, indent=1))
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder / "logic"))
+    try:
+        done = subprocess.run([sys.executable, str(ROOT / "benches/logic_bench.py"), "lock-time", "--parameters", str(path)],
+                              cwd=ROOT, capture_output=True, text=True, timeout=minutes * 60, env=environment)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"the lock-time run passed {minutes} minutes") from None
+    (folder / "lock_time.log").write_text(done.stdout + done.stderr)
+    figures = {name: float(value) for name, value in re.findall(r"^(lock_time\w*_us) = ([0-9.eE+-]+)$", done.stdout, re.M)}
+    if done.returncode != 0 or "lock_time_us" not in figures:
+        raise BenchError(f"the lock-time run failed (see {folder / 'lock_time.log'})")
+    log("lock time from the RTL against the model: " + ", ".join(f"{name} {value:.2f}" for name, value in figures.items()))
+    return figures
+
+
+def jitter_figures(corner, folder, loop):
+    """Integrated jitter at 600 MHz from the measured noise sources, each shaped by the model's loop."""
+    from pll.noise import noise_sources
+
+    point = loop["point"]
+    result = noise_sources(corner, folder, point["band"], point["v_lock"], loop["parameters"])
+    figures = {"jitter_ps": result["jitter_s"] * 1e12, "ring_l_1mhz_dbc": result["ring_l_1mhz_dbc"],
+               "isf_gamma_rms": result["gamma_rms"], "isf_gamma_dc": result["gamma_dc"],
+               "noise_cpu_min": result["cpu_s"] / 60}
+    for name, seconds in result["jitter_by_source_s"].items():
+        if name != "total":
+            figures["jitter_" + re.sub(r"\W+", "_", name) + "_ps"] = seconds * 1e12
+    return figures
