@@ -30,7 +30,6 @@ def blocks(arguments):
     # Pumps, bias node and PFD on the bands the search keeps
     pump = pump_check(corner, folder, plan, band, 12 * F_REF)
     more |= pump
-    more["pump_band_spread_pct"] = max(pump[f"pump_follows_band_n{ratio}_pct"] for ratio in (8, 10, 12))
     more |= pfd_check(corner, folder)
     loops, constants = measure_loops(corner, folder, plan, more["pfd_reset_pulse_ps"] * 1e-12)
     more |= constants
