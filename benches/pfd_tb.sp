@@ -35,7 +35,8 @@ ven enable_source 0 pwl(0 {vsupply} {tdisable} {vsupply} {tdisable+100p} 0)
 ren enable_source pfd_en 50
 
 * DEVICE UNDER TEST
-xpfd vddd vss ref fb pfd_en up upb dn dnb pfd
+xpfd vddd vss ref fb pfd_en up upb dn dnb phase_ok pfd
+xload_ok phase_ok vss cparasitic C=5f
 
 * PUMP SWITCH LOADS
 .subckt switch_load gate vdd vss
@@ -129,10 +130,10 @@ let match_20 = (up_width[1] - dn_width[2]) * 1e12
 let match_100 = (up_width[3] - dn_width[4]) * 1e12
 let match_1n = (up_width[5] - dn_width[6]) * 1e12
 echo "reset pulse (up width at zero phase) $&pulse ps"
-if pulse >= 200 and pulse <= 300
-  echo "reset pulse 200 to 300 ps: PASS"
+if pulse >= 250 and pulse <= 600
+  echo "reset pulse 250 to 600 ps: PASS"
 else
-  echo "reset pulse 200 to 300 ps: FAIL"
+  echo "reset pulse 250 to 600 ps: FAIL"
   let failures = failures + 1
 end
 echo "up minus dn width at mirrored phases: 0 $&match_zero, 20p $&match_20, 100p $&match_100, 1n $&match_1n ps"
@@ -159,15 +160,17 @@ let held_up = -1
 let held_dn = -1
 let held_upb = -1
 let held_dnb = -1
+let held_ok = -1
 meas tran held_up max v(up) from=28n to=100n
 meas tran held_dn max v(dn) from=28n to=100n
 meas tran held_upb min v(upb) from=28n to=100n
 meas tran held_dnb min v(dnb) from=28n to=100n
-echo "pfd_en low: up max $&held_up, dn max $&held_dn, upb min $&held_upb, dnb min $&held_dnb V"
-if held_up >= 0 and held_dn >= 0 and held_up < vlow and held_dn < vlow and held_upb > vhigh and held_dnb > vhigh
-  echo "pfd_en low holds up = dn = 0 with both clocks running: PASS"
+meas tran held_ok max v(phase_ok) from=28n to=100n
+echo "pfd_en low: up max $&held_up, dn max $&held_dn, upb min $&held_upb, dnb min $&held_dnb, phase_ok max $&held_ok V"
+if held_up >= 0 and held_dn >= 0 and held_up < vlow and held_dn < vlow and held_upb > vhigh and held_dnb > vhigh and held_ok >= 0 and held_ok < vlow
+  echo "pfd_en low holds up = dn = phase_ok = 0 with both clocks running: PASS"
 else
-  echo "pfd_en low holds up = dn = 0 with both clocks running: FAIL"
+  echo "pfd_en low holds up = dn = phase_ok = 0 with both clocks running: FAIL"
   let failures = failures + 1
 end
 

@@ -24,7 +24,9 @@ Vload vload 0 {supply}
 Vss vss 0 0
 Vr1 r1 0 {supply*r1}
 Vr0 r0 0 {supply*r0}
-Vrst rst 0 PWL(0 {supply} 2n {supply} 2.1n 0)
+* Release in the clock's low phase, three quarters of a period after the fourth rising edge
+.param trelease={0.3n+3.75/freq}
+Vrst rst 0 PWL(0 {supply} {trelease-20p} {supply} {trelease+20p} 0)
 
 * PHASE BUFFER OUTPUT
 Vclk clk_source 0 PULSE(0 {supply} 0.3n 40p 40p {0.5/freq-40p} {1/freq})
@@ -48,7 +50,7 @@ Cwire out 0 20f
 .param ic_eval3=0 ic_latch1=0 ic_latch2=0 ic_latch3=0 ic_latch4=0 ic_mid1=0 ic_mid3=0
 .param ic_n1=0 ic_n2=0 ic_n3=0 ic_not_q1=0 ic_not_q2=0 ic_not_q3=0 ic_q1=0 ic_q2=0
 .param ic_q3=0 ic_reset_rail=0 ic_toggle_f=0 ic_toggle_n=0 ic_toggle_p=0 ic_toggle_q=0
-.param ic_toggle_y=0 ic_out=0
+.param ic_toggle_y=0 ic_rst_n=0 ic_out=0
 .ic v(xdut.clkb)={ic_clkb} v(xdut.copy_q2)={ic_copy_q2} v(xdut.count_clk)={ic_count_clk}
 .ic v(xdut.count_foot)={ic_count_foot} v(xdut.eval1)={ic_eval1} v(xdut.eval2)={ic_eval2}
 .ic v(xdut.eval3)={ic_eval3} v(xdut.latch1)={ic_latch1} v(xdut.latch2)={ic_latch2}
@@ -58,12 +60,12 @@ Cwire out 0 20f
 .ic v(xdut.q1)={ic_q1} v(xdut.q2)={ic_q2} v(xdut.q3)={ic_q3}
 .ic v(xdut.reset_rail)={ic_reset_rail} v(xdut.toggle_f)={ic_toggle_f}
 .ic v(xdut.toggle_n)={ic_toggle_n} v(xdut.toggle_p)={ic_toggle_p}
-.ic v(xdut.toggle_q)={ic_toggle_q} v(xdut.toggle_y)={ic_toggle_y} v(out)={ic_out}
+.ic v(xdut.toggle_q)={ic_toggle_q} v(xdut.toggle_y)={ic_toggle_y} v(xdut.rst_n)={ic_rst_n} v(out)={ic_out}
 
 .option method=trap
 
 .control
-set nodes = ( clkb copy_q2 count_clk count_foot eval1 eval2 eval3 latch1 latch2 latch3 latch4 mid1 mid3 n1 n2 n3 not_q1 not_q2 not_q3 q1 q2 q3 reset_rail toggle_f toggle_n toggle_p toggle_q toggle_y out )
+set nodes = ( clkb copy_q2 count_clk count_foot eval1 eval2 eval3 latch1 latch2 latch3 latch4 mid1 mid3 n1 n2 n3 not_q1 not_q2 not_q3 q1 q2 q3 reset_rail rst_n toggle_f toggle_n toggle_p toggle_q toggle_y out )
 let vdd = supply
 let half = vdd/2
 let failures = 0
@@ -81,19 +83,24 @@ let going = 0
 let trial = 0
 let ok = 0
 let divide = 0
+let release = 0
+let settled = 0
+let cycles = 0
 
 * Power-up states come from one fixed seed, so every run draws the same list.
 setseed 4711
 let nstate = 8
 
 * RATIO CASES
-set freqs = ( 400e6 500e6 600e6 )
+* 1.25 times the top band's highest frequency (1350, 932 and 1920 MHz)
+set freqs = ( 1.6875e9 1.6875e9 1.6875e9 )
 set cname = tt
 if corner eq 1
+  set freqs = ( 1.165e9 1.165e9 1.165e9 )
   set cname = ss
 end
 if corner eq 2
-  set freqs = ( 1.6e9 1.6e9 1.6e9 )
+  set freqs = ( 2.4e9 2.4e9 2.4e9 )
   set cname = ff
 end
 set ratios = ( 8 10 12 )
@@ -118,14 +125,16 @@ while index le 3
     reset
     let period = 1/$f
     let step = period/50
-    let stop = 2.5n + 11.3*$n*period
+    let release = 0.3n + 3.75*period
+    let stop = release + 11.3*$n*period
     tran $&step $&stop uic
 
     * output held during reset
     let hold_low = 0
     let hold_high = 0
-    meas tran hold_low min v(out) from=0.5n to=2.1n
-    meas tran hold_high max v(out) from=0.5n to=2.1n
+    let settled = release/2
+    meas tran hold_low min v(out) from=$&settled to=$&release
+    meas tran hold_high max v(out) from=$&settled to=$&release
     let held = (hold_low gt 0.9*vdd) or (hold_high lt 0.1*vdd)
 
     * eleven rising edges after release give ten periods
@@ -137,7 +146,7 @@ while index le 3
     let worst = 0
     while edge le 11
       let t = -1
-      meas tran t when v(out)=$&half rise=$&edge from=2.1n
+      meas tran t when v(out)=$&half rise=$&edge from=$&release
       if t lt 0
         let bad = 1
       else
@@ -155,6 +164,8 @@ while index le 3
     end
     let last = previous
     let ratio = (last - first)*$f/10
+    * The first edge follows the N-th clock rise after release by less than a period
+    let cycles = (first - release)*$f + 0.75
     let clock_edge = -1
     meas tran clock_edge when v(clk)=$&half rise=last to=$&first
     let delay = first - clock_edge
@@ -168,10 +179,10 @@ while index le 3
     if first gt latest
       let latest = first
     end
-    if (bad eq 0) and (worst lt 0.02) and (held eq 1)
-      echo "PASS $cname f=$f N=$n state=$&state ratio=$&ratio first_edge=$&first clk_to_out=$&delay power=$&power"
+    if (bad eq 0) and (worst lt 0.02) and (held eq 1) and (cycles gt $n) and (cycles lt $n + 1)
+      echo "PASS $cname f=$f N=$n state=$&state ratio=$&ratio first_edge_cycles=$&cycles clk_to_out=$&delay power=$&power"
     else
-      echo "FAIL $cname f=$f N=$n state=$&state ratio=$&ratio worst_period_error=$&worst held=$&held"
+      echo "FAIL $cname f=$f N=$n state=$&state ratio=$&ratio worst_period_error=$&worst held=$&held first_edge_cycles=$&cycles"
       let failures = failures + 1
     end
     let state = state + 1
@@ -191,7 +202,7 @@ end
 echo "ratio cases $&cases failures $&failures"
 
 * TOP FREQUENCY
-* Raise the clock in 400 MHz steps at N = 10 and 12 and keep the last frequency
+* Raise the clock in 400 MHz steps from 1.6 GHz at N = 10 and 12 and keep the last frequency
 * at which both runs count right.
 let top = 0
 let clock = 1.6e9
@@ -217,12 +228,13 @@ while (going eq 1) and (clock le 8e9)
     reset
     let period = 1/clock
     let step = period/50
-    let stop = 2.5n + 7*divide*period
+    let release = 0.3n + 3.75*period
+    let stop = release + 7*divide*period
     tran $&step $&stop uic
     let t1 = -1
     let t6 = -1
-    meas tran t1 when v(out)=$&half rise=1 from=2.1n
-    meas tran t6 when v(out)=$&half rise=6 from=2.1n
+    meas tran t1 when v(out)=$&half rise=1 from=$&release
+    meas tran t6 when v(out)=$&half rise=6 from=$&release
     if (t1 lt 0) or (t6 lt 0)
       let ok = 0
     else

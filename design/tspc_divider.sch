@@ -80,19 +80,19 @@ C {lab_pin.sym} 20 530 0 0 {name=l39 sig_type=std_logic lab=vddd}
 C {lab_pin.sym} -20 560 0 0 {name=l40 sig_type=std_logic lab=rst}
 C {lab_pin.sym} 20 590 0 0 {name=l41 sig_type=std_logic lab=reset_rail}
 C {lab_pin.sym} 20 560 0 0 {name=l42 sig_type=std_logic lab=vddd}
-T {header for M4, M27 and M33, wide to keep M4 fast} -20 605 0 0 0.15 0.15 {}
+T {header for M4, wide to keep it fast} -20 605 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 560 0 0 {name=M11 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 530 0 0 {name=l43 sig_type=std_logic lab=toggle_y}
 C {lab_pin.sym} 280 560 0 0 {name=l44 sig_type=std_logic lab=rst}
 C {lab_pin.sym} 320 590 0 0 {name=l45 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 320 560 0 0 {name=l46 sig_type=std_logic lab=vss}
 T {only holds toggle_y, M10 is off} 280 605 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 560 0 0 {name=M12 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 530 0 0 {name=l47 sig_type=std_logic lab=eval1}
-C {lab_pin.sym} 580 560 0 0 {name=l48 sig_type=std_logic lab=rst}
-C {lab_pin.sym} 620 590 0 0 {name=l49 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 620 560 0 0 {name=l50 sig_type=std_logic lab=vss}
-T {only holds eval1, M10 is off} 580 605 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 560 0 0 {name=M12 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 530 0 0 {name=l47 sig_type=std_logic lab=vddd}
+C {lab_pin.sym} 580 560 0 0 {name=l48 sig_type=std_logic lab=rst_n}
+C {lab_pin.sym} 620 590 0 0 {name=l49 sig_type=std_logic lab=q1}
+C {lab_pin.sym} 620 560 0 0 {name=l50 sig_type=std_logic lab=vddd}
+T {only holds q1 high, M38 and M39 are off} 580 605 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 560 0 0 {name=M13 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 530 0 0 {name=l51 sig_type=std_logic lab=q2}
 C {lab_pin.sym} 880 560 0 0 {name=l52 sig_type=std_logic lab=rst}
@@ -100,11 +100,15 @@ C {lab_pin.sym} 920 590 0 0 {name=l53 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 920 560 0 0 {name=l54 sig_type=std_logic lab=vss}
 T {only holds q2, stage 3 is off} 880 605 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 560 0 0 {name=M14 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 530 0 0 {name=l55 sig_type=std_logic lab=eval3}
+C {lab_pin.sym} 1220 530 0 0 {name=l55 sig_type=std_logic lab=q3}
 C {lab_pin.sym} 1180 560 0 0 {name=l56 sig_type=std_logic lab=rst}
 C {lab_pin.sym} 1220 590 0 0 {name=l57 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1220 560 0 0 {name=l58 sig_type=std_logic lab=vss}
-T {only holds eval3, M10 is off} 1180 605 0 0 0.15 0.15 {}
+T {only holds q3 low, M44 and M45 are off} 1180 605 0 0 0.15 0.15 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 1500 560 0 0 {name=x2 VDD=vddd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} 1460 560 0 0 {name=l205 sig_type=std_logic lab=rst}
+C {lab_pin.sym} 1540 560 2 0 {name=l206 sig_type=std_logic lab=rst_n}
+T {kit cell, gate of M12 only} 1460 590 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 920 0 0 {name=M15 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 890 0 0 {name=l59 sig_type=std_logic lab=vddd}
 C {lab_pin.sym} -20 920 0 0 {name=l60 sig_type=std_logic lab=q1}
@@ -178,7 +182,7 @@ C {lab_pin.sym} 1520 1150 0 0 {name=l105 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1520 1120 0 0 {name=l106 sig_type=std_logic lab=vss}
 T {small load on out} 1480 1165 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1480 0 0 {name=M27 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1450 0 0 {name=l107 sig_type=std_logic lab=reset_rail}
+C {lab_pin.sym} 20 1450 0 0 {name=l107 sig_type=std_logic lab=vddd}
 C {lab_pin.sym} -20 1480 0 0 {name=l108 sig_type=std_logic lab=count_clk}
 C {lab_pin.sym} 20 1510 0 0 {name=l109 sig_type=std_logic lab=eval1}
 C {lab_pin.sym} 20 1480 0 0 {name=l110 sig_type=std_logic lab=vddd}
@@ -214,7 +218,7 @@ C {lab_pin.sym} 1520 1510 0 0 {name=l129 sig_type=std_logic lab=count_foot}
 C {lab_pin.sym} 1520 1480 0 0 {name=l130 sig_type=std_logic lab=vss}
 T {single device above the foot} 1480 1525 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1680 0 0 {name=M33 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1650 0 0 {name=l131 sig_type=std_logic lab=reset_rail}
+C {lab_pin.sym} 20 1650 0 0 {name=l131 sig_type=std_logic lab=vddd}
 C {lab_pin.sym} -20 1680 0 0 {name=l132 sig_type=std_logic lab=count_clk}
 C {lab_pin.sym} 20 1710 0 0 {name=l133 sig_type=std_logic lab=eval3}
 C {lab_pin.sym} 20 1680 0 0 {name=l134 sig_type=std_logic lab=vddd}
@@ -332,11 +336,12 @@ C {lab_pin.sym} 1200 3030 0 0 {name=l204 sig_type=std_logic lab=vss}
 T {to the block edge} 1180 3045 0 0 0.15 0.15 {}
 T {The counter is clocked by count_clk, the input latch node of the divide by 2. It stays low
 while rst is high, so the counter waits in its precharge phase and one device forces each stage.} 1900 0 0 0 0.2 0.2 {}
-T {rst loads q1 q2 q3 = 101, which leads into the cycle of every ratio. The divide by 6 has a two-state
-lockup (000 and 111) that only rst clears, so rst must be pulsed before the divider is used.} 1900 60 0 0 0.2 0.2 {}
-T {M10 cuts the precharge of every stage that rst pulls low, and M37 is one foot for all three counter
-stacks. Both are shared to keep the cell within 50 devices.} 1900 120 0 0 0.2 0.2 {}
-T {Keep the reset state at 101. It leaves every stack on M37 either off or tied to a node that rst holds low.
-With 100 the precharge of eval3 flows through M37 into M12, about 40 uA while rst is high at N = 12.} 1900 180 0 0 0.2 0.2 {}
+T {rst loads q1 q2 q3 = 100, from which the first rising edge of out follows N/2 count_clk cycles at every ratio,
+as in the steady cycle. The divide by 6 has a two-state lockup (000 and 111) that only rst clears, so rst must be pulsed
+before the divider is used.} 1900 60 0 0 0.2 0.2 {}
+T {While rst is high count_clk is low, so every precharge node is high and the shared foot M37 is off. M12, M13 and M14
+set the state on the output nodes alone, whose other devices are then off, so no reset current flows through M37.
+M10 cuts only the precharge of toggle_y, which M11 holds low to stop count_clk. Held in reset at N = 12, the cell
+draws 1 nA at tt and 2 nA at ss with the clock low.} 1900 150 0 0 0.2 0.2 {}
 T {r1 r0 = 00 holds q3 at 0 and divides by 4, 01 divides by 5, 10 by 6.
 out is the inverse of q2, and the latch M24 to M26 takes q2 back from out.} 1900 240 0 0 0.2 0.2 {}
