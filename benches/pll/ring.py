@@ -10,25 +10,27 @@ from pll.common import BenchError, F_REF, band_lines, deck_head, log, oscillator
 from pll.pump import pump_sweep
 
 
-def ring_sweep(corner, folder, band, voltages, tag=""):
-    """Frequency and swing of the ring at each vctrl, started from a state near its orbit.
+def ring_runs(corner, folder, band, points, name):
+    """Frequency, swing, current and mean vbp of the ring at each (vctrl, probe) point.
 
+    probe is a current drawn out of vbp (negative pushes into it), beside the real replica bias.
     A point where the ring gives fewer than three rising crossings after 10 ns reads as None.
     """
     vdd = corner.vdd
-    name = f"ring_band{band}{tag}"
-    lines = deck_head(f"ring sweep, band {band}", corner, folder) + supply_lines(vdd) + band_lines(vdd, band) + [
-        f"vset vset 0 {voltages[0]}", "rset vset vctrl 100", "cset vctrl 0 1p",
+    lines = deck_head(f"ring, band {band}", corner, folder) + supply_lines(vdd) + band_lines(vdd, band) + [
+        f"vset vset 0 {points[0][0]}", "rset vset vctrl 100", "cset vctrl 0 1p", f"iprobe vbp 0 {points[0][1]}",
         *oscillator_lines(vdd, buffers=False),
         f".ic v(p0)={vdd} v(p4)={vdd / 2} v(p1)={vdd} v(p5)={vdd / 2} v(p2)={vdd / 2} v(p6)={vdd} v(p3)={vdd / 2} v(p7)={vdd}",
         ".control", "set wr_singlescale", "set numdgt=12"]
-    for index, volts in enumerate(voltages):
-        lines += [f"alter vset = {volts}", "tran 10p 40n", f"wrdata {name}_{index}.txt v(p0) v(p4) i(vring)", "destroy all"]
+    for index, (volts, probe) in enumerate(points):
+        lines += [f"alter vset = {volts}", f"alter iprobe = {probe}", "tran 10p 40n",
+                  f"wrdata {name}_{index}.txt v(p0) v(p4) i(vring) v(vbp)", "destroy all"]
     lines += [".endc", ".end"]
     run_ngspice("\n".join(lines) + "\n", folder, name, 20)
     rows = []
-    for index, volts in enumerate(voltages):
-        waves = measure.read_wrdata(folder / f"{name}_{index}.txt", ["v(p0)", "v(p4)", "i(vring)"], single_scale=True)
+    for index, (volts, probe) in enumerate(points):
+        waves = measure.read_wrdata(folder / f"{name}_{index}.txt", ["v(p0)", "v(p4)", "i(vring)", "v(vbp)"],
+                                    single_scale=True)
         t, p0 = waves["v(p0)"]
         try:
             edges = measure.crossings(t, p0 - waves["v(p4)"][1], 0.0, "rise")
@@ -36,13 +38,20 @@ def ring_sweep(corner, folder, band, voltages, tag=""):
             edges = np.array([])
         edges = edges[edges > 10e-9][-4:]
         if edges.size < 3:
-            rows.append({"vctrl": volts, "f": None})
+            rows.append({"vctrl": volts, "probe": probe, "f": None})
             continue
         window = (t >= edges[0]) & (t <= edges[-1])
-        current = np.trapezoid(waves["i(vring)"][1][window], t[window]) / (edges[-1] - edges[0])
-        rows.append({"vctrl": volts, "f": measure.frequency(edges), "high": float(p0[window].max()),
-                     "low": float(p0[window].min()), "i_ring": -float(current)})
+        span = edges[-1] - edges[0]
+        current = np.trapezoid(waves["i(vring)"][1][window], t[window]) / span
+        vbp = np.trapezoid(waves["v(vbp)"][1][window], t[window]) / span
+        rows.append({"vctrl": volts, "probe": probe, "f": measure.frequency(edges), "high": float(p0[window].max()),
+                     "low": float(p0[window].min()), "i_ring": -float(current), "vbp": float(vbp)})
     return rows
+
+
+def ring_sweep(corner, folder, band, voltages, tag=""):
+    """Frequency and swing of the ring at each vctrl, started from a state near its orbit."""
+    return ring_runs(corner, folder, band, [(volts, 0.0) for volts in voltages], f"ring_band{band}{tag}")
 
 
 def walk_back(corner, folder, band, sweep, v_preset, step=0.025, tries=8):
@@ -93,3 +102,55 @@ def band_hold(corner, folder, target=12 * F_REF, extremes=(-40.0, 105.0)):
             f"{max(frequencies) / 1e6:.0f} MHz at {other:+.0f} C")
     return {"band_hold_margin_pct": min(margins.values()), "band_picked_cold": picked[extremes[0]],
             "band_picked_hot": picked[extremes[1]]}
+
+
+def vbp_gain(sink, source):
+    """K_vbp in Hz/V and the vbp excursion, from a run with the probe drawing current out of vbp and one pushing it in.
+
+    K_vbp is taken as -df/dvbp, so it is positive like K_VCO when the ring slows as vbp rises.
+    """
+    try:
+        f_sink, f_source = float(sink["f"]), float(source["f"])
+        vbp_sink, vbp_source = float(sink["vbp"]), float(source["vbp"])
+    except (KeyError, TypeError, ValueError):
+        raise BenchError("a vbp probe run gave no frequency or no vbp") from None
+    if not all(np.isfinite([f_sink, f_source, vbp_sink, vbp_source])) or min(f_sink, f_source) <= 0:
+        raise BenchError("a vbp probe run gave a frequency or vbp that is not a positive number")
+    excursion = vbp_source - vbp_sink
+    if excursion <= 0:
+        raise BenchError(f"vbp moved {1e3 * excursion:.2f} mV the wrong way under the probe")
+    return (f_sink - f_source) / excursion, excursion
+
+
+def k_vbp(corner, folder, band, vctrl, probe=20e-6):
+    """The ring's frequency per volt on vbp with vctrl held, from a probe current drawn out of and pushed into vbp."""
+    if probe <= 0:
+        raise BenchError("the vbp probe current must be positive")
+    # Runs in parallel may share a folder, so the deck is named by its point.
+    name = f"kvbp_band{band}_{1e3 * vctrl:.0f}mv"
+    sink, source = ring_runs(corner, folder, band, [(vctrl, probe), (vctrl, -probe)], name)
+    gain, excursion = vbp_gain(sink, source)
+    return {"k_vbp_hz_per_v": gain, "vbp_excursion_v": excursion, "vbp_low": sink["vbp"], "vbp_high": source["vbp"]}
+
+
+def control_points(low, high, points):
+    """Evenly spaced control voltages from the low end of a usable range to its high end."""
+    if points < 10:
+        raise BenchError(f"a tuning curve needs ten or more points, not {points}")
+    if not (np.isfinite(low) and np.isfinite(high)) or high <= low:
+        raise BenchError(f"the usable range {low} to {high} V is empty")
+    return [float(volts) for volts in np.linspace(low, high, points)]
+
+
+def tuning_curves(corner, folder, points=10, usable=None):
+    """Frequency against vctrl of every band across its usable range, from oscillator_plan unless given as {band: (low, high)}."""
+    if usable is None:
+        from pll.plan import oscillator_plan
+        usable = oscillator_plan(corner, folder)["usable"]
+    missing = [band for band in range(8) if band not in usable]
+    if missing:
+        raise BenchError(f"no usable range for band {missing[0]}")
+    voltages = {band: control_points(*usable[band], points) for band in range(8)}
+    sweeps = parallel(lambda band: ring_sweep(corner, folder, band, voltages[band], tag="_curve"),
+                      [(band,) for band in range(8)])
+    return {band: [(row["vctrl"], row["f"]) for row in sweep] for band, sweep in enumerate(sweeps)}
