@@ -9,13 +9,22 @@ Bias start-up from zero with startup_en high, then power-down, typical corner
 .include ../design/ring.spice
 
 * SUPPLIES AND CONTROLS
+* Band 7, the largest load on vbn and vbp.
 vdd vdda 0 pwl(0 0 1n 1.2)
-vb0 b0 0 pwl(0 0 1n 1.2)
-vb1 b1 0 pwl(0 0 1n 1.2)
-vb2 b2 0 0
-vb0n b0n 0 0
-vb1n b1n 0 0
-vb2n b2n 0 pwl(0 0 1n 1.2)
+vt0 t0 0 pwl(0 0 1n 1.2)
+vt1 t1 0 pwl(0 0 1n 1.2)
+vt2 t2 0 pwl(0 0 1n 1.2)
+vt3 t3 0 pwl(0 0 1n 1.2)
+vt4 t4 0 pwl(0 0 1n 1.2)
+vt5 t5 0 pwl(0 0 1n 1.2)
+vt6 t6 0 pwl(0 0 1n 1.2)
+vt0n t0n 0 0
+vt1n t1n 0 0
+vt2n t2n 0 0
+vt3n t3n 0 0
+vt4n t4n 0 0
+vt5n t5n 0 0
+vt6n t6n 0 0
 vstart startup_en 0 pwl(0 0 1n 1.2)
 vpd pd 0 pwl(0 0 420n 0 420.1n 1.2)
 vup up 0 0
@@ -30,8 +39,8 @@ rset vset vctrl 100
 cset vctrl 0 40p
 
 * DEVICE UNDER TEST
-xbias vdda 0 vctrl vbn vbp b0 b1 b2 b0n b1n b2n pd startup_en up upb dn dnb replica_bias
-xring vdda 0 vbn vbp b0 b1 b2 b0n b1n b2n p0 p1 p2 p3 p4 p5 p6 p7 ring
+xbias vdda 0 vctrl vbn vbp t0 t1 t2 t3 t4 t5 t6 t0n t1n t2n t3n t4n t5n t6n pd startup_en up upb dn dnb replica_bias
+xring vdda 0 vbn vbp t0 t1 t2 t3 t4 t5 t6 t0n t1n t2n t3n t4n t5n t6n p0 p1 p2 p3 p4 p5 p6 p7 ring
 xl0 p0 0 cparasitic c=10f
 xl1 p1 0 cparasitic c=10f
 xl2 p2 0 cparasitic c=10f

@@ -35,9 +35,9 @@ vhigh high 0 {vsupply}
 * Each filter carries an idle pump as its load on vctrl.
 vfilter vdda_filter 0 {vsupply}
 xlow vdda_filter vss vlow preset pd loop_filter
-xpumplow vdda vss 0 high 0 high vlow vbn 0 0 high high high 0 high 0 pumppd charge_pump
+xpumplow vdda vss 0 high 0 high vlow vbn high high high high 0 0 0 0 0 0 0 high high high high 0 pumppd charge_pump
 xhigh vdda_filter vss vhigh preset pd loop_filter
-xpumphigh vdda vss 0 high 0 high vhigh vbn 0 0 high high high 0 high 0 pumppd charge_pump
+xpumphigh vdda vss 0 high 0 high vhigh vbn high high high high 0 0 0 0 0 0 0 high high high high 0 pumppd charge_pump
 .ic v(vlow)=0 v(vhigh)={vsupply}
 
 * LEAKAGE
@@ -45,7 +45,7 @@ xpumphigh vdda vss 0 high 0 high vhigh vbn 0 0 high high high 0 high 0 pumppd ch
 vforce vleak 0 0.6
 vpresetoff presetoff 0 0
 xleak vdda vss vleak presetoff pd loop_filter
-xpumpleak vdda vss 0 high 0 high vleak vbn 0 0 high high high 0 high 0 pumppd charge_pump
+xpumpleak vdda vss 0 high 0 high vleak vbn high high high high 0 0 0 0 0 0 0 high high high high 0 pumppd charge_pump
 
 * POWER-DOWN
 * pd with the preset still asserted must leave no current in the preset path.
@@ -96,7 +96,7 @@ end
 
 * LEAKAGE AT 105 C
 option temp=105
-dc vforce 0.45 0.8 0.05
+dc vforce 0.3 0.95 0.05
 let leakage = i(vforce)
 print v(vleak) leakage
 let ioff = vecmax(abs(i(vfilteroff)))

@@ -54,19 +54,25 @@ def ring_sweep(corner, folder, band, voltages, tag=""):
     return ring_runs(corner, folder, band, [(volts, 0.0) for volts in voltages], f"ring_band{band}{tag}")
 
 
-def walk_back(corner, folder, band, sweep, v_preset, step=0.025, tries=8):
-    """The usable range ends where the ring stops, so an end that does not oscillate is walked towards the preset."""
+def walk_back(corner, folder, band, sweep, v_preset, resolution=0.01):
+    """The usable range ends where the ring stops, so an end that does not oscillate is bisected towards the preset.
+
+    The end kept is the last point found oscillating, within the resolution of where the ring stops.
+    """
     if sweep[1]["f"] is None:
         raise BenchError(f"band {band} does not oscillate at the preset ({v_preset:.3f} V)")
     sweep = list(sweep)
-    for end, direction in ((0, 1), (2, -1)):
-        count = 0
-        while sweep[end]["f"] is None:
+    for end in (0, 2):
+        alive, dead, count = sweep[1], sweep[end], 0
+        while dead["f"] is None and abs(dead["vctrl"] - alive["vctrl"]) > resolution:
             count += 1
-            volts = sweep[end]["vctrl"] + direction * step
-            if count > tries or (volts - v_preset) * direction > 0:
-                raise BenchError(f"band {band} stops between its preset and {sweep[end]['vctrl']:.3f} V")
-            sweep[end] = ring_sweep(corner, folder, band, [volts], tag=f"_end{end}_{count}")[0]
+            middle = ring_sweep(corner, folder, band, [0.5 * (alive["vctrl"] + dead["vctrl"])], tag=f"_end{end}_{count}")[0]
+            if middle["f"] is None:
+                dead = middle
+            else:
+                alive = middle
+        if dead["f"] is None:
+            sweep[end] = alive
     return sweep
 
 
