@@ -43,10 +43,10 @@ C {lab_pin.sym} -20 300 0 0 {name=l_MCL_G lab=presetb}
 C {lab_pin.sym} 20 330 0 1 {name=l_MCL_S lab=vss}
 C {lab_pin.sym} 20 300 0 1 {name=l_MCL_B lab=vss}
 T {holds MSW source low when off, which cuts its leakage} -60 360 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 520 300 0 0 {name=R1 model=rppd w=2u l=7u b=0 m=1 body=vss spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 520 300 0 0 {name=R1 model=rppd w=2u l=3u b=0 m=1 body=vss spiceprefix=X}
 C {lab_pin.sym} 520 270 0 1 {name=l_R1_P lab=vctrl}
 C {lab_pin.sym} 520 330 0 1 {name=l_R1_M lab=sink}
-T {about 0.94 kOhm, 0.48 mA at typical} 460 360 0 0 0.2 0.2 {}
+T {sets the preset overdrive, 0.57 V and 0.67 mA at typical, near the middle of the bands' usable range} 460 360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 300 0 0 {name=MEN w=4u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 270 0 1 {name=l_MEN_D lab=sink}
 C {lab_pin.sym} 1020 300 0 0 {name=l_MEN_G lab=preset}
