@@ -116,7 +116,7 @@ def start_time(corner, folder, band):
     lines = deck_head(f"bias start-up, band {band}", corner, folder) + supply_lines(vdd) + band_lines(vdd, band) + [
         f"vpreset preset 0 {vdd}", "xfilter vdda vss vctrl preset pd loop_filter",
         *oscillator_lines(vdd, startup=1, buffers=False),
-        ".tran 20p 0.6u uic", ".save v(vbn)",
+        ".tran 50p 0.6u uic", ".save v(vbn)",
         ".control", "run", "set wr_singlescale", "set numdgt=12", "wrdata start.txt v(vbn)", ".endc", ".end"]
     run_ngspice("\n".join(lines) + "\n", folder, "bias_start", 15)
     t, vbn = measure.read_wrdata(folder / "start.txt", ["vbn"], single_scale=True)["vbn"]

@@ -1,7 +1,7 @@
 import resource
 
-from pll.bias import bias_start
-from pll.common import F_REF, corner_from_environment, log, print_figures, run_folder
+from pll.bias import bias_node, bias_start
+from pll.common import F_REF, corner_from_environment, log, parallel, print_figures, run_folder, subfolder
 from pll.divider import divider_check
 from pll.model_rows import core_parameters, dynamics_figures, jitter_figures, lock_time, measure_loops
 from pll.pfd import pfd_check
@@ -33,11 +33,18 @@ def blocks(arguments):
     more |= pfd_check(corner, folder)
     loops, constants = measure_loops(corner, folder, plan, more["pfd_reset_pulse_ps"] * 1e-12)
     more |= constants
-    more["vbp_pole_mhz"] = min(constants[f"vbp_pole_n{ratio}_mhz"] for ratio in (8, 10, 12))
+    nodes = parallel(lambda number: bias_node(corner, subfolder(folder, f"node_b{number}"), number, plan["preset"]),
+                     [(number,) for number in range(8)])
+    for number, node in enumerate(nodes):
+        more[f"vbp_pole_b{number}_mhz"] = node["vbp_pole"] / 1e6
+        more[f"r_vbp_b{number}_ohm"] = node["r_vbp"]
+        more[f"vbp_offset_b{number}_mv"] = node["offset"] * 1e3
+        more[f"kick_dn_b{number}_mv"] = node["kick_dn"] * 1e3
+    more["vbp_pole_mhz"] = min(node["vbp_pole"] for node in nodes) / 1e6
 
     # Model rows
     more |= dynamics_figures(loops)
-    more |= bias_start(corner, folder, band)
+    more["bias_start_us"] = bias_start(corner, folder, band) * 1e6
     more |= lock_time(folder, core_parameters(corner, plan, loops, more["bias_start_us"] * 1e-6))
     if corner.name in JITTER_CORNERS:
         more |= jitter_figures(corner, folder, loops[12])

@@ -208,6 +208,13 @@ def run_folder(corner, bench):
     return folder
 
 
+def subfolder(folder, name):
+    """A folder of its own for a deck that writes files under fixed names, so that parallel runs keep apart."""
+    place = Path(folder) / name
+    place.mkdir(parents=True, exist_ok=True)
+    return place
+
+
 def print_figures(figures):
     for name, value in figures.items():
         print(f"{name} = {value:.6g}", flush=True)

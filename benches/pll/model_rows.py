@@ -9,7 +9,7 @@ import numpy as np
 import bands
 
 from pll.bias import bias_node
-from pll.common import BANDS, F_REF, ROOT, BenchError, log, parallel
+from pll.common import BANDS, F_REF, ROOT, BenchError, log, parallel, subfolder
 from pll.pump import locked_voltage, pump_at
 from pll.ring import k_vbp, ring_sweep
 
@@ -69,7 +69,7 @@ def measure_loops(corner, folder, plan, reset_pulse):
     points = {ratio: operating_point(corner, folder, plan, ratio) for ratio in RATIOS}
     gains = parallel(lambda ratio: k_vbp(corner, folder, points[ratio]["band"], points[ratio]["v_lock"]),
                      [(ratio,) for ratio in RATIOS])
-    nodes = parallel(lambda ratio: bias_node(corner, folder, points[ratio]["band"], points[ratio]["v_lock"]),
+    nodes = parallel(lambda ratio: bias_node(corner, subfolder(folder, f"node_n{ratio}"), points[ratio]["band"], points[ratio]["v_lock"]),
                      [(ratio,) for ratio in RATIOS])
     loops, figures = {}, {}
     for ratio, gain, node in zip(RATIOS, gains, nodes):
