@@ -23,7 +23,7 @@ def oscillator_plan(corner, folder):
         usable[band] = (max(r[0] for r in ranges), min(r[1] for r in ranges))
     sweeps = parallel(lambda band: ring_sweep(corner, folder, band, [usable[band][0], v_preset, usable[band][1]]),
                       [(band,) for band in range(8)])
-    sweeps = [walk_back(corner, folder, band, sweep, v_preset) for band, sweep in enumerate(sweeps)]
+    sweeps = parallel(lambda band, sweep: walk_back(corner, folder, band, sweep, v_preset), list(enumerate(sweeps)))
     usable = {band: (sweep[0]["vctrl"], sweep[2]["vctrl"]) for band, sweep in enumerate(sweeps)}
     frequencies = {band: [row["f"] for row in sweep] for band, sweep in enumerate(sweeps)}
     (folder / "plan.json").write_text(json.dumps({"corner": corner.name, "preset": v_preset, "usable": usable,

@@ -23,7 +23,7 @@ def ring_runs(corner, folder, band, points, name):
         f".ic v(p0)={vdd} v(p4)={vdd / 2} v(p1)={vdd} v(p5)={vdd / 2} v(p2)={vdd / 2} v(p6)={vdd} v(p3)={vdd / 2} v(p7)={vdd}",
         ".control", "set wr_singlescale", "set numdgt=12"]
     for index, (volts, probe) in enumerate(points):
-        lines += [f"alter vset = {volts}", f"alter iprobe = {probe}", "tran 10p 40n",
+        lines += [f"alter vset = {volts}", f"alter iprobe = {probe}", "tran 25p 40n",
                   f"wrdata {name}_{index}.txt v(p0) v(p4) i(vring) v(vbp)", "destroy all"]
     lines += [".endc", ".end"]
     run_ngspice("\n".join(lines) + "\n", folder, name, 20)
