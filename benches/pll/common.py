@@ -7,7 +7,6 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-import numpy as np
 
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -172,7 +171,7 @@ def oscillator_lines(vdd, up=0, dn=0, startup=0, buffers=True):
 
     Without buffers each phase carries the buffers' input capacitance instead (25 fF, from the phase_buffer bench).
     """
-    lines = [f"vpd pd 0 0", f"vstartup startup_en 0 {vdd * startup}",
+    lines = ["vpd pd 0 0", f"vstartup startup_en 0 {vdd * startup}",
              f"vup up 0 {vdd * up}", f"vupb upb 0 {vdd * (1 - up)}", f"vdn dn 0 {vdd * dn}", f"vdnb dnb 0 {vdd * (1 - dn)}",
              "vsel sel 0 0", "vbyp byp 0 0",
              f"xbias vdda vss vctrl vbn vbp {THERM} pd startup_en up upb dn dnb replica_bias",

@@ -1,81 +1,494 @@
+import json
+import math
+import resource
+import sys
+
 import numpy as np
 
 import measure
 
-from pll.common import BIAS_CYCLES, BenchError, CLOCK_TO_Q, FIRST_EDGE, F_REF, RATIO_CODES, RESET_CYCLES, SERIALIZER_LOAD, SETTLE_WINDOW, T_REF, cell_lines, corner_from_environment, header_lines, log, print_figures, pwl, run_folder, run_ngspice
-from pll.plan import oscillator_plan, plan_figures
+from pll.common import (F_REF, RATIO_CODES, SERIALIZER_LOAD, T_REF, THERM, BenchError, band_lines, corner_from_environment,
+                        echo_values, log, oscillator_lines, parallel, print_figures, pwl, run_folder, run_ngspice, supply_lines,
+                        therm_code)
+from pll.fit import ROOT, deck_head, fit, frequency, ring_start, ring_terms, stand_ins, start_angle, vbp_gain
+
+sys.path.insert(0, str(ROOT))
+from model.loop import LoopParameters, static_offset, step_response  # noqa: E402
+
+STEP = 0.5e-9
+START_ERROR = 2e-9
+BAND = 20e-12
+FINAL_CYCLES = 10
+
+# Settling run timing from t = 0, where the deck's operating point holds the preset
+T_CLOSE = 2e-9
+FIRST_REFERENCE = 5e-9
+STEP_AFTER_CLOSE = 3.5e-6
+AFTER_STEP = 0.8e-6
+
+# Transistor runs: ten reference cycles, the step on the sixth reference edge
+CYCLES = 10
+MOVED_EDGE = 5
 
 
-def loop_deck(corner, folder, behavioural, band, ratio, tstop, tstep):
+# MEASUREMENT
+
+def cycle_errors(times, errors, first_edge, period):
+    """{reference edge index: phase error}, counting whole periods from the reference edge at first_edge."""
+    times, errors = np.asarray(times, dtype=float), np.asarray(errors, dtype=float)
+    if times.ndim != 1 or times.shape != errors.shape or not times.size:
+        raise measure.MeasureError("edge times and phase errors must be equal, non-empty 1-D arrays")
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(errors))) or period <= 0:
+        raise measure.MeasureError("edge times and phase errors must be finite, with a positive period")
+    index = np.rint((times - first_edge) / period).astype(int)
+    if np.any(np.abs(times - first_edge - index * period) > period / 4) or np.unique(index).size != index.size:
+        raise measure.MeasureError("reference edges do not fall one a period")
+    return dict(zip(index.tolist(), errors.tolist()))
+
+
+def step_difference(with_step, without_step, first_moved):
+    """Indices from first_moved on and the phase error of the run with the step less that of the run without."""
+    common = sorted(index for index in with_step if index >= first_moved and index in without_step)
+    if not common or common[0] != first_moved:
+        raise measure.MeasureError(f"edge {first_moved}, the first moved one, is missing from a run")
+    if common != list(range(first_moved, common[-1] + 1)):
+        raise measure.MeasureError("a run lost an edge pair after the step")
+    return np.array(common), np.array([with_step[index] - without_step[index] for index in common])
+
+
+def count_errors(fb_edges, ph0_edges, ratio):
+    """Divided-clock periods that do not hold exactly ratio ph0 rising edges, over the periods ph0 covers."""
+    fb, ph0 = (np.asarray(edges, dtype=float) for edges in (fb_edges, ph0_edges))
+    for name, edges in (("fb", fb), ("ph0", ph0)):
+        if edges.ndim != 1 or edges.size < 2 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+            raise measure.MeasureError(f"{name} edges must be two or more finite, increasing times")
+    if ratio < 1:
+        raise measure.MeasureError("the ratio must be positive")
+    periods = [(a, b) for a, b in zip(fb[:-1], fb[1:]) if a >= ph0[0] and b <= ph0[-1]]
+    if not periods:
+        raise measure.MeasureError("no divided-clock period lies inside the ph0 record")
+    counts = [np.count_nonzero((ph0 > a) & (ph0 <= b)) for a, b in periods]
+    return sum(count != ratio for count in counts), len(counts)
+
+
+def correction_sign(differences, vctrl_difference, step):
+    """1 when the loop corrects a reference step the right way, else 0.
+
+    differences is the phase error (fb less ref) with the step less that without, from the first moved edge on.
+    A reference delayed by step first reads about -step, and the loop must then slow the ring, so vctrl rises
+    and the difference moves back towards zero.
+    """
+    differences = np.asarray(differences, dtype=float)
+    if differences.ndim != 1 or differences.size < 2 or not np.all(np.isfinite(differences)):
+        raise measure.MeasureError("the step difference needs two or more finite cycles")
+    if not math.isfinite(vctrl_difference) or not math.isfinite(step) or step == 0:
+        raise measure.MeasureError("vctrl difference and step must be finite, the step not zero")
+    if abs(differences[0] + step) > abs(step) / 2:
+        raise measure.MeasureError(f"the first moved edge reads {differences[0] * 1e12:.0f} ps, not about {-step * 1e12:.0f} ps")
+    phase_right = (differences[-1] - differences[0]) * step > 0
+    vctrl_right = vctrl_difference * step > 0
+    return int(phase_right and vctrl_right)
+
+
+def path_skew(ref_pin, ref_pfd, ph0, fb, divider_delay):
+    """Skew of each cycle: ref_clk pin to the PFD's reference input, less ph0 to the PFD's divided-clock input.
+
+    The ph0 edge that clocks a divided edge is the one nearest divider_delay before it.
+    """
+    ref_pin, ref_pfd, ph0, fb = (np.asarray(edges, dtype=float) for edges in (ref_pin, ref_pfd, ph0, fb))
+    for name, edges in (("ref_clk", ref_pin), ("reference", ref_pfd), ("ph0", ph0), ("fb", fb)):
+        if edges.ndim != 1 or edges.size < 2 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+            raise measure.MeasureError(f"{name} edges must be two or more finite, increasing times")
+    period = float(np.median(np.diff(ref_pfd)))
+    ring_period = float(np.median(np.diff(ph0)))
+    skews = []
+    for edge in ref_pfd:
+        before = ref_pin[ref_pin < edge]
+        near = fb[np.abs(fb - edge) < period / 2]
+        if not before.size or edge - before[-1] > period / 2 or not near.size:
+            continue
+        clocking = ph0[np.argmin(np.abs(near[0] - divider_delay - ph0))]
+        if abs(near[0] - clocking - divider_delay) > ring_period / 2:
+            continue
+        skews.append((edge - before[-1]) - (near[0] - clocking))
+    if not skews:
+        raise measure.MeasureError("no cycle holds a ref_clk, reference, ph0 and fb edge together")
+    return np.array(skews)
+
+
+def model_error_pct(simulated, model, step):
+    """Largest difference between the simulated and the model's step response, as a share of the step (%)."""
+    simulated, model = np.asarray(simulated, dtype=float), np.asarray(model, dtype=float)
+    if simulated.ndim != 1 or simulated.shape != model.shape or not simulated.size:
+        raise measure.MeasureError("the simulated and model responses must be equal, non-empty 1-D arrays")
+    if not (np.all(np.isfinite(simulated)) and np.all(np.isfinite(model))) or not math.isfinite(step) or step == 0:
+        raise measure.MeasureError("responses and step must be finite, the step not zero")
+    return float(100 * np.max(np.abs(simulated - model)) / abs(step))
+
+
+def ring_edges(t, x, y, ratio):
+    """Ring rising edges rebuilt from the divided oscillator's angle: one every 2 pi / ratio of angle."""
+    t, x, y = (np.asarray(values, dtype=float) for values in (t, x, y))
+    if not (t.shape == x.shape == y.shape) or t.size < 2:
+        raise measure.MeasureError("time and the oscillator's x and y must be equal arrays of two or more points")
+    cycles = ratio * np.unwrap(np.arctan2(y, x)) / (2 * np.pi)
+    if np.any(np.diff(cycles) <= 0) or np.any(np.diff(t) <= 0):
+        raise measure.MeasureError("the oscillator's angle must advance with time")
+    whole = np.arange(math.ceil(cycles[0]), math.floor(cycles[-1]) + 1)
+    return np.interp(whole, cycles, t)
+
+
+def locked_stretch(times, errors, band, cycles=FINAL_CYCLES):
+    """Time from which every phase error to the end stays within band of the mean of the last cycles."""
+    times, errors = np.asarray(times, dtype=float), np.asarray(errors, dtype=float)
+    if times.ndim != 1 or times.shape != errors.shape or times.size < cycles or cycles < 1:
+        raise measure.MeasureError(f"{times.size} cycles where {cycles} are needed")
+    final = np.mean(errors[-cycles:])
+    outside = np.nonzero(np.abs(errors - final) > band)[0]
+    if not outside.size:
+        return float(times[0])
+    return float(times[min(outside[-1] + 1, times.size - 1)])
+
+
+# REFERENCE
+
+def reference_source(vdd, edges, period=T_REF, edge=100e-12):
+    """A 50% reference with its rising crossings at the given times."""
+    points = [(0.0, 0.0)]
+    for time in edges:
+        points += [(time - edge / 2, 0.0), (time + edge / 2, vdd), (time + period / 2 - edge / 2, vdd),
+                   (time + period / 2 + edge / 2, 0.0)]
+    return "pwl(" + " ".join(f"{time:.6e} {level:g}" for time, level in points) + ")"
+
+
+def cpu_now():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+# SETTLING RUN
+
+def settling_run(corner, folder, behavioural, fitted, ratio, minutes):
     vdd = corner.vdd
-    t_release = FIRST_EDGE + RESET_CYCLES * T_REF + CLOCK_TO_Q
-    t_close = t_release + BIAS_CYCLES * T_REF
     r1, r0 = RATIO_CODES[ratio]
-    lines = [f"* sylvan-tick loop at {corner.name}, N = {ratio}, band {band}", *header_lines(corner, folder),
-             *cell_lines(folder, behavioural),
-             "* SUPPLIES AND REFERENCE",
-             f"vdda vdda 0 {vdd}", f"vddd vddd 0 {vdd}", "vss vss 0 0",
-             f"vref ref_source 0 pulse(0 {vdd} {FIRST_EDGE} 100p 100p {T_REF / 2 - 100e-12} {T_REF})",
-             "rref ref_source ref_clk 50",
-             "* SEQUENCER LINES: RESET, BIAS, then CLOSE with the band override",
-             "vpd pd 0 0", "vbypass bypass 0 0",
-             f"vstartup startup_en 0 {pwl([(0, 0), (t_release, 1), (t_close, 0)], vdd)}",
-             f"vpreset preset 0 {pwl([(0, 1), (t_close, 0)], vdd)}",
-             f"vpfd_en pfd_en 0 {pwl([(0, 0), (t_close, 1)], vdd)}",
-             f"vdiv_rst div_rst 0 {pwl([(0, 1), (t_close, 0)], vdd)}",
-             *(f"vb{bit} b{bit} 0 {vdd * (band >> bit & 1)}" for bit in range(3)),
-             f"vr1 r1 0 {vdd * r1}", f"vr0 r0 0 {vdd * r0}",
-             "xcore vdda vddd vss ref_clk pd bypass startup_en preset pfd_en div_rst b0 b1 b2 r1 r0",
-             "+ ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 fb sylvan_tick_core",
-             "* SERIALIZER LOADS",
-             *(f"xload{k} ph{k} vss cparasitic C={SERIALIZER_LOAD:.4g}" for k in range(8)),
-             ".option method=trap",
-             f".tran {tstep:.4g} {tstop:.6g} 0 {tstep:.4g}",
-             ".save v(xcore.refb) v(fb) v(ph0) v(xcore.vctrl) i(vdda) i(vddd)",
-             ".control", "run",
-             "set wr_singlescale", "set wr_vecnames", "set numdgt=15",
-             "wrdata loop.txt v(xcore.refb) v(fb) v(ph0) v(xcore.vctrl) i(vdda) i(vddd)",
-             ".endc", ".end"]
-    return "\n".join(lines) + "\n", t_close
+    tstep = 1 / (50 * ratio * F_REF)
+    t_step = T_CLOSE + STEP_AFTER_CLOSE
+    edges = FIRST_REFERENCE + T_REF * np.arange(int((t_step + AFTER_STEP) / T_REF) + 1)
+    edges = np.where(edges > t_step, edges + STEP, edges)
+    first_moved = float(edges[edges > t_step][0])
+    t_stop = first_moved + AFTER_STEP
+    angle = start_angle(FIRST_REFERENCE + START_ERROR, fitted["f_preset"], ratio)
+    terms = ring_terms(fitted)
+    ring = " ".join(f"{key}={value:.9g}" for key, value in terms.items())
+    lines = deck_head(f"sylvan-tick settling run, N = {ratio}, band {fitted['band']}, behavioural ring and divider fitted",
+                      corner, folder, "settle", behavioural) + [
+        *supply_lines(vdd), *band_lines(vdd, fitted["band"]), f"vr1 r1 0 {vdd * r1}", f"vr0 r0 0 {vdd * r0}",
+        "vpd pd 0 0", "vstartup startup_en 0 0",
+        f"vpreset preset 0 {pwl([(0, 1), (T_CLOSE, 0)], vdd)}", f"vpfd_en pfd_en 0 {pwl([(0, 0), (T_CLOSE, 1)], vdd)}",
+        f"vref ref_source 0 {reference_source(vdd, edges)}", "rref ref_source ref_clk 50",
+        "* TRANSISTOR BLOCKS",
+        "xref vddd vss ref_clk refb ref_buffer", "xrefn refn refb vddd vss sg13g2_inv_1",
+        "xpfd vddd vss refb fb pfd_en up upb dn dnb phase_ok pfd",
+        f"xpump vdda vss up upb dn dnb vctrl vbn {THERM} r1 r0 pd charge_pump",
+        "xfilter vdda vss vctrl preset pd loop_filter",
+        f"xbias vdda vss vctrl vbn vbp {THERM} pd startup_en up upb dn dnb replica_bias",
+        "* BEHAVIOURAL RING AND DIVIDER, FITTED AT THIS CORNER",
+        f"xring vdda vddd vss vbn vbp fb ring_divider {ring} ratio={ratio}",
+        f".ic v(xring.x)={math.cos(angle):.9f} v(xring.y)={math.sin(angle):.9f}",
+        ".option method=trap", f".tran {tstep:.4g} {t_stop:.6g} 0 {tstep:.4g}",
+        ".save v(ref_clk) v(refb) v(fb) v(vctrl) v(vbn) v(vbp) v(xring.x) v(xring.y)",
+        ".control", "run", "set wr_singlescale", "set wr_vecnames", "set numdgt=15",
+        "wrdata settle.txt v(ref_clk) v(refb) v(fb) v(vctrl) v(vbn) v(vbp) v(xring.x) v(xring.y)", ".endc", ".end"]
+    _, cpu = run_ngspice("\n".join(lines) + "\n", folder, "settle", minutes)
+
+    names = ["v(ref_clk)", "v(refb)", "v(fb)", "v(vctrl)", "v(vbn)", "v(vbp)", "v(xring.x)", "v(xring.y)"]
+    waves = measure.read_wrdata(folder / "settle.txt", names, single_scale=True)
+    t = waves["v(refb)"][0]
+    refb = measure.crossings(t, waves["v(refb)"][1], vdd / 2, "rise")
+    fb = measure.crossings(t, waves["v(fb)"][1], vdd / 2, "rise")
+    times, errors = measure.phase_errors(refb, fb)
+    settle, mean = measure.settle_time(times, errors, T_CLOSE, first_moved, BAND, cycles=FINAL_CYCLES)
+    before = times[times < first_moved][-FINAL_CYCLES:]
+    window = (t >= before[0]) & (t <= before[-1] + T_REF)
+    reference_delay = float(np.median(measure.edge_delays(edges[:20], refb)))
+
+    moved = cycle_errors(times[times > first_moved], errors[times > first_moved], first_moved + reference_delay, T_REF)
+    if 0 not in moved:
+        raise BenchError("the settling run lost the first edge pair after the step")
+    last = max(moved)
+    response = np.array([moved.get(index, np.nan) for index in range(last + 1)]) - mean
+    if not np.all(np.isfinite(response)):
+        raise BenchError("the settling run lost an edge pair after the step")
+
+    ring = ring_edges(t, waves["v(xring.x)"][1], waves["v(xring.y)"][1], ratio)
+    locked = T_CLOSE + settle
+    result = {"settle": settle, "offset": mean, "vctrl": float(np.mean(waves["v(vctrl)"][1][window])),
+              "vbn": float(np.mean(waves["v(vbn)"][1][window])), "vbp": float(np.mean(waves["v(vbp)"][1][window])),
+              "reference_delay": reference_delay, "response": response, "first_error": float(errors[0]),
+              "ring_edges": ring[(ring >= locked) & (ring <= first_moved)], "locked_from": locked, "locked_to": first_moved,
+              "cpu": cpu}
+    log(f"settling run: first phase error {errors[0] * 1e12:.0f} ps, settled {settle * 1e6:.3f} us after CLOSE, "
+        f"mean offset {mean * 1e12:.1f} ps at vctrl {result['vctrl']:.4f} V, reference buffer {reference_delay * 1e12:.0f} ps")
+    return result
 
 
-def loop_figures(folder, corner, t_close, t_end):
-    names = ["v(xcore.refb)", "v(fb)", "v(ph0)", "v(xcore.vctrl)", "i(vdda)", "i(vddd)"]
-    waves = dict(zip(["refb", "fb", "ph0", "vctrl", "idda", "iddd"],
-                     measure.read_wrdata(folder / "loop.txt", names, single_scale=True).values()))
-    half = corner.vdd / 2
-    ref_edges = measure.crossings(*waves["refb"], half, "rise")
-    fb_edges = measure.crossings(*waves["fb"], half, "rise")
-    times, errors = measure.phase_errors(ref_edges, fb_edges)
-    settle, mean = measure.settle_time(times, errors, t_close, t_end, 20e-12, cycles=10)
-    t0, t1 = t_end - 10 * T_REF, t_end
-    power = sum(measure.average_power(waves[name][0], np.full_like(waves[name][0], corner.vdd), waves[name][1], t0, t1,
-                                      source_current=True) for name in ("idda", "iddd"))
-    ph0 = measure.crossings(*waves["ph0"], half, "rise")
-    window = ph0[(ph0 >= t_end - 50 * T_REF) & (ph0 <= t_end)]
-    spur = measure.reference_spur_dbc(window, F_REF)
-    return {"settle_us": settle * 1e6, "phase_error_ps": abs(mean) * 1e12, "power_mw": power * 1e3,
-            "reference_spur_dbc": spur, "output_mhz": measure.frequency(window) / 1e6}
+# BLOCK FIGURES FOR THE MODEL
 
+def model_blocks(corner, folder, behavioural, fitted, ratio, vctrl, probe=2e-6, nudge=0.01):
+    """Pump currents at N, the second pump, r_vbp, the vbp pole and the capacitance on vctrl, at vctrl.
+
+    The ring's gate load on vbn and vbp is the fitted stand-in's, as in the settling run.
+    """
+    vdd = corner.vdd
+    r1, r0 = RATIO_CODES[ratio]
+    terms = " ".join(f"{key}={value:.9g}" for key, value in ring_terms(fitted).items())
+    lines = deck_head(f"loop blocks at vctrl {vctrl:.4f} V", corner, folder, "blocks", behavioural) + [
+        *supply_lines(vdd), *band_lines(vdd, fitted["band"]), f"vr1 r1 0 {vdd * r1}", f"vr0 r0 0 {vdd * r0}",
+        "vpd pd 0 0", "vstartup startup_en 0 0", "vpreset preset 0 0", f"vset vctrl 0 {vctrl} ac 0", "iprobe vbp 0 0 ac 0",
+        "vup up 0 0", f"vupb upb 0 {vdd}", "vdn dn 0 0", f"vdnb dnb 0 {vdd}",
+        "vup2 up2 0 0", f"vupb2 upb2 0 {vdd}", "vdn2 dn2 0 0", f"vdnb2 dnb2 0 {vdd}",
+        f"xpump vdda vss up upb dn dnb vctrl vbn {THERM} r1 r0 pd charge_pump",
+        "xfilter vdda vss vctrl preset pd loop_filter",
+        f"xbias vdda vss vctrl vbn vbp {THERM} pd startup_en up2 upb2 dn2 dnb2 replica_bias",
+        f"xring vdda vddd vss vbn vbp fb ring_divider {terms} ratio={ratio}",
+        ".control",
+        "op", "echo BLOCK $&i(vset) $&v(vbp) $&v(vbn)",
+        f"alter vup = {vdd}", "alter vupb = 0", "op", "echo BLOCK $&i(vset) $&v(vbp) $&v(vbn)",
+        "alter vup = 0", f"alter vupb = {vdd}", f"alter vdn = {vdd}", "alter vdnb = 0", "op",
+        "echo BLOCK $&i(vset) $&v(vbp) $&v(vbn)", "alter vdn = 0", f"alter vdnb = {vdd}",
+        f"alter vup2 = {vdd}", "alter vupb2 = 0", "op", "echo BLOCK $&i(vset) $&v(vbp) $&v(vbn)",
+        "alter vup2 = 0", f"alter vupb2 = {vdd}", f"alter vdn2 = {vdd}", "alter vdnb2 = 0", "op",
+        "echo BLOCK $&i(vset) $&v(vbp) $&v(vbn)", "alter vdn2 = 0", f"alter vdnb2 = {vdd}",
+        f"alter iprobe = {probe}", "op", "echo BLOCK $&i(vset) $&v(vbp) $&v(vbn)", "alter iprobe = 0",
+        f"alter vset = {vctrl - nudge}", "op", "echo BLOCK $&i(vset) $&v(vbp) $&v(vbn)",
+        f"alter vset = {vctrl + nudge}", "op", "echo BLOCK $&i(vset) $&v(vbp) $&v(vbn)", f"alter vset = {vctrl}",
+        "alter @iprobe[acmag] = 1", "ac dec 40 1meg 20g", "set wr_singlescale", "set numdgt=12",
+        "wrdata vbp_node.txt mag(v(vbp))", "destroy all",
+        "alter @iprobe[acmag] = 0", "alter @vset[acmag] = 1", "ac lin 1 1meg 1meg",
+        "let load = -imag(i(vset))/(2*pi*1e6)", "echo LOAD $&load", ".endc", ".end"]
+    text, cpu = run_ngspice("\n".join(lines) + "\n", folder, "blocks", 5)
+    rows = echo_values(text, "BLOCK")
+    if len(rows) != 8:
+        raise BenchError(f"the block deck printed {len(rows)} operating points where 8 were expected")
+    (idle, vbp, vbn), (up, _, _), (dn, _, _), (_, vbp_up, _), (_, vbp_dn, _), (_, vbp_probe, _), \
+        (_, vbp_low, vbn_low), (_, vbp_high, vbn_high) = rows
+    r_vbp = (vbp - vbp_probe) / probe
+    figures = {"i_up": idle - up, "i_dn": dn - idle, "r_vbp": r_vbp, "i2_up": (vbp - vbp_up) / r_vbp,
+               "i2_dn": (vbp_dn - vbp) / r_vbp, "c1": echo_values(text, "LOAD")[0][0], "vbn": vbn, "vbp": vbp}
+    for name in ("i_up", "i_dn", "r_vbp", "i2_up", "i2_dn", "c1"):
+        if not figures[name] > 0:
+            raise BenchError(f"the block deck gives {name} = {figures[name]:.4g}, which must be positive")
+
+    surface = fitted["surface"]
+    figures["k_vco"] = float(frequency(surface, vbn_low, vbp_low) - frequency(surface, vbn_high, vbp_high)) / (2 * nudge)
+    figures["k_vbp"] = -float(vbp_gain(surface, vbn, vbp))
+    f, z = measure.read_wrdata(folder / "vbp_node.txt", ["mag(v(vbp))"], single_scale=True)["mag(v(vbp))"]
+    below = np.nonzero(z < z[0] / math.sqrt(2))[0]
+    if not below.size:
+        raise BenchError("the vbp node shows no pole below 20 GHz")
+    index = below[0]
+    figures["vbp_pole"] = float(np.exp(np.interp(z[0] / math.sqrt(2), [z[index], z[index - 1]],
+                                                 [np.log(f[index]), np.log(f[index - 1])])))
+    for name in ("k_vco", "k_vbp"):
+        if not figures[name] > 0:
+            raise BenchError(f"the fitted ring gives {name} = {figures[name]:.4g}, which must be positive")
+    figures["cpu"] = cpu
+    return figures
+
+
+def loop_parameters(blocks, ratio):
+    return LoopParameters(ratio=ratio, k_vco=blocks["k_vco"], k_vbp=blocks["k_vbp"],
+                          i_pump=(blocks["i_up"] + blocks["i_dn"]) / 2, i_pump2=(blocks["i2_up"] + blocks["i2_dn"]) / 2,
+                          r_vbp=blocks["r_vbp"], vbp_pole_hz=blocks["vbp_pole"], c1=blocks["c1"], f_ref=F_REF)
+
+
+def model_response(parameters, cycles):
+    return step_response(parameters, STEP, cycles) - static_offset(parameters)
+
+
+# TRANSISTOR RUNS
+
+def ring_prestart(corner, folder, behavioural, fitted, ratio, vctrl, t_release, length=40e-9):
+    """ph0 and fb edges of the ring and divider started as in the transistor runs, with the PFD still off.
+
+    The divider's first edge after release depends on its state in reset and on the ring's first cycles, so
+    it is taken from this run rather than from the divider bench.
+    """
+    vdd = corner.vdd
+    r1, r0 = RATIO_CODES[ratio]
+    lines = deck_head("ring and divider start", corner, folder, "prestart", behavioural, extra=(), ring_terms=ring_terms(fitted)) + [
+        *supply_lines(vdd), *band_lines(vdd, fitted["band"]), f"vset vctrl 0 {vctrl}",
+        f"vr1 r1 0 {vdd * r1}", f"vr0 r0 0 {vdd * r0}", f"vdiv_rst div_rst 0 {pwl([(0, 1), (t_release, 0)], vdd)}",
+        *oscillator_lines(vdd, buffers=True), ring_start("", vdd, behavioural),
+        "xdiv vddd vss ph0 div_rst r1 r0 fb tspc_divider", "xpfd_clock pfd_clock fb vddd vss sg13g2_inv_1",
+        ".option method=trap", f".tran 10p {length:.4g} 0 10p", ".save v(ph0) v(fb)",
+        ".control", "run", "set wr_singlescale", "set numdgt=15", "wrdata prestart.txt v(ph0) v(fb)", ".endc", ".end"]
+    _, cpu = run_ngspice("\n".join(lines) + "\n", folder, "prestart", 10)
+    waves = measure.read_wrdata(folder / "prestart.txt", ["v(ph0)", "v(fb)"], single_scale=True)
+    ph0 = measure.crossings(*waves["v(ph0)"], vdd / 2, "rise")
+    try:
+        fb = measure.crossings(*waves["v(fb)"], vdd / 2, "rise")
+    except measure.MeasureError:
+        fb = np.array([])
+    fb = fb[fb > t_release]
+    if not fb.size:
+        raise BenchError(f"the divider gives no edge within {length * 1e9:.0f} ns of the ring's start")
+    return ph0, fb, cpu
+
+
+def transistor_deck(corner, folder, behavioural, fitted, ratio, vctrl, reference, t_release, t_stop, name):
+    vdd = corner.vdd
+    r1, r0 = RATIO_CODES[ratio]
+    tstep = 1 / (50 * ratio * F_REF)
+    lines = deck_head(f"sylvan-tick transistor loop, N = {ratio}, band {fitted['band']}", corner, folder, name,
+                      behavioural, extra=(), ring_terms=ring_terms(fitted), core=True) + [
+        *supply_lines(vdd),
+        f"vref ref_source 0 {reference}", "rref ref_source ref_clk 50",
+        "vpd pd 0 0", "vbypass bypass 0 0", "vstartup startup_en 0 0", "vpreset preset 0 0",
+        f"vpfd_en pfd_en 0 {pwl([(0, 0), (0.5e-9, 1)], vdd)}",
+        f"vdiv_rst div_rst 0 {pwl([(0, 1), (t_release, 0)], vdd)}",
+        *(f"vt{k} t{k} 0 {vdd * bit}" for k, bit in enumerate(therm_code(fitted["band"]))),
+        f"vr1 r1 0 {vdd * r1}", f"vr0 r0 0 {vdd * r0}",
+        "xcore vdda vddd vss ref_clk pd bypass startup_en preset pfd_en div_rst " + " ".join(f"t{k}" for k in range(7)),
+        "+ r1 r0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 fb phase_ok sylvan_tick_core",
+        "* SERIALIZER LOADS",
+        *(f"xload{k} ph{k} vss cparasitic C={SERIALIZER_LOAD:.4g}" for k in range(8)),
+        f".ic v(xcore.vctrl)={vctrl:.6f}", ring_start("xcore.", vdd, behavioural),
+        ".option method=trap", f".tran {tstep:.4g} {t_stop:.6g} 0 {tstep:.4g}",
+        ".save v(ref_clk) v(xcore.refb) v(fb) v(ph0) v(xcore.vctrl) v(xcore.vbp) i(vdda) i(vddd)",
+        ".control", "run", "set wr_singlescale", "set wr_vecnames", "set numdgt=15",
+        f"wrdata {name}.txt v(ref_clk) v(xcore.refb) v(fb) v(ph0) v(xcore.vctrl) v(xcore.vbp) i(vdda) i(vddd)", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def transistor_waves(folder, name, vdd):
+    names = ["v(ref_clk)", "v(xcore.refb)", "v(fb)", "v(ph0)", "v(xcore.vctrl)", "v(xcore.vbp)", "i(vdda)", "i(vddd)"]
+    waves = measure.read_wrdata(folder / f"{name}.txt", names, single_scale=True)
+    t = waves["v(fb)"][0]
+    edges = {key: measure.crossings(t, waves[vector][1], vdd / 2, "rise")
+             for key, vector in (("pin", "v(ref_clk)"), ("ref", "v(xcore.refb)"), ("fb", "v(fb)"), ("ph0", "v(ph0)"))}
+    return t, waves, edges
+
+
+def transistor_runs(corner, folder, behavioural, fitted, ratio, settled, minutes):
+    """Ten reference cycles from one start, with and without the step, and the figures of their difference."""
+    vdd = corner.vdd
+    # Release 0.7 of a cycle before the third ph0 edge after 4 ns, from the fitted ring's period
+    ring_period = 1 / frequency(fitted["surface"], settled["vbn"], settled["vbp"])
+    t_release = 4e-9 + 2.3 * ring_period
+    ph0, fb, prestart_cpu = ring_prestart(corner, folder, behavioural, fitted, ratio, settled["vctrl"], t_release)
+    ring_period = float(np.median(np.diff(ph0[-6:])))
+    first_fb = float(fb[0])
+    first_source = first_fb - settled["offset"] - settled["reference_delay"]
+    edges = first_source + T_REF * np.arange(CYCLES + 1)
+    t_stop = edges[-1] + STEP + 3e-9
+    counted = np.count_nonzero((ph0 > t_release) & (ph0 < first_fb))
+    log(f"transistor runs: ring {1e-6 / ring_period:.1f} MHz at vctrl {settled['vctrl']:.4f} V, divider released at "
+        f"{t_release * 1e9:.2f} ns, first fb edge at {first_fb * 1e9:.2f} ns, {counted} ph0 edges after release")
+
+    decks = []
+    for name, shift in (("plain", 0.0), ("step", STEP)):
+        moved = np.where(np.arange(edges.size) >= MOVED_EDGE, edges + shift, edges)
+        decks.append((name, transistor_deck(corner, folder, behavioural, fitted, ratio, settled["vctrl"],
+                                            reference_source(vdd, moved), t_release, t_stop, name)))
+    before = cpu_now()
+    parallel(lambda name, deck: run_ngspice(deck, folder, name, minutes), decks)
+    cpu = cpu_now() - before
+
+    runs = {}
+    for name, _ in decks:
+        t, waves, found = transistor_waves(folder, name, vdd)
+        times, errors = measure.phase_errors(found["ref"], found["fb"])
+        runs[name] = {"t": t, "waves": waves, "edges": found, "times": times, "errors": errors,
+                      "cycles": cycle_errors(times, errors, found["ref"][0], T_REF)}
+
+    plain, step = runs["plain"], runs["step"]
+    indices, difference = step_difference(step["cycles"], plain["cycles"], MOVED_EDGE)
+    late = plain["t"] >= t_stop - 2e-9
+    grid = plain["t"][late]
+    vctrl_difference = float(np.mean(np.interp(grid, step["t"], step["waves"]["v(xcore.vctrl)"][1])
+                                     - plain["waves"]["v(xcore.vctrl)"][1][late]))
+    sign = correction_sign(difference, vctrl_difference, STEP)
+    errors_count = [count_errors(run["edges"]["fb"], run["edges"]["ph0"], ratio) for run in (plain, step)]
+    # The first divided edge comes out of reset, so it is left out.
+    skews = path_skew(plain["edges"]["pin"], plain["edges"]["ref"], plain["edges"]["ph0"], plain["edges"]["fb"][1:],
+                      fitted["divider"]["divider_delay"])
+    window = (edges[-1] - 5 * T_REF, edges[-1])
+    power = sum(measure.average_power(plain["t"], vdd, plain["waves"][vector][1], *window, source_current=True)
+                for vector in ("i(vdda)", "i(vddd)"))
+    stretch_from = locked_stretch(plain["times"], plain["errors"], BAND, cycles=5)
+    log(f"transistor runs: first error {plain['errors'][0] * 1e12:.0f} ps, step difference "
+        f"{', '.join(f'{value * 1e12:.0f}' for value in difference)} ps, vctrl difference {vctrl_difference * 1e3:.2f} mV, "
+        f"count errors {errors_count[0][0]} of {errors_count[0][1]} and {errors_count[1][0]} of {errors_count[1][1]}, "
+        f"path skew {np.mean(skews) * 1e12:.1f} ps (spread {np.ptp(skews) * 1e12:.1f} ps over {skews.size} edges)")
+    return {"difference": difference, "indices": indices, "vctrl_difference": vctrl_difference, "correction_sign": sign,
+            "count_errors": errors_count[0][0] + errors_count[1][0], "periods": errors_count[0][1] + errors_count[1][1],
+            "path_skew": float(np.mean(skews)), "power": power, "cpu": cpu, "prestart_cpu": prestart_cpu,
+            "ph0": plain["edges"]["ph0"], "locked_from": stretch_from, "locked_to": float(plain["times"][-1])}
+
+
+# BENCH
 
 def loop(arguments):
     corner = corner_from_environment(arguments.corner)
-    if corner.name != "tt" and not arguments.any_corner:
-        raise BenchError(f"the whole transistor loop is run at tt only: one corner takes over an hour of CPU, so {corner.name} "
-                         "waits for the two-run form (make loop-corners runs it outside CI)")
     folder = run_folder(corner, "loop")
-    behavioural = [name for name in arguments.behavioural.split(",") if name]
-    band = arguments.band
-    if band is None:
-        plan = oscillator_plan(corner, folder)
-        figures, band, margin = plan_figures(plan, arguments.ratio)
-        log(f"ring sweep at {corner.name}: band {band}, preset {100 * margin:+.1f}% off the target")
-    tstop = FIRST_EDGE + (RESET_CYCLES + BIAS_CYCLES) * T_REF + CLOCK_TO_Q + SETTLE_WINDOW + 20e-9
-    tstep = 1 / (50 * arguments.ratio * F_REF)
-    deck, t_close = loop_deck(corner, folder, behavioural, band, arguments.ratio, tstop, tstep)
-    text, cpu = run_ngspice(deck, folder, "loop", arguments.minutes)
-    figures = loop_figures(folder, corner, t_close, t_close + SETTLE_WINDOW)
-    figures["loop_cpu_min"] = cpu / 60
-    figures["band"] = band
-    log(f"loop at {corner.name}: band {band}, CPU {cpu / 60:.1f} min, behavioural: {', '.join(behavioural) or 'none'}")
+    ratio = arguments.ratio
+    target = ratio * F_REF
+    behavioural = stand_ins([name for name in arguments.behavioural.split(",") if name])
+    log(f"loop at {corner.name}: stand-ins {', '.join(behavioural) or 'none'}; the settling run adds the fitted ring and divider")
+    start = cpu_now()
+
+    fitted = fit(corner, folder, behavioural, ratio, target, band=arguments.band)
+    fit_cpu = cpu_now() - start
+
+    mark = cpu_now()
+    settled = settling_run(corner, folder, behavioural, fitted, ratio, arguments.minutes)
+    blocks = model_blocks(corner, folder, behavioural, fitted, ratio, settled["vctrl"])
+    parameters = loop_parameters(blocks, ratio)
+    first = model_error_pct(settled["response"], model_response(parameters, settled["response"].size), STEP)
+    settle_cpu = cpu_now() - mark
+    log(f"model at {corner.name}: K_VCO {parameters.k_vco / 1e9:.3f} GHz/V, K_vbp {parameters.k_vbp / 1e9:.3f} GHz/V, "
+        f"I_pump {parameters.i_pump * 1e6:.2f} uA, I2 {parameters.i_pump2 * 1e6:.2f} uA, r_vbp {parameters.r_vbp / 1e3:.2f} kohm, "
+        f"vbp pole {parameters.vbp_pole_hz / 1e6:.0f} MHz, C on vctrl {parameters.c1 * 1e12:.2f} pF")
+
+    mark = cpu_now()
+    transistor = transistor_runs(corner, folder, behavioural, fitted, ratio, settled, arguments.minutes)
+    second = model_error_pct(transistor["difference"], model_response(parameters, transistor["difference"].size), STEP)
+    transistor_cpu = cpu_now() - mark
+
+    stretches = {"settling run (fitted behavioural ring)": (settled["locked_to"] - settled["locked_from"], settled["ring_edges"]),
+                 "transistor run without the step": (transistor["locked_to"] - transistor["locked_from"],
+                                                     transistor["ph0"][(transistor["ph0"] >= transistor["locked_from"])
+                                                                       & (transistor["ph0"] <= transistor["locked_to"])])}
+    spur_run = max(stretches, key=lambda name: stretches[name][0])
+    spur = measure.reference_spur_dbc(stretches[spur_run][1], F_REF)
+
+    figures = {"settle_us": settled["settle"] * 1e6,
+               "phase_error_ps": abs(settled["offset"] + transistor["path_skew"]) * 1e12,
+               "power_mw": transistor["power"] * 1e3,
+               "model_error_pct": max(first, second),
+               "count_errors": transistor["count_errors"],
+               "correction_sign": transistor["correction_sign"],
+               "reference_spur_dbc": spur,
+               "fit_cpu_min": fit_cpu / 60, "settle_cpu_min": settle_cpu / 60, "transistor_cpu_min": transistor_cpu / 60,
+               "loop_cpu_min": (cpu_now() - start) / 60,
+               "band": fitted["band"], "settle_offset_ps": settled["offset"] * 1e12, "path_skew_ps": transistor["path_skew"] * 1e12,
+               "model_error_settle_pct": first, "model_error_transistor_pct": second,
+               "kvco_mhz_per_v": parameters.k_vco / 1e6, "kvbp_mhz_per_v": parameters.k_vbp / 1e6,
+               "pump_ua": parameters.i_pump * 1e6, "pump2_ua": parameters.i_pump2 * 1e6,
+               "vbp_pole_mhz": parameters.vbp_pole_hz / 1e6, "lock_vctrl_v": settled["vctrl"]}
+    (folder / "loop.json").write_text(json.dumps({"figures": figures, "stand_ins": behavioural,
+                                                  "settle_response_ps": (settled["response"] * 1e12).tolist(),
+                                                  "transistor_difference_ps": (transistor["difference"] * 1e12).tolist(),
+                                                  "spur_run": spur_run}, indent=1, default=float))
+    transistors = ", ".join(name for name in ("ref_buffer", "pfd", "charge_pump", "replica_bias", "loop_filter")
+                            if name not in behavioural) or "none"
+    log(f"settle_us, the first model comparison and the offset in phase_error_ps: settling run, ring and divider "
+        f"behavioural (fitted at {corner.name}), transistors: {transistors}")
+    log(f"count_errors, correction_sign, power_mw, the path skew in phase_error_ps and the second model comparison: "
+        f"transistor runs, stand-ins: {', '.join(behavioural) or 'none'}")
+    log(f"reference_spur_dbc: {spur_run}, {stretches[spur_run][0] * 1e6:.2f} us locked")
+    log(f"model_error_pct: settling run {first:.1f}%, transistor runs {second:.1f}%")
+    if corner.name != "tt":
+        log("power_mw is held at tt only")
     print_figures(figures)

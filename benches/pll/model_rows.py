@@ -4,8 +4,6 @@ import re
 import subprocess
 import sys
 
-import numpy as np
-
 import bands
 
 from pll.bias import bias_node

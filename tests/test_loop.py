@@ -1,0 +1,196 @@
+import math
+
+import numpy as np
+import pytest
+
+from measure import MeasureError
+from pll.loop import (correction_sign, count_errors, cycle_errors, locked_stretch, model_error_pct, path_skew, ring_edges,
+                      step_difference)
+
+PS = 1e-12
+NS = 1e-9
+T_REF = 20 * NS
+T_RING = T_REF / 12
+
+
+# CYCLE INDEX
+
+def test_cycle_errors_index_by_period():
+    times = 3 * NS + T_REF * np.array([0, 1, 2, 4]) + np.array([0, 0, 0.5 * NS, 0.5 * NS])
+    cycles = cycle_errors(times, [10 * PS, 20 * PS, 30 * PS, 40 * PS], 3 * NS, T_REF)
+    assert sorted(cycles) == [0, 1, 2, 4]
+    assert cycles[4] == pytest.approx(40 * PS)
+
+
+@pytest.mark.parametrize("times, errors", [
+    ([3 * NS, 3 * NS + T_REF / 2], [0.0, 0.0]),
+    ([3 * NS, 3 * NS], [0.0, 0.0]),
+    ([3 * NS, math.nan], [0.0, 0.0]),
+    ([3 * NS], [0.0, 0.0]),
+    ([], []),
+])
+def test_cycle_errors_garbled(times, errors):
+    with pytest.raises(MeasureError):
+        cycle_errors(times, errors, 3 * NS, T_REF)
+
+
+# STEP DIFFERENCE
+
+def test_step_difference_known_answer():
+    plain = {index: 30 * PS for index in range(11)}
+    step = dict(plain) | {5: -470 * PS, 6: -300 * PS, 7: -100 * PS}
+    indices, difference = step_difference(step, plain, 5)
+    assert indices.tolist() == [5, 6, 7, 8, 9, 10]
+    np.testing.assert_allclose(difference[:3], [-500 * PS, -330 * PS, -130 * PS])
+    assert np.all(difference[3:] == 0)
+
+    _, reverse = step_difference(plain, step, 5)
+    np.testing.assert_allclose(reverse, -difference)
+
+
+def test_step_difference_missing_edges():
+    plain = {index: 0.0 for index in range(11)}
+    with pytest.raises(MeasureError):
+        step_difference({index: 0.0 for index in range(6, 11)}, plain, 5)
+    with pytest.raises(MeasureError):
+        step_difference({index: 0.0 for index in range(11) if index != 8}, plain, 5)
+
+
+# COUNT ERRORS
+
+def clock(count, start=0.3 * NS):
+    return start + T_RING * np.arange(count)
+
+
+def test_count_errors_exact_ratio():
+    ph0 = clock(12 * 6 + 5)
+    fb = ph0[2::12] + 150 * PS
+    assert count_errors(fb, ph0, 12) == (0, fb.size - 1)
+
+
+def test_count_errors_short_and_halved():
+    ph0 = clock(12 * 6 + 5)
+    fb = ph0[[2, 14, 25, 37, 50]] + 150 * PS
+    assert count_errors(fb, ph0, 12) == (2, 4)
+    assert count_errors(ph0[2::6] + 150 * PS, ph0, 12)[0] == (ph0[2::6].size - 1)
+    assert count_errors(ph0[2::12] + 150 * PS, ph0, 6)[0] == (ph0[2::12].size - 1)
+
+
+def test_count_errors_periods_outside_ph0_are_left_out():
+    ph0 = clock(30, start=25 * NS)
+    fb = np.array([5 * NS, 25.5 * NS, 25.5 * NS + 12 * T_RING, 80 * NS])
+    assert count_errors(fb, ph0, 12) == (0, 1)
+
+
+@pytest.mark.parametrize("fb, ph0", [
+    (np.array([1 * NS, 0.5 * NS]), clock(40)),
+    (np.array([1 * NS, math.nan]), clock(40)),
+    (np.array([1 * NS]), clock(40)),
+    (np.array([100 * NS, 120 * NS]), clock(40)),
+    (np.array([1 * NS, 21 * NS]), np.array([])),
+])
+def test_count_errors_garbled(fb, ph0):
+    with pytest.raises(MeasureError):
+        count_errors(fb, ph0, 12)
+
+
+# CORRECTION SIGN
+
+def test_correction_sign_right_way():
+    assert correction_sign([-500 * PS, -380 * PS, -250 * PS], 0.4e-3, 500 * PS) == 1
+    assert correction_sign([500 * PS, 380 * PS, 250 * PS], -0.4e-3, -500 * PS) == 1
+
+
+@pytest.mark.parametrize("differences, vctrl", [
+    ([-500 * PS, -380 * PS, -250 * PS], -0.4e-3),
+    ([-500 * PS, -620 * PS, -750 * PS], 0.4e-3),
+    ([-500 * PS, -620 * PS, -750 * PS], -0.4e-3),
+])
+def test_correction_sign_wrong_way(differences, vctrl):
+    assert correction_sign(differences, vctrl, 500 * PS) == 0
+
+
+@pytest.mark.parametrize("differences, vctrl, step", [
+    ([500 * PS, 380 * PS], 0.4e-3, 500 * PS),
+    ([-1000 * PS, -800 * PS], 0.4e-3, 500 * PS),
+    ([-500 * PS], 0.4e-3, 500 * PS),
+    ([-500 * PS, math.nan], 0.4e-3, 500 * PS),
+    ([-500 * PS, -400 * PS], math.nan, 500 * PS),
+    ([0.0, 0.0], 0.4e-3, 0.0),
+])
+def test_correction_sign_garbled(differences, vctrl, step):
+    with pytest.raises(MeasureError):
+        correction_sign(differences, vctrl, step)
+
+
+# PATH SKEW
+
+def skew_case(reference_delay, divider_delay, cycles=6):
+    pin = 4 * NS + T_REF * np.arange(cycles)
+    ph0 = 0.2 * NS + T_RING * np.arange(12 * cycles + 30)
+    fb = ph0[10::12][:cycles] + divider_delay
+    return pin, pin + reference_delay, ph0, fb
+
+
+def test_path_skew_known_answer():
+    pin, ref, ph0, fb = skew_case(150 * PS, 350 * PS)
+    np.testing.assert_allclose(path_skew(pin, ref, ph0, fb, 350 * PS), -200 * PS, atol=1e-15)
+
+    pin, ref, ph0, fb = skew_case(350 * PS, 150 * PS)
+    np.testing.assert_allclose(path_skew(pin, ref, ph0, fb, 150 * PS), 200 * PS, atol=1e-15)
+
+
+def test_path_skew_garbled():
+    pin, ref, ph0, fb = skew_case(150 * PS, 350 * PS)
+    with pytest.raises(MeasureError):
+        path_skew(pin, ref, ph0, fb[::-1], 350 * PS)
+    with pytest.raises(MeasureError):
+        path_skew(pin, ref, ph0, fb + 10 * T_REF, 350 * PS)
+    with pytest.raises(MeasureError):
+        path_skew(pin[:1], ref, ph0, fb, 350 * PS)
+
+
+# MODEL COMPARISON
+
+def test_model_error_picks_the_largest_difference_in_either_place():
+    model = np.array([-500, -350, -200, -100]) * PS
+    early = np.array([-500, -300, -200, -100]) * PS
+    late = np.array([-500, -350, -200, -125]) * PS
+    assert model_error_pct(early, model, 500 * PS) == pytest.approx(10.0)
+    assert model_error_pct(late, model, 500 * PS) == pytest.approx(5.0)
+    assert model_error_pct(model, early, -500 * PS) == pytest.approx(10.0)
+
+
+@pytest.mark.parametrize("simulated, model, step", [
+    ([0.0, 1.0], [0.0], 500 * PS),
+    ([], [], 500 * PS),
+    ([0.0, math.nan], [0.0, 0.0], 500 * PS),
+    ([0.0], [0.0], 0.0),
+])
+def test_model_error_garbled(simulated, model, step):
+    with pytest.raises(MeasureError):
+        model_error_pct(simulated, model, step)
+
+
+# RING EDGES AND LOCKED STRETCH
+
+def test_ring_edges_from_divided_angle():
+    t = np.linspace(0, 100 * NS, 20001)
+    angle = 2 * np.pi * 50e6 * t - 0.3
+    edges = ring_edges(t, np.cos(angle), np.sin(angle), 12)
+    np.testing.assert_allclose(np.diff(edges), T_RING, rtol=1e-6)
+    assert np.min(np.abs(2 * np.pi * 50e6 * edges - 0.3)) < 1e-6
+    with pytest.raises(MeasureError):
+        ring_edges(t, np.cos(-angle), np.sin(-angle), 12)
+    with pytest.raises(MeasureError):
+        ring_edges(t[:-1], np.cos(angle), np.sin(angle), 12)
+
+
+def test_locked_stretch():
+    times = T_REF * np.arange(20)
+    errors = np.zeros(20)
+    errors[6] = 30 * PS
+    assert locked_stretch(times, errors, 20 * PS, cycles=5) == pytest.approx(times[7])
+    assert locked_stretch(times, np.zeros(20), 20 * PS, cycles=5) == pytest.approx(times[0])
+    with pytest.raises(MeasureError):
+        locked_stretch(times[:3], errors[:3], 20 * PS, cycles=5)
