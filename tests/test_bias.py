@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from pll.bias import node_figures, pole_frequency, worst_start
+from pll.bias import node_figures, pole_frequency, step_pole, vbn_gain, worst_start
 from pll.common import BenchError
 
 MHZ = 1e6
@@ -86,6 +86,77 @@ def test_node_figures_swapped_legs_go_negative():
 def test_node_figures_bad_input_raises(free, held, probe, message):
     with pytest.raises(BenchError, match=message):
         node_figures(free, held, probe)
+
+
+# VBN NODE FIGURES
+
+FREE_VBN = [[0.633, 0.447, -3.04e-3], [0.633, 0.4447, -3.04e-3], [0.633, 0.517, -3.04e-3], [0.633, 0.378, -3.04e-3]]
+
+
+def test_vbn_figures_known():
+    held = [[0.0], [-60e-6], [57e-6]]
+    figures = node_figures(FREE_VBN, held, 2e-6, node="vbn")
+    assert figures["r_vbp"] == pytest.approx(1150.0)
+    assert figures["i2_up"] == pytest.approx(60e-6)
+    assert figures["i2_dn"] == pytest.approx(57e-6)
+    assert figures["kick_up"] == pytest.approx(0.070)
+    assert figures["kick_dn"] == pytest.approx(-0.069)
+
+
+def test_vbn_figures_swapped_legs_go_negative():
+    held = [[0.0], [57e-6], [-60e-6]]
+    figures = node_figures(FREE_VBN, held, 2e-6, node="vbn")
+    assert figures["i2_up"] < 0 and figures["i2_dn"] < 0
+
+
+def test_node_figures_unknown_node_raises():
+    with pytest.raises(BenchError, match="no kicked node"):
+        node_figures(FREE_VBN, [[0.0], [-6e-5], [6e-5]], 2e-6, node="vctrl")
+
+
+# STEP POLE
+
+def single_step(pole, kick=0.07, start=1e-9):
+    t = np.linspace(0, 40e-9, 8001)
+    rise = np.where(t > start, 1 - np.exp(-(t - start) * 2 * np.pi * pole), 0.0)
+    return t, 0.447 + kick * rise
+
+
+@pytest.mark.parametrize("pole, kick", [(50 * MHZ, 0.07), (120 * MHZ, -0.069)])
+def test_step_pole_known(pole, kick):
+    t, v = single_step(pole, kick)
+    assert step_pole(t, v, 1e-9, kick) == pytest.approx(pole, rel=0.01)
+
+
+@pytest.mark.parametrize("t, v, kick, message", [
+    ([0.0, 1e-9], [0.4, 0.5], 0.07, "three points"),
+    ([0.0, 1e-9, 2e-9], [0.4, np.nan, 0.5], 0.07, "finite"),
+    ([0.0, 1e-9, 2e-9], [0.4, 0.4, 0.5], 0.0, "too small"),
+    ([2e-9, 3e-9, 4e-9], [0.4, 0.4, 0.5], 0.07, "bracket"),
+    ([0.0, 1e-9, 2e-9, 3e-9], [0.4, 0.4, 0.41, 0.42], 0.07, "63%"),
+])
+def test_step_pole_bad_input_raises(t, v, kick, message):
+    with pytest.raises(BenchError, match=message):
+        step_pole(t, v, 1e-9, kick)
+
+
+# VBN GAIN
+
+def test_vbn_gain_known():
+    result = vbn_gain((590e6, 0.427), (645e6, 0.447))
+    assert result["k_vbn_hz_per_v"] == pytest.approx(2.75e9)
+    assert result["vbn_excursion_v"] == pytest.approx(0.020)
+
+
+@pytest.mark.parametrize("sink, source, message", [
+    ((645e6, 0.427), (590e6, 0.447), "speed up"),
+    ((590e6, 0.447), (645e6, 0.427), "wrong way"),
+    ((np.nan, 0.427), (645e6, 0.447), "positive"),
+    ((0.0, 0.427), (645e6, 0.447), "positive"),
+])
+def test_vbn_gain_bad_input_raises(sink, source, message):
+    with pytest.raises(BenchError, match=message):
+        vbn_gain(sink, source)
 
 
 # START-UP

@@ -7,6 +7,8 @@ import measure
 from pll.common import THERM, BenchError, band_lines, deck_head, echo_values, oscillator_lines, run_ngspice, supply_lines
 
 EXTREMES = (-40.0, 105.0)
+KICKED = {"vbp": 1, "vbn": -1}
+STEP_AT = 1e-9
 
 
 def preset_voltage(corner, folder):
@@ -44,28 +46,54 @@ def pole_frequency(frequency, magnitude):
     return float(10 ** np.interp(level, decibels[::-1], logs[::-1]))
 
 
-def node_figures(free, held, probe):
-    """Figures of the vbp node that do not depend on the ring's gain.
+def step_pole(t, v, start, kick):
+    """Pole of a node from its step response: 1/(2 pi tau), tau the time to 63% of the held kick after the step."""
+    t, v = (np.asarray(array, dtype=float) for array in (t, v))
+    if t.ndim != 1 or t.shape != v.shape or t.size < 3 or not np.all(np.isfinite(v)):
+        raise BenchError("the step response needs equal finite arrays of at least three points")
+    if not np.isfinite(kick) or abs(kick) < 1e-4:
+        raise BenchError("the held kick is too small to time a step")
+    before = t <= start
+    if not before.any() or before.all():
+        raise BenchError("the step response does not bracket the step")
+    rise = (v - v[before][-1]) / kick
+    reached = np.nonzero((rise >= 1 - np.exp(-1)) & ~before)[0]
+    if reached.size == 0:
+        raise BenchError("the node does not reach 63% of its held kick")
+    high = reached[0]
+    tau = float(np.interp(1 - np.exp(-1), rise[high - 1:high + 1], t[high - 1:high + 1])) - start
+    if tau <= 0:
+        raise BenchError("the node moved before the step")
+    return 1 / (2 * np.pi * tau)
+
+
+def node_figures(free, held, probe, node="vbp"):
+    """Figures of the kicked node (vbp or vbn) that do not depend on the ring's gain.
 
     free: vbp, vbn and the ring's supply current for the idle node, the probe current, held UP and held DN.
-    held: current into vbp from a source holding it at its idle voltage, idle, UP and DN.
+    held: current into the node from a source holding it at its idle voltage, idle, UP and DN.
     """
+    if node not in KICKED:
+        raise BenchError(f"no kicked node {node}")
     if len(free) != 4 or len(held) != 3:
         raise BenchError("the vbp deck printed the wrong number of points")
     if probe <= 0:
         raise BenchError("the probe current must sink from vbp")
-    (vbp, vbn, ring), (vbp_probe, _, _), (vbp_up, _, _), (vbp_dn, _, _) = free
-    resistance = (vbp - vbp_probe) / probe
+    column = 0 if node == "vbp" else 1
+    vbp, vbn, ring = free[0]
+    idle_v, probe_v, up_v, dn_v = (row[column] for row in free)
+    resistance = (idle_v - probe_v) / probe
     if resistance <= 0:
-        raise BenchError("vbp did not fall under the probe current")
+        raise BenchError(f"{node} did not fall under the probe current")
     tail = -ring / 4
     if tail <= 0:
         raise BenchError("the ring draws no tail current")
     idle, up, dn = (row[0] for row in held)
-    # UP adds a leg to the vbp sink, DN takes its idle leg away.
-    i2_up, i2_dn = up - idle, idle - dn
+    # On vbp UP adds a leg to the sink and DN takes its idle leg away. On vbn UP sources and DN sinks.
+    sign = KICKED[node]
+    i2_up, i2_dn = sign * (up - idle), sign * (idle - dn)
     return {"vbp": vbp, "vbn": vbn, "r_vbp": resistance, "tail": tail, "i2_up": i2_up, "i2_dn": i2_dn,
-            "y_up": i2_up / tail, "y_dn": i2_dn / tail, "kick_up": vbp_up - vbp, "kick_dn": vbp_dn - vbp}
+            "y_up": i2_up / tail, "y_dn": i2_dn / tail, "kick_up": up_v - idle_v, "kick_dn": dn_v - idle_v}
 
 
 def held_ring_lines(vdd):
@@ -79,8 +107,13 @@ def held_ring_lines(vdd):
     return bias + stages
 
 
-def bias_node(corner, folder, band, vctrl, probe=2e-6):
-    """The vbp node at a held vctrl: resistance, second-pump currents and held kicks, and its pole by .ac."""
+def bias_node(corner, folder, band, vctrl, probe=2e-6, node="vbp"):
+    """The kicked node at a held vctrl: resistance, second-pump currents and held kicks, and its pole by .ac.
+
+    With node="vbn" the figures belong to the ring's vbn port behind the filter resistor, and r_vbp holds its resistance.
+    """
+    if node not in KICKED:
+        raise BenchError(f"no kicked node {node}")
     vdd = corner.vdd
     states = {"idle": (0, 0), "up": (1, 0), "dn": (0, 1)}
 
@@ -90,23 +123,36 @@ def bias_node(corner, folder, band, vctrl, probe=2e-6):
 
     free = "echo NODE $&v(vbp) $&v(vbn) $&i(vring)"
     lines = deck_head(f"vbp node, band {band}", corner, folder) + supply_lines(vdd) + band_lines(vdd, band) + [
-        f"vset vctrl 0 {vctrl}", "iprobe vbp 0 dc 0 ac 1", "vhold hold 0 0", "rhold hold vbp 1e12",
+        f"vset vctrl 0 {vctrl}", f"iprobe {node} 0 dc 0 ac 1", "vhold hold 0 0", f"rhold hold {node} 1e12",
         *held_ring_lines(vdd), ".control",
-        "op", free, "let idle = v(vbp)", 'set idle_vbp = "$&idle"', "destroy all",
+        "op", free, f"let idle = v({node})", 'set idle_node = "$&idle"', "destroy all",
         f"alter iprobe dc = {probe}", "op", free, "destroy all", "alter iprobe dc = 0",
         *pump("up"), "op", free, "destroy all", *pump("dn"), "op", free, "destroy all",
-        "alter vhold dc = $idle_vbp", "alter rhold = 1e-3"]
+        "alter vhold dc = $idle_node", "alter rhold = 1e-3"]
     for state in states:
         lines += [*pump(state), "op", "echo HELD $&i(vhold)", "destroy all"]
-    lines += [*pump("idle"), "alter rhold = 1e12", "ac dec 40 1e5 1e11", "set wr_singlescale", "set numdgt=12",
-              "let magnitude = abs(v(vbp))", "wrdata vbp_ac.txt magnitude", ".endc", ".end"]
-    text, _ = run_ngspice("\n".join(lines) + "\n", folder, f"vbp_band{band}", 5)
+    lines += [*pump("idle"), "alter rhold = 1e12", "set wr_singlescale", "set numdgt=12"]
+    if node == "vbp":
+        lines += ["ac dec 40 1e5 1e11", "let magnitude = abs(v(vbp))", f"wrdata vbp_ac_band{band}.txt magnitude"]
+    else:
+        # The kick steers a leg between vbni and vbn, so a lone .ac probe on vbn would show the bias loop's own
+        # impedance at vbni. The pole is taken from UP switched on instead.
+        lines += [f"alter @vup[pulse] = [ 0 {vdd} {STEP_AT} 20p 20p 1 2 ]",
+                  f"alter @vupb[pulse] = [ {vdd} 0 {STEP_AT} 20p 20p 1 2 ]",
+                  "tran 5p 40n", f"wrdata vbn_step_band{band}.txt v(vbn)"]
+    lines += [".endc", ".end"]
+    text, _ = run_ngspice("\n".join(lines) + "\n", folder, f"{node}_band{band}", 5)
     # vhold's current flows from hold into vbp through rhold, so it is the current into vbp, negated
     held = [[-row[0]] for row in echo_values(text, "HELD")]
-    figures = node_figures(echo_values(text, "NODE"), held, probe)
-    frequency, magnitude = measure.read_wrdata(folder / "vbp_ac.txt", ["magnitude"], single_scale=True)["magnitude"]
+    figures = node_figures(echo_values(text, "NODE"), held, probe, node)
     figures["offset"] = figures["vbp"] - vctrl
-    figures["vbp_pole"] = pole_frequency(frequency, magnitude)
+    if node == "vbp":
+        frequency, magnitude = measure.read_wrdata(folder / f"vbp_ac_band{band}.txt", ["magnitude"],
+                                                   single_scale=True)["magnitude"]
+        figures["vbp_pole"] = pole_frequency(frequency, magnitude)
+    else:
+        t, vbn = measure.read_wrdata(folder / f"vbn_step_band{band}.txt", ["v(vbn)"], single_scale=True)["v(vbn)"]
+        figures["vbp_pole"] = step_pole(t, vbn, STEP_AT, figures["kick_up"])
     return figures
 
 
@@ -142,3 +188,48 @@ def bias_start(corner, folder, band, extremes=EXTREMES):
         place.mkdir(exist_ok=True)
         times[temperature] = start_time(dataclasses.replace(corner, temp=temperature), place, band)
     return worst_start(times)[0]
+
+
+def k_vbn(corner, folder, band, vctrl, probe=20e-6):
+    """The ring's frequency per volt on vbn with vctrl held, from a probe current drawn out of and pushed into vbn.
+
+    K_vbn is taken as df/dvbn, so it is positive when the ring speeds up as vbn rises, as UP raises it.
+    """
+    if probe <= 0:
+        raise BenchError("the vbn probe current must be positive")
+    vdd = corner.vdd
+    name = f"kvbn_band{band}_{1e3 * vctrl:.0f}mv"
+    lines = deck_head(f"ring on vbn, band {band}", corner, folder) + supply_lines(vdd) + band_lines(vdd, band) + [
+        f"vset vset 0 {vctrl}", "rset vset vctrl 100", "cset vctrl 0 1p", f"iprobe vbn 0 {probe}",
+        *oscillator_lines(vdd, buffers=False),
+        f".ic v(p0)={vdd} v(p4)={vdd / 2} v(p1)={vdd} v(p5)={vdd / 2} v(p2)={vdd / 2} v(p6)={vdd} v(p3)={vdd / 2} v(p7)={vdd}",
+        ".control", "set wr_singlescale", "set numdgt=12"]
+    for index, current in enumerate((probe, -probe)):
+        lines += [f"alter iprobe = {current}", "tran 10p 40n", f"wrdata {name}_{index}.txt v(p0) v(p4) v(vbn)", "destroy all"]
+    lines += [".endc", ".end"]
+    run_ngspice("\n".join(lines) + "\n", folder, name, 20)
+    rows = []
+    for index in range(2):
+        waves = measure.read_wrdata(folder / f"{name}_{index}.txt", ["v(p0)", "v(p4)", "v(vbn)"], single_scale=True)
+        t, p0 = waves["v(p0)"]
+        edges = measure.crossings(t, p0 - waves["v(p4)"][1], 0.0, "rise")
+        edges = edges[edges > 10e-9][-4:]
+        if edges.size < 3:
+            raise BenchError(f"the ring stopped under the vbn probe at band {band}, {vctrl:.3f} V")
+        window = (t >= edges[0]) & (t <= edges[-1])
+        rows.append((measure.frequency(edges), np.trapezoid(waves["v(vbn)"][1][window], t[window]) / (edges[-1] - edges[0])))
+    return vbn_gain(*rows)
+
+
+def vbn_gain(sink, source):
+    """K_vbn in Hz/V and the vbn excursion from (frequency, mean vbn) with the probe drawing out of and pushing into vbn."""
+    (f_sink, vbn_sink), (f_source, vbn_source) = sink, source
+    if not all(np.isfinite([f_sink, f_source, vbn_sink, vbn_source])) or min(f_sink, f_source) <= 0:
+        raise BenchError("a vbn probe run gave a frequency or vbn that is not a positive number")
+    excursion = vbn_source - vbn_sink
+    if excursion <= 0:
+        raise BenchError(f"vbn moved {1e3 * excursion:.2f} mV the wrong way under the probe")
+    gain = (f_source - f_sink) / excursion
+    if gain <= 0:
+        raise BenchError(f"the ring does not speed up as vbn rises ({gain / 1e9:.2f} GHz/V)")
+    return {"k_vbn_hz_per_v": gain, "vbn_excursion_v": excursion, "vbn_low": vbn_sink, "vbn_high": vbn_source}
