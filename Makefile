@@ -6,7 +6,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard design/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist loop loop-full blocks logic crossings tuning plots test signoff clean
+.PHONY: all netlist loop loop-full blocks logic crossings tuning pump-ratio plots test signoff clean
 
 CORNER ?= tt
 
@@ -36,6 +36,10 @@ blocks: netlist
 
 logic:
 	$(PYTHON) benches/logic_bench.py
+
+# The main pump's N-select at tt: I_pump(8) / I_pump(12) = 1.5 within 5% on every band (about 2 CPU-minutes)
+pump-ratio: netlist
+	$(PYTHON) benches/pll_bench.py pump-ratio --corner tt
 
 # Each block's shortest bench at the crossings of the corners' ranges, recorded in doc/crossings.md
 crossings: netlist

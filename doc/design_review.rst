@@ -22,12 +22,13 @@ covering part is not built yet stand in ``signoff/pending`` under that part.
      - Preset from a diode-connected replica load at a fixed overdrive. Band centres from 290 to 850 MHz
        at typical. Each band reaches 15% either side of its preset at every corner.
      - ``blocks`` bench at tt, ss and ff (range_low, range_high, band_overlap and the own row
-       band_reach). The search itself waits for the control logic (pending ``control_logic``).
+       band_reach). The search runs in ``rtl/sylvan_tick_logic.sv``, tested by the ``logic`` bench
+       (lock_n8, lock_n10, lock_n12, bands_all_miss).
    * - R2
      - Binary search ends on band 4 at 536 MHz for a 600 MHz target and sets cal_fail on a good part.
      - blocks the specification
      - Fourth trial on the neighbouring band, keep the smaller abs(count - 32), cal_fail beyond 4 counts.
-     - Pending ``control_logic``.
+     - ``logic`` bench, case ``neighbour_trial`` (and ``fast_ring_counts`` for the counts).
    * - R3
      - With the PFD running in SEARCH the second pump pulls the ring by up to 27%, so the search ends on
        band 2.
@@ -46,12 +47,16 @@ covering part is not built yet stand in ``signoff/pending`` under that part.
      - Lock was a frequency test, and WAIT_LOCK had no exit.
      - blocks the specification
      - Pulse-width lock sampler in the pfd, count difference for loss of lock, WAIT_LOCK time-out.
-     - Pending ``lock_sampler`` and ``control_logic``.
+     - The lock sampler and its retiming to phase_ok are in ``design/pfd.sch``, with the sampler's
+       early and late thresholds printed by the ``blocks`` bench at every corner. ``logic`` bench:
+       ``phase_ok_only`` (lock comes from phase_ok, and WAIT_LOCK times out into cal_fail after 256
+       cycles), ``lol_auto_relock``, ``lol_no_relock``, ``lol_threshold`` and ``lol_sticky_clear``.
    * - R6
      - Bypass and power-down were not fenced off from the sequencer.
      - blocks the specification
      - pd or bypass holds the sequencer in RESET, clearing both re-enters at BIAS.
-     - Pending ``control_logic``.
+     - ``logic`` bench: the hold cases (pd and bypass raised in each of BIAS, SEARCH, CLOSE, WAIT_LOCK
+       and LOCKED must hold RESET) and the reset cases.
    * - R7
      - A TSPC stage can power up in a divide-by-2 loop, so N = 12 behaves as N = 4.
      - blocks the specification
@@ -68,7 +73,9 @@ covering part is not built yet stand in ``signoff/pending`` under that part.
      - A continuous-time model put the bandwidth at 2.50 MHz where the sampled loop gives 2.98 MHz.
      - costs margin
      - Reference-rate sampled model, fitted at f_n = 0.75 MHz and zeta = 1.2.
-     - Pending ``phase_model``.
+     - ``model/loop.py``, sampled at the reference rate, with tests of its continuous limit
+       (``tests/test_model.py``). The ``blocks`` bench prints bandwidth and peaking from it at every
+       corner.
    * - R10
      - The phase-spacing sigma was a 3-sigma budget against the worst of 288 draws.
      - blocks the specification
@@ -79,8 +86,9 @@ covering part is not built yet stand in ``signoff/pending`` under that part.
      - One 4 us loop run could not hold settling, a hold and the step response.
      - blocks the specification
      - Step at CLOSE + 3.5 us, 5.5 us run, CPU time recorded at typical.
-     - ``loop`` bench prints loop_cpu_min (71.8 min at tt, in the README). The step and the model
-       comparison are pending ``phase_model``.
+     - The loop bench takes the two-run form (R13): the step comes in the ten-cycle transistor runs,
+       and model_error_pct compares them and the settling run with the model. The whole loop from
+       reset release is ``make loop-full``, out of CI, with its figures in the datasheet.
    * - R12
      - BIAS lasted 0.64 us against a 1 us start-up allowance.
      - costs margin
@@ -128,7 +136,11 @@ covering part is not built yet stand in ``signoff/pending`` under that part.
        of 4.0 GHz/V, so zeta was about 0.47, not 1.17.
      - blocks the specification
      - Measure K_vbp, take R = I2 r_vbp K_vbp / (K_VCO I_pump), raise y, keep the kick where K_vbp holds.
-     - ``blocks`` bench: K_vbp of the bands used at N = 8 and 12 at every corner, fed to the model.
+     - ``blocks`` bench: K_vbp of the bands used at N = 8, 10 and 12 at every corner, fed to the
+       model. K_vbp measured this way is 0.04 to 0.8 GHz/V at tt, because the bias amplifier holds the
+       ring's swing, and the vbp kick alone gave zeta of 0.34 to 0.39. The second pump now also kicks
+       vbn through the vbn filter resistor (``design/replica_bias.sch``), and the model takes both
+       kicks with their gains and poles (``doc/attempts/bandwidth.md``).
    * - R19
      - Power-down leaves the eight phase buffers on (9.3 mA at tt, 13.7 mA at ff).
      - blocks the specification
@@ -168,13 +180,14 @@ covering part is not built yet stand in ``signoff/pending`` under that part.
      - A band chosen at any temperature and supply must hold its frequency over the full ranges. The
        usable control range is sized for this, and the band picked at each temperature extreme is swept
        at the other.
-     - Own row ``band_hold`` on the blocks bench at every corner. It misses at tt (the band picked at
-       -40 °C spans 697 to 1131 MHz at 105 °C) and stands in ``signoff/pending``; see
-       ``doc/attempts/band_hold.md``.
+     - Own row ``band_hold`` on the blocks bench at every corner, after the second amplifier stage
+       (R16) and the preset's move to the middle of the bands; see ``doc/attempts/band_hold.md``.
    * - A2
      - A RATIO write in BIAS, or loss of lock after the reference paused, restarts at SEARCH without
        BIAS, so the ring may never start.
      - blocks the specification
      - Every restart (RATIO or BAND write, loss of lock, exit from RESET) begins with a full BIAS
        period, with the preset on and the PFD off. Conditions that hold RESET keep priority.
-     - Pending ``control_logic`` (rule ``restart_bias``).
+     - ``logic`` bench, cases ``ratio_write_in_bias`` (a RATIO write early in BIAS restarts a full
+       BIAS period) and ``reference_pause`` (a reference that pauses in LOCKED leads through loss of
+       lock to a full BIAS period), with ``band_override`` for a BAND write.

@@ -35,6 +35,10 @@ class CoreParameters:
     leakage: float = 0.0
     reset_pulse: float = 0.0
     pump_mismatch: float = 0.0
+    pump_vbn_ratio: float = 0.0
+    k_vbn: tuple = (0.0,) * BANDS
+    r_vbn: tuple = (0.0,) * BANDS
+    vbn_pole: tuple = (0.0,) * BANDS
 
     @property
     def period(self):
@@ -47,7 +51,8 @@ class CoreParameters:
                               i_pump=tail * self.pump_ratio[ratio], i_pump2=tail * self.pump2_ratio,
                               r_vbp=self.r_vbp[band], vbp_pole_hz=self.vbp_pole[band], c1=self.c1,
                               f_ref=self.f_ref, leakage=self.leakage, reset_pulse=self.reset_pulse,
-                              pump_mismatch=self.pump_mismatch)
+                              pump_mismatch=self.pump_mismatch, i_pump_vbn=tail * self.pump_vbn_ratio,
+                              k_vbn=self.k_vbn[band], r_vbn=self.r_vbn[band], vbn_pole_hz=self.vbn_pole[band])
 
 
 def _number(values, key, positive=True):
@@ -61,13 +66,13 @@ def _number(values, key, positive=True):
     return float(value)
 
 
-def _per_band(values, key):
+def _per_band(values, key, positive=True):
     value = values.get(key)
     if isinstance(value, list):
         if len(value) != BANDS:
             raise CoreError(f"{key} needs {BANDS} values, one a band, not {len(value)}")
-        return tuple(_number({key: item}, key) for item in value)
-    return (_number(values, key),) * BANDS
+        return tuple(_number({key: item}, key, positive) for item in value)
+    return (_number(values, key, positive),) * BANDS
 
 
 def parameters_from_dict(values):
@@ -75,7 +80,8 @@ def parameters_from_dict(values):
         raise CoreError("the parameters must be a JSON object")
     known = {"source", "f_ref_hz", "band_frequency_hz", "k_vco_hz_per_v", "k_vbp_hz_per_v", "preset_v",
              "control_range_v", "tail_current_a", "pump_ratio", "pump2_ratio", "r_vbp_ohm", "vbp_pole_hz",
-             "c1_f", "bias_start_s", "leakage_a", "reset_pulse_s", "pump_mismatch"}
+             "c1_f", "bias_start_s", "leakage_a", "reset_pulse_s", "pump_mismatch", "pump_vbn_ratio",
+             "k_vbn_hz_per_v", "r_vbn_ohm", "vbn_pole_hz"}
     unknown = sorted(set(values) - known)
     if unknown:
         raise CoreError(f"unknown parameters {unknown}")
@@ -105,16 +111,26 @@ def parameters_from_dict(values):
         raise CoreError('pump_ratio must give x for "8", "10" and "12"')
     pump_ratio = {int(key): _number(ratios, key) for key in ratios}
 
+    vbn_keys = ("pump_vbn_ratio", "k_vbn_hz_per_v", "r_vbn_ohm", "vbn_pole_hz")
+    given = [key for key in vbn_keys if key in values]
+    if given and len(given) != len(vbn_keys):
+        raise CoreError(f"the vbn kick needs all of {list(vbn_keys)}, not only {given}")
+    vbn = {}
+    if given:
+        vbn = dict(pump_vbn_ratio=_number(values, "pump_vbn_ratio"), k_vbn=_per_band(values, "k_vbn_hz_per_v"),
+                   r_vbn=_per_band(values, "r_vbn_ohm"), vbn_pole=_per_band(values, "vbn_pole_hz"))
+
     return CoreParameters(
         source=source, f_ref=_number(values, "f_ref_hz"), band_frequency=band_frequency,
-        k_vco=_per_band(values, "k_vco_hz_per_v"), k_vbp=_per_band(values, "k_vbp_hz_per_v"),
+        k_vco=_per_band(values, "k_vco_hz_per_v"), k_vbp=_per_band(values, "k_vbp_hz_per_v", positive=False),
         preset=preset, control_range=(low, high), tail_current=_per_band(values, "tail_current_a"),
         pump_ratio=pump_ratio, pump2_ratio=_number(values, "pump2_ratio"), r_vbp=_per_band(values, "r_vbp_ohm"),
         vbp_pole=_per_band(values, "vbp_pole_hz"), c1=_number(values, "c1_f"),
         bias_start=_number(values, "bias_start_s"),
         leakage=_number(values, "leakage_a", positive=False) if "leakage_a" in values else 0.0,
         reset_pulse=_number(values, "reset_pulse_s", positive=False) if "reset_pulse_s" in values else 0.0,
-        pump_mismatch=_number(values, "pump_mismatch", positive=False) if "pump_mismatch" in values else 0.0)
+        pump_mismatch=_number(values, "pump_mismatch", positive=False) if "pump_mismatch" in values else 0.0,
+        **vbn)
 
 
 def load_parameters(path):
@@ -126,7 +142,7 @@ def load_parameters(path):
         f_ref_hz            reference frequency
         band_frequency_hz   ring frequency at the preset, one value a band, rising
         k_vco_hz_per_v      ring gain on vctrl with vbp following, per band or one value
-        k_vbp_hz_per_v      ring gain on vbp with vctrl held, per band or one value
+        k_vbp_hz_per_v      ring gain on vbp with vctrl held (-df/dvbp, either sign), per band or one value
         preset_v            vctrl at the preset
         control_range_v     [low, high], the usable control range
         tail_current_a      replica tail current I_D, one value a band
@@ -138,7 +154,9 @@ def load_parameters(path):
         bias_start_s        time the start-up needs to build the bias from zero
 
     and may add leakage_a, reset_pulse_s and pump_mismatch as the loop model
-    takes them. A missing, unknown or malformed key raises CoreError.
+    takes them, and the vbn kick as four keys together: pump_vbn_ratio (its
+    current over I_D), k_vbn_hz_per_v, r_vbn_ohm and vbn_pole_hz (per band or
+    one value). A missing, unknown or malformed key raises CoreError.
     """
     path = Path(path)
     try:
@@ -393,8 +411,13 @@ class AnalogCore:
         self._loop = None
 
         slope = (parameters.leakage - parameters.i_pump * (1 + parameters.pump_mismatch / 2)) / parameters.c1
-        kick_target = -parameters.k_vbp * parameters.i_pump2 * parameters.r_vbp
-        decay = step * 2 * math.pi * parameters.vbp_pole_hz
+        # Each second-pump node (vbp, vbn) carries its kick in Hz from the loop, and DN pulls it toward -K I r.
+        paths = parameters.kick_paths
+        targets = [-gain * drop for gain, drop, _ in paths]
+        decays = [step / tau for _, _, tau in paths]
+        kicks = [gain * volts for (gain, _, _), volts in zip(paths, loop._kick)]
+        # What the ring's frequency holds beyond the preset line and the kicks stays as it was.
+        rest = kick - sum(kicks)
         slow_end = self.p.preset - self.p.control_range[1]
         edges = []
         down = False
@@ -410,7 +433,9 @@ class AnalogCore:
                 edges.append(time)
                 down = True
             speed += (slope if down else parameters.leakage / parameters.c1) * step
-            kick += ((kick_target if down else 0.0) - kick) * min(decay, 1.0)
+            kicks = [kick + ((target if down else 0.0) - kick) * min(decay, 1.0)
+                     for kick, target, decay in zip(kicks, targets, decays)]
+            kick = rest + sum(kicks)
             time += step
 
         # The returning reference edge ends DN and pairs with the next divided edge.

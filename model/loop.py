@@ -18,15 +18,21 @@ RATIOS = (8, 10, 12)
 class LoopParameters:
     """Loop constants measured by the block benches at one corner.
 
-    Gains are magnitudes. UP sinks current from vctrl, and the ring speeds up as
+    K_VCO is a magnitude. UP sinks current from vctrl, and the ring speeds up as
     vctrl falls, so UP speeds the ring. DN raises vbp and slows the ring. A
     positive leakage is current leaving vctrl, which speeds the ring as UP does,
     so the locked loop settles with the divided clock leading. pump_mismatch is
     (I_dn - I_up) / I_pump with I_pump the mean of the two.
+
+    The second pump kicks two nodes: vbp through r_vbp, and vbn through the
+    vbn filter resistor r_vbn. UP lowers vbp and raises vbn, and both speed the
+    ring. A loop with i_pump_vbn = 0 has the vbp kick alone. K_vbp is -df/dvbp with vctrl held, positive
+    when the ring slows as vbp rises; on a low band it can come out negative, and then the vbp kick works
+    against the vbn kick. The kicks together must speed the ring on UP.
     """
     ratio: int               # N
     k_vco: float             # Hz/V, vbp following vctrl
-    k_vbp: float             # Hz/V, vctrl held
+    k_vbp: float             # Hz/V, vctrl held, -df/dvbp, either sign
     i_pump: float            # A
     i_pump2: float           # A, second pump into vbp
     r_vbp: float             # ohm
@@ -36,12 +42,17 @@ class LoopParameters:
     leakage: float = 0.0     # A leaving vctrl
     reset_pulse: float = 0.0 # s
     pump_mismatch: float = 0.0
+    i_pump_vbn: float = 0.0  # A, second pump's kick into vbn
+    r_vbn: float = 0.0       # ohm, vbn filter resistor
+    k_vbn: float = 0.0       # Hz/V, vctrl and vbp held
+    vbn_pole_hz: float = 0.0 # Hz
 
     def __post_init__(self):
         if isinstance(self.ratio, bool) or not isinstance(self.ratio, (int, np.integer)) or self.ratio not in RATIOS:
             raise ModelError(f"ratio must be one of {RATIOS}, not {self.ratio!r}")
-        for name in ("k_vco", "k_vbp", "i_pump", "i_pump2", "r_vbp", "vbp_pole_hz", "c1", "f_ref"):
+        for name in ("k_vco", "i_pump", "i_pump2", "r_vbp", "vbp_pole_hz", "c1", "f_ref"):
             _check(name, getattr(self, name), positive=True)
+        _check("k_vbp", self.k_vbp)
         _check("leakage", self.leakage)
         _check("reset_pulse", self.reset_pulse)
         _check("pump_mismatch", self.pump_mismatch)
@@ -49,6 +60,15 @@ class LoopParameters:
             raise ModelError(f"reset_pulse {self.reset_pulse:g} s must lie in [0, T_ref/2)")
         if abs(self.pump_mismatch) >= 1:
             raise ModelError(f"pump_mismatch {self.pump_mismatch:g} must lie inside (-1, 1)")
+        vbn = ("i_pump_vbn", "r_vbn", "k_vbn", "vbn_pole_hz")
+        for name in vbn:
+            if _check(name, getattr(self, name)) < 0:
+                raise ModelError(f"{name} must not be negative, not {getattr(self, name):g}")
+        if self.i_pump_vbn > 0:
+            for name in vbn[1:]:
+                _check(name, getattr(self, name), positive=True)
+        if sum(gain * drop for gain, drop, _ in self.kick_paths) <= 0:
+            raise ModelError("the second pump's kicks must speed the ring on UP (K_vbp I2 r_vbp + K_vbn I2n r_vbn > 0)")
 
     @classmethod
     def from_dict(cls, values):
@@ -72,6 +92,14 @@ class LoopParameters:
     def f_out(self):
         return self.ratio * self.f_ref
 
+    @property
+    def kick_paths(self):
+        """(K, I r, tau) of each node the second pump kicks: vbp, then vbn where its kick is built."""
+        paths = [(self.k_vbp, self.i_pump2 * self.r_vbp, 1 / (2 * math.pi * self.vbp_pole_hz))]
+        if self.i_pump_vbn > 0:
+            paths.append((self.k_vbn, self.i_pump_vbn * self.r_vbn, 1 / (2 * math.pi * self.vbn_pole_hz)))
+        return paths
+
 
 def _check(name, value, positive=False):
     if isinstance(value, bool) or not isinstance(value, (int, float, np.integer, np.floating)):
@@ -91,8 +119,8 @@ def natural_frequency(p):
 
 
 def loop_resistance(p):
-    """R = I2 r_vbp K_vbp / (K_VCO I_pump), the resistor in series with C1 that gives the same kick."""
-    return p.i_pump2 * p.r_vbp * p.k_vbp / (p.k_vco * p.i_pump)
+    """R = (I2 r_vbp K_vbp + I2n r_vbn K_vbn) / (K_VCO I_pump), the resistor in series with C1 that gives the same kick."""
+    return sum(gain * drop for gain, drop, _ in p.kick_paths) / (p.k_vco * p.i_pump)
 
 
 def damping(p):
@@ -116,22 +144,29 @@ def static_offset(p):
 def _state_space(p):
     """One reference cycle of the linearised loop, with the pump charge as an impulse at the reference edge.
 
-    State [x, u, w] just before reference edge k: x is the divided clock's lag
-    (s), u the speed-up step of vctrl (V), w the speed-up step of vbp (V). The
-    edge adds I e / C1 to u and I2 r e / tau to w, with e = x - r_k. Over the
-    cycle u holds, w decays by a = exp(-T / tau), and the ring gains
-    (K u T + K_vbp w tau (1 - a)) / f_out, by which its edges come earlier.
+    State [x, u, w...] just before reference edge k: x is the divided clock's
+    lag (s), u the speed-up step of vctrl (V), and one w for each kicked node
+    (vbp, vbn), its speed-up step (V). The edge adds I e / C1 to u and I2 r e /
+    tau to w, with e = x - r_k. Over the cycle u holds, w decays by
+    a = exp(-T / tau), and the ring gains (K u T + sum K_w w tau (1 - a)) / f_out,
+    by which its edges come earlier.
     """
     period = p.period
-    tau = 1 / (2 * math.pi * p.vbp_pole_hz)
-    decay = math.exp(-period / tau)
     f_out = p.f_out
-    transition = np.array([[1.0, -p.k_vco * period / f_out, -p.k_vbp * tau * (1 - decay) / f_out],
-                           [0.0, 1.0, 0.0],
-                           [0.0, 0.0, decay]])
-    charge = np.array([0.0, p.i_pump / p.c1, p.i_pump2 * p.r_vbp / tau])
-    sense = np.array([1.0, 0.0, 0.0])
-    a = transition @ (np.eye(3) + np.outer(charge, sense))
+    paths = p.kick_paths
+    size = 2 + len(paths)
+    transition = np.eye(size)
+    transition[0, 1] = -p.k_vco * period / f_out
+    charge = np.zeros(size)
+    charge[1] = p.i_pump / p.c1
+    for row, (gain, drop, tau) in enumerate(paths, start=2):
+        decay = math.exp(-period / tau)
+        transition[0, row] = -gain * tau * (1 - decay) / f_out
+        transition[row, row] = decay
+        charge[row] = drop / tau
+    sense = np.zeros(size)
+    sense[0] = 1.0
+    a = transition @ (np.eye(size) + np.outer(charge, sense))
     b = -transition @ charge
     return a, b, sense
 
@@ -154,8 +189,9 @@ def closed_loop(p, f):
         raise ModelError("the sampled loop is unstable")
 
     z = np.exp(2j * np.pi * f.ravel() / p.f_ref)
-    systems = z[:, None, None] * np.eye(3) - a
-    response = np.linalg.solve(systems, np.broadcast_to(b, (z.size, 3))[..., None])[..., 0] @ c
+    size = a.shape[0]
+    systems = z[:, None, None] * np.eye(size) - a
+    response = np.linalg.solve(systems, np.broadcast_to(b, (z.size, size))[..., None])[..., 0] @ c
     return response.reshape(f.shape)
 
 
@@ -187,8 +223,8 @@ def continuous_closed_loop(p, f):
 class SampledLoop:
     """The loop advanced one reference cycle at a time through a tri-state PFD.
 
-    Between events the pump currents are constant, so vctrl ramps, vbp moves
-    with its pole and the ring's cycle count is integrated in closed form. The
+    Between events the pump currents are constant, so vctrl ramps, vbp and vbn
+    move with their poles and the ring's cycle count is integrated in closed form. The
     divided-clock edge is found where the count reaches N. Reference edge k is
     at k T_ref (plus any shift_reference). During the reset pulse both pumps
     run and edges are lost, as in the flip-flop PFD.
@@ -214,11 +250,11 @@ class SampledLoop:
             raise ModelError("frequency_error must be above -1")
 
         self._f_out = p.f_out
-        self._tau = 1 / (2 * math.pi * p.vbp_pole_hz)
+        self._paths = p.kick_paths
         self._i_up = p.i_pump * (1 - p.pump_mismatch / 2)
         self._i_dn = p.i_pump * (1 + p.pump_mismatch / 2)
         self._speed = frequency_error * self._f_out / p.k_vco
-        self._kick = 0.0
+        self._kick = (0.0,) * len(self._paths)
         self._up = self._dn = False
         self._reset_end = None
         self._shift = 0.0
@@ -321,7 +357,8 @@ class SampledLoop:
         raise ModelError(f"no divided edge within {max_cycles} reference cycles")
 
     def _publish(self):
-        self.frequency_error = (self.p.k_vco * self._speed + self.p.k_vbp * self._kick) / self._f_out
+        kicked = sum(gain * kick for (gain, _, _), kick in zip(self._paths, self._kick))
+        self.frequency_error = (self.p.k_vco * self._speed + kicked) / self._f_out
         self.vctrl_offset = -self._speed
 
     def _snapshot(self):
@@ -366,24 +403,27 @@ class SampledLoop:
     # Continuous part
 
     def _currents(self):
-        """(speed-up current into C1, speed-up current into the vbp node)."""
+        """(speed-up current into C1, sign of the second pump's kick: +1 UP, -1 DN, 0 idle or both)."""
         main = self._i_up * self._up - self._i_dn * self._dn + self.p.leakage
-        second = self.p.i_pump2 * (self._up - self._dn)
+        second = int(self._up) - int(self._dn)
         return main, second
 
     def _evolve(self, s, main, second):
-        """(u, w, ring cycles, frequency) after s seconds at constant currents."""
+        """(u, (w...), ring cycles, frequency) after s seconds at constant currents."""
         p = self.p
         slope = main / p.c1
-        target = second * p.r_vbp
-        settled = -math.expm1(-s / self._tau)
         speed = self._speed + slope * s
-        kick = target + (self._kick - target) * (1 - settled)
-        cycles = (self._cycles + self._f_out * s
-                  + p.k_vco * (self._speed * s + slope * s * s / 2)
-                  + p.k_vbp * (target * s + (self._kick - target) * self._tau * settled))
-        frequency = self._f_out + p.k_vco * speed + p.k_vbp * kick
-        return speed, kick, cycles, frequency
+        cycles = self._cycles + self._f_out * s + p.k_vco * (self._speed * s + slope * s * s / 2)
+        frequency = self._f_out + p.k_vco * speed
+        kicks = []
+        for (gain, drop, tau), old in zip(self._paths, self._kick):
+            target = second * drop
+            settled = -math.expm1(-s / tau)
+            kick = target + (old - target) * (1 - settled)
+            cycles += gain * (target * s + (old - target) * tau * settled)
+            frequency += gain * kick
+            kicks.append(kick)
+        return speed, tuple(kicks), cycles, frequency
 
     def _run(self, end, enabled):
         ratio = self.p.ratio

@@ -236,3 +236,23 @@ def test_missing_parameter_raises():
     del values["r_vbp_ohm"]
     with pytest.raises(CoreError):
         parameters_from_dict(values)
+
+
+# VBN KICK
+
+VBN = {"pump_vbn_ratio": 0.045, "k_vbn_hz_per_v": 2.5e9, "r_vbn_ohm": 1140, "vbn_pole_hz": 60e6}
+
+
+def test_vbn_kick_reaches_the_loop():
+    values = typical() | VBN
+    loop = parameters_from_dict(values).loop(6, 12)
+    assert loop.i_pump_vbn == pytest.approx(0.045 * 645.0e-6)
+    assert (loop.k_vbn, loop.r_vbn, loop.vbn_pole_hz) == (2.5e9, 1140.0, 60e6)
+    assert parameters_from_dict(typical()).loop(6, 12).i_pump_vbn == 0.0
+
+
+@pytest.mark.parametrize("missing", sorted(VBN))
+def test_vbn_kick_needs_all_four_keys(missing):
+    values = typical() | {key: value for key, value in VBN.items() if key != missing}
+    with pytest.raises(CoreError, match="vbn kick needs all"):
+        parameters_from_dict(values)

@@ -56,6 +56,53 @@ def test_damping_follows_the_vbp_gain_not_the_vctrl_gain():
     assert natural_frequency(low) == natural_frequency(first_cut())
 
 
+def test_vbn_kick_adds_to_the_loop_resistor_by_hand():
+    # vbn path: 30 uA * 1140 ohm * 2.5 GHz/V = 85.5 MHz against 4 GHz/V * 6 uA, so R grows by 3562.5 ohm
+    p = first_cut(i_pump_vbn=30e-6, r_vbn=1140.0, k_vbn=2.5e9, vbn_pole_hz=60e6)
+    assert loop_resistance(p) == pytest.approx(3400.0 + 3562.5, rel=1e-12, abs=0)
+    assert natural_frequency(p) == natural_frequency(first_cut())
+
+
+def test_two_equal_kick_paths_match_one_of_twice_the_current():
+    # Half the second pump on vbp and half on a vbn node with the same gain, drop and pole is the same loop
+    one = first_cut()
+    two = first_cut(i_pump2=75e-6, i_pump_vbn=75e-6, r_vbn=340.0, k_vbn=1.6e9, vbn_pole_hz=120e6)
+    f = np.geomspace(1e4, 25e6, 50)
+    assert np.allclose(closed_loop(two, f), closed_loop(one, f), rtol=1e-9, atol=1e-12)
+    assert np.allclose(step_response(two, 100 * PS, 40), step_response(one, 100 * PS, 40), rtol=0, atol=1e-16)
+
+
+def test_vbn_kick_damps_the_loop():
+    # The vbp kick alone gives zeta near 0.48 and peaking; the vbn kick raises zeta and lowers the peaking
+    bare = first_cut()
+    damped = first_cut(i_pump_vbn=30e-6, r_vbn=1140.0, k_vbn=2.5e9, vbn_pole_hz=60e6)
+    assert damping(damped) > 2 * damping(bare)
+    assert bandwidth_peaking(damped)[1] < bandwidth_peaking(bare)[1] / 2
+    assert len(poles(damped)) == 4 and len(poles(bare)) == 3
+
+
+def test_negative_vbp_gain_works_against_the_vbn_kick_by_hand():
+    # K_vbp of -0.4 GHz/V takes 150 uA * 340 ohm * 0.4 GHz/V = 20.4 MHz off the vbn path's 85.5 MHz
+    p = first_cut(k_vbp=-0.4e9, i_pump_vbn=30e-6, r_vbn=1140.0, k_vbn=2.5e9, vbn_pole_hz=60e6)
+    assert loop_resistance(p) == pytest.approx((85.5e6 - 20.4e6) / (4e9 * 6e-6), rel=1e-12, abs=0)
+
+
+def test_kicks_that_slow_the_ring_on_up_fail():
+    with pytest.raises(ModelError, match="must speed the ring on UP"):
+        first_cut(k_vbp=-0.4e9)
+
+
+@pytest.mark.parametrize("change, message", [
+    (dict(i_pump_vbn=30e-6), "r_vbn must be positive"),
+    (dict(i_pump_vbn=30e-6, r_vbn=1140.0, k_vbn=2.5e9), "vbn_pole_hz must be positive"),
+    (dict(i_pump_vbn=-30e-6), "must not be negative"),
+    (dict(i_pump_vbn=30e-6, r_vbn=1140.0, k_vbn=float("nan"), vbn_pole_hz=60e6), "not finite"),
+])
+def test_vbn_kick_rejects_a_partial_or_garbled_path(change, message):
+    with pytest.raises(ModelError, match=message):
+        first_cut(**change)
+
+
 # SAMPLED CLOSED LOOP
 
 def test_sampled_loop_tends_to_the_textbook_loop():

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from pll.common import BenchError
-from pll.pump import locked_voltage, mismatch, pump_ratios, pump_table
+from pll.pump import locked_voltage, mismatch, pump_ratios, pump_table, ratio_scaling
 
 
 # UP/DN MISMATCH
@@ -154,3 +154,29 @@ def test_pump_ratios_reject_a_dead_pump():
     rows[1][4] = rows[0][4]                             # band 0 UP delivers nothing
     with pytest.raises(BenchError):
         pump_ratios(pump_table(rows))
+
+
+# N-SELECT SCALING
+
+def entry(current):
+    return {"up": current, "dn": current, "tail": 600e-6, "supply": 0.0}
+
+
+def test_ratio_scaling_known_answer():
+    scaling, good = ratio_scaling({(4, 8): entry(6e-6), (4, 12): entry(4e-6)}, 4)
+    assert scaling == pytest.approx(1.5) and good
+
+
+def test_ratio_scaling_swapped_legs_fail():
+    # N = 8 and N = 12 on each other's legs read 8/12
+    scaling, good = ratio_scaling({(4, 8): entry(4e-6), (4, 12): entry(6e-6)}, 4)
+    assert scaling == pytest.approx(1 / 1.5) and not good
+
+
+@pytest.mark.parametrize("table, message", [
+    ({(4, 8): entry(6e-6)}, "no pump figures"),
+    ({(4, 8): entry(6e-6), (4, 12): entry(0.0)}, "no pump current"),
+])
+def test_ratio_scaling_garbled(table, message):
+    with pytest.raises(BenchError, match=message):
+        ratio_scaling(table, 4)

@@ -6,7 +6,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import pytest
 
 from pll.common import BenchError
-from pll.ring import control_points, vbp_gain
+from pll.ring import control_points, nearest_band, vbp_gain
 
 
 # K_VBP FROM A PROBE BOTH WAYS
@@ -75,3 +75,45 @@ def test_control_points_span_the_range():
 def test_control_points_reject_bad_ranges(low, high, points):
     with pytest.raises(BenchError):
         control_points(low, high, points)
+
+
+# NEAREST BAND FROM A START
+
+PRESETS = [263e6, 298e6, 369e6, 441e6, 549e6, 656e6, 798e6, 937e6]
+
+
+def presets_of(asked):
+    def preset_of(numbers):
+        asked.extend(numbers)
+        return [PRESETS[number] for number in numbers]
+    return preset_of
+
+
+@pytest.mark.parametrize("target, start, expected", [
+    (600e6, 4, 4),      # 549 MHz is 51 MHz off, 656 MHz 56 MHz
+    (620e6, 4, 5),
+    (900e6, 1, 7),      # widens upward band by band
+    (250e6, 6, 0),      # and downward
+    (400e6, 3, 2),      # 369 MHz is 31 MHz off, 441 MHz 41 MHz
+])
+def test_nearest_band_known_answer(target, start, expected):
+    asked = []
+    band, known = nearest_band(presets_of(asked), target, start)
+    assert band == expected
+    assert band == min(range(8), key=lambda number: abs(PRESETS[number] - target))
+    assert len(asked) == len(set(asked))
+
+
+def test_nearest_band_asks_only_the_neighbours_when_the_start_is_right():
+    asked = []
+    nearest_band(presets_of(asked), 600e6, 4)
+    assert sorted(asked) == [3, 4, 5]
+
+
+@pytest.mark.parametrize("frequencies, start, message", [
+    ([None] * 8, 4, "does not oscillate"),
+    (PRESETS, 8, "no band 8"),
+])
+def test_nearest_band_garbled(frequencies, start, message):
+    with pytest.raises(BenchError, match=message):
+        nearest_band(lambda numbers: [frequencies[number] for number in numbers], 600e6, start)

@@ -139,7 +139,7 @@ def bias_node(corner, folder, band, vctrl, probe=2e-6, node="vbp"):
         # impedance at vbni. The pole is taken from UP switched on instead.
         lines += [f"alter @vup[pulse] = [ 0 {vdd} {STEP_AT} 20p 20p 1 2 ]",
                   f"alter @vupb[pulse] = [ {vdd} 0 {STEP_AT} 20p 20p 1 2 ]",
-                  "tran 5p 40n", f"wrdata vbn_step_band{band}.txt v(vbn)"]
+                  "tran 20p 20n", f"wrdata vbn_step_band{band}.txt v(vbn)"]
     lines += [".endc", ".end"]
     text, _ = run_ngspice("\n".join(lines) + "\n", folder, f"{node}_band{band}", 5)
     # vhold's current flows from hold into vbp through rhold, so it is the current into vbp, negated
@@ -205,7 +205,7 @@ def k_vbn(corner, folder, band, vctrl, probe=20e-6):
         f".ic v(p0)={vdd} v(p4)={vdd / 2} v(p1)={vdd} v(p5)={vdd / 2} v(p2)={vdd / 2} v(p6)={vdd} v(p3)={vdd / 2} v(p7)={vdd}",
         ".control", "set wr_singlescale", "set numdgt=12"]
     for index, current in enumerate((probe, -probe)):
-        lines += [f"alter iprobe = {current}", "tran 10p 40n", f"wrdata {name}_{index}.txt v(p0) v(p4) v(vbn)", "destroy all"]
+        lines += [f"alter iprobe = {current}", "tran 25p 40n", f"wrdata {name}_{index}.txt v(p0) v(p4) v(vbn)", "destroy all"]
     lines += [".endc", ".end"]
     run_ngspice("\n".join(lines) + "\n", folder, name, 20)
     rows = []

@@ -50,7 +50,7 @@ def blocks(arguments):
         more |= jitter_figures(corner, folder, loops[12])
 
     # Temperature hold and divider
-    more |= band_hold(corner, folder)
+    more |= band_hold(corner, folder, start=band)
     more |= divider_check(corner, folder, figures["range_high_mhz"])
 
     more["blocks_cpu_min"] = cpu_minutes()

@@ -258,6 +258,12 @@ def vbp_gain(surface, vbn, vbp):
     return surface["f0"] * (surface["kp"] + 2 * surface["kpp"] * dp + surface["knp"] * dn)
 
 
+def vbn_gain(surface, vbn, vbp):
+    """df/dvbn with vbp held (Hz/V)."""
+    dn, dp = vbn - surface["vbn0"], vbp - surface["vbp0"]
+    return surface["f0"] * (surface["kn"] + 2 * surface["knn"] * dn + surface["knp"] * dp)
+
+
 def bias_line(rows):
     """vbn and vbp against vctrl with the second pump idle, as quadratics through the idle points."""
     idle = sorted((row for row in rows if row["state"] == "idle"), key=lambda row: row["vctrl"])

@@ -10,7 +10,7 @@ import measure
 from pll.common import (F_REF, RATIO_CODES, SERIALIZER_LOAD, T_REF, THERM, BenchError, band_lines, corner_from_environment,
                         echo_values, log, oscillator_lines, parallel, print_figures, pwl, run_folder, run_ngspice, supply_lines,
                         therm_code)
-from pll.fit import ROOT, deck_head, fit, frequency, ring_start, ring_terms, stand_ins, start_angle, vbp_gain
+from pll.fit import ROOT, deck_head, fit, frequency, ring_start, ring_terms, stand_ins, start_angle, vbn_gain, vbp_gain
 
 sys.path.insert(0, str(ROOT))
 from model.loop import LoopParameters, static_offset, step_response  # noqa: E402
@@ -235,7 +235,7 @@ def settling_run(corner, folder, behavioural, fitted, ratio, minutes):
 # BLOCK FIGURES FOR THE MODEL
 
 def model_blocks(corner, folder, behavioural, fitted, ratio, vctrl, probe=2e-6, nudge=0.01):
-    """Pump currents at N, the second pump, r_vbp, the vbp pole and the capacitance on vctrl, at vctrl.
+    """Pump currents at N, the second pump's kicks into vbp and vbn, their resistances and poles and the capacitance on vctrl, at vctrl.
 
     The ring's gate load on vbn and vbp is the fitted stand-in's, as in the settling run.
     """
@@ -244,7 +244,7 @@ def model_blocks(corner, folder, behavioural, fitted, ratio, vctrl, probe=2e-6, 
     terms = " ".join(f"{key}={value:.9g}" for key, value in ring_terms(fitted).items())
     lines = deck_head(f"loop blocks at vctrl {vctrl:.4f} V", corner, folder, "blocks", behavioural) + [
         *supply_lines(vdd), *band_lines(vdd, fitted["band"]), f"vr1 r1 0 {vdd * r1}", f"vr0 r0 0 {vdd * r0}",
-        "vpd pd 0 0", "vstartup startup_en 0 0", "vpreset preset 0 0", f"vset vctrl 0 {vctrl} ac 0", "iprobe vbp 0 0 ac 0",
+        "vpd pd 0 0", "vstartup startup_en 0 0", "vpreset preset 0 0", f"vset vctrl 0 {vctrl} ac 0", "iprobe vbp 0 0 ac 0", "iprobe_n vbn 0 0 ac 0",
         "vup up 0 0", f"vupb upb 0 {vdd}", "vdn dn 0 0", f"vdnb dnb 0 {vdd}",
         "vup2 up2 0 0", f"vupb2 upb2 0 {vdd}", "vdn2 dn2 0 0", f"vdnb2 dnb2 0 {vdd}",
         f"xpump vdda vss up upb dn dnb vctrl vbn {THERM} r1 r0 pd charge_pump",
@@ -260,46 +260,64 @@ def model_blocks(corner, folder, behavioural, fitted, ratio, vctrl, probe=2e-6, 
         "alter vup2 = 0", f"alter vupb2 = {vdd}", f"alter vdn2 = {vdd}", "alter vdnb2 = 0", "op",
         "echo BLOCK $&i(vset) $&v(vbp) $&v(vbn)", "alter vdn2 = 0", f"alter vdnb2 = {vdd}",
         f"alter iprobe = {probe}", "op", "echo BLOCK $&i(vset) $&v(vbp) $&v(vbn)", "alter iprobe = 0",
+        f"alter iprobe_n = {probe}", "op", "echo BLOCK $&i(vset) $&v(vbp) $&v(vbn)", "alter iprobe_n = 0",
         f"alter vset = {vctrl - nudge}", "op", "echo BLOCK $&i(vset) $&v(vbp) $&v(vbn)",
         f"alter vset = {vctrl + nudge}", "op", "echo BLOCK $&i(vset) $&v(vbp) $&v(vbn)", f"alter vset = {vctrl}",
         "alter @iprobe[acmag] = 1", "ac dec 40 1meg 20g", "set wr_singlescale", "set numdgt=12",
-        "wrdata vbp_node.txt mag(v(vbp))", "destroy all",
+        "wrdata vbp_node.txt mag(v(vbp))", "destroy all", "alter @iprobe[acmag] = 0", "alter @iprobe_n[acmag] = 1",
+        "ac dec 40 1meg 20g", "wrdata vbn_node.txt mag(v(vbn))", "destroy all", "alter @iprobe_n[acmag] = 0",
         "alter @iprobe[acmag] = 0", "alter @vset[acmag] = 1", "ac lin 1 1meg 1meg",
         "let load = -imag(i(vset))/(2*pi*1e6)", "echo LOAD $&load", ".endc", ".end"]
     text, cpu = run_ngspice("\n".join(lines) + "\n", folder, "blocks", 5)
     rows = echo_values(text, "BLOCK")
-    if len(rows) != 8:
-        raise BenchError(f"the block deck printed {len(rows)} operating points where 8 were expected")
-    (idle, vbp, vbn), (up, _, _), (dn, _, _), (_, vbp_up, _), (_, vbp_dn, _), (_, vbp_probe, _), \
-        (_, vbp_low, vbn_low), (_, vbp_high, vbn_high) = rows
+    if len(rows) != 9:
+        raise BenchError(f"the block deck printed {len(rows)} operating points where 9 were expected")
+    (idle, vbp, vbn), (up, _, _), (dn, _, _), (_, vbp_up, vbn_up), (_, vbp_dn, vbn_dn), (_, vbp_probe, _), \
+        (_, _, vbn_probe), (_, vbp_low, vbn_low), (_, vbp_high, vbn_high) = rows
     r_vbp = (vbp - vbp_probe) / probe
+    r_vbn = (vbn - vbn_probe) / probe
+    # UP lowers vbp and raises vbn; both speed the ring.
     figures = {"i_up": idle - up, "i_dn": dn - idle, "r_vbp": r_vbp, "i2_up": (vbp - vbp_up) / r_vbp,
-               "i2_dn": (vbp_dn - vbp) / r_vbp, "c1": echo_values(text, "LOAD")[0][0], "vbn": vbn, "vbp": vbp}
-    for name in ("i_up", "i_dn", "r_vbp", "i2_up", "i2_dn", "c1"):
+               "i2_dn": (vbp_dn - vbp) / r_vbp, "r_vbn": r_vbn, "i2n_up": (vbn_up - vbn) / r_vbn,
+               "i2n_dn": (vbn - vbn_dn) / r_vbn, "c1": echo_values(text, "LOAD")[0][0], "vbn": vbn, "vbp": vbp}
+    for name in ("i_up", "i_dn", "r_vbp", "i2_up", "i2_dn", "r_vbn", "i2n_up", "i2n_dn", "c1"):
         if not figures[name] > 0:
             raise BenchError(f"the block deck gives {name} = {figures[name]:.4g}, which must be positive")
 
     surface = fitted["surface"]
     figures["k_vco"] = float(frequency(surface, vbn_low, vbp_low) - frequency(surface, vbn_high, vbp_high)) / (2 * nudge)
     figures["k_vbp"] = -float(vbp_gain(surface, vbn, vbp))
-    f, z = measure.read_wrdata(folder / "vbp_node.txt", ["mag(v(vbp))"], single_scale=True)["mag(v(vbp))"]
-    below = np.nonzero(z < z[0] / math.sqrt(2))[0]
-    if not below.size:
-        raise BenchError("the vbp node shows no pole below 20 GHz")
-    index = below[0]
-    figures["vbp_pole"] = float(np.exp(np.interp(z[0] / math.sqrt(2), [z[index], z[index - 1]],
-                                                 [np.log(f[index]), np.log(f[index - 1])])))
-    for name in ("k_vco", "k_vbp"):
+    figures["k_vbn"] = float(vbn_gain(surface, vbn, vbp))
+    for node in ("vbp", "vbn"):
+        f, z = measure.read_wrdata(folder / f"{node}_node.txt", [f"mag(v({node}))"], single_scale=True)[f"mag(v({node}))"]
+        figures[f"{node}_pole"] = node_pole(f, z, node)
+    # K_vbp may come out negative on a low band; the model checks that the kicks together speed the ring on UP
+    for name in ("k_vco", "k_vbn"):
         if not figures[name] > 0:
             raise BenchError(f"the fitted ring gives {name} = {figures[name]:.4g}, which must be positive")
     figures["cpu"] = cpu
     return figures
 
 
+def node_pole(f, z, node):
+    """The -3 dB frequency of a node's impedance, interpolated on log f."""
+    f, z = np.asarray(f, dtype=float), np.asarray(z, dtype=float)
+    if f.ndim != 1 or f.shape != z.shape or f.size < 2 or not np.all(np.isfinite(z)) or z[0] <= 0:
+        raise BenchError(f"the {node} node's impedance is not a finite positive sweep")
+    below = np.nonzero(z < z[0] / math.sqrt(2))[0]
+    if not below.size:
+        raise BenchError(f"the {node} node shows no pole below {f[-1]:.3g} Hz")
+    index = below[0]
+    return float(np.exp(np.interp(z[0] / math.sqrt(2), [z[index], z[index - 1]],
+                                  [np.log(f[index]), np.log(f[index - 1])])))
+
+
 def loop_parameters(blocks, ratio):
     return LoopParameters(ratio=ratio, k_vco=blocks["k_vco"], k_vbp=blocks["k_vbp"],
                           i_pump=(blocks["i_up"] + blocks["i_dn"]) / 2, i_pump2=(blocks["i2_up"] + blocks["i2_dn"]) / 2,
-                          r_vbp=blocks["r_vbp"], vbp_pole_hz=blocks["vbp_pole"], c1=blocks["c1"], f_ref=F_REF)
+                          r_vbp=blocks["r_vbp"], vbp_pole_hz=blocks["vbp_pole"], c1=blocks["c1"], f_ref=F_REF,
+                          i_pump_vbn=(blocks["i2n_up"] + blocks["i2n_dn"]) / 2, r_vbn=blocks["r_vbn"],
+                          k_vbn=blocks["k_vbn"], vbn_pole_hz=blocks["vbn_pole"])
 
 
 def model_response(parameters, cycles):
@@ -449,7 +467,9 @@ def loop(arguments):
     settle_cpu = cpu_now() - mark
     log(f"model at {corner.name}: K_VCO {parameters.k_vco / 1e9:.3f} GHz/V, K_vbp {parameters.k_vbp / 1e9:.3f} GHz/V, "
         f"I_pump {parameters.i_pump * 1e6:.2f} uA, I2 {parameters.i_pump2 * 1e6:.2f} uA, r_vbp {parameters.r_vbp / 1e3:.2f} kohm, "
-        f"vbp pole {parameters.vbp_pole_hz / 1e6:.0f} MHz, C on vctrl {parameters.c1 * 1e12:.2f} pF")
+        f"vbp pole {parameters.vbp_pole_hz / 1e6:.0f} MHz, K_vbn {parameters.k_vbn / 1e9:.3f} GHz/V, "
+        f"vbn kick {parameters.i_pump_vbn * 1e6:.2f} uA through {parameters.r_vbn:.0f} ohm, vbn pole {parameters.vbn_pole_hz / 1e6:.0f} MHz, "
+        f"C on vctrl {parameters.c1 * 1e12:.2f} pF")
 
     mark = cpu_now()
     transistor = transistor_runs(corner, folder, behavioural, fitted, ratio, settled, arguments.minutes)
@@ -476,7 +496,9 @@ def loop(arguments):
                "model_error_settle_pct": first, "model_error_transistor_pct": second,
                "kvco_mhz_per_v": parameters.k_vco / 1e6, "kvbp_mhz_per_v": parameters.k_vbp / 1e6,
                "pump_ua": parameters.i_pump * 1e6, "pump2_ua": parameters.i_pump2 * 1e6,
-               "vbp_pole_mhz": parameters.vbp_pole_hz / 1e6, "lock_vctrl_v": settled["vctrl"]}
+               "vbp_pole_mhz": parameters.vbp_pole_hz / 1e6, "kvbn_mhz_per_v": parameters.k_vbn / 1e6,
+               "pump_vbn_ua": parameters.i_pump_vbn * 1e6, "vbn_pole_mhz": parameters.vbn_pole_hz / 1e6,
+               "lock_vctrl_v": settled["vctrl"]}
     (folder / "loop.json").write_text(json.dumps({"figures": figures, "stand_ins": behavioural,
                                                   "settle_response_ps": (settled["response"] * 1e12).tolist(),
                                                   "transistor_difference_ps": (transistor["difference"] * 1e12).tolist(),

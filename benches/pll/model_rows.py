@@ -6,7 +6,7 @@ import sys
 
 import bands
 
-from pll.bias import bias_node
+from pll.bias import bias_node, k_vbn
 from pll.common import BANDS, F_REF, ROOT, BenchError, log, parallel, subfolder
 from pll.pump import locked_voltage, pump_at
 from pll.ring import k_vbp, ring_sweep
@@ -50,14 +50,21 @@ def operating_point(corner, folder, plan, ratio):
     return {"band": band, "v_lock": v_lock, "k_vco": k_vco}
 
 
-def loop_parameters(point, pump, node, gain_vbp, ratio, reset_pulse=0.0):
-    """Loop constants at one ratio from the block figures measured at its operating point."""
+def loop_parameters(point, pump, node, gain_vbp, ratio, reset_pulse=0.0, vbn=None, gain_vbn=0.0):
+    """Loop constants at one ratio from the block figures measured at its operating point.
+
+    node and vbn are bias_node's figures of the vbp and the vbn node; the vbn kick is left out when vbn is None.
+    """
     i_pump = 0.5 * (pump["up"] + pump["dn"])
+    kick = {}
+    if vbn is not None:
+        kick = dict(i_pump_vbn=0.5 * (vbn["i2_up"] + vbn["i2_dn"]), r_vbn=vbn["r_vbp"], k_vbn=gain_vbn,
+                    vbn_pole_hz=vbn["vbp_pole"])
     try:
         return LoopParameters(ratio=ratio, k_vco=point["k_vco"], k_vbp=gain_vbp, i_pump=i_pump,
                               i_pump2=0.5 * (node["i2_up"] + node["i2_dn"]), r_vbp=node["r_vbp"],
                               vbp_pole_hz=node["vbp_pole"], c1=C1, f_ref=F_REF, reset_pulse=reset_pulse,
-                              pump_mismatch=(pump["dn"] - pump["up"]) / i_pump)
+                              pump_mismatch=(pump["dn"] - pump["up"]) / i_pump, **kick)
     except ModelError as error:
         raise BenchError(f"loop constants at N = {ratio}: {error}") from None
 
@@ -69,17 +76,25 @@ def measure_loops(corner, folder, plan, reset_pulse):
                      [(ratio,) for ratio in RATIOS])
     nodes = parallel(lambda ratio: bias_node(corner, subfolder(folder, f"node_n{ratio}"), points[ratio]["band"], points[ratio]["v_lock"]),
                      [(ratio,) for ratio in RATIOS])
+    vbn_nodes = parallel(lambda ratio: bias_node(corner, subfolder(folder, f"vbn_n{ratio}"), points[ratio]["band"],
+                                                 points[ratio]["v_lock"], node="vbn"),
+                         [(ratio,) for ratio in RATIOS])
+    vbn_gains = parallel(lambda ratio: k_vbn(corner, subfolder(folder, f"kvbn_n{ratio}"), points[ratio]["band"], points[ratio]["v_lock"]),
+                         [(ratio,) for ratio in RATIOS])
     loops, figures = {}, {}
-    for ratio, gain, node in zip(RATIOS, gains, nodes):
+    for ratio, gain, node, vbn, gain_vbn in zip(RATIOS, gains, nodes, vbn_nodes, vbn_gains):
         point = points[ratio]
         pump = pump_at(corner, folder, point["v_lock"], bands=[point["band"]], ratios=[ratio])[(point["band"], ratio)]
-        parameters = loop_parameters(point, pump, node, gain["k_vbp_hz_per_v"], ratio, reset_pulse)
-        loops[ratio] = {"parameters": parameters, "point": point, "pump": pump, "node": node}
+        parameters = loop_parameters(point, pump, node, gain["k_vbp_hz_per_v"], ratio, reset_pulse, vbn,
+                                     gain_vbn["k_vbn_hz_per_v"])
+        loops[ratio] = {"parameters": parameters, "point": point, "pump": pump, "node": node, "vbn": vbn}
         figures |= {f"band_n{ratio}": point["band"], f"lock_vctrl_n{ratio}_v": point["v_lock"],
                     f"kvco_n{ratio}_ghz_per_v": point["k_vco"] / 1e9, f"kvbp_n{ratio}_ghz_per_v": parameters.k_vbp / 1e9,
                     f"id_n{ratio}_ua": pump["tail"] * 1e6, f"pump_n{ratio}_ua": parameters.i_pump * 1e6,
                     f"pump2_n{ratio}_ua": parameters.i_pump2 * 1e6, f"r_vbp_n{ratio}_ohm": parameters.r_vbp,
                     f"vbp_pole_n{ratio}_mhz": parameters.vbp_pole_hz / 1e6,
+                    f"kvbn_n{ratio}_ghz_per_v": parameters.k_vbn / 1e9, f"pump_vbn_n{ratio}_ua": parameters.i_pump_vbn * 1e6,
+                    f"r_vbn_n{ratio}_ohm": parameters.r_vbn, f"vbn_pole_n{ratio}_mhz": parameters.vbn_pole_hz / 1e6,
                     f"fn_n{ratio}_mhz": natural_frequency(parameters) / 1e6, f"zeta_n{ratio}": damping(parameters)}
     return loops, figures
 
@@ -109,6 +124,7 @@ def core_parameters(corner, plan, loops, bias_start_s):
     vbp_share = reference["parameters"].k_vbp / reference["point"]["k_vco"]
     x = {str(ratio): loop["parameters"].i_pump / loop["pump"]["tail"] for ratio, loop in loops.items()}
     y = reference["parameters"].i_pump2 / reference["pump"]["tail"]
+    vbn_share = reference["parameters"].k_vbn / reference["point"]["k_vco"]
     low = max(plan["usable"][band][0] for band in range(BANDS))
     high = min(plan["usable"][band][1] for band in range(BANDS))
     return {"source": f"blocks bench at {corner.name} ({corner.process}, {corner.vdd} V, {corner.temp} C), schematic",
@@ -117,7 +133,10 @@ def core_parameters(corner, plan, loops, bias_start_s):
             "control_range_v": [low, high], "tail_current_a": tails, "pump_ratio": x, "pump2_ratio": y,
             "r_vbp_ohm": reference["parameters"].r_vbp, "vbp_pole_hz": reference["parameters"].vbp_pole_hz,
             "c1_f": C1, "bias_start_s": bias_start_s, "reset_pulse_s": reference["parameters"].reset_pulse,
-            "pump_mismatch": reference["parameters"].pump_mismatch}
+            "pump_mismatch": reference["parameters"].pump_mismatch,
+            "pump_vbn_ratio": reference["parameters"].i_pump_vbn / reference["pump"]["tail"],
+            "k_vbn_hz_per_v": [gain * vbn_share for gain in gains], "r_vbn_ohm": reference["parameters"].r_vbn,
+            "vbn_pole_hz": reference["parameters"].vbn_pole_hz}
 
 
 def lock_time(folder, parameters, minutes=10):

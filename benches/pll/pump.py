@@ -184,3 +184,38 @@ def pump_check(corner, folder, plan, band, target):
     figures["pump_mismatch_lock_pct"] = 100 * worst_lock
     figures["pump_mismatch_range_pct"] = 100 * worst_range
     return figures
+
+
+def ratio_scaling(table, band, tolerance=0.05):
+    """I_pump(N = 8) / I_pump(N = 12) on one band, which must be 12/8 within the tolerance, so that f_n holds with N."""
+    currents = {}
+    for ratio in (8, 12):
+        entry = table.get((band, ratio))
+        if entry is None:
+            raise BenchError(f"no pump figures for band {band} at N = {ratio}")
+        if entry["up"] <= 0 or entry["dn"] <= 0:
+            raise BenchError(f"band {band} at N = {ratio} carries no pump current")
+        currents[ratio] = 0.5 * (entry["up"] + entry["dn"])
+    scaling = currents[8] / currents[12]
+    return scaling, abs(scaling / 1.5 - 1) <= tolerance
+
+
+def pump_ratio(arguments):
+    """The main pump's N-select at the preset on every band: I_pump(8) / I_pump(12) = 1.5 within 5%."""
+    from pll.bias import preset_voltage
+    from pll.common import corner_from_environment, log, print_figures, run_folder
+
+    corner = corner_from_environment(arguments.corner)
+    folder = run_folder(corner, "pump_ratio")
+    vctrl = preset_voltage(corner, folder)
+    table = pump_at(corner, folder, vctrl, ratios=(8, 12))
+    worst, wrong = 1.5, []
+    for band in range(BANDS):
+        scaling, good = ratio_scaling(table, band)
+        worst = max(worst, scaling, key=lambda value: abs(value - 1.5))
+        if not good:
+            wrong.append(band)
+    print_figures({"pump_ratio_n8_n12": worst})
+    if wrong:
+        raise BenchError(f"pump ratio wrong: I_pump(8) / I_pump(12) is {worst:.3f}, not 1.5, on bands {wrong}")
+    log(f"pump ratio: I_pump(8) / I_pump(12) within 5% of 1.5 on every band at {corner.name} (worst {worst:.3f})")

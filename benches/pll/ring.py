@@ -54,7 +54,7 @@ def ring_sweep(corner, folder, band, voltages, tag=""):
     return ring_runs(corner, folder, band, [(volts, 0.0) for volts in voltages], f"ring_band{band}{tag}")
 
 
-def walk_back(corner, folder, band, sweep, v_preset, resolution=0.01):
+def walk_back(corner, folder, band, sweep, v_preset, resolution=0.02):
     """The usable range ends where the ring stops, so an end that does not oscillate is bisected towards the preset.
 
     The end kept is the last point found oscillating, within the resolution of where the ring stops.
@@ -76,11 +76,37 @@ def walk_back(corner, folder, band, sweep, v_preset, resolution=0.01):
     return sweep
 
 
-def band_hold(corner, folder, target=12 * F_REF, extremes=(-40.0, 105.0)):
+def nearest_band(preset_of, target, start, bands=8):
+    """The band whose preset frequency lies nearest the target, trying the bands next to start first.
+
+    Preset frequencies rise with the band, so the search widens only while the nearest band found lies at an
+    edge of those tried. preset_of(list of bands) gives their frequencies; a band that does not oscillate fails.
+    """
+    if not 0 <= start < bands:
+        raise BenchError(f"no band {start} to start from")
+    known = {}
+
+    def ask(numbers):
+        numbers = [number for number in numbers if 0 <= number < bands and number not in known]
+        for number, frequency in zip(numbers, preset_of(numbers)):
+            if frequency is None or not frequency > 0:
+                raise BenchError(f"band {number} does not oscillate at its preset")
+            known[number] = frequency
+
+    ask([start - 1, start, start + 1])
+    while True:
+        best = min(known, key=lambda number: abs(known[number] - target))
+        step = -1 if best == min(known) else 1 if best == max(known) else 0
+        if step == 0 or not 0 <= best + step < bands:
+            return best, known
+        ask([best + step])
+
+
+def band_hold(corner, folder, target=12 * F_REF, extremes=(-40.0, 105.0), start=4):
     """Margin with which the band picked at each temperature extreme still holds the target at the other.
 
     Both runs keep the corner's process and supply. The band is the one whose preset frequency lies nearest
-    the target, as the search picks it.
+    the target, as the search picks it, found from the bands next to start outwards.
     """
     picked, at = {}, {}
     for temperature in extremes:
@@ -88,10 +114,12 @@ def band_hold(corner, folder, target=12 * F_REF, extremes=(-40.0, 105.0)):
         place = folder / f"temp{temperature:+.0f}"
         place.mkdir(exist_ok=True)
         v_preset = preset_voltage(here, place)
-        presets = parallel(lambda band: ring_sweep(here, place, band, [v_preset])[0]["f"], [(band,) for band in range(8)])
-        if None in presets:
-            raise BenchError(f"band {presets.index(None)} does not oscillate at its preset at {temperature:+.0f} C")
-        picked[temperature] = min(range(8), key=lambda band: abs(presets[band] - target))
+        try:
+            picked[temperature], _ = nearest_band(
+                lambda numbers: parallel(lambda band: ring_sweep(here, place, band, [v_preset])[0]["f"],
+                                         [(band,) for band in numbers]), target, start)
+        except BenchError as error:
+            raise BenchError(f"{error} at {temperature:+.0f} C") from None
         at[temperature] = (here, place, v_preset)
     margins = {}
     for chosen, other in (extremes, extremes[::-1]):

@@ -30,3 +30,13 @@ than 10 mV above 0.720 V, so every band can move down by only about 6% from its 
 run band_hold gives -56%. The cause is the same as above: the preset lies at the top of the range
 over which the bias amplifier tracks. Lowering the preset's overdrive and widening the amplifier's
 input range are the fixes to try; until then both rows stand in `signoff/pending`.
+
+## Attempt 2
+
+The bias amplifier gained a second stage, so vbn no longer hangs on the input pair's common mode, and
+vbp follows vctrl within 10 mV up to 0.89 V or more at every corner and temperature. The preset was
+moved toward the middle of the bands' usable range (loop filter preset resistor 3 um).
+
+Run: `signoff sim signoff/sylvan_tick.toml blocks --corner tt` (schematic, the design with the vbn kick's
+base legs at 6 units). band_hold reads +86.7% and band_reach +71.9% at tt, both met. The figures at ss
+and ff are in the README's table of results, from the runs named there.
