@@ -49,9 +49,12 @@ crossings: netlist
 tuning: netlist
 	$(PYTHON) benches/tuning.py
 
-# Plots from the last blocks and loop runs at tt, committed in doc/
+# Plots committed in doc/: the lock transient of make loop-full at CORNER, and the phase noise by source from the
+# noise sources that the blocks bench writes at ss (NOISE names that file)
+NOISE ?= build/blocks/ss/noise_sources.json
 plots:
-	$(PYTHON) benches/plots.py
+	$(PYTHON) benches/plots.py --corner $(CORNER)
+	$(PYTHON) model/plot_noise.py $(NOISE) -o doc/phase_noise.png
 
 test: netlist
 	$(PYTHON) -m pytest -q tests

@@ -22,3 +22,13 @@ mostly from its input pair (40/0.13 um) and the loads' threshold spread at a sma
 Both rows stand in `signoff/pending`. The fixes to try are a larger, longer input pair in the buffer
 with a faster first stage, and larger load and input devices in the delay cell, both weighed against
 the ring's power and the vbp pole.
+
+## Measured again on band 4 (not a new attempt)
+
+Since the preset moved to the middle of the bands, band 4 (549 MHz at the preset at tt) is the band
+nearest 600 MHz, so the mismatch bench now runs band 4 in place of band 6. Run:
+`signoff sim signoff/sylvan_tick.toml mismatch --corner tt` (schematic, 12 fixed-seed samples, 530 to
+567 MHz): stage sigma 4.72 ps against 1.5 ps, buffer sigma 4.82 ps against 2 ps. Band 4 switches fewer
+tail slices than band 6, so each stage runs on smaller devices and its delay is longer (219 to 234 ps).
+No design change was made for these rows here; the matching work comes with the phase buffer's rework
+before the layout (R21), and both rows stay in `signoff/pending`.
