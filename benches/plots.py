@@ -11,7 +11,7 @@ import numpy as np  # noqa: E402
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 
-LOOP_VECTORS = ["v(xcore.refb)", "v(fb)", "v(ph0)", "v(xcore.vctrl)", "i(vdda)", "i(vddd)"]
+LOOP_VECTORS = ["v(ref_clk)", "v(xcore.refb)", "v(fb)", "v(ph0)", "v(xcore.vctrl)", "i(vdda)", "i(vddd)"]
 
 
 def lock(loop_path, t_close, corner, output):
@@ -24,7 +24,7 @@ def lock(loop_path, t_close, corner, output):
     top.plot((times - t_close) * 1e6, errors * 1e12, ".-", markersize=3)
     top.set_ylabel("phase error (ps)")
     top.axhline(0, color="black", linewidth=0.5)
-    top.set_title(f"Whole transistor loop from CLOSE, N = 12, {corner} (schematic, make loop-full)", fontsize=9)
+    top.set_title(f"Whole transistor loop, N = 12, {corner}\n(schematic, make loop-full)", fontsize=9)
     bottom.plot((t - t_close) * 1e6, vctrl, linewidth=0.8)
     bottom.set_ylabel("vctrl (V)")
     bottom.set_xlabel("time from CLOSE (us)")

@@ -1,65 +1,111 @@
 # sylvan-tick
 
-sylvan-tick is a self-biased ring PLL for the PHY of a wide stacked-memory interface, on IHP SG13G2 with sg13_lv devices at 1.2 V. From a 50 MHz reference it makes 400, 500 or 600 MHz (N = 8, 10 or 12) and hands eight phases at 45 degrees to the PHY's serializers. The ring has four Maneatis symmetric-load stages. One replica-feedback bias generator sets the ring's tail current, the second pump that stands in for the loop resistor and the main pump, so the damping and the ratio of loop bandwidth to reference hold over process, supply and temperature.
+sylvan-tick is a self-biased ring PLL for the PHY of a wide stacked-memory interface, on IHP SG13G2 with sg13_lv devices at 1.2 V. From a 50 MHz reference it makes 400, 500 or 600 MHz (N = 8, 10 or 12) and hands eight phases at 45 degrees to the PHY's serializers. The ring has four Maneatis symmetric-load stages with seven thermometer-coded band slices. One replica-feedback bias generator sets the ring's tail current, the main pump's current and the second pump, which stands in for the loop resistor by kicking vbp and, through the vbn filter resistor, vbn. The control logic (sequencer, band search, lock and loss-of-lock detection, registers) is synthesisable SystemVerilog, and a phase-domain model in Python gives the loop's bandwidth, peaking, lock time and jitter from constants that the block benches measure at each corner.
 
 ```
- ref_clk -> ref_buffer -+---------------------------------------> control logic (not built yet)
-                        v
-                   +---------+ up/dn +-------------+
-        fb ------->|   pfd   |------>| charge_pump |--> vctrl --+ loop_filter (C1, preset)
-        ^          +---------+   |   +-------------+            |
-        |                        |   +--------------+           v
-        |                        +-->| replica_bias |<-- vctrl
-        |                            | + 2nd pump   |-- vbp, vbn --> ring: 4 x delay_cell --> p[7:0]
-        |                            +--------------+
-   tspc_divider <-- ph0 <-- phase_buffer x 8 <-- p[7:0]          ph[7:0] --> serializers
-   (/8, /10, /12)
+               +-------------------- control logic (rtl/sylvan_tick_logic.sv) ---------------------+
+               | sequencer, band search, lock / loss of lock, registers; therm[6:0], ratio, preset,  |
+               | pfd_en, div_rst, startup_en  <-- phase_ok, fb                                       |
+               +--------------------------------------------------------------------------------------+
+ ref_clk -> ref_buffer (matched delay) --+
+                                         v
+                   +-------------------------+ up/dn +-------------+
+        fb ------->| pfd + lock sampler      |------>| charge_pump |--> vctrl --+ loop_filter (C1, preset)
+        ^          +-------------------------+   |   +-------------+            |
+        |                                        |   +--------------------+     v
+        |                                        +-->| replica_bias       |<-- vctrl
+        |                                            | + 2nd pump kicks   |-- vbp, vbn --> ring: 4 x delay_cell --> p[7:0]
+        |                                            |   on vbp and vbn   |
+        |                                            +--------------------+
+   tspc_divider <-- ph0 <-- phase_buffer x 8 <-- p[7:0]                          ph[7:0] --> serializers
+   (/8, /10, /12, reset to state 100)
 ```
 
 ## Results
 
-The whole loop runs on transistors at the typical corner (tt, 1.2 V, 27 °C): every analog block as its schematic with the kit's junction areas and estimated wire loads, the kit's standard cells in the PFD, the divider clock input and the dummies, and each phase buffer loaded by its serializer input. The bench drives the control lines in the sequencer's order (RESET for 2 reference cycles, BIAS for 32 with the start-up enabled, then CLOSE with the band override), because the control logic is not built yet. The reference comes through 50 ohm with 100 ps edges. Nothing here is from an extracted layout or from the phase-domain model.
+Every analog figure below is from the schematic: xschem leaf cells and SPICE levels with the kit's junction areas and wire loads estimated from a floorplan of the stage (cap_cpara). Nothing is from an extracted layout yet. A model row is computed by the phase-domain model (`model/`) from constants that the same blocks run measured at that corner; a loop row comes from the loop bench's two runs (a settling run with the ring and divider replaced by a behavioural stand-in fitted by the bench's own sweep, every other block on transistors, and ten-cycle runs of the whole transistor loop with and without a reference step). The runs are `signoff sim signoff/sylvan_tick.toml BENCH --corner C`, one bench at one corner; the corners are tt (1.2 V, 27 °C), ss (1.14 V, 105 °C, wcs passives) and ff (1.26 V, -40 °C, bcs passives).
 
-| Figure | Limit | Value | Run (view) |
-|---|---|---|---|
-| Settling time from CLOSE, N = 12 (lock_typical) | at most 3 us | 1.88 us | loop, tt (schematic) |
-| Static phase error | at most 100 ps | 22.9 ps | loop, tt (schematic) |
-| Power at 600 MHz, buffers loaded | at most 14 mW | 11.2 mW | loop, tt (schematic) |
-| Reference spur (stretch) | at most -40 dBc | -37.0 dBc, missed | loop, tt (schematic) |
-| Lowest frequency in the usable control range | at most 400 MHz | 162, 123, 272 MHz | blocks, tt, ss, ff (schematic) |
-| Highest frequency in the usable control range | at least 600 MHz | 1350, 932, 1920 MHz | blocks, tt, ss, ff (schematic) |
-| Least overlap of adjacent bands | at least 15% | 91, 91, 92% | blocks, tt, ss, ff (schematic) |
-| CPU time of the loop run | | 71.8 min | loop, tt |
+| Row | Limit | tt | ss | ff | Run (view) |
+|---|---|---|---|---|---|
+| Lowest frequency in the usable range (range_low) | at most 400 MHz | 77 | 73 | 72 | blocks (schematic) |
+| Highest frequency in the usable range (range_high) | at least 600 MHz | 1979 | 1377 | 2773 | blocks (schematic) |
+| Least overlap of adjacent bands (band_overlap) | at least 15% | 96% | 91% | 97% | blocks (schematic) |
+| Closed-loop bandwidth, N = 8 (bandwidth_n8) | 1.875 to 3.125 MHz | 2.21 | 2.05 | 2.74 | blocks (model) |
+| Closed-loop bandwidth, N = 12 (bandwidth_n12) | 1.875 to 3.125 MHz | 2.90 | 2.98 | 4.06 | blocks (model) |
+| Peaking, N = 8 (peaking_n8) | at most 1.5 dB | 1.40 | 1.55 | 1.03 | blocks (model) |
+| Peaking, N = 12 (peaking_n12) | at most 1.5 dB | 0.80 | 0.74 | 0.52 | blocks (model) |
+| Lock time from reset release, worst of N = 8, 10, 12 (lock_time) | at most 10 us | 6.24 | 5.78 | 6.43 | blocks (RTL in Icarus against the model) |
+| Integrated jitter at 600 MHz, 10 kHz to 25 MHz (jitter), an estimate from simulated sensitivities and device noise | at most 12 ps | | 23.6 | | blocks (model with ISF and .noise of the schematic) |
+| Settling time from CLOSE (lock_typical at tt, lock_corners) | at most 3 us | 2.18 | 2.32 | 2.32 | loop, settling run (schematic, fitted ring and divider) |
+| Static phase error, ref_clk pin to ph0 (phase_error) | at most 100 ps | 64.3 | 97.7 | 34.2 | loop, settling run offset plus the transistor runs' path skew (schematic) |
+| Power at 600 MHz, buffers loaded (power, tt only) | at most 14 mW | 13.2 | (10.0) | (18.2) | loop, transistor runs (schematic) |
+| Model against the loop's step response (model_agreement) | at most 20% | 2.5% | 1.4% | 1.2% | loop, both runs against the model |
+| Reference spur (stretch) | at most -40 dBc | -36.3 | -33.9 | -40.6 | loop, settling run (schematic, fitted ring) |
+| Lock-flag time against the co-simulated loop (lock_flag_timing) | at most 100 ns | not built | not built | not built | pending (behavioural model) |
+| Phase spacing (phase_spacing) | at most 15 ps | not built | not built | not built | pending (phases bench, layout) |
 
-The loop run is `make loop` (`signoff sim signoff/sylvan_tick.toml loop --corner tt`). It first sweeps the ring and picks band 6, whose preset frequency lies nearest 600 MHz, then simulates 4.2 us from reset release with trap at 50 steps a cycle. settle_us runs from CLOSE to the last time the phase error at the PFD inputs leaves a band of 20 ps either side of its mean over the 10 reference cycles before CLOSE + 3.5 us. Its CPU time of 72 minutes is over the 30 minutes a corner that CI aims at, so CI runs the whole loop at tt only. The other corners, the bandwidth, peaking, lock-time and jitter rows of the model, the logic and the layout are listed in `signoff/pending` with their reasons. The block figures are in `doc/datasheet.md`.
+Own rows of the design review, on the same runs:
 
-![Lock transient](doc/lock_tt.png) ![Tuning curves](doc/tuning_tt.png)
+| Own row | Limit | tt | ss | ff | Run (view) |
+|---|---|---|---|---|---|
+| count_errors, ring cycles a divided period off N | at most 0 | 0 | 0 | 0 | loop, transistor runs |
+| correction_sign, the step corrected the right way | at least 1 | 1 | 1 | 1 | loop, transistor runs |
+| band_reach, least reach of a band about its preset | at least 15% | 70% | 49% | 76% | blocks (schematic) |
+| band_hold, band picked at one temperature end holds 600 MHz at the other | at least 0% | 86% | 78% | 83% | blocks (schematic) |
+| bias_start, worst of -40 and 105 °C | at most 0.5 us | 0.089 | 0.103 | 0.093 | blocks (schematic) |
+| pfd_reset_pulse | 250 to 600 ps | 402 | 576 | 287 | blocks (schematic) |
+| vbp_pole, least of the eight bands | at least 40 MHz | 137 | 107 | 167 | blocks (schematic) |
+| pump_mismatch, UP/DN at the locked point, worst N | at most 5% | 0.32% | 0.15% | 0.45% | blocks (schematic) |
+| pump_follows_band, main pump ratio to I_D over the bands | at most 10% | 3.9% | 3.8% | 3.5% | blocks (schematic) |
+| divider_power_up, miscounts from seeded states at 1.25 times range_high | at most 0 | 0 | 0 | 0 | blocks (schematic) |
+| pfd_disabled, UP and DN with pfd_en low | at most 60 mV | 0.4 | 0.3 | 0.3 | blocks (schematic) |
+| stage_sigma, 12 fixed-seed samples, band 4 | at most 1.5 ps | 4.72, missed | | | mismatch (schematic) |
+| buffer_sigma, 12 fixed-seed samples, band 4 | at most 2 ps | 4.82, missed | | | mismatch (schematic) |
 
-The project's own rows from the design review run on the same benches. At tt, ss and ff the PFD stays off while pfd_en is low, the pumps follow the band within 4%, the divider counts right from 24 seeded power-up states and the bias starts within 0.1 us. Three own rows miss and stand in `signoff/pending` with their attempts in `doc/attempts/`: the band picked at one temperature extreme does not hold 600 MHz at the other at tt and ff, a band reaches only 6% below its preset at ff, and the 12-sample mismatch run gives a stage sigma of 3.2 ps and a buffer sigma of 4.5 ps at tt.
+The logic rows come from `signoff sim signoff/sylvan_tick.toml logic`, which runs the RTL in Icarus under cocotb with the phase-domain model (`model/core.py`) standing in for the analog core: 32 cases, 0 failures, 3 cases in which calibration must fail and says so, and 0 unknown output bits after reset (logic_failures, logic_cases, logic_calibration_failure and logic_reset, all met). The flow rows wait for the OpenROAD flow script.
 
-The loop was first closed on behavioural stand-ins for every analog block (`benches/behavioural/blocks.spice`, run by `benches/pll_bench.py loop --band 4 --behavioural ring,replica_bias,charge_pump,loop_filter,pfd,tspc_divider,phase_buffer,ref_buffer`), which settled in 2.4 us with 2.8 ps of static error. The blocks were then swapped for their transistors. The stand-ins stay as a bench and never enter the IP.
+Three rows of the specification miss and stand in `signoff/pending` with their attempts in `doc/attempts/`: the bandwidth at N = 12 at ff (4.06 MHz against 3.125 MHz) and the peaking at N = 8 at ss (1.55 dB against 1.5 dB), because the vbn kick that damps the loop spreads by 2.3 times over the corners, and the jitter estimate at ss (23.6 ps against 12 ps, 23.2 ps of it from the replica bias). The two mismatch rows miss at tt and wait for the phase buffer's rework. The reference spur, a stretch row, misses at tt and ss (-36.3 and -33.9 dBc against -40 dBc). The power row holds at tt only; the figures at ss and ff are shown in brackets.
 
-The two plots are made by `make plots` (`benches/plots.py`) from the loop and blocks runs at tt.
+The whole transistor loop from reset release is out of CI (`make loop-full CORNER=ss`, about 75 CPU-minutes a corner); its figures at ss and ff, failures too, are in `doc/datasheet.md`. The blocks' shortest benches at the crossings of the corners' ranges (slow and cold, fast and hot at low supply, and passives against transistors) are in `doc/crossings.md`; every figure there is met.
+
+CPU time of each bench, from its own log (CPU-minutes):
+
+| Bench | tt | ss | ff | Budget a corner (architecture.md) |
+|---|---|---|---|---|
+| blocks, with the model, and the noise at ss | 51 | 55 | 51 | 8 |
+| loop: fit, settling run, transistor runs | 41 (4, 22, 16) | 37 (4, 22, 12) | 40 (4, 22, 14) | 18 |
+| mismatch, 12 samples | 12 | | | |
+| logic | 0.3 | | | |
+
+CI runs every bench above at every corner it needs, side by side, in about 300 CPU-minutes, against the 180 of the CPU table in architecture.md: the blocks bench takes 51 to 55 CPU-minutes a corner against 8, mostly the ring transients that find each band's usable range at the corner and at both temperature ends, and the loop bench 37 to 41 against 18, mostly its settling run. On 8 cores CI ends in about an hour; a 2-core machine would need about 150 minutes against its 120. This stands in `signoff/pending` as `ci_cpu`.
+
+![Tuning curves](doc/tuning.png)
+
+`doc/tuning.png` is made by `make tuning` (`benches/tuning.py`): every band at twelve control voltages across its usable range at tt, ss and ff, schematic. `doc/lock_ss.png` is the whole transistor loop from reset release at ss (`make loop-full CORNER=ss`, then `make plots CORNER=ss NOISE=...`): settled 2.28 us after CLOSE, 83.8 ps of static phase error at the pins. `doc/phase_noise.png` is the model's phase noise at 600 MHz by source at ss, from the noise sources that the blocks run at ss wrote (`model/plot_noise.py`), an estimate from simulated sensitivities and device noise.
+
+![Lock transient at ss](doc/lock_ss.png) ![Phase noise by source at ss](doc/phase_noise.png)
 
 ## Set-up
 
-Two commands do all the set-up on a machine with the EDA tools below. The first runs the whole transistor loop at the typical corner, the second passes the tests:
+Two commands do all the set-up on a machine with the EDA tools below. The first installs the Python packages and runs the loop bench at the typical corner, the second passes the tests:
 
 ```
 python3 -m pip install -r requirements.txt && make loop
 make test
 ```
 
-`make loop` builds the netlists from the xschem sources and runs `signoff sim signoff/sylvan_tick.toml loop --corner tt`. `make test` builds the netlists and runs the measurement tests. `.ci/run` installs the Python packages, calls `make test` and ends in `signoff run signoff/sylvan_tick.toml`.
+`make loop` builds the netlists from the xschem sources and runs `signoff sim signoff/sylvan_tick.toml loop --corner tt`. `make test` builds the netlists and runs the unit tests of the measurement code, the bench modules, the model and the logic's model of the core. `.ci/run` checks the tools, installs the Python packages, calls `make test`, prints `signoff/pending` and ends in `signoff run signoff/sylvan_tick.toml`. Other targets: `make blocks` (blocks bench at tt), `make logic`, `make loop-full CORNER=ss`, `make crossings`, `make tuning`, `make pump-ratio` (the main pump's N-select, the own check that the circuit fault in `tests/faults/` trips) and `make plots`.
 
-Required tools: ngspice 45, xschem, GNU make, Python 3 with the packages in `requirements.txt`, the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), and `signoff`, the project's sign-off command. The last line that `signoff run` prints decides: only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list (`signoff/pending`), which CI prints.
+Required tools: ngspice 45, xschem, Icarus Verilog 13 (iverilog and vvp) for the logic bench, GNU make, Python 3 with the packages in `requirements.txt` (numpy, scipy, matplotlib, pytest, cocotb), the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), and `signoff`, the project's sign-off command. The last line that `signoff run` prints decides: only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list (`signoff/pending`), which CI prints.
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
 | design/ | xschem leaf cells, the ring and the analog core in SPICE |
-| benches/ | the blocks and loop bench script, block testbenches, behavioural stand-ins, measurement code |
+| rtl/ | the control logic in SystemVerilog |
+| model/ | the phase-domain loop and noise model, and the model of the analog core that the logic bench runs |
+| benches/ | `pll_bench.py` (blocks, loop, loop-full, mismatch, pump-ratio) with one module a block or run in `pll/`, `logic_bench.py` with its cocotb cases in `logic/`, `crossings.py`, `tuning.py`, plots, behavioural stand-ins, measurement code |
 | signoff/ | sign-off configuration, the locked limits copy, the pending list |
-| tests/ | unit tests of the measurement code, cases/ |
-| doc/ | design review table, design failures, attempts |
+| tests/ | unit tests, cases/ (inputs the project wrote), faults/ (planted circuit bug) |
+| doc/ | datasheet, design review table, design failures, attempts at missed rows, corner crossings, plots |

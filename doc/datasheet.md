@@ -1,60 +1,149 @@
 # sylvan-tick datasheet
 
-Every figure below is from the schematic (xschem leaf cells and SPICE levels, with the kit's junction areas and estimated cap_cpara wire loads). Nothing is from an extracted layout yet, and no figure is from the phase-domain model, which is not built yet. Each table names the run that made it.
+Every figure below is from the schematic: xschem leaf cells and SPICE levels with the kit's junction areas and wire loads estimated from a floorplan of the stage (cap_cpara). Nothing is from an extracted layout yet. Model figures are computed by the phase-domain model (`model/`) from constants measured in the same run. Corners: tt (1.2 V, 27 °C, typ passives), ss (1.14 V, 105 °C, wcs), ff (1.26 V, -40 °C, bcs). The pin list, the start-up timing diagram, the mode table and the area come with the top level and the layout (`signoff/pending`: datasheet).
 
 ## Design notes
 
-- Each delay cell has a base slice of 12 tail units and seven unit slices of 4 units, grouped 1, 2 and 4 under the band bits b0, b1 and b2. Code k enables exactly k unit slices, so the bands are monotonic as with a thermometer decoder, while the ring carries three switched groups instead of seven. Each group is opened at both ends: a pmos switch on each side of the load and an nmos switch under the tail.
-- The replica bias, both pumps and the vbp buffer carry the same grouping, so every current follows the band.
-- In the loop run each serializer input is its equivalent of 31.2 fF of cap_cpara (four CLK pins at the kit's Liberty capacitance and 20 fF of wire), not four flip-flops, which would add over 1,000 transistors. The phase-buffer bench compares both loads (below).
+- Each delay cell has a base tail of 12 units and seven thermometer slices of 2, 4, 4, 6, 6, 8 and 8 units, switched by therm[6:0]; the replica, the vbp buffer, both pumps and the vbn kick carry the same slices, so every current follows the band.
+- The second pump kicks vbp (through the vbp buffer's output resistance) and vbn (through the vbn filter resistor R1, 1.1 kohm, steered against a dummy so that the bias amplifier's node sees no kick). The vbn kick carries most of the damping: with vctrl held the ring moves only 0.1 to 1.8 GHz/V on vbp but 1.7 to 3.6 GHz/V on vbn.
+- The bias amplifier has two stages and tracks vctrl within 10 mV to 0.89 V or more; a start-up injector runs until vbn is sensed high.
+- The divider resets to state 100 and the reference path carries a delay matched to the divider's clock-to-output (R22, R23).
+- In the loop runs each serializer input is its equivalent of 31.2 fF of cap_cpara (four CLK pins at the kit's Liberty capacitance and 20 fF of wire).
 
 ## Oscillator and bias
 
-Run: `signoff sim signoff/sylvan_tick.toml blocks --corner tt` (blocks bench, tt, 1.2 V, 27 °C). The ring sweeps carry 25 fF on each phase for the phase-buffer inputs.
+Runs: `signoff sim signoff/sylvan_tick.toml blocks --corner C` (blocks bench). The ring sweeps carry 25 fF on each phase for the phase-buffer inputs.
 
-| Figure | Value |
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Preset vctrl (V) | 0.571 | 0.525 | 0.647 |
+| Band 0 at the preset (MHz) | 263 | 200 | 327 |
+| Band 1 at the preset (MHz) | 298 | 227 | 372 |
+| Band 2 at the preset (MHz) | 369 | 281 | 462 |
+| Band 3 at the preset (MHz) | 441 | 337 | 553 |
+| Band 4 at the preset (MHz) | 549 | 419 | 690 |
+| Band 5 at the preset (MHz) | 656 | 502 | 826 |
+| Band 6 at the preset (MHz) | 798 | 611 | 1005 |
+| Band 7 at the preset (MHz) | 937 | 718 | 1180 |
+| Lowest frequency in the usable range (MHz) | 77 | 73 | 72 |
+| Highest frequency in the usable range (MHz) | 1979 | 1377 | 2773 |
+| Least overlap of adjacent bands (%) | 96.2 | 90.9 | 97.1 |
+| Least reach of a band about its preset (%) | 70.0 | 49.0 | 76.0 |
+| Band hold margin, 600 MHz across -40 to 105 °C (%) | 85.9 | 78.4 | 82.7 |
+| K_VCO at the preset, band for 600 MHz (GHz/V) | 2.73 | 2.81 | 2.99 |
+| Tail current I_D there (uA) | 840 | 904 | 843 |
+| Bias start-up, worst of -40 and 105 °C (us) | 0.089 | 0.103 | 0.093 |
+| vbp pole, least of eight bands (MHz) | 137 | 107 | 167 |
+| vbp less vctrl, band 0 (mV) | 1.6 | 2.3 | 0.7 |
+| vbp less vctrl, band 7 (mV) | 2.3 | 3.0 | 1.3 |
+
+The usable control range is where the main pump's UP and DN currents stay within 10% of x·I_D at N = 8 and 12, vbp follows vctrl within 10 mV, and the ring still oscillates (each end bisected to 20 mV). The tuning curves are in `doc/tuning.png` (`make tuning`).
+
+## Loop constants and model
+
+Same runs. Each N runs on the band that the search keeps (nearest preset) at its locked vctrl.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| N = 8: band | 2 | 4 | 1 |
+| N = 8: K_VCO / K_vbp / K_vbn (GHz/V) | 2.02 / 0.11 / 2.00 | 2.13 / 0.45 / 1.69 | 2.17 / -0.11 / 2.65 |
+| N = 8: main pump / vbp kick / vbn kick (uA) | 4.10 / 152 / 32.1 | 3.73 / 138 / 23.7 | 4.16 / 153 / 38.5 |
+| N = 8: vbp and vbn poles (MHz) | 188 / 65 | 184 / 54 | 193 / 75 |
+| N = 8: f_n (MHz), zeta | 0.81, 0.96 | 0.79, 0.89 | 0.85, 1.17 |
+| N = 8: bandwidth (MHz), peaking (dB) | 2.21, 1.40 | 2.05, 1.55 | 2.74, 1.03 |
+| N = 10: band | 4 | 5 | 2 |
+| N = 10: K_VCO / K_vbp / K_vbn (GHz/V) | 2.76 / 0.58 / 2.36 | 2.56 / 0.66 / 1.85 | 2.64 / 0.08 / 2.93 |
+| N = 10: main pump / vbp kick / vbn kick (uA) | 3.82 / 176 / 36.0 | 3.75 / 174 / 29.4 | 4.14 / 191 / 47.0 |
+| N = 10: vbp and vbn poles (MHz) | 229 / 58 | 217 / 50 | 230 / 70 |
+| N = 10: f_n (MHz), zeta | 0.82, 1.18 | 0.78, 1.01 | 0.83, 1.38 |
+| N = 10: bandwidth (MHz), peaking (dB) | 2.65, 1.01 | 2.21, 1.27 | 3.13, 0.79 |
+| N = 12: band | 4 | 6 | 3 |
+| N = 12: K_VCO / K_vbp / K_vbn (GHz/V) | 2.90 / 0.69 / 2.50 | 3.05 / 1.81 / 1.99 | 3.10 / 0.40 / 3.61 |
+| N = 12: main pump / vbp kick / vbn kick (uA) | 4.06 / 226 / 45.7 | 3.72 / 207 / 34.1 | 4.12 / 228 / 55.3 |
+| N = 12: vbp and vbn poles (MHz) | 256 / 57 | 251 / 46 | 265 / 66 |
+| N = 12: f_n (MHz), zeta | 0.79, 1.37 | 0.77, 1.44 | 0.82, 1.79 |
+| N = 12: bandwidth (MHz), peaking (dB) | 2.90, 0.80 | 2.98, 0.74 | 4.06, 0.52 |
+| Lock time from reset release, worst N (us), RTL against the model | 6.24 | 5.78 | 6.43 |
+
+Rows met at every corner except the bandwidth at N = 12 at ff (4.06 MHz against 3.125) and the peaking at N = 8 at ss (1.55 dB against 1.5); see `doc/attempts/bandwidth.md`. N = 10 has no row.
+
+## Pumps, PFD, divider and reference path
+
+Same runs.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| UP/DN mismatch at the locked point, worst N (%) | 0.32 | 0.15 | 0.45 |
+| UP/DN mismatch over the usable range, worst N (%) | 2.24 | 1.70 | 1.93 |
+| Main pump ratio to I_D, spread over the bands (%) | 3.9 | 3.8 | 3.5 |
+| 1/x = I_D / I_pump at N = 8, 10, 12 | 151, 189, 226 | 154, 192, 231 | 147, 184, 220 |
+| Main pump supply power (uW) | 335 | 279 | 372 |
+| PFD reset pulse (ps) | 402 | 576 | 287 |
+| PFD UP/DN path mismatch (ps) | -4.0 | 4.9 | 1.8 |
+| Lock sampler threshold, early (ns) | 0.47 | 0.63 | 0.33 |
+| Lock sampler threshold, late (ns) | 0.45 | 0.61 | 0.31 |
+| UP and DN peak with pfd_en low (mV) | 0.38 | 0.31 | 0.32 |
+| Divider miscounts from seeded power-up states at 1.25 times range_high | 0 | 0 | 0 |
+
+## Loop bench (two-run form)
+
+Runs: `signoff sim signoff/sylvan_tick.toml loop --corner C`. The settling run has the ring and divider replaced by a stand-in fitted by the bench's own sweep and every other block on transistors; it gives settle_us, the offset in phase_error_ps, the spur and the first model comparison. The ten-cycle transistor runs (whole loop on transistors, with and without a 500 ps reference step) give the path skew added to phase_error_ps, power_mw, count_errors, correction_sign and the second model comparison.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Band for 600 MHz | 4 | 6 | 3 |
+| Settling time from CLOSE (us) | 2.18 | 2.32 | 2.32 |
+| Settled offset at the PFD inputs (ps) | -66.0 | -91.3 | -37.7 |
+| Path skew, ref_clk pin to ph0 against the PFD inputs (ps) | 1.7 | -6.4 | 3.5 |
+| Static phase error at the pins (ps) | 64.3 | 97.7 | 34.2 |
+| Power at 600 MHz, buffers loaded (mW) | 13.24 | 9.98 | 18.24 |
+| Model error, settling run (%) | 2.5 | 1.4 | 1.2 |
+| Model error, transistor runs (%) | 1.3 | 0.6 | 0.2 |
+| Count errors | 0 | 0 | 0 |
+| Correction sign | 1 | 1 | 1 |
+| Reference spur (dBc, stretch row -40) | -36.3 | -33.9 | -40.6 |
+| CPU: fit / settling run / transistor runs (min) | 3.7 / 21.6 / 16.0 | 3.7 / 21.8 / 11.9 | 4.2 / 21.8 / 13.6 |
+
+The power row is specified at tt only (14 mW); ss and ff are shown for reference.
+
+## Whole transistor loop from reset release (make loop-full)
+
+Run: `make loop-full CORNER=ss` (`benches/pll_bench.py loop-full`), out of CI, every block on transistors, the sequencer's lines driven by the bench (RESET 2 cycles, BIAS 32, then CLOSE with the band override), N = 12, 4.2 us from reset release.
+
+| Figure | ss |
 |---|---|
-| Preset vctrl (replica-load preset) | 0.634 V |
-| Band centres at the preset, bands 0 to 7 | 233, 298, 364, 429, 493, 558, 622, 686 MHz |
-| Lowest and highest frequency within the usable control range | 162 MHz, 1350 MHz |
-| Least overlap of adjacent bands | 91% of the narrower span |
-| Least reach of a band about its preset | 23% |
-| Band for 600 MHz (nearest preset) | 6 |
-| Usable control range of band 6 | 0.474 to 0.674 V |
-| K_VCO of band 6 at the preset | 3.98 GHz/V |
-| Tail current I_D of band 6 | 645 uA |
-| g_m and C_B fitted from K_VCO, f and I_D | 8.25 mS, 1.66 pF |
-| Main pump at N = 12 (x = I_pump / I_D) | 6.08 uA (1/106) |
-| Second pump (y = I_2 / I_D) | 149 uA (0.232) |
-| vbp node resistance, band 6 | 337 ohm |
-| Loop f_n and zeta refitted from these | 1.13 MHz, 1.17 |
-| Bias start-up, vbn within 1% from all nodes at zero | 62 ns |
+| Band | 6 |
+| Settling time from CLOSE | 2.28 us |
+| Static phase error at the pins | 83.8 ps |
+| Power | 9.98 mW |
+| Reference spur | -33.2 dBc |
+| CPU time | 82.9 min |
 
-The usable control range is where the main pump's UP and DN currents stay within 10% of x·I_D at N = 8 and 12 and vbp follows vctrl within 10 mV. The vbp condition stands in for the second pump and the ring's swing, which the bench does not sweep on their own.
+## Noise (model) at ss
 
-Note that the refitted f_n is 1.5 times the planned 0.75 MHz, because K_VCO is steeper than planned. The closed-loop bandwidth rows wait for the sampled phase-domain model.
+Run: `signoff sim signoff/sylvan_tick.toml blocks --corner ss`. An estimate from simulated sensitivities (the ring's impulse sensitivity function from charge kicks in one transient) and device noise (.noise at the cycle's bias points), each source shaped by the loop of the same run at N = 12; 10 kHz to 25 MHz at 600 MHz. Plot: `doc/phase_noise.png`.
 
-## Pumps by band
+| Source | Jitter (ps rms) |
+|---|---|
+| Replica bias (vbn, vbp) | 23.15 |
+| Main pump | 3.46 |
+| Ring | 2.79 |
+| PFD and divider | 0.45 |
+| Buffers | 0.08 |
+| Second pump | 0.00 |
+| Total (row: at most 12 ps, missed) | 23.58 |
 
-Same run. The pumps follow the band within 3.6% of their ratio to I_D.
+## Logic
 
-| Band | I_D (uA) | Main pump UP (uA) | Second pump (uA) | vbp resistance (ohm) |
-|---|---|---|---|---|
-| 0 | 238 | 2.32 | 56.0 | 828 |
-| 3 | 442 | 4.22 | 103 | 478 |
-| 6 | 645 | 6.09 | 149 | 337 |
-| 7 | 713 | 6.71 | 165 | 307 |
+Run: `signoff sim signoff/sylvan_tick.toml logic` (RTL in Icarus 13 under cocotb, the phase-domain model of the core in place of the analog blocks, typical constants from `tests/cases/logic/typical.json`): 32 cases, 0 failures, 3 cases in which calibration must fail, 0 unknown output bits after reset. Lock time from reset release in that run: 5.39, 5.20 and 5.46 us at N = 8, 10 and 12.
 
-## Reference path and divider
+## Mismatch (tt)
 
-| Figure | Value | Run |
-|---|---|---|
-| UP and DN peak with pfd_en low, both clocks running | 0.4 mV | blocks bench, tt |
-| UP width for a 1 ns late feedback edge | 1.37 ns | blocks bench, tt |
-| PFD reset pulse at zero phase error | 388 ps (budget 200 to 300 ps, open) | `benches/pfd_tb.sp`, tt |
-| Divider miscounts from 8 seeded power-up states at each N | 0 of 24 | blocks bench, tt |
-| Divider clock to output | 262 ps | `benches/tspc_divider_tb.sp`, tt |
-| ref_buffer delay | 105 ps | `benches/ref_buffer_tb.sp`, tt |
+Run: `signoff sim signoff/sylvan_tick.toml mismatch --corner tt`, 12 fixed-seed samples, band 4 at its preset (530 to 567 MHz): ring stage delay 219 to 234 ps, sigma 4.72 ps (row 1.5 ps, missed); phase buffer delay 157 to 174 ps, sigma 4.82 ps (row 2 ps, missed).
+
+## Corner crossings
+
+See `doc/crossings.md`: every figure met at slow and cold, fast and hot at low supply, and with passives against transistors.
 
 ## Phase buffer
 

@@ -34,5 +34,37 @@ N = 8 runs on a low band, where the vbp kick adds almost nothing, so its zeta is
 
 The kick's base legs (MN1 and the UP mirror's feed MN2) went from 6 to 7 units, which lifts the
 kick by 11% on band 2 and 7% on band 4. Evaluated first on the model with the constants of attempt 2
-scaled by the units: N = 8 zeta 1.00, 2.30 MHz, 1.30 dB; N = 12 zeta 1.36, 2.89 MHz, 0.81 dB. The
-measured figures at each corner are in the README's table of results, from the runs named there.
+scaled by the units: N = 8 zeta 1.00, 2.30 MHz, 1.30 dB; N = 12 zeta 1.36, 2.89 MHz, 0.81 dB. The measured figures follow.
+
+Runs: `signoff sim signoff/sylvan_tick.toml blocks --corner C` at tt, ss and ff (schematic, model). N = 10
+has no row; its figures are printed for the lock-time run.
+
+| Corner | N | band | K_VCO (GHz/V) | K_vbp (GHz/V) | K_vbn (GHz/V) | vbn kick (uA) | f_n (MHz) | zeta | bandwidth (MHz) | peaking (dB) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 8 | 2 | 2.02 | 0.11 | 2.00 | 32.1 | 0.81 | 0.96 | 2.21 | 1.40 |
+| tt | 10 | 4 | 2.76 | 0.58 | 2.36 | 36.0 | 0.82 | 1.18 | 2.65 | 1.01 |
+| tt | 12 | 4 | 2.90 | 0.69 | 2.50 | 45.7 | 0.79 | 1.37 | 2.90 | 0.80 |
+| ss | 8 | 4 | 2.13 | 0.45 | 1.69 | 23.7 | 0.79 | 0.89 | 2.05 | 1.55, missed |
+| ss | 10 | 5 | 2.56 | 0.66 | 1.85 | 29.4 | 0.78 | 1.01 | 2.21 | 1.27 |
+| ss | 12 | 6 | 3.05 | 1.81 | 1.99 | 34.1 | 0.77 | 1.44 | 2.98 | 0.74 |
+| ff | 8 | 1 | 2.17 | -0.11 | 2.65 | 38.5 | 0.85 | 1.17 | 2.74 | 1.03 |
+| ff | 10 | 2 | 2.64 | 0.08 | 2.93 | 47.0 | 0.83 | 1.38 | 3.13, missed | 0.79 |
+| ff | 12 | 3 | 3.10 | 0.40 | 3.61 | 55.3 | 0.82 | 1.79 | 4.06, missed | 0.52 |
+
+tt now meets all four rows. At ss the peaking at N = 8 is 1.55 dB: N = 8 runs on band 4 there with a vbn
+kick of 23.7 uA and K_vbn of 1.69 GHz/V, so zeta is 0.89. At ff the bandwidth at N = 12 is 4.06 MHz: the kick
+carries 55.3 uA on band 3 (6.1% of I_D, against 5.0% at tt and 4.0% at ss), R1 reads 1.02 kohm against
+1.29 kohm at ss, and K_vbn is 3.61 GHz/V, 1.16 times K_VCO against 0.86 at tt, so zeta is 1.79. At N = 12 the
+kick's product I2n R1 K_vbn runs from 87 MHz at ss to 130 MHz at tt and 203 MHz at ff, a spread of 2.3 times,
+while the bandwidth rows allow 1.67 times, so no single size of the legs meets both ends.
+
+## Analysis for the next attempt
+
+Two things spread the kick over the corners. Its legs are narrow 0.18 um units, while the tail they copy
+uses wide units, so the narrow-width shift of the threshold moves their ratio with process and temperature;
+the legs should be drawn from the tail's own unit. And R1 is a fixed rppd resistor, while the ring's
+sensitivity to vbn follows the tail's 1/g_m. A kick that holds zeta over the corners should act through a
+resistance that tracks 1/g_m of the tail, as the symmetric load does for the vbp kick: a triode or diode
+device biased from the replica in place of R1, or a kick current scaled from the replica's overdrive. Both
+change the vbn filter's pole and the bias noise, so the jitter row must be run with them.
+bandwidth_n12 and peaking_n8 stay in `signoff/pending` with these figures.

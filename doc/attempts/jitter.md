@@ -27,3 +27,12 @@ only high-passes. The bias amplifier was sized for tracking range, offset and le
 for noise. The fixes to try are a larger and longer input pair with a lower-gm load, and a lower
 corner on the vbn filter, weighed against the vctrl leakage at 105 °C (1.8 nA of 2 nA) and the bias
 loop's settling.
+
+## Measured again after the vbn kick (not a new attempt)
+
+Run: `signoff sim signoff/sylvan_tick.toml blocks --corner ss` (schematic, model), with the vbn kick and
+the loop constants that the same run measured (band 6, zeta 1.44, 2.98 MHz at N = 12). Total 23.6 ps:
+replica bias 23.2 ps, main pump 3.5 ps, ring 2.8 ps, PFD and divider 0.4 ps, buffers 0.1 ps, second pump
+under 0.01 ps. The bias share grew from 16.7 ps, with the wider loop at ss (2.98 against 2.75 MHz) and the
+vbn kick's legs, which hang on vbni, among the changes; the run does not split the two. No design change
+was made for this row here, so attempt 1 stays the only attempt, and the fixes listed above still stand.
