@@ -64,9 +64,9 @@ Own rows of the design review, on the same runs:
 
 The logic rows come from `signoff sim signoff/sylvan_tick.toml logic`, which runs the RTL in Icarus under cocotb with the phase-domain model (`model/core.py`) standing in for the analog core: 32 cases, 0 failures, 3 cases in which calibration must fail and says so, and 0 unknown output bits after reset (logic_failures, logic_cases, logic_calibration_failure and logic_reset, all met). The flow rows wait for the OpenROAD flow script.
 
-Three rows of the specification miss and stand in `signoff/pending` with their attempts in `doc/attempts/`: the bandwidth at N = 12 at ff (4.06 MHz against 3.125 MHz) and the peaking at N = 8 at ss (1.55 dB against 1.5 dB), because the vbn kick that damps the loop spreads by 2.3 times over the corners, and the jitter estimate at ss (23.6 ps against 12 ps, 23.2 ps of it from the replica bias). The two mismatch rows miss at tt and wait for the phase buffer's rework. The reference spur, a stretch row, misses at tt and ss (-36.3 and -33.9 dBc against -40 dBc). The power row holds at tt only; the figures at ss and ff are shown in brackets.
+Three rows of the specification miss and stand in `signoff/pending` with their attempts in `doc/attempts/`: the bandwidth at N = 12 at ff (4.06 MHz against 3.125 MHz) and the peaking at N = 8 at ss (1.55 dB against 1.5 dB), because the vbn kick that damps the loop spreads by 2.3 times over the corners, and the jitter estimate at ss (23.6 ps against 12 ps, 23.2 ps of it from the replica bias). The two mismatch rows miss at tt and wait for the phase buffer's rework. The reference spur, a stretch row, misses at tt and ss (-36.3 and -33.9 dBc against -40 dBc). The power row is specified at tt only; the figures at ss and ff are shown in brackets.
 
-The whole transistor loop from reset release is out of CI (`make loop-full CORNER=ss`, about 75 CPU-minutes a corner); its figures at ss and ff, failures too, are in `doc/datasheet.md`. The blocks' shortest benches at the crossings of the corners' ranges (slow and cold, fast and hot at low supply, and passives against transistors) are in `doc/crossings.md`; every figure there is met.
+The whole transistor loop from reset release is out of CI (`make loop-full CORNER=ss`, 83 CPU-minutes at ss and 112 at ff); it locks at both corners (settled 2.28 and 2.38 us after CLOSE, 83.8 and 13.9 ps of static phase error at the pins), and its figures are in `doc/datasheet.md`. The blocks' shortest benches at the crossings of the corners' ranges (slow and cold, fast and hot at low supply, and passives against transistors) are in `doc/crossings.md`; every figure there is met.
 
 CPU time of each bench, from its own log (CPU-minutes):
 

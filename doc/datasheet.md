@@ -108,16 +108,22 @@ The power row is specified at tt only (14 mW); ss and ff are shown for reference
 
 ## Whole transistor loop from reset release (make loop-full)
 
-Run: `make loop-full CORNER=ss` (`benches/pll_bench.py loop-full`), out of CI, every block on transistors, the sequencer's lines driven by the bench (RESET 2 cycles, BIAS 32, then CLOSE with the band override), N = 12, 4.2 us from reset release.
+Runs: `make loop-full CORNER=ss` and `CORNER=ff` (`benches/pll_bench.py loop-full`), out of CI, every block on transistors, the sequencer's lines driven by the bench (RESET 2 cycles, BIAS 32, then CLOSE with the band override), N = 12, 4.2 us from reset release.
 
-| Figure | ss |
-|---|---|
-| Band | 6 |
-| Settling time from CLOSE | 2.28 us |
-| Static phase error at the pins | 83.8 ps |
-| Power | 9.98 mW |
-| Reference spur | -33.2 dBc |
-| CPU time | 82.9 min |
+| Figure | ss | ff |
+|---|---|---|
+| Band | 6 | 3 |
+| Settling time from CLOSE | 2.28 us | 2.38 us |
+| Static phase error at the pins | 83.8 ps | 13.9 ps |
+| Power | 9.98 mW | 18.2 mW |
+| Reference spur | -33.2 dBc | -40.4 dBc |
+| Output frequency, locked | 600.003 MHz | 600.013 MHz |
+| CPU time | 82.9 min | 112.4 min |
+
+Both runs lock and settle within the 3 us of lock_corners, and their static phase errors lie within 100 ps. The
+loop bench's two-run figures at the same corners are settling 2.32 us at both and phase error 97.7 and 34.2 ps:
+the settling times agree within 0.06 us, and the two-run form reads the phase error 14 ps (ss) and 20 ps (ff)
+larger than the whole loop. Power is specified at tt only. Neither run failed.
 
 ## Noise (model) at ss
 
