@@ -48,4 +48,4 @@ Each entry is a failure met while building the blocks and the first loop, with i
 - **A B-source's edge on fb** stepped the settling run's time step down to femtoseconds. Fixed with a 30 ps RC behind the source.
 - **Settling run at 200 ps steps** read the phase error tens of picoseconds off a run at 33 ps. The settling run keeps a 33 ps step.
 - **Preset at the slow end at ss.** With the loop filter's preset resistor at 7 um the preset sat at the top of the usable range at ss. Fixed with 3 um (0.571 V at tt, 0.525 V at ss, 0.647 V at ff).
-- **Blocks bench CPU.** The bench measures every band's usable range, both temperature ends and the model's constants at three ratios, and takes about 57 CPU-minutes at tt against the plan's 8. Open: see the closing figures in the README.
+- **Bench CPU over the plan.** The blocks bench measures every band's usable range, both temperature ends and the model's constants at three ratios, and takes 51 to 55 CPU-minutes a corner against the plan's 8; the loop bench takes 37 to 41 against 18, 22 of them in its settling run. A whole CI run took 295 CPU-minutes against 180. Open (pending `ci_cpu`).
