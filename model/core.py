@@ -415,7 +415,7 @@ class AnalogCore:
         paths = parameters.kick_paths
         targets = [-gain * drop for gain, drop, _ in paths]
         decays = [step / tau for _, _, tau in paths]
-        kicks = [gain * volts for (gain, _, _), volts in zip(paths, loop._kick)]
+        kicks = loop.kick_frequencies
         # What the ring's frequency holds beyond the preset line and the kicks stays as it was.
         rest = kick - sum(kicks)
         slow_end = self.p.preset - self.p.control_range[1]

@@ -356,9 +356,13 @@ class SampledLoop:
             probe._run(probe._ref_time(probe._index), enabled)
         raise ModelError(f"no divided edge within {max_cycles} reference cycles")
 
+    @property
+    def kick_frequencies(self):
+        """Frequency (Hz) that each kicked node (vbp, then vbn) adds to the ring now."""
+        return [gain * kick for (gain, _, _), kick in zip(self._paths, self._kick)]
+
     def _publish(self):
-        kicked = sum(gain * kick for (gain, _, _), kick in zip(self._paths, self._kick))
-        self.frequency_error = (self.p.k_vco * self._speed + kicked) / self._f_out
+        self.frequency_error = (self.p.k_vco * self._speed + sum(self.kick_frequencies)) / self._f_out
         self.vctrl_offset = -self._speed
 
     def _snapshot(self):

@@ -4,9 +4,8 @@ import numpy as np
 import pytest
 
 from measure import MeasureError
-from pll.common import BenchError
 from pll.fit import vbn_gain, vbp_gain
-from pll.loop import (correction_sign, count_errors, cycle_errors, locked_stretch, model_error_pct, node_pole, path_skew, ring_edges,
+from pll.loop import (correction_sign, count_errors, cycle_errors, locked_stretch, model_error_pct, path_skew, ring_edges,
                       step_difference)
 
 PS = 1e-12
@@ -198,24 +197,7 @@ def test_locked_stretch():
         locked_stretch(times[:3], errors[:3], 20 * PS, cycles=5)
 
 
-# NODE POLE AND SURFACE GAINS
-
-@pytest.mark.parametrize("pole", [60e6, 200e6])
-def test_node_pole_known_answer(pole):
-    f = np.geomspace(1e6, 20e9, 600)
-    z = 1140 / np.abs(1 + 1j * f / pole)
-    assert node_pole(f, z, "vbn") == pytest.approx(pole, rel=0.01)
-
-
-@pytest.mark.parametrize("f, z, message", [
-    ([1e6, 1e7], [100.0, 90.0], "no pole"),
-    ([1e6, 1e7], [100.0, float("nan")], "finite"),
-    ([1e6], [100.0], "finite"),
-])
-def test_node_pole_garbled(f, z, message):
-    with pytest.raises(BenchError, match=message):
-        node_pole(f, z, "vbn")
-
+# SURFACE GAINS
 
 def test_surface_gains_known_answer():
     # f = 600 MHz (1 + 4 dn - 2 dp + 1 dn^2 + 0 dp^2 + 3 dn dp) about (0.5, 0.6)

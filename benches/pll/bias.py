@@ -190,37 +190,6 @@ def bias_start(corner, folder, band, extremes=EXTREMES):
     return worst_start(times)[0]
 
 
-def k_vbn(corner, folder, band, vctrl, probe=20e-6):
-    """The ring's frequency per volt on vbn with vctrl held, from a probe current drawn out of and pushed into vbn.
-
-    K_vbn is taken as df/dvbn, so it is positive when the ring speeds up as vbn rises, as UP raises it.
-    """
-    if probe <= 0:
-        raise BenchError("the vbn probe current must be positive")
-    vdd = corner.vdd
-    name = f"kvbn_band{band}_{1e3 * vctrl:.0f}mv"
-    lines = deck_head(f"ring on vbn, band {band}", corner, folder) + supply_lines(vdd) + band_lines(vdd, band) + [
-        f"vset vset 0 {vctrl}", "rset vset vctrl 100", "cset vctrl 0 1p", f"iprobe vbn 0 {probe}",
-        *oscillator_lines(vdd, buffers=False),
-        f".ic v(p0)={vdd} v(p4)={vdd / 2} v(p1)={vdd} v(p5)={vdd / 2} v(p2)={vdd / 2} v(p6)={vdd} v(p3)={vdd / 2} v(p7)={vdd}",
-        ".control", "set wr_singlescale", "set numdgt=12"]
-    for index, current in enumerate((probe, -probe)):
-        lines += [f"alter iprobe = {current}", "tran 25p 40n", f"wrdata {name}_{index}.txt v(p0) v(p4) v(vbn)", "destroy all"]
-    lines += [".endc", ".end"]
-    run_ngspice("\n".join(lines) + "\n", folder, name, 20)
-    rows = []
-    for index in range(2):
-        waves = measure.read_wrdata(folder / f"{name}_{index}.txt", ["v(p0)", "v(p4)", "v(vbn)"], single_scale=True)
-        t, p0 = waves["v(p0)"]
-        edges = measure.crossings(t, p0 - waves["v(p4)"][1], 0.0, "rise")
-        edges = edges[edges > 10e-9][-4:]
-        if edges.size < 3:
-            raise BenchError(f"the ring stopped under the vbn probe at band {band}, {vctrl:.3f} V")
-        window = (t >= edges[0]) & (t <= edges[-1])
-        rows.append((measure.frequency(edges), np.trapezoid(waves["v(vbn)"][1][window], t[window]) / (edges[-1] - edges[0])))
-    return vbn_gain(*rows)
-
-
 def vbn_gain(sink, source):
     """K_vbn in Hz/V and the vbn excursion from (frequency, mean vbn) with the probe drawing out of and pushing into vbn."""
     (f_sink, vbn_sink), (f_source, vbn_source) = sink, source

@@ -135,10 +135,6 @@ def run_ngspice(deck, folder, name, minutes):
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     text = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(text)
-    # CPU of each deck, for the bench's own accounting; runs in parallel threads share the children's clock,
-    # so a deck's figure here is an estimate
-    with open(folder / "cpu_ledger.txt", "a") as ledger:
-        ledger.write(f"{name} {after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime:.2f}\n")
     bad = [line for line in text.split("\n")
            if re.search(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|Unable to open|singular matrix", line)]
     if done.returncode != 0 or bad:

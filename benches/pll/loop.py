@@ -7,6 +7,7 @@ import numpy as np
 
 import measure
 
+from pll.bias import STEP_AT, pole_frequency, step_pole
 from pll.common import (F_REF, RATIO_CODES, SERIALIZER_LOAD, T_REF, THERM, BenchError, band_lines, corner_from_environment,
                         echo_values, log, oscillator_lines, parallel, print_figures, pwl, run_folder, run_ngspice, supply_lines,
                         therm_code)
@@ -244,7 +245,7 @@ def model_blocks(corner, folder, behavioural, fitted, ratio, vctrl, probe=2e-6, 
     terms = " ".join(f"{key}={value:.9g}" for key, value in ring_terms(fitted).items())
     lines = deck_head(f"loop blocks at vctrl {vctrl:.4f} V", corner, folder, "blocks", behavioural) + [
         *supply_lines(vdd), *band_lines(vdd, fitted["band"]), f"vr1 r1 0 {vdd * r1}", f"vr0 r0 0 {vdd * r0}",
-        "vpd pd 0 0", "vstartup startup_en 0 0", "vpreset preset 0 0", f"vset vctrl 0 {vctrl} ac 0", "iprobe vbp 0 0 ac 0", "iprobe_n vbn 0 0 ac 0",
+        "vpd pd 0 0", "vstartup startup_en 0 0", "vpreset preset 0 0", f"vset vctrl 0 {vctrl} ac 0", "iprobe vbp 0 0 ac 0", "iprobe_n vbn 0 0",
         "vup up 0 0", f"vupb upb 0 {vdd}", "vdn dn 0 0", f"vdnb dnb 0 {vdd}",
         "vup2 up2 0 0", f"vupb2 upb2 0 {vdd}", "vdn2 dn2 0 0", f"vdnb2 dnb2 0 {vdd}",
         f"xpump vdda vss up upb dn dnb vctrl vbn {THERM} r1 r0 pd charge_pump",
@@ -264,8 +265,11 @@ def model_blocks(corner, folder, behavioural, fitted, ratio, vctrl, probe=2e-6, 
         f"alter vset = {vctrl - nudge}", "op", "echo BLOCK $&i(vset) $&v(vbp) $&v(vbn)",
         f"alter vset = {vctrl + nudge}", "op", "echo BLOCK $&i(vset) $&v(vbp) $&v(vbn)", f"alter vset = {vctrl}",
         "alter @iprobe[acmag] = 1", "ac dec 40 1meg 20g", "set wr_singlescale", "set numdgt=12",
-        "wrdata vbp_node.txt mag(v(vbp))", "destroy all", "alter @iprobe[acmag] = 0", "alter @iprobe_n[acmag] = 1",
-        "ac dec 40 1meg 20g", "wrdata vbn_node.txt mag(v(vbn))", "destroy all", "alter @iprobe_n[acmag] = 0",
+        "wrdata vbp_node.txt mag(v(vbp))", "destroy all", "alter @iprobe[acmag] = 0",
+        # The vbn kick is steered between vbn and a dummy, so the bias loop at vbni does not see it, and an .ac
+        # probe on vbn would show that loop's impedance. Its pole is timed from UP switched on, as in the blocks bench.
+        f"alter @vup2[pulse] = [ 0 {vdd} {STEP_AT} 20p 20p 1 2 ]", f"alter @vupb2[pulse] = [ {vdd} 0 {STEP_AT} 20p 20p 1 2 ]",
+        "tran 20p 20n", "wrdata vbn_step.txt v(vbn)", "destroy all",
         "alter @iprobe[acmag] = 0", "alter @vset[acmag] = 1", "ac lin 1 1meg 1meg",
         "let load = -imag(i(vset))/(2*pi*1e6)", "echo LOAD $&load", ".endc", ".end"]
     text, cpu = run_ngspice("\n".join(lines) + "\n", folder, "blocks", 5)
@@ -288,28 +292,16 @@ def model_blocks(corner, folder, behavioural, fitted, ratio, vctrl, probe=2e-6, 
     figures["k_vco"] = float(frequency(surface, vbn_low, vbp_low) - frequency(surface, vbn_high, vbp_high)) / (2 * nudge)
     figures["k_vbp"] = -float(vbp_gain(surface, vbn, vbp))
     figures["k_vbn"] = float(vbn_gain(surface, vbn, vbp))
-    for node in ("vbp", "vbn"):
-        f, z = measure.read_wrdata(folder / f"{node}_node.txt", [f"mag(v({node}))"], single_scale=True)[f"mag(v({node}))"]
-        figures[f"{node}_pole"] = node_pole(f, z, node)
+    f, z = measure.read_wrdata(folder / "vbp_node.txt", ["mag(v(vbp))"], single_scale=True)["mag(v(vbp))"]
+    figures["vbp_pole"] = pole_frequency(f, z)
+    t, v = measure.read_wrdata(folder / "vbn_step.txt", ["v(vbn)"], single_scale=True)["v(vbn)"]
+    figures["vbn_pole"] = step_pole(t, v, STEP_AT, vbn_up - vbn)
     # K_vbp may come out negative on a low band; the model checks that the kicks together speed the ring on UP
     for name in ("k_vco", "k_vbn"):
         if not figures[name] > 0:
             raise BenchError(f"the fitted ring gives {name} = {figures[name]:.4g}, which must be positive")
     figures["cpu"] = cpu
     return figures
-
-
-def node_pole(f, z, node):
-    """The -3 dB frequency of a node's impedance, interpolated on log f."""
-    f, z = np.asarray(f, dtype=float), np.asarray(z, dtype=float)
-    if f.ndim != 1 or f.shape != z.shape or f.size < 2 or not np.all(np.isfinite(z)) or z[0] <= 0:
-        raise BenchError(f"the {node} node's impedance is not a finite positive sweep")
-    below = np.nonzero(z < z[0] / math.sqrt(2))[0]
-    if not below.size:
-        raise BenchError(f"the {node} node shows no pole below {f[-1]:.3g} Hz")
-    index = below[0]
-    return float(np.exp(np.interp(z[0] / math.sqrt(2), [z[index], z[index - 1]],
-                                  [np.log(f[index]), np.log(f[index - 1])])))
 
 
 def loop_parameters(blocks, ratio):

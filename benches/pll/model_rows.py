@@ -6,10 +6,10 @@ import sys
 
 import bands
 
-from pll.bias import bias_node, k_vbn
+from pll.bias import bias_node
 from pll.common import BANDS, F_REF, ROOT, BenchError, log, parallel, subfolder
 from pll.pump import locked_voltage, pump_at
-from pll.ring import k_vbp, ring_sweep
+from pll.ring import k_vbn, k_vbp, ring_sweep
 
 sys.path.insert(0, str(ROOT))
 from model.loop import LoopParameters, ModelError, bandwidth_peaking, damping, natural_frequency  # noqa: E402

@@ -5,31 +5,31 @@ import numpy as np
 import bands
 import measure
 
-from pll.bias import preset_voltage
+from pll.bias import preset_voltage, vbn_gain
 from pll.common import BenchError, F_REF, band_lines, deck_head, log, oscillator_lines, parallel, run_ngspice, supply_lines
 from pll.pump import pump_sweep
 
 
-def ring_runs(corner, folder, band, points, name):
-    """Frequency, swing, current and mean vbp of the ring at each (vctrl, probe) point.
+def ring_runs(corner, folder, band, points, name, node="vbp"):
+    """Frequency, swing, current and the mean of the probed node (vbp or vbn) of the ring at each (vctrl, probe) point.
 
-    probe is a current drawn out of vbp (negative pushes into it), beside the real replica bias.
+    probe is a current drawn out of the node (negative pushes into it), beside the real replica bias.
     A point where the ring gives fewer than three rising crossings after 10 ns reads as None.
     """
     vdd = corner.vdd
     lines = deck_head(f"ring, band {band}", corner, folder) + supply_lines(vdd) + band_lines(vdd, band) + [
-        f"vset vset 0 {points[0][0]}", "rset vset vctrl 100", "cset vctrl 0 1p", f"iprobe vbp 0 {points[0][1]}",
+        f"vset vset 0 {points[0][0]}", "rset vset vctrl 100", "cset vctrl 0 1p", f"iprobe {node} 0 {points[0][1]}",
         *oscillator_lines(vdd, buffers=False),
         f".ic v(p0)={vdd} v(p4)={vdd / 2} v(p1)={vdd} v(p5)={vdd / 2} v(p2)={vdd / 2} v(p6)={vdd} v(p3)={vdd / 2} v(p7)={vdd}",
         ".control", "set wr_singlescale", "set numdgt=12"]
     for index, (volts, probe) in enumerate(points):
         lines += [f"alter vset = {volts}", f"alter iprobe = {probe}", "tran 25p 40n",
-                  f"wrdata {name}_{index}.txt v(p0) v(p4) i(vring) v(vbp)", "destroy all"]
+                  f"wrdata {name}_{index}.txt v(p0) v(p4) i(vring) v({node})", "destroy all"]
     lines += [".endc", ".end"]
     run_ngspice("\n".join(lines) + "\n", folder, name, 20)
     rows = []
     for index, (volts, probe) in enumerate(points):
-        waves = measure.read_wrdata(folder / f"{name}_{index}.txt", ["v(p0)", "v(p4)", "i(vring)", "v(vbp)"],
+        waves = measure.read_wrdata(folder / f"{name}_{index}.txt", ["v(p0)", "v(p4)", "i(vring)", f"v({node})"],
                                     single_scale=True)
         t, p0 = waves["v(p0)"]
         try:
@@ -43,9 +43,9 @@ def ring_runs(corner, folder, band, points, name):
         window = (t >= edges[0]) & (t <= edges[-1])
         span = edges[-1] - edges[0]
         current = np.trapezoid(waves["i(vring)"][1][window], t[window]) / span
-        vbp = np.trapezoid(waves["v(vbp)"][1][window], t[window]) / span
+        mean = np.trapezoid(waves[f"v({node})"][1][window], t[window]) / span
         rows.append({"vctrl": volts, "probe": probe, "f": measure.frequency(edges), "high": float(p0[window].max()),
-                     "low": float(p0[window].min()), "i_ring": -float(current), "vbp": float(vbp)})
+                     "low": float(p0[window].min()), "i_ring": -float(current), node: float(mean)})
     return rows
 
 
@@ -165,6 +165,20 @@ def k_vbp(corner, folder, band, vctrl, probe=20e-6):
     sink, source = ring_runs(corner, folder, band, [(vctrl, probe), (vctrl, -probe)], name)
     gain, excursion = vbp_gain(sink, source)
     return {"k_vbp_hz_per_v": gain, "vbp_excursion_v": excursion, "vbp_low": sink["vbp"], "vbp_high": source["vbp"]}
+
+
+def k_vbn(corner, folder, band, vctrl, probe=20e-6):
+    """The ring's frequency per volt on vbn with vctrl held, from a probe current drawn out of and pushed into vbn.
+
+    K_vbn is taken as df/dvbn, so it is positive when the ring speeds up as vbn rises, as UP raises it.
+    """
+    if probe <= 0:
+        raise BenchError("the vbn probe current must be positive")
+    name = f"kvbn_band{band}_{1e3 * vctrl:.0f}mv"
+    rows = ring_runs(corner, folder, band, [(vctrl, probe), (vctrl, -probe)], name, node="vbn")
+    if any(row["f"] is None for row in rows):
+        raise BenchError(f"the ring stopped under the vbn probe at band {band}, {vctrl:.3f} V")
+    return vbn_gain(*((row["f"], row["vbn"]) for row in rows))
 
 
 def control_points(low, high, points):
