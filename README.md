@@ -77,7 +77,7 @@ CPU time of each bench, from its own log (CPU-minutes):
 | mismatch, 12 samples | 12 | | | |
 | logic | 0.3 | | | |
 
-CI runs every bench above at every corner it needs, side by side. A whole `.ci/run` on a clean clone with an empty HOME took 295 CPU-minutes and 55 minutes on 8 cores, against the 180 CPU-minutes of the CPU table in architecture.md: the blocks bench takes 51 to 55 CPU-minutes a corner against 8, mostly the ring transients that find each band's usable range at the corner and at both temperature ends, and the loop bench 37 to 41 against 18, mostly its settling run. A 2-core machine would need about 150 minutes against its 120. This stands in `signoff/pending` as `ci_cpu`.
+CI runs every bench above at every corner it needs, side by side. A whole `.ci/run` on a clean clone with an empty HOME took 279 CPU-minutes and 49 minutes on 8 cores, against the 180 CPU-minutes of the CPU table in architecture.md: the blocks bench takes 51 to 55 CPU-minutes a corner against 8, mostly the ring transients that find each band's usable range at the corner and at both temperature ends, and the loop bench 37 to 41 against 18, mostly its settling run. A 2-core machine would need about 140 minutes against its 120. This stands in `signoff/pending` as `ci_cpu`.
 
 ![Tuning curves](doc/tuning.png)
 
