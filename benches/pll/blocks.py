@@ -1,7 +1,7 @@
 import resource
 
 from pll.bias import bias_node, bias_start
-from pll.common import F_REF, corner_from_environment, log, parallel, print_figures, run_folder, subfolder
+from pll.common import F_REF, corner_from_environment, log, log_cpu, parallel, print_figures, run_folder, subfolder
 from pll.divider import divider_check
 from pll.model_rows import core_parameters, dynamics_figures, jitter_figures, lock_time, measure_loops
 from pll.pfd import pfd_check
@@ -54,6 +54,7 @@ def blocks(arguments):
     more |= divider_check(corner, folder, figures["range_high_mhz"])
 
     more["blocks_cpu_min"] = cpu_minutes()
+    log_cpu("blocks", corner)
     print_figures(more)
     log(f"blocks at {corner.name}: band {band} holds {F_REF * 12 / 1e6:.0f} MHz, preset {100 * margin:+.1f}% off, "
         f"{more['blocks_cpu_min']:.1f} CPU-minutes")

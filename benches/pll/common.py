@@ -1,9 +1,10 @@
 import concurrent.futures
 import os
 import re
-import resource
+import signal
 import subprocess
 import sys
+import threading
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -120,26 +121,66 @@ def pwl(points, vdd, edge=100e-12):
     return "pwl(" + " ".join(words) + ")"
 
 
+LEDGER = []
+LEDGER_LOCK = threading.Lock()
+
+
 def run_ngspice(deck, folder, name, minutes):
+    """Runs one deck and returns its output and the CPU seconds of that ngspice process alone.
+
+    os.wait4 reaps the one child and gives its own usage, so runs in parallel threads don't count each other.
+    Each run's CPU time goes into its log and into LEDGER as (folder, name, seconds).
+    """
     path = folder / f"{name}.sp"
     path.write_text(deck)
     init = folder / ".spiceinit"
     if not init.exists() and "SIGNOFF_HEADER" not in os.environ:
         osdi = sorted((PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/osdi").glob("*.osdi"))
         init.write_text("set num_threads=1\nset ng_nomodcheck\n" + "".join(f"osdi {file}\n" for file in osdi))
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=subprocess.PIPE,
+                               stderr=subprocess.STDOUT, text=True)
+    timer = threading.Timer(minutes * 60, process.kill)
+    timer.start()
     try:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=minutes * 60)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"ngspice ran past {minutes} minutes on {path}") from None
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    text = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(text)
+        text = process.stdout.read()
+        _, status, usage = os.wait4(process.pid, 0)
+    finally:
+        timer.cancel()
+        process.stdout.close()
+    process.returncode = os.waitstatus_to_exitcode(status)
+    seconds = usage.ru_utime + usage.ru_stime
+    with LEDGER_LOCK:
+        LEDGER.append((str(folder), name, seconds))
+    (folder / f"{name}.log").write_text(text + f"\nCPU time of this run: {seconds:.2f} s\n")
+    if process.returncode == -signal.SIGKILL:
+        raise BenchError(f"ngspice ran past {minutes} minutes on {path}")
     bad = [line for line in text.split("\n")
            if re.search(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|Unable to open|singular matrix", line)]
-    if done.returncode != 0 or bad:
-        raise BenchError(f"ngspice failed on {path}: {bad[0] if bad else 'exit ' + str(done.returncode)}")
-    return text, after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
+    if process.returncode != 0 or bad:
+        raise BenchError(f"ngspice failed on {path}: {bad[0] if bad else 'exit ' + str(process.returncode)}")
+    return text, seconds
+
+
+def deck_family(name):
+    """A deck's name without its numbers, so that runs of one kind sum together: ring_band4_end2_1 -> ring_band_end."""
+    return re.sub(r"_+$", "", re.sub(r"[-+]?\d+(mv)?", "", name)) or name
+
+
+def ledger_minutes(start=0):
+    """CPU minutes of the runs logged since LEDGER[start], summed by deck family, largest first."""
+    with LEDGER_LOCK:
+        rows = LEDGER[start:]
+    families = {}
+    for _, name, seconds in rows:
+        families[deck_family(name)] = families.get(deck_family(name), 0.0) + seconds / 60
+    return dict(sorted(families.items(), key=lambda item: -item[1]))
+
+
+def log_cpu(bench, corner, start=0):
+    """Logs the CPU minutes of the bench's ngspice runs by deck family."""
+    families = ledger_minutes(start)
+    log(f"{bench} at {corner.name}, CPU minutes of its ngspice runs: {sum(families.values()):.1f}, by deck: "
+        + ", ".join(f"{name} {minutes:.2f}" for name, minutes in families.items()))
 
 
 def deck_head(title, corner, folder, behavioural=()):

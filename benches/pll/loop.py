@@ -9,7 +9,7 @@ import measure
 
 from pll.bias import STEP_AT, pole_frequency, step_pole
 from pll.common import (F_REF, RATIO_CODES, SERIALIZER_LOAD, T_REF, THERM, BenchError, band_lines, corner_from_environment,
-                        echo_values, log, oscillator_lines, parallel, print_figures, pwl, run_folder, run_ngspice, supply_lines,
+                        echo_values, log, log_cpu, oscillator_lines, parallel, print_figures, pwl, run_folder, run_ngspice, supply_lines,
                         therm_code)
 from pll.fit import ROOT, deck_head, fit, frequency, ring_start, ring_terms, stand_ins, start_angle, vbn_gain, vbp_gain
 
@@ -505,4 +505,5 @@ def loop(arguments):
     log(f"model_error_pct: settling run {first:.1f}%, transistor runs {second:.1f}%")
     if corner.name != "tt":
         log("power_mw is held at tt only")
+    log_cpu("loop", corner)
     print_figures(figures)
