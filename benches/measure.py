@@ -88,6 +88,32 @@ def read_wrdata(path, names, single_scale=None):
     return result
 
 
+def read_columns(path, count):
+    """The numbers of a wrdata file as rows of `count` columns, in the order written, for sweeps whose scale repeats."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}") from error
+    rows = []
+    for number, line in enumerate(text.splitlines(), start=1):
+        tokens = line.split()
+        if not tokens:
+            continue
+        if len(tokens) != count:
+            raise MeasureError(f"{path}:{number}: {len(tokens)} columns where {count} were expected")
+        try:
+            row = [float(token) for token in tokens]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: a value is not a number") from None
+        if not all(math.isfinite(value) for value in row):
+            raise MeasureError(f"{path}:{number}: value is not finite")
+        rows.append(row)
+    if not rows:
+        raise MeasureError(f"{path} holds no data")
+    return np.array(rows)
+
+
 def _is_number(token):
     try:
         float(token)
@@ -283,6 +309,17 @@ def reference_spur_dbc(edges, f_ref):
     if beta == 0:
         return -math.inf
     return 20 * math.log10(beta / 2)
+
+
+def window_mean(t, v, t0, t1):
+    """Time average of v over [t0, t1], by trapezoids, with the waveform interpolated at both ends of the window."""
+    t, v = _series(t, v)
+    if not t[0] <= t0 < t1 <= t[-1]:
+        raise MeasureError(f"window {t0:g} to {t1:g} s is not inside the data {t[0]:g} to {t[-1]:g} s")
+    inside = (t > t0) & (t < t1)
+    grid = np.concatenate([[t0], t[inside], [t1]])
+    samples = np.interp(grid, t, v)
+    return float(np.sum(np.diff(grid) * (samples[1:] + samples[:-1]) / 2) / (t1 - t0))
 
 
 def settle_to_final(t, v, tolerance, window):

@@ -7,8 +7,8 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 from measure import (MeasureError, average_power, crossings, edge_delays, frequency, period_jitter_pp, settle_to_final,  # noqa: E402
-                     phase_errors, read_wrdata, reference_spur_dbc, settle_time,
-                     time_interval_error)
+                     phase_errors, read_columns, read_wrdata, reference_spur_dbc, settle_time,
+                     time_interval_error, window_mean)
 
 CASES = Path(__file__).resolve().parent / "cases" / "measure"
 PS = 1e-12
@@ -217,6 +217,69 @@ def test_average_power_window_outside_data():
     for t0, t1 in [(-1 * NS, 50 * NS), (50 * NS, 101 * NS), (60 * NS, 40 * NS)]:
         with pytest.raises(MeasureError):
             average_power(t, 1.2, i, t0, t1)
+
+
+# WINDOW MEAN
+
+def test_window_mean_sine_over_whole_periods():
+    # 0.55 V with 0.2 V of ripple at 600 MHz, coarse samples that fall off the window's ends
+    period = 1 / F_OUT
+    t = np.arange(0, 20 * period, 25 * PS)
+    v = 0.55 + 0.2 * np.sin(2 * np.pi * t / period + 0.4)
+    t0 = 3.37 * period
+    assert window_mean(t, v, t0, t0 + 3 * period) == pytest.approx(0.55, abs=2e-5)
+
+
+def test_window_mean_ramp_and_unequal_steps():
+    t = np.array([0.0, 1.0, 1.5, 4.0, 10.0]) * NS
+    v = 2.0 * t / NS
+    assert window_mean(t, v, 1.2 * NS, 7.0 * NS) == pytest.approx(8.2, rel=1e-12)
+    # A window between two samples is the ramp's value at its middle
+    assert window_mean(t, v, 5.0 * NS, 6.0 * NS) == pytest.approx(11.0, rel=1e-12)
+
+
+def test_window_mean_counts_the_ends_of_the_window():
+    # Samples every 25 ps, edges of the window between them: a mean over the inner samples' span
+    # divided by the window reads low by up to two steps in 5 ns.
+    t = np.arange(0, 10 * NS, 25 * PS)
+    v = np.full(t.size, 0.55)
+    assert window_mean(t, v, 2.0101 * NS, 7.0199 * NS) == pytest.approx(0.55, rel=1e-12)
+
+
+@pytest.mark.parametrize("t, v, t0, t1", [
+    (np.linspace(0, 10, 11) * NS, np.ones(11), -1 * NS, 5 * NS),
+    (np.linspace(0, 10, 11) * NS, np.ones(11), 5 * NS, 11 * NS),
+    (np.linspace(0, 10, 11) * NS, np.ones(11), 6 * NS, 4 * NS),
+    (np.linspace(0, 10, 11) * NS, np.r_[np.ones(10), np.nan], 1 * NS, 4 * NS),
+    (np.r_[0, 2, 1, 3] * NS, np.ones(4), 0.5 * NS, 2.5 * NS),
+    (np.linspace(0, 10, 11) * NS, np.ones(10), 1 * NS, 4 * NS),
+])
+def test_window_mean_rejects(t, v, t0, t1):
+    with pytest.raises(MeasureError):
+        window_mean(t, v, t0, t1)
+
+
+# COLUMNS OF A SWEEP
+
+def test_read_columns_keeps_a_repeating_scale(tmp_path):
+    path = tmp_path / "sweep.txt"
+    path.write_text(" 0.30 1.0e-6 2\n 0.31 1.1e-6 3\n\n 0.30 1.2e-6 4\n")
+    table = read_columns(path, 3)
+    assert table.shape == (3, 3)
+    assert table[2].tolist() == [0.30, 1.2e-6, 4.0]
+
+
+@pytest.mark.parametrize("text", ["", "0.3 1e-6\n", "0.3 1e-6 2\n0.31 x 3\n", "0.3 nan 2\n", "0.3 1e-6 2 5\n"])
+def test_read_columns_rejects(tmp_path, text):
+    path = tmp_path / "sweep.txt"
+    path.write_text(text)
+    with pytest.raises(MeasureError):
+        read_columns(path, 3)
+
+
+def test_read_columns_missing_file(tmp_path):
+    with pytest.raises(MeasureError):
+        read_columns(tmp_path / "none.txt", 3)
 
 
 # CLOCK FIGURES

@@ -1,8 +1,11 @@
 import numpy as np
 import pytest
 
-from pll.common import BenchError
-from pll.pump import locked_voltage, mismatch, pump_ratios, pump_table, ratio_scaling
+import measure
+
+from pll.common import BenchError, run_ngspice
+from pll.pump import (bias_state, locked_voltage, mismatch, path_points, path_sources, piecewise, pump_ratios, pump_states,
+                      ratio_scaling)
 
 
 # UP/DN MISMATCH
@@ -92,68 +95,125 @@ def test_locked_voltage_rejects_bad_sweeps(rows, target):
         locked_voltage(rows, target)
 
 
-# PUMP TABLE AND BAND FOLLOWING
-def pump_rows(x=1 / 200, tail=600e-6, bands=(0, 7), ratio=12, spread=0.0):
-    rows = []
+# BAND FOLLOWING
+def pump_table(x=1 / 200, tail=600e-6, bands=(0, 7), ratio=12, spread=0.0):
+    """{(band, ratio): figures} with the pump x of the tail current on band 0, moving by spread on band 7, DN 2% strong."""
+    table = {}
     for band in bands:
         i_d = tail * (1 + band / 7)
         pump = x * i_d * (1 + spread * band / 7)
-        base = 1e-6      # idle current into vctrl
-        rows += [[band, ratio, 0, 0, base, -4 * i_d, -200e-6],
-                 [band, ratio, 1, 0, base - pump, -4 * i_d, -201e-6],
-                 [band, ratio, 0, 1, base + 1.02 * pump, -4 * i_d, -202e-6]]
-    return rows
-
-
-def test_pump_table_known_answer():
-    table = pump_table(pump_rows())
-    entry = table[(7, 12)]
-    assert entry["tail"] == pytest.approx(1.2e-3)
-    assert entry["up"] == pytest.approx(1.2e-3 / 200)
-    assert entry["dn"] == pytest.approx(1.02 * 1.2e-3 / 200)
-    assert entry["supply"] == pytest.approx(200e-6)
-
-
-def test_pump_table_ignores_row_order():
-    rows = pump_rows()
-    assert pump_table(rows[::-1]) == pump_table(rows)
+        table[(band, ratio)] = {"up": pump, "dn": 1.02 * pump, "tail": i_d, "supply": 200e-6}
+    return table
 
 
 def test_pump_ratios_known_spread():
-    ratios, spread = pump_ratios(pump_table(pump_rows(spread=0.08)))
+    ratios, spread = pump_ratios(pump_table(spread=0.08))
     assert ratios[0] == pytest.approx(1.01 / 200)
     assert spread == pytest.approx(8.0)
 
 
 def test_pump_ratios_spread_in_both_orders():
-    _, rising = pump_ratios(pump_table(pump_rows(spread=0.08)))
-    _, falling = pump_ratios(pump_table(pump_rows(spread=-0.08)))
+    _, rising = pump_ratios(pump_table(spread=0.08))
+    _, falling = pump_ratios(pump_table(spread=-0.08))
     assert rising == pytest.approx(8.0)
     assert falling == pytest.approx(100 * (1 / 0.92 - 1))
 
 
-@pytest.mark.parametrize("rows", [
-    pump_rows()[:-1],                                   # a band without its DN state
-    pump_rows() + pump_rows()[:1],                      # a state twice
-    [row[:6] for row in pump_rows()],                   # a value missing
-])
-def test_pump_table_rejects_garbled_rows(rows):
-    with pytest.raises(BenchError):
-        pump_table(rows)
-
-
 def test_pump_ratios_need_two_bands_at_the_ratio():
     with pytest.raises(BenchError):
-        pump_ratios(pump_table(pump_rows(bands=(3,))))
+        pump_ratios(pump_table(bands=(3,)))
     with pytest.raises(BenchError):
-        pump_ratios(pump_table(pump_rows()), ratio=8)
+        pump_ratios(pump_table(), ratio=8)
 
 
 def test_pump_ratios_reject_a_dead_pump():
-    rows = pump_rows()
-    rows[1][4] = rows[0][4]                             # band 0 UP delivers nothing
+    table = pump_table()
+    table[(0, 12)]["up"] = 0.0
     with pytest.raises(BenchError):
-        pump_ratios(pump_table(rows))
+        pump_ratios(table)
+
+
+# PUMP COPIES ALONG A DC PATH
+def columns(ratios=(8, 12), count=3):
+    """Deck columns: path, v(vctrl), i(vring), v(vbp), then idle, up, dn and supply ammeters for each N."""
+    rows = []
+    for index in range(count):
+        row = [float(index), 0.5 + 0.01 * index, -4 * (800e-6 + 10e-6 * index), 0.502 + 0.01 * index]
+        for ratio in ratios:
+            pump = 48e-6 / ratio
+            idle = 1e-9
+            row += [idle, idle - pump, idle + 1.03 * pump, -300e-6]
+        rows.append(row)
+    return np.array(rows)
+
+
+def test_pump_states_known_answer():
+    figures = pump_states(columns(), [0, 2], (8, 12))
+    assert figures["vctrl"].tolist() == pytest.approx([0.50, 0.52])
+    assert figures["tail"].tolist() == pytest.approx([800e-6, 820e-6])
+    assert figures[8]["up"].tolist() == pytest.approx([6e-6, 6e-6])
+    assert figures[12]["dn"].tolist() == pytest.approx([4.12e-6, 4.12e-6])
+    assert figures[12]["supply"].tolist() == pytest.approx([300e-6, 300e-6])
+
+
+def test_pump_states_keep_the_ratios_apart():
+    swapped = pump_states(columns(ratios=(12, 8)), [1], (12, 8))
+    assert swapped[8]["up"][0] == pytest.approx(6e-6)
+    assert swapped[12]["up"][0] == pytest.approx(4e-6)
+
+
+@pytest.mark.parametrize("table, kept", [
+    (columns()[:, :-1], [0]),                                 # a column short
+    (columns()[[0, 2, 1]], [0]),                              # the path out of order
+    (columns(), [3]),                                         # a point past the deck's last
+])
+def test_pump_states_reject_garbled_decks(table, kept):
+    with pytest.raises(BenchError):
+        pump_states(table, kept, (8, 12))
+
+
+def test_path_points_step_lines_gradually():
+    states = [{"t0": 0.0, "vctrl": 0.50}, {"t0": 1.2, "vctrl": 0.50}, {"t0": 1.2, "vctrl": 0.51}]
+    points, kept = path_points(states, step=0.12)
+    assert kept == [0, 10, 11]
+    assert [point["t0"] for point in points[:11]] == pytest.approx([0.12 * k for k in range(11)])
+    assert max(abs(b["t0"] - a["t0"]) for a, b in zip(points, points[1:])) <= 0.12 + 1e-12
+
+
+def test_path_points_reject_mixed_nodes():
+    with pytest.raises(BenchError):
+        path_points([{"t0": 0.0}, {"vctrl": 0.5}])
+
+
+def test_path_sources_hold_the_lines_at_the_kept_points(tmp_path):
+    """ngspice runs the path's B-sources; each line sits on its value at every point of the path, and moves
+    linearly between them. An E-source table rounded these corners by tens of millivolts."""
+    points, _ = path_points([{"t0": 0.0, "vctrl": 0.30}, {"t0": 1.2, "vctrl": 0.30}, {"t0": 1.2, "vctrl": 0.34},
+                             {"t0": 0.0, "vctrl": 0.31}], step=0.4)
+    deck = ["* path", "vpath path 0 0", *path_sources(points), "rt0 t0 0 1k", "rvctrl vctrl 0 1k", ".control",
+            f"dc vpath 0 {len(points) - 1} 0.5", "set wr_singlescale", "set numdgt=12", "wrdata path.txt v(t0) v(vctrl)",
+            ".endc", ".end"]
+    run_ngspice("\n".join(deck) + "\n", tmp_path, "path", 1)
+    table = measure.read_columns(tmp_path / "path.txt", 3)
+    expected = []
+    for x in table[:, 0]:
+        low, high = points[int(np.floor(x))], points[min(int(np.ceil(x)), len(points) - 1)]
+        share = x - np.floor(x)
+        expected.append([low[node] + share * (high[node] - low[node]) for node in ("t0", "vctrl")])
+    np.testing.assert_allclose(table[:, 1:], expected, atol=1e-9)
+
+
+def test_piecewise_holds_its_ends():
+    assert piecewise([(3, 0.7)]) == "0.7"
+    expression = piecewise([(0, 0.0), (10, 1.2)])
+    assert expression.startswith("(v(path) <= 0) ? 0 :")
+
+
+def test_bias_state_interpolates_along_the_sweep():
+    sweep = {"vctrl": np.array([0.50, 0.51, 0.52]), "bias": {"vbn": np.array([0.40, 0.42, 0.46])}}
+    assert bias_state(sweep, 0.515)["vbn"] == pytest.approx(0.44)
+    with pytest.raises(BenchError):
+        bias_state(sweep, 0.53)
 
 
 # N-SELECT SCALING

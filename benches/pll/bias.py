@@ -4,7 +4,8 @@ import numpy as np
 
 import measure
 
-from pll.common import THERM, BenchError, band_lines, deck_head, echo_values, oscillator_lines, run_ngspice, supply_lines
+from pll.common import (THERM, BenchError, band_alters, band_lines, deck_head, echo_values, nodeset_lines, oscillator_lines,
+                        parallel, run_ngspice, supply_lines)
 
 EXTREMES = (-40.0, 105.0)
 KICKED = {"vbp": 1, "vbn": -1}
@@ -107,66 +108,118 @@ def held_ring_lines(vdd):
     return bias + stages
 
 
-def bias_node(corner, folder, band, vctrl, probe=2e-6, node="vbp"):
-    """The kicked node at a held vctrl: resistance, second-pump currents and held kicks, and its pole by .ac.
+STEP_STOP = 8e-9                     # the vbn step is timed to 63% of its kick, at 4.5 ns for the slowest pole met
 
-    With node="vbn" the figures belong to the ring's vbn port behind the filter resistor, and r_vbp holds its resistance.
-    """
-    if node not in KICKED:
-        raise BenchError(f"no kicked node {node}")
-    vdd = corner.vdd
+
+def node_sections(vdd, band, vctrl, probe, nodes, tag):
+    """Control lines for one band and vctrl of node_deck: the free operating points, then each node held, then
+    the .ac of vbp and the timed UP step of vbn."""
     states = {"idle": (0, 0), "up": (1, 0), "dn": (0, 1)}
 
     def pump(state):
         up, dn = states[state]
         return [f"alter vup = {vdd * up}", f"alter vupb = {vdd * (1 - up)}", f"alter vdn = {vdd * dn}", f"alter vdnb = {vdd * (1 - dn)}"]
 
-    free = "echo NODE $&v(vbp) $&v(vbn) $&i(vring)"
-    lines = deck_head(f"vbp node, band {band}", corner, folder) + supply_lines(vdd) + band_lines(vdd, band) + [
-        f"vset vctrl 0 {vctrl}", f"iprobe {node} 0 dc 0 ac 1", "vhold hold 0 0", f"rhold hold {node} 1e12",
-        *held_ring_lines(vdd), ".control",
-        "op", free, f"let idle = v({node})", 'set idle_node = "$&idle"', "destroy all",
-        f"alter iprobe dc = {probe}", "op", free, "destroy all", "alter iprobe dc = 0",
-        *pump("up"), "op", free, "destroy all", *pump("dn"), "op", free, "destroy all",
-        "alter vhold dc = $idle_node", "alter rhold = 1e-3"]
-    for state in states:
-        lines += [*pump(state), "op", "echo HELD $&i(vhold)", "destroy all"]
-    lines += [*pump("idle"), "alter rhold = 1e12", "set wr_singlescale", "set numdgt=12"]
-    if node == "vbp":
-        lines += ["ac dec 40 1e5 1e11", "let magnitude = abs(v(vbp))", f"wrdata vbp_ac_band{band}.txt magnitude"]
-    else:
+    free = f"echo NODE{tag} $&v(vbp) $&v(vbn) $&i(vring)"
+    lines = [*band_alters(vdd, band), f"alter vset = {vctrl}", *pump("idle"), "op", free,
+             "let idle_vbp = v(vbp)", "let idle_vbn = v(vbn)", 'set idle_vbp = "$&idle_vbp"', 'set idle_vbn = "$&idle_vbn"',
+             "destroy all"]
+    for node in nodes:
+        lines += [f"alter iprobe_{node} dc = {probe}", "op", free.replace("NODE", f"PROBE{node}"), "destroy all",
+                  f"alter iprobe_{node} dc = 0"]
+    lines += [*pump("up"), "op", free, "destroy all", *pump("dn"), "op", free, "destroy all"]
+    for node in nodes:
+        lines += [f"alter vhold_{node} dc = $idle_{node}", f"alter rhold_{node} = 1e-3"]
+        for state in states:
+            lines += [*pump(state), "op", f"echo HELD{node}{tag} $&i(vhold_{node})", "destroy all"]
+        lines.append(f"alter rhold_{node} = 1e12")
+    lines += pump("idle")
+    if "vbp" in nodes:
+        lines += ["alter iprobe_vbp ac = 1", "ac dec 40 1e5 1e11", "let magnitude = abs(v(vbp))",
+                  f"wrdata vbp_ac{tag}.txt magnitude", "destroy all", "alter iprobe_vbp ac = 0"]
+    if "vbn" in nodes:
         # The kick steers a leg between vbni and vbn, so a lone .ac probe on vbn would show the bias loop's own
         # impedance at vbni. The pole is taken from UP switched on instead.
         lines += [f"alter @vup[pulse] = [ 0 {vdd} {STEP_AT} 20p 20p 1 2 ]",
                   f"alter @vupb[pulse] = [ {vdd} 0 {STEP_AT} 20p 20p 1 2 ]",
-                  "tran 20p 20n", f"wrdata vbn_step_band{band}.txt v(vbn)"]
-    lines += [".endc", ".end"]
-    text, _ = run_ngspice("\n".join(lines) + "\n", folder, f"{node}_band{band}", 5)
-    # vhold's current flows from hold into vbp through rhold, so it is the current into vbp, negated
-    held = [[-row[0]] for row in echo_values(text, "HELD")]
-    figures = node_figures(echo_values(text, "NODE"), held, probe, node)
-    figures["offset"] = figures["vbp"] - vctrl
-    if node == "vbp":
-        frequency, magnitude = measure.read_wrdata(folder / f"vbp_ac_band{band}.txt", ["magnitude"],
-                                                   single_scale=True)["magnitude"]
-        figures["vbp_pole"] = pole_frequency(frequency, magnitude)
-    else:
-        t, vbn = measure.read_wrdata(folder / f"vbn_step_band{band}.txt", ["v(vbn)"], single_scale=True)["v(vbn)"]
-        figures["vbp_pole"] = step_pole(t, vbn, STEP_AT, figures["kick_up"])
-    return figures
+                  f"tran 50p {STEP_STOP:.4g} 0 50p", f"wrdata vbn_step{tag}.txt v(vbn)", "destroy all",
+                  f"alter @vup[pulse] = [ 0 0 {STEP_AT} 20p 20p 1 2 ]", f"alter @vupb[pulse] = [ {vdd} {vdd} {STEP_AT} 20p 20p 1 2 ]"]
+    return lines
 
 
-def start_time(corner, folder, band):
-    """Time for vbn to settle within 1% of its final value from all nodes at zero, with the start-up enabled."""
+def node_deck(corner, folder, points, name, probe=2e-6, nodes=("vbp",), nodeset=None):
+    """The kicked nodes at each held (band, vctrl) of points, from one deck: resistance, second-pump currents, held
+    kicks and pole of each node in nodes, [{node: figures}] in the order of points.
+
+    With node vbn the figures belong to the ring's vbn port behind the filter resistor, and r_vbp holds its resistance.
+    nodeset is a bias state near the points (nodeset_lines).
+    """
+    unknown = [node for node in nodes if node not in KICKED]
+    if unknown:
+        raise BenchError(f"no kicked node {unknown[0]}")
     vdd = corner.vdd
-    lines = deck_head(f"bias start-up, band {band}", corner, folder) + supply_lines(vdd) + band_lines(vdd, band) + [
-        f"vpreset preset 0 {vdd}", "xfilter vdda vss vctrl preset pd loop_filter",
-        *oscillator_lines(vdd, startup=1, buffers=False),
-        ".tran 50p 0.6u uic", ".save v(vbn)",
-        ".control", "run", "set wr_singlescale", "set numdgt=12", "wrdata start.txt v(vbn)", ".endc", ".end"]
-    run_ngspice("\n".join(lines) + "\n", folder, "bias_start", 15)
-    t, vbn = measure.read_wrdata(folder / "start.txt", ["vbn"], single_scale=True)["vbn"]
-    return measure.settle_to_final(t, vbn, 0.01, 0.1e-6)
+    first_band, first_vctrl = points[0]
+    lines = deck_head(f"bias nodes, band {first_band}", corner, folder) + supply_lines(vdd) + band_lines(vdd, first_band) + [
+        *nodeset_lines(nodeset), f"vset vctrl 0 {first_vctrl}",
+        *(f"iprobe_{node} {node} 0 dc 0 ac 0" for node in KICKED),
+        *(line for node in KICKED for line in (f"vhold_{node} hold_{node} 0 0", f"rhold_{node} hold_{node} {node} 1e12")),
+        *held_ring_lines(vdd),
+        ".control", "set wr_singlescale", "set numdgt=12"]
+    for index, (band, vctrl) in enumerate(points):
+        lines += node_sections(vdd, band, vctrl, probe, nodes, f"_{name}_{index}")
+    lines += [".endc", ".end"]
+    text, _ = run_ngspice("\n".join(lines) + "\n", folder, name, 10)
+    results = []
+    for index, (band, vctrl) in enumerate(points):
+        tag = f"_{name}_{index}"
+        rows = echo_values(text, f"NODE{tag}")
+        result = {}
+        for node in nodes:
+            free = [rows[0], echo_values(text, f"PROBE{node}{tag}")[0], rows[1], rows[2]]
+            # vhold's current flows from hold into the node through rhold, so it is the current into the node, negated
+            held = [[-row[0]] for row in echo_values(text, f"HELD{node}{tag}")]
+            figures = node_figures(free, held, probe, node)
+            figures["offset"] = figures["vbp"] - vctrl
+            if node == "vbp":
+                frequency, magnitude = measure.read_wrdata(folder / f"vbp_ac{tag}.txt", ["magnitude"],
+                                                           single_scale=True)["magnitude"]
+                figures["vbp_pole"] = pole_frequency(frequency, magnitude)
+            else:
+                t, vbn = measure.read_wrdata(folder / f"vbn_step{tag}.txt", ["v(vbn)"], single_scale=True)["v(vbn)"]
+                figures["vbp_pole"] = step_pole(t, vbn, STEP_AT, figures["kick_up"])
+            result[node] = figures
+        results.append(result)
+    return results
+
+
+def bias_node(corner, folder, band, vctrl, probe=2e-6, node="vbp"):
+    """The kicked node at a held vctrl: resistance, second-pump currents and held kicks, and its pole.
+
+    With node="vbn" the figures belong to the ring's vbn port behind the filter resistor, and r_vbp holds its resistance.
+    """
+    return node_deck(corner, folder, [(band, vctrl)], f"{node}_band{band}", probe, (node,))[0][node]
+
+
+def start_time(corner, folder, band, stop=0.2e-6, window=0.05e-6):
+    """Time for vbn to settle within 1% of its final value from all nodes at zero, with the start-up enabled.
+
+    The final value is vbn's mean over the run's last window. A run whose vbn leaves the band after its last
+    window has begun runs again three times as long.
+    """
+    vdd = corner.vdd
+    for attempt in range(2):
+        lines = deck_head(f"bias start-up, band {band}", corner, folder) + supply_lines(vdd) + band_lines(vdd, band) + [
+            f"vpreset preset 0 {vdd}", "xfilter vdda vss vctrl preset pd loop_filter",
+            *oscillator_lines(vdd, startup=1, buffers=False),
+            f".tran 50p {stop:.4g} 0 100p uic", ".save v(vbn)",
+            ".control", "run", "set wr_singlescale", "set numdgt=12", "wrdata start.txt v(vbn)", ".endc", ".end"]
+        run_ngspice("\n".join(lines) + "\n", folder, "bias_start", 15)
+        t, vbn = measure.read_wrdata(folder / "start.txt", ["vbn"], single_scale=True)["vbn"]
+        settled = measure.settle_to_final(t, vbn, 0.01, window)
+        if settled < stop - window:
+            return settled
+        stop *= 3
+    raise BenchError(f"vbn does not settle within {stop / 3 * 1e6:.2f} us at {corner.temp:+.0f} C")
 
 
 def worst_start(times):
@@ -182,12 +235,12 @@ def worst_start(times):
 
 def bias_start(corner, folder, band, extremes=EXTREMES):
     """Start-up at both temperature ends of the corner's process and supply; the worst of them."""
-    times = {}
-    for temperature in extremes:
-        place = folder / f"start{temperature:+.0f}"
+    places = [folder / f"start{temperature:+.0f}" for temperature in extremes]
+    for place in places:
         place.mkdir(exist_ok=True)
-        times[temperature] = start_time(dataclasses.replace(corner, temp=temperature), place, band)
-    return worst_start(times)[0]
+    found = parallel(lambda temperature, place: start_time(dataclasses.replace(corner, temp=temperature), place, band),
+                     list(zip(extremes, places)))
+    return worst_start(dict(zip(extremes, found)))[0]
 
 
 def vbn_gain(sink, source):

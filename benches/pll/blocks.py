@@ -1,13 +1,12 @@
 import resource
 
-from pll.bias import bias_node, bias_start
-from pll.common import F_REF, corner_from_environment, log, log_cpu, parallel, print_figures, run_folder, subfolder
+from pll.bias import bias_start, node_deck
+from pll.common import F_REF, corner_from_environment, log, log_cpu, parallel, print_figures, run_folder
 from pll.divider import divider_check
-from pll.model_rows import core_parameters, dynamics_figures, jitter_figures, lock_time, measure_loops
+from pll.model_rows import RATIOS, core_parameters, dynamics_figures, jitter_figures, lock_time, measure_loops, operating_points
 from pll.pfd import pfd_check
-from pll.plan import oscillator_plan, plan_figures, ring_constants
-from pll.pump import pump_check
-from pll.ring import band_hold
+from pll.plan import band_hold, oscillator_plan, plan_figures, ring_constants
+from pll.pump import bias_state, pump_check
 
 JITTER_CORNERS = ("ss",)
 
@@ -27,20 +26,27 @@ def blocks(arguments):
     print_figures(figures)
     more = ring_constants(plan, band)
 
-    # Pumps, bias node and PFD on the bands the search keeps
-    pump = pump_check(corner, folder, plan, band, 12 * F_REF)
+    # Locked points, pumps and PFD
+    points = operating_points(corner, folder, plan)
+    pump, pumps = pump_check(corner, folder, plan, band, 12 * F_REF,
+                             [(points[ratio]["band"], points[ratio]["v_lock"]) for ratio in RATIOS])
     more |= pump
     more |= pfd_check(corner, folder)
-    loops, constants = measure_loops(corner, folder, plan, more["pfd_reset_pulse_ps"] * 1e-12)
+    loops, constants = measure_loops(corner, folder, plan, points, pumps, more["pfd_reset_pulse_ps"] * 1e-12)
     more |= constants
-    nodes = parallel(lambda number: bias_node(corner, subfolder(folder, f"node_b{number}"), number, plan["preset"]),
+
+    # vbp node of every band at the preset
+    found = parallel(lambda number: node_deck(corner, folder, [(number, plan["preset"])], f"nodes_b{number}",
+                                              nodeset=bias_state(plan["pumps"][(number, 12)], plan["preset"]))[0],
                      [(number,) for number in range(8)])
-    for number, node in enumerate(nodes):
+    nodes = {number: result["vbp"] for number, result in enumerate(found)}
+    for number in range(8):
+        node = nodes[number]
         more[f"vbp_pole_b{number}_mhz"] = node["vbp_pole"] / 1e6
         more[f"r_vbp_b{number}_ohm"] = node["r_vbp"]
         more[f"vbp_offset_b{number}_mv"] = node["offset"] * 1e3
         more[f"kick_dn_b{number}_mv"] = node["kick_dn"] * 1e3
-    more["vbp_pole_mhz"] = min(node["vbp_pole"] for node in nodes) / 1e6
+    more["vbp_pole_mhz"] = min(node["vbp_pole"] for node in nodes.values()) / 1e6
 
     # Model rows
     more |= dynamics_figures(loops)
@@ -50,7 +56,7 @@ def blocks(arguments):
         more |= jitter_figures(corner, folder, loops[12])
 
     # Temperature hold and divider
-    more |= band_hold(corner, folder, start=band)
+    more |= band_hold(corner, folder, plan, start=band)
     more |= divider_check(corner, folder, figures["range_high_mhz"])
 
     more["blocks_cpu_min"] = cpu_minutes()

@@ -37,6 +37,12 @@ CLOCK_TO_Q = 0.3e-9
 SERIALIZER_LOAD = 4 * 2.8e-15 + 20e-15
 
 
+# The bias and ring never reach their operating point by Newton's method from zero, so decks of them without a
+# nodeset go straight to gmin stepping in steps of 3. A nodeset of the bias's nets from a DC run nearby brings the
+# operating point in some 30 iterations where gmin stepping takes 140 to 400.
+OP_OPTIONS = ".options noopiter gminfactor=3"
+
+
 class BenchError(RuntimeError):
     pass
 
@@ -137,24 +143,29 @@ def run_ngspice(deck, folder, name, minutes):
     if not init.exists() and "SIGNOFF_HEADER" not in os.environ:
         osdi = sorted((PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/osdi").glob("*.osdi"))
         init.write_text("set num_threads=1\nset ng_nomodcheck\n" + "".join(f"osdi {file}\n" for file in osdi))
-    process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=subprocess.PIPE,
-                               stderr=subprocess.STDOUT, text=True)
-    timer = threading.Timer(minutes * 60, process.kill)
-    timer.start()
-    try:
-        text = process.stdout.read()
-        _, status, usage = os.wait4(process.pid, 0)
-    finally:
-        timer.cancel()
-        process.stdout.close()
+    # ngspice's notes on stderr would otherwise break into the echoed lines on stdout, so stderr goes to a file.
+    notes = folder / f"{name}.err"
+    with notes.open("w") as errors:
+        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=subprocess.PIPE, stderr=errors,
+                                   text=True)
+        timer = threading.Timer(minutes * 60, process.kill)
+        timer.start()
+        try:
+            text = process.stdout.read()
+            _, status, usage = os.wait4(process.pid, 0)
+        finally:
+            timer.cancel()
+            process.stdout.close()
     process.returncode = os.waitstatus_to_exitcode(status)
     seconds = usage.ru_utime + usage.ru_stime
     with LEDGER_LOCK:
         LEDGER.append((str(folder), name, seconds))
-    (folder / f"{name}.log").write_text(text + f"\nCPU time of this run: {seconds:.2f} s\n")
+    stderr = notes.read_text()
+    notes.unlink()
+    (folder / f"{name}.log").write_text(text + stderr + f"\nCPU time of this run: {seconds:.2f} s\n")
     if process.returncode == -signal.SIGKILL:
         raise BenchError(f"ngspice ran past {minutes} minutes on {path}")
-    bad = [line for line in text.split("\n")
+    bad = [line for line in (text + stderr).split("\n")
            if re.search(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|Unable to open|singular matrix", line)]
     if process.returncode != 0 or bad:
         raise BenchError(f"ngspice failed on {path}: {bad[0] if bad else 'exit ' + str(process.returncode)}")
@@ -207,17 +218,26 @@ def band_lines(vdd, band):
     return lines
 
 
-def oscillator_lines(vdd, up=0, dn=0, startup=0, buffers=True):
+def band_alters(vdd, band):
+    """Control lines that set band_lines' sources to another band."""
+    lines = []
+    for slice_, bit in enumerate(therm_code(band)):
+        lines += [f"alter vt{slice_} = {vdd * bit}", f"alter vt{slice_}n = {vdd * (1 - bit)}"]
+    return lines
+
+
+def oscillator_lines(vdd, up=0, dn=0, startup=0, buffers=True, ring_bias=("vbn", "vbp")):
     """Bias and ring with the eight phase buffers as their load, each buffer with its serializer load.
 
     Without buffers each phase carries the buffers' input capacitance instead (25 fF, from the phase_buffer bench).
+    ring_bias names the nets on the ring's vbn and vbp ports.
     """
     lines = ["vpd pd 0 0", f"vstartup startup_en 0 {vdd * startup}",
              f"vup up 0 {vdd * up}", f"vupb upb 0 {vdd * (1 - up)}", f"vdn dn 0 {vdd * dn}", f"vdnb dnb 0 {vdd * (1 - dn)}",
              "vsel sel 0 0", "vbyp byp 0 0",
              f"xbias vdda vss vctrl vbn vbp {THERM} pd startup_en up upb dn dnb replica_bias",
              f"vring vdda_ring 0 {vdd}",
-             f"xring vdda_ring vss vbn vbp {THERM} p0 p1 p2 p3 p4 p5 p6 p7 ring"]
+             f"xring vdda_ring vss {ring_bias[0]} {ring_bias[1]} {THERM} p0 p1 p2 p3 p4 p5 p6 p7 ring"]
     if not buffers:
         lines += [f"xinput{k} p{k} vss cparasitic C=25f" for k in range(8)]
     for k in range(8 if buffers else 0):
@@ -270,6 +290,22 @@ def netlist_text(folder):
         return Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     return "\n".join((ROOT / f"build/netlist/{cell}.spice").read_text() for cell in LEAF_CELLS
                      if (ROOT / f"build/netlist/{cell}.spice").exists())
+
+
+def bias_nodes(folder):
+    """vbn, vbp and the replica bias's inner nets, whose DC values make a nodeset for a deck of the bias."""
+    return ["vbn", "vbp"] + [f"xbias.{node}" for node in inner_nodes(netlist_text(folder), "replica_bias")]
+
+
+def nodeset_lines(state, copies=()):
+    """A .nodeset from a bias state {node: volts}, and for each (copy, node) in copies the copy at its node's value.
+
+    Without one the operating point goes straight to gmin stepping (OP_OPTIONS).
+    """
+    if not state:
+        return [OP_OPTIONS]
+    values = dict(state) | {copy: state[node] for copy, node in copies}
+    return [".nodeset " + " ".join(f"v({node})={volts:.6g}" for node, volts in values.items())]
 
 
 def inner_nodes(text, cell):

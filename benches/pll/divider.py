@@ -8,6 +8,7 @@ from pll.common import (F_REF, RATIO_CODES, SERIALIZER_LOAD, BenchError, deck_he
 CLOCK_EDGE = 40e-12
 RESET_CYCLES = 6
 STEADY_PERIODS = 3
+STEPS = 20                           # a clock period; 40 moved no output edge by more than 3 ps at tt
 # The ring's low level at lock at each corner, for the phase buffer's inputs
 RING_LOW = {"tt": 0.65, "ss": 0.6, "ff": 0.7}
 
@@ -106,7 +107,7 @@ def divider_check(corner, folder, top_mhz, states=6, seed=7):
             initial += [f"v(xdiv{state}.{node})={level:g}" for node, level in zip(nodes, levels)]
         saved = " ".join(["v(clk0)"] + [f"v(out{state})" for state in range(states)])
         lines += [".ic " + " ".join(initial),
-                  f".tran {period / 40:.4e} {t_end:.4e} 0 {period / 40:.4e} uic", f".save {saved}",
+                  f".tran {period / STEPS:.4e} {t_end:.4e} 0 {period / STEPS:.4e} uic", f".save {saved}",
                   ".control", "run", "set wr_singlescale", "set numdgt=12", f"wrdata divider_{ratio}.txt {saved}",
                   ".endc", ".end"]
         _, seconds = run_ngspice("\n".join(lines) + "\n", folder, f"divider_{ratio}", 20)

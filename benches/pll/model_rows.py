@@ -4,12 +4,14 @@ import re
 import subprocess
 import sys
 
+import numpy as np
+
 import bands
 
-from pll.bias import bias_node
-from pll.common import BANDS, F_REF, ROOT, BenchError, log, parallel, subfolder
-from pll.pump import locked_voltage, pump_at
-from pll.ring import k_vbn, k_vbp, ring_sweep
+from pll.bias import node_deck
+from pll.common import BANDS, F_REF, ROOT, BenchError, log, parallel
+from pll.pump import bias_state, locked_voltage
+from pll.ring import held_runs, vbn_figures, vbp_figures
 
 sys.path.insert(0, str(ROOT))
 from model.loop import LoopParameters, ModelError, bandwidth_peaking, damping, natural_frequency  # noqa: E402
@@ -17,6 +19,8 @@ from model.loop import LoopParameters, ModelError, bandwidth_peaking, damping, n
 RATIOS = (8, 10, 12)
 C1 = 40e-12
 GAIN_STEP = 0.015
+PROBE = 20e-6
+PROBED_ESTIMATE = 0.85               # the vbn probe moves the ring some 10% from the target
 
 
 def local_gain(rows):
@@ -39,15 +43,32 @@ def lock_point(rows, target):
     return v_middle + (middle - target) / gain
 
 
-def operating_point(corner, folder, plan, ratio):
-    """Band the search keeps at N, its locked vctrl and the ring's local gains there."""
+def lock_guess(plan, ratio):
+    """The band the search keeps at N, the vctrl at which its plan sweep reaches the target, and the sweep's
+    frequency against vctrl, for sizing runs."""
     target = ratio * F_REF
     band, _ = bands.pick_band(plan["spans"], plan["presets"], target)
-    v_guess = locked_voltage(plan["sweeps"][band], target)
-    rows = ring_sweep(corner, folder, band, [v_guess - GAIN_STEP, v_guess + GAIN_STEP], tag=f"_gain_n{ratio}")
-    v_lock = lock_point(rows, target)
-    k_vco, _ = local_gain(rows)
-    return {"band": band, "v_lock": v_lock, "k_vco": k_vco}
+    rows = sorted((row for row in plan["sweeps"][band] if row.get("f") is not None), key=lambda row: row["vctrl"])
+    volts, frequencies = [row["vctrl"] for row in rows], [row["f"] for row in rows]
+    return band, locked_voltage(plan["sweeps"][band], target), lambda value: float(np.interp(value, volts, frequencies))
+
+
+def operating_points(corner, folder, plan):
+    """Band the search keeps at each N, its locked vctrl and the ring's local gain there, from two runs
+    GAIN_STEP either side of where the plan sweep reaches the target, in a deck for each N."""
+    guesses = {ratio: lock_guess(plan, ratio) for ratio in RATIOS}
+
+    def pair(ratio):
+        band, v_guess, frequency = guesses[ratio]
+        requests = [(band, v_guess + side * GAIN_STEP, (0.0, 0.0), frequency(v_guess + side * GAIN_STEP)) for side in (-1, 1)]
+        return held_runs(corner, folder, requests, f"ring_gain_n{ratio}",
+                         nodeset=bias_state(plan["pumps"][(band, 12)], v_guess))
+
+    points = {}
+    for ratio, rows in zip(RATIOS, parallel(pair, [(ratio,) for ratio in RATIOS])):
+        k_vco, _ = local_gain(rows)
+        points[ratio] = {"band": guesses[ratio][0], "v_lock": lock_point(rows, ratio * F_REF), "k_vco": k_vco}
+    return points
 
 
 def loop_parameters(point, pump, node, gain_vbp, ratio, reset_pulse=0.0, vbn=None, gain_vbn=0.0):
@@ -69,22 +90,39 @@ def loop_parameters(point, pump, node, gain_vbp, ratio, reset_pulse=0.0, vbn=Non
         raise BenchError(f"loop constants at N = {ratio}: {error}") from None
 
 
-def measure_loops(corner, folder, plan, reset_pulse):
-    """Loop constants at N = 8, 10 and 12, each on the band the search keeps and at its locked vctrl."""
-    points = {ratio: operating_point(corner, folder, plan, ratio) for ratio in RATIOS}
-    gains = parallel(lambda ratio: k_vbp(corner, folder, points[ratio]["band"], points[ratio]["v_lock"]),
-                     [(ratio,) for ratio in RATIOS])
-    nodes = parallel(lambda ratio: bias_node(corner, subfolder(folder, f"node_n{ratio}"), points[ratio]["band"], points[ratio]["v_lock"]),
-                     [(ratio,) for ratio in RATIOS])
-    vbn_nodes = parallel(lambda ratio: bias_node(corner, subfolder(folder, f"vbn_n{ratio}"), points[ratio]["band"],
-                                                 points[ratio]["v_lock"], node="vbn"),
-                         [(ratio,) for ratio in RATIOS])
-    vbn_gains = parallel(lambda ratio: k_vbn(corner, subfolder(folder, f"kvbn_n{ratio}"), points[ratio]["band"], points[ratio]["v_lock"]),
-                         [(ratio,) for ratio in RATIOS])
-    loops, figures = {}, {}
-    for ratio, gain, node, vbn, gain_vbn in zip(RATIOS, gains, nodes, vbn_nodes, vbn_gains):
+def measure_loops(corner, folder, plan, points, pumps, reset_pulse):
+    """Loop constants at N = 8, 10 and 12, each on the band the search keeps and at its locked vctrl.
+
+    points come from operating_points and pumps holds the main pump at each (band, v_lock, ratio). K_vbp, K_vbn and
+    the vbp and vbn nodes each come from a deck a ratio.
+    """
+    states = {ratio: bias_state(plan["pumps"][(points[ratio]["band"], 12)], points[ratio]["v_lock"]) for ratio in RATIOS}
+
+    def gains(ratio):
+        # On the low bands the vbp probe moves the ring by 0.3% only, so its runs settle one period longer and are
+        # read over three periods after a fourth; two periods read K_vbp up to 9% off at N = 8 at tt. The vbn probe
+        # moves the ring by 10%, and two periods right after release serve.
         point = points[ratio]
-        pump = pump_at(corner, folder, point["v_lock"], bands=[point["band"]], ratios=[ratio])[(point["band"], ratio)]
+        requests = [(point["band"], point["v_lock"], pair, ratio * F_REF) for pair in ((PROBE, 0.0), (-PROBE, 0.0))]
+        vbp = held_runs(corner, folder, requests, f"ring_kvbp_n{ratio}", measured=3, slow=0.8, skip=1,
+                        nodeset=states[ratio])
+        requests = [(point["band"], point["v_lock"], pair, ratio * F_REF) for pair in ((0.0, PROBE), (0.0, -PROBE))]
+        vbn = held_runs(corner, folder, requests, f"ring_kvbn_n{ratio}", measured=2, slow=PROBED_ESTIMATE, skip=0,
+                        nodeset=states[ratio])
+        return vbp_figures(*vbp), vbn_figures(*vbn, point["band"], point["v_lock"])
+
+    def nodes(ratio):
+        point = (points[ratio]["band"], points[ratio]["v_lock"])
+        return node_deck(corner, folder, [point], f"nodes_n{ratio}", nodes=("vbp", "vbn"), nodeset=states[ratio])[0]
+
+    found = parallel(lambda kind, ratio: (gains if kind == "gains" else nodes)(ratio),
+                     [(kind, ratio) for ratio in RATIOS for kind in ("gains", "nodes")])
+    loops, figures = {}, {}
+    for index, ratio in enumerate(RATIOS):
+        point = points[ratio]
+        gain, gain_vbn = found[2 * index]
+        node, vbn = found[2 * index + 1]["vbp"], found[2 * index + 1]["vbn"]
+        pump = pumps[(point["band"], point["v_lock"], ratio)]
         parameters = loop_parameters(point, pump, node, gain["k_vbp_hz_per_v"], ratio, reset_pulse, vbn,
                                      gain_vbn["k_vbn_hz_per_v"])
         loops[ratio] = {"parameters": parameters, "point": point, "pump": pump, "node": node, "vbn": vbn}

@@ -2,7 +2,7 @@ import numpy as np
 
 import measure
 
-from pll.common import BenchError, deck_head, log, pwl, run_ngspice, supply_lines
+from pll.common import BenchError, deck_head, log, parallel, pwl, run_ngspice, supply_lines
 
 # The PFD resets itself every cycle, so a short reference period serves every case
 PERIOD = 10e-9
@@ -130,8 +130,11 @@ def match_figures(t_ref, measured, up_table, dn_table, cycles):
 
 # DECKS
 
-def run_pfd(corner, folder, name, offsets, disabled):
+def run_pfd(corner, folder, name, offsets, disabled, tight=True):
     """One run with one fb offset a reference cycle, pfd_en low for the first `disabled` cycles.
+
+    With tight, a truncation tolerance of 1 keeps the widths within a few ps while idle stretches take long steps.
+    Without it the run reads the lock sampler's flags only, which came out the same at tt at the default tolerance.
 
     Returns the reference edges, the measured offsets, the UP and DN pulses, phase_ok
     as read for each cycle (true, false, or None where the run ends too soon) and the
@@ -154,8 +157,7 @@ def run_pfd(corner, folder, name, offsets, disabled):
         "xpfd vddd vss ref fb pfd_en up upb dn dnb phase_ok pfd",
         *(f"xload_{node} {node} vss cparasitic C=10f" for node in ("up", "upb", "dn", "dnb")),
         "xload_ok phase_ok vss cparasitic C=5f",
-        # A tight truncation tolerance keeps the widths within a few ps while idle stretches take long steps
-        ".options trtol=1",
+        *([".options trtol=1"] if tight else []),
         f".tran 20p {starts[-1] + PERIOD:.6e} 0 200p", ".save " + " ".join(NAMES),
         ".control", "run", "set wr_singlescale", "set numdgt=12", f"wrdata {name}.txt {' '.join(NAMES)}",
         *(peaks if disabled else []),
@@ -181,23 +183,28 @@ def run_pfd(corner, folder, name, offsets, disabled):
 def pfd_check(corner, folder):
     """UP and DN with pfd_en low while both clocks run, the reset pulse and matching, and the lock sampler's thresholds.
 
-    A coarse sweep of the fb offset brackets each threshold, and a second run steps through the brackets.
+    A coarse sweep of the fb offset brackets each threshold, and a second run steps through the brackets at the
+    tight tolerance. The coarse sweep runs beside the matching cycles.
     """
     disabled = [1e-9 if k % 2 else -1e-9 for k in range(DISABLED_CYCLES)]
     coarse = [value for offset in COARSE_OFFSETS for value in (offset, -offset)]
-    offsets = disabled + [0.0] * SETTLE_CYCLES + MATCH_OFFSETS + coarse + [0.0] * (RETIME_CYCLES + 1)
-    first = run_pfd(corner, folder, "pfd_coarse", offsets, DISABLED_CYCLES)
+    tail = [0.0] * (RETIME_CYCLES + 1)
+    runs = [("pfd_match", disabled + [0.0] * SETTLE_CYCLES + MATCH_OFFSETS + tail, DISABLED_CYCLES, True),
+            ("pfd_coarse", [0.0] * SETTLE_CYCLES + coarse + tail, 0, False)]
+    first, sweep = parallel(lambda name, offsets, count, tight: run_pfd(corner, folder, name, offsets, count, tight), runs)
     up_off, dn_off, ok_off = first["peaks"]
     figures = {"pfd_disabled_peak_mv": 1e3 * max(up_off, dn_off), "pfd_disabled_phase_ok_mv": 1e3 * ok_off}
     start = DISABLED_CYCLES + SETTLE_CYCLES
     figures |= match_figures(first["t_ref"], first["measured"], first["up"], first["dn"],
                              np.arange(start, start + len(MATCH_OFFSETS)))
 
-    judged = [index for index in range(start, len(offsets)) if first["flags"][index] is not None]
-    if not all(first["flags"][index] for index in judged if abs(offsets[index]) <= 100e-12):
-        raise measure.MeasureError("phase_ok is low with a phase error of 100 ps or less")
-    measured = list(first["measured"][judged])
-    flags = [first["flags"][index] for index in judged]
+    measured, flags = [], []
+    for run, (_, offsets, count, _) in zip((first, sweep), runs):
+        judged = [index for index in range(count + SETTLE_CYCLES, len(offsets)) if run["flags"][index] is not None]
+        if not all(run["flags"][index] for index in judged if abs(offsets[index]) <= 100e-12):
+            raise measure.MeasureError("phase_ok is low with a phase error of 100 ps or less")
+        measured += list(run["measured"][judged])
+        flags += [run["flags"][index] for index in judged]
     fine = fine_offsets(lock_brackets(measured, flags, tolerance=0.0))
     second = run_pfd(corner, folder, "pfd_fine", [0.0] * SETTLE_CYCLES + fine + [0.0] * (RETIME_CYCLES + 1), 0)
     kept = range(SETTLE_CYCLES, SETTLE_CYCLES + len(fine))
