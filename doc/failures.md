@@ -14,7 +14,7 @@ Each entry is a failure met while building the blocks and the first loop, with i
 - **Tracking stopped near 0.65 V.** vbn was the drain of the amplifier's vctrl input device, so the input pair left saturation as vctrl rose, and a band picked cold could not reach its target hot. Fixed with a second amplifier stage; vbp now follows vctrl within 10 mV up to 0.89 V or more at every corner and temperature.
 - **Start-up of 810 ns** at ss, 1.14 V, -40 °C. The start-up current stopped before the amplifier had taken over. Fixed with an injector that runs until vbn is sensed high (under 0.11 us at every corner and crossing).
 - **Damping from vbp alone.** With vctrl held the amplifier pulls the ring's swing back, so the ring moves only 0.04 to 0.8 GHz/V on vbp at tt, least on the low bands, and it turns back for kicks beyond about 40 mV. The vbp kick gave zeta of 0.34 to 0.39 and 4.6 dB of peaking. Fixed with a second kick of the same UP and DN into vbn through the vbn filter resistor, steered against a dummy so that the amplifier's own node sees no kick (``doc/attempts/bandwidth.md``).
-- **Bias noise.** The first stage of the bias amplifier (a 2/1 um pair at 4.7 uA a side and a mirror with 1.55 times its gm) gave 23 ps of the 23.6 ps jitter estimate at ss, because its input noise reaches the ring as noise on vctrl. Fixed with a 32/1 um pair (0.45 mS at ss), a mirror at a higher overdrive and C1 scaled to 6.1 pF (10.2 ps from the bias in the noise step at ss, ``doc/attempts/jitter.md``).
+- **Bias noise.** The first stage of the bias amplifier (a 2/1 um pair at 4.7 uA a side and a mirror with 1.55 times its gm) gave 23 ps of the 23.6 ps jitter estimate at ss, because its input noise reaches the ring as noise on vctrl. Fixed with a wide pair (32/1 um, then 48/1 um), a mirror at a higher overdrive and C1 scaled to 9.1 pF (10.4 ps from the bias and 11.26 ps in all at ss, ``doc/attempts/jitter.md``).
 - **Lead resistor beside C1.** A 2 kohm rppd in series with C1 left the first stage a gain of gm1 times the resistor above the zero, and the bias loop rang at 200 to 280 MHz at ff, -40 °C; in series to a node with no other DC path it also gave singular-matrix warnings. Dropped for a larger C1.
 - **Loop gain with the larger pair.** A 1 um mirror raised the bias loop's DC gain by 20 to 25%, which lowered r_vbn by 1.2% at ss and raised K_VCO, and the model put peaking_n8 at ss 0.03 dB higher. Fixed with a 0.7 um mirror and second stage, which hold the loop gain at the first cut's.
 - **Bias power.** The two-stage amplifier and the start-up take 1.44 mW at tt against the plan's 1 mW share. Open: the ring and pumps leave room in the 14 mW row, but the share is over.
@@ -52,5 +52,5 @@ Each entry is a failure met while building the blocks and the first loop, with i
 - **vbn pole by .ac in the loop bench.** An .ac probe on vbn reads the bias amplifier's loop through vbni, whose impedance peaks 1.5 to 2.1 times at 11 to 27 MHz, and gave 42 to 69 MHz. The kick is steered between vbn and a dummy, so vbni never sees it. Fixed by timing the pole from UP switched on, as the blocks bench does (44 MHz at tt against 55 MHz from the .ac probe).
 - **Settling run at 200 ps steps** read the phase error tens of picoseconds off a run at 33 ps. The settling run keeps a 33 ps step.
 - **Preset at the slow end at ss.** With the loop filter's preset resistor at 7 um the preset sat at the top of the usable range at ss. Fixed with 3 um (0.571 V at tt, 0.525 V at ss, 0.647 V at ff).
-- **ngspice notes inside an echoed line.** The bench scripts read ngspice's stdout and stderr through one pipe, and a gmin-stepping note on stderr can land inside an echoed line where stdout's buffer fills, as in the pump deck of a blocks run at ss (`unreadable line from ngspice: PUMP 7 10 0 1 ... -0.000288881Note: Starting dynamic gmin stepping`). Every op of that deck steps gmin, with the first cut too. Open: the fix belongs in the bench's ngspice runner (stderr kept apart, or stdout unbuffered).
+- **ngspice notes inside an echoed line.** The bench scripts read ngspice's stdout and stderr through one pipe, and a gmin-stepping note on stderr can land inside an echoed line where stdout's buffer fills, as in the pump deck of a blocks run at ss (`unreadable line from ngspice: PUMP 7 10 0 1 ... -0.000288881Note: Starting dynamic gmin stepping`). Every op of that deck steps gmin, with the first cut too. Fixed in the ngspice runner, which now writes stderr to a file of its own and appends it to the log after the run.
 - **Bench CPU over the plan.** The blocks bench measures every band's usable range, both temperature ends and the model's constants at three ratios, and takes 51 to 55 CPU-minutes a corner against the plan's 8; the loop bench takes 37 to 41 against 18, 22 of them in its settling run. A whole CI run took 279 CPU-minutes against 180. Open (pending `ci_cpu`).

@@ -122,9 +122,47 @@ Not run: the blocks bench at tt and ff, so bandwidth_n12 at ff and the tt rows a
 schematic, and the loop bench (power, settling, phase error). The blocks run's loop constants at ss are
 also missing, so the model rows at ss rest on the short decks above.
 
-The estimate of 11.15 ps is under the row's 12 ps with 0.85 ps to spare, but it is not a blocks-bench figure,
-so the row stays open until the bench runs through at ss. Of the bias's 10.2 ps, the amplifier gives 7.9 ps
+The estimate of 11.15 ps is under the row's 12 ps with 0.85 ps to spare, but it is not a blocks-bench figure.
+Once the bench's ngspice runner kept stderr apart, the whole blocks bench ran through at ss on this schematic
+(`signoff sim signoff/sylvan_tick.toml blocks --corner ss`, with the faster blocks bench, whose corrected
+window means move K_vbp at ss from 1.81 to 1.16 GHz/V and the loop at N = 12 to 2.49 MHz). It gave 12.005 ps,
+missed by 0.005 ps: bias 11.18 ps, main pump 3.12 ps, ring 3.04 ps, PFD and divider 0.44 ps, buffers 0.08 ps.
+The narrower loop at ss passes more of the bias's frequency noise than the loop constants of the first cut did. Of the bias's 10.2 ps, the amplifier gives 7.9 ps
 (its first stage 7.0 ps, split about evenly between the pair and the mirror, and the second stage's pmos mirror
 2.9 ps) and the replica's own devices 5.2 ps, mostly the flicker of its 0.3 um loads, which copy the ring's.
 More margin would come from a wider pair with C1 scaled again, and then from the replica at the cost of its
 half-scale power.
+
+## Attempt 3: a wider input pair
+
+The pair and the first-stage mirror still gave most of the bias share, so the pair was widened again at the
+same current and the dominant pole scaled with it.
+
+| Device | Attempt 2 | Attempt 3 | Reason |
+|---|---|---|---|
+| MA1, MA2 (input pair) | 32/1 um, 4 fingers | 48/1 um, 6 fingers | 1.5 times the gate area against the pair's flicker, and more gm at the same current |
+| C1 (dominant pole) | 64 x 64 um, 6.1 pF | 78 x 78 um, 9.1 pF | scaled with the pair to hold the phase margin |
+
+Runs, all `signoff sim signoff/sylvan_tick.toml blocks --corner C` on the schematic, with the faster blocks bench:
+
+| Figure | ss, attempt 2 | ss, attempt 3 | tt, attempt 3 | ff, attempt 3 |
+|---|---|---|---|---|
+| jitter_ps | 12.005 | 11.26 | | |
+| replica bias share (ps) | 11.18 | 10.37 | | |
+| peaking_n8_db | 1.533 | 1.541 | 1.347 | 1.094 |
+| bandwidth_n12_mhz | 2.49 | 2.49 | 2.88 | 3.53 |
+| range_high_mhz | 1195 | 1233 | 1791 | 2539 |
+| band_reach_pct | 56.3 | 56.9 | 66.2 | 63.8 |
+| band_hold_margin_pct | 76.6 | 80.0 | 80.4 | 81.5 |
+| bias_start_us | 0.088 | 0.091 | 0.096 | 0.079 |
+| vbp_pole_mhz | 106.7 | 107.2 | 137.5 | 167.1 |
+
+Attempt 3 meets the row at ss with 0.74 ps to spare: bias 10.37 ps, main pump 3.12 ps, ring 3.05 ps, PFD and
+divider 0.44 ps, buffers 0.08 ps. Every other row of the blocks bench holds at tt, ss and ff, except the two
+damping rows that already missed (``doc/attempts/bandwidth.md``). peaking_n8 at ss rose by 0.008 dB against
+attempt 2, because the bias loop's DC gain rose about 10% with the wider pair.
+
+The bias loop's gain by voltage injection at MA1's gate (short .ac decks kept outside the benches), on the bands and vctrl of attempt 2's table, kept its
+phase margin within 2 degrees of attempt 2 (39 to 83 degrees over the corners and vctrl) and lost 1 to 2 dB of
+gain margin (13 to 23 dB). The bias's leakage into vctrl at ss, 105 °C, is 0.28 nA at most (0.21 nA in attempt 2).
+C1 grows by about 2000 um² more. The loop bench was run on this schematic only as part of CI.
