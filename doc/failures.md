@@ -52,5 +52,6 @@ Each entry is a failure met while building the blocks and the first loop, with i
 - **vbn pole by .ac in the loop bench.** An .ac probe on vbn reads the bias amplifier's loop through vbni, whose impedance peaks 1.5 to 2.1 times at 11 to 27 MHz, and gave 42 to 69 MHz. The kick is steered between vbn and a dummy, so vbni never sees it. Fixed by timing the pole from UP switched on, as the blocks bench does (44 MHz at tt against 55 MHz from the .ac probe).
 - **Settling run at 200 ps steps** read the phase error tens of picoseconds off a run at 33 ps. The settling run keeps a 33 ps step.
 - **Preset at the slow end at ss.** With the loop filter's preset resistor at 7 um the preset sat at the top of the usable range at ss. Fixed with 3 um (0.571 V at tt, 0.525 V at ss, 0.647 V at ff).
+- **Ring window means.** The ring decks averaged frequency, current and the bias lines over the samples inside a window of whole periods but divided by the window's full span, so the means read low by up to 1% and K_vbp, a small difference of two such means, came out 9 to 58% high (1.81 against 1.16 GHz/V at ss, N = 12, from a settled 120 ns run). Fixed with a window mean that interpolates the waveform at both ends of the window (`measure.window_mean`). The damping and jitter figures moved with it (``doc/attempts/bandwidth.md``, ``doc/attempts/jitter.md``).
 - **ngspice notes inside an echoed line.** The bench scripts read ngspice's stdout and stderr through one pipe, and a gmin-stepping note on stderr can land inside an echoed line where stdout's buffer fills, as in the pump deck of a blocks run at ss (`unreadable line from ngspice: PUMP 7 10 0 1 ... -0.000288881Note: Starting dynamic gmin stepping`). Every op of that deck steps gmin, with the first cut too. Fixed in the ngspice runner, which now writes stderr to a file of its own and appends it to the log after the run.
 - **Bench CPU over the plan.** The blocks bench measures every band's usable range, both temperature ends and the model's constants at three ratios, and takes 51 to 55 CPU-minutes a corner against the plan's 8; the loop bench takes 37 to 41 against 18, 22 of them in its settling run. A whole CI run took 279 CPU-minutes against 180. Open (pending `ci_cpu`).
