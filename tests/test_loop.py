@@ -4,10 +4,9 @@ import numpy as np
 import pytest
 
 from measure import MeasureError
-from pll.common import BenchError, run_ngspice
-from pll.fit import pfd_without_sampler, start_phase, vbn_gain, vbp_gain
-from pll.loop import (TRANSISTOR_VECTORS, correction_sign, count_errors, cycle_errors, locked_stretch, model_error_pct, path_skew,
-                      resumed_deck, ring_edges, shaped_reference, step_difference, transistor_waves)
+from pll.fit import vbn_gain, vbp_gain
+from pll.loop import (correction_sign, count_errors, cycle_errors, locked_stretch, model_error_pct, path_skew, ring_edges,
+                      step_difference)
 
 PS = 1e-12
 NS = 1e-9
@@ -176,18 +175,16 @@ def test_model_error_garbled(simulated, model, step):
 
 # RING EDGES AND LOCKED STRETCH
 
-def test_ring_edges_from_divided_phase():
+def test_ring_edges_from_divided_angle():
     t = np.linspace(0, 100 * NS, 20001)
-    phase = 50e6 * t - 0.3
-    edges = ring_edges(t, phase, 12)
+    angle = 2 * np.pi * 50e6 * t - 0.3
+    edges = ring_edges(t, np.cos(angle), np.sin(angle), 12)
     np.testing.assert_allclose(np.diff(edges), T_RING, rtol=1e-6)
-    # a ring edge every twelfth of a divided cycle, one of them where the phase passes a whole cycle
-    assert np.min(np.abs(12 * (50e6 * edges - 0.3) - np.round(12 * (50e6 * edges - 0.3)))) < 1e-6
-    assert np.min(np.abs(edges - 0.3 / 50e6)) < 1e-15
+    assert np.min(np.abs(2 * np.pi * 50e6 * edges - 0.3)) < 1e-6
     with pytest.raises(MeasureError):
-        ring_edges(t, -phase, 12)
+        ring_edges(t, np.cos(-angle), np.sin(-angle), 12)
     with pytest.raises(MeasureError):
-        ring_edges(t[:-1], phase, 12)
+        ring_edges(t[:-1], np.cos(angle), np.sin(angle), 12)
 
 
 def test_locked_stretch():
@@ -208,106 +205,3 @@ def test_surface_gains_known_answer():
     # at dn = 0.01, dp = -0.02: df/dvbn = 600e6 (4 + 0.02 - 0.06), df/dvbp = 600e6 (-2 + 0.03)
     assert vbn_gain(surface, 0.51, 0.58) == pytest.approx(600e6 * 3.96)
     assert vbp_gain(surface, 0.51, 0.58) == pytest.approx(600e6 * -1.97)
-
-
-# SETTLING RUN INPUTS
-
-KIT = """.subckt sg13g2_dfrbp_1 Q Q_N CLK D RESET_B VDD VSS
-.ends
-.subckt sg13g2_a21oi_2 Y A1 A2 B1 VDD VSS
-.ends
-.subckt sg13g2_inv_1 Y A VDD VSS
-.ends
-.subckt sg13g2_buf_1 X A VDD VSS
-.ends
-.subckt sg13g2_and2_1 X A B VDD VSS
-.ends
-.subckt sg13g2_dlygate4sd3_1 X A VDD VSS
-.ends
-"""
-
-PFD = """.subckt pfd vddd vss ref fb pfd_en up upb dn dnb phase_ok
-x1 up upb ref vddd reset_n vddd vss sg13g2_dfrbp_1
-x2 dn dnb fb vddd reset_n vddd vss sg13g2_dfrbp_1
-x3 reset_n up dn pfd_en_n vddd vss sg13g2_a21oi_2
-x4 pfd_en_n pfd_en vddd vss sg13g2_inv_1
-XC1 reset_n vss cparasitic C=3f
-XC6 quiet vss cparasitic C=2f
-x15 up_n up vddd vss sg13g2_inv_1
-x16 dn_n dn vddd vss sg13g2_inv_1
-x5 quiet up_n dn_n vddd vss sg13g2_and2_1
-x6 late quiet vddd vss sg13g2_dlygate4sd3_1
-x9 ok ok_n late quiet pfd_en vddd vss sg13g2_dfrbp_1
-x10 ref_copy ref vddd vss sg13g2_buf_1
-x12 phase_ok phase_n ref_copy ok pfd_en vddd vss sg13g2_dfrbp_1
-.ends"""
-
-
-def test_pfd_without_sampler_keeps_the_pump_drive_and_the_first_loads(tmp_path):
-    library = tmp_path / "kit.spice"
-    library.write_text(KIT)
-    kept = [line.split()[0] for line in pfd_without_sampler(PFD, library=library).split("\n")[1:-1]]
-    assert sorted(kept) == sorted(["x1", "x2", "x3", "x4", "XC1", "x15", "x16", "x10"])
-    with pytest.raises(BenchError):
-        pfd_without_sampler(PFD.replace("sg13g2_dfrbp_1", "other_cell"), library=library)
-
-
-def test_shaped_reference_follows_the_edge_then_stays_high():
-    shape = [(200 * PS, 0.0), (240 * PS, 0.5), (300 * PS, 1.0)]
-    text = shaped_reference(1.2, [5 * NS, 25 * NS], shape, 2 * NS)
-    values = [float(word) for word in text[4:-1].split()]
-    times, levels = values[0::2], values[1::2]
-    assert times[:6] == pytest.approx([0, 5.2 * NS, 5.24 * NS, 5.3 * NS, 6.95 * NS, 7.05 * NS])
-    assert levels[:6] == pytest.approx([0, 0, 0.6, 1.2, 1.2, 0])
-    assert times[6] == pytest.approx(25.2 * NS)
-    assert np.all(np.diff(times) > 0)
-
-
-def test_start_phase_puts_the_first_edge_after_the_delay():
-    phase = start_phase(7 * NS, 550e6, 12)
-    assert phase == pytest.approx(-550e6 / 12 * 7 * NS)
-    with pytest.raises(BenchError):
-        start_phase(30 * NS, 550e6, 12)
-
-
-# TRANSISTOR RUNS IN PARTS
-
-def write_part(folder, name, t):
-    columns = [t] + [np.sin(t * 1e9 + index) for index in range(len(TRANSISTOR_VECTORS))]
-    lines = ["time " + " ".join(TRANSISTOR_VECTORS)] + [" ".join(f"{value:.15e}" for value in row) for row in zip(*columns)]
-    (folder / f"{name}.txt").write_text("\n".join(lines) + "\n")
-
-
-def test_transistor_waves_take_each_part_up_to_the_next(tmp_path):
-    start, common, plain = np.linspace(0, 30 * NS, 301), np.linspace(22.05 * NS, 60.05 * NS, 381), np.linspace(60 * NS, 90 * NS, 301)
-    for name, t in (("start", start), ("common", common), ("plain", plain)):
-        write_part(tmp_path, name, t)
-    t, waves, edges = transistor_waves(tmp_path, ["start", "common", "plain"], 1.2)
-    expected = np.concatenate([start[start < common[0]], common[common < plain[0]], plain])
-    np.testing.assert_allclose(t, expected, rtol=1e-12)
-    assert expected.size == 221 + 380 + 301
-    np.testing.assert_allclose(waves["v(fb)"][1], np.sin(t * 1e9 + TRANSISTOR_VECTORS.index("v(fb)")), atol=1e-12)
-    assert set(edges) == {"pin", "ref", "fb", "ph0"}
-
-
-RC = """* rc
-vin in 0 pwl(0 0 1n 0 1.1n 1 {fall} 1 {fall_end} 0)
-r1 in out 1k
-c1 out 0 1p
-.tran 10p 8n
-"""
-
-
-def test_a_run_resumed_from_a_snapshot_matches_one_run_straight(tmp_path):
-    run_ngspice(RC.format(fall="6n", fall_end="6.1n") + ".control\nstop when time > 3n\nrun\nsnsave part.snap\n"
-                "set wr_singlescale\nwrdata first.txt v(out)\nquit\n.endc\n.end\n", tmp_path, "first", 1)
-    circuit = tmp_path / "moved_circuit.sp"
-    circuit.write_text(RC.format(fall="6n", fall_end="6.1n") + ".end\n")
-    run_ngspice(resumed_deck("rest", circuit, "part.snap", ["resume", "set wr_singlescale", "wrdata rest.txt v(out)"]),
-                tmp_path, "rest", 1)
-    run_ngspice(RC.format(fall="6n", fall_end="6.1n") + ".control\nrun\nset wr_singlescale\nwrdata straight.txt v(out)\n"
-                "quit\n.endc\n.end\n", tmp_path, "straight", 1)
-    first, rest, straight = (np.loadtxt(tmp_path / f"{name}.txt") for name in ("first", "rest", "straight"))
-    assert first[-1, 0] < rest[0, 0] and rest[-1, 0] == pytest.approx(8e-9)
-    joined = np.concatenate([first, rest])
-    np.testing.assert_allclose(np.interp(straight[:, 0], joined[:, 0], joined[:, 1]), straight[:, 1], atol=1e-5)

@@ -30,26 +30,25 @@ bp7 p7 vss v = v(vdda) - (v(vdda)-v(vbp))*(1 - tanh(6*(v(y)*0.707107 - v(x)*-0.7
 .ends
 
 * RING AND DIVIDER OF THE SETTLING RUN
-* The divided clock from the ring's fitted frequency law over ratio. The phase, in divided cycles, is the
-* charge on cphase: its rate depends on vbn and vbp alone, so the trapezoidal and gear rules integrate it
-* without the slowing that a quadrature oscillator shows at long time steps. rphase gives the node a DC path
-* and moves the rate by a few parts in a million.
-* out rises where the phase passes a whole cycle. The edge charges 30 pF through 1 ohm, the 30 ps of the
-* divider's output with a charge large enough for the truncation test to place time points across it. The bench
-* sets the start phase with .ic on phase.
+* One oscillator at the divided rate, with the ring's fitted frequency law over ratio. The settling run
+* needs no ring phase, and at 50 steps a ring cycle the trapezoidal rule slows an oscillator at the ring's
+* own rate by about 0.13% wherever the step is at its maximum, against 0.001% at the divided rate.
+* fb rises where the angle passes zero. The bench sets the start angle with .ic on x and y. The 30 ps RC
+* at the output gives the edge a state whose truncation error holds the time step down across it.
 .subckt ring_divider vdda vddd vss vbn vbp out
-.param f0=600e6 vbn0=0.65 vbp0=0.6 kn=1.0 kp=-2.0 knn=0 kpp=0 knp=0 cvbn=1p cvbp=0.5p ratio=12 sharp=100
+.param f0=600e6 vbn0=0.65 vbp0=0.6 kn=1.0 kp=-2.0 knn=0 kpp=0 knp=0 cvbn=1p cvbp=0.5p ratio=12 gamma=2e7 sharp=100
 bdn dn vss v = v(vbn) - vbn0
 bdp dp vss v = v(vbp) - vbp0
 bomega omega vss v = 1e-8/ratio*max(20e6, f0*(1 + kn*v(dn) + kp*v(dp) + knn*v(dn)^2 + kpp*v(dp)^2 + knp*v(dn)*v(dp)))
 cvbn vbn vss {cvbn}
 cvbp vbp vdda {cvbp}
-cphase phase vss 1p
-rphase phase vss 1e12
-bphase vss phase i = 1e-4*v(omega)*(time > 0)
-bout outi vss v = v(vddd)/2*(1 + tanh(sharp*sin(6.283185307*v(phase))))
-rout outi out 1
-cout out vss 30p
+cx x vss 1p
+cy y vss 1p
+bx vss x i = 1p*(-6.283185307e8*v(omega)*v(y) + gamma*(1 - v(x)^2 - v(y)^2)*v(x))
+by vss y i = 1p*(6.283185307e8*v(omega)*v(x) + gamma*(1 - v(x)^2 - v(y)^2)*v(y))
+bout outi vss v = v(vddd)/2*(1 + tanh(sharp*v(y)))
+rout outi out 100
+cout out vss 0.3p
 .ends
 
 * REPLICA BIAS

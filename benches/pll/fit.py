@@ -1,4 +1,5 @@
 import json
+import math
 import os
 import re
 from pathlib import Path
@@ -66,64 +67,10 @@ def with_parameters(text, values):
     return text
 
 
-def cell_pins(library=STDCELLS):
-    """{kit cell: its port names}, upper case."""
-    return {name: [port.upper() for port in ports(text)] for name, text in subcircuits(Path(library).read_text()).items()}
-
-
-def pfd_without_sampler(text, outputs=("up", "upb", "dn", "dnb"), inputs=("ref", "fb"), library=STDCELLS):
-    """The PFD subcircuit with its lock sampler left out.
-
-    It keeps the instances that drive UP and DN, the first gate on each of the clock inputs and outputs, so that
-    those nets carry their loads, and the capacitors on the nets kept. A kit cell's outputs are its Q, Q_N, X
-    and Y pins.
-    """
-    pins = cell_pins(library)
-    lines = text.replace("\n+", " ").split("\n")
-    header, body = lines[0], [line for line in lines[1:] if line.strip() and not line.lstrip().startswith("*")]
-    end = [line for line in body if line.lower().startswith(".ends")]
-    instances = []
-    for line in body:
-        words = [word for word in line.split() if "=" not in word]
-        if not words or words[0][0].lower() != "x":
-            continue
-        cell = words[-1].lower()
-        nets = [net.lower() for net in words[1:-1]]
-        names = pins.get(cell)
-        if names and len(names) == len(nets):
-            driven = {net for net, pin in zip(nets, names) if pin in ("Q", "Q_N", "X", "Y")}
-            read = {net for net, pin in zip(nets, names) if pin not in ("Q", "Q_N", "X", "Y", "VDD", "VSS")}
-        else:
-            driven, read = set(), set(nets)
-        instances.append((line, set(nets), driven, read, names is not None))
-
-    cone, changed = set(outputs), True
-    while changed:
-        changed = False
-        for _, _, driven, read, is_cell in instances:
-            if is_cell and driven & cone and not read <= cone:
-                cone |= read
-                changed = True
-    kept, nets = [], set()
-    for line, all_nets, driven, read, is_cell in instances:
-        if is_cell and (driven & cone or read & (set(outputs) | set(inputs))):
-            kept.append(line)
-            nets |= all_nets
-    for line, all_nets, _, _, is_cell in instances:
-        if not is_cell and all_nets - {"vss", "0"} <= nets:
-            kept.append(line)
-    if not any(driven & set(outputs) for _, _, driven, _, _ in instances):
-        raise BenchError("the PFD netlist has no kit cell that drives UP or DN")
-    return "\n".join([header, *kept, *(end or [".ends"])])
-
-
-def cell_lines(folder, tag, behavioural, extra=("ring_divider",), ring_terms=None, core=False, cells=()):
-    """Includes for one deck. Stand-ins come first, because ngspice keeps the first definition of a subcircuit.
-
-    cells are subcircuit texts that the bench builds itself, such as the PFD without its lock sampler.
-    """
+def cell_lines(folder, tag, behavioural, extra=("ring_divider",), ring_terms=None, core=False):
+    """Includes for one deck. Stand-ins come first, because ngspice keeps the first definition of a subcircuit."""
     known = subcircuits(BEHAVIOURAL.read_text())
-    texts = list(cells)
+    texts = []
     for name in list(behavioural) + list(extra):
         if name not in known:
             raise BenchError(f"no behavioural stand-in for {name}")
@@ -230,12 +177,12 @@ def differential_edges(folder, name, settle, more=()):
     return edges[edges > settle], np.ptp(p0[t > settle])
 
 
-def ring_frequencies(corner, folder, behavioural, band, biases, name, buffers=True, length=12e-9, settle=4e-9, step=10e-12):
+def ring_frequencies(corner, folder, behavioural, band, biases, name, buffers=True, length=12e-9, settle=4e-9):
     """Frequency of the ring with vbn and vbp held at each (vbn, vbp), started near its orbit."""
     lines = ring_lines(corner, folder, behavioural, band, name, *biases[0], buffers) + [
         ".control", "set wr_singlescale", "set numdgt=12"]
     for index, (vbn, vbp) in enumerate(biases):
-        lines += [f"alter vvbn = {vbn}", f"alter vvbp = {vbp}", f"tran {step:.4g} {length:.4g}",
+        lines += [f"alter vvbn = {vbn}", f"alter vvbp = {vbp}", f"tran 10p {length:.4g}",
                   f"wrdata {name}_{index}.txt v(p0) v(p4)", "destroy all"]
     lines += [".endc", ".end"]
     run_ngspice("\n".join(lines) + "\n", folder, name, 30)
@@ -251,16 +198,14 @@ def ring_frequencies(corner, folder, behavioural, band, biases, name, buffers=Tr
 def pick_band(corner, folder, behavioural, v_preset, target):
     """The band whose preset frequency lies nearest the target, in two rounds of two ring runs.
 
-    The bands rise monotonically, so after bands 2 and 5 the nearest lies among at most four. The bands lie about
-    20% apart, so these runs take 50 steps a cycle of the target and stop after a few cycles: with vbn and vbp
-    held, the ring's period is steady from its second cycle.
+    The bands rise monotonically, so after bands 2 and 5 the nearest lies among at most four.
     """
     biases = {row["band"]: (row["vbn"], row["vbp"])
               for row in bias_points(corner, folder, behavioural, [(band, v_preset, "idle") for band in range(8)], "bias_bands")}
 
     def at_preset(band):
         return ring_frequencies(corner, folder, behavioural, band, [biases[band]], f"band{band}", buffers=False,
-                                length=16e-9, settle=2e-9, step=1 / (50 * target))[0]
+                                length=20e-9, settle=4e-9)[0]
 
     presets = dict(zip((2, 5), parallel(at_preset, [(2,), (5,)])))
     if target < presets[2]:
@@ -354,7 +299,7 @@ def gate_load(corner, folder, behavioural, band, pin, vbn, vbp, step=0.02, flat=
     values[pin] = f"pwl(0 {values[pin]} {flat:.4g} {values[pin]} {flat + ramp:.4g} {values[pin] + step})"
     name = f"gate_{pin}"
     lines = ring_lines(corner, folder, behavioural, band, name, values["vbn"], values["vbp"]) + [
-        ".option method=trap", f".tran 10p {flat + ramp:.4g} 0 10p", ".control", "run", "set wr_singlescale", "set numdgt=15",
+        ".option method=trap", f".tran 5p {flat + ramp:.4g} 0 5p", ".control", "run", "set wr_singlescale", "set numdgt=15",
         f"wrdata {name}.txt v(p0) v(p4) i(v{pin})", ".endc", ".end"]
     _, cpu = run_ngspice("\n".join(lines) + "\n", folder, name, 10)
     edges, _ = differential_edges(folder, name, 2e-9, more=[f"i(v{pin})"])
@@ -416,34 +361,6 @@ def divider_run(corner, folder, behavioural, ratio, f_ring, low):
             "first_edge_cycles": first}, cpu
 
 
-# REFERENCE BUFFER
-
-REFERENCE_LEVELS = (0.005, 0.05, 0.15, 0.3, 0.4, 0.5, 0.6, 0.7, 0.85, 0.95, 0.995)
-
-
-def reference_buffer(corner, folder, behavioural, edge=100e-12, t_edge=1e-9):
-    """The rising edge at the PFD's reference input after a ref_clk edge at t = 0, as (time, share of vdd) points.
-
-    The buffer drives the PFD and the refn inverter from the pin's 50 ohm source, as in the core. The points are
-    the crossings of a few levels, which keep the edge's shape: the PFD's offset follows the shape of its input
-    edges, not only their 50% crossings.
-    """
-    vdd = corner.vdd
-    lines = deck_head("reference buffer", corner, folder, "reference", behavioural, extra=()) + supply_lines(vdd) + [
-        f"vref ref_source 0 {pwl([(0, 0), (t_edge - edge / 2, 1)], vdd, edge)}", "rref ref_source ref_clk 50",
-        "vfb fb 0 0", f"vpfd_en pfd_en 0 {vdd}",
-        "xref vddd vss ref_clk refb ref_buffer", "xrefn refn refb vddd vss sg13g2_inv_1",
-        "xpfd vddd vss refb fb pfd_en up upb dn dnb phase_ok pfd",
-        ".option method=trap", f".tran 2p {t_edge + 1.5e-9:.4g} 0 2p", ".save v(refb)",
-        ".control", "run", "set wr_singlescale", "set numdgt=15", "wrdata reference.txt v(refb)", ".endc", ".end"]
-    _, cpu = run_ngspice("\n".join(lines) + "\n", folder, "reference", 5)
-    t, v = measure.read_wrdata(folder / "reference.txt", ["v(refb)"], single_scale=True)["v(refb)"]
-    times = [float(measure.crossings(t, v, level * vdd, "rise")[0]) - t_edge for level in REFERENCE_LEVELS]
-    if np.any(np.diff(times) <= 0):
-        raise BenchError("the reference buffer's output does not rise cleanly")
-    return {"reference_delay": times[REFERENCE_LEVELS.index(0.5)], "reference_edge": list(zip(times, REFERENCE_LEVELS))}, cpu
-
-
 # WHOLE FIT
 
 def fit(corner, folder, behavioural, ratio, target, band=None, span=0.04, kick=0.5):
@@ -488,26 +405,18 @@ def fit(corner, folder, behavioural, ratio, target, band=None, span=0.04, kick=0
     vbn_lock = float(np.polyval(line["vbn"], v_lock if v_lock is not None else v_preset))
     vbp_lock = float(np.polyval(line["vbp"], v_lock if v_lock is not None else v_preset))
 
-    def side_run(kind):
-        if kind == "divider":
-            return divider_run(corner, folder, behavioural, ratio, target, vbp_lock)
-        if kind == "reference":
-            return reference_buffer(corner, folder, behavioural)
-        return gate_load(corner, folder, behavioural, band, kind, vbn_lock, vbp_lock)
-
-    (cvbn, _), (cvbp, _), (divider, _), (reference, _) = parallel(side_run, [("vbn",), ("vbp",), ("divider",), ("reference",)])
+    (cvbn, _), (cvbp, _), (divider, _) = parallel(
+        lambda kind: gate_load(corner, folder, behavioural, band, kind, vbn_lock, vbp_lock) if kind != "divider"
+        else divider_run(corner, folder, behavioural, ratio, target, vbp_lock), [("vbn",), ("vbp",), ("divider",)])
     surface |= {"cvbn": cvbn, "cvbp": cvbp}
     result = {"corner": corner.name, "band": band, "preset": v_preset, "presets": presets, "rows": rows,
               "surface": surface, "line": line, "v_lock": v_lock, "f_preset": middle["f"],
-              "vbn_preset": middle["vbn"], "vbp_preset": middle["vbp"], "divider": divider, "reference": reference,
-              "stand_ins": list(behavioural)}
+              "vbn_preset": middle["vbn"], "vbp_preset": middle["vbp"], "divider": divider, "stand_ins": list(behavioural)}
     (folder / "fit.json").write_text(json.dumps(result, indent=1, default=float))
     log(f"fit at {corner.name}: f0 {surface['f0'] / 1e6:.1f} MHz at vbn {surface['vbn0']:.3f} V, vbp {surface['vbp0']:.3f} V, "
         f"worst point {surface['residual_pct']:.2f}% off, gate load {cvbn * 1e15:.0f} fF on vbn and {cvbp * 1e15:.0f} fF on vbp, "
         f"divider ÷{divider['ratio']} in {divider['divider_delay'] * 1e12:.0f} ps after a {divider['buffer_delay'] * 1e12:.0f} ps buffer, "
-        f"first edge {divider['first_edge_cycles']} cycles after release, reference buffer {reference['reference_delay'] * 1e12:.0f} ps "
-        f"with a {(reference['reference_edge'][-2][0] - reference['reference_edge'][1][0]) * 1e12:.0f} ps edge (5 to 95%), "
-        f"lock near {'?' if v_lock is None else f'{v_lock:.3f}'} V")
+        f"first edge {divider['first_edge_cycles']} cycles after release, lock near {'?' if v_lock is None else f'{v_lock:.3f}'} V")
     if v_lock is None:
         raise BenchError(f"band {band} does not reach {target / 1e6:.0f} MHz within {span * 1e3:.0f} mV of the preset")
     return result
@@ -517,8 +426,8 @@ def ring_terms(result):
     return {key: result["surface"][key] for key in RING_TERMS}
 
 
-def start_phase(delay, f_ring, ratio):
-    """Phase of the divided oscillator, in divided cycles, that puts its next rising edge delay seconds after t = 0."""
+def start_angle(delay, f_ring, ratio):
+    """Angle of the divided oscillator that puts its next rising edge delay seconds after t = 0."""
     if not 0 < delay < ratio / f_ring:
         raise BenchError(f"the first divided edge must come within one divided period, not after {delay * 1e9:.2f} ns")
-    return -f_ring / ratio * delay
+    return -2 * math.pi * f_ring / ratio * delay

@@ -9,10 +9,9 @@ import measure
 
 from pll.bias import STEP_AT, pole_frequency, step_pole
 from pll.common import (F_REF, RATIO_CODES, SERIALIZER_LOAD, T_REF, THERM, BenchError, band_lines, corner_from_environment,
-                        echo_values, log, log_cpu, parallel, print_figures, pwl, run_folder, run_ngspice, supply_lines,
+                        echo_values, log, log_cpu, oscillator_lines, parallel, print_figures, pwl, run_folder, run_ngspice, supply_lines,
                         therm_code)
-from pll.fit import (ROOT, deck_head, fit, frequency, netlists, pfd_without_sampler, ring_start, ring_terms, stand_ins,
-                     start_phase, vbn_gain, vbp_gain)
+from pll.fit import ROOT, deck_head, fit, frequency, ring_start, ring_terms, stand_ins, start_angle, vbn_gain, vbp_gain
 
 sys.path.insert(0, str(ROOT))
 from model.loop import LoopParameters, static_offset, step_response  # noqa: E402
@@ -22,12 +21,10 @@ START_ERROR = 2e-9
 BAND = 20e-12
 FINAL_CYCLES = 10
 
-# Settling run timing from t = 0, where the deck's operating point holds the preset. The step comes after the
-# 3 us that settling may take and the ten cycles of the final mean, so a loop that has not settled by then reads
-# at least 3 us.
+# Settling run timing from t = 0, where the deck's operating point holds the preset
 T_CLOSE = 2e-9
 FIRST_REFERENCE = 5e-9
-STEP_AFTER_CLOSE = 3e-6 + FINAL_CYCLES * T_REF
+STEP_AFTER_CLOSE = 3.5e-6
 AFTER_STEP = 0.8e-6
 
 # Transistor runs: ten reference cycles, the step on the sixth reference edge
@@ -130,14 +127,14 @@ def model_error_pct(simulated, model, step):
     return float(100 * np.max(np.abs(simulated - model)) / abs(step))
 
 
-def ring_edges(t, phase, ratio):
-    """Ring rising edges rebuilt from the divided oscillator's phase in divided cycles: one every 1 / ratio."""
-    t, phase = (np.asarray(values, dtype=float) for values in (t, phase))
-    if t.shape != phase.shape or t.ndim != 1 or t.size < 2:
-        raise measure.MeasureError("time and the oscillator's phase must be equal arrays of two or more points")
-    cycles = ratio * phase
+def ring_edges(t, x, y, ratio):
+    """Ring rising edges rebuilt from the divided oscillator's angle: one every 2 pi / ratio of angle."""
+    t, x, y = (np.asarray(values, dtype=float) for values in (t, x, y))
+    if not (t.shape == x.shape == y.shape) or t.size < 2:
+        raise measure.MeasureError("time and the oscillator's x and y must be equal arrays of two or more points")
+    cycles = ratio * np.unwrap(np.arctan2(y, x)) / (2 * np.pi)
     if np.any(np.diff(cycles) <= 0) or np.any(np.diff(t) <= 0):
-        raise measure.MeasureError("the oscillator's phase must advance with time")
+        raise measure.MeasureError("the oscillator's angle must advance with time")
     whole = np.arange(math.ceil(cycles[0]), math.floor(cycles[-1]) + 1)
     return np.interp(whole, cycles, t)
 
@@ -165,15 +162,6 @@ def reference_source(vdd, edges, period=T_REF, edge=100e-12):
     return "pwl(" + " ".join(f"{time:.6e} {level:g}" for time, level in points) + ")"
 
 
-def shaped_reference(vdd, edges, shape, high, fall=100e-12):
-    """The reference at the PFD: each edge time shifted along shape, (time, share of vdd) points, then high for high."""
-    points = [(0.0, 0.0)]
-    for time in edges:
-        points += [(time + delay, level * vdd) for delay, level in shape]
-        points += [(time + high - fall / 2, vdd), (time + high + fall / 2, 0.0)]
-    return "pwl(" + " ".join(f"{time:.6e} {level:.6g}" for time, level in points) + ")"
-
-
 def cpu_now():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
@@ -181,26 +169,7 @@ def cpu_now():
 
 # SETTLING RUN
 
-SETTLE_VECTORS = ["v(refb)", "v(fb)", "v(vctrl)", "v(vbn)", "v(vbp)", "v(xring.phase)"]
-
-
-def settling_blocks(behavioural):
-    """Blocks on transistors in the settling run, as logged, and the subcircuits the bench builds for it."""
-    names = [name for name in ("pfd", "charge_pump", "replica_bias", "loop_filter") if name not in behavioural]
-    cells = []
-    if "pfd" in names:
-        cells.append(pfd_without_sampler(netlists()["pfd"]))
-        names[0] = "pfd (without its lock sampler)"
-    return names, cells
-
-
 def settling_run(corner, folder, behavioural, fitted, ratio, minutes):
-    """The loop from CLOSE with the fitted ring and divider, then the reference step.
-
-    The offset is taken at the PFD's inputs, so the reference buffer enters only through the edge it gives the PFD,
-    which drives the PFD's reference input as the fit measured it. The lock sampler's output is not used here, so
-    the PFD runs without it.
-    """
     vdd = corner.vdd
     r1, r0 = RATIO_CODES[ratio]
     tstep = 1 / (50 * ratio * F_REF)
@@ -209,44 +178,32 @@ def settling_run(corner, folder, behavioural, fitted, ratio, minutes):
     edges = np.where(edges > t_step, edges + STEP, edges)
     first_moved = float(edges[edges > t_step][0])
     t_stop = first_moved + AFTER_STEP
-    phase = start_phase(FIRST_REFERENCE + START_ERROR, fitted["f_preset"], ratio)
+    angle = start_angle(FIRST_REFERENCE + START_ERROR, fitted["f_preset"], ratio)
     terms = ring_terms(fitted)
     ring = " ".join(f"{key}={value:.9g}" for key, value in terms.items())
-    reference = fitted["reference"]
-    _, cells = settling_blocks(behavioural)
     lines = deck_head(f"sylvan-tick settling run, N = {ratio}, band {fitted['band']}, behavioural ring and divider fitted",
-                      corner, folder, "settle", behavioural, cells=cells) + [
+                      corner, folder, "settle", behavioural) + [
         *supply_lines(vdd), *band_lines(vdd, fitted["band"]), f"vr1 r1 0 {vdd * r1}", f"vr0 r0 0 {vdd * r0}",
         "vpd pd 0 0", "vstartup startup_en 0 0",
         f"vpreset preset 0 {pwl([(0, 1), (T_CLOSE, 0)], vdd)}", f"vpfd_en pfd_en 0 {pwl([(0, 0), (T_CLOSE, 1)], vdd)}",
-        "* REFERENCE AT THE PFD, FROM THE FITTED BUFFER",
-        f"vrefb refb 0 {shaped_reference(vdd, edges, reference['reference_edge'], T_REF / 2)}",
+        f"vref ref_source 0 {reference_source(vdd, edges)}", "rref ref_source ref_clk 50",
         "* TRANSISTOR BLOCKS",
+        "xref vddd vss ref_clk refb ref_buffer", "xrefn refn refb vddd vss sg13g2_inv_1",
         "xpfd vddd vss refb fb pfd_en up upb dn dnb phase_ok pfd",
         f"xpump vdda vss up upb dn dnb vctrl vbn {THERM} r1 r0 pd charge_pump",
         "xfilter vdda vss vctrl preset pd loop_filter",
         f"xbias vdda vss vctrl vbn vbp {THERM} pd startup_en up upb dn dnb replica_bias",
         "* BEHAVIOURAL RING AND DIVIDER, FITTED AT THIS CORNER",
         f"xring vdda vddd vss vbn vbp fb ring_divider {ring} ratio={ratio}",
-        f".ic v(xring.phase)={phase:.9f}"]
-    control = [".save " + " ".join(SETTLE_VECTORS), ".control", "run", "set wr_singlescale", "set wr_vecnames", "set numdgt=15",
-               "wrdata settle.txt " + " ".join(SETTLE_VECTORS), ".endc", ".end"]
-    # No transistor oscillator runs here, so the time step follows a tight truncation test up to a fiftieth of a
-    # reference cycle, and gear keeps the flip-flops' inner nodes from ringing at the long steps. Against a fixed
-    # step of a fiftieth of a ring cycle this takes about two thirds of the CPU and comes closer to the figures of a
-    # fixed step half as long. Looser tests or longer steps stopped with "Timestep too small" on a floating node
-    # inside a PFD flip-flop, so a run that stops so is run again at the fixed step.
-    try:
-        _, cpu = run_ngspice("\n".join(lines + [".option method=gear trtol=1", f".tran {tstep:.4g} {t_stop:.6g} 0 {T_REF / 50:.4g}",
-                                                 *control]) + "\n", folder, "settle", minutes)
-    except BenchError as error:
-        if "Timestep too small" not in str(error):
-            raise
-        log(f"settling run: {error}; run again with a fixed step of {tstep * 1e12:.1f} ps")
-        _, cpu = run_ngspice("\n".join(lines + [".option method=trap", f".tran {tstep:.4g} {t_stop:.6g} 0 {tstep:.4g}", *control])
-                             + "\n", folder, "settle_fixed", minutes)
+        f".ic v(xring.x)={math.cos(angle):.9f} v(xring.y)={math.sin(angle):.9f}",
+        ".option method=trap", f".tran {tstep:.4g} {t_stop:.6g} 0 {tstep:.4g}",
+        ".save v(ref_clk) v(refb) v(fb) v(vctrl) v(vbn) v(vbp) v(xring.x) v(xring.y)",
+        ".control", "run", "set wr_singlescale", "set wr_vecnames", "set numdgt=15",
+        "wrdata settle.txt v(ref_clk) v(refb) v(fb) v(vctrl) v(vbn) v(vbp) v(xring.x) v(xring.y)", ".endc", ".end"]
+    _, cpu = run_ngspice("\n".join(lines) + "\n", folder, "settle", minutes)
 
-    waves = measure.read_wrdata(folder / "settle.txt", SETTLE_VECTORS, single_scale=True)
+    names = ["v(ref_clk)", "v(refb)", "v(fb)", "v(vctrl)", "v(vbn)", "v(vbp)", "v(xring.x)", "v(xring.y)"]
+    waves = measure.read_wrdata(folder / "settle.txt", names, single_scale=True)
     t = waves["v(refb)"][0]
     refb = measure.crossings(t, waves["v(refb)"][1], vdd / 2, "rise")
     fb = measure.crossings(t, waves["v(fb)"][1], vdd / 2, "rise")
@@ -264,7 +221,7 @@ def settling_run(corner, folder, behavioural, fitted, ratio, minutes):
     if not np.all(np.isfinite(response)):
         raise BenchError("the settling run lost an edge pair after the step")
 
-    ring = ring_edges(t, waves["v(xring.phase)"][1], ratio)
+    ring = ring_edges(t, waves["v(xring.x)"][1], waves["v(xring.y)"][1], ratio)
     locked = T_CLOSE + settle
     result = {"settle": settle, "offset": mean, "vctrl": float(np.mean(waves["v(vctrl)"][1][window])),
               "vbn": float(np.mean(waves["v(vbn)"][1][window])), "vbp": float(np.mean(waves["v(vbp)"][1][window])),
@@ -361,16 +318,40 @@ def model_response(parameters, cycles):
 
 # TRANSISTOR RUNS
 
-TRANSISTOR_VECTORS = ["v(ref_clk)", "v(xcore.refb)", "v(fb)", "v(ph0)", "v(xcore.vctrl)", "v(xcore.vbp)", "i(vdda)", "i(vddd)"]
+def ring_prestart(corner, folder, behavioural, fitted, ratio, vctrl, t_release, length=40e-9):
+    """ph0 and fb edges of the ring and divider started as in the transistor runs, with the PFD still off.
+
+    The divider's first edge after release depends on its state in reset and on the ring's first cycles, so
+    it is taken from this run rather than from the divider bench.
+    """
+    vdd = corner.vdd
+    r1, r0 = RATIO_CODES[ratio]
+    lines = deck_head("ring and divider start", corner, folder, "prestart", behavioural, extra=(), ring_terms=ring_terms(fitted)) + [
+        *supply_lines(vdd), *band_lines(vdd, fitted["band"]), f"vset vctrl 0 {vctrl}",
+        f"vr1 r1 0 {vdd * r1}", f"vr0 r0 0 {vdd * r0}", f"vdiv_rst div_rst 0 {pwl([(0, 1), (t_release, 0)], vdd)}",
+        *oscillator_lines(vdd, buffers=True), ring_start("", vdd, behavioural),
+        "xdiv vddd vss ph0 div_rst r1 r0 fb tspc_divider", "xpfd_clock pfd_clock fb vddd vss sg13g2_inv_1",
+        ".option method=trap", f".tran 10p {length:.4g} 0 10p", ".save v(ph0) v(fb)",
+        ".control", "run", "set wr_singlescale", "set numdgt=15", "wrdata prestart.txt v(ph0) v(fb)", ".endc", ".end"]
+    _, cpu = run_ngspice("\n".join(lines) + "\n", folder, "prestart", 10)
+    waves = measure.read_wrdata(folder / "prestart.txt", ["v(ph0)", "v(fb)"], single_scale=True)
+    ph0 = measure.crossings(*waves["v(ph0)"], vdd / 2, "rise")
+    try:
+        fb = measure.crossings(*waves["v(fb)"], vdd / 2, "rise")
+    except measure.MeasureError:
+        fb = np.array([])
+    fb = fb[fb > t_release]
+    if not fb.size:
+        raise BenchError(f"the divider gives no edge within {length * 1e9:.0f} ns of the ring's start")
+    return ph0, fb, cpu
 
 
-def transistor_lines(corner, folder, behavioural, fitted, ratio, vctrl, reference, t_release, t_stop, name):
-    """The whole transistor loop with its reference, without the deck's control section or .end."""
+def transistor_deck(corner, folder, behavioural, fitted, ratio, vctrl, reference, t_release, t_stop, name):
     vdd = corner.vdd
     r1, r0 = RATIO_CODES[ratio]
     tstep = 1 / (50 * ratio * F_REF)
-    return deck_head(f"sylvan-tick transistor loop, N = {ratio}, band {fitted['band']}", corner, folder, name,
-                     behavioural, extra=(), ring_terms=ring_terms(fitted), core=True) + [
+    lines = deck_head(f"sylvan-tick transistor loop, N = {ratio}, band {fitted['band']}", corner, folder, name,
+                      behavioural, extra=(), ring_terms=ring_terms(fitted), core=True) + [
         *supply_lines(vdd),
         f"vref ref_source 0 {reference}", "rref ref_source ref_clk 50",
         "vpd pd 0 0", "vbypass bypass 0 0", "vstartup startup_en 0 0", "vpreset preset 0 0",
@@ -384,115 +365,49 @@ def transistor_lines(corner, folder, behavioural, fitted, ratio, vctrl, referenc
         *(f"xload{k} ph{k} vss cparasitic C={SERIALIZER_LOAD:.4g}" for k in range(8)),
         f".ic v(xcore.vctrl)={vctrl:.6f}", ring_start("xcore.", vdd, behavioural),
         ".option method=trap", f".tran {tstep:.4g} {t_stop:.6g} 0 {tstep:.4g}",
-        ".save " + " ".join(TRANSISTOR_VECTORS)]
+        ".save v(ref_clk) v(xcore.refb) v(fb) v(ph0) v(xcore.vctrl) v(xcore.vbp) i(vdda) i(vddd)",
+        ".control", "run", "set wr_singlescale", "set wr_vecnames", "set numdgt=15",
+        f"wrdata {name}.txt v(ref_clk) v(xcore.refb) v(fb) v(ph0) v(xcore.vctrl) v(xcore.vbp) i(vdda) i(vddd)", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
 
 
-def write_vectors(name):
-    return ["set wr_singlescale", "set wr_vecnames", "set numdgt=15", f"wrdata {name}.txt " + " ".join(TRANSISTOR_VECTORS)]
-
-
-def resumed_deck(title, circuit, snapshot, commands):
-    """A deck that loads circuit in the state of snapshot and goes on from there.
-
-    The deck's own title line counts as a circuit, so remcirc clears it first. It ends in quit, because in batch
-    mode ngspice would otherwise look for a netlist of its own to run and report an error.
-    """
-    return "\n".join([f"* {title}", ".control", "remcirc", f"snload {circuit.name} {snapshot}", *commands, "quit",
-                      ".endc", ".end"]) + "\n"
-
-
-def transistor_waves(folder, parts, vdd):
-    """Waves of one run written in parts, each part taken up to the first time of the next, and their rising edges."""
-    pieces = [measure.read_wrdata(folder / f"{name}.txt", TRANSISTOR_VECTORS, single_scale=True) for name in parts]
-    t, waves = [], {vector: [] for vector in TRANSISTOR_VECTORS}
-    for index, piece in enumerate(pieces):
-        time = piece["v(fb)"][0]
-        keep = time < pieces[index + 1]["v(fb)"][0][0] if index + 1 < len(pieces) else np.ones(time.size, dtype=bool)
-        t.append(time[keep])
-        for vector in TRANSISTOR_VECTORS:
-            waves[vector].append(piece[vector][1][keep])
-    t = np.concatenate(t)
-    waves = {vector: (t, np.concatenate(values)) for vector, values in waves.items()}
+def transistor_waves(folder, name, vdd):
+    names = ["v(ref_clk)", "v(xcore.refb)", "v(fb)", "v(ph0)", "v(xcore.vctrl)", "v(xcore.vbp)", "i(vdda)", "i(vddd)"]
+    waves = measure.read_wrdata(folder / f"{name}.txt", names, single_scale=True)
+    t = waves["v(fb)"][0]
     edges = {key: measure.crossings(t, waves[vector][1], vdd / 2, "rise")
              for key, vector in (("pin", "v(ref_clk)"), ("ref", "v(xcore.refb)"), ("fb", "v(fb)"), ("ph0", "v(ph0)"))}
     return t, waves, edges
 
 
 def transistor_runs(corner, folder, behavioural, fitted, ratio, settled, minutes):
-    """Ten reference cycles from one start, with and without the step, and the figures of their difference.
-
-    The two runs are one circuit until the moved reference edge, so that stretch runs once. ngspice saves its
-    state there (snsave), and each run goes on from the saved state with its own reference (snload). The start,
-    up to a little before the divider's first edge, also runs once: the reference edges are placed from that
-    edge, which the start deck finds with the reference still held low.
-    """
+    """Ten reference cycles from one start, with and without the step, and the figures of their difference."""
     vdd = corner.vdd
-    vctrl = settled["vctrl"]
-    # snload sets the kit's PSP devices up at 27 C whatever the deck's temperature, so the runs share their
-    # stretches only at 27 C; at other temperatures each runs whole from t = 0.
-    shared = abs(corner.temp - 27) < 0.01
     # Release 0.7 of a cycle before the third ph0 edge after 4 ns, from the fitted ring's period
     ring_period = 1 / frequency(fitted["surface"], settled["vbn"], settled["vbp"])
     t_release = 4e-9 + 2.3 * ring_period
-    # The snapshot must come before the first reference edge. The divider cannot count its first edges sooner than
-    # this, even with a ring that starts 5% fast.
-    t_start = t_release + (fitted["divider"]["first_edge_cycles"] - 2) * 0.95 * ring_period
-    t_search = t_release + (fitted["divider"]["first_edge_cycles"] + 4) * 1.2 * ring_period + 2e-9
-    # A snapshot keeps the .tran of the deck that saved it, so every deck carries this one and each stops by itself
-    t_bound = t_search + (CYCLES + 1) * T_REF + STEP + 5e-9
-    before = cpu_now()
-
-    # fb is high in reset, so the start deck waits for it to fall before it waits for the rising edge
-    lines = transistor_lines(corner, folder, behavioural, fitted, ratio, vctrl, "0", t_release, t_bound, "start")
-    save = [f"stop when time > {t_start:.6g}", "run", "snsave start.snap", "delete all"] if shared else []
-    run_ngspice("\n".join(lines + [".control", *save, f"stop when v(fb) < {vdd / 4:g}", "resume" if shared else "run",
-                                    "delete all", f"stop when v(fb) > {vdd / 2:g}", f"stop when time > {t_search:.6g}",
-                                    "resume", *write_vectors("start"), "quit", ".endc", ".end"]) + "\n",
-                folder, "start", minutes)
-    waves = measure.read_wrdata(folder / "start.txt", TRANSISTOR_VECTORS, single_scale=True)
-    ph0 = measure.crossings(*waves["v(ph0)"], vdd / 2, "rise")
-    try:
-        fb = measure.crossings(*waves["v(fb)"], vdd / 2, "rise")
-    except measure.MeasureError:
-        fb = np.array([])
-    fb = fb[fb > t_release]
-    if not fb.size:
-        raise BenchError(f"the divider gives no edge within {t_search * 1e9:.0f} ns of the ring's start")
-    first_fb = float(fb[0])
+    ph0, fb, prestart_cpu = ring_prestart(corner, folder, behavioural, fitted, ratio, settled["vctrl"], t_release)
     ring_period = float(np.median(np.diff(ph0[-6:])))
+    first_fb = float(fb[0])
     first_source = first_fb - settled["offset"] - settled["reference_delay"]
     edges = first_source + T_REF * np.arange(CYCLES + 1)
     t_stop = edges[-1] + STEP + 3e-9
-    t_branch = edges[MOVED_EDGE] - 1e-9
     counted = np.count_nonzero((ph0 > t_release) & (ph0 < first_fb))
-    log(f"transistor runs: ring {1e-6 / ring_period:.1f} MHz at vctrl {vctrl:.4f} V, divider released at "
-        f"{t_release * 1e9:.2f} ns, first fb edge at {first_fb * 1e9:.2f} ns, {counted} ph0 edges after release"
-        + (f", start saved at {t_start * 1e9:.2f} ns, runs part at {t_branch * 1e9:.2f} ns" if shared else ", runs whole"))
-    if shared and first_source - 100e-12 <= t_start:
-        raise BenchError(f"the first reference edge ({first_source * 1e9:.2f} ns) comes before the saved start "
-                         f"({t_start * 1e9:.2f} ns)")
+    log(f"transistor runs: ring {1e-6 / ring_period:.1f} MHz at vctrl {settled['vctrl']:.4f} V, divider released at "
+        f"{t_release * 1e9:.2f} ns, first fb edge at {first_fb * 1e9:.2f} ns, {counted} ph0 edges after release")
 
-    circuits = {}
+    decks = []
     for name, shift in (("plain", 0.0), ("step", STEP)):
         moved = np.where(np.arange(edges.size) >= MOVED_EDGE, edges + shift, edges)
-        circuits[name] = transistor_lines(corner, folder, behavioural, fitted, ratio, vctrl, reference_source(vdd, moved),
-                                          t_release, t_bound, name)
-        (folder / f"{name}_circuit.sp").write_text("\n".join(circuits[name] + [".end"]) + "\n")
-    if shared:
-        run_ngspice(resumed_deck("transistor runs up to the moved edge", folder / "plain_circuit.sp", "start.snap",
-                                 [f"stop when time > {t_branch:.6g}", "resume", "snsave branch.snap", *write_vectors("common")]),
-                    folder, "common", minutes)
-        decks = {name: resumed_deck(f"transistor run, {name}", folder / f"{name}_circuit.sp", "branch.snap",
-                                    [f"stop when time > {t_stop:.6g}", "resume", *write_vectors(name)]) for name in circuits}
-    else:
-        decks = {name: "\n".join(circuits[name] + [".control", f"stop when time > {t_stop:.6g}", "run", *write_vectors(name),
-                                                   "quit", ".endc", ".end"]) + "\n" for name in circuits}
-    parallel(lambda name: run_ngspice(decks[name], folder, name, minutes), [("plain",), ("step",)])
+        decks.append((name, transistor_deck(corner, folder, behavioural, fitted, ratio, settled["vctrl"],
+                                            reference_source(vdd, moved), t_release, t_stop, name)))
+    before = cpu_now()
+    parallel(lambda name, deck: run_ngspice(deck, folder, name, minutes), decks)
     cpu = cpu_now() - before
 
     runs = {}
-    for name in circuits:
-        t, waves, found = transistor_waves(folder, ["start", "common", name] if shared else [name], vdd)
+    for name, _ in decks:
+        t, waves, found = transistor_waves(folder, name, vdd)
         times, errors = measure.phase_errors(found["ref"], found["fb"])
         runs[name] = {"t": t, "waves": waves, "edges": found, "times": times, "errors": errors,
                       "cycles": cycle_errors(times, errors, found["ref"][0], T_REF)}
@@ -518,7 +433,7 @@ def transistor_runs(corner, folder, behavioural, fitted, ratio, settled, minutes
         f"path skew {np.mean(skews) * 1e12:.1f} ps (spread {np.ptp(skews) * 1e12:.1f} ps over {skews.size} edges)")
     return {"difference": difference, "indices": indices, "vctrl_difference": vctrl_difference, "correction_sign": sign,
             "count_errors": errors_count[0][0] + errors_count[1][0], "periods": errors_count[0][1] + errors_count[1][1],
-            "path_skew": float(np.mean(skews)), "power": power, "cpu": cpu,
+            "path_skew": float(np.mean(skews)), "power": power, "cpu": cpu, "prestart_cpu": prestart_cpu,
             "ph0": plain["edges"]["ph0"], "locked_from": stretch_from, "locked_to": float(plain["times"][-1])}
 
 
@@ -530,8 +445,7 @@ def loop(arguments):
     ratio = arguments.ratio
     target = ratio * F_REF
     behavioural = stand_ins([name for name in arguments.behavioural.split(",") if name])
-    log(f"loop at {corner.name}: stand-ins {', '.join(behavioural) or 'none'}; the settling run adds the fitted ring and divider "
-        f"and drives the PFD with the fitted reference buffer's edge")
+    log(f"loop at {corner.name}: stand-ins {', '.join(behavioural) or 'none'}; the settling run adds the fitted ring and divider")
     start = cpu_now()
 
     fitted = fit(corner, folder, behavioural, ratio, target, band=arguments.band)
@@ -581,9 +495,10 @@ def loop(arguments):
                                                   "settle_response_ps": (settled["response"] * 1e12).tolist(),
                                                   "transistor_difference_ps": (transistor["difference"] * 1e12).tolist(),
                                                   "spur_run": spur_run}, indent=1, default=float))
-    transistors = ", ".join(settling_blocks(behavioural)[0]) or "none"
+    transistors = ", ".join(name for name in ("ref_buffer", "pfd", "charge_pump", "replica_bias", "loop_filter")
+                            if name not in behavioural) or "none"
     log(f"settle_us, the first model comparison and the offset in phase_error_ps: settling run, ring and divider "
-        f"behavioural and the reference buffer as its delay and edge (fitted at {corner.name}), transistors: {transistors}")
+        f"behavioural (fitted at {corner.name}), transistors: {transistors}")
     log(f"count_errors, correction_sign, power_mw, the path skew in phase_error_ps and the second model comparison: "
         f"transistor runs, stand-ins: {', '.join(behavioural) or 'none'}")
     log(f"reference_spur_dbc: {spur_run}, {stretches[spur_run][0] * 1e6:.2f} us locked")

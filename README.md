@@ -23,7 +23,7 @@ sylvan-tick is a self-biased ring PLL for the PHY of a wide stacked-memory inter
 
 ## Results
 
-Every analog figure below is from the schematic: xschem leaf cells and SPICE levels with the kit's junction areas and wire loads estimated from a floorplan of the stage (cap_cpara). Nothing is from an extracted layout yet. A model row is computed by the phase-domain model (`model/`) from constants that the same blocks run measured at that corner; a loop row comes from the loop bench's two runs (a settling run with the ring and divider replaced by a behavioural stand-in fitted by the bench's own sweep, the reference buffer by its delay and edge from a short transistor run, the PFD without its lock sampler and every other block on transistors, and ten-cycle runs of the whole transistor loop with and without a reference step). The runs are `signoff sim signoff/sylvan_tick.toml BENCH --corner C`, one bench at one corner; the corners are tt (1.2 V, 27 °C), ss (1.14 V, 105 °C, wcs passives) and ff (1.26 V, -40 °C, bcs passives).
+Every analog figure below is from the schematic: xschem leaf cells and SPICE levels with the kit's junction areas and wire loads estimated from a floorplan of the stage (cap_cpara). Nothing is from an extracted layout yet. A model row is computed by the phase-domain model (`model/`) from constants that the same blocks run measured at that corner; a loop row comes from the loop bench's two runs (a settling run with the ring and divider replaced by a behavioural stand-in fitted by the bench's own sweep, every other block on transistors, and ten-cycle runs of the whole transistor loop with and without a reference step). The runs are `signoff sim signoff/sylvan_tick.toml BENCH --corner C`, one bench at one corner; the corners are tt (1.2 V, 27 °C), ss (1.14 V, 105 °C, wcs passives) and ff (1.26 V, -40 °C, bcs passives).
 
 | Row | Limit | tt | ss | ff | Run (view) |
 |---|---|---|---|---|---|
@@ -36,7 +36,7 @@ Every analog figure below is from the schematic: xschem leaf cells and SPICE lev
 | Peaking, N = 12 (peaking_n12) | at most 1.5 dB | 0.80 | 0.74 | 0.52 | blocks (model) |
 | Lock time from reset release, worst of N = 8, 10, 12 (lock_time) | at most 10 us | 6.24 | 5.78 | 6.43 | blocks (RTL in Icarus against the model) |
 | Integrated jitter at 600 MHz, 10 kHz to 25 MHz (jitter), an estimate from simulated sensitivities and device noise | at most 12 ps | | 23.6 | | blocks (model with ISF and .noise of the schematic) |
-| Settling time from CLOSE (lock_typical at tt, lock_corners) | at most 3 us | 2.18 | 2.32 | 2.32 | loop, settling run (schematic, fitted ring, divider and reference buffer) |
+| Settling time from CLOSE (lock_typical at tt, lock_corners) | at most 3 us | 2.18 | 2.32 | 2.32 | loop, settling run (schematic, fitted ring and divider) |
 | Static phase error, ref_clk pin to ph0 (phase_error) | at most 100 ps | 64.3 | 97.7 | 34.2 | loop, settling run offset plus the transistor runs' path skew (schematic) |
 | Power at 600 MHz, buffers loaded (power, tt only) | at most 14 mW | 13.2 | (10.0) | (18.2) | loop, transistor runs (schematic) |
 | Model against the loop's step response (model_agreement) | at most 20% | 2.5% | 1.4% | 1.2% | loop, both runs against the model |

@@ -87,7 +87,7 @@ Same runs.
 
 ## Loop bench (two-run form)
 
-Runs: `signoff sim signoff/sylvan_tick.toml loop --corner C`. The settling run has the ring and divider replaced by a stand-in fitted by the bench's own sweep, the reference buffer by its delay and edge from a short transistor run, and the PFD (without its lock sampler), both pumps, the replica bias and the loop filter on transistors; it gives settle_us, the offset in phase_error_ps, the spur and the first model comparison. The ten-cycle transistor runs (whole loop on transistors, with and without a 500 ps reference step) give the path skew added to phase_error_ps, power_mw, count_errors, correction_sign and the second model comparison.
+Runs: `signoff sim signoff/sylvan_tick.toml loop --corner C`. The settling run has the ring and divider replaced by a stand-in fitted by the bench's own sweep and every other block on transistors; it gives settle_us, the offset in phase_error_ps, the spur and the first model comparison. The ten-cycle transistor runs (whole loop on transistors, with and without a 500 ps reference step) give the path skew added to phase_error_ps, power_mw, count_errors, correction_sign and the second model comparison.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
