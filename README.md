@@ -23,19 +23,19 @@ sylvan-tick is a self-biased ring PLL for the PHY of a wide stacked-memory inter
 
 ## Results
 
-Every analog figure below is from the schematic: xschem leaf cells and SPICE levels with the kit's junction areas and wire loads estimated from a floorplan of the stage (cap_cpara). Nothing is from an extracted layout yet. A model row is computed by the phase-domain model (`model/`) from constants that the same blocks run measured at that corner; a loop row comes from the loop bench's two runs (a settling run with the ring and divider replaced by a behavioural stand-in fitted by the bench's own sweep, every other block on transistors, and ten-cycle runs of the whole transistor loop with and without a reference step). The runs are `signoff sim signoff/sylvan_tick.toml BENCH --corner C`, one bench at one corner; the corners are tt (1.2 V, 27 °C), ss (1.14 V, 105 °C, wcs passives) and ff (1.26 V, -40 °C, bcs passives).
+Every analog figure below is from the schematic: xschem leaf cells and SPICE levels with the kit's junction areas and wire loads estimated from a floorplan of the stage (cap_cpara). Nothing is from an extracted layout yet. A model row is computed by the phase-domain model (`model/`) from constants that the same blocks run measured at that corner; a loop row comes from the loop bench's two runs (a settling run with the ring and divider replaced by a behavioural stand-in fitted by the bench's own sweep, every other block on transistors, and ten-cycle runs of the whole transistor loop with and without a reference step). The blocks rows are from the blocks bench of the CI run on commit e22a7f1, on the replica bias of jitter attempt 3. The loop and mismatch rows are from the runs before that bias change (commit ccca739) and were not run again on it. The runs are `signoff sim signoff/sylvan_tick.toml BENCH --corner C`, one bench at one corner; the corners are tt (1.2 V, 27 °C), ss (1.14 V, 105 °C, wcs passives) and ff (1.26 V, -40 °C, bcs passives).
 
 | Row | Limit | tt | ss | ff | Run (view) |
 |---|---|---|---|---|---|
-| Lowest frequency in the usable range (range_low) | at most 400 MHz | 77 | 73 | 72 | blocks (schematic) |
-| Highest frequency in the usable range (range_high) | at least 600 MHz | 1979 | 1377 | 2773 | blocks (schematic) |
-| Least overlap of adjacent bands (band_overlap) | at least 15% | 96% | 91% | 97% | blocks (schematic) |
-| Closed-loop bandwidth, N = 8 (bandwidth_n8) | 1.875 to 3.125 MHz | 2.21 | 2.05 | 2.74 | blocks (model) |
-| Closed-loop bandwidth, N = 12 (bandwidth_n12) | 1.875 to 3.125 MHz | 2.90 | 2.98 | 4.06 | blocks (model) |
-| Peaking, N = 8 (peaking_n8) | at most 1.5 dB | 1.40 | 1.55 | 1.03 | blocks (model) |
-| Peaking, N = 12 (peaking_n12) | at most 1.5 dB | 0.80 | 0.74 | 0.52 | blocks (model) |
-| Lock time from reset release, worst of N = 8, 10, 12 (lock_time) | at most 10 us | 6.24 | 5.78 | 6.43 | blocks (RTL in Icarus against the model) |
-| Integrated jitter at 600 MHz, 10 kHz to 25 MHz (jitter), an estimate from simulated sensitivities and device noise | at most 12 ps | | 23.6 | | blocks (model with ISF and .noise of the schematic) |
+| Lowest frequency in the usable range (range_low) | at most 400 MHz | 89 | 86 | 77 | blocks (schematic) |
+| Highest frequency in the usable range (range_high) | at least 600 MHz | 1791 | 1233 | 2539 | blocks (schematic) |
+| Least overlap of adjacent bands (band_overlap) | at least 15% | 96% | 96% | 99.8% | blocks (schematic) |
+| Closed-loop bandwidth, N = 8 (bandwidth_n8) | 1.875 to 3.125 MHz | 2.27 | 2.07 | 2.65 | blocks (model) |
+| Closed-loop bandwidth, N = 12 (bandwidth_n12) | 1.875 to 3.125 MHz | 2.88 | 2.49 | 3.53 | blocks (model) |
+| Peaking, N = 8 (peaking_n8) | at most 1.5 dB | 1.35 | 1.54 | 1.09 | blocks (model) |
+| Peaking, N = 12 (peaking_n12) | at most 1.5 dB | 0.82 | 1.01 | 0.64 | blocks (model) |
+| Lock time from reset release, worst of N = 8, 10, 12 (lock_time) | at most 10 us | 6.26 | 5.70 | 6.28 | blocks (RTL in Icarus against the model) |
+| Integrated jitter at 600 MHz, 10 kHz to 25 MHz (jitter), an estimate from simulated sensitivities and device noise | at most 12 ps | | 11.26 | | blocks (model with ISF and .noise of the schematic) |
 | Settling time from CLOSE (lock_typical at tt, lock_corners) | at most 3 us | 2.18 | 2.32 | 2.32 | loop, settling run (schematic, fitted ring and divider) |
 | Static phase error, ref_clk pin to ph0 (phase_error) | at most 100 ps | 64.3 | 97.7 | 34.2 | loop, settling run offset plus the transistor runs' path skew (schematic) |
 | Power at 600 MHz, buffers loaded (power, tt only) | at most 14 mW | 13.2 | (10.0) | (18.2) | loop, transistor runs (schematic) |
@@ -50,9 +50,9 @@ Own rows of the design review, on the same runs:
 |---|---|---|---|---|---|
 | count_errors, ring cycles a divided period off N | at most 0 | 0 | 0 | 0 | loop, transistor runs |
 | correction_sign, the step corrected the right way | at least 1 | 1 | 1 | 1 | loop, transistor runs |
-| band_reach, least reach of a band about its preset | at least 15% | 70% | 49% | 76% | blocks (schematic) |
-| band_hold, band picked at one temperature end holds 600 MHz at the other | at least 0% | 86% | 78% | 83% | blocks (schematic) |
-| bias_start, worst of -40 and 105 °C | at most 0.5 us | 0.089 | 0.103 | 0.093 | blocks (schematic) |
+| band_reach, least reach of a band about its preset | at least 15% | 66% | 57% | 64% | blocks (schematic) |
+| band_hold, band picked at one temperature end holds 600 MHz at the other | at least 0% | 80% | 80% | 82% | blocks (schematic) |
+| bias_start, worst of -40 and 105 °C | at most 0.5 us | 0.096 | 0.091 | 0.079 | blocks (schematic) |
 | pfd_reset_pulse | 250 to 600 ps | 402 | 576 | 287 | blocks (schematic) |
 | vbp_pole, least of the eight bands | at least 40 MHz | 137 | 107 | 167 | blocks (schematic) |
 | pump_mismatch, UP/DN at the locked point, worst N | at most 5% | 0.32% | 0.15% | 0.45% | blocks (schematic) |
@@ -64,7 +64,7 @@ Own rows of the design review, on the same runs:
 
 The logic rows come from `signoff sim signoff/sylvan_tick.toml logic`, which runs the RTL in Icarus under cocotb with the phase-domain model (`model/core.py`) standing in for the analog core: 32 cases, 0 failures, 3 cases in which calibration must fail and says so, and 0 unknown output bits after reset (logic_failures, logic_cases, logic_calibration_failure and logic_reset, all met). The flow rows wait for the OpenROAD flow script.
 
-Three rows of the specification miss and stand in `signoff/pending` with their attempts in `doc/attempts/`: the bandwidth at N = 12 at ff (4.06 MHz against 3.125 MHz) and the peaking at N = 8 at ss (1.55 dB against 1.5 dB), because the vbn kick that damps the loop spreads by 2.3 times over the corners, and the jitter estimate at ss (23.6 ps against 12 ps, 23.2 ps of it from the replica bias). The two mismatch rows miss at tt and wait for the phase buffer's rework. The reference spur, a stretch row, misses at tt and ss (-36.3 and -33.9 dBc against -40 dBc). The power row is specified at tt only; the figures at ss and ff are shown in brackets.
+Two rows of the specification miss and stand in `signoff/pending` with their attempts in `doc/attempts/`: the bandwidth at N = 12 at ff (3.53 MHz against 3.125 MHz) and the peaking at N = 8 at ss (1.54 dB against 1.5 dB), because the vbn kick that damps the loop spreads over the corners. The jitter estimate at ss is met at 11.26 ps after the replica bias's low-noise first stage (attempts 2 and 3 in `doc/attempts/jitter.md`). The two mismatch rows miss at tt and wait for the phase buffer's rework. The reference spur, a stretch row, misses at tt and ss (-36.3 and -33.9 dBc against -40 dBc). The power row is specified at tt only; the figures at ss and ff are shown in brackets.
 
 The whole transistor loop from reset release is out of CI (`make loop-full CORNER=ss`, 83 CPU-minutes at ss and 112 at ff); it locks at both corners (settled 2.28 and 2.38 us after CLOSE, 83.8 and 13.9 ps of static phase error at the pins), and its figures are in `doc/datasheet.md`. The blocks' shortest benches at the crossings of the corners' ranges (slow and cold, fast and hot at low supply, and passives against transistors) are in `doc/crossings.md`; every figure there is met.
 
@@ -72,16 +72,16 @@ CPU time of each bench, from its own log (CPU-minutes):
 
 | Bench | tt | ss | ff | Budget a corner (architecture.md) |
 |---|---|---|---|---|
-| blocks, with the model, and the noise at ss | 51 | 55 | 51 | 8 |
+| blocks, with the model, and the noise at ss (CI, e22a7f1) | 12.4 | 15.8 | 11.3 | 8 |
 | loop: fit, settling run, transistor runs | 41 (4, 22, 16) | 37 (4, 22, 12) | 40 (4, 22, 14) | 18 |
 | mismatch, 12 samples | 12 | | | |
 | logic | 0.3 | | | |
 
-CI runs every bench above at every corner it needs, side by side. A whole `.ci/run` on a clean clone with an empty HOME took 279 CPU-minutes and 49 minutes on 8 cores, against the 180 CPU-minutes of the CPU table in architecture.md: the blocks bench takes 51 to 55 CPU-minutes a corner against 8, mostly the ring transients that find each band's usable range at the corner and at both temperature ends, and the loop bench 37 to 41 against 18, mostly its settling run. A 2-core machine would need about 140 minutes against its 120. This stands in `signoff/pending` as `ci_cpu`.
+CI runs every bench above at every corner it needs, side by side. The last whole `.ci/run` on a clean clone with an empty HOME (commit e22a7f1) took 31 minutes on 8 cores and 140 CPU-minutes, with the blocks bench at 11 to 16 CPU-minutes a corner, and ended in SIGNOFF FAIL: that commit carried a loop bench whose settling run used a variable step and a fitted reference buffer, which stopped with "Timestep too small" at tt and read phase_error at ss as 102.8 ps (`doc/failures.md`). That loop bench was taken out again, so the loop bench is the one of the table above (37 to 41 CPU-minutes a corner against 18), and a whole `.ci/run` has not run on the commit that combines it with the faster blocks bench. The blocks and loop benches over their lines stand in `signoff/pending` as `ci_cpu`.
 
 ![Tuning curves](doc/tuning.png)
 
-`doc/tuning.png` is made by `make tuning` (`benches/tuning.py`): every band at twelve control voltages across its usable range at tt, ss and ff, schematic. `doc/lock_ss.png` is the whole transistor loop from reset release at ss (`make loop-full CORNER=ss`, then `make plots CORNER=ss NOISE=...`): settled 2.28 us after CLOSE, 83.8 ps of static phase error at the pins. `doc/phase_noise.png` is the model's phase noise at 600 MHz by source at ss, from the noise sources that the blocks run at ss wrote (`model/plot_noise.py`), an estimate from simulated sensitivities and device noise.
+`doc/tuning.png` is made by `make tuning` (`benches/tuning.py`): every band at twelve control voltages across its usable range at tt, ss and ff, schematic. `doc/lock_ss.png` is the whole transistor loop from reset release at ss (`make loop-full CORNER=ss`, then `make plots CORNER=ss NOISE=...`): settled 2.28 us after CLOSE, 83.8 ps of static phase error at the pins. `doc/phase_noise.png` is the model's phase noise at 600 MHz by source at ss, from the noise sources that the blocks run at ss of CI (commit e22a7f1) wrote (`model/plot_noise.py`), an estimate from simulated sensitivities and device noise. `doc/tuning.png`, `doc/lock_ss.png` and `doc/crossings.md` were made on the replica bias before jitter attempt 3, which moved range_high by 7 to 10%, and were not made again.
 
 ![Lock transient at ss](doc/lock_ss.png) ![Phase noise by source at ss](doc/phase_noise.png)
 

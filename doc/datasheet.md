@@ -1,6 +1,6 @@
 # sylvan-tick datasheet
 
-Every figure below is from the schematic: xschem leaf cells and SPICE levels with the kit's junction areas and wire loads estimated from a floorplan of the stage (cap_cpara). Nothing is from an extracted layout yet. Model figures are computed by the phase-domain model (`model/`) from constants measured in the same run. Corners: tt (1.2 V, 27 °C, typ passives), ss (1.14 V, 105 °C, wcs), ff (1.26 V, -40 °C, bcs). The pin list, the start-up timing diagram, the mode table and the area come with the top level and the layout (`signoff/pending`: datasheet).
+Every figure below is from the schematic: xschem leaf cells and SPICE levels with the kit's junction areas and wire loads estimated from a floorplan of the stage (cap_cpara). Nothing is from an extracted layout yet. Model figures are computed by the phase-domain model (`model/`) from constants measured in the same run. Corners: tt (1.2 V, 27 °C, typ passives), ss (1.14 V, 105 °C, wcs), ff (1.26 V, -40 °C, bcs). The pin list, the start-up timing diagram, the mode table and the area come with the top level and the layout (`signoff/pending`: datasheet). The range, reach, hold, start-up and noise figures are from the blocks bench of CI on commit e22a7f1, on the replica bias of jitter attempt 3 (a 48/1 um input pair and a 9.1 pF dominant pole). The other figures (band presets, loop constants, loop bench, whole loop) are from runs on the bias before that change and were not made again.
 
 ## Design notes
 
@@ -25,14 +25,14 @@ Runs: `signoff sim signoff/sylvan_tick.toml blocks --corner C` (blocks bench). T
 | Band 5 at the preset (MHz) | 656 | 502 | 826 |
 | Band 6 at the preset (MHz) | 798 | 611 | 1005 |
 | Band 7 at the preset (MHz) | 937 | 718 | 1180 |
-| Lowest frequency in the usable range (MHz) | 77 | 73 | 72 |
-| Highest frequency in the usable range (MHz) | 1979 | 1377 | 2773 |
-| Least overlap of adjacent bands (%) | 96.2 | 90.9 | 97.1 |
-| Least reach of a band about its preset (%) | 70.0 | 49.0 | 76.0 |
-| Band hold margin, 600 MHz across -40 to 105 °C (%) | 85.9 | 78.4 | 82.7 |
+| Lowest frequency in the usable range (MHz) | 89 | 86 | 77 |
+| Highest frequency in the usable range (MHz) | 1791 | 1233 | 2539 |
+| Least overlap of adjacent bands (%) | 95.9 | 96.5 | 99.8 |
+| Least reach of a band about its preset (%) | 66.2 | 56.9 | 63.8 |
+| Band hold margin, 600 MHz across -40 to 105 °C (%) | 80.4 | 80.0 | 81.5 |
 | K_VCO at the preset, band for 600 MHz (GHz/V) | 2.73 | 2.81 | 2.99 |
 | Tail current I_D there (uA) | 840 | 904 | 843 |
-| Bias start-up, worst of -40 and 105 °C (us) | 0.089 | 0.103 | 0.093 |
+| Bias start-up, worst of -40 and 105 °C (us) | 0.096 | 0.091 | 0.079 |
 | vbp pole, least of eight bands (MHz) | 137 | 107 | 167 |
 | vbp less vctrl, band 0 (mV) | 1.6 | 2.3 | 0.7 |
 | vbp less vctrl, band 7 (mV) | 2.3 | 3.0 | 1.3 |
@@ -127,17 +127,17 @@ larger than the whole loop. Power is specified at tt only. Neither run failed.
 
 ## Noise (model) at ss
 
-Run: `signoff sim signoff/sylvan_tick.toml blocks --corner ss`. An estimate from simulated sensitivities (the ring's impulse sensitivity function from charge kicks in one transient) and device noise (.noise at the cycle's bias points), each source shaped by the loop of the same run at N = 12; 10 kHz to 25 MHz at 600 MHz. Plot: `doc/phase_noise.png`.
+Run: the blocks bench of CI at ss (commit e22a7f1), on the replica bias of jitter attempt 3. An estimate from simulated sensitivities (the ring's impulse sensitivity function from charge kicks in one transient) and device noise (.noise at the cycle's bias points), each source shaped by the loop of the same run at N = 12; 10 kHz to 25 MHz at 600 MHz. Plot: `doc/phase_noise.png`.
 
 | Source | Jitter (ps rms) |
 |---|---|
-| Replica bias (vbn, vbp) | 23.15 |
-| Main pump | 3.46 |
-| Ring | 2.79 |
-| PFD and divider | 0.45 |
+| Replica bias (vbn, vbp) | 10.37 |
+| Main pump | 3.12 |
+| Ring | 3.05 |
+| PFD and divider | 0.44 |
 | Buffers | 0.08 |
 | Second pump | 0.00 |
-| Total (row: at most 12 ps, missed) | 23.58 |
+| Total (row: at most 12 ps, met) | 11.26 |
 
 ## Logic
 

@@ -54,4 +54,5 @@ Each entry is a failure met while building the blocks and the first loop, with i
 - **Preset at the slow end at ss.** With the loop filter's preset resistor at 7 um the preset sat at the top of the usable range at ss. Fixed with 3 um (0.571 V at tt, 0.525 V at ss, 0.647 V at ff).
 - **Ring window means.** The ring decks averaged frequency, current and the bias lines over the samples inside a window of whole periods but divided by the window's full span, so the means read low by up to 1% and K_vbp, a small difference of two such means, came out 9 to 58% high (1.81 against 1.16 GHz/V at ss, N = 12, from a settled 120 ns run). Fixed with a window mean that interpolates the waveform at both ends of the window (`measure.window_mean`). The damping and jitter figures moved with it (``doc/attempts/bandwidth.md``, ``doc/attempts/jitter.md``).
 - **ngspice notes inside an echoed line.** The bench scripts read ngspice's stdout and stderr through one pipe, and a gmin-stepping note on stderr can land inside an echoed line where stdout's buffer fills, as in the pump deck of a blocks run at ss (`unreadable line from ngspice: PUMP 7 10 0 1 ... -0.000288881Note: Starting dynamic gmin stepping`). Every op of that deck steps gmin, with the first cut too. Fixed in the ngspice runner, which now writes stderr to a file of its own and appends it to the log after the run.
-- **Bench CPU over the plan.** The blocks bench measures every band's usable range, both temperature ends and the model's constants at three ratios, and takes 51 to 55 CPU-minutes a corner against the plan's 8; the loop bench takes 37 to 41 against 18, 22 of them in its settling run. A whole CI run took 279 CPU-minutes against 180. Open (pending `ci_cpu`).
+- **Bench CPU over the plan.** The blocks bench took 51 to 55 CPU-minutes a corner against the plan's 8, most of it in 40 ns ring transients that waited out the bias loop's ringing after the ring's start and in bisections of every band's end. The ring now starts on ideal copies of vbn and vbp and is switched onto the bias lines after one period, the ends are bracketed from a prediction, and the pump states share one DC sweep: 11 to 16 CPU-minutes a corner in CI (commit e22a7f1). Open: the plan's 8 minutes (pending `ci_cpu`).
+- **Settling run at a variable step.** A gear run of the settling deck with a loose truncation test and steps up to a fiftieth of a reference cycle, and the reference buffer replaced by its fitted delay and edge, took about 9 CPU-minutes against 22. In CI on the bias of jitter attempt 3 it stopped with "Timestep too small" inside a PFD flip-flop at tt, and at ss it moved the settled offset from -91.3 to -96.4 ps, which put phase_error at 102.8 ps against 100 ps. The settling run keeps the transistor reference buffer and the fixed 33 ps step, and the loop bench stays at 37 to 41 CPU-minutes a corner. Open (pending `ci_cpu`).

@@ -68,3 +68,19 @@ resistance that tracks 1/g_m of the tail, as the symmetric load does for the vbp
 device biased from the replica in place of R1, or a kick current scaled from the replica's overdrive. Both
 change the vbn filter's pole and the bias noise, so the jitter row must be run with them.
 bandwidth_n12 and peaking_n8 stay in `signoff/pending` with these figures.
+
+## Measured again after the bench's window fix and the bias's noise rework (not a new attempt)
+
+The ring decks' window means read low (``doc/failures.md``), which put K_vbp 9 to 58% high, most at ss (1.81
+against 1.16 GHz/V at N = 12). The replica bias then got its low-noise first stage (``doc/attempts/jitter.md``,
+attempt 3). Run: the blocks bench of CI at tt, ss and ff (schematic, model), on commit e22a7f1.
+
+| Corner | bandwidth N = 8 / 10 / 12 (MHz) | peaking N = 8 / 10 / 12 (dB) |
+|---|---|---|
+| tt | 2.27 / 2.72 / 2.88 | 1.35 / 0.98 / 0.82 |
+| ss | 2.07 / 2.29 / 2.49 | 1.54, missed / 1.20 / 1.01 |
+| ff | 2.65 / 3.10 / 3.53, missed | 1.09 / 0.80 / 0.64 |
+
+With the smaller K_vbp the spread of the damping over the corners shrinks, and the bandwidth at N = 12 at ff
+falls from 4.06 to 3.53 MHz, but both rows still miss. No design change was made for these rows here, so the
+attempts stay at three and the analysis above still stands.
