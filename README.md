@@ -23,7 +23,7 @@ sylvan-tick is a self-biased ring PLL for the PHY of a wide stacked-memory inter
 
 ## Results
 
-Every analog figure below is from the schematic: xschem leaf cells and SPICE levels with the kit's junction areas and wire loads estimated from a floorplan of the stage (cap_cpara). Nothing is from an extracted layout yet. A model row is computed by the phase-domain model (`model/`) from constants that the same blocks run measured at that corner; a loop row comes from the loop bench's two runs (a settling run with the ring and divider replaced by a behavioural stand-in fitted by the bench's own sweep, every other block on transistors, and ten-cycle runs of the whole transistor loop with and without a reference step). The blocks rows are from the blocks bench of the CI run on commit e22a7f1, on the replica bias of jitter attempt 3. The loop and mismatch rows are from the runs before that bias change (commit ccca739) and were not run again on it. The runs are `signoff sim signoff/sylvan_tick.toml BENCH --corner C`, one bench at one corner; the corners are tt (1.2 V, 27 °C), ss (1.14 V, 105 °C, wcs passives) and ff (1.26 V, -40 °C, bcs passives).
+Every analog figure below is from the schematic: xschem leaf cells and SPICE levels with the kit's junction areas and wire loads estimated from a floorplan of the stage (cap_cpara). Nothing is from an extracted layout yet. A model row is computed by the phase-domain model (`model/`) from constants that the same blocks run measured at that corner; a loop row comes from the loop bench's two runs (a settling run with the ring and divider replaced by a behavioural stand-in fitted by the bench's own sweep, every other block on transistors, and ten-cycle runs of the whole transistor loop with and without a reference step). The blocks rows are from the blocks bench of the CI run on commit e22a7f1, on the replica bias of jitter attempt 3. The mismatch rows are from the same CI run. The loop rows are from the runs before that bias change (commit ccca739) and were not run again on it. The runs are `signoff sim signoff/sylvan_tick.toml BENCH --corner C`, one bench at one corner; the corners are tt (1.2 V, 27 °C), ss (1.14 V, 105 °C, wcs passives) and ff (1.26 V, -40 °C, bcs passives).
 
 | Row | Limit | tt | ss | ff | Run (view) |
 |---|---|---|---|---|---|
@@ -59,8 +59,8 @@ Own rows of the design review, on the same runs:
 | pump_follows_band, main pump ratio to I_D over the bands | at most 10% | 3.9% | 3.8% | 3.5% | blocks (schematic) |
 | divider_power_up, miscounts from seeded states at 1.25 times range_high | at most 0 | 0 | 0 | 0 | blocks (schematic) |
 | pfd_disabled, UP and DN with pfd_en low | at most 60 mV | 0.4 | 0.3 | 0.3 | blocks (schematic) |
-| stage_sigma, 12 fixed-seed samples, band 4 | at most 1.5 ps | 4.72, missed | | | mismatch (schematic) |
-| buffer_sigma, 12 fixed-seed samples, band 4 | at most 2 ps | 4.82, missed | | | mismatch (schematic) |
+| stage_sigma, 12 fixed-seed samples, band 4 | at most 1.5 ps | 2.83, missed | | | mismatch (schematic, CI on e22a7f1) |
+| buffer_sigma, 12 fixed-seed samples, band 4 | at most 2 ps | 4.80, missed | | | mismatch (schematic, CI on e22a7f1) |
 
 The logic rows come from `signoff sim signoff/sylvan_tick.toml logic`, which runs the RTL in Icarus under cocotb with the phase-domain model (`model/core.py`) standing in for the analog core: 32 cases, 0 failures, 3 cases in which calibration must fail and says so, and 0 unknown output bits after reset (logic_failures, logic_cases, logic_calibration_failure and logic_reset, all met). The flow rows wait for the OpenROAD flow script.
 
