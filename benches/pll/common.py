@@ -226,6 +226,12 @@ def band_alters(vdd, band):
     return lines
 
 
+def ring_start(vdd, copies=("p",)):
+    """.ic that starts each ring copy (phase nets COPY0 to COPY7) from a differential state near its orbit."""
+    levels = {0: vdd, 4: vdd / 2, 1: vdd, 5: vdd / 2, 2: vdd / 2, 6: vdd, 3: vdd / 2, 7: vdd}
+    return ".ic " + " ".join(f"v({copy}{k})={levels[k]:g}" for copy in copies for k in range(8))
+
+
 def oscillator_lines(vdd, up=0, dn=0, startup=0, buffers=True, ring_bias=("vbn", "vbp")):
     """Bias and ring with the eight phase buffers as their load, each buffer with its serializer load.
 

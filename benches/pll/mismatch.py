@@ -3,7 +3,8 @@ import numpy as np
 import measure
 
 from pll.bias import preset_voltage
-from pll.common import band_lines, corner_from_environment, deck_head, oscillator_lines, print_figures, run_folder, run_ngspice, supply_lines
+from pll.common import (band_lines, corner_from_environment, deck_head, oscillator_lines, print_figures, ring_start, run_folder,
+                        run_ngspice, supply_lines)
 
 
 def mismatch(arguments):
@@ -18,7 +19,7 @@ def mismatch(arguments):
     v_preset = preset_voltage(corner, folder)
     lines = deck_head(f"stage and buffer delay, band {band}", corner, folder) + supply_lines(vdd) + band_lines(vdd, band) + [
         f"vset vctrl 0 {v_preset}", *oscillator_lines(vdd),
-        f".ic v(p0)={vdd} v(p4)={vdd / 2} v(p1)={vdd} v(p5)={vdd / 2} v(p2)={vdd / 2} v(p6)={vdd} v(p3)={vdd / 2} v(p7)={vdd}",
+        ring_start(vdd),
         ".tran 10p 30n", ".save v(p0) v(p4) v(p7) v(p3) v(ph0)",
         ".control", "run", "set wr_singlescale", "set numdgt=12", "wrdata delays.txt v(p0) v(p4) v(p7) v(p3) v(ph0)",
         ".endc", ".end"]

@@ -10,7 +10,7 @@ import numpy as np
 import measure
 
 from pll.common import (BenchError, RATIO_CODES, SERIALIZER_LOAD, THERM, T_REF, band_lines, deck_head, echo_values,
-                        oscillator_lines, run_ngspice, supply_lines)
+                        oscillator_lines, ring_start, run_ngspice, supply_lines)
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
@@ -141,11 +141,6 @@ def ring_parts(vdd):
     phases = " ".join(f"p{k}" for k in range(PHASES))
     cell = [f".subckt kick_ring vdda vss vbn vbp {THERM} {phases}", *ring, ".ends kick_ring"]
     return [line for line in lines if line not in ring], cell
-
-
-def ring_start(vdd, copies):
-    levels = {0: vdd, 4: vdd / 2, 1: vdd, 5: vdd / 2, 2: vdd / 2, 6: vdd, 3: vdd / 2, 7: vdd}
-    return ".ic " + " ".join(f"v({copy}{k})={levels[k]:g}" for copy in copies for k in range(PHASES))
 
 
 def differential_edges(waves, prefix, rise_only=False):

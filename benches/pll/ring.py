@@ -3,7 +3,8 @@ import numpy as np
 import measure
 
 from pll.bias import vbn_gain
-from pll.common import BenchError, band_alters, band_lines, deck_head, nodeset_lines, oscillator_lines, parallel, run_ngspice, supply_lines
+from pll.common import (BenchError, band_alters, band_lines, deck_head, nodeset_lines, oscillator_lines, parallel, ring_start,
+                         run_ngspice, supply_lines)
 
 # HELD START
 # From the initial state the ring's first cycles pull the stages' tail nodes some 50 mV and kick vbn through the
@@ -30,9 +31,6 @@ END_ROUNDS = 5
 
 NODES = ("vbp", "vbn")
 
-
-def ring_start(vdd):
-    return f".ic v(p0)={vdd} v(p4)={vdd / 2} v(p1)={vdd} v(p5)={vdd / 2} v(p2)={vdd / 2} v(p6)={vdd} v(p3)={vdd / 2} v(p7)={vdd}"
 
 
 def run_plan(frequency, edges=MEASURED_PERIODS + 1, slow=SLOW_ESTIMATE, steps=STEPS_PER_PERIOD):
