@@ -72,7 +72,9 @@ def crossing(corner, folder):
     divider = divider_check(corner, folder, top / 1e6)
     row("tspc_divider", f"miscounts at 1.25 x {top / 1e6:.0f} MHz", f"{divider['divider_failures']:.0f}", "0", divider["divider_failures"] == 0)
     skew = path_skew(corner, folder)
-    row("ref_buffer", "path skew (ps)", f"{skew['path_skew_ps']:+.1f}", "within 20", abs(skew["path_skew_ps"]) <= 20)
+    # The reference path carries the offset delay of design/ref_buffer.sch (38 to 92 ps over ff, tt and ss) on top of
+    # its match to the divider, which is held within 20 ps either way.
+    row("ref_buffer", "path skew (ps)", f"{skew['path_skew_ps']:+.1f}", "18 to 112", 18 <= skew["path_skew_ps"] <= 112)
     return rows
 
 

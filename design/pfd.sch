@@ -74,20 +74,22 @@ C {sg13g2_pr/cap_cpara.sym} 960 -160 0 0 {name=C3 model=cparasitic C=1f spicepre
 C {lab_pin.sym} 960 -190 0 0 {name=p34 lab=dn}
 C {lab_pin.sym} 960 -130 0 0 {name=p35 lab=vss}
 T {1f, branch to reset gate} 980 -170 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 960 -60 0 0 {name=C6 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 960 -60 0 0 {name=CS6 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 960 -90 0 0 {name=p37 lab=quiet}
 C {lab_pin.sym} 960 -30 0 0 {name=p38 lab=vss}
 T {2f, and2 output to the chain and the sampler D} 980 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 960 40 0 0 {name=C7 model=cparasitic C=1f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 960 40 0 0 {name=CS7 model=cparasitic C=1f spiceprefix=X}
 C {lab_pin.sym} 960 10 0 0 {name=p39 lab=sample_clk}
 C {lab_pin.sym} 960 70 0 0 {name=p40 lab=vss}
 T {1f, abutted cells} 980 30 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 960 140 0 0 {name=C8 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 960 140 0 0 {name=CS8 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 960 110 0 0 {name=p41 lab=ref_copy}
 C {lab_pin.sym} 960 170 0 0 {name=p42 lab=vss}
 T {2f, clock of both retiming flip-flops} 980 130 0 0 0.2 0.2 {}
 
 T {LOCK SAMPLER} -100 40 0 0 0.3 0.3 {}
+T {Instances named xs and CS are the sampler behind its input gates (x10, x11, x15, x16).
+The loop bench's settling run leaves them out, as it never reads phase_ok.} -100 60 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} -160 120 0 0 {name=x15 VDD=vddd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} -200 120 0 0 {name=p73 lab=up}
 C {lab_pin.sym} -120 120 2 0 {name=p74 lab=up_n}
@@ -96,28 +98,28 @@ C {lab_pin.sym} -200 180 0 0 {name=p75 lab=dn}
 C {lab_pin.sym} -120 180 2 0 {name=p76 lab=dn_n}
 T {inv_1 each, so that up and dn see the same load whatever the other does.
 A nor2 on them lengthened UP by 7 ps more than DN at 100 ps of error.} -260 210 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_and2_1.sym} 0 140 0 0 {name=x5 VDD=vddd VSS=vss prefix=sg13g2_ }
+C {sg13g2_stdcells/sg13g2_and2_1.sym} 0 140 0 0 {name=xs5 VDD=vddd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} -60 120 0 0 {name=p43 lab=up_n}
 C {lab_pin.sym} -60 160 0 0 {name=p44 lab=dn_n}
 C {lab_pin.sym} 60 140 2 0 {name=p45 lab=quiet}
 T {and2_1, low while UP or DN is high} -40 250 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} 140 240 0 0 {name=x6 VDD=vddd VSS=vss prefix=sg13g2_ }
+C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} 140 240 0 0 {name=xs6 VDD=vddd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} 100 240 0 0 {name=p46 lab=quiet}
 C {lab_pin.sym} 180 240 2 0 {name=p47 lab=quiet_d1}
-C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} 300 240 0 0 {name=x7 VDD=vddd VSS=vss prefix=sg13g2_ }
+C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} 300 240 0 0 {name=xs7 VDD=vddd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} 260 240 0 0 {name=p48 lab=quiet_d1}
 C {lab_pin.sym} 340 240 2 0 {name=p49 lab=quiet_d2}
-C {sg13g2_stdcells/sg13g2_dlygate4sd2_1.sym} 460 240 0 0 {name=x14 VDD=vddd VSS=vss prefix=sg13g2_ }
+C {sg13g2_stdcells/sg13g2_dlygate4sd2_1.sym} 460 240 0 0 {name=xs14 VDD=vddd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} 420 240 0 0 {name=p71 lab=quiet_d2}
 C {lab_pin.sym} 500 240 2 0 {name=p72 lab=quiet_d3}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 620 240 0 0 {name=x8 VDD=vddd VSS=vss prefix=sg13g2_ }
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 620 240 0 0 {name=xs8 VDD=vddd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} 580 240 0 0 {name=p50 lab=quiet_d3}
 C {lab_pin.sym} 660 240 2 0 {name=p51 lab=sample_clk}
 T {dlygate4sd3_1, dlygate4sd3_1, dlygate4sd2_1 and an inverter, about 0.9 ns at tt.
 The sampler reads quiet this long after the pulse began, less its setup time. The pulse lasts
 the phase error plus the reset pulse, so an error above 0.46 ns at tt (0.62 ns at ss, 0.32 ns
 at ff) is caught. The chain passes the shortest pulse, the reset pulse at zero error, at every corner.} 100 280 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 700 160 0 0 {name=x9 VDD=vddd VSS=vss prefix=sg13g2_ }
+C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 700 160 0 0 {name=xs9 VDD=vddd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} 610 140 0 0 {name=p52 lab=sample_clk}
 C {lab_pin.sym} 610 160 0 0 {name=p53 lab=quiet}
 C {lab_pin.sym} 610 180 0 0 {name=p54 lab=pfd_en}
@@ -134,13 +136,13 @@ C {sg13g2_stdcells/sg13g2_buf_1.sym} 0 580 0 0 {name=x11 VDD=vddd VSS=vss prefix
 C {lab_pin.sym} -40 580 0 0 {name=p59 lab=fb}
 C {lab_pin.sym} 40 580 2 0 {name=p60 lab=fb_copy}
 T {buf_1 dummy, gives fb the same load as ref} -100 610 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 300 500 0 0 {name=x12 VDD=vddd VSS=vss prefix=sg13g2_ }
+C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 300 500 0 0 {name=xs12 VDD=vddd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} 210 480 0 0 {name=p61 lab=ref_copy}
 C {lab_pin.sym} 210 500 0 0 {name=p62 lab=sampled_ok}
 C {lab_pin.sym} 210 520 0 0 {name=p63 lab=pfd_en}
 C {lab_pin.sym} 390 480 2 0 {name=p64 lab=ok_meta}
 C {lab_pin.sym} 390 500 2 0 {name=p65 lab=ok_meta_n}
-C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 600 500 0 0 {name=x13 VDD=vddd VSS=vss prefix=sg13g2_ }
+C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 600 500 0 0 {name=xs13 VDD=vddd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} 510 480 0 0 {name=p66 lab=ref_copy}
 C {lab_pin.sym} 510 500 0 0 {name=p67 lab=ok_meta}
 C {lab_pin.sym} 510 520 0 0 {name=p68 lab=pfd_en}

@@ -11,7 +11,8 @@ C {ipin.sym} -300 -120 0 0 {name=p3 lab=in}
 C {opin.sym} -260 -80 0 0 {name=p4 lab=out}
 T {The reference takes the same four stages as the divider from its clock pin to out (inverter, two pmos in series,
 two nmos in series, output inverter), with the same devices and loads, so that refb follows ph0 to fb over the corners.
-Only the output inverter is wider, because refb carries more load than fb.} -360 -320 0 0 0.2 0.2 {}
+Only the output inverter is wider, because refb carries more load than fb. The offset delay on q_copy is the one
+deliberate difference (see OFFSET DELAY).} -360 -320 0 0 0.2 0.2 {}
 
 T {INPUT INVERTER} -40 -90 0 0 0.3 0.3 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 0 0 0 0 {name=x1 VDD=vddd VSS=vss prefix=sg13g2_ }
@@ -124,3 +125,11 @@ C {sg13g2_pr/cap_cpara.sym} 600 800 0 0 {name=C3 model=cparasitic C=1f spicepref
 C {lab_pin.sym} 600 770 0 0 {name=l76 sig_type=std_logic lab=q_copy}
 C {lab_pin.sym} 600 830 0 0 {name=l77 sig_type=std_logic lab=vss}
 T {as q2} 580 845 0 0 0.15 0.15 {}
+T {OFFSET DELAY} 900 710 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 960 800 0 0 {name=C4 model=cap_cmim w=3.5e-6 l=3.5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 960 770 0 0 {name=l78 sig_type=std_logic lab=q_copy}
+C {lab_pin.sym} 960 830 0 0 {name=l79 sig_type=std_logic lab=vss}
+T {MIM 3.5 x 3.5 um (about 19 fF) on q_copy slows the falling q_copy edge, so refb rises about 58 ps later
+at tt, 92 ps at ss and 38 ps at ff. It cancels the loop's static offset: fb locks 66, 91 and 38 ps ahead of
+refb at tt, ss and ff, from the main pump's steering at zero error, and ph0 led ref_clk by 64, 98 and 34 ps
+at the pins without it. The offset grows with gate delay, as this delay does.} 900 860 0 0 0.15 0.15 {}

@@ -4,7 +4,8 @@ import numpy as np
 import pytest
 
 from measure import MeasureError
-from pll.fit import vbn_gain, vbp_gain
+from pll.common import BenchError
+from pll.fit import pfd_without_sampler, vbn_gain, vbp_gain
 from pll.loop import (correction_sign, count_errors, cycle_errors, locked_stretch, model_error_pct, path_skew, ring_edges,
                       step_difference)
 
@@ -205,3 +206,43 @@ def test_surface_gains_known_answer():
     # at dn = 0.01, dp = -0.02: df/dvbn = 600e6 (4 + 0.02 - 0.06), df/dvbp = 600e6 (-2 + 0.03)
     assert vbn_gain(surface, 0.51, 0.58) == pytest.approx(600e6 * 3.96)
     assert vbp_gain(surface, 0.51, 0.58) == pytest.approx(600e6 * -1.97)
+
+
+# PFD WITHOUT ITS LOCK SAMPLER (settling run)
+
+PFD_CASE = """.subckt pfd vddd vss ref fb pfd_en up upb dn dnb phase_ok
+x1 up upb ref vddd reset_n vddd vss sg13g2_dfrbp_1
+x2 dn dnb fb vddd reset_n vddd vss sg13g2_dfrbp_1
+x15 up_n up vddd vss sg13g2_inv_1
+xs5 quiet up_n dn_n vddd vss sg13g2_and2_1
+xs13 phase_ok phase_ok_n ref_copy quiet pfd_en vddd vss sg13g2_dfrbp_1
+XCS6 quiet vss cparasitic C=2f
+XC1 reset_n vss cparasitic C=3f
+.ends pfd"""
+
+
+def test_pfd_without_sampler_drops_only_the_sampler():
+    text = pfd_without_sampler(PFD_CASE)
+    names = [line.split()[0] for line in text.split("\n")[1:-1]]
+    assert names == ["x1", "x2", "x15", "XC1", "rhold_phase_ok"]
+    assert text.startswith(".subckt pfd ") and text.endswith(".ends pfd")
+
+
+@pytest.mark.parametrize("line, old", [
+    ("xs5 quiet up_n dn_n vddd vss sg13g2_and2_1", "xs5 quiet up dn_n vddd vss sg13g2_and2_1"),
+    ("XCS6 quiet vss", "XCS6 ref vss"),
+    ("x15 up_n up vddd vss sg13g2_inv_1", "x15 phase_ok up vddd vss sg13g2_inv_1"),
+])
+def test_pfd_without_sampler_refuses_a_sampler_on_the_detector(line, old):
+    with pytest.raises(BenchError):
+        pfd_without_sampler(PFD_CASE.replace(line, old))
+
+
+@pytest.mark.parametrize("text", [
+    "\n".join(line for line in PFD_CASE.split("\n") if not line.lower().startswith(("xs", "xcs"))),
+    PFD_CASE.replace(" phase_ok\n", "\n", 1),
+    PFD_CASE.replace(".subckt pfd ", ".subckt pump "),
+])
+def test_pfd_without_sampler_refuses_a_netlist_without_one(text):
+    with pytest.raises(BenchError):
+        pfd_without_sampler(text)

@@ -67,10 +67,51 @@ def with_parameters(text, values):
     return text
 
 
-def cell_lines(folder, tag, behavioural, extra=("ring_divider",), ring_terms=None, core=False):
-    """Includes for one deck. Stand-ins come first, because ngspice keeps the first definition of a subcircuit."""
+# The PFD's lock sampler behind its input gates: instances named xs and CS in design/pfd.sch
+SAMPLER = re.compile(r"(?i)^(xs|xcs)\d")
+SAMPLER_PORTS = {"vddd", "vss", "pfd_en", "phase_ok"}
+
+
+def pfd_without_sampler(text):
+    """The PFD's subcircuit with its lock sampler left out and phase_ok held low.
+
+    The settling run never reads phase_ok, and the sampler's devices would take a third of its CPU. The sampler's
+    input gates stay, so ref, fb, up and dn carry the product's loads. A left-out device may touch no port but the
+    supplies, pfd_en and phase_ok.
+    """
+    lines = text.strip().split("\n")
+    header = ports(text)
+    if not lines[0].lower().startswith(".subckt pfd ") or "phase_ok" not in header:
+        raise BenchError("the PFD's subcircuit has no phase_ok port")
+    kept, dropped = [], []
+    for line in lines:
+        (dropped if SAMPLER.match(line) else kept).append(line)
+    if not dropped:
+        raise BenchError("the PFD's netlist names no lock sampler device (xs or CS)")
+    for line in dropped:
+        touched = set(line.lower().split()[1:]) & set(header)
+        if touched - SAMPLER_PORTS:
+            raise BenchError(f"a lock sampler device touches {', '.join(sorted(touched - SAMPLER_PORTS))}: {line}")
+    head = 1
+    while head < len(kept) and kept[head].startswith("+"):
+        head += 1
+    if any(" phase_ok " in f" {line.lower()} " for line in kept[head:] if not line.startswith("*")):
+        raise BenchError("phase_ok is driven outside the lock sampler")
+    return "\n".join(kept[:-1] + ["rhold_phase_ok phase_ok vss 1meg", kept[-1]])
+
+
+def cell_lines(folder, tag, behavioural, extra=("ring_divider",), ring_terms=None, core=False, sampler=True):
+    """Includes for one deck. Stand-ins come first, because ngspice keeps the first definition of a subcircuit.
+
+    With sampler False and the PFD in transistors, the PFD runs without its lock sampler (pfd_without_sampler).
+    """
     known = subcircuits(BEHAVIOURAL.read_text())
     texts = []
+    if not sampler and "pfd" not in behavioural:
+        cells = netlists()
+        if "pfd" not in cells:
+            raise BenchError("no PFD netlist to leave the lock sampler out of")
+        texts.append(pfd_without_sampler(cells["pfd"]))
     for name in list(behavioural) + list(extra):
         if name not in known:
             raise BenchError(f"no behavioural stand-in for {name}")

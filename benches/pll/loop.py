@@ -24,12 +24,26 @@ FINAL_CYCLES = 10
 # Settling run timing from t = 0, where the deck's operating point holds the preset
 T_CLOSE = 2e-9
 FIRST_REFERENCE = 5e-9
-STEP_AFTER_CLOSE = 3.5e-6
-AFTER_STEP = 0.8e-6
+# The step comes after the 3 us limit and the ten cycles of the settled mean, so that a settle time
+# up to 3.1 us can be read. The step response falls to a fifth or less within five cycles at tt and ss, so 25
+# cycles hold all of it.
+STEP_AFTER_CLOSE = 3.3e-6
+AFTER_STEP = 0.5e-6
 
 # Transistor runs: ten reference cycles, the step on the sixth reference edge
 CYCLES = 10
 MOVED_EDGE = 5
+
+# Time steps, as points a ring period at N. The settling run's offset moves by 4 to 5 ps from 50 points
+# (33 ps at N = 12) to 33 points (50 ps), so it keeps 50. The transistor runs give no offset: at 33 points their
+# path skew stays within 0.1 ps, the power within 0.1% and the step difference within 8 ps of the run at 50
+# points (doc/attempts/ci_cpu.md).
+SETTLE_POINTS = 50
+TRANSISTOR_POINTS = 33
+
+
+def time_step(ratio, points):
+    return 1 / (points * ratio * F_REF)
 
 
 # MEASUREMENT
@@ -172,7 +186,7 @@ def cpu_now():
 def settling_run(corner, folder, behavioural, fitted, ratio, minutes):
     vdd = corner.vdd
     r1, r0 = RATIO_CODES[ratio]
-    tstep = 1 / (50 * ratio * F_REF)
+    tstep = time_step(ratio, SETTLE_POINTS)
     t_step = T_CLOSE + STEP_AFTER_CLOSE
     edges = FIRST_REFERENCE + T_REF * np.arange(int((t_step + AFTER_STEP) / T_REF) + 1)
     edges = np.where(edges > t_step, edges + STEP, edges)
@@ -182,7 +196,7 @@ def settling_run(corner, folder, behavioural, fitted, ratio, minutes):
     terms = ring_terms(fitted)
     ring = " ".join(f"{key}={value:.9g}" for key, value in terms.items())
     lines = deck_head(f"sylvan-tick settling run, N = {ratio}, band {fitted['band']}, behavioural ring and divider fitted",
-                      corner, folder, "settle", behavioural) + [
+                      corner, folder, "settle", behavioural, sampler=False) + [
         *supply_lines(vdd), *band_lines(vdd, fitted["band"]), f"vr1 r1 0 {vdd * r1}", f"vr0 r0 0 {vdd * r0}",
         "vpd pd 0 0", "vstartup startup_en 0 0",
         f"vpreset preset 0 {pwl([(0, 1), (T_CLOSE, 0)], vdd)}", f"vpfd_en pfd_en 0 {pwl([(0, 0), (T_CLOSE, 1)], vdd)}",
@@ -326,12 +340,13 @@ def ring_prestart(corner, folder, behavioural, fitted, ratio, vctrl, t_release, 
     """
     vdd = corner.vdd
     r1, r0 = RATIO_CODES[ratio]
+    tstep = time_step(ratio, TRANSISTOR_POINTS)
     lines = deck_head("ring and divider start", corner, folder, "prestart", behavioural, extra=(), ring_terms=ring_terms(fitted)) + [
         *supply_lines(vdd), *band_lines(vdd, fitted["band"]), f"vset vctrl 0 {vctrl}",
         f"vr1 r1 0 {vdd * r1}", f"vr0 r0 0 {vdd * r0}", f"vdiv_rst div_rst 0 {pwl([(0, 1), (t_release, 0)], vdd)}",
         *oscillator_lines(vdd, buffers=True), ring_start("", vdd, behavioural),
         "xdiv vddd vss ph0 div_rst r1 r0 fb tspc_divider", "xpfd_clock pfd_clock fb vddd vss sg13g2_inv_1",
-        ".option method=trap", f".tran 10p {length:.4g} 0 10p", ".save v(ph0) v(fb)",
+        ".option method=trap", f".tran {tstep:.4g} {length:.4g} 0 {tstep:.4g}", ".save v(ph0) v(fb)",
         ".control", "run", "set wr_singlescale", "set numdgt=15", "wrdata prestart.txt v(ph0) v(fb)", ".endc", ".end"]
     _, cpu = run_ngspice("\n".join(lines) + "\n", folder, "prestart", 10)
     waves = measure.read_wrdata(folder / "prestart.txt", ["v(ph0)", "v(fb)"], single_scale=True)
@@ -349,7 +364,7 @@ def ring_prestart(corner, folder, behavioural, fitted, ratio, vctrl, t_release, 
 def transistor_deck(corner, folder, behavioural, fitted, ratio, vctrl, reference, t_release, t_stop, name):
     vdd = corner.vdd
     r1, r0 = RATIO_CODES[ratio]
-    tstep = 1 / (50 * ratio * F_REF)
+    tstep = time_step(ratio, TRANSISTOR_POINTS)
     lines = deck_head(f"sylvan-tick transistor loop, N = {ratio}, band {fitted['band']}", corner, folder, name,
                       behavioural, extra=(), ring_terms=ring_terms(fitted), core=True) + [
         *supply_lines(vdd),

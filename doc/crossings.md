@@ -5,7 +5,10 @@ corners' ranges that the three CI corners do not reach: slow and cold (ss device
 supply (ff, 1.14 V, 105 °C), and passives against transistors (ss devices with bcs passives at 1.14 V and 105 °C, ff devices
 with wcs passives at 1.26 V and -40 °C). All figures are from the schematic. The run was made on the design with the vbn
 kick's base legs at 6 units; the design now has 7, and the crossings were not run again after that change. The figures
-below are taken with the second pump idle, and the vbn kick is not among them.
+below are taken with the second pump idle, and the vbn kick is not among them. The ref_buffer rows were also taken
+before the reference path gained its offset delay (`design/ref_buffer.sch`, 38 to 92 ps over ff, tt and ss), so they
+show the bare match to the divider; `benches/crossings.py` now reads the path skew against 18 to 112 ps, and was not
+run again.
 
 The limits in the table are the rows and budgets that each figure stands for in the specification and architecture.md.
 Every figure is met at every crossing, so no block needed a repair and no row was added.
