@@ -164,9 +164,11 @@ covering part is not built yet stand in ``signoff/pending`` under that part.
      - ph0 leads ref_clk by about 157 ps at the pins, which phase_error_ps at the PFD inputs never saw.
      - blocks the specification
      - A delay in the reference path matched to the divider's clock-to-output. phase_error_ps from the
-       ref_clk pin to ph0 at its buffer output.
+       ref_clk pin to ph0 at its buffer output. With the match alone the loop's own offset (fb 62 to 91 ps
+       ahead at the PFD) reached the pins whole, 98 ps at ss; an offset delay on q_copy (19 fF MIM) now
+       centres it.
      - ``loop`` bench: the path skew measured edge by edge in the transistor run is added to the
-       settling run's offset in phase_error_ps at tt, ss and ff.
+       settling run's offset in phase_error_ps at tt, ss and ff (1.4, 2.5 and 13.9 ps, commit a0d477f).
    * - R23
      - With reset state 101 the divider's first edge comes two ring cycles early at N = 12.
      - costs margin

@@ -7,8 +7,10 @@ sylvan-tick is a self-biased ring PLL for the PHY of a wide stacked-memory inter
                | sequencer, band search, lock / loss of lock, registers; therm[6:0], ratio, preset,  |
                | pfd_en, div_rst, startup_en  <-- phase_ok, fb                                       |
                +--------------------------------------------------------------------------------------+
- ref_clk -> ref_buffer (matched delay) --+
-                                         v
+ ref_clk -> ref_buffer (matched + offset delay) --+
+                                                  |
+                   +------------------------------+
+                   v
                    +-------------------------+ up/dn +-------------+
         fb ------->| pfd + lock sampler      |------>| charge_pump |--> vctrl --+ loop_filter (C1, preset)
         ^          +-------------------------+   |   +-------------+            |
@@ -23,7 +25,7 @@ sylvan-tick is a self-biased ring PLL for the PHY of a wide stacked-memory inter
 
 ## Results
 
-Every analog figure below is from the schematic: xschem leaf cells and SPICE levels with the kit's junction areas and wire loads estimated from a floorplan of the stage (cap_cpara). Nothing is from an extracted layout yet. A model row is computed by the phase-domain model (`model/`) from constants that the same blocks run measured at that corner; a loop row comes from the loop bench's two runs (a settling run with the ring and divider replaced by a behavioural stand-in fitted by the bench's own sweep, every other block on transistors, and ten-cycle runs of the whole transistor loop with and without a reference step). The blocks rows are from the blocks bench of the CI run on commit e22a7f1, on the replica bias of jitter attempt 3. The mismatch rows are from the same CI run. The loop rows are from the runs before that bias change (commit ccca739) and were not run again on it. The runs are `signoff sim signoff/sylvan_tick.toml BENCH --corner C`, one bench at one corner; the corners are tt (1.2 V, 27 °C), ss (1.14 V, 105 °C, wcs passives) and ff (1.26 V, -40 °C, bcs passives).
+Every analog figure below is from the schematic: xschem leaf cells and SPICE levels with the kit's junction areas and wire loads estimated from a floorplan of the stage (cap_cpara). Nothing is from an extracted layout yet. A model row is computed by the phase-domain model (`model/`) from constants that the same blocks run measured at that corner; a loop row comes from the loop bench's two runs (a settling run with the ring and divider replaced by a behavioural stand-in fitted by the bench's own sweep, every other block on transistors, and ten-cycle runs of the whole transistor loop with and without a reference step). The blocks rows are from the blocks bench of the CI run on commit e22a7f1, on the replica bias of jitter attempt 3. The mismatch rows are from the same CI run. The loop rows are from loop bench runs of commit a0d477f at tt, ss and ff, made outside CI with four benches side by side. The runs are `signoff sim signoff/sylvan_tick.toml BENCH --corner C`, one bench at one corner; the corners are tt (1.2 V, 27 °C), ss (1.14 V, 105 °C, wcs passives) and ff (1.26 V, -40 °C, bcs passives).
 
 | Row | Limit | tt | ss | ff | Run (view) |
 |---|---|---|---|---|---|
@@ -36,11 +38,11 @@ Every analog figure below is from the schematic: xschem leaf cells and SPICE lev
 | Peaking, N = 12 (peaking_n12) | at most 1.5 dB | 0.82 | 1.01 | 0.64 | blocks (model) |
 | Lock time from reset release, worst of N = 8, 10, 12 (lock_time) | at most 10 us | 6.26 | 5.70 | 6.28 | blocks (RTL in Icarus against the model) |
 | Integrated jitter at 600 MHz, 10 kHz to 25 MHz (jitter), an estimate from simulated sensitivities and device noise | at most 12 ps | | 11.26 | | blocks (model with ISF and .noise of the schematic) |
-| Settling time from CLOSE (lock_typical at tt, lock_corners) | at most 3 us | 2.18 | 2.32 | 2.32 | loop, settling run (schematic, fitted ring and divider) |
-| Static phase error, ref_clk pin to ph0 (phase_error) | at most 100 ps | 64.3 | 97.7 | 34.2 | loop, settling run offset plus the transistor runs' path skew (schematic) |
-| Power at 600 MHz, buffers loaded (power, tt only) | at most 14 mW | 13.2 | (10.0) | (18.2) | loop, transistor runs (schematic) |
-| Model against the loop's step response (model_agreement) | at most 20% | 2.5% | 1.4% | 1.2% | loop, both runs against the model |
-| Reference spur (stretch) | at most -40 dBc | -36.3 | -33.9 | -40.6 | loop, settling run (schematic, fitted ring) |
+| Settling time from CLOSE (lock_typical at tt, lock_corners) | at most 3 us | 2.22 | 2.36 | 2.32 | loop, settling run (schematic, fitted ring and divider) |
+| Static phase error, ref_clk pin to ph0 (phase_error) | at most 100 ps | 1.4 | 2.5 | 13.9 | loop, settling run offset plus the transistor runs' path skew (schematic) |
+| Power at 600 MHz, buffers loaded (power, tt only) | at most 14 mW | 13.5 | (10.2) | (18.7) | loop, transistor runs (schematic) |
+| Model against the loop's step response (model_agreement) | at most 20% | 2.3% | 1.0% | 4.2% | loop, both runs against the model |
+| Reference spur (stretch) | at most -40 dBc | -36.3 | -33.8 | -40.9 | loop, settling run (schematic, fitted ring) |
 | Lock-flag time against the co-simulated loop (lock_flag_timing) | at most 100 ns | not built | not built | not built | pending (behavioural model) |
 | Phase spacing (phase_spacing) | at most 15 ps | not built | not built | not built | pending (phases bench, layout) |
 
@@ -64,9 +66,9 @@ Own rows of the design review, on the same runs:
 
 The logic rows come from `signoff sim signoff/sylvan_tick.toml logic`, which runs the RTL in Icarus under cocotb with the phase-domain model (`model/core.py`) standing in for the analog core: 32 cases, 0 failures, 3 cases in which calibration must fail and says so, and 0 unknown output bits after reset (logic_failures, logic_cases, logic_calibration_failure and logic_reset, all met). The flow rows wait for the OpenROAD flow script.
 
-Two rows of the specification miss and stand in `signoff/pending` with their attempts in `doc/attempts/`: the bandwidth at N = 12 at ff (3.53 MHz against 3.125 MHz) and the peaking at N = 8 at ss (1.54 dB against 1.5 dB), because the vbn kick that damps the loop spreads over the corners. The jitter estimate at ss is met at 11.26 ps after the replica bias's low-noise first stage (attempts 2 and 3 in `doc/attempts/jitter.md`). The two mismatch rows miss at tt and wait for the phase buffer's rework. The reference spur, a stretch row, misses at tt and ss (-36.3 and -33.9 dBc against -40 dBc). The power row is specified at tt only; the figures at ss and ff are shown in brackets.
+Two rows of the specification miss and stand in `signoff/pending` with their attempts in `doc/attempts/`: the bandwidth at N = 12 at ff (3.53 MHz against 3.125 MHz) and the peaking at N = 8 at ss (1.54 dB against 1.5 dB), because the vbn kick that damps the loop spreads over the corners. The jitter estimate at ss is met at 11.26 ps after the replica bias's low-noise first stage (attempts 2 and 3 in `doc/attempts/jitter.md`). The two mismatch rows miss at tt and wait for the phase buffer's rework. The reference spur, a stretch row, misses at tt and ss (-36.3 and -33.8 dBc against -40 dBc). The static phase error is centred by an offset delay in the reference path (`design/ref_buffer.sch`): without it ph0 led ref_clk by 64, 98 and 34 ps at tt, ss and ff, because fb settles 62 to 91 ps ahead of the PFD's reference, mostly from how the PFD's outputs steer the main pump's switches at zero error (`doc/failures.md`). The power row is specified at tt only; the figures at ss and ff are shown in brackets.
 
-The whole transistor loop from reset release is out of CI (`make loop-full CORNER=ss`, 83 CPU-minutes at ss and 112 at ff); it locks at both corners (settled 2.28 and 2.38 us after CLOSE, 83.8 and 13.9 ps of static phase error at the pins), and its figures are in `doc/datasheet.md`. The blocks' shortest benches at the crossings of the corners' ranges (slow and cold, fast and hot at low supply, and passives against transistors) are in `doc/crossings.md`; every figure there is met.
+The whole transistor loop from reset release is out of CI (`make loop-full CORNER=ss`, 83 CPU-minutes at ss and 112 at ff); it locked at both corners (settled 2.28 and 2.38 us after CLOSE, 83.8 and 13.9 ps of static phase error at the pins) on the design before jitter attempt 3 and the reference path's offset delay, and was not run again since; its figures are in `doc/datasheet.md`. The blocks' shortest benches at the crossings of the corners' ranges (slow and cold, fast and hot at low supply, and passives against transistors) are in `doc/crossings.md`; every figure there is met.
 
 CPU time of each bench, from its own log (CPU-minutes):
 

@@ -7,7 +7,7 @@ Every figure below is from the schematic: xschem leaf cells and SPICE levels wit
 - Each delay cell has a base tail of 12 units and seven thermometer slices of 2, 4, 4, 6, 6, 8 and 8 units, switched by therm[6:0]; the replica, the vbp buffer, both pumps and the vbn kick carry the same slices, so every current follows the band.
 - The second pump kicks vbp (through the vbp buffer's output resistance) and vbn (through the vbn filter resistor R1, 1.1 kohm, steered against a dummy so that the bias amplifier's node sees no kick). The vbn kick carries most of the damping: with vctrl held the ring moves only 0.1 to 1.8 GHz/V on vbp but 1.7 to 3.6 GHz/V on vbn.
 - The bias amplifier has two stages and tracks vctrl within 10 mV to 0.89 V or more; a start-up injector runs until vbn is sensed high.
-- The divider resets to state 100 and the reference path carries a delay matched to the divider's clock-to-output (R22, R23).
+- The divider resets to state 100 and the reference path carries a delay matched to the divider's clock-to-output (R22, R23), plus an offset delay that centres the static phase error over the corners.
 - In the loop runs each serializer input is its equivalent of 31.2 fF of cap_cpara (four CLK pins at the kit's Liberty capacitance and 20 fF of wire).
 
 ## Oscillator and bias
@@ -89,20 +89,26 @@ Same runs.
 
 Runs: `signoff sim signoff/sylvan_tick.toml loop --corner C`. The settling run has the ring and divider replaced by a stand-in fitted by the bench's own sweep and every other block on transistors; it gives settle_us, the offset in phase_error_ps, the spur and the first model comparison. The ten-cycle transistor runs (whole loop on transistors, with and without a 500 ps reference step) give the path skew added to phase_error_ps, power_mw, count_errors, correction_sign and the second model comparison.
 
+Figures from loop bench runs of commit a0d477f at tt, ss and ff, outside CI, with four benches side by side (schematic).
+
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | Band for 600 MHz | 4 | 6 | 3 |
-| Settling time from CLOSE (us) | 2.18 | 2.32 | 2.32 |
-| Settled offset at the PFD inputs (ps) | -66.0 | -91.3 | -37.7 |
-| Path skew, ref_clk pin to ph0 against the PFD inputs (ps) | 1.7 | -6.4 | 3.5 |
-| Static phase error at the pins (ps) | 64.3 | 97.7 | 34.2 |
-| Power at 600 MHz, buffers loaded (mW) | 13.24 | 9.98 | 18.24 |
-| Model error, settling run (%) | 2.5 | 1.4 | 1.2 |
-| Model error, transistor runs (%) | 1.3 | 0.6 | 0.2 |
+| Settling time from CLOSE (us) | 2.22 | 2.36 | 2.32 |
+| Settled offset at the PFD inputs (ps) | -61.6 | -86.8 | -31.8 |
+| Path skew, ref_clk pin to ph0 against the PFD inputs, with the offset delay (ps) | 60.2 | 89.3 | 45.6 |
+| Static phase error at the pins (ps) | 1.4 | 2.5 | 13.9 |
+| Power at 600 MHz, buffers loaded (mW) | 13.54 | 10.15 | 18.66 |
+| Model error, settling run (%) | 0.8 | 1.0 | 1.1 |
+| Model error, transistor runs (%) | 2.3 | 0.6 | 4.2 |
 | Count errors | 0 | 0 | 0 |
 | Correction sign | 1 | 1 | 1 |
-| Reference spur (dBc, stretch row -40) | -36.3 | -33.9 | -40.6 |
-| CPU: fit / settling run / transistor runs (min) | 3.7 / 21.6 / 16.0 | 3.7 / 21.8 / 11.9 | 4.2 / 21.8 / 13.6 |
+| Reference spur (dBc, stretch row -40) | -36.3 | -33.8 | -40.9 |
+| CPU: fit / settling run / transistor runs (min) | 2.5 / 7.2 / 7.4 | 2.5 / 7.3 / 6.5 | 2.6 / 7.1 / 7.7 |
+
+The reference path carries an offset delay (a 19 fF MIM capacitor on q_copy in `design/ref_buffer.sch`, 58, 92 and
+38 ps at tt, ss and ff) that cancels the loop's static offset at the PFD inputs; without it the static phase error
+at the pins was 64, 98 and 34 ps.
 
 The power row is specified at tt only (14 mW); ss and ff are shown for reference.
 
@@ -120,10 +126,11 @@ Runs: `make loop-full CORNER=ss` and `CORNER=ff` (`benches/pll_bench.py loop-ful
 | Output frequency, locked | 600.003 MHz | 600.013 MHz |
 | CPU time | 82.9 min | 112.4 min |
 
-Both runs lock and settle within the 3 us of lock_corners, and their static phase errors lie within 100 ps. The
-loop bench's two-run figures at the same corners are settling 2.32 us at both and phase error 97.7 and 34.2 ps:
-the settling times agree within 0.06 us, and the two-run form reads the phase error 14 ps (ss) and 20 ps (ff)
-larger than the whole loop. Power is specified at tt only. Neither run failed.
+These runs were made on the design before jitter attempt 3 and before the reference path's offset delay, and were
+not run again. Both runs lock and settle within the 3 us of lock_corners, and their static phase errors lie within
+100 ps. The loop bench's two-run figures on that design were settling 2.32 us at both and phase error 97.7 and
+34.2 ps: the settling times agree within 0.06 us, and the two-run form read the phase error 14 ps (ss) and 20 ps
+(ff) larger than the whole loop. Power is specified at tt only. Neither run failed.
 
 ## Noise (model) at ss
 

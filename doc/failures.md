@@ -56,3 +56,5 @@ Each entry is a failure met while building the blocks and the first loop, with i
 - **ngspice notes inside an echoed line.** The bench scripts read ngspice's stdout and stderr through one pipe, and a gmin-stepping note on stderr can land inside an echoed line where stdout's buffer fills, as in the pump deck of a blocks run at ss (`unreadable line from ngspice: PUMP 7 10 0 1 ... -0.000288881Note: Starting dynamic gmin stepping`). Every op of that deck steps gmin, with the first cut too. Fixed in the ngspice runner, which now writes stderr to a file of its own and appends it to the log after the run.
 - **Bench CPU over the plan.** The blocks bench took 51 to 55 CPU-minutes a corner against the plan's 8, most of it in 40 ns ring transients that waited out the bias loop's ringing after the ring's start and in bisections of every band's end. The ring now starts on ideal copies of vbn and vbp and is switched onto the bias lines after one period, the ends are bracketed from a prediction, and the pump states share one DC sweep: 11 to 16 CPU-minutes a corner in CI (commit e22a7f1). Open: the plan's 8 minutes (pending `ci_cpu`).
 - **Settling run at a variable step.** A gear run of the settling deck with a loose truncation test and steps up to a fiftieth of a reference cycle, and the reference buffer replaced by its fitted delay and edge, took about 9 CPU-minutes against 22. In CI on the bias of jitter attempt 3 it stopped with "Timestep too small" inside a PFD flip-flop at tt, and at ss it moved the settled offset from -91.3 to -96.4 ps, which put phase_error at 102.8 ps against 100 ps. The settling run keeps the transistor reference buffer and the fixed 33 ps step, and the loop bench stays at 37 to 41 CPU-minutes a corner. Open (pending `ci_cpu`).
+- **Static phase error 98 ps at ss against 100.** The reference path matched the divider within 7 ps, so the loop's own offset reached the pins whole: fb settles 62 to 91 ps ahead of the PFD's reference (tt, ss). A test of the PFD and main pump alone, vctrl held at the lock voltage and no error at the inputs, leaves about -260 aC a cycle at tt, against -33 aC with ideal equal pulses in place of the PFD, so most of it comes from how the PFD's complementary outputs steer the pump's switches; at ff that test gives the opposite sign to the closed loop, so the cause is not fully traced. Fixed with an offset delay in the reference path, a 19 fF MIM capacitor on q_copy (58, 92 and 38 ps at tt, ss and ff): 1.4, 2.5 and 13.9 ps (loop runs of commit a0d477f). The pump's steering itself was not changed.
+- **Loop bench over its CPU line.** The settling run's lock sampler took a third of its CPU and never fed a figure; it now runs without it, and the transistor runs take 33 points a ring period (`doc/attempts/ci_cpu.md`): 16.3 to 17.4 CPU-minutes a corner in runs of their own (commit a0d477f) against 37 to 42.
