@@ -25,7 +25,7 @@ sylvan-tick is a self-biased ring PLL for the PHY of a wide stacked-memory inter
 
 ## Results
 
-Every analog figure below is from the schematic: xschem leaf cells and SPICE levels with the kit's junction areas and wire loads estimated from a floorplan of the stage (cap_cpara). Nothing is from an extracted layout yet. A model row is computed by the phase-domain model (`model/`) from constants that the same blocks run measured at that corner; a loop row comes from the loop bench's two runs (a settling run with the ring and divider replaced by a behavioural stand-in fitted by the bench's own sweep, every other block on transistors, and ten-cycle runs of the whole transistor loop with and without a reference step). The blocks rows are from the blocks bench of the CI run on commit e22a7f1, on the replica bias of jitter attempt 3. The mismatch rows are from the same CI run. The loop rows are from loop bench runs of commit a0d477f at tt, ss and ff, made outside CI with four benches side by side. The runs are `signoff sim signoff/sylvan_tick.toml BENCH --corner C`, one bench at one corner; the corners are tt (1.2 V, 27 °C), ss (1.14 V, 105 °C, wcs passives) and ff (1.26 V, -40 °C, bcs passives).
+Every analog figure below is from the schematic: xschem leaf cells and SPICE levels with the kit's junction areas and wire loads estimated from a floorplan of the stage (cap_cpara). Nothing is from an extracted layout yet. A model row is computed by the phase-domain model (`model/`) from constants that the same blocks run measured at that corner; a loop row comes from the loop bench's two runs (a settling run with the ring and divider replaced by a behavioural stand-in fitted by the bench's own sweep, every other block on transistors, and ten-cycle runs of the whole transistor loop with and without a reference step). The blocks rows are from the blocks bench of the CI run on commit 55c8688, on the replica bias of jitter attempt 3 (the CI run on e22a7f1 gave the same figures). The mismatch rows are from the same CI run. The loop rows are from loop bench runs of commit a0d477f at tt, ss and ff, made outside CI with four benches side by side. The runs are `signoff sim signoff/sylvan_tick.toml BENCH --corner C`, one bench at one corner; the corners are tt (1.2 V, 27 °C), ss (1.14 V, 105 °C, wcs passives) and ff (1.26 V, -40 °C, bcs passives).
 
 | Row | Limit | tt | ss | ff | Run (view) |
 |---|---|---|---|---|---|
@@ -61,8 +61,8 @@ Own rows of the design review, on the same runs:
 | pump_follows_band, main pump ratio to I_D over the bands | at most 10% | 3.9% | 3.8% | 3.5% | blocks (schematic) |
 | divider_power_up, miscounts from seeded states at 1.25 times range_high | at most 0 | 0 | 0 | 0 | blocks (schematic) |
 | pfd_disabled, UP and DN with pfd_en low | at most 60 mV | 0.4 | 0.3 | 0.3 | blocks (schematic) |
-| stage_sigma, 12 fixed-seed samples, band 4 | at most 1.5 ps | 2.83, missed | | | mismatch (schematic, CI on e22a7f1) |
-| buffer_sigma, 12 fixed-seed samples, band 4 | at most 2 ps | 4.80, missed | | | mismatch (schematic, CI on e22a7f1) |
+| stage_sigma, 12 fixed-seed samples, band 4 | at most 1.5 ps | 2.83, missed | | | mismatch (schematic, CI on 55c8688) |
+| buffer_sigma, 12 fixed-seed samples, band 4 | at most 2 ps | 4.80, missed | | | mismatch (schematic, CI on 55c8688) |
 
 The logic rows come from `signoff sim signoff/sylvan_tick.toml logic`, which runs the RTL in Icarus under cocotb with the phase-domain model (`model/core.py`) standing in for the analog core: 32 cases, 0 failures, 3 cases in which calibration must fail and says so, and 0 unknown output bits after reset (logic_failures, logic_cases, logic_calibration_failure and logic_reset, all met). The flow rows wait for the OpenROAD flow script.
 
@@ -70,16 +70,16 @@ Two rows of the specification miss and stand in `signoff/pending` with their att
 
 The whole transistor loop from reset release is out of CI (`make loop-full CORNER=ss`, 83 CPU-minutes at ss and 112 at ff); it locked at both corners (settled 2.28 and 2.38 us after CLOSE, 83.8 and 13.9 ps of static phase error at the pins) on the design before jitter attempt 3 and the reference path's offset delay, and was not run again since; its figures are in `doc/datasheet.md`. The blocks' shortest benches at the crossings of the corners' ranges (slow and cold, fast and hot at low supply, and passives against transistors) are in `doc/crossings.md`; every figure there is met.
 
-CPU time of each bench, from its own log (CPU-minutes):
+CPU time of each bench a corner, from its own log, in the whole `.ci/run` of commit 55c8688 (CPU-minutes):
 
-| Bench | tt | ss | ff | Budget a corner (architecture.md) |
+| Bench | tt | ss | ff | Line of the CPU table (architecture.md) |
 |---|---|---|---|---|
-| blocks, with the model, and the noise at ss (CI, e22a7f1) | 12.4 | 15.8 | 11.3 | 8 |
-| loop: fit, settling run, transistor runs | 41 (4, 22, 16) | 37 (4, 22, 12) | 40 (4, 22, 14) | 18 |
-| mismatch, 12 samples | 12 | | | |
-| logic | 0.3 | | | |
+| blocks, with the model, and the noise at ss | 7.4 | 9.0 | 6.7 | 8 a corner, 24 in all |
+| loop: fit, settling run, transistor runs | 18.3 (2.6, 8.2, 7.5) | 17.4 (2.5, 8.4, 6.5) | 18.7 (2.7, 8.2, 7.8) | 18 a corner, 54 in all |
+| mismatch, 12 samples | 6.9 | | | |
+| logic | 0.1 | | | |
 
-CI runs every bench above at every corner it needs, side by side. The last whole `.ci/run` on a clean clone with an empty HOME (commit e22a7f1) took 31 minutes on 8 cores and 140 CPU-minutes, with the blocks bench at 11 to 16 CPU-minutes a corner, and ended in SIGNOFF FAIL: that commit carried a loop bench whose settling run used a variable step and a fitted reference buffer, which stopped with "Timestep too small" at tt and read phase_error at ss as 102.8 ps (`doc/failures.md`). That loop bench was taken out again, so the loop bench is the one of the table above (37 to 41 CPU-minutes a corner against 18), and a whole `.ci/run` has not run on the commit that combines it with the faster blocks bench. The blocks and loop benches over their lines stand in `signoff/pending` as `ci_cpu`.
+That `.ci/run`, on a clean clone with an empty HOME, took 15 minutes 36 seconds on 8 cores and 86 CPU-minutes (5136 s of user and system time), exited 0 and ended in SIGNOFF OPEN: 27 of the 39 spec items passed, the lock and the fault passed, and every failed item stands in `signoff/pending`. The blocks bench takes 23.1 CPU-minutes over its three corners against 24, with ss at 9.0 against 8 a corner because the noise run is made there. The loop bench takes 54.4 against 54, with tt and ff at 18.3 and 18.7 against 18 a corner. Both stand in `signoff/pending` as `ci_cpu`. How the loop bench came down from 37 to 42 CPU-minutes a corner is in `doc/attempts/ci_cpu.md`.
 
 ![Tuning curves](doc/tuning.png)
 

@@ -1,6 +1,6 @@
 # sylvan-tick datasheet
 
-Every figure below is from the schematic: xschem leaf cells and SPICE levels with the kit's junction areas and wire loads estimated from a floorplan of the stage (cap_cpara). Nothing is from an extracted layout yet. Model figures are computed by the phase-domain model (`model/`) from constants measured in the same run. Corners: tt (1.2 V, 27 °C, typ passives), ss (1.14 V, 105 °C, wcs), ff (1.26 V, -40 °C, bcs). The pin list, the start-up timing diagram, the mode table and the area come with the top level and the layout (`signoff/pending`: datasheet). The range, reach, hold, start-up and noise figures are from the blocks bench of CI on commit e22a7f1, on the replica bias of jitter attempt 3 (a 48/1 um input pair and a 9.1 pF dominant pole). The other figures (band presets, loop constants, loop bench, whole loop) are from runs on the bias before that change and were not made again.
+Every figure below is from the schematic: xschem leaf cells and SPICE levels with the kit's junction areas and wire loads estimated from a floorplan of the stage (cap_cpara). Nothing is from an extracted layout yet. Model figures are computed by the phase-domain model (`model/`) from constants measured in the same run. Corners: tt (1.2 V, 27 °C, typ passives), ss (1.14 V, 105 °C, wcs), ff (1.26 V, -40 °C, bcs). The pin list, the start-up timing diagram, the mode table and the area come with the top level and the layout (`signoff/pending`: datasheet). The range, reach, hold, start-up and noise figures are from the blocks bench of CI on commit e22a7f1, on the replica bias of jitter attempt 3 (a 48/1 um input pair and a 9.1 pF dominant pole); CI on commit 55c8688 gave the same figures. The loop bench's figures are from runs of commit a0d477f, with the reference path's offset delay. The band presets, the loop constants and the whole loop (make loop-full) are from runs on the bias before jitter attempt 3 and were not made again.
 
 ## Design notes
 
@@ -89,7 +89,7 @@ Same runs.
 
 Runs: `signoff sim signoff/sylvan_tick.toml loop --corner C`. The settling run has the ring and divider replaced by a stand-in fitted by the bench's own sweep and every other block on transistors; it gives settle_us, the offset in phase_error_ps, the spur and the first model comparison. The ten-cycle transistor runs (whole loop on transistors, with and without a 500 ps reference step) give the path skew added to phase_error_ps, power_mw, count_errors, correction_sign and the second model comparison.
 
-Figures from loop bench runs of commit a0d477f at tt, ss and ff, outside CI, with four benches side by side (schematic).
+Figures from loop bench runs of commit a0d477f at tt, ss and ff (schematic). The whole `.ci/run` of commit 55c8688, whose design is the same, printed the same figures.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -104,7 +104,7 @@ Figures from loop bench runs of commit a0d477f at tt, ss and ff, outside CI, wit
 | Count errors | 0 | 0 | 0 |
 | Correction sign | 1 | 1 | 1 |
 | Reference spur (dBc, stretch row -40) | -36.3 | -33.8 | -40.9 |
-| CPU: fit / settling run / transistor runs (min) | 2.5 / 7.2 / 7.4 | 2.5 / 7.3 / 6.5 | 2.6 / 7.1 / 7.7 |
+| CPU in CI (commit 55c8688): fit / settling run / transistor runs (min) | 2.6 / 8.2 / 7.5 | 2.5 / 8.4 / 6.5 | 2.7 / 8.2 / 7.8 |
 
 The reference path carries an offset delay (a 19 fF MIM capacitor on q_copy in `design/ref_buffer.sch`, 58, 92 and
 38 ps at tt, ss and ff) that cancels the loop's static offset at the PFD inputs; without it the static phase error
