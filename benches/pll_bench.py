@@ -11,9 +11,11 @@ from pll.common import KNOWN_CORNERS, RATIO_CODES, BenchError, log  # noqa: E402
 from pll.loop import loop  # noqa: E402
 from pll.loop_full import loop_full  # noqa: E402
 from pll.mismatch import mismatch  # noqa: E402
+from pll.phases import phases  # noqa: E402
 from pll.pump import pump_ratio  # noqa: E402
 
-BENCHES = {"blocks": blocks, "loop": loop, "loop-full": loop_full, "mismatch": mismatch, "pump-ratio": pump_ratio}
+BENCHES = {"blocks": blocks, "loop": loop, "loop-full": loop_full, "mismatch": mismatch, "phases": phases,
+           "pump-ratio": pump_ratio}
 
 
 def main():
