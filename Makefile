@@ -6,7 +6,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard design/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist loop loop-full blocks logic crossings tuning pump-ratio plots test signoff clean
+.PHONY: all netlist layout layout-png loop loop-full blocks logic crossings tuning pump-ratio plots test signoff clean
 
 CORNER ?= tt
 
@@ -22,6 +22,30 @@ build/netlist/%.spice: design/%.sch
 	  --tcl 'set undo_type memory' -o $(CURDIR)/build/netlist/$* $(CURDIR)/$< >xschem.log 2>&1
 	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' \
 	  build/netlist/$*/$*.spice > $@
+
+# LAYOUT
+# Magic draws each cell from its script in batch and writes the GDS into the working folder.
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/delay_cell.tcl layout/replica_bias.tcl))
+
+layout: $(LAYOUTS) $(LAYOUTS:.gds=.spice)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null >$*.log 2>&1
+	@test -s $@ || { tail -20 build/layout/$*.log; exit 1; }
+
+# LVS reference of a drawn cell: its schematic netlist without the estimated wire loads
+# (cap_cpara), which the drawn wires replace
+build/layout/%.spice: build/netlist/%.spice
+	@mkdir -p build/layout
+	sed '/ cparasitic /d' $< > $@
+
+# Picture of the drawn delay cell, committed in doc/ (KLayout's Python module)
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+layout-png: build/layout/delay_cell.gds
+	$(KLAYOUT_PYTHON) layout/plot.py $< -o doc/delay_cell.png
 
 # BENCHES AND TESTS
 loop: netlist

@@ -1,0 +1,344 @@
+drc off
+cellname create delay_cell
+load delay_cell
+
+# HELPERS
+proc snap {v} {return [format %.3f [expr {round($v / 0.005) * 0.005}]]}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [snap [expr {min($x1, $x2)}]]um [snap [expr {min($y1, $y2)}]]um \
+        [snap [expr {max($x1, $x2)}]]um [snap [expr {max($y1, $y2)}]]um
+    paint $layer
+}
+
+# one 0.2 um cut with its own landing
+proc via {type x y} {
+    rect $type [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+# stacked vias from metal1 up to metal4, with pads above the minimum area
+proc stack {x y} {
+    via via1 $x $y
+    via via2 $x $y
+    via via3 $x $y
+    rect m2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+}
+
+proc pin {name layer x1 y1 x2 y2} {
+    box values [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
+    label $name c $layer
+    port make
+}
+
+# Place a kit device centred at (x, y) and return its contact and finger centres.
+proc device {model w l nf x y topc botc conn} {
+    global made
+    set key "$model $w $l $nf $topc $botc $conn"
+    if {![info exists made($key)]} {
+        set made($key) [magic::gencell_makecell sg13g2::$model w $w l $l nf $nf m 1 \
+            topc $topc botc $botc conn_gates $conn viagate 0 guard 0 doports 0]
+    }
+    load delay_cell
+    box values 0 0 0 0
+    # the generator centres the device's bounding box, so a gate contacted on one side
+    # only moves the diffusion 0.095 um away from that side
+    set shift [expr {$topc == $botc ? 0 : ($topc ? 0.095 : -0.095)}]
+    getcell $made($key) child 0 0 parent ${x}um [snap [expr {$y + $shift}]]um
+    set pitch [expr {$l + 0.38}]
+    set contacts {}
+    set fingers {}
+    for {set i 0} {$i <= $nf} {incr i} {lappend contacts [snap [expr {$x + ($i - $nf / 2.0) * $pitch}]]}
+    for {set i 0} {$i < $nf} {incr i} {lappend fingers [snap [expr {$x + ($i - ($nf - 1) / 2.0) * $pitch}]]}
+    return [list $contacts $fingers]
+}
+
+proc width {l nf} {return [expr {$nf * ($l + 0.38) + 0.3}]}
+
+# Gate pads of split-gate devices: each pad grows away from the channel to the metal1
+# minimum area, and a pad joins its bus 0.25 um further out.
+proc pads {fingers y w side} {
+    foreach x $fingers {
+        rect m1 [expr {$x - 0.13}] [expr {$y + $side * ($w / 2 + 0.14)}] [expr {$x + 0.13}] [expr {$y + $side * ($w / 2 + 0.49)}]
+    }
+}
+
+proc jog {x y w side} {
+    rect m1 [expr {$x - 0.13}] [expr {$y + $side * ($w / 2 + 0.14)}] [expr {$x + 0.13}] [expr {$y + $side * ($w / 2 + 0.74)}]
+}
+
+proc bus_y {y w side} {return [expr {$y + $side * ($w / 2 + 0.89)}]}
+
+proc bus {x1 x2 y w side} {
+    set c [bus_y $y $w $side]
+    rect m1 $x1 [expr {$c - 0.15}] $x2 [expr {$c + 0.15}]
+}
+
+# Bus over the pads of a device whose gates the generator already joins
+proc gate_bus {x1 x2 y w side} {
+    rect m1 $x1 [expr {$y + $side * ($w / 2 + 0.14)}] $x2 [expr {$y + $side * ($w / 2 + 0.44)}]
+}
+
+# contact stripe on to a metal3 track
+proc tap3 {x yt} {via via2 $x $yt}
+
+# contact stripe carried out on metal2 to a metal1 line at yt
+proc reach {x y w yt} {
+    set side [expr {$yt > $y ? 1 : -1}]
+    rect m2 [expr {$x - 0.1}] [expr {$y + $side * ($w / 2 - 0.2)}] [expr {$x + 0.1}] [expr {$yt + $side * 0.145}]
+    via via1 $x $yt
+}
+
+proc track {x1 x2 y} {rect m3 $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]}
+
+# Dummy with drain, source and gate joined on metal1, reaching out to the line at yt
+proc dummy {model w l x y side yt} {
+    set topc [expr {$side > 0}]
+    set botc [expr {$side < 0}]
+    lassign [device $model $w $l 1 $x $y $topc $botc 0] contacts fingers
+    set far [expr {$yt == "" ? $y + $side * ($w / 2 + 0.3) : $yt}]
+    rect m1 [expr {[lindex $contacts 0] - 0.15}] [expr {$y + $side * ($w / 2 - 0.3)}] \
+        [expr {[lindex $contacts 1] + 0.15}] $far
+    return $contacts
+}
+
+# FLOORPLAN
+# Rows, by the centre of their diffusion: outp loads (P1) and outn loads (P2) mirrored about
+# the vbp bus, tail legs and nmos switches below (N), the input pair at the left end.
+set wl 3.9
+set ws 4.0
+set wp 10.0
+set y1 0.0
+set y2 -5.68
+set yn -12.0
+set gap 0.45
+
+set t_outp [expr {$y1 - 1.2}]
+set t_vp [expr {$y1 + 1.2}]
+set t_outn [expr {$y2 + 1.2}]
+set t_vn [expr {$y2 - 1.2}]
+set t_tail [expr {$yn + 1.2}]
+set t_ts [expr {$yn - 1.2}]
+set yc_pair [expr {($t_outp + $t_outn) / 2}]
+set t_pair_tail -6.9
+
+set r_vdd1 [expr {$y1 + $wl / 2 + 1.41}]
+set r_vdd2 [expr {$y2 - $wl / 2 - 1.41}]
+set r_vss [expr {$yn - $ws / 2 - 0.81}]
+set y_vbp [bus_y $y1 $wl -1]
+set y_vbn [expr {$yn + $ws / 2 + 0.29}]
+
+set units {12 2 4 4 6 6 8 8}
+set switches {0 1 2 2 3 3 4 4}
+
+set x_well 8.8
+set x_prow 9.5
+
+# INPUT PAIR
+# XM1 (inp, outn) takes fingers 0 3 4 7 8 and XM2 (inn, outp) fingers 1 2 5 6 9, so the
+# drains alternate outn, outp, outn, ... with the tail between them.
+set x [expr {0.6 + [width 0.13 1] / 2}]
+set dummies [dummy sg13_lv_nmos $wp 0.13 $x $yc_pair 1 ""]
+foreach c $dummies {tap3 $c $t_pair_tail}
+set x0_pair [expr {$x - [width 0.13 1] / 2}]
+
+set x [expr {$x + [width 0.13 1] / 2 + 0.3 + [width 0.13 10] / 2}]
+lassign [device sg13_lv_nmos $wp 0.13 10 $x $yc_pair 1 1 0] contacts fingers
+set x_tail_link [lindex $contacts 5]
+pads $fingers $yc_pair $wp 1
+pads $fingers $yc_pair $wp -1
+foreach i {0 3 4 7 8} {jog [lindex $fingers $i] $yc_pair $wp 1}
+foreach i {1 2 5 6 9} {jog [lindex $fingers $i] $yc_pair $wp -1}
+bus 0.15 [expr {[lindex $fingers 8] + 0.13}] $yc_pair $wp 1
+bus 0.15 [expr {[lindex $fingers 9] + 0.13}] $yc_pair $wp -1
+foreach i {0 4 8} {tap3 [lindex $contacts $i] $t_outn}
+foreach i {2 6 10} {tap3 [lindex $contacts $i] $t_outp}
+foreach i {1 3 5 7 9} {tap3 [lindex $contacts $i] $t_pair_tail}
+set x_outp0 [expr {[lindex $contacts 2] - 0.15}]
+set x_outn0 [expr {[lindex $contacts 0] - 0.15}]
+
+set x [expr {$x + [width 0.13 10] / 2 + 0.3 + [width 0.13 1] / 2}]
+set dummies [dummy sg13_lv_nmos $wp 0.13 $x $yc_pair 1 ""]
+foreach c $dummies {tap3 $c $t_pair_tail}
+track [expr {$x0_pair + 0.05}] [expr {[lindex $dummies 1] + 0.15}] $t_pair_tail
+
+# inputs enter at the left edge on the height of the outputs, so that stages abut
+set y_inp [bus_y $yc_pair $wp 1]
+set y_inn [bus_y $yc_pair $wp -1]
+stack 0.35 $y_inp
+stack 0.35 $y_inn
+rect m4 0.2 [expr {$t_outp - 0.15}] 0.5 [expr {$y_inp + 0.15}]
+rect m4 0.2 [expr {$y_inn - 0.15}] 0.5 [expr {$t_outn + 0.15}]
+via via3 0.35 $t_outp
+via via3 0.35 $t_outn
+rect m3 0 [expr {$t_outp - 0.2}] 0.6 [expr {$t_outp + 0.2}]
+rect m3 0 [expr {$t_outn - 0.2}] 0.6 [expr {$t_outn + 0.2}]
+
+# LOAD ROWS
+# Each group puts its diode and vbp loads on alternate fingers, drains shared between a
+# diode finger and a vbp finger, and its two pmos switches beside them. P2 mirrors P1.
+proc load_row {y side t_out t_src r_vdd x} {
+    global wl ws gap units switches y_vbp
+    set xs {}
+    lappend xs [expr {$x + [width 0.3 1] / 2}]
+    dummy sg13_lv_pmos $wl 0.3 [lindex $xs 0] $y $side $r_vdd
+    set x [expr {$x + [width 0.3 1] + $gap}]
+    set links {}
+    foreach m $units n $switches {
+        # loads
+        set xc [expr {$x + [width 0.3 $m] / 2}]
+        lassign [device sg13_lv_pmos $wl 0.3 $m $xc $y 1 1 0] contacts fingers
+        pads $fingers $y $wl 1
+        pads $fingers $y $wl -1
+        set i 0
+        foreach f $fingers {
+            if {$i % 2 == 0} {jog $f $y $wl $side} else {jog $f $y $wl [expr {-$side}]}
+            incr i
+        }
+        bus [expr {[lindex $fingers 0] - 0.13}] [expr {[lindex $fingers end] + 0.13}] $y $wl $side
+        set i 0
+        foreach c $contacts {
+            if {$i % 2 == 1} {
+                tap3 $c $t_out
+                reach $c $y $wl [bus_y $y $wl $side]
+            } elseif {$n == 0} {
+                reach $c $y $wl $r_vdd
+            } else {
+                tap3 $c $t_src
+            }
+            incr i
+        }
+        set x0 [expr {[lindex $contacts 0] - 0.15}]
+        set x [expr {$x + [width 0.3 $m] + $gap}]
+        if {$n == 0} continue
+
+        # switches, sources to vdda
+        set xc [expr {$x + [width 0.13 $n] / 2}]
+        lassign [device sg13_lv_pmos $ws 0.13 $n $xc $y 1 1 1] contacts fingers
+        set i 0
+        foreach c $contacts {
+            if {$i % 2 == 0} {reach $c $y $ws $r_vdd} else {tap3 $c $t_src}
+            incr i
+        }
+        track $x0 [expr {[lindex $contacts end] + 0.15}] $t_src
+        set x1 [expr {[lindex $fingers 0] - 0.13}]
+        set x2 [expr {[lindex $fingers end] + 0.13}]
+        gate_bus $x1 $x2 $y $ws $side
+        set xl [expr {[lindex $contacts end] + 0.45}]
+        gate_bus $x1 [expr {$xl + 0.15}] $y $ws [expr {-$side}]
+        via via1 $xl [expr {$y - $side * ($ws / 2 + 0.29)}]
+        lappend links [list $xl $x1 $x2]
+        set x [expr {$x + [width 0.13 $n] + $gap}]
+    }
+    set xd [expr {$x + [width 0.3 1] / 2}]
+    dummy sg13_lv_pmos $wl 0.3 $xd $y $side $r_vdd
+    return [list $links [expr {$xd + [width 0.3 1] / 2}]]
+}
+
+lassign [load_row $y1 1 $t_outp $t_vp $r_vdd1 $x_prow] links x_end
+load_row $y2 -1 $t_outn $t_vn $r_vdd2 $x_prow
+set cell_w [snap [expr {$x_end + 0.9}]]
+
+# band switches of P1 and P2 share their gate, labelled on P1's outer bus
+set k 0
+foreach link $links {
+    lassign $link xl x1 x2
+    rect m2 [expr {$xl - 0.1}] [expr {$y1 - $ws / 2 - 0.145}] [expr {$xl + 0.1}] [expr {$y2 + $ws / 2 + 0.145}]
+    via via1 $xl [expr {$y2 + $ws / 2 + 0.29}]
+    pin t${k}n m1 $x1 [expr {$y1 + $ws / 2 + 0.14}] $x2 [expr {$y1 + $ws / 2 + 0.44}]
+    incr k
+}
+
+# vbp bus between the load rows
+rect m1 $x_well [expr {$y_vbp - 0.15}] $cell_w [expr {$y_vbp + 0.15}]
+pin vbp m1 $x_well [expr {$y_vbp - 0.15}] [expr {$x_well + 0.3}] [expr {$y_vbp + 0.15}]
+
+# output trunks over the load rows, alike on both sides
+track $x_outp0 $cell_w $t_outp
+track $x_outn0 $cell_w $t_outn
+pin outp m3 [expr {$cell_w - 0.3}] [expr {$t_outp - 0.15}] $cell_w [expr {$t_outp + 0.15}]
+pin outn m3 [expr {$cell_w - 0.3}] [expr {$t_outn - 0.15}] $cell_w [expr {$t_outn + 0.15}]
+pin inp m3 0 [expr {$t_outp - 0.15}] 0.3 [expr {$t_outp + 0.15}]
+pin inn m3 0 [expr {$t_outn - 0.15}] 0.3 [expr {$t_outn + 0.15}]
+
+# N WELL AND ITS TAPS
+rect nwell $x_well [expr {$r_vdd2 - 0.55}] $cell_w [expr {$r_vdd1 + 0.55}]
+foreach r [list $r_vdd1 $r_vdd2] {
+    rect nsd [expr {$x_well + 0.3}] [expr {$r - 0.15}] [expr {$cell_w - 0.3}] [expr {$r + 0.15}]
+    rect nsc [expr {$x_well + 0.37}] [expr {$r - 0.08}] [expr {$cell_w - 0.37}] [expr {$r + 0.08}]
+    rect m1 [expr {$x_well + 0.05}] [expr {$r - 0.15}] $cell_w [expr {$r + 0.15}]
+}
+foreach xv [list [expr {$x_well + 0.2}] [expr {$cell_w - 0.45}]] {
+    rect m2 [expr {$xv - 0.1}] [expr {$r_vdd2 - 0.145}] [expr {$xv + 0.1}] [expr {$r_vdd1 + 0.145}]
+    via via1 $xv $r_vdd1
+    via via1 $xv $r_vdd2
+}
+pin vdda m1 [expr {$x_well + 0.05}] [expr {$r_vdd1 - 0.15}] [expr {$x_well + 0.35}] [expr {$r_vdd1 + 0.15}]
+
+# TAIL ROW
+# Tail legs of 4/0.5 um (two tail units a finger) with gates on the vbn bus above, each
+# slice's nmos switch beside its leg with the gate below.
+set x 0.6
+set xd [expr {$x + [width 0.5 1] / 2}]
+dummy sg13_lv_nmos $ws 0.5 $xd $yn -1 $r_vss
+set x [expr {$x + [width 0.5 1] + $gap}]
+set x_tail0 ""
+set k 0
+foreach m $units n $switches {
+    set nf [expr {$m / 2}]
+    set xc [expr {$x + [width 0.5 $nf] / 2}]
+    lassign [device sg13_lv_nmos $ws 0.5 $nf $xc $yn 1 0 1] contacts fingers
+    if {$x_tail0 == ""} {set x_tail0 [expr {[lindex $contacts 0] - 0.15}]}
+    set i 0
+    foreach c $contacts {
+        if {$i % 2 == 1} {tap3 $c $t_tail} elseif {$n == 0} {reach $c $yn $ws $r_vss} else {tap3 $c $t_ts}
+        incr i
+    }
+    set x_tail1 [expr {[lindex $contacts end] + 0.15}]
+    set x0 [expr {[lindex $contacts 0] - 0.15}]
+    set x [expr {$x + [width 0.5 $nf] + $gap}]
+    if {$n == 0} continue
+
+    set xc [expr {$x + [width 0.13 $n] / 2}]
+    lassign [device sg13_lv_nmos $ws 0.13 $n $xc $yn 0 1 1] contacts fingers
+    set i 0
+    foreach c $contacts {
+        if {$i % 2 == 0} {reach $c $yn $ws $r_vss} else {tap3 $c $t_ts}
+        incr i
+    }
+    track $x0 [expr {[lindex $contacts end] + 0.15}] $t_ts
+    set x1 [expr {[lindex $fingers 0] - 0.13}]
+    set x2 [expr {[lindex $fingers end] + 0.13}]
+    gate_bus $x1 $x2 $yn $ws -1
+    pin t$k m1 $x1 [expr {$yn - $ws / 2 - 0.44}] $x2 [expr {$yn - $ws / 2 - 0.14}]
+    incr k
+    set x [expr {$x + [width 0.13 $n] + $gap}]
+}
+set xd [expr {$x + [width 0.5 1] / 2}]
+dummy sg13_lv_nmos $ws 0.5 $xd $yn -1 $r_vss
+
+# tail trunk, joined to the pair's sources
+track [expr {min($x_tail0, $x_tail_link - 0.2)}] $x_tail1 $t_tail
+rect m4 [expr {$x_tail_link - 0.15}] [expr {$t_tail - 0.15}] [expr {$x_tail_link + 0.15}] [expr {$t_pair_tail + 0.15}]
+via via3 $x_tail_link $t_tail
+via via3 $x_tail_link $t_pair_tail
+
+# vbn bus over the tail legs
+rect m1 0.15 [expr {$y_vbn - 0.15}] $cell_w [expr {$y_vbn + 0.15}]
+pin vbn m1 0.15 [expr {$y_vbn - 0.15}] 0.45 [expr {$y_vbn + 0.15}]
+
+# SUBSTRATE TAPS
+rect psd 0.3 [expr {$r_vss - 0.15}] [expr {$cell_w - 0.3}] [expr {$r_vss + 0.15}]
+rect psc 0.37 [expr {$r_vss - 0.08}] [expr {$cell_w - 0.37}] [expr {$r_vss + 0.08}]
+rect m1 0 [expr {$r_vss - 0.15}] $cell_w [expr {$r_vss + 0.15}]
+pin vss m1 0 [expr {$r_vss - 0.15}] 0.3 [expr {$r_vss + 0.15}]
+
+# OUTPUT
+select top cell
+puts "delay_cell: [box width] x [box height] um"
+drc on
+drc check
+drc catchup
+drc count total
+gds write delay_cell.gds
+quit -noprompt
