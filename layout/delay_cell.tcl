@@ -32,12 +32,12 @@ proc pin {name layer x1 y1 x2 y2} {
 }
 
 # Place a kit device centred at (x, y) and return its contact and finger centres.
-proc device {model w l nf x y topc botc conn} {
+proc device {model w l nf x y topc botc conn {cover 100}} {
     global made
-    set key "$model $w $l $nf $topc $botc $conn"
+    set key "$model $w $l $nf $topc $botc $conn $cover"
     if {![info exists made($key)]} {
-        set made($key) [magic::gencell_makecell sg13g2::$model w $w l $l nf $nf m 1 \
-            topc $topc botc $botc conn_gates $conn viagate 0 guard 0 doports 0]
+        set made($key) [magic::gencell_makecell sg13g2::$model w $w l $l nf $nf m 1 diffcov $cover \
+            topc $topc botc $botc conn_gates $conn viagate 0 viasrc 0 viadrn 0 guard 0 doports 0]
     }
     load delay_cell
     box values 0 0 0 0
@@ -53,6 +53,9 @@ proc device {model w l nf x y topc botc conn} {
     return [list $contacts $fingers]
 }
 
+# half the height of a contact stripe's metal1
+proc reach_of {w cover} {return [expr {($w - 0.14) * $cover / 200.0}]}
+
 proc width {l nf} {return [expr {$nf * ($l + 0.38) + 0.3}]}
 
 # Gate pads of split-gate devices: each pad grows away from the channel to the metal1
@@ -67,6 +70,14 @@ proc jog {x y w side} {
     rect m1 [expr {$x - 0.13}] [expr {$y + $side * ($w / 2 + 0.14)}] [expr {$x + 0.13}] [expr {$y + $side * ($w / 2 + 0.74)}]
 }
 
+# Diode load: the gate's outer pad joins the drain contact on its right, past the end of the
+# source contact on its left.
+proc diode {xf y w side cover} {
+    set xd [expr {$xf + 0.34}]
+    rect m1 [expr {$xd - 0.15}] [expr {$y + $side * ([reach_of $w $cover] - 0.2)}] [expr {$xd + 0.03}] [expr {$y + $side * ($w / 2 + 0.3)}]
+    rect m1 [expr {$xf - 0.13}] [expr {$y + $side * ($w / 2 + 0.14)}] [expr {$xd + 0.03}] [expr {$y + $side * ($w / 2 + 0.3)}]
+}
+
 proc bus_y {y w side} {return [expr {$y + $side * ($w / 2 + 0.89)}]}
 
 proc bus {x1 x2 y w side} {
@@ -79,13 +90,20 @@ proc gate_bus {x1 x2 y w side} {
     rect m1 $x1 [expr {$y + $side * ($w / 2 + 0.14)}] $x2 [expr {$y + $side * ($w / 2 + 0.44)}]
 }
 
-# contact stripe on to a metal3 track
-proc tap3 {x yt} {via via2 $x $yt}
+# Contacts carry metal2 only where they meet a track or a line, which keeps the drains'
+# metal2 away from their neighbours.
+proc tap3 {x yt} {
+    via via1 $x $yt
+    via via2 $x $yt
+    rect m2 [expr {$x - 0.1}] [expr {$yt - 0.375}] [expr {$x + 0.1}] [expr {$yt + 0.375}]
+}
 
-# contact stripe carried out on metal2 to a metal1 line at yt
-proc reach {x y w yt} {
+# contact carried out on metal2 from its far end to a metal1 line at yt
+proc reach {x y w yt {cover 100}} {
     set side [expr {$yt > $y ? 1 : -1}]
-    rect m2 [expr {$x - 0.1}] [expr {$y + $side * ($w / 2 - 0.2)}] [expr {$x + 0.1}] [expr {$yt + $side * 0.145}]
+    set yf [expr {$y + $side * ([reach_of $w $cover] - 0.2)}]
+    via via1 $x $yf
+    rect m2 [expr {$x - 0.1}] [expr {$yf - $side * 0.145}] [expr {$x + 0.1}] [expr {$yt + $side * 0.145}]
     via via1 $x $yt
 }
 
@@ -110,20 +128,23 @@ set ws 4.0
 set wp 10.0
 set y1 0.0
 set y2 -5.68
-set yn -12.0
 set gap 0.45
+set lcover 50
+set t_load [expr {min(1.2, [reach_of $wl $lcover] - 0.25)}]
 
-set t_outp [expr {$y1 - 1.2}]
-set t_vp [expr {$y1 + 1.2}]
-set t_outn [expr {$y2 + 1.2}]
-set t_vn [expr {$y2 - 1.2}]
+set t_outp [expr {$y1 + $t_load}]
+set t_vp [expr {$y1 - $t_load}]
+set t_outn [expr {$y2 - $t_load}]
+set t_vn [expr {$y2 + $t_load}]
+set yc_pair [expr {($t_outp + $t_outn) / 2}]
+set t_pair_tail [expr {$t_outn - 0.62}]
+set r_vdd1 [expr {$y1 + $wl / 2 + 0.86}]
+set r_vdd2 [expr {$y2 - $wl / 2 - 0.86}]
+
+# tail row as high as the well's taps and the input pair's gate bus allow
+set yn [expr {min($r_vdd2 - 2.85, [bus_y $yc_pair $wp -1] - 2.81)}]
 set t_tail [expr {$yn + 1.2}]
 set t_ts [expr {$yn - 1.2}]
-set yc_pair [expr {($t_outp + $t_outn) / 2}]
-set t_pair_tail -6.9
-
-set r_vdd1 [expr {$y1 + $wl / 2 + 1.41}]
-set r_vdd2 [expr {$y2 - $wl / 2 - 1.41}]
 set r_vss [expr {$yn - $ws / 2 - 0.81}]
 set y_vbp [bus_y $y1 $wl -1]
 set y_vbn [expr {$yn + $ws / 2 + 0.29}]
@@ -178,7 +199,7 @@ rect m3 0 [expr {$t_outn - 0.2}] 0.6 [expr {$t_outn + 0.2}]
 # Each group puts its diode and vbp loads on alternate fingers, drains shared between a
 # diode finger and a vbp finger, and its two pmos switches beside them. P2 mirrors P1.
 proc load_row {y side t_out t_src r_vdd x} {
-    global wl ws gap units switches y_vbp
+    global wl ws gap units switches y_vbp lcover
     set xs {}
     lappend xs [expr {$x + [width 0.3 1] / 2}]
     dummy sg13_lv_pmos $wl 0.3 [lindex $xs 0] $y $side $r_vdd
@@ -187,22 +208,20 @@ proc load_row {y side t_out t_src r_vdd x} {
     foreach m $units n $switches {
         # loads
         set xc [expr {$x + [width 0.3 $m] / 2}]
-        lassign [device sg13_lv_pmos $wl 0.3 $m $xc $y 1 1 0] contacts fingers
+        lassign [device sg13_lv_pmos $wl 0.3 $m $xc $y 1 1 0 $lcover] contacts fingers
         pads $fingers $y $wl 1
         pads $fingers $y $wl -1
         set i 0
         foreach f $fingers {
-            if {$i % 2 == 0} {jog $f $y $wl $side} else {jog $f $y $wl [expr {-$side}]}
+            if {$i % 2 == 0} {diode $f $y $wl $side $lcover} else {jog $f $y $wl [expr {-$side}]}
             incr i
         }
-        bus [expr {[lindex $fingers 0] - 0.13}] [expr {[lindex $fingers end] + 0.13}] $y $wl $side
         set i 0
         foreach c $contacts {
             if {$i % 2 == 1} {
                 tap3 $c $t_out
-                reach $c $y $wl [bus_y $y $wl $side]
             } elseif {$n == 0} {
-                reach $c $y $wl $r_vdd
+                reach $c $y $wl $r_vdd $lcover
             } else {
                 tap3 $c $t_src
             }
@@ -262,7 +281,7 @@ pin inp m3 0 [expr {$t_outp - 0.15}] 0.3 [expr {$t_outp + 0.15}]
 pin inn m3 0 [expr {$t_outn - 0.15}] 0.3 [expr {$t_outn + 0.15}]
 
 # N WELL AND ITS TAPS
-rect nwell $x_well [expr {$r_vdd2 - 0.55}] $cell_w [expr {$r_vdd1 + 0.55}]
+rect nwell $x_well [expr {$r_vdd2 - 0.45}] $cell_w [expr {$r_vdd1 + 0.45}]
 foreach r [list $r_vdd1 $r_vdd2] {
     rect nsd [expr {$x_well + 0.3}] [expr {$r - 0.15}] [expr {$cell_w - 0.3}] [expr {$r + 0.15}]
     rect nsc [expr {$x_well + 0.37}] [expr {$r - 0.08}] [expr {$cell_w - 0.37}] [expr {$r + 0.08}]
