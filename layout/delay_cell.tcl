@@ -268,9 +268,16 @@ foreach link $links {
     incr k
 }
 
-# vbp bus between the load rows
-rect m1 $x_well [expr {$y_vbp - 0.15}] $cell_w [expr {$y_vbp + 0.15}]
-pin vbp m1 $x_well [expr {$y_vbp - 0.15}] [expr {$x_well + 0.3}] [expr {$y_vbp + 0.15}]
+# vbp bus between the load rows, carried over the input pair on metal3 to the left edge
+rect m1 [expr {$x_well - 0.35}] [expr {$y_vbp - 0.15}] $cell_w [expr {$y_vbp + 0.15}]
+rect m1 0 [expr {$y_vbp - 0.15}] 0.4 [expr {$y_vbp + 0.15}]
+foreach xv [list 0.2 [expr {$x_well - 0.2}]] {
+    via via1 $xv $y_vbp
+    via via2 $xv $y_vbp
+    rect m2 [expr {$xv - 0.2}] [expr {$y_vbp - 0.2}] [expr {$xv + 0.2}] [expr {$y_vbp + 0.2}]
+}
+track 0 [expr {$x_well - 0.05}] $y_vbp
+pin vbp m1 0 [expr {$y_vbp - 0.15}] 0.3 [expr {$y_vbp + 0.15}]
 
 # output trunks over the load rows, alike on both sides
 track $x_outp0 $cell_w $t_outp
@@ -283,11 +290,11 @@ pin inn m3 0 [expr {$t_outn - 0.15}] 0.3 [expr {$t_outn + 0.15}]
 # N WELL AND ITS TAPS
 rect nwell $x_well [expr {$r_vdd2 - 0.45}] $cell_w [expr {$r_vdd1 + 0.45}]
 foreach r [list $r_vdd1 $r_vdd2] {
-    rect nsd [expr {$x_well + 0.3}] [expr {$r - 0.15}] [expr {$cell_w - 0.3}] [expr {$r + 0.15}]
-    rect nsc [expr {$x_well + 0.37}] [expr {$r - 0.08}] [expr {$cell_w - 0.37}] [expr {$r + 0.08}]
-    rect m1 [expr {$x_well + 0.05}] [expr {$r - 0.15}] $cell_w [expr {$r + 0.15}]
+    rect nsd [expr {$x_well + 0.3}] [expr {$r - 0.15}] [expr {$cell_w - 0.4}] [expr {$r + 0.15}]
+    rect nsc [expr {$x_well + 0.37}] [expr {$r - 0.08}] [expr {$cell_w - 0.47}] [expr {$r + 0.08}]
+    rect m1 [expr {$x_well + 0.05}] [expr {$r - 0.15}] [expr {$cell_w - 0.3}] [expr {$r + 0.15}]
 }
-foreach xv [list [expr {$x_well + 0.2}] [expr {$cell_w - 0.45}]] {
+foreach xv [list [expr {$x_well + 0.45}] [expr {$cell_w - 0.6}]] {
     rect m2 [expr {$xv - 0.1}] [expr {$r_vdd2 - 0.145}] [expr {$xv + 0.1}] [expr {$r_vdd1 + 0.145}]
     via via1 $xv $r_vdd1
     via via1 $xv $r_vdd2
@@ -343,8 +350,8 @@ via via3 $x_tail_link $t_tail
 via via3 $x_tail_link $t_pair_tail
 
 # vbn bus over the tail legs
-rect m1 0.15 [expr {$y_vbn - 0.15}] $cell_w [expr {$y_vbn + 0.15}]
-pin vbn m1 0.15 [expr {$y_vbn - 0.15}] 0.45 [expr {$y_vbn + 0.15}]
+rect m1 0 [expr {$y_vbn - 0.15}] $cell_w [expr {$y_vbn + 0.15}]
+pin vbn m1 0 [expr {$y_vbn - 0.15}] 0.3 [expr {$y_vbn + 0.15}]
 
 # SUBSTRATE TAPS
 rect psd 0.3 [expr {$r_vss - 0.15}] [expr {$cell_w - 0.3}] [expr {$r_vss + 0.15}]
