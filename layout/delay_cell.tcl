@@ -137,7 +137,10 @@ set t_vp [expr {$y1 - $t_load}]
 set t_outn [expr {$y2 - $t_load}]
 set t_vn [expr {$y2 + $t_load}]
 set yc_pair [expr {($t_outp + $t_outn) / 2}]
-set t_pair_tail [expr {$t_outn - 0.62}]
+# two tail tracks over the pair, one on either side of the vbp crossing, so that outp and
+# outn see the same tail metal
+set t_pair_tails [list [expr {$yc_pair + 1.5}] [expr {$yc_pair - 1.5}]]
+set t_pair_tail [lindex $t_pair_tails 1]
 set r_vdd1 [expr {$y1 + $wl / 2 + 0.86}]
 set r_vdd2 [expr {$y2 - $wl / 2 - 0.86}]
 
@@ -160,7 +163,7 @@ set x_prow 9.5
 # drains alternate outn, outp, outn, ... with the tail between them.
 set x [expr {0.6 + [width 0.13 1] / 2}]
 set dummies [dummy sg13_lv_nmos $wp 0.13 $x $yc_pair 1 ""]
-foreach c $dummies {tap3 $c $t_pair_tail}
+foreach c $dummies {foreach t $t_pair_tails {tap3 $c $t}}
 set x0_pair [expr {$x - [width 0.13 1] / 2}]
 
 set x [expr {$x + [width 0.13 1] / 2 + 0.3 + [width 0.13 10] / 2}]
@@ -174,14 +177,14 @@ bus 0.15 [expr {[lindex $fingers 8] + 0.13}] $yc_pair $wp 1
 bus 0.15 [expr {[lindex $fingers 9] + 0.13}] $yc_pair $wp -1
 foreach i {0 4 8} {tap3 [lindex $contacts $i] $t_outn}
 foreach i {2 6 10} {tap3 [lindex $contacts $i] $t_outp}
-foreach i {1 3 5 7 9} {tap3 [lindex $contacts $i] $t_pair_tail}
+foreach i {1 3 5 7 9} {foreach t $t_pair_tails {tap3 [lindex $contacts $i] $t}}
 set x_outp0 [expr {[lindex $contacts 2] - 0.15}]
 set x_outn0 [expr {[lindex $contacts 0] - 0.15}]
 
 set x [expr {$x + [width 0.13 10] / 2 + 0.3 + [width 0.13 1] / 2}]
 set dummies [dummy sg13_lv_nmos $wp 0.13 $x $yc_pair 1 ""]
-foreach c $dummies {tap3 $c $t_pair_tail}
-track [expr {$x0_pair + 0.05}] [expr {[lindex $dummies 1] + 0.15}] $t_pair_tail
+foreach c $dummies {foreach t $t_pair_tails {tap3 $c $t}}
+foreach t $t_pair_tails {track [expr {$x0_pair + 0.05}] [expr {[lindex $dummies 1] + 0.15}] $t}
 
 # inputs enter at the left edge on the height of the outputs, so that stages abut
 set y_inp [bus_y $yc_pair $wp 1]
