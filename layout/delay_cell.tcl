@@ -144,8 +144,9 @@ set t_pair_tail [lindex $t_pair_tails 1]
 set r_vdd1 [expr {$y1 + $wl / 2 + 0.86}]
 set r_vdd2 [expr {$y2 - $wl / 2 - 0.86}]
 
-# tail row as high as the well's taps and the input pair's gate bus allow
-set yn [expr {min($r_vdd2 - 2.85, [bus_y $yc_pair $wp -1] - 2.81)}]
+# Tail row as high as the well's taps allow, with 0.7 um between the vbn bus and the inn bus
+# above it, so that inn carries no more than inp.
+set yn [expr {min($r_vdd2 - 2.85, [bus_y $yc_pair $wp -1] - 3.29)}]
 set t_tail [expr {$yn + 1.2}]
 set t_ts [expr {$yn - 1.2}]
 set r_vss [expr {$yn - $ws / 2 - 0.81}]
