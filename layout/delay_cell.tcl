@@ -123,111 +123,109 @@ proc dummy {model w l x y side yt} {
 # FLOORPLAN
 # Rows, by the centre of their diffusion: outp loads (P1) and outn loads (P2) mirrored about
 # the vbp bus, tail legs and nmos switches below (N), the input pair at the left end.
-set wl 3.9
-set ws 4.0
-set wp 10.0
+set w_load 3.9
+set w_switch 4.0
+set w_pair 10.0
 set y1 0.0
 set y2 -5.68
 set gap 0.45
-set lcover 50
-set t_load [expr {min(1.2, [reach_of $wl $lcover] - 0.25)}]
+set load_cover 50
+set track_offset [expr {min(1.2, [reach_of $w_load $load_cover] - 0.25)}]
 
-set t_outp [expr {$y1 + $t_load}]
-set t_vp [expr {$y1 - $t_load}]
-set t_outn [expr {$y2 - $t_load}]
-set t_vn [expr {$y2 + $t_load}]
-set yc_pair [expr {($t_outp + $t_outn) / 2}]
+set track_outp [expr {$y1 + $track_offset}]
+set track_vp [expr {$y1 - $track_offset}]
+set track_outn [expr {$y2 - $track_offset}]
+set track_vn [expr {$y2 + $track_offset}]
+set y_pair [expr {($track_outp + $track_outn) / 2}]
 # two tail tracks over the pair, one on either side of the vbp crossing, so that outp and
 # outn see the same tail metal
-set t_pair_tails [list [expr {$yc_pair + 1.5}] [expr {$yc_pair - 1.5}]]
-set t_pair_tail [lindex $t_pair_tails 1]
-set r_vdd1 [expr {$y1 + $wl / 2 + 0.86}]
-set r_vdd2 [expr {$y2 - $wl / 2 - 0.86}]
+set track_pair_tails [list [expr {$y_pair + 1.5}] [expr {$y_pair - 1.5}]]
+set track_pair_tail [lindex $track_pair_tails 1]
+set rail_vdd1 [expr {$y1 + $w_load / 2 + 0.86}]
+set rail_vdd2 [expr {$y2 - $w_load / 2 - 0.86}]
 
 # Tail row as high as the well's taps allow, with 0.7 um between the vbn bus and the inn bus
 # above it, so that inn carries no more than inp.
-set yn [expr {min($r_vdd2 - 2.85, [bus_y $yc_pair $wp -1] - 3.29)}]
-set t_tail [expr {$yn + 1.2}]
-set t_ts [expr {$yn - 1.2}]
-set r_vss [expr {$yn - $ws / 2 - 0.81}]
-set y_vbp [bus_y $y1 $wl -1]
-set y_vbn [expr {$yn + $ws / 2 + 0.29}]
+set y3 [expr {min($rail_vdd2 - 2.85, [bus_y $y_pair $w_pair -1] - 3.29)}]
+set track_tail [expr {$y3 + 1.2}]
+set track_ts [expr {$y3 - 1.2}]
+set rail_vss [expr {$y3 - $w_switch / 2 - 0.81}]
+set y_vbp [bus_y $y1 $w_load -1]
+set y_vbn [expr {$y3 + $w_switch / 2 + 0.29}]
 
 set units {12 2 4 4 6 6 8 8}
 set switches {0 1 2 2 3 3 4 4}
 
 set x_well 8.8
-set x_prow 9.5
+set x_loads 9.5
 
 # INPUT PAIR
 # XM1 (inp, outn) takes fingers 0 3 4 7 8 and XM2 (inn, outp) fingers 1 2 5 6 9, so the
 # drains alternate outn, outp, outn, ... with the tail between them.
 set x [expr {0.6 + [width 0.13 1] / 2}]
-set dummies [dummy sg13_lv_nmos $wp 0.13 $x $yc_pair 1 ""]
-foreach c $dummies {foreach t $t_pair_tails {tap3 $c $t}}
+set dummies [dummy sg13_lv_nmos $w_pair 0.13 $x $y_pair 1 ""]
+foreach c $dummies {foreach t $track_pair_tails {tap3 $c $t}}
 set x0_pair [expr {$x - [width 0.13 1] / 2}]
 
 set x [expr {$x + [width 0.13 1] / 2 + 0.3 + [width 0.13 10] / 2}]
-lassign [device sg13_lv_nmos $wp 0.13 10 $x $yc_pair 1 1 0] contacts fingers
+lassign [device sg13_lv_nmos $w_pair 0.13 10 $x $y_pair 1 1 0] contacts fingers
 set x_tail_link [lindex $contacts 5]
-pads $fingers $yc_pair $wp 1
-pads $fingers $yc_pair $wp -1
-foreach i {0 3 4 7 8} {jog [lindex $fingers $i] $yc_pair $wp 1}
-foreach i {1 2 5 6 9} {jog [lindex $fingers $i] $yc_pair $wp -1}
-bus 0.15 [expr {[lindex $fingers 8] + 0.13}] $yc_pair $wp 1
-bus 0.15 [expr {[lindex $fingers 9] + 0.13}] $yc_pair $wp -1
-foreach i {0 4 8} {tap3 [lindex $contacts $i] $t_outn}
-foreach i {2 6 10} {tap3 [lindex $contacts $i] $t_outp}
-foreach i {1 3 5 7 9} {foreach t $t_pair_tails {tap3 [lindex $contacts $i] $t}}
+pads $fingers $y_pair $w_pair 1
+pads $fingers $y_pair $w_pair -1
+foreach i {0 3 4 7 8} {jog [lindex $fingers $i] $y_pair $w_pair 1}
+foreach i {1 2 5 6 9} {jog [lindex $fingers $i] $y_pair $w_pair -1}
+bus 0.15 [expr {[lindex $fingers 8] + 0.13}] $y_pair $w_pair 1
+bus 0.15 [expr {[lindex $fingers 9] + 0.13}] $y_pair $w_pair -1
+foreach i {0 4 8} {tap3 [lindex $contacts $i] $track_outn}
+foreach i {2 6 10} {tap3 [lindex $contacts $i] $track_outp}
+foreach i {1 3 5 7 9} {foreach t $track_pair_tails {tap3 [lindex $contacts $i] $t}}
 set x_outp0 [expr {[lindex $contacts 2] - 0.15}]
 set x_outn0 [expr {[lindex $contacts 0] - 0.15}]
 
 set x [expr {$x + [width 0.13 10] / 2 + 0.3 + [width 0.13 1] / 2}]
-set dummies [dummy sg13_lv_nmos $wp 0.13 $x $yc_pair 1 ""]
-foreach c $dummies {foreach t $t_pair_tails {tap3 $c $t}}
-foreach t $t_pair_tails {track [expr {$x0_pair + 0.05}] [expr {[lindex $dummies 1] + 0.15}] $t}
+set dummies [dummy sg13_lv_nmos $w_pair 0.13 $x $y_pair 1 ""]
+foreach c $dummies {foreach t $track_pair_tails {tap3 $c $t}}
+foreach t $track_pair_tails {track [expr {$x0_pair + 0.05}] [expr {[lindex $dummies 1] + 0.15}] $t}
 
 # inputs enter at the left edge on the height of the outputs, so that stages abut
-set y_inp [bus_y $yc_pair $wp 1]
-set y_inn [bus_y $yc_pair $wp -1]
+set y_inp [bus_y $y_pair $w_pair 1]
+set y_inn [bus_y $y_pair $w_pair -1]
 stack 0.35 $y_inp
 stack 0.35 $y_inn
-rect m4 0.2 [expr {$t_outp - 0.15}] 0.5 [expr {$y_inp + 0.15}]
-rect m4 0.2 [expr {$y_inn - 0.15}] 0.5 [expr {$t_outn + 0.15}]
-via via3 0.35 $t_outp
-via via3 0.35 $t_outn
-rect m3 0 [expr {$t_outp - 0.2}] 0.6 [expr {$t_outp + 0.2}]
-rect m3 0 [expr {$t_outn - 0.2}] 0.6 [expr {$t_outn + 0.2}]
+rect m4 0.2 [expr {$track_outp - 0.15}] 0.5 [expr {$y_inp + 0.15}]
+rect m4 0.2 [expr {$y_inn - 0.15}] 0.5 [expr {$track_outn + 0.15}]
+via via3 0.35 $track_outp
+via via3 0.35 $track_outn
+rect m3 0 [expr {$track_outp - 0.2}] 0.6 [expr {$track_outp + 0.2}]
+rect m3 0 [expr {$track_outn - 0.2}] 0.6 [expr {$track_outn + 0.2}]
 
 # LOAD ROWS
 # Each group puts its diode and vbp loads on alternate fingers, drains shared between a
 # diode finger and a vbp finger, and its two pmos switches beside them. P2 mirrors P1.
-proc load_row {y side t_out t_src r_vdd x} {
-    global wl ws gap units switches y_vbp lcover
-    set xs {}
-    lappend xs [expr {$x + [width 0.3 1] / 2}]
-    dummy sg13_lv_pmos $wl 0.3 [lindex $xs 0] $y $side $r_vdd
+proc load_row {y side track_out track_source rail_vdd x} {
+    global w_load w_switch gap units switches y_vbp load_cover
+    dummy sg13_lv_pmos $w_load 0.3 [expr {$x + [width 0.3 1] / 2}] $y $side $rail_vdd
     set x [expr {$x + [width 0.3 1] + $gap}]
     set links {}
     foreach m $units n $switches {
         # loads
         set xc [expr {$x + [width 0.3 $m] / 2}]
-        lassign [device sg13_lv_pmos $wl 0.3 $m $xc $y 1 1 0 $lcover] contacts fingers
-        pads $fingers $y $wl 1
-        pads $fingers $y $wl -1
+        lassign [device sg13_lv_pmos $w_load 0.3 $m $xc $y 1 1 0 $load_cover] contacts fingers
+        pads $fingers $y $w_load 1
+        pads $fingers $y $w_load -1
         set i 0
         foreach f $fingers {
-            if {$i % 2 == 0} {diode $f $y $wl $side $lcover} else {jog $f $y $wl [expr {-$side}]}
+            if {$i % 2 == 0} {diode $f $y $w_load $side $load_cover} else {jog $f $y $w_load [expr {-$side}]}
             incr i
         }
         set i 0
         foreach c $contacts {
             if {$i % 2 == 1} {
-                tap3 $c $t_out
+                tap3 $c $track_out
             } elseif {$n == 0} {
-                reach $c $y $wl $r_vdd $lcover
+                reach $c $y $w_load $rail_vdd $load_cover
             } else {
-                tap3 $c $t_src
+                tap3 $c $track_source
             }
             incr i
         }
@@ -237,38 +235,38 @@ proc load_row {y side t_out t_src r_vdd x} {
 
         # switches, sources to vdda
         set xc [expr {$x + [width 0.13 $n] / 2}]
-        lassign [device sg13_lv_pmos $ws 0.13 $n $xc $y 1 1 1] contacts fingers
+        lassign [device sg13_lv_pmos $w_switch 0.13 $n $xc $y 1 1 1] contacts fingers
         set i 0
         foreach c $contacts {
-            if {$i % 2 == 0} {reach $c $y $ws $r_vdd} else {tap3 $c $t_src}
+            if {$i % 2 == 0} {reach $c $y $w_switch $rail_vdd} else {tap3 $c $track_source}
             incr i
         }
-        track $x0 [expr {[lindex $contacts end] + 0.15}] $t_src
+        track $x0 [expr {[lindex $contacts end] + 0.15}] $track_source
         set x1 [expr {[lindex $fingers 0] - 0.13}]
         set x2 [expr {[lindex $fingers end] + 0.13}]
-        gate_bus $x1 $x2 $y $ws $side
+        gate_bus $x1 $x2 $y $w_switch $side
         set xl [expr {[lindex $contacts end] + 0.45}]
-        gate_bus $x1 [expr {$xl + 0.15}] $y $ws [expr {-$side}]
-        via via1 $xl [expr {$y - $side * ($ws / 2 + 0.29)}]
+        gate_bus $x1 [expr {$xl + 0.15}] $y $w_switch [expr {-$side}]
+        via via1 $xl [expr {$y - $side * ($w_switch / 2 + 0.29)}]
         lappend links [list $xl $x1 $x2]
         set x [expr {$x + [width 0.13 $n] + $gap}]
     }
     set xd [expr {$x + [width 0.3 1] / 2}]
-    dummy sg13_lv_pmos $wl 0.3 $xd $y $side $r_vdd
+    dummy sg13_lv_pmos $w_load 0.3 $xd $y $side $rail_vdd
     return [list $links [expr {$xd + [width 0.3 1] / 2}]]
 }
 
-lassign [load_row $y1 1 $t_outp $t_vp $r_vdd1 $x_prow] links x_end
-load_row $y2 -1 $t_outn $t_vn $r_vdd2 $x_prow
+lassign [load_row $y1 1 $track_outp $track_vp $rail_vdd1 $x_loads] links x_end
+load_row $y2 -1 $track_outn $track_vn $rail_vdd2 $x_loads
 set cell_w [snap [expr {$x_end + 0.9}]]
 
 # band switches of P1 and P2 share their gate, labelled on P1's outer bus
 set k 0
 foreach link $links {
     lassign $link xl x1 x2
-    rect m2 [expr {$xl - 0.1}] [expr {$y1 - $ws / 2 - 0.145}] [expr {$xl + 0.1}] [expr {$y2 + $ws / 2 + 0.145}]
-    via via1 $xl [expr {$y2 + $ws / 2 + 0.29}]
-    pin t${k}n m1 $x1 [expr {$y1 + $ws / 2 + 0.14}] $x2 [expr {$y1 + $ws / 2 + 0.44}]
+    rect m2 [expr {$xl - 0.1}] [expr {$y1 - $w_switch / 2 - 0.145}] [expr {$xl + 0.1}] [expr {$y2 + $w_switch / 2 + 0.145}]
+    via via1 $xl [expr {$y2 + $w_switch / 2 + 0.29}]
+    pin t${k}n m1 $x1 [expr {$y1 + $w_switch / 2 + 0.14}] $x2 [expr {$y1 + $w_switch / 2 + 0.44}]
     incr k
 }
 
@@ -284,44 +282,44 @@ track 0 [expr {$x_well - 0.05}] $y_vbp
 pin vbp m1 0 [expr {$y_vbp - 0.15}] 0.3 [expr {$y_vbp + 0.15}]
 
 # output trunks over the load rows, alike on both sides
-track $x_outp0 $cell_w $t_outp
-track $x_outn0 $cell_w $t_outn
-pin outp m3 [expr {$cell_w - 0.3}] [expr {$t_outp - 0.15}] $cell_w [expr {$t_outp + 0.15}]
-pin outn m3 [expr {$cell_w - 0.3}] [expr {$t_outn - 0.15}] $cell_w [expr {$t_outn + 0.15}]
-pin inp m3 0 [expr {$t_outp - 0.15}] 0.3 [expr {$t_outp + 0.15}]
-pin inn m3 0 [expr {$t_outn - 0.15}] 0.3 [expr {$t_outn + 0.15}]
+track $x_outp0 $cell_w $track_outp
+track $x_outn0 $cell_w $track_outn
+pin outp m3 [expr {$cell_w - 0.3}] [expr {$track_outp - 0.15}] $cell_w [expr {$track_outp + 0.15}]
+pin outn m3 [expr {$cell_w - 0.3}] [expr {$track_outn - 0.15}] $cell_w [expr {$track_outn + 0.15}]
+pin inp m3 0 [expr {$track_outp - 0.15}] 0.3 [expr {$track_outp + 0.15}]
+pin inn m3 0 [expr {$track_outn - 0.15}] 0.3 [expr {$track_outn + 0.15}]
 
 # N WELL AND ITS TAPS
-rect nwell $x_well [expr {$r_vdd2 - 0.45}] $cell_w [expr {$r_vdd1 + 0.45}]
-foreach r [list $r_vdd1 $r_vdd2] {
+rect nwell $x_well [expr {$rail_vdd2 - 0.45}] $cell_w [expr {$rail_vdd1 + 0.45}]
+foreach r [list $rail_vdd1 $rail_vdd2] {
     rect nsd [expr {$x_well + 0.3}] [expr {$r - 0.15}] [expr {$cell_w - 0.4}] [expr {$r + 0.15}]
     rect nsc [expr {$x_well + 0.37}] [expr {$r - 0.08}] [expr {$cell_w - 0.47}] [expr {$r + 0.08}]
     rect m1 [expr {$x_well + 0.05}] [expr {$r - 0.15}] [expr {$cell_w - 0.3}] [expr {$r + 0.15}]
 }
 foreach xv [list [expr {$x_well + 0.45}] [expr {$cell_w - 0.6}]] {
-    rect m2 [expr {$xv - 0.1}] [expr {$r_vdd2 - 0.145}] [expr {$xv + 0.1}] [expr {$r_vdd1 + 0.145}]
-    via via1 $xv $r_vdd1
-    via via1 $xv $r_vdd2
+    rect m2 [expr {$xv - 0.1}] [expr {$rail_vdd2 - 0.145}] [expr {$xv + 0.1}] [expr {$rail_vdd1 + 0.145}]
+    via via1 $xv $rail_vdd1
+    via via1 $xv $rail_vdd2
 }
-pin vdda m1 [expr {$x_well + 0.05}] [expr {$r_vdd1 - 0.15}] [expr {$x_well + 0.35}] [expr {$r_vdd1 + 0.15}]
+pin vdda m1 [expr {$x_well + 0.05}] [expr {$rail_vdd1 - 0.15}] [expr {$x_well + 0.35}] [expr {$rail_vdd1 + 0.15}]
 
 # TAIL ROW
 # Tail legs of 4/0.5 um (two tail units a finger) with gates on the vbn bus above, each
 # slice's nmos switch beside its leg with the gate below.
 set x 0.6
 set xd [expr {$x + [width 0.5 1] / 2}]
-dummy sg13_lv_nmos $ws 0.5 $xd $yn -1 $r_vss
+dummy sg13_lv_nmos $w_switch 0.5 $xd $y3 -1 $rail_vss
 set x [expr {$x + [width 0.5 1] + $gap}]
 set x_tail0 ""
 set k 0
 foreach m $units n $switches {
     set nf [expr {$m / 2}]
     set xc [expr {$x + [width 0.5 $nf] / 2}]
-    lassign [device sg13_lv_nmos $ws 0.5 $nf $xc $yn 1 0 1] contacts fingers
+    lassign [device sg13_lv_nmos $w_switch 0.5 $nf $xc $y3 1 0 1] contacts fingers
     if {$x_tail0 == ""} {set x_tail0 [expr {[lindex $contacts 0] - 0.15}]}
     set i 0
     foreach c $contacts {
-        if {$i % 2 == 1} {tap3 $c $t_tail} elseif {$n == 0} {reach $c $yn $ws $r_vss} else {tap3 $c $t_ts}
+        if {$i % 2 == 1} {tap3 $c $track_tail} elseif {$n == 0} {reach $c $y3 $w_switch $rail_vss} else {tap3 $c $track_ts}
         incr i
     }
     set x_tail1 [expr {[lindex $contacts end] + 0.15}]
@@ -330,38 +328,38 @@ foreach m $units n $switches {
     if {$n == 0} continue
 
     set xc [expr {$x + [width 0.13 $n] / 2}]
-    lassign [device sg13_lv_nmos $ws 0.13 $n $xc $yn 0 1 1] contacts fingers
+    lassign [device sg13_lv_nmos $w_switch 0.13 $n $xc $y3 0 1 1] contacts fingers
     set i 0
     foreach c $contacts {
-        if {$i % 2 == 0} {reach $c $yn $ws $r_vss} else {tap3 $c $t_ts}
+        if {$i % 2 == 0} {reach $c $y3 $w_switch $rail_vss} else {tap3 $c $track_ts}
         incr i
     }
-    track $x0 [expr {[lindex $contacts end] + 0.15}] $t_ts
+    track $x0 [expr {[lindex $contacts end] + 0.15}] $track_ts
     set x1 [expr {[lindex $fingers 0] - 0.13}]
     set x2 [expr {[lindex $fingers end] + 0.13}]
-    gate_bus $x1 $x2 $yn $ws -1
-    pin t$k m1 $x1 [expr {$yn - $ws / 2 - 0.44}] $x2 [expr {$yn - $ws / 2 - 0.14}]
+    gate_bus $x1 $x2 $y3 $w_switch -1
+    pin t$k m1 $x1 [expr {$y3 - $w_switch / 2 - 0.44}] $x2 [expr {$y3 - $w_switch / 2 - 0.14}]
     incr k
     set x [expr {$x + [width 0.13 $n] + $gap}]
 }
 set xd [expr {$x + [width 0.5 1] / 2}]
-dummy sg13_lv_nmos $ws 0.5 $xd $yn -1 $r_vss
+dummy sg13_lv_nmos $w_switch 0.5 $xd $y3 -1 $rail_vss
 
 # tail trunk, joined to the pair's sources
-track [expr {min($x_tail0, $x_tail_link - 0.2)}] $x_tail1 $t_tail
-rect m4 [expr {$x_tail_link - 0.15}] [expr {$t_tail - 0.15}] [expr {$x_tail_link + 0.15}] [expr {$t_pair_tail + 0.15}]
-via via3 $x_tail_link $t_tail
-via via3 $x_tail_link $t_pair_tail
+track [expr {min($x_tail0, $x_tail_link - 0.2)}] $x_tail1 $track_tail
+rect m4 [expr {$x_tail_link - 0.15}] [expr {$track_tail - 0.15}] [expr {$x_tail_link + 0.15}] [expr {$track_pair_tail + 0.15}]
+via via3 $x_tail_link $track_tail
+via via3 $x_tail_link $track_pair_tail
 
 # vbn bus over the tail legs
 rect m1 0 [expr {$y_vbn - 0.15}] $cell_w [expr {$y_vbn + 0.15}]
 pin vbn m1 0 [expr {$y_vbn - 0.15}] 0.3 [expr {$y_vbn + 0.15}]
 
 # SUBSTRATE TAPS
-rect psd 0.3 [expr {$r_vss - 0.15}] [expr {$cell_w - 0.3}] [expr {$r_vss + 0.15}]
-rect psc 0.37 [expr {$r_vss - 0.08}] [expr {$cell_w - 0.37}] [expr {$r_vss + 0.08}]
-rect m1 0 [expr {$r_vss - 0.15}] $cell_w [expr {$r_vss + 0.15}]
-pin vss m1 0 [expr {$r_vss - 0.15}] 0.3 [expr {$r_vss + 0.15}]
+rect psd 0.3 [expr {$rail_vss - 0.15}] [expr {$cell_w - 0.3}] [expr {$rail_vss + 0.15}]
+rect psc 0.37 [expr {$rail_vss - 0.08}] [expr {$cell_w - 0.37}] [expr {$rail_vss + 0.08}]
+rect m1 0 [expr {$rail_vss - 0.15}] $cell_w [expr {$rail_vss + 0.15}]
+pin vss m1 0 [expr {$rail_vss - 0.15}] 0.3 [expr {$rail_vss + 0.15}]
 
 # OUTPUT
 select top cell
