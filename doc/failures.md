@@ -8,6 +8,15 @@ Each entry is a failure met while building the blocks and the first loop, with i
 - **MB = 8, MS = 4.** The disabled slices' capacitance dominated, so band 0 ran at 167 MHz and the spread was four to one. Fixed with MB = 12, MS = 4 and loads at l = 0.3 um.
 - **MB = 6, MS = 2.** No whole-unit copy below half the tail was left for the second pump. MB = 12, MS = 4 allows legs of a quarter.
 
+## delay_cell layout
+- **Gate contacted on one side only.** Magic's device generator centres a device's bounding box, so a device whose gate has contacts on one side only sits with its diffusion 0.095 um away from that side, and the drawn stripes missed its contacts (77 errors in Magic's DRC). Fixed by placing such devices 0.095 um toward the contacted side.
+- **Metal4 jumper ending on its via.** A jumper that stopped at the centre of its Via3 left the via without metal4 enclosure (M4.c1). Every jumper now runs 0.15 um past its via centres.
+- **Via1 at the end of a contact stripe.** A via 0.1 um from the end of a contact stripe lost its metal1 enclosure (V1.c1), because the stripe's metal1 ends with the contact. The via now sits 0.2 um inside the contact.
+- **Estimated wire loads in the LVS reference.** signoff's LVS refuses the schematic netlist because its 22 cap_cpara wire loads are ideal elements. LVS compares the layout with that netlist less its cap_cpara lines (build/layout/delay_cell.spice, made by make layout), while the schematic keeps the loads for simulation.
+- **Band labels off by one.** The tail-row loop counted the base group as a slice, so the labels ran t1 to t7 and extraction stopped on the missing t0. Fixed in the loop.
+- **Heavy outputs.** The first extraction gave 85 fF of wiring on each output. The generator's metal2 over every contact ran the full finger on drains and sources side by side, and the diode gates had buses of their own. Fixed with metal2 only where a contact meets its track, each diode gate tied to its own drain, load contacts over half of each finger and the output trunks on the outer half of the load rows (39.5 fF).
+- **Unequal outputs and inputs.** The pair's tail track ran 0.32 um from the outn track and the vbn bus 0.22 um from the inn bus, so outn carried 0.7 fF and inn 1 fF more than their partners. Fixed with a tail track on each side of the pair's centre and the tail row 0.48 um lower (now within 0.1 and 0.2 fF).
+
 ## replica_bias
 - **Common-mode oscillation of the ring** (p0 equal to p4) with an unfiltered bias amplifier. Fixed by filtering vbn and starting the ring from a differential state.
 - **vbp pole below 300 MHz** (78 to 303 MHz at typical). About 3 pF of load gates on vbp against the buffer's transconductance within the 1 mW bias budget. Closed when the plan's budget became 40 MHz or more: the blocks bench reads 137 MHz at tt, the least of the eight bands.
