@@ -36,8 +36,8 @@ build/layout/%.gds: layout/%.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null >$*.log 2>&1
 	@test -s $@ || { tail -20 build/layout/$*.log; exit 1; }
 
-# LVS reference of a drawn cell: its schematic netlist without the estimated wire loads
-# (cap_cpara), which the drawn wires replace
+# The LVS reference of a drawn cell is its schematic netlist less the estimated wire loads
+# (cap_cpara), which the drawn wires replace.
 build/layout/%.spice: build/netlist/%.spice
 	@mkdir -p build/layout
 	sed '/ cparasitic /d' $< > $@
