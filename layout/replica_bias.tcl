@@ -1,0 +1,453 @@
+set top replica_bias
+cellname create $top
+load $top
+
+# DRAWING HELPERS
+proc um {value} {
+    return [format %.3fum [expr {round($value * 200.0) / 200.0}]]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+proc pad {layer x y half} {
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# One cut with 0.05 um of metal around it on both sides
+proc via {cut lower upper x y} {
+    pad $lower $x $y 0.15
+    pad $upper $x $y 0.15
+    pad $cut $x $y 0.1
+}
+
+# Stacked cuts, on pads wide enough for the minimum metal area
+proc stack {from to x y} {
+    set metals {metal1 metal2 metal3 metal4 metal5}
+    for {set level $from} {$level < $to} {incr level} {
+        pad [lindex $metals [expr {$level - 1}]] $x $y 0.2
+        pad [lindex $metals $level] $x $y 0.2
+    }
+    for {set level $from} {$level < $to} {incr level} {
+        pad via$level $x $y 0.1
+    }
+}
+
+# DEVICE ROWS
+# A device is {name model finger_width length fingers gate strip_nets}. Strip nets run
+# left to right over the fingers' source and drain strips. In an nmos row vss strips drop
+# on metal1 to the tap below the row, in a pmos row vdda strips do; every other strip and
+# every gate rises on metal2 to its net's track in the channel above the row.
+set slice_units {1 2 2 3 3 4 4}
+set switch_fingers {1 2 2 3 3 4 4}
+set rows {}
+
+proc alternate {first second fingers} {
+    set nets {}
+    for {set strip 0} {$strip <= $fingers} {incr strip} {
+        lappend nets [expr {$strip % 2 ? $second : $first}]
+    }
+    return $nets
+}
+
+# vbn pump
+set row {}
+lappend row [list MN1 sg13_lv_nmos 0.18 0.5 7 vbni [alternate vss ndleg 7]]
+foreach k {0 1 2 3 4 5 6} units $slice_units {
+    lappend row [list MN1$k sg13_lv_nmos 0.18 0.5 $units vbni [alternate ndleg ns$k $units]]
+    lappend row [list MN1${k}s sg13_lv_nmos $units 0.13 1 t$k [list ns$k vss]]
+}
+lappend row [list MN3 sg13_lv_nmos 2 0.13 1 dnb {ndleg vbnd}]
+lappend row [list MN4 sg13_lv_nmos 2 0.13 1 dn {ndleg vbn}]
+lappend row [list R1 rppd 1 4 0 {} {vbn vbni}]
+lappend row [list R3 rppd 1 4 0 {} {vbnd vbni}]
+foreach k {6 5 4 3 2 1 0} units [lreverse $slice_units] {
+    lappend row [list MN3${k}s sg13_lv_nmos $units 0.13 1 t$k [list vss nf$k]]
+    lappend row [list MN3$k sg13_lv_nmos 0.18 0.5 $units vbni [alternate nf$k npb $units]]
+}
+lappend row [list MN2 sg13_lv_nmos 0.18 0.5 7 vbni [alternate npb vss 7]]
+lappend rows [list n $row]
+
+# second pump legs and amplifier nmos
+set row {}
+foreach side {D U} leg {dnleg upleg} source {ds us} {
+    lappend row [list M${side}1 sg13_lv_nmos 1 0.5 6 vbni [alternate vss $leg 6]]
+    foreach k {0 1 2 3 4 5 6} units $slice_units {
+        lappend row [list M${side}1$k sg13_lv_nmos 1 0.5 $units vbni [alternate $leg $source$k $units]]
+        lappend row [list M${side}1${k}s sg13_lv_nmos $units 0.13 1 t$k [list $source$k vss]]
+    }
+}
+lappend row [list MS1 sg13_lv_nmos 5 0.13 2 dnb {dnleg vbp dnleg}]
+lappend row [list MS2 sg13_lv_nmos 5 0.13 2 dn {dnleg vdda dnleg}]
+lappend row [list MS3 sg13_lv_nmos 5 0.13 2 up {upleg vbp upleg}]
+lappend row [list MS4 sg13_lv_nmos 5 0.13 2 upb {upleg vdda upleg}]
+# MA4 and MA5 as ABBA about their shared vss strips
+lappend row [list MA45 sg13_lv_nmos 2.45 0.7 4 amir {amir vss aout vss amir}]
+lappend row [list MA6 sg13_lv_nmos 2.45 0.7 2 aout {vss acas vss}]
+lappend row [list MA9 sg13_lv_nmos 2 0.5 2 vbni {vss vbni vss}]
+lappend row [list MQ1 sg13_lv_nmos 2 0.13 1 vbni {sense vss}]
+lappend row [list MQ3 sg13_lv_nmos 4 0.13 1 startup_en {vdda kick}]
+lappend row [list MQ4 sg13_lv_nmos 4 0.13 1 sense {kick vbni}]
+lappend row [list MP2 sg13_lv_nmos 0.5 0.13 1 pd {pdb vss}]
+lappend row [list MP3 sg13_lv_nmos 2 0.13 1 pd {vbni vss}]
+lappend row [list MP4 sg13_lv_nmos 2 0.13 1 pd {vbn vss}]
+lappend row [list MP7 sg13_lv_nmos 0.5 0.13 1 pd {aout vss}]
+lappend row [list MP8 sg13_lv_nmos 0.5 0.13 1 pd {sense vss}]
+lappend rows [list n $row]
+
+# replica tails: input device, base tail, then each slice's leg beside its switch
+set row {}
+foreach side {R B} out {rep vbp} tail {rtail btail} source {rs bs} {
+    lappend row [list M${side}1 sg13_lv_nmos 5 0.13 5 vdda [alternate $out $tail 5]]
+    lappend row [list M${side}2 sg13_lv_nmos 2 0.5 6 vbni [alternate vss $tail 6]]
+    foreach k {0 1 2 3 4 5 6} units $slice_units fingers $switch_fingers {
+        lappend row [list M${side}1$k sg13_lv_nmos 2 0.5 $units vbni [alternate $source$k $tail $units]]
+        lappend row [list M${side}1${k}s sg13_lv_nmos 2 0.13 $fingers t$k [alternate vss $source$k $fingers]]
+    }
+}
+lappend rows [list n $row]
+
+# replica loads: diode and vctrl loads of each slice side by side, beside its switch
+set row {}
+lappend row [list MR3 sg13_lv_pmos 1.95 0.3 6 rep [alternate vdda rep 6]]
+lappend row [list MR4 sg13_lv_pmos 1.95 0.3 6 vctrl [alternate rep vdda 6]]
+foreach k {0 1 2 3 4 5 6} units $slice_units fingers $switch_fingers {
+    lappend row [list MR1${k}v sg13_lv_pmos 2 0.13 $fingers t${k}n [alternate vdda rv$k $fingers]]
+    lappend row [list MR1${k}d sg13_lv_pmos 1.95 0.3 $units rep [alternate rv$k rep $units]]
+    lappend row [list MR1${k}c sg13_lv_pmos 1.95 0.3 $units vctrl [alternate rep rv$k $units]]
+}
+lappend row [list MB3 sg13_lv_pmos 1.95 0.3 18 vbp [alternate vdda vbp 18]]
+foreach k {0 1 2 3 4 5 6} units $slice_units width {1.5 2 2 2.25 2.25 2 2} fingers {2 3 3 4 4 6 6} {
+    lappend row [list MB1${k}v sg13_lv_pmos $width 0.13 $fingers t${k}n [alternate vdda bv$k $fingers]]
+    lappend row [list MB1${k}d sg13_lv_pmos 1.95 0.3 [expr {3 * $units}] vbp [alternate bv$k vbp [expr {3 * $units}]]]
+}
+lappend rows [list p $row]
+
+# amplifier pmos: input pair as ABBA ABBA ABBA between dummies, mirror as ABBA ABBA
+set row {}
+lappend row [list MA3 sg13_lv_pmos 4 0.13 4 pd [alternate vdda ahead 4]]
+lappend row [list MA0l sg13_lv_pmos 8 1 1 vdda {vdda vdda}]
+foreach half {1 2 2 1 1 2 2 1 1 2 2 1} index {0 1 2 3 4 5 6 7 8 9 10 11} {
+    if {$half == 1} {
+        lappend row [list MA1$index sg13_lv_pmos 8 1 1 rep {ahead amir}]
+    } else {
+        lappend row [list MA2$index sg13_lv_pmos 8 1 1 vctrl {ahead aout}]
+    }
+}
+lappend row [list MA0r sg13_lv_pmos 8 1 1 vdda {vdda vdda}]
+lappend row [list MA78 sg13_lv_pmos 4 0.5 8 acas {acas vdda vbni vdda acas vdda vbni vdda acas}]
+lappend row [list MQ2 sg13_lv_pmos 0.5 4 1 pd {sense vdda}]
+lappend row [list MP1 sg13_lv_pmos 1 0.13 1 pd {pdb vdda}]
+lappend row [list MP5 sg13_lv_pmos 4 0.13 1 pdb {vbp vdda}]
+lappend row [list MP6 sg13_lv_pmos 1 0.13 1 pdb {acas vdda}]
+lappend row [list MN7 sg13_lv_pmos 2 0.5 1 npb {npb vdda}]
+lappend row [list MN8 sg13_lv_pmos 2 0.5 1 npb {nuleg vdda}]
+lappend row [list MN5 sg13_lv_pmos 2 0.13 1 upb {nuleg vbn}]
+lappend row [list MN6 sg13_lv_pmos 2 0.13 1 up {nuleg vbnd}]
+lappend rows [list p $row]
+
+
+# PLACEMENT
+# Geometry of a generated cell: its box, first strip, strip pitch, strip centre and first gate contact
+proc shape {child} {
+    global top shapes
+    if {[info exists shapes($child)]} {
+        return $shapes($child)
+    }
+    load $child
+    select top cell
+    set outline [box values]
+    set where {}
+    foreach names {{D0 D} {S1 S} {G0 G}} {
+        foreach name $names {
+            box 0 0 0 0
+            findlabel $name
+            if {[box values] ne {0 0 0 0}} {
+                lappend where [lrange [box values] 0 1]
+                break
+            }
+        }
+    }
+    lassign $where strip next gate
+    load $top
+    set first [lindex $strip 0]
+    set shapes($child) [list $outline $first [expr {[lindex $next 0] - $first}] [lindex $strip 1] $gate]
+    return $shapes($child)
+}
+
+# Tracks from the row upwards: bias nets, other analog nets, a supply shield, then logic nets
+proc logic {net} {
+    return [regexp {^(t[0-6]n?|pdb?|startup_en|upb?|dnb?)$} $net]
+}
+
+proc tracks {nets shield} {
+    set bias {}
+    set analog {}
+    set digital {}
+    foreach net $nets {
+        if {$net in {vbn vbp vbnd vbni vctrl}} {
+            lappend bias $net
+        } elseif {[logic $net]} {
+            lappend digital $net
+        } elseif {$net ne $shield} {
+            lappend analog $net
+        }
+    }
+    return [concat $bias $analog [list $shield] $digital]
+}
+
+set gap 1.2
+set pitch_track 0.6
+set y 0
+set taps {}
+set channels {}
+set widest 0
+
+foreach entry $rows {
+    lassign $entry kind devices
+    set supply [expr {$kind eq "n" ? "vss" : "vdda"}]
+    set tapy [expr {$y + 0.6}]
+    set base [expr {$y + 1.8}]
+    set x 1.0
+    set highest $base
+    set stubs {}
+    foreach device $devices {
+        lassign $device name model width length fingers gate nets
+        box [um $x] [um $base] [um $x] [um $base]
+        if {$model eq "rppd"} {
+            magic::gencell sg13g2::rppd $name w $width l $length bar 0
+        } else {
+            set cuts [expr {$width < 0.5 ? 0 : 100}]
+            magic::gencell sg13g2::$model $name w $width l $length nf $fingers m 1 guard 0 \
+                conn_gates 0 topc 1 botc 0 viasrc $cuts viadrn $cuts viagate 0
+        }
+        select cell $name
+        lassign [box values] left bottom right upper
+        set highest [expr {max($highest, $upper)}]
+
+        # resistor heads on metal2, the lower one turned up beside the body; guard ring to the tap
+        if {$model eq "rppd"} {
+            set middle [expr {($left + $right) / 2}]
+            set head [expr {$upper - 1.2}]
+            set foot [expr {$bottom + 1.2}]
+            set side [expr {$right + 0.6}]
+            lappend stubs [list $middle $head [lindex $nets 0]]
+            rect metal2 [expr {$middle - 0.15}] [expr {$foot - 0.15}] [expr {$side + 0.15}] [expr {$foot + 0.15}]
+            pad metal2 $side $foot 0.15
+            lappend stubs [list $side $foot [lindex $nets 1]]
+            rect metal1 [expr {$middle - 1.0}] $tapy [expr {$middle + 1.0}] [expr {$bottom + 0.45}]
+            set x [expr {$side + 0.15 + $gap}]
+            continue
+        }
+
+        lassign [shape [instance list celldef $name]] outline first pitch stripy gatexy
+        set dx [expr {$left - [lindex $outline 0]}]
+        set dy [expr {$bottom - [lindex $outline 1]}]
+        set stripy [expr {$stripy + $dy}]
+        set strips {}
+        for {set strip 0} {$strip <= $fingers} {incr strip} {
+            lappend strips [expr {$first + $strip * $pitch + $dx}]
+        }
+        set strips [lsort -real $strips]
+        foreach sx $strips net $nets {
+            if {$net eq $supply} {
+                rect metal1 [expr {$sx - 0.08}] $tapy [expr {$sx + 0.08}] $stripy
+                rect metal2 [expr {$sx - 0.1}] [expr {$stripy - 0.4}] [expr {$sx + 0.1}] [expr {$stripy + 0.4}]
+            } elseif {$width < 0.5} {
+                # A narrow strip's via would crowd the gate contact, so it sits below the diffusion
+                set foot [expr {$stripy - 0.6}]
+                rect metal1 [expr {$sx - 0.08}] [expr {$foot - 0.15}] [expr {$sx + 0.08}] $stripy
+                via via1 metal1 metal2 $sx $foot
+                lappend stubs [list $sx $foot $net]
+            } else {
+                lappend stubs [list $sx $stripy $net]
+            }
+        }
+
+        # gate: a riser from every finger's contact to a bar that ends beyond the last strip
+        set gy [expr {[lindex $gatexy 1] + $dy}]
+        set bar [expr {$gy + 0.55}]
+        set exit [expr {[lindex $strips end] + 0.6}]
+        for {set finger 0} {$finger < $fingers} {incr finger} {
+            set gx [expr {([lindex $strips $finger] + [lindex $strips $finger+1]) / 2}]
+            rect metal1 [expr {$gx - 0.08}] $gy [expr {$gx + 0.08}] $bar
+        }
+        set gx [expr {([lindex $strips 0] + [lindex $strips 1]) / 2}]
+        rect metal1 [expr {$gx - 0.08}] [expr {$bar - 0.15}] [expr {$exit + 0.15}] [expr {$bar + 0.15}]
+        pad metal2 $exit $bar 0.15
+        pad via1 $exit $bar 0.1
+        lappend stubs [list $exit $bar $gate]
+        set highest [expr {max($highest, $bar + 0.15)}]
+        set x [expr {max($right, $exit + 0.15) + $gap}]
+    }
+    set widest [expr {max($widest, $x)}]
+
+    # tap strip under the row, and the well of a pmos row
+    if {$kind eq "n"} {
+        rect psd 0.2 [expr {$tapy - 0.3}] [expr {$x - 0.2}] [expr {$tapy + 0.3}]
+        rect psc 0.4 [expr {$tapy - 0.08}] [expr {$x - 0.4}] [expr {$tapy + 0.08}]
+    } else {
+        rect nwell -0.4 [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$highest + 0.6}]
+        rect nsd 0.2 [expr {$tapy - 0.3}] [expr {$x - 0.2}] [expr {$tapy + 0.3}]
+        rect nsc 0.4 [expr {$tapy - 0.08}] [expr {$x - 0.4}] [expr {$tapy + 0.08}]
+    }
+    rect metal1 0.35 [expr {$tapy - 0.13}] [expr {$x - 0.35}] [expr {$tapy + 0.13}]
+    lappend taps [list $supply $x $tapy]
+
+    set floor [expr {$highest + 1.0}]
+    set order [tracks [lsort -unique [lmap stub $stubs {lindex $stub 2}]] $supply]
+    lappend channels [list $floor $stubs $order]
+    set y [expr {$floor + [llength $order] * $pitch_track + 1.0}]
+}
+
+# CAPACITORS
+# C2, C3 and C1 in a band above the rows. Each group's top plates are bridged on TopMetal1 and
+# its bottom plates merged on Metal5, and both drop through a channel of their own below the band.
+# C1 is nine 26 um squares and C3 four 21 um squares, since the generator stops at 30 um.
+set floor $y
+set order {vbn vbnd aout vss}
+set stubs {}
+set capy [expr {$floor + [llength $order] * $pitch_track + 6.0}]
+set taby [expr {$capy - 3.0}]
+set x 1.0
+foreach group {{C2 vbn 26 1} {C3 vbnd 21 2} {C1 aout 26 3}} {
+    lassign $group name net size count
+    set step [expr {$size + 2.0}]
+    set extent [expr {($count - 1) * $step + $size + 1.2}]
+    for {set column 0} {$column < $count} {incr column} {
+        for {set line 0} {$line < $count} {incr line} {
+            box [um [expr {$x + $column * $step}]] [um [expr {$capy + $line * $step}]] \
+                [um [expr {$x + $column * $step}]] [um [expr {$capy + $line * $step}]]
+            magic::gencell sg13g2::cap_cmim $name$column$line w $size l $size
+        }
+    }
+    rect metal5 $x $capy [expr {$x + $extent}] [expr {$capy + $extent}]
+    set first [expr {$x + 0.6 + $size / 2.0}]
+    set last [expr {$first + ($count - 1) * $step}]
+    set top_line [expr {$capy + 0.6 + $size / 2.0 + ($count - 1) * $step}]
+    for {set line 0} {$line < $count} {incr line} {
+        set middle [expr {$capy + 0.6 + $size / 2.0 + $line * $step}]
+        rect metal6 [expr {$first - 1.0}] [expr {$middle - 1.0}] [expr {$last + 1.0}] [expr {$middle + 1.0}]
+    }
+    rect metal6 [expr {$first - 1.0}] $taby [expr {$first + 1.0}] $top_line
+
+    # top plate down to its track
+    pad metal6 $first $taby 1.0
+    pad metal5 $first $taby 0.5
+    pad via5 $first $taby 0.31
+    via via4 metal4 metal5 $first $taby
+    lappend stubs [list $first $taby $net]
+
+    # bottom plates down to vss
+    set ground [expr {$first + 6.0}]
+    rect metal5 [expr {$ground - 0.5}] [expr {$taby - 0.5}] [expr {$ground + 0.5}] [expr {$capy + 0.3}]
+    via via4 metal4 metal5 $ground $taby
+    lappend stubs [list $ground $taby vss]
+    set x [expr {$x + $extent + 4.0}]
+}
+set capright $x
+lappend channels [list $floor $stubs $order above]
+set ceiling [expr {$capy + $extent}]
+
+# SPINES
+# One metal4 spine for each net that meets more than one channel, and for every port.
+# vbn and vbp sit between the supply spines, and the logic spines lie farthest out.
+set ports {vdda vss vctrl vbn vbp t0 t1 t2 t3 t4 t5 t6 t0n t1n t2n t3n t4n t5n t6n pd startup_en up upb dn dnb}
+array set seen {}
+foreach channel $channels {
+    foreach net [lindex $channel 2] {
+        incr seen($net)
+    }
+}
+set global {}
+foreach net [array names seen] {
+    if {$seen($net) > 1 || $net in $ports} {
+        lappend global $net
+    }
+}
+set spines {vss vbn vdda vbp vbnd vbni vctrl aout}
+foreach net [lsort $global] {
+    if {$net ni $spines && ![logic $net]} {
+        lappend spines $net
+    }
+}
+foreach net [lsort $global] {
+    if {$net ni $spines} {
+        lappend spines $net
+    }
+}
+set x [expr {$widest + 3.0}]
+foreach net $spines {
+    set half [expr {$net in {vss vdda} ? 0.6 : 0.15}]
+    set spine($net) [expr {$x + $half}]
+    set reach($net) {}
+    set x [expr {$x + 2 * $half + 0.6}]
+}
+set right $x
+
+# CHANNELS
+foreach channel $channels {
+    lassign $channel floor stubs order from
+    set index 0
+    foreach net $order {
+        set track [expr {$floor + 0.5 + $index * $pitch_track}]
+        incr index
+        set xs {}
+        foreach stub $stubs {
+            if {[lindex $stub 2] eq $net} {
+                lappend xs [lindex $stub 0]
+            }
+        }
+        if {[info exists spine($net)]} {
+            lappend xs $spine($net)
+            lappend reach($net) $track
+            via via3 metal3 metal4 $spine($net) $track
+        }
+        if {[llength $xs] == 1} {
+            set xs [concat $xs [lmap stub $stubs {lindex $stub 0}]]
+        }
+        rect metal3 [expr {[tcl::mathfunc::min {*}$xs] - 0.15}] [expr {$track - 0.15}] \
+            [expr {[tcl::mathfunc::max {*}$xs] + 0.15}] [expr {$track + 0.15}]
+        foreach stub $stubs {
+            lassign $stub sx sy snet
+            if {$snet ne $net} {
+                continue
+            }
+            if {$from eq "above"} {
+                rect metal4 [expr {$sx - 0.15}] $track [expr {$sx + 0.15}] $sy
+                via via3 metal3 metal4 $sx $track
+            } else {
+                rect metal2 [expr {$sx - 0.1}] $sy [expr {$sx + 0.1}] $track
+                via via2 metal2 metal3 $sx $track
+            }
+        }
+    }
+}
+
+# supply taps at the row ends
+foreach tap $taps {
+    lassign $tap net end tapy
+    rect metal1 [expr {$end - 0.5}] [expr {$tapy - 0.13}] $spine($net) [expr {$tapy + 0.13}]
+    stack 1 4 $spine($net) $tapy
+    lappend reach($net) $tapy
+}
+
+foreach net $spines {
+    set half [expr {$net in {vss vdda} ? 0.6 : 0.15}]
+    set high [expr {$net in $ports ? $ceiling : [tcl::mathfunc::max {*}$reach($net)] + 0.15}]
+    set low [expr {[tcl::mathfunc::min {*}$reach($net)] - 0.15}]
+    rect metal4 [expr {$spine($net) - $half}] $low [expr {$spine($net) + $half}] $high
+    if {$net in $ports} {
+        box [um [expr {$spine($net) - 0.1}]] [um [expr {$high - 0.5}]] [um [expr {$spine($net) + 0.1}]] [um [expr {$high - 0.3}]]
+        label $net c metal4
+    }
+}
+
+# OUTPUT
+select top cell
+puts "replica_bias: [box values] um"
+file mkdir build/layout
+gds write build/layout/replica_bias.gds
+quit -noprompt
