@@ -218,6 +218,14 @@ foreach entry $rows {
         box [um $x] [um $base] [um $x] [um $base]
         if {$model eq "rppd"} {
             magic::gencell sg13g2::rppd $name w $width l $length bar 0
+            # Magic's own GDS leaves the resistor's EXTBlock out, so it goes in as a mask hint
+            set child [instance list celldef $name]
+            load $child
+            set body [expr {$length / 2.0 + 0.43 + 0.18}]
+            set side [expr {$width / 2.0 + 0.18}]
+            property MASKHINTS_EXTBLOCK "-$side -$body $side $body"
+            load $top
+            box [um $x] [um $base] [um $x] [um $base]
         } else {
             set cuts [expr {$width < 0.5 ? 0 : 100}]
             magic::gencell sg13g2::$model $name w $width l $length nf $fingers m 1 guard 0 \
