@@ -83,8 +83,8 @@ lappend row [list MS1 sg13_lv_nmos 5 0.13 2 dnb {dnleg vbp dnleg}]
 lappend row [list MS2 sg13_lv_nmos 5 0.13 2 dn {dnleg vdda dnleg}]
 lappend row [list MS3 sg13_lv_nmos 5 0.13 2 up {upleg vbp upleg}]
 lappend row [list MS4 sg13_lv_nmos 5 0.13 2 upb {upleg vdda upleg}]
-# MA4 and MA5 as ABBA about their shared vss strips
-lappend row [list MA45 sg13_lv_nmos 2.45 0.7 4 amir {amir vss aout vss amir}]
+# MA4 and MA5 as ABBA about their shared vss strips, with a shorted dummy finger at each end
+lappend row [list MA45 sg13_lv_nmos 2.45 0.7 6 amir {amir amir vss aout vss amir amir}]
 lappend row [list MA6 sg13_lv_nmos 2.45 0.7 2 aout {vss acas vss}]
 lappend row [list MA9 sg13_lv_nmos 2 0.5 2 vbni {vss vbni vss}]
 lappend row [list MQ1 sg13_lv_nmos 2 0.13 1 vbni {sense vss}]
@@ -118,6 +118,9 @@ foreach k {0 1 2 3 4 5 6} units $slice_units fingers $switch_fingers {
     lappend row [list MR1${k}d sg13_lv_pmos 1.95 0.3 $units rep [alternate rv$k rep $units]]
     lappend row [list MR1${k}c sg13_lv_pmos 1.95 0.3 $units vctrl [alternate rep rv$k $units]]
 }
+lappend rows [list p $row]
+
+set row {}
 lappend row [list MB3 sg13_lv_pmos 1.95 0.3 18 vbp [alternate vdda vbp 18]]
 foreach k {0 1 2 3 4 5 6} units $slice_units width {1.5 2 2 2.25 2.25 2 2} fingers {2 3 3 4 4 6 6} {
     lappend row [list MB1${k}v sg13_lv_pmos $width 0.13 $fingers t${k}n [alternate vdda bv$k $fingers]]
@@ -125,7 +128,7 @@ foreach k {0 1 2 3 4 5 6} units $slice_units width {1.5 2 2 2.25 2.25 2 2} finge
 }
 lappend rows [list p $row]
 
-# amplifier pmos: input pair as ABBA ABBA ABBA between dummies, mirror as ABBA ABBA
+# amplifier pmos: input pair as ABBA ABBA ABBA between dummies, mirror as ABBA ABBA with dummy fingers
 set row {}
 lappend row [list MA3 sg13_lv_pmos 4 0.13 4 pd [alternate vdda ahead 4]]
 lappend row [list MA0l sg13_lv_pmos 8 1 1 vdda {vdda vdda}]
@@ -137,7 +140,7 @@ foreach half {1 2 2 1 1 2 2 1 1 2 2 1} index {0 1 2 3 4 5 6 7 8 9 10 11} {
     }
 }
 lappend row [list MA0r sg13_lv_pmos 8 1 1 vdda {vdda vdda}]
-lappend row [list MA78 sg13_lv_pmos 4 0.5 8 acas {acas vdda vbni vdda acas vdda vbni vdda acas}]
+lappend row [list MA78 sg13_lv_pmos 4 0.5 10 acas {acas acas vdda vbni vdda acas vdda vbni vdda acas acas}]
 lappend row [list MQ2 sg13_lv_pmos 0.5 4 1 pd {sense vdda}]
 lappend row [list MP1 sg13_lv_pmos 1 0.13 1 pd {pdb vdda}]
 lappend row [list MP5 sg13_lv_pmos 4 0.13 1 pdb {vbp vdda}]
@@ -177,7 +180,8 @@ proc shape {child} {
     return $shapes($child)
 }
 
-# Tracks from the row upwards: bias nets, other analog nets, a supply shield, then logic nets
+# Tracks from the row upwards: bias nets each under a supply shield, other analog nets, another
+# shield, then logic nets
 proc logic {net} {
     return [regexp {^(t[0-6]n?|pdb?|startup_en|upb?|dnb?)$} $net]
 }
@@ -195,7 +199,14 @@ proc tracks {nets shield} {
             lappend analog $net
         }
     }
-    return [concat $bias $analog [list $shield] $digital]
+    set order {}
+    foreach net $bias {
+        lappend order $net $shield
+    }
+    if {$bias eq {}} {
+        lappend order $shield
+    }
+    return [concat $order $analog [list $shield] $digital]
 }
 
 set gap 1.2
@@ -310,54 +321,7 @@ foreach entry $rows {
     set y [expr {$floor + [llength $order] * $pitch_track + 1.0}]
 }
 
-# CAPACITORS
-# C2, C3 and C1 in a band above the rows. Each group's top plates are bridged on TopMetal1 and
-# its bottom plates merged on Metal5, and both drop through a channel of their own below the band.
-# C1 is nine 26 um squares and C3 four 21 um squares, since the generator stops at 30 um.
-set floor $y
-set order {vbn vbnd aout vss}
-set stubs {}
-set capy [expr {$floor + [llength $order] * $pitch_track + 6.0}]
-set taby [expr {$capy - 3.0}]
-set x 1.0
-foreach group {{C2 vbn 26 1} {C3 vbnd 21 2} {C1 aout 26 3}} {
-    lassign $group name net size count
-    set step [expr {$size + 2.0}]
-    set extent [expr {($count - 1) * $step + $size + 1.2}]
-    for {set column 0} {$column < $count} {incr column} {
-        for {set line 0} {$line < $count} {incr line} {
-            box [um [expr {$x + $column * $step}]] [um [expr {$capy + $line * $step}]] \
-                [um [expr {$x + $column * $step}]] [um [expr {$capy + $line * $step}]]
-            magic::gencell sg13g2::cap_cmim $name$column$line w $size l $size
-        }
-    }
-    rect metal5 $x $capy [expr {$x + $extent}] [expr {$capy + $extent}]
-    set first [expr {$x + 0.6 + $size / 2.0}]
-    set last [expr {$first + ($count - 1) * $step}]
-    set top_line [expr {$capy + 0.6 + $size / 2.0 + ($count - 1) * $step}]
-    for {set line 0} {$line < $count} {incr line} {
-        set middle [expr {$capy + 0.6 + $size / 2.0 + $line * $step}]
-        rect metal6 [expr {$first - 1.0}] [expr {$middle - 1.0}] [expr {$last + 1.0}] [expr {$middle + 1.0}]
-    }
-    rect metal6 [expr {$first - 1.0}] $taby [expr {$first + 1.0}] $top_line
-
-    # top plate down to its track
-    pad metal6 $first $taby 1.0
-    pad metal5 $first $taby 0.5
-    pad via5 $first $taby 0.31
-    via via4 metal4 metal5 $first $taby
-    lappend stubs [list $first $taby $net]
-
-    # bottom plates down to vss
-    set ground [expr {$first + 6.0}]
-    rect metal5 [expr {$ground - 0.5}] [expr {$taby - 0.5}] [expr {$ground + 0.5}] [expr {$capy + 0.3}]
-    via via4 metal4 metal5 $ground $taby
-    lappend stubs [list $ground $taby vss]
-    set x [expr {$x + $extent + 4.0}]
-}
-set capright $x
-lappend channels [list $floor $stubs $order above]
-set ceiling [expr {$capy + $extent}]
+set ceiling $y
 
 # SPINES
 # One metal4 spine for each net that meets more than one channel, and for every port.
@@ -371,7 +335,7 @@ foreach channel $channels {
 }
 set global {}
 foreach net [array names seen] {
-    if {$seen($net) > 1 || $net in $ports} {
+    if {$seen($net) > 1 || $net in $ports || $net in {aout vbnd}} {
         lappend global $net
     }
 }
@@ -397,7 +361,7 @@ set right $x
 
 # CHANNELS
 foreach channel $channels {
-    lassign $channel floor stubs order from
+    lassign $channel floor stubs order
     set index 0
     foreach net $order {
         set track [expr {$floor + 0.5 + $index * $pitch_track}]
@@ -423,13 +387,8 @@ foreach channel $channels {
             if {$snet ne $net} {
                 continue
             }
-            if {$from eq "above"} {
-                rect metal4 [expr {$sx - 0.15}] $track [expr {$sx + 0.15}] $sy
-                via via3 metal3 metal4 $sx $track
-            } else {
-                rect metal2 [expr {$sx - 0.1}] $sy [expr {$sx + 0.1}] $track
-                via via2 metal2 metal3 $sx $track
-            }
+            rect metal2 [expr {$sx - 0.1}] $sy [expr {$sx + 0.1}] $track
+            via via2 metal2 metal3 $sx $track
         }
     }
 }
@@ -441,6 +400,60 @@ foreach tap $taps {
     stack 1 4 $spine($net) $tapy
     lappend reach($net) $tapy
 }
+
+# CAPACITORS
+# The MIM groups lie over the rows, C1 next to the spines with C2 above it and C3 to its left.
+# C1 is nine 26 um squares and C3 four 21 um squares, since the generator stops at 30 um.
+# Top plates are bridged on TopMetal1 and reach their spines on TopMetal1 straps, and the
+# bottom plates share one Metal5 plane tied to vss.
+proc mim {name size count x y} {
+    set step [expr {$size + 2.0}]
+    set extent [expr {($count - 1) * $step + $size + 1.2}]
+    for {set column 0} {$column < $count} {incr column} {
+        for {set line 0} {$line < $count} {incr line} {
+            set cx [um [expr {$x + $column * $step}]]
+            set cy [um [expr {$y + $line * $step}]]
+            box $cx $cy $cx $cy
+            magic::gencell sg13g2::cap_cmim $name$column$line w $size l $size
+        }
+    }
+    rect metal5 $x $y [expr {$x + $extent}] [expr {$y + $extent}]
+    set first [expr {$x + 0.6 + $size / 2.0}]
+    set last [expr {$first + ($count - 1) * $step}]
+    set lines {}
+    for {set line 0} {$line < $count} {incr line} {
+        lappend lines [expr {$y + 0.6 + $size / 2.0 + $line * $step}]
+        rect metal6 [expr {$first - 1.0}] [expr {[lindex $lines end] - 1.0}] [expr {$last + 1.0}] [expr {[lindex $lines end] + 1.0}]
+    }
+    rect metal6 [expr {$first - 1.0}] [lindex $lines 0] [expr {$first + 1.0}] [lindex $lines end]
+    return [list $extent $first $lines]
+}
+
+proc strap {net x1 y x2} {
+    global spine reach
+    rect metal6 $x1 [expr {$y - 1.0}] $x2 [expr {$y + 1.0}]
+    pad metal6 $x2 $y 1.0
+    pad metal5 $x2 $y 0.5
+    pad via5 $x2 $y 0.31
+    via via4 metal4 metal5 $x2 $y
+    lappend reach($net) $y
+}
+
+set capy 6.0
+set capx [expr {$widest - 1.5 - 83.2}]
+lassign [mim C1 26 3 $capx $capy] extent first lines
+strap aout $first [lindex $lines 1] $spine(aout)
+set topy [expr {$capy + $extent + 6.0}]
+lassign [mim C2 26 1 $capx $topy] extent first lines
+strap vbn $first [lindex $lines 0] $spine(vbn)
+rect metal5 $capx [expr {$capy + 80}] [expr {$capx + 1.0}] [expr {$topy + 1.0}]
+lassign [mim C3 21 2 [expr {$capx - 48.2}] $capy] extent first lines
+rect metal6 [expr {$first - 1.0}] 2.0 [expr {$first + 1.0}] [lindex $lines 0]
+strap vbnd [expr {$first - 1.0}] 2.0 $spine(vbnd)
+rect metal5 [expr {$capx - 5.0}] $capy $capx [expr {$capy + 44.2}]
+rect metal5 [expr {$capx + 80}] 12.0 $spine(vss) 13.0
+via via4 metal4 metal5 $spine(vss) 12.5
+lappend reach(vss) 12.5
 
 foreach net $spines {
     set half [expr {$net in {vss vdda} ? 0.6 : 0.15}]
