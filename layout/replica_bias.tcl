@@ -70,7 +70,7 @@ foreach k {6 5 4 3 2 1 0} units [lreverse $slice_units] {
 lappend row [list MN2 sg13_lv_nmos 0.18 0.5 7 vbni [alternate npb vss 7]]
 lappend rows [list n $row]
 
-# second pump legs and amplifier nmos
+# second pump legs
 set row {}
 foreach side {D U} leg {dnleg upleg} source {ds us} {
     lappend row [list M${side}1 sg13_lv_nmos 1 0.5 6 vbni [alternate vss $leg 6]]
@@ -79,23 +79,8 @@ foreach side {D U} leg {dnleg upleg} source {ds us} {
         lappend row [list M${side}1${k}s sg13_lv_nmos $units 0.13 1 t$k [list $source$k vss]]
     }
 }
-lappend row [list MS1 sg13_lv_nmos 5 0.13 2 dnb {dnleg vbp dnleg}]
-lappend row [list MS2 sg13_lv_nmos 5 0.13 2 dn {dnleg vdda dnleg}]
-lappend row [list MS3 sg13_lv_nmos 5 0.13 2 up {upleg vbp upleg}]
-lappend row [list MS4 sg13_lv_nmos 5 0.13 2 upb {upleg vdda upleg}]
-# MA4 and MA5 as ABBA about their shared vss strips, with a shorted dummy finger at each end
-lappend row [list MA45 sg13_lv_nmos 2.45 0.7 6 amir {amir amir vss aout vss amir amir}]
-lappend row [list MA6 sg13_lv_nmos 2.45 0.7 2 aout {vss acas vss}]
-lappend row [list MA9 sg13_lv_nmos 2 0.5 2 vbni {vss vbni vss}]
-lappend row [list MQ1 sg13_lv_nmos 2 0.13 1 vbni {sense vss}]
-lappend row [list MQ3 sg13_lv_nmos 4 0.13 1 startup_en {vdda kick}]
-lappend row [list MQ4 sg13_lv_nmos 4 0.13 1 sense {kick vbni}]
-lappend row [list MP2 sg13_lv_nmos 0.5 0.13 1 pd {pdb vss}]
-lappend row [list MP3 sg13_lv_nmos 2 0.13 1 pd {vbni vss}]
-lappend row [list MP4 sg13_lv_nmos 2 0.13 1 pd {vbn vss}]
-lappend row [list MP7 sg13_lv_nmos 0.5 0.13 1 pd {aout vss}]
-lappend row [list MP8 sg13_lv_nmos 0.5 0.13 1 pd {sense vss}]
 lappend rows [list n $row]
+
 
 # replica tails: input device, base tail, then each slice's leg beside its switch
 set row {}
@@ -151,6 +136,25 @@ lappend row [list MN5 sg13_lv_pmos 2 0.13 1 upb {nuleg vbn}]
 lappend row [list MN6 sg13_lv_pmos 2 0.13 1 up {nuleg vbnd}]
 lappend rows [list p $row]
 
+# steering switches and amplifier nmos, above the amplifier pmos
+set row {}
+lappend row [list MS1 sg13_lv_nmos 5 0.13 2 dnb {dnleg vbp dnleg}]
+lappend row [list MS2 sg13_lv_nmos 5 0.13 2 dn {dnleg vdda dnleg}]
+lappend row [list MS3 sg13_lv_nmos 5 0.13 2 up {upleg vbp upleg}]
+lappend row [list MS4 sg13_lv_nmos 5 0.13 2 upb {upleg vdda upleg}]
+# MA4 and MA5 as ABBA about their shared vss strips, with a shorted dummy finger at each end
+lappend row [list MA45 sg13_lv_nmos 2.45 0.7 6 amir {amir amir vss aout vss amir amir}]
+lappend row [list MA6 sg13_lv_nmos 2.45 0.7 2 aout {vss acas vss}]
+lappend row [list MA9 sg13_lv_nmos 2 0.5 2 vbni {vss vbni vss}]
+lappend row [list MQ1 sg13_lv_nmos 2 0.13 1 vbni {sense vss}]
+lappend row [list MQ3 sg13_lv_nmos 4 0.13 1 startup_en {vdda kick}]
+lappend row [list MQ4 sg13_lv_nmos 4 0.13 1 sense {kick vbni}]
+lappend row [list MP2 sg13_lv_nmos 0.5 0.13 1 pd {pdb vss}]
+lappend row [list MP3 sg13_lv_nmos 2 0.13 1 pd {vbni vss}]
+lappend row [list MP4 sg13_lv_nmos 2 0.13 1 pd {vbn vss}]
+lappend row [list MP7 sg13_lv_nmos 0.5 0.13 1 pd {aout vss}]
+lappend row [list MP8 sg13_lv_nmos 0.5 0.13 1 pd {sense vss}]
+lappend rows [list n $row]
 
 # PLACEMENT
 # Geometry of a generated cell: its box, first strip, strip pitch, strip centre and first gate contact
@@ -357,7 +361,6 @@ foreach net $spines {
     set reach($net) {}
     set x [expr {$x + 2 * $half + 0.6}]
 }
-set right $x
 
 # CHANNELS
 foreach channel $channels {
@@ -406,9 +409,13 @@ foreach tap $taps {
 # C1 is nine 26 um squares and C3 four 21 um squares, since the generator stops at 30 um.
 # Top plates are bridged on TopMetal1 and reach their spines on TopMetal1 straps, and the
 # bottom plates share one Metal5 plane tied to vss.
+proc extent {size count} {
+    return [expr {($count - 1) * ($size + 2.0) + $size + 1.2}]
+}
+
 proc mim {name size count x y} {
     set step [expr {$size + 2.0}]
-    set extent [expr {($count - 1) * $step + $size + 1.2}]
+    set extent [extent $size $count]
     for {set column 0} {$column < $count} {incr column} {
         for {set line 0} {$line < $count} {incr line} {
             set cx [um [expr {$x + $column * $step}]]
@@ -440,20 +447,23 @@ proc strap {net x1 y x2} {
 }
 
 set capy 6.0
-set capx [expr {$widest - 1.5 - 83.2}]
-lassign [mim C1 26 3 $capx $capy] extent first lines
+set capx [expr {$widest - 1.5 - [extent 26 3]}]
+lassign [mim C1 26 3 $capx $capy] large first lines
 strap aout $first [lindex $lines 1] $spine(aout)
-set topy [expr {$capy + $extent + 6.0}]
-lassign [mim C2 26 1 $capx $topy] extent first lines
-strap vbn $first [lindex $lines 0] $spine(vbn)
-rect metal5 $capx [expr {$capy + 80}] [expr {$capx + 1.0}] [expr {$topy + 1.0}]
-lassign [mim C3 21 2 [expr {$capx - 48.2}] $capy] extent first lines
-rect metal6 [expr {$first - 1.0}] 2.0 [expr {$first + 1.0}] [lindex $lines 0]
-strap vbnd [expr {$first - 1.0}] 2.0 $spine(vbnd)
-rect metal5 [expr {$capx - 5.0}] $capy $capx [expr {$capy + 44.2}]
-rect metal5 [expr {$capx + 80}] 12.0 $spine(vss) 13.0
+rect metal5 [expr {$capx + $large - 3.0}] 12.0 $spine(vss) 13.0
 via via4 metal4 metal5 $spine(vss) 12.5
 lappend reach(vss) 12.5
+
+set topy [expr {$capy + $large + 6.0}]
+lassign [mim C2 26 1 $capx $topy] extent first lines
+strap vbn $first [lindex $lines 0] $spine(vbn)
+rect metal5 $capx [expr {$capy + $large - 3.0}] [expr {$capx + 1.0}] [expr {$topy + 1.0}]
+
+set leftx [expr {$capx - 4.0 - [extent 21 2]}]
+lassign [mim C3 21 2 $leftx $capy] extent first lines
+rect metal6 [expr {$first - 1.0}] 2.0 [expr {$first + 1.0}] [lindex $lines 0]
+strap vbnd [expr {$first - 1.0}] 2.0 $spine(vbnd)
+rect metal5 [expr {$leftx + $extent - 1.0}] $capy [expr {$capx + 1.0}] [expr {$capy + $extent}]
 
 foreach net $spines {
     set half [expr {$net in {vss vdda} ? 0.6 : 0.15}]
