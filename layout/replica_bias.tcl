@@ -220,9 +220,23 @@ set taps {}
 set channels {}
 set widest 0
 
+# A shorted dummy at each end of a row, of its neighbour's width and length
+proc ends {devices supply row} {
+    set ends {}
+    foreach {device side} [list [lindex $devices 0] l [lindex $devices end] r] {
+        lassign $device name model width length
+        if {$model eq "rppd"} {
+            lassign [lindex $devices end-1] name model width length
+        }
+        lappend ends [list MX$row$side $model $width $length 2 $supply [list $supply $supply $supply]]
+    }
+    return [concat [lrange $ends 0 0] $devices [lrange $ends 1 1]]
+}
+
 foreach entry $rows {
     lassign $entry kind devices
     set supply [expr {$kind eq "n" ? "vss" : "vdda"}]
+    set devices [ends $devices $supply [llength $channels]]
     set tapy [expr {$y + 0.6}]
     set base [expr {$y + 1.8}]
     set x 1.0
