@@ -82,36 +82,37 @@ foreach side {D U} leg {dnleg upleg} source {ds us} {
 lappend rows [list n $row]
 
 
-# replica tails: input device, base tail, then each slice's leg beside its switch
-set row {}
-foreach side {R B} out {rep vbp} tail {rtail btail} source {rs bs} {
-    lappend row [list M${side}1 sg13_lv_nmos 5 0.13 5 vdda [alternate $out $tail 5]]
+# Replica half-stages, each a row of tails under a row of loads: input device and base tail
+# under the base loads, then each slice's leg and switch under its load pair and switch.
+# The last field of a device names the column that it shares with the row above or below.
+foreach side {R B} out {rep vbp} tail {rtail btail} source {rs bs} column {r b} {
+    set row {}
+    lappend row [list M${side}1 sg13_lv_nmos 5 0.13 5 vdda [alternate $out $tail 5] $column]
     lappend row [list M${side}2 sg13_lv_nmos 2 0.5 6 vbni [alternate vss $tail 6]]
     foreach k {0 1 2 3 4 5 6} units $slice_units fingers $switch_fingers {
-        lappend row [list M${side}1$k sg13_lv_nmos 2 0.5 $units vbni [alternate $source$k $tail $units]]
+        lappend row [list M${side}1$k sg13_lv_nmos 2 0.5 $units vbni [alternate $source$k $tail $units] $column$k]
         lappend row [list M${side}1${k}s sg13_lv_nmos 2 0.13 $fingers t$k [alternate vss $source$k $fingers]]
     }
-}
-lappend rows [list n $row]
+    lappend rows [list n $row]
 
-# replica loads: diode and vctrl loads of each slice side by side, beside its switch
-set row {}
-lappend row [list MR3 sg13_lv_pmos 1.95 0.3 6 rep [alternate vdda rep 6]]
-lappend row [list MR4 sg13_lv_pmos 1.95 0.3 6 vctrl [alternate rep vdda 6]]
-foreach k {0 1 2 3 4 5 6} units $slice_units fingers $switch_fingers {
-    lappend row [list MR1${k}v sg13_lv_pmos 2 0.13 $fingers t${k}n [alternate vdda rv$k $fingers]]
-    lappend row [list MR1${k}d sg13_lv_pmos 1.95 0.3 $units rep [alternate rv$k rep $units]]
-    lappend row [list MR1${k}c sg13_lv_pmos 1.95 0.3 $units vctrl [alternate rep rv$k $units]]
+    set row {}
+    if {$side eq "R"} {
+        lappend row [list MR3 sg13_lv_pmos 1.95 0.3 6 rep [alternate vdda rep 6] r]
+        lappend row [list MR4 sg13_lv_pmos 1.95 0.3 6 vctrl [alternate rep vdda 6]]
+        foreach k {0 1 2 3 4 5 6} units $slice_units fingers $switch_fingers {
+            lappend row [list MR1${k}v sg13_lv_pmos 2 0.13 $fingers t${k}n [alternate vdda rv$k $fingers] r$k]
+            lappend row [list MR1${k}d sg13_lv_pmos 1.95 0.3 $units rep [alternate rv$k rep $units]]
+            lappend row [list MR1${k}c sg13_lv_pmos 1.95 0.3 $units vctrl [alternate rep rv$k $units]]
+        }
+    } else {
+        lappend row [list MB3 sg13_lv_pmos 1.95 0.3 18 vbp [alternate vdda vbp 18] b]
+        foreach k {0 1 2 3 4 5 6} units $slice_units width {1.5 2 2 2.25 2.25 2 2} fingers {2 3 3 4 4 6 6} {
+            lappend row [list MB1${k}v sg13_lv_pmos $width 0.13 $fingers t${k}n [alternate vdda bv$k $fingers] b$k]
+            lappend row [list MB1${k}d sg13_lv_pmos 1.95 0.3 [expr {3 * $units}] vbp [alternate bv$k vbp [expr {3 * $units}]]]
+        }
+    }
+    lappend rows [list p $row]
 }
-lappend rows [list p $row]
-
-set row {}
-lappend row [list MB3 sg13_lv_pmos 1.95 0.3 18 vbp [alternate vdda vbp 18]]
-foreach k {0 1 2 3 4 5 6} units $slice_units width {1.5 2 2 2.25 2.25 2 2} fingers {2 3 3 4 4 6 6} {
-    lappend row [list MB1${k}v sg13_lv_pmos $width 0.13 $fingers t${k}n [alternate vdda bv$k $fingers]]
-    lappend row [list MB1${k}d sg13_lv_pmos 1.95 0.3 [expr {3 * $units}] vbp [alternate bv$k vbp [expr {3 * $units}]]]
-}
-lappend rows [list p $row]
 
 # amplifier pmos: input pair as ABBA ABBA ABBA between dummies, mirror as ABBA ABBA with dummy fingers
 set row {}
@@ -213,13 +214,6 @@ proc tracks {nets shield} {
     return [concat $order $analog [list $shield] $digital]
 }
 
-set gap 1.2
-set pitch_track 0.6
-set y 0
-set taps {}
-set channels {}
-set widest 0
-
 # A shorted dummy at each end of a row, of its neighbour's width and length
 proc ends {devices supply row} {
     set ends {}
@@ -233,17 +227,75 @@ proc ends {devices supply row} {
     return [concat [lrange $ends 0 0] $devices [lrange $ends 1 1]]
 }
 
+proc generate {model name width length fingers} {
+    set cuts [expr {$width < 0.5 ? 0 : 100}]
+    set options [list w $width l $length nf $fingers m 1 guard 0 conn_gates 0 topc 1 botc 0 \
+        viasrc $cuts viadrn $cuts viagate 0]
+    if {$name eq ""} {
+        return [magic::gencell_makecell sg13g2::$model {*}$options]
+    }
+    magic::gencell sg13g2::$model $name {*}$options
+}
+
+# Room that a device takes in its row, its gate exit and the gap included
+proc footprint {device} {
+    global gap
+    lassign $device name model width length fingers
+    lassign [shape [generate $model "" $width $length $fingers]] outline first pitch
+    set last [expr {max($first, $first + $fingers * $pitch)}]
+    return [expr {max([lindex $outline 2], $last + 0.75) - [lindex $outline 0] + $gap}]
+}
+
+set gap 1.2
+set pitch_track 0.6
+
+# COLUMNS
+# Each shared column starts where the wider of its two rows needs it.
+set placed {}
 foreach entry $rows {
     lassign $entry kind devices
     set supply [expr {$kind eq "n" ? "vss" : "vdda"}]
-    set devices [ends $devices $supply [llength $channels]]
+    lappend placed [list $kind [ends $devices $supply [llength $placed]]]
+}
+set rows $placed
+array set columns {}
+foreach pass {1 2} {
+    foreach entry $rows {
+        set devices [lindex $entry 1]
+        if {[join [lmap device $devices {lindex $device 7}] ""] eq ""} {
+            continue
+        }
+        set x 1.0
+        foreach device $devices {
+            set key [lindex $device 7]
+            if {$key ne ""} {
+                if {[info exists columns($key)]} {
+                    set x [expr {max($x, $columns($key))}]
+                }
+                set columns($key) $x
+            }
+            set x [expr {$x + [footprint $device]}]
+        }
+    }
+}
+set y 0
+set taps {}
+set channels {}
+set widest 0
+
+foreach entry $rows {
+    lassign $entry kind devices
+    set supply [expr {$kind eq "n" ? "vss" : "vdda"}]
     set tapy [expr {$y + 0.6}]
     set base [expr {$y + 1.8}]
     set x 1.0
     set highest $base
     set stubs {}
     foreach device $devices {
-        lassign $device name model width length fingers gate nets
+        lassign $device name model width length fingers gate nets key
+        if {$key ne ""} {
+            set x [expr {max($x, $columns($key))}]
+        }
         box [um $x] [um $base] [um $x] [um $base]
         if {$model eq "rppd"} {
             magic::gencell sg13g2::rppd $name w $width l $length bar 0
@@ -256,9 +308,7 @@ foreach entry $rows {
             load $top
             box [um $x] [um $base] [um $x] [um $base]
         } else {
-            set cuts [expr {$width < 0.5 ? 0 : 100}]
-            magic::gencell sg13g2::$model $name w $width l $length nf $fingers m 1 guard 0 \
-                conn_gates 0 topc 1 botc 0 viasrc $cuts viadrn $cuts viagate 0
+            generate $model $name $width $length $fingers
         }
         select cell $name
         lassign [box values] left bottom right upper
