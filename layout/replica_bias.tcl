@@ -185,12 +185,12 @@ proc shape {child} {
     return $shapes($child)
 }
 
-# Tracks from the row upwards: bias nets each under a supply shield, other analog nets, another
-# shield, then logic nets
 proc logic {net} {
     return [regexp {^(t[0-6]n?|pdb?|startup_en|upb?|dnb?)$} $net]
 }
 
+# Tracks from the row upwards: bias nets each under a supply shield, other analog nets, another
+# shield, then logic nets
 proc tracks {nets shield} {
     set bias {}
     set analog {}
@@ -278,6 +278,8 @@ foreach pass {1 2} {
         }
     }
 }
+
+# ROWS
 set y 0
 set taps {}
 set channels {}
