@@ -1,4 +1,5 @@
 set top replica_bias
+set root [file dirname [file dirname [file normalize [info script]]]]
 cellname create $top
 load $top
 
@@ -545,6 +546,6 @@ foreach net $spines {
 # OUTPUT
 select top cell
 puts "replica_bias: [box values] um"
-file mkdir build/layout
-gds write build/layout/replica_bias.gds
+file mkdir $root/build/layout
+gds write $root/build/layout/$top.gds
 quit -noprompt
