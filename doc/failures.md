@@ -20,12 +20,12 @@ Each entry is a failure met while building the blocks and the first loop, with i
 - **Bias power.** The two-stage amplifier and the start-up take 1.44 mW at tt against the plan's 1 mW share. Open: the ring and pumps leave room in the 14 mW row, but the share is over.
 
 ## replica_bias layout
-- **Guard rings against nmos gates.** The sg13g2 generator's guard ring around a device with gate contacts only at the top brought the ring's implant within 0.3 um of the gates' lower ends, against the pSD rules of both device types (pSD.i, pSD.j). Devices are drawn without guard rings, and every row has one tap strip under it.
+- **Guard rings against the gates.** The sg13g2 generator's guard ring around a device with gate contacts only at the top brought the ring's implant within 0.3 um of the gates' lower ends, against the pSD rules of both device types (pSD.i, pSD.j). Devices are drawn without guard rings, and every row has one tap strip under it.
 - **Vias on 0.18 um fingers.** The generator's via on the contacts of a 0.18 um finger widens their Metal1 to 0.3 um, which comes 0.125 um from the gate contact (M1.b) and stays under the minimum area (M1.d). The narrow devices take no via on their contacts, and each strip runs down on Metal1 to a via below the diffusion.
 - **Gate bars on the strips.** With separate gate contacts the generator names them G0, G1 and so on, and Magic's findlabel leaves the box where it was when a label is missing, so the gate bars were drawn across the strips (M1.b, M1.d). The script now checks that the box has moved.
 - **Small via pads.** Pads of 0.3 um in a via stack, and the Metal2 on a 0.5 um device's supply strip, were under the minimum Metal2 and Metal3 area of 0.144 um² (M2.d, M3.d). Stacked pads are 0.4 um and supply strips carry 0.8 um of Metal2.
 - **rppd without EXTBlock.** Magic writes no EXTBlock (111/0) for rppd, so LVS found no resistor. Each rppd cell now carries an EXTBlock mask hint (MASKHINTS_EXTBLOCK, in microns in the cell's own coordinates) over the body and its heads plus 0.18 um. A first hint only 0.36 um wide, from integer division in Tcl, made the resistors extract as W = 0.36 um.
-- **MIM squares above 30 um.** Magic's cap_cmim generator stops at 30 um, so C1 (78 by 78 um) is drawn as nine 26 um squares and C3 (42 by 42 um) as four 21 um squares. LVS compares the total area, but the perimeter grows, from 312 to 936 um for C1, which adds about 25 fF (0.3%) at the model's sidewall of 0.04 fF/um.
+- **MIM squares above 30 um.** Magic's cap_cmim generator clamps a side to 30 um, so C1 (78 by 78 um) is drawn as nine 26 um squares and C3 (42 by 42 um) as four 21 um squares. LVS compares the total area, but the perimeter grows, from 312 to 936 um for C1, which adds about 25 fF (0.3%) at the model's sidewall of 0.04 fF/um.
 - **Wire loads in the schematic.** The estimated wire loads XW1 to XW3 (cparasitic) are ideal elements, which LVS refuses. LVS passes on the netlist without them. Open: the schematic still carries them for the simulations, and XW1 and XW2 stand for routes outside the cell.
 
 ## charge_pump
