@@ -248,7 +248,7 @@ proc footprint {device} {
 }
 
 set gap 1.2
-set pitch_track 0.6
+set pitch_track 0.55
 
 # COLUMNS
 # Each shared column starts where the wider of its two rows needs it.
@@ -426,7 +426,7 @@ foreach net $spines {
     set half [expr {$net in {vss vdda} ? 0.6 : 0.15}]
     set spine($net) [expr {$x + $half}]
     set reach($net) {}
-    set x [expr {$x + 2 * $half + 0.6}]
+    set x [expr {$x + 2 * $half + 0.35}]
 }
 
 # CHANNELS
