@@ -37,10 +37,10 @@ proc stack {from to x y} {
 }
 
 # DEVICE ROWS
-# A device is {name model finger_width length fingers gate strip_nets}. Strip nets run
-# left to right over the fingers' source and drain strips. In an nmos row vss strips drop
-# on metal1 to the tap below the row, in a pmos row vdda strips do; every other strip and
-# every gate rises on metal2 to its net's track in the channel above the row.
+# A device is {name model finger_width length fingers gate strip_nets column}. Strip nets
+# run left to right over the fingers' source and drain strips. The row's supply strips drop
+# on metal1 to the tap below the row, and every other strip and every gate rises on metal2
+# to its net's track in the channel above the row.
 set slice_units {1 2 2 3 3 4 4}
 set switch_fingers {1 2 2 3 3 4 4}
 set rows {}
@@ -83,9 +83,9 @@ foreach side {D U} leg {dnleg upleg} source {ds us} {
 lappend rows [list n $row]
 
 
-# Replica half-stages, each a row of tails under a row of loads: input device and base tail
-# under the base loads, then each slice's leg and switch under its load pair and switch.
-# The last field of a device names the column that it shares with the row above or below.
+# Replica half-stages, each a row of tails under a row of loads. The input device and base
+# tail sit under the base loads, and each slice's leg and switch under its load pair and
+# switch, in columns that the two rows share.
 foreach side {R B} out {rep vbp} tail {rtail btail} source {rs bs} column {r b} {
     set row {}
     lappend row [list M${side}1 sg13_lv_nmos 5 0.13 5 vdda [alternate $out $tail 5] $column]
@@ -115,7 +115,7 @@ foreach side {R B} out {rep vbp} tail {rtail btail} source {rs bs} column {r b} 
     lappend rows [list p $row]
 }
 
-# amplifier pmos: input pair as ABBA ABBA ABBA between dummies, mirror as ABBA ABBA with dummy fingers
+# amplifier pmos, input pair as ABBA ABBA ABBA between dummies, mirror as ABBA ABBA with dummy fingers
 set row {}
 lappend row [list MA3 sg13_lv_pmos 4 0.13 4 pd [alternate vdda ahead 4]]
 lappend row [list MA0l sg13_lv_pmos 8 1 1 vdda {vdda vdda}]
@@ -317,7 +317,7 @@ foreach entry $rows {
         lassign [box values] left bottom right upper
         set highest [expr {max($highest, $upper)}]
 
-        # resistor heads on metal2, the lower one turned up beside the body; guard ring to the tap
+        # resistor heads on metal2, the lower one turned up beside the body, guard ring to the tap
         if {$model eq "rppd"} {
             set middle [expr {($left + $right) / 2}]
             set head [expr {$upper - 1.2}]
@@ -356,7 +356,7 @@ foreach entry $rows {
             }
         }
 
-        # gate: a riser from every finger's contact to a bar that ends beyond the last strip
+        # gate risers from every finger's contact to a bar that ends beyond the last strip
         set gy [expr {[lindex $gatexy 1] + $dy}]
         set bar [expr {$gy + 0.55}]
         set exit [expr {[lindex $strips end] + 0.6}]
@@ -396,7 +396,7 @@ set ceiling $y
 
 # SPINES
 # One metal4 spine for each net that meets more than one channel, and for every port.
-# vbn and vbp sit between the supply spines, and the logic spines lie farthest out.
+# vbn sits between the supply spines with vbp beside vdda, and the logic spines lie farthest out.
 set ports {vdda vss vctrl vbn vbp t0 t1 t2 t3 t4 t5 t6 t0n t1n t2n t3n t4n t5n t6n pd startup_en up upb dn dnb}
 array set seen {}
 foreach channel $channels {
@@ -473,7 +473,7 @@ foreach tap $taps {
 
 # CAPACITORS
 # The MIM groups lie over the rows, C1 next to the spines with C2 above it and C3 to its left.
-# C1 is nine 26 um squares and C3 four 21 um squares, since the generator stops at 30 um.
+# C1 is nine 26 um squares and C3 four 21 um squares, since the generator clamps a side to 30 um.
 # Top plates are bridged on TopMetal1 and reach their spines on TopMetal1 straps, and the
 # bottom plates share one Metal5 plane tied to vss.
 proc extent {size count} {
