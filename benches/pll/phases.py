@@ -49,24 +49,24 @@ def spacing_errors(edges, cycles=CYCLES):
     return errors.mean(axis=0)
 
 
-def ring_deck(corner, folder, name, vctrl, length, saved):
+def ring_deck(corner, folder, name, vctrl, length, saved, band=BAND, buffers=True):
     vdd = corner.vdd
-    lines = deck_head(f"phases, band {BAND}", corner, folder) + supply_lines(vdd) + band_lines(vdd, BAND) + [
-        f"vset vctrl 0 {vctrl:.6f}", *oscillator_lines(vdd), ring_start(vdd),
+    lines = deck_head(f"phases, band {band}", corner, folder) + supply_lines(vdd) + band_lines(vdd, band) + [
+        f"vset vctrl 0 {vctrl:.6f}", *oscillator_lines(vdd, buffers=buffers), ring_start(vdd),
         f".tran 10p {length:.4g}", ".save " + " ".join(saved),
         ".control", "run", "set wr_singlescale", "set numdgt=12", f"wrdata {name}.txt " + " ".join(saved), ".endc", ".end"]
     _, cpu = run_ngspice("\n".join(lines) + "\n", folder, name, 10)
     return measure.read_wrdata(folder / f"{name}.txt", saved, single_scale=True), cpu
 
 
-def probe(corner, folder, name, vctrl):
+def probe(corner, folder, name, vctrl, band=BAND, buffers=True):
     """Ring frequency at vctrl from a short run."""
-    waves, cpu = ring_deck(corner, folder, name, vctrl, PROBE, ["v(p0)", "v(p4)"])
+    waves, cpu = ring_deck(corner, folder, name, vctrl, PROBE, ["v(p0)", "v(p4)"], band, buffers)
     t = waves["v(p0)"][0]
     edges = measure.crossings(t, waves["v(p0)"][1] - waves["v(p4)"][1], 0.0, "rise")
     edges = edges[edges > PROBE_SETTLE]
     if edges.size < 3:
-        raise BenchError(f"band {BAND} does not oscillate at vctrl {vctrl:.3f} V")
+        raise BenchError(f"band {band} does not oscillate at vctrl {vctrl:.3f} V")
     return measure.frequency(edges), cpu
 
 
