@@ -110,8 +110,10 @@ covering part is not built yet stand in ``signoff/pending`` under that part.
        on the ring, top band at 800 MHz or more at ss, divider checked at the top band's highest
        frequency.
      - ``blocks`` bench at tt, ss and ff (range_low, range_high, band_overlap, band_reach, the top band
-       printed as range_high_mhz, the divider at 1.25 times it). The refit from the extracted ring
-       waits for the layout (pending ``layout``).
+       printed as range_high_mhz, the divider at 1.25 times it). The drawn ring and bias run their
+       top band at 816 MHz at ss at vctrl 0.52 V (``drawn_top_band`` in
+       ``signoff/sylvan_tick_drawn.toml``, extracted layout). The refit of the other benches on the
+       extracted cells waits (pending ``layout``).
    * - R15
      - f_n = 0.75 MHz slows settling to about 2.97 us against 3 us, and 10% pump mismatch with a 600 ps
        reset pulse raises the static phase error to 105 ps.

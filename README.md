@@ -25,7 +25,7 @@ sylvan-tick is a self-biased ring PLL for the PHY of a wide stacked-memory inter
 
 ## Results
 
-Every analog figure below is from the schematic: xschem leaf cells and SPICE levels with the kit's junction areas and wire loads estimated from a floorplan of the stage (cap_cpara). Nothing is from an extracted layout yet. A model row is computed by the phase-domain model (`model/`) from constants that the same blocks run measured at that corner; a loop row comes from the loop bench's two runs (a settling run with the ring and divider replaced by a behavioural stand-in fitted by the bench's own sweep, every other block on transistors, and ten-cycle runs of the whole transistor loop with and without a reference step). The blocks rows are from the blocks bench of the CI run on commit 55c8688, on the replica bias of jitter attempt 3 (the CI run on e22a7f1 gave the same figures). The mismatch rows are from the same CI run. The loop rows are from loop bench runs of commit a0d477f at tt, ss and ff, made outside CI with four benches side by side. The runs are `signoff sim signoff/sylvan_tick.toml BENCH --corner C`, one bench at one corner; the corners are tt (1.2 V, 27 °C), ss (1.14 V, 105 °C, wcs passives) and ff (1.26 V, -40 °C, bcs passives).
+Every analog figure below is from the schematic: xschem leaf cells and SPICE levels with the kit's junction areas and wire loads estimated from a floorplan of the stage (cap_cpara). Only the drawn-cell figures under Drawn cells are from an extracted layout. A model row is computed by the phase-domain model (`model/`) from constants that the same blocks run measured at that corner; a loop row comes from the loop bench's two runs (a settling run with the ring and divider replaced by a behavioural stand-in fitted by the bench's own sweep, every other block on transistors, and ten-cycle runs of the whole transistor loop with and without a reference step). The blocks rows are from the blocks bench of the CI run on commit 55c8688, on the replica bias of jitter attempt 3 (the CI run on e22a7f1 gave the same figures). The mismatch rows are from the same CI run. The loop rows are from loop bench runs of commit a0d477f at tt, ss and ff, made outside CI with four benches side by side. The runs are `signoff sim signoff/sylvan_tick.toml BENCH --corner C`, one bench at one corner; the corners are tt (1.2 V, 27 °C), ss (1.14 V, 105 °C, wcs passives) and ff (1.26 V, -40 °C, bcs passives).
 
 | Row | Limit | tt | ss | ff | Run (view) |
 |---|---|---|---|---|---|
@@ -44,7 +44,7 @@ Every analog figure below is from the schematic: xschem leaf cells and SPICE lev
 | Model against the loop's step response (model_agreement) | at most 20% | 2.3% | 1.0% | 4.2% | loop, both runs against the model |
 | Reference spur (stretch) | at most -40 dBc | -36.3 | -33.8 | -40.9 | loop, settling run (schematic, fitted ring) |
 | Lock-flag time against the co-simulated loop (lock_flag_timing) | at most 100 ns | not built | not built | not built | pending (behavioural model) |
-| Phase spacing (phase_spacing) | at most 15 ps | not built | not built | not built | pending (phases bench, layout) |
+| Phase spacing, worst of 12 mismatch samples (phase_spacing) | at most 15 ps | 18.7 | 15.9 | 27.1 | phases, band 4 at 600 MHz (schematic ring, bias and buffers; runs outside CI, see `doc/attempts/phase_spacing.md`) |
 
 Own rows of the design review, on the same runs:
 
@@ -87,6 +87,17 @@ That `.ci/run`, on a clean clone with an empty HOME, took 15 minutes 36 seconds 
 
 ![Lock transient at ss](doc/lock_ss.png) ![Phase noise by source at ss](doc/phase_noise.png)
 
+## Drawn cells
+
+The ring's delay cell and the replica bias are drawn in Magic by `layout/delay_cell.tcl` and `layout/replica_bias.tcl` with the kit's devices (`make layout`); `doc/delay_cell_layout.md` describes the delay cell's floorplan. Both pass drc and lvs through `signoff run signoff/sylvan_tick_drawn.toml`, whose one row holds the layout margin: the drawn ring's top band at ss, with vctrl at 0.52 V (the preset at ss) and 25 fF a phase for the phase buffers, runs at 816 MHz against at least 800 MHz (extracted layout; the schematic with its estimated wire loads gives 728 MHz). Its fault (`tests/faults/delay_cell_switch_link.patch`) leaves out the metal2 link of the band switches' gates, and lvs catches it. The other benches still simulate the schematics of both cells (`signoff/pending`: layout).
+
+| Cell | Area | Extracted wiring |
+|---|---|---|
+| delay_cell | 67.75 x 18.27 um (1238 um²) | 39.5 fF on each output, against 26 to 29 fF estimated a phase for the wires between stages |
+| replica_bias | 170.5 x 174.3 um (29730 um²) | 118 fF on vbn, 273 fF on vbp, 137 fF on vctrl |
+
+![Delay cell layout](doc/delay_cell.png)
+
 ## Set-up
 
 Two commands do all the set-up on a machine with the EDA tools below. The first installs the Python packages and runs the loop bench at the typical corner, the second passes the tests:
@@ -96,18 +107,19 @@ python3 -m pip install -r requirements.txt && make loop
 make test
 ```
 
-`make loop` builds the netlists from the xschem sources and runs `signoff sim signoff/sylvan_tick.toml loop --corner tt`. `make test` builds the netlists and runs the unit tests of the measurement code, the bench modules, the model and the logic's model of the core. `.ci/run` checks the tools, installs the Python packages, calls `make test`, prints `signoff/pending` and ends in `signoff run signoff/sylvan_tick.toml`. Other targets: `make blocks` (blocks bench at tt), `make logic`, `make loop-full CORNER=ss`, `make crossings`, `make tuning`, `make pump-ratio` (the main pump's N-select, the own check that the circuit fault in `tests/faults/` trips) and `make plots`.
+`make loop` builds the netlists from the xschem sources and runs `signoff sim signoff/sylvan_tick.toml loop --corner tt`. `make test` builds the netlists and runs the unit tests of the measurement code, the bench modules, the model and the logic's model of the core. `.ci/run` checks the tools, installs the Python packages, calls `make test`, draws the layouts (`make layout`), prints `signoff/pending` and ends in `signoff run` on `signoff/sylvan_tick.toml` and `signoff/sylvan_tick_drawn.toml`. Other targets: `make blocks` (blocks bench at tt), `make logic`, `make loop-full CORNER=ss`, `make crossings`, `make tuning`, `make pump-ratio` (the main pump's N-select, the own check that the circuit fault in `tests/faults/` trips) and `make plots`.
 
-Required tools: ngspice 45, xschem, Icarus Verilog 13 (iverilog and vvp) for the logic bench, GNU make, Python 3 with the packages in `requirements.txt` (numpy, scipy, matplotlib, pytest, cocotb), the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), and `signoff`, the project's sign-off command. The last line that `signoff run` prints decides: only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list (`signoff/pending`), which CI prints.
+Required tools: ngspice 45, xschem, Magic (with the kit's magicrc) for the layouts, Icarus Verilog 13 (iverilog and vvp) for the logic bench, GNU make, Python 3 with the packages in `requirements.txt` (numpy, scipy, matplotlib, pytest, cocotb), the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), and `signoff`, the project's sign-off command. The last line that `signoff run` prints decides: only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list (`signoff/pending`), which CI prints.
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
 | design/ | xschem leaf cells, the ring and the analog core in SPICE |
+| layout/ | Magic scripts that draw the delay cell and the replica bias, and their plot scripts |
 | rtl/ | the control logic in SystemVerilog |
 | model/ | the phase-domain loop and noise model, and the model of the analog core that the logic bench runs |
-| benches/ | `pll_bench.py` (blocks, loop, loop-full, mismatch, pump-ratio) with one module a block or run in `pll/`, `logic_bench.py` with its cocotb cases in `logic/`, `crossings.py`, `tuning.py`, plots, behavioural stand-ins, measurement code |
+| benches/ | `pll_bench.py` (blocks, loop, loop-full, mismatch, phases, drawn, pump-ratio) with one module a block or run in `pll/`, `logic_bench.py` with its cocotb cases in `logic/`, `crossings.py`, `tuning.py`, plots, behavioural stand-ins, measurement code |
 | signoff/ | sign-off configuration, the locked limits copy, the pending list |
-| tests/ | unit tests, cases/ (inputs the project wrote), faults/ (planted circuit bug) |
+| tests/ | unit tests, cases/ (inputs the project wrote), faults/ (planted circuit and layout bugs) |
 | doc/ | datasheet, design review table, design failures, attempts at missed rows, corner crossings, plots |

@@ -1,6 +1,6 @@
 # sylvan-tick datasheet
 
-Every figure below is from the schematic: xschem leaf cells and SPICE levels with the kit's junction areas and wire loads estimated from a floorplan of the stage (cap_cpara). Nothing is from an extracted layout yet. Model figures are computed by the phase-domain model (`model/`) from constants measured in the same run. Corners: tt (1.2 V, 27 °C, typ passives), ss (1.14 V, 105 °C, wcs), ff (1.26 V, -40 °C, bcs). The pin list, the start-up timing diagram, the mode table and the area come with the top level and the layout (`signoff/pending`: datasheet). The range, reach, hold, start-up and noise figures are from the blocks bench of CI on commit e22a7f1, on the replica bias of jitter attempt 3 (a 48/1 um input pair and a 9.1 pF dominant pole); CI on commit 55c8688 gave the same figures. The loop bench's figures are from runs of commit a0d477f, with the reference path's offset delay. The band presets, the loop constants and the whole loop (make loop-full) are from runs on the bias before jitter attempt 3 and were not made again.
+Every figure below is from the schematic: xschem leaf cells and SPICE levels with the kit's junction areas and wire loads estimated from a floorplan of the stage (cap_cpara). Nothing is from an extracted layout yet. Model figures are computed by the phase-domain model (`model/`) from constants measured in the same run. Corners: tt (1.2 V, 27 °C, typ passives), ss (1.14 V, 105 °C, wcs), ff (1.26 V, -40 °C, bcs). The pin list, the start-up timing diagram, the mode table and the whole area come with the top level (`signoff/pending`: datasheet). The drawn cells so far are the delay cell, 67.75 x 18.27 um (1238 um², four in the ring), and the replica bias, 170.5 x 174.3 um (29730 um²), from `make layout`. The range, reach, hold, start-up and noise figures are from the blocks bench of CI on commit e22a7f1, on the replica bias of jitter attempt 3 (a 48/1 um input pair and a 9.1 pF dominant pole); CI on commit 55c8688 gave the same figures. The loop bench's figures are from runs of commit a0d477f, with the reference path's offset delay. The band presets, the loop constants and the whole loop (make loop-full) are from runs on the bias before jitter attempt 3 and were not made again.
 
 ## Design notes
 
