@@ -1,6 +1,5 @@
 # sylvan-tick build and checks
 export PDK_ROOT ?= /opt/pdk
-export PDK ?= ihp-sg13g2
 export PDK := ihp-sg13g2
 PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
