@@ -44,7 +44,7 @@ Every analog figure below is from the schematic: xschem leaf cells and SPICE lev
 | Model against the loop's step response (model_agreement) | at most 20% | 2.3% | 1.0% | 4.2% | loop, both runs against the model |
 | Reference spur (stretch) | at most -40 dBc | -36.3 | -33.8 | -40.9 | loop, settling run (schematic, fitted ring) |
 | Lock-flag time against the co-simulated loop (lock_flag_timing) | at most 100 ns | not built | not built | not built | pending (behavioural model) |
-| Phase spacing, worst of 12 mismatch samples (phase_spacing) | at most 15 ps | 18.7 | 15.9 | 27.1 | phases, band 4 at 600 MHz (schematic ring, bias and buffers; runs outside CI, see `doc/attempts/phase_spacing.md`) |
+| Phase spacing, worst of 12 mismatch samples (phase_spacing) | at most 15 ps | 18.7 | 15.9 | 27.1 | phases, band 4 at 600 MHz (schematic ring, bias and buffers, CI on dc7f28a; `doc/attempts/phase_spacing.md`) |
 
 Own rows of the design review, on the same runs:
 
@@ -61,12 +61,12 @@ Own rows of the design review, on the same runs:
 | pump_follows_band, main pump ratio to I_D over the bands | at most 10% | 3.9% | 3.8% | 3.5% | blocks (schematic) |
 | divider_power_up, miscounts from seeded states at 1.25 times range_high | at most 0 | 0 | 0 | 0 | blocks (schematic) |
 | pfd_disabled, UP and DN with pfd_en low | at most 60 mV | 0.4 | 0.3 | 0.3 | blocks (schematic) |
-| stage_sigma, 12 fixed-seed samples, band 4 | at most 1.5 ps | 2.83, missed | | | mismatch (schematic, CI on 55c8688) |
-| buffer_sigma, 12 fixed-seed samples, band 4 | at most 2 ps | 4.80, missed | | | mismatch (schematic, CI on 55c8688) |
+| stage_sigma, a stage's delay less its sample's mean, 12 fixed-seed samples, band 4 | at most 1.5 ps | 1.31 | | | mismatch (schematic, CI on dc7f28a) |
+| buffer_sigma, a buffer's delay less its sample's mean, 12 fixed-seed samples, band 4 | at most 2 ps | 3.87, missed | | | mismatch (schematic, CI on dc7f28a) |
 
 The logic rows come from `signoff sim signoff/sylvan_tick.toml logic`, which runs the RTL in Icarus under cocotb with the phase-domain model (`model/core.py`) standing in for the analog core: 32 cases, 0 failures, 3 cases in which calibration must fail and says so, and 0 unknown output bits after reset (logic_failures, logic_cases, logic_calibration_failure and logic_reset, all met). The flow rows wait for the OpenROAD flow script.
 
-Two rows of the specification miss and stand in `signoff/pending` with their attempts in `doc/attempts/`: the bandwidth at N = 12 at ff (3.53 MHz against 3.125 MHz) and the peaking at N = 8 at ss (1.54 dB against 1.5 dB), because the vbn kick that damps the loop spreads over the corners. The jitter estimate at ss is met at 11.26 ps after the replica bias's low-noise first stage (attempts 2 and 3 in `doc/attempts/jitter.md`). The two mismatch rows miss at tt and wait for the phase buffer's rework. The reference spur, a stretch row, misses at tt and ss (-36.3 and -33.8 dBc against -40 dBc). The static phase error is centred by an offset delay in the reference path (`design/ref_buffer.sch`): without it ph0 led ref_clk by 64, 98 and 34 ps at tt, ss and ff, because fb settles 62 to 91 ps ahead of the PFD's reference, mostly from how the PFD's outputs steer the main pump's switches at zero error (`doc/failures.md`). The power row is specified at tt only; the figures at ss and ff are shown in brackets.
+Two rows of the specification miss and stand in `signoff/pending` with their attempts in `doc/attempts/`: the bandwidth at N = 12 at ff (3.53 MHz against 3.125 MHz) and the peaking at N = 8 at ss (1.54 dB against 1.5 dB), because the vbn kick that damps the loop spreads over the corners. The jitter estimate at ss is met at 11.26 ps after the replica bias's low-noise first stage (attempts 2 and 3 in `doc/attempts/jitter.md`). Taken on each delay less its sample's mean (R21), stage_sigma is met and buffer_sigma misses, and with it phase_spacing at every corner; a reworked phase buffer on branch pb meets phase_spacing (11.6, 14.9 and 10.3 ps) and the power-down row, but is not merged, because the loop bench's fit at ff failed on it and CI on it took 195 CPU-minutes (`signoff/pending`: power_down). The reference spur, a stretch row, misses at tt and ss (-36.3 and -33.8 dBc against -40 dBc). The static phase error is centred by an offset delay in the reference path (`design/ref_buffer.sch`): without it ph0 led ref_clk by 64, 98 and 34 ps at tt, ss and ff, because fb settles 62 to 91 ps ahead of the PFD's reference, mostly from how the PFD's outputs steer the main pump's switches at zero error (`doc/failures.md`). The power row is specified at tt only; the figures at ss and ff are shown in brackets.
 
 The whole transistor loop from reset release is out of CI (`make loop-full CORNER=ss`, 83 CPU-minutes at ss and 112 at ff); it locked at both corners (settled 2.28 and 2.38 us after CLOSE, 83.8 and 13.9 ps of static phase error at the pins) on the design before jitter attempt 3 and the reference path's offset delay, and was not run again since; its figures are in `doc/datasheet.md`. The blocks' shortest benches at the crossings of the corners' ranges (slow and cold, fast and hot at low supply, and passives against transistors) are in `doc/crossings.md`; every figure there is met.
 

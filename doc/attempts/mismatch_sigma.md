@@ -32,3 +32,14 @@ nearest 600 MHz, so the mismatch bench now runs band 4 in place of band 6. Run:
 tail slices than band 6, so each stage runs on smaller devices and its delay is longer (219 to 234 ps).
 No design change was made for these rows here; the matching work comes with the phase buffer's rework
 before the layout (R21), and both rows stay in `signoff/pending`.
+
+## Measured again about each sample's mean (not a new attempt)
+
+The bench now measures all four stages and all eight buffers in each sample, and prints stage 1's delay and buffer
+0's, each less the mean over its sample (R21), so that a sample's shift of the whole ring's frequency cancels. Run:
+`signoff sim signoff/sylvan_tick.toml mismatch --corner tt` (schematic, 12 fixed-seed samples, band 4), the same
+design as above: stage_sigma 1.31 ps (met), buffer_sigma 3.87 ps against 2 ps. The absolute delays over the same
+run still read 2.83 and 4.80 ps.
+
+A second attempt at the phase buffer (a 5/0.3 um pair on a triode footer, with power-down) is on branch pb: buffer
+sigma 4.08 ps, stage sigma 1.43 ps. It is not merged; see `signoff/pending` (power_down).
