@@ -70,22 +70,17 @@ Two rows of the specification miss and stand in `signoff/pending` with their att
 
 The whole transistor loop from reset release is out of CI (`make loop-full CORNER=ss`, 83 CPU-minutes at ss and 112 at ff); it locked at both corners (settled 2.28 and 2.38 us after CLOSE, 83.8 and 13.9 ps of static phase error at the pins) on the design before jitter attempt 3 and the reference path's offset delay, and was not run again since; its figures are in `doc/datasheet.md`. The blocks' shortest benches at the crossings of the corners' ranges (slow and cold, fast and hot at low supply, and passives against transistors) are in `doc/crossings.md`; every figure there is met.
 
-CPU time of each bench a corner, from its own log, in the whole `.ci/run` of commit 55c8688 (CPU-minutes):
+CPU time of each bench a corner, from its own log, in the whole `.ci/run` of commit dc7f28a (CPU-minutes):
 
 | Bench | tt | ss | ff | Line of the CPU table (architecture.md) |
 |---|---|---|---|---|
-| blocks, with the model, and the noise at ss | 7.4 | 9.0 | 6.7 | 8 a corner, 24 in all |
-| loop: fit, settling run, transistor runs | 18.3 (2.6, 8.2, 7.5) | 17.4 (2.5, 8.4, 6.5) | 18.7 (2.7, 8.2, 7.8) | 18 a corner, 54 in all |
-| mismatch, 12 samples | 6.9 | | | |
-| logic | 0.1 | | | |
+| blocks, with the model, and the noise at ss | 8.2 | 10.0 | 7.5 | 8 a corner, 24 in all |
+| loop: fit, settling run, transistor runs | 23.8 | 22.2 | 24.4 | 18 a corner, 54 in all |
+| mismatch, 12 samples | 8.2 | | | |
+| phases, 12 samples a corner | 15.5 | 22.9 | 22.1 | 1 a sample, 36 in all |
+| logic | 0.1 | | | 10 with the flow |
 
-That `.ci/run`, on a clean clone with an empty HOME, took 15 minutes 36 seconds on 8 cores and 86 CPU-minutes (5136 s of user and system time), exited 0 and ended in SIGNOFF OPEN: 27 of the 39 spec items passed, the lock and the fault passed, and every failed item stands in `signoff/pending`. The blocks bench takes 23.1 CPU-minutes over its three corners against 24, with ss at 9.0 against 8 a corner because the noise run is made there. The loop bench takes 54.4 against 54, with tt and ff at 18.3 and 18.7 against 18 a corner. Both stand in `signoff/pending` as `ci_cpu`. How the loop bench came down from 37 to 42 CPU-minutes a corner is in `doc/attempts/ci_cpu.md`.
-
-![Tuning curves](doc/tuning.png)
-
-`doc/tuning.png` is made by `make tuning` (`benches/tuning.py`): every band at twelve control voltages across its usable range at tt, ss and ff, schematic. `doc/lock_ss.png` is the whole transistor loop from reset release at ss (`make loop-full CORNER=ss`, then `make plots CORNER=ss NOISE=...`): settled 2.28 us after CLOSE, 83.8 ps of static phase error at the pins. `doc/phase_noise.png` is the model's phase noise at 600 MHz by source at ss, from the noise sources that the blocks run at ss of CI (commit e22a7f1) wrote (`model/plot_noise.py`), an estimate from simulated sensitivities and device noise. `doc/tuning.png`, `doc/lock_ss.png` and `doc/crossings.md` were made on the replica bias before jitter attempt 3, which moved range_high by 7 to 10%, and were not made again.
-
-![Lock transient at ss](doc/lock_ss.png) ![Phase noise by source at ss](doc/phase_noise.png)
+That `.ci/run`, on a clean clone with an empty HOME, took 23 minutes 11 seconds on 8 cores and 169 CPU-minutes (10120 s of user and system time), and exited 0. `signoff/sylvan_tick.toml` ended in SIGNOFF OPEN: 28 of the 39 spec items passed, the lock and the circuit fault passed, and every failed item stands in `signoff/pending`. `signoff/sylvan_tick_drawn.toml` ended in SIGNOFF PASS (drc, lvs, its row and the layout fault). The same benches take less CPU when fewer run at once: in the `.ci/run` of commit 55c8688, which had no phases bench, the blocks bench took 7.4, 9.0 and 6.7 CPU-minutes and the loop bench 18.3, 17.4 and 18.7. The whole of CI is within its 180 CPU-minutes, but the blocks, loop and phases benches are over their lines, and the phases, ripple, flow and drawn-cell lines still have to fit (`signoff/pending`: ci_cpu). How the loop bench came down from 37 to 42 CPU-minutes a corner is in `doc/attempts/ci_cpu.md`.
 
 ## Drawn cells
 
