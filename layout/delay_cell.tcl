@@ -120,6 +120,21 @@ proc dummy {model w l x y side yt} {
     return $contacts
 }
 
+# Band switch of n fingers from x: alternate contacts reach the rail and tap the track that the slice's
+# group shares from x0; returns the contacts and the gate's ends
+proc band_switch {model n x x0 y topc rail track_line} {
+    global w_switch
+    set xc [expr {$x + [width 0.13 $n] / 2}]
+    lassign [device $model $w_switch 0.13 $n $xc $y $topc 1 1] contacts fingers
+    set i 0
+    foreach c $contacts {
+        if {$i % 2 == 0} {reach $c $y $w_switch $rail} else {tap3 $c $track_line}
+        incr i
+    }
+    track $x0 [expr {[lindex $contacts end] + 0.15}] $track_line
+    return [list $contacts [expr {[lindex $fingers 0] - 0.13}] [expr {[lindex $fingers end] + 0.13}]]
+}
+
 # FLOORPLAN
 # Rows, by the centre of their diffusion: outp loads (P1) and outn loads (P2) mirrored about
 # the vbp bus, tail legs and nmos switches below (N), the input pair at the left end.
@@ -234,16 +249,7 @@ proc load_row {y side track_out track_source rail_vdd x} {
         if {$n == 0} continue
 
         # switches, sources to vdda
-        set xc [expr {$x + [width 0.13 $n] / 2}]
-        lassign [device sg13_lv_pmos $w_switch 0.13 $n $xc $y 1 1 1] contacts fingers
-        set i 0
-        foreach c $contacts {
-            if {$i % 2 == 0} {reach $c $y $w_switch $rail_vdd} else {tap3 $c $track_source}
-            incr i
-        }
-        track $x0 [expr {[lindex $contacts end] + 0.15}] $track_source
-        set x1 [expr {[lindex $fingers 0] - 0.13}]
-        set x2 [expr {[lindex $fingers end] + 0.13}]
+        lassign [band_switch sg13_lv_pmos $n $x $x0 $y 1 $rail_vdd $track_source] contacts x1 x2
         gate_bus $x1 $x2 $y $w_switch $side
         set xl [expr {[lindex $contacts end] + 0.45}]
         gate_bus $x1 [expr {$xl + 0.15}] $y $w_switch [expr {-$side}]
@@ -327,16 +333,7 @@ foreach m $units n $switches {
     set x [expr {$x + [width 0.5 $nf] + $gap}]
     if {$n == 0} continue
 
-    set xc [expr {$x + [width 0.13 $n] / 2}]
-    lassign [device sg13_lv_nmos $w_switch 0.13 $n $xc $y3 0 1 1] contacts fingers
-    set i 0
-    foreach c $contacts {
-        if {$i % 2 == 0} {reach $c $y3 $w_switch $rail_vss} else {tap3 $c $track_ts}
-        incr i
-    }
-    track $x0 [expr {[lindex $contacts end] + 0.15}] $track_ts
-    set x1 [expr {[lindex $fingers 0] - 0.13}]
-    set x2 [expr {[lindex $fingers end] + 0.13}]
+    lassign [band_switch sg13_lv_nmos $n $x $x0 $y3 0 $rail_vss $track_ts] contacts x1 x2
     gate_bus $x1 $x2 $y3 $w_switch -1
     pin t$k m1 $x1 [expr {$y3 - $w_switch / 2 - 0.44}] $x2 [expr {$y3 - $w_switch / 2 - 0.14}]
     incr k

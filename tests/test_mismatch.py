@@ -29,13 +29,13 @@ def synthetic_ring(stage_delays=STAGE_DELAYS, buffer_delays=BUFFER_DELAYS):
 
 
 def test_ring_delays_known_answer():
-    stages, buffers = ring_delays(synthetic_ring(), VDD)
+    stages, buffers, _ = ring_delays(synthetic_ring(), VDD)
     assert np.array(stages) == pytest.approx(STAGE_DELAYS, abs=0.2 * PS)
     assert np.array(buffers) == pytest.approx(BUFFER_DELAYS, abs=0.2 * PS)
 
 
 def test_ring_delays_tell_stages_and_buffers_apart():
-    stages, buffers = ring_delays(synthetic_ring(STAGE_DELAYS[::-1], BUFFER_DELAYS[::-1]), VDD)
+    stages, buffers, _ = ring_delays(synthetic_ring(STAGE_DELAYS[::-1], BUFFER_DELAYS[::-1]), VDD)
     assert np.array(stages) == pytest.approx(STAGE_DELAYS[::-1], abs=0.2 * PS)
     assert np.array(buffers) == pytest.approx(BUFFER_DELAYS[::-1], abs=0.2 * PS)
 

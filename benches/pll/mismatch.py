@@ -3,8 +3,8 @@ import numpy as np
 import measure
 
 from pll.bias import preset_voltage
-from pll.common import (BenchError, band_lines, corner_from_environment, deck_head, oscillator_lines, print_figures, ring_start,
-                        run_folder, run_ngspice, supply_lines)
+from pll.common import BenchError, corner_from_environment, print_figures, run_folder
+from pll.phases import ring_deck
 
 STAGES = 4
 SETTLED = 15e-9
@@ -31,26 +31,25 @@ def about_mean(delays, index=0):
 
 
 def ring_delays(waves, vdd):
-    """Mean delay of each ring stage and of each phase buffer over the edges after SETTLED."""
+    """Mean delay of each ring stage and of each phase buffer over the edges after SETTLED, and ph0's stage edges."""
     missing = [name for name in [f"v(p{k})" for k in range(8)] + [f"v(ph{k})" for k in range(8)] if name not in waves]
     if missing:
         raise BenchError(f"no {', '.join(missing)} in the mismatch run")
     t = waves["v(p0)"][0]
+    differential = ring_outputs(waves)
 
     # STAGES
     # Stage 1 takes p7 less p3, the last stage's output turned over; each later stage takes the one before
-    outputs = [measure.crossings(t, output, 0.0, "rise") for output in ring_outputs(waves)]
-    inputs = [measure.crossings(t, -ring_outputs(waves)[STAGES - 1], 0.0, "rise")] + outputs[:-1]
-    stages = [mean_delay(start, end) for start, end in zip(inputs, outputs)]
+    rising = [measure.crossings(t, output, 0.0, "rise") for output in differential]
+    falling = [measure.crossings(t, output, 0.0, "fall") for output in differential]
+    inputs = [falling[STAGES - 1]] + rising[:-1]
+    stages = [mean_delay(start, end) for start, end in zip(inputs, rising)]
 
     # BUFFERS
     # Buffer k takes p_k less p_(k+4), rising for k below 4 and falling for the rest
-    buffers = []
-    for k in range(2 * STAGES):
-        direction = "rise" if k < STAGES else "fall"
-        start = measure.crossings(t, ring_outputs(waves)[k % STAGES], 0.0, direction)
-        buffers.append(mean_delay(start, measure.crossings(t, waves[f"v(ph{k})"][1], vdd / 2, "rise")))
-    return stages, buffers
+    starts = rising + falling
+    buffers = [mean_delay(starts[k], measure.crossings(t, waves[f"v(ph{k})"][1], vdd / 2, "rise")) for k in range(2 * STAGES)]
+    return stages, buffers, rising[0][rising[0] > SETTLED]
 
 
 def mismatch(arguments):
@@ -65,17 +64,8 @@ def mismatch(arguments):
     band = arguments.band if arguments.band is not None else 4
     v_preset = preset_voltage(corner, folder)
     names = [f"v(p{k})" for k in range(8)] + [f"v(ph{k})" for k in range(8)]
-    lines = deck_head(f"stage and buffer delays, band {band}", corner, folder) + supply_lines(vdd) + band_lines(vdd, band) + [
-        f"vset vctrl 0 {v_preset}", *oscillator_lines(vdd),
-        ring_start(vdd),
-        ".tran 10p 30n", ".save " + " ".join(names),
-        ".control", "run", "set wr_singlescale", "set numdgt=12", "wrdata delays.txt " + " ".join(names),
-        ".endc", ".end"]
-    _, cpu = run_ngspice("\n".join(lines) + "\n", folder, "delays", 10)
-    waves = measure.read_wrdata(folder / "delays.txt", names, single_scale=True)
-    stages, buffers = ring_delays(waves, vdd)
-    late = measure.crossings(waves["v(p0)"][0], ring_outputs(waves)[0], 0.0, "rise")
-    late = late[late > SETTLED]
+    waves, cpu = ring_deck(corner, folder, "delays", v_preset, 30e-9, names, band)
+    stages, buffers, late = ring_delays(waves, vdd)
     print_figures({"stage_delay_ps": 1e12 * about_mean(stages), "buffer_delay_ps": 1e12 * about_mean(buffers),
                    "stage1_delay_ps": 1e12 * stages[0], "buffer0_delay_ps": 1e12 * buffers[0],
                    "stage_spread_ps": 1e12 * float(np.ptp(stages)), "buffer_spread_ps": 1e12 * float(np.ptp(buffers)),

@@ -51,7 +51,7 @@ def spacing_errors(edges, cycles=CYCLES):
 
 def ring_deck(corner, folder, name, vctrl, length, saved, band=BAND, buffers=True):
     vdd = corner.vdd
-    lines = deck_head(f"phases, band {band}", corner, folder) + supply_lines(vdd) + band_lines(vdd, band) + [
+    lines = deck_head(f"ring and phase buffers, band {band}", corner, folder) + supply_lines(vdd) + band_lines(vdd, band) + [
         f"vset vctrl 0 {vctrl:.6f}", *oscillator_lines(vdd, buffers=buffers), ring_start(vdd),
         f".tran 10p {length:.4g}", ".save " + " ".join(saved),
         ".control", "run", "set wr_singlescale", "set numdgt=12", f"wrdata {name}.txt " + " ".join(saved), ".endc", ".end"]
