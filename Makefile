@@ -26,7 +26,7 @@ build/netlist/%.spice: design/%.sch
 # LAYOUT
 # Magic draws each cell from its script in batch and writes the GDS into the working folder.
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/delay_cell.tcl layout/replica_bias.tcl))
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 
 layout: $(LAYOUTS) $(LAYOUTS:.gds=.spice)
 
@@ -42,10 +42,10 @@ build/layout/%.spice: build/netlist/%.spice
 	@mkdir -p build/layout
 	sed '/ cparasitic /d' $< > $@
 
-# Picture of the drawn delay cell, committed in doc/ (KLayout's Python module)
+# Pictures of the drawn cells, committed in doc/ (KLayout's Python module)
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
-layout-png: build/layout/delay_cell.gds
-	$(KLAYOUT_PYTHON) layout/plot.py $< -o doc/delay_cell.png
+layout-png: $(LAYOUTS)
+	for gds in $(LAYOUTS); do $(KLAYOUT_PYTHON) layout/plot.py $$gds -o doc/$$(basename $$gds .gds).png; done
 
 # BENCHES AND TESTS
 loop: netlist

@@ -12,6 +12,7 @@ LAYERS = [  # GDS layer and datatype, colour, dither pattern
     ((10, 0), 0xe09000, 9),  # Metal2
     ((30, 0), 0x009090, 6),  # Metal3
     ((50, 0), 0x9030c0, 10), # Metal4
+    ((36, 0), 0x806040, 2),  # MIM
 ]
 
 parser = argparse.ArgumentParser(description="Picture of a drawn cell")
