@@ -5,9 +5,9 @@ import pytest
 
 from measure import MeasureError
 from pll.common import BenchError
-from pll.fit import pfd_without_sampler, vbn_gain, vbp_gain
+from pll.fit import extended_grid, grid_points, moved_grid, pfd_without_sampler, vbn_gain, vbp_gain
 from pll.loop import (correction_sign, count_errors, cycle_errors, locked_stretch, model_error_pct, path_skew, ring_edges,
-                      step_difference)
+                      ripple_jitter_pp, step_difference)
 
 PS = 1e-12
 NS = 1e-9
@@ -246,3 +246,86 @@ def test_pfd_without_sampler_refuses_a_sampler_on_the_detector(line, old):
 def test_pfd_without_sampler_refuses_a_netlist_without_one(text):
     with pytest.raises(BenchError):
         pfd_without_sampler(text)
+
+
+# RIPPLE
+
+def test_ripple_jitter_known_answer():
+    plain = 2 * NS + T_RING * np.arange(120)
+    shift = 7 * PS * np.sin(2 * np.pi * 10e6 * plain)
+    assert ripple_jitter_pp(plain, plain + shift, 0.0, 1e-6) == pytest.approx(14 * PS, rel=0.02)
+    assert ripple_jitter_pp(plain + shift, plain, 0.0, 1e-6) == pytest.approx(14 * PS, rel=0.02)
+
+
+def test_ripple_jitter_large_swing_pairs_in_order():
+    plain = 2 * NS + T_RING * np.arange(120)
+    shift = 3 * T_RING * np.sin(2 * np.pi * 10e6 * (plain - plain[0]))
+    assert ripple_jitter_pp(plain, plain + shift, 0.0, plain[-1] + NS) == pytest.approx(6 * T_RING, rel=0.02)
+
+
+def test_ripple_jitter_window():
+    plain = 2 * NS + T_RING * np.arange(120)
+    rippled = plain.copy()
+    rippled[:10] += 30 * PS
+    rippled[50] += 5 * PS
+    rippled[110:] += 40 * PS
+    assert ripple_jitter_pp(plain, rippled, plain[9] + 100 * PS, plain[100] + PS) == pytest.approx(5 * PS)
+    assert ripple_jitter_pp(plain, rippled[:-12], plain[9] + 100 * PS, plain[100] + PS) == pytest.approx(5 * PS)
+
+
+@pytest.mark.parametrize("plain, rippled", [
+    (2 * NS + T_RING * np.arange(20), 2 * NS + T_RING * np.arange(1, 21)),
+    (2 * NS + T_RING * np.arange(20), np.r_[2 * NS + T_RING * np.arange(5), 2 * NS + T_RING * np.arange(7, 20)]),
+    (2 * NS + T_RING * np.arange(20), np.r_[2 * NS, math.nan, 2 * NS + T_RING * np.arange(2, 20)]),
+    (2 * NS + T_RING * np.arange(2), 2 * NS + T_RING * np.arange(2)),
+    ([], []),
+])
+def test_ripple_jitter_garbled(plain, rippled):
+    with pytest.raises(MeasureError):
+        ripple_jitter_pp(plain, rippled, 2.5 * NS, 1e-6)
+
+
+# FIT GRID
+
+GRID = {"low": 0.531, "centre": 0.571, "high": 0.611, "kick_low": 0.5, "kick_high": 0.5}
+
+
+def test_grid_points_at_both_ends():
+    points = grid_points(2, GRID)
+    assert [(volts, state) for _, volts, state in points[:3]] == [(0.531, "idle"), (0.571, "idle"), (0.611, "idle")]
+    assert sorted((volts, state) for _, volts, state in points[3:]) == [
+        (0.531, "dn"), (0.531, "up"), (0.611, "dn"), (0.611, "up")]
+
+
+def test_moved_grid_draws_in_the_failed_end():
+    moved = moved_grid(GRID, [(0.611, "idle", 0.0)])
+    assert moved["high"] == pytest.approx(0.591) and moved["low"] == 0.531
+    moved = moved_grid(GRID, [(0.611, "idle", 0.0), (0.611, "dn", 0.027)])
+    assert moved["high"] == pytest.approx(0.584)
+    moved = moved_grid(GRID, [(0.611, "dn", 0.027)])
+    assert moved["high"] == pytest.approx(0.584) and moved["low"] == 0.531
+    moved = moved_grid(GRID, [(0.611, "dn", 0.001)])
+    assert moved["high"] == pytest.approx(0.606)
+    moved = moved_grid(GRID, [(0.531, "up", -0.02)])
+    assert moved["low"] == pytest.approx(0.551) and moved["high"] == 0.611
+    moved = moved_grid(GRID, [(0.531, "idle", 0.0)])
+    assert moved["low"] == pytest.approx(0.551) and moved["high"] == 0.611
+
+
+def test_moved_grid_recentres_past_the_centre():
+    moved = moved_grid(GRID, [(0.611, "dn", 0.05)])
+    assert moved["high"] == pytest.approx(0.561) and moved["centre"] == pytest.approx(0.546)
+
+
+@pytest.mark.parametrize("failed", [[], [(0.571, "idle", 0.0)], [(0.6, "dn", 0.02)], [(0.611, "dn", 0.065)]])
+def test_moved_grid_undecided(failed):
+    with pytest.raises(BenchError):
+        moved_grid(GRID, failed)
+
+
+def test_extended_grid_carries_the_nearer_end():
+    assert extended_grid(GRID, 0.50)["low"] == pytest.approx(0.49)
+    assert extended_grid(GRID, 0.50)["high"] == 0.611
+    assert extended_grid(GRID, 0.65)["high"] == pytest.approx(0.66)
+    with pytest.raises(BenchError):
+        extended_grid(GRID, 0.56)

@@ -218,8 +218,11 @@ def differential_edges(folder, name, settle, more=()):
     return edges[edges > settle], np.ptp(p0[t > settle])
 
 
-def ring_frequencies(corner, folder, behavioural, band, biases, name, buffers=True, length=12e-9, settle=4e-9):
-    """Frequency of the ring with vbn and vbp held at each (vbn, vbp), started near its orbit."""
+def ring_frequencies(corner, folder, behavioural, band, biases, name, buffers=True, length=12e-9, settle=4e-9, strict=True):
+    """Frequency of the ring with vbn and vbp held at each (vbn, vbp), started near its orbit.
+
+    Unless strict, a point without a full swing gives None in place of failing the bench.
+    """
     lines = ring_lines(corner, folder, behavioural, band, name, *biases[0], buffers) + [
         ".control", "set wr_singlescale", "set numdgt=12"]
     for index, (vbn, vbp) in enumerate(biases):
@@ -231,7 +234,10 @@ def ring_frequencies(corner, folder, behavioural, band, biases, name, buffers=Tr
     for index, (vbn, vbp) in enumerate(biases):
         edges, swing = differential_edges(folder, f"{name}_{index}", settle)
         if edges.size < 3 or swing < 0.25 * corner.vdd:
-            raise BenchError(f"band {band} does not oscillate with a full swing at vbn {vbn:.3f} V, vbp {vbp:.3f} V")
+            if strict:
+                raise BenchError(f"band {band} does not oscillate with a full swing at vbn {vbn:.3f} V, vbp {vbp:.3f} V")
+            result.append(None)
+            continue
         result.append(measure.frequency(edges))
     return result
 
@@ -404,13 +410,98 @@ def divider_run(corner, folder, behavioural, ratio, f_ring, low):
 
 # WHOLE FIT
 
+GRID_MOVES = 3
+LOCK_MARGIN = 0.01      # V kept between a lock point outside the grid and the grid's new end
+KICK_STEP = 0.005       # V, the least that a failed kicked point moves its end
+
+
+def grid_points(band, grid):
+    """vctrl at the grid's low end, centre and high end with the second pump idle, and at both ends with it held up
+    and down."""
+    points = [(band, grid[end], "idle") for end in ("low", "centre", "high")]
+    return points + [(band, grid[end], state) for end in ("low", "high") for state in ("up", "dn")]
+
+
+def moved_grid(grid, failed):
+    """The grid drawn in at each end where a point lost its full swing.
+
+    failed holds (vctrl, state, kick) of those points, kick being the point's vbp less the idle point's at that vctrl.
+    An idle point without a full swing pulls its end halfway to the centre. A kicked point alone pulls its end in by
+    its kick, which puts the kicked point near the vbp at which the idle point still swung. An end drawn in past the
+    centre takes the centre to the middle of the new ends. A band loses its swing at one end of its range (starved
+    loads at high vctrl, more so under the held DN kick), so the centre itself must swing.
+    """
+    if not failed:
+        raise BenchError("no failed grid point to move away from")
+    moved = dict(grid)
+    for volts, state, kick in failed:
+        ends = [end for end in ("low", "high") if abs(volts - grid[end]) < 1e-9]
+        if not ends:
+            raise BenchError(f"the grid's centre at {volts:.3f} V has no full swing")
+        end = ends[0]
+        inward = 1 if end == "low" else -1
+        if state == "idle":
+            step = (grid["centre"] - grid[end]) / 2
+        else:
+            step = inward * max(abs(kick), KICK_STEP)
+        if abs(step) > abs(moved[end] - grid[end]):
+            moved[end] = grid[end] + step
+    if moved["high"] - moved["low"] < 4 * KICK_STEP:
+        raise BenchError(f"the grid about {grid['centre']:.3f} V has closed to {moved['low']:.3f} to {moved['high']:.3f} V")
+    if not moved["low"] + KICK_STEP <= moved["centre"] <= moved["high"] - KICK_STEP:
+        moved["centre"] = (moved["low"] + moved["high"]) / 2
+    return moved
+
+
+def extended_grid(grid, v_lock):
+    """The grid with the end nearer v_lock carried LOCK_MARGIN past it."""
+    if grid["low"] <= v_lock <= grid["high"]:
+        raise BenchError(f"the lock point {v_lock:.3f} V lies inside the grid already")
+    extended = dict(grid)
+    if v_lock < grid["low"]:
+        extended["low"] = v_lock - LOCK_MARGIN
+    else:
+        extended["high"] = v_lock + LOCK_MARGIN
+    return extended
+
+
+def lock_estimate(surface, line, target):
+    """vctrl where the surface, carried along the bias line up to 0.1 V past the grid, meets the target."""
+    low, high = line["range"]
+    return lock_voltage(surface, {"vbn": line["vbn"], "vbp": line["vbp"], "range": (low - 0.1, high + 0.1)}, target)
+
+
+def grid_fit(corner, folder, behavioural, band, grid, target, settle=4e-9):
+    """Bias points and ring frequencies of the grid, and the (vctrl, state, kick) of its points without a full swing.
+
+    Each run holds five of the target's periods after settle, so that a point 25% below the target still gives the
+    three edges that a frequency needs.
+    """
+    rows = bias_points(corner, folder, behavioural, grid_points(band, grid))
+    held = {(row["vctrl"], row["state"]): row["vbp"] for row in rows}
+    for row in rows[3:]:
+        kick = grid["kick_low"] if row["vctrl"] == grid["low"] else grid["kick_high"]
+        row["vbp_held"] = row["vbp"]
+        row["vbp"] = held[(row["vctrl"], "idle")] + kick * (row["vbp"] - held[(row["vctrl"], "idle")])
+    halves = [rows[:4], rows[4:]]
+    frequencies = parallel(lambda index, part: ring_frequencies(corner, folder, behavioural, band,
+                                                                [(row["vbn"], row["vbp"]) for row in part], f"grid{index}",
+                                                                length=settle + 5 / target, settle=settle, strict=False),
+                           list(enumerate(halves)))
+    for row, f in zip(rows, frequencies[0] + frequencies[1]):
+        row["f"] = f
+    idle = {row["vctrl"]: row["vbp"] for row in rows[:3]}
+    return rows, [(row["vctrl"], row["state"], row["vbp"] - idle[row["vctrl"]]) for row in rows if row["f"] is None]
+
+
 def fit(corner, folder, behavioural, ratio, target, band=None, span=0.04, kick=0.5):
     """Band, fitted ring, gate load and divider at this corner.
 
-    The ring is fitted at seven points: vctrl at the preset and span either side with the second pump idle,
+    The ring is fitted at seven points: vctrl at the grid's centre and span either side with the second pump idle,
     and the two outer voltages with vbp moved by kick times the second pump's held step up and down. A held
     DN step pushes the ring out of its normal swing, and a PFD pulse of up to a nanosecond reaches about half
-    of it through the vbp pole.
+    of it through the vbp pole. The grid starts about the preset. A grid point without a full swing draws its end in
+    (moved_grid), and a lock point outside the grid carries the nearer end past it, at most GRID_MOVES times in all.
     """
     v_preset = preset_voltage(corner, folder, behavioural)
     if band is None:
@@ -420,46 +511,52 @@ def fit(corner, folder, behavioural, ratio, target, band=None, span=0.04, kick=0
     log(f"fit at {corner.name}: preset {v_preset:.3f} V, band {band} nearest {target / 1e6:.0f} MHz "
         f"({', '.join(f'{b}: {f / 1e6:.0f}' for b, f in sorted(presets.items()))} MHz at the preset, without buffers)")
 
-    low, high = v_preset - span, v_preset + span
-    points = [(band, volts, "idle") for volts in (low, v_preset, high)]
-    points += [(band, volts, state) for volts in (low, high) for state in ("up", "dn")]
-    rows = bias_points(corner, folder, behavioural, points)
-    held = {(row["vctrl"], row["state"]): row["vbp"] for row in rows}
-    for row in rows[3:]:
-        row["vbp_held"] = row["vbp"]
-        row["vbp"] = held[(row["vctrl"], "idle")] + kick * (row["vbp"] - held[(row["vctrl"], "idle")])
-    halves = [rows[:4], rows[4:]]
-    frequencies = parallel(lambda index, part: ring_frequencies(corner, folder, behavioural, band,
-                                                                [(row["vbn"], row["vbp"]) for row in part], f"grid{index}"),
-                           list(enumerate(halves)))
-    for row, f in zip(rows, frequencies[0] + frequencies[1]):
-        row["f"] = f
-    middle = rows[1]
-    surface = fit_surface(rows, (middle["vbn"], middle["vbp"]))
-    if surface["residual_pct"] > 1:
-        raise BenchError(f"the ring surface misses a point by {surface['residual_pct']:.2f}%")
-    line = bias_line(rows)
-    try:
-        v_lock = lock_voltage(surface, line, target)
-    except BenchError:
-        v_lock = None
-    vbn_lock = float(np.polyval(line["vbn"], v_lock if v_lock is not None else v_preset))
-    vbp_lock = float(np.polyval(line["vbp"], v_lock if v_lock is not None else v_preset))
+    grid, moves = {"low": v_preset - span, "centre": v_preset, "high": v_preset + span,
+                   "kick_low": kick, "kick_high": kick}, []
+    while True:
+        rows, failed = grid_fit(corner, folder, behavioural, band, grid, target)
+        if failed:
+            if len(moves) == GRID_MOVES:
+                raise BenchError(f"band {band} has no full swing at {', '.join(f'{v:.3f} V {state}' for v, state, _ in failed)} "
+                                 f"after {GRID_MOVES} moves of the grid")
+            moves.append(f"no full swing at {', '.join(f'{v:.3f} V {state}' for v, state, _ in failed)}")
+            grid = moved_grid(grid, failed)
+            continue
+        middle = rows[1]
+        surface = fit_surface(rows, (middle["vbn"], middle["vbp"]))
+        if surface["residual_pct"] > 1:
+            raise BenchError(f"the ring surface misses a point by {surface['residual_pct']:.2f}%")
+        line = bias_line(rows)
+        try:
+            v_lock = lock_voltage(surface, line, target)
+            break
+        except BenchError:
+            if len(moves) == GRID_MOVES:
+                raise BenchError(f"band {band} does not reach {target / 1e6:.0f} MHz between {grid['low']:.3f} and "
+                                 f"{grid['high']:.3f} V after {GRID_MOVES} moves of the grid") from None
+            moves.append(f"lock outside {grid['low']:.3f} to {grid['high']:.3f} V")
+            grid = extended_grid(grid, lock_estimate(surface, line, target))
+    if moves:
+        log(f"fit at {corner.name}: grid moved ({'; '.join(moves)}), now {grid['low']:.3f}, {grid['centre']:.3f} and "
+            f"{grid['high']:.3f} V with kicks of {grid['kick_low']:.2f} and {grid['kick_high']:.2f}")
+    vbn_lock = float(np.polyval(line["vbn"], v_lock))
+    vbp_lock = float(np.polyval(line["vbp"], v_lock))
 
     (cvbn, _), (cvbp, _), (divider, _) = parallel(
         lambda kind: gate_load(corner, folder, behavioural, band, kind, vbn_lock, vbp_lock) if kind != "divider"
-        else divider_run(corner, folder, behavioural, ratio, target, vbp_lock), [("vbn",), ("vbp",), ("divider",)])
+        else divider_run(corner, folder, behavioural, ratio, target, vbp_lock), [("vbn",), ("vbp",), ("divider",)],
+        workers=3)
     surface |= {"cvbn": cvbn, "cvbp": cvbp}
     result = {"corner": corner.name, "band": band, "preset": v_preset, "presets": presets, "rows": rows,
-              "surface": surface, "line": line, "v_lock": v_lock, "f_preset": middle["f"],
-              "vbn_preset": middle["vbn"], "vbp_preset": middle["vbp"], "divider": divider, "stand_ins": list(behavioural)}
+              "surface": surface, "line": line, "v_lock": v_lock, "vbn_lock": vbn_lock, "vbp_lock": vbp_lock,
+              "f_preset": float(frequency(surface, np.polyval(line["vbn"], v_preset), np.polyval(line["vbp"], v_preset))),
+              "vbn_preset": float(np.polyval(line["vbn"], v_preset)), "vbp_preset": float(np.polyval(line["vbp"], v_preset)),
+              "grid": grid, "grid_moves": moves, "divider": divider, "stand_ins": list(behavioural)}
     (folder / "fit.json").write_text(json.dumps(result, indent=1, default=float))
     log(f"fit at {corner.name}: f0 {surface['f0'] / 1e6:.1f} MHz at vbn {surface['vbn0']:.3f} V, vbp {surface['vbp0']:.3f} V, "
         f"worst point {surface['residual_pct']:.2f}% off, gate load {cvbn * 1e15:.0f} fF on vbn and {cvbp * 1e15:.0f} fF on vbp, "
         f"divider ÷{divider['ratio']} in {divider['divider_delay'] * 1e12:.0f} ps after a {divider['buffer_delay'] * 1e12:.0f} ps buffer, "
-        f"first edge {divider['first_edge_cycles']} cycles after release, lock near {'?' if v_lock is None else f'{v_lock:.3f}'} V")
-    if v_lock is None:
-        raise BenchError(f"band {band} does not reach {target / 1e6:.0f} MHz within {span * 1e3:.0f} mV of the preset")
+        f"first edge {divider['first_edge_cycles']} cycles after release, lock at {v_lock:.4f} V")
     return result
 
 

@@ -30,9 +30,12 @@ FIRST_REFERENCE = 5e-9
 STEP_AFTER_CLOSE = 3.3e-6
 AFTER_STEP = 0.5e-6
 
-# Transistor runs: ten reference cycles, the step on the sixth reference edge
+# Transistor runs: ten reference cycles, the step on the sixth reference edge. The ripple run puts a 24 mV sine at
+# 10 MHz (48 mV peak to peak) on vdda and vddd together, from t = 0.
 CYCLES = 10
 MOVED_EDGE = 5
+RIPPLE = 24e-3
+F_RIPPLE = 10e6
 
 # Time steps, as points a ring period at N. The settling run's offset moves by 4 to 5 ps from 50 points
 # (33 ps at N = 12) to 33 points (50 ps), so it keeps 50. The transistor runs give no offset: at 33 points their
@@ -84,6 +87,29 @@ def count_errors(fb_edges, ph0_edges, ratio):
         raise measure.MeasureError("no divided-clock period lies inside the ph0 record")
     counts = [np.count_nonzero((ph0 > a) & (ph0 <= b)) for a, b in periods]
     return sum(count != ratio for count in counts), len(counts)
+
+
+def ripple_jitter_pp(plain, rippled, start, stop):
+    """Peak-to-peak of the ripple run's ph0 edges less the plain run's, pairing the edges between start and stop in order.
+
+    Both runs start from one state, so their edges pair in order and the difference is what the ripple alone moves,
+    however far the ripple pulls the ring. Counts inside the window that differ by more than one edge mean a run lost
+    or gained edges, which fails.
+    """
+    plain, rippled = (np.asarray(edges, dtype=float) for edges in (plain, rippled))
+    for name, edges in (("plain", plain), ("ripple", rippled)):
+        if edges.ndim != 1 or edges.size < 3 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+            raise measure.MeasureError(f"the {name} run's ph0 edges must be three or more finite, increasing times")
+    if not (math.isfinite(start) and math.isfinite(stop) and start < stop):
+        raise measure.MeasureError("the ripple window must be finite and end after it starts")
+    before = np.count_nonzero(plain <= start), np.count_nonzero(rippled <= start)
+    if before[0] != before[1]:
+        raise measure.MeasureError(f"the runs hold {before[0]} and {before[1]} ph0 edges before the window")
+    inside = [edges[(edges > start) & (edges <= stop)] for edges in (plain, rippled)]
+    count = min(inside[0].size, inside[1].size)
+    if abs(inside[0].size - inside[1].size) > 1 or count < 3:
+        raise measure.MeasureError(f"the runs hold {inside[0].size} and {inside[1].size} ph0 edges in the window")
+    return float(np.ptp(inside[1][:count] - inside[0][:count]))
 
 
 def correction_sign(differences, vctrl_difference, step):
@@ -332,45 +358,24 @@ def model_response(parameters, cycles):
 
 # TRANSISTOR RUNS
 
-def ring_prestart(corner, folder, behavioural, fitted, ratio, vctrl, t_release, length=40e-9):
-    """ph0 and fb edges of the ring and divider started as in the transistor runs, with the PFD still off.
+def transistor_deck(corner, folder, behavioural, fitted, ratio, vctrl, reference, t_release, t_stop, name, pfd_on=True,
+                    ripple=0.0):
+    """The whole core on transistors from the fit's lock point, the core's controls held at their LOCKED values.
 
-    The divider's first edge after release depends on its state in reset and on the ring's first cycles, so
-    it is taken from this run rather than from the divider bench.
+    With pfd_on False the PFD stays disabled, as in the start run. ripple is the amplitude of the sine on vdda and vddd.
     """
     vdd = corner.vdd
     r1, r0 = RATIO_CODES[ratio]
     tstep = time_step(ratio, TRANSISTOR_POINTS)
-    lines = deck_head("ring and divider start", corner, folder, "prestart", behavioural, extra=(), ring_terms=ring_terms(fitted)) + [
-        *supply_lines(vdd), *band_lines(vdd, fitted["band"]), f"vset vctrl 0 {vctrl}",
-        f"vr1 r1 0 {vdd * r1}", f"vr0 r0 0 {vdd * r0}", f"vdiv_rst div_rst 0 {pwl([(0, 1), (t_release, 0)], vdd)}",
-        *oscillator_lines(vdd, buffers=True), ring_start("", vdd, behavioural),
-        "xdiv vddd vss ph0 div_rst r1 r0 fb tspc_divider", "xpfd_clock pfd_clock fb vddd vss sg13g2_inv_1",
-        ".option method=trap", f".tran {tstep:.4g} {length:.4g} 0 {tstep:.4g}", ".save v(ph0) v(fb)",
-        ".control", "run", "set wr_singlescale", "set numdgt=15", "wrdata prestart.txt v(ph0) v(fb)", ".endc", ".end"]
-    _, cpu = run_ngspice("\n".join(lines) + "\n", folder, "prestart", 10)
-    waves = measure.read_wrdata(folder / "prestart.txt", ["v(ph0)", "v(fb)"], single_scale=True)
-    ph0 = measure.crossings(*waves["v(ph0)"], vdd / 2, "rise")
-    try:
-        fb = measure.crossings(*waves["v(fb)"], vdd / 2, "rise")
-    except measure.MeasureError:
-        fb = np.array([])
-    fb = fb[fb > t_release]
-    if not fb.size:
-        raise BenchError(f"the divider gives no edge within {length * 1e9:.0f} ns of the ring's start")
-    return ph0, fb, cpu
-
-
-def transistor_deck(corner, folder, behavioural, fitted, ratio, vctrl, reference, t_release, t_stop, name):
-    vdd = corner.vdd
-    r1, r0 = RATIO_CODES[ratio]
-    tstep = time_step(ratio, TRANSISTOR_POINTS)
+    supplies = supply_lines(vdd) if not ripple else [
+        f"vdda vdda 0 sin({vdd} {ripple:.4g} {F_RIPPLE:.4g})", f"vddd vddd 0 sin({vdd} {ripple:.4g} {F_RIPPLE:.4g})", "vss vss 0 0"]
+    pfd_en = pwl([(0, 0), (0.5e-9, 1)], vdd) if pfd_on else "0"
     lines = deck_head(f"sylvan-tick transistor loop, N = {ratio}, band {fitted['band']}", corner, folder, name,
                       behavioural, extra=(), ring_terms=ring_terms(fitted), core=True) + [
-        *supply_lines(vdd),
+        *supplies,
         f"vref ref_source 0 {reference}", "rref ref_source ref_clk 50",
         "vpd pd 0 0", "vbypass bypass 0 0", "vstartup startup_en 0 0", "vpreset preset 0 0",
-        f"vpfd_en pfd_en 0 {pwl([(0, 0), (0.5e-9, 1)], vdd)}",
+        f"vpfd_en pfd_en 0 {pfd_en}",
         f"vdiv_rst div_rst 0 {pwl([(0, 1), (t_release, 0)], vdd)}",
         *(f"vt{k} t{k} 0 {vdd * bit}" for k, bit in enumerate(therm_code(fitted["band"]))),
         f"vr1 r1 0 {vdd * r1}", f"vr0 r0 0 {vdd * r0}",
@@ -390,44 +395,76 @@ def transistor_waves(folder, name, vdd):
     names = ["v(ref_clk)", "v(xcore.refb)", "v(fb)", "v(ph0)", "v(xcore.vctrl)", "v(xcore.vbp)", "i(vdda)", "i(vddd)"]
     waves = measure.read_wrdata(folder / f"{name}.txt", names, single_scale=True)
     t = waves["v(fb)"][0]
-    edges = {key: measure.crossings(t, waves[vector][1], vdd / 2, "rise")
-             for key, vector in (("pin", "v(ref_clk)"), ("ref", "v(xcore.refb)"), ("fb", "v(fb)"), ("ph0", "v(ph0)"))}
+    edges = {}
+    for key, vector in (("pin", "v(ref_clk)"), ("ref", "v(xcore.refb)"), ("fb", "v(fb)"), ("ph0", "v(ph0)")):
+        try:
+            edges[key] = measure.crossings(t, waves[vector][1], vdd / 2, "rise")
+        except measure.MeasureError:
+            edges[key] = np.array([])
     return t, waves, edges
 
 
-def transistor_runs(corner, folder, behavioural, fitted, ratio, settled, minutes):
-    """Ten reference cycles from one start, with and without the step, and the figures of their difference."""
+def start_run(corner, folder, behavioural, fitted, ratio, vctrl, t_release, minutes, length=40e-9):
+    """The divider's first edge and the reference path's delay, from the transistor deck with the PFD disabled.
+
+    The divider's first edge after release depends on its state in reset and on the ring's first cycles, so it is
+    taken from the same circuit as the transistor runs. Two reference edges give the delay from the source to refb.
+    """
     vdd = corner.vdd
+    probes = FIRST_REFERENCE + T_REF * np.arange(2)
+    deck = transistor_deck(corner, folder, behavioural, fitted, ratio, vctrl, reference_source(vdd, probes), t_release,
+                           length, "start", pfd_on=False)
+    _, cpu = run_ngspice(deck, folder, "start", minutes)
+    _, _, edges = transistor_waves(folder, "start", vdd)
+    fb = edges["fb"][edges["fb"] > t_release]
+    if not fb.size:
+        raise BenchError(f"the divider gives no edge within {length * 1e9:.0f} ns of the ring's start")
+    if edges["ref"].size != probes.size:
+        raise BenchError(f"the reference buffer gave {edges['ref'].size} edges for {probes.size}")
+    reference_delay = float(np.median(measure.edge_delays(probes, edges["ref"])))
+    return edges["ph0"], fb, reference_delay, cpu
+
+
+def transistor_runs(corner, folder, behavioural, fitted, ratio, minutes):
+    """Ten reference cycles from the fit's lock point: plain, with the step, and with supply ripple.
+
+    The reference's edges reach the PFD on the divider's, as they would with no static offset, so each run starts
+    with the phase error that the transistors' own offset and the fitted ring's error give it. The step and ripple
+    runs less the plain run cancel that start.
+    """
+    vdd = corner.vdd
+    vctrl = fitted["v_lock"]
     # Release 0.7 of a cycle before the third ph0 edge after 4 ns, from the fitted ring's period
-    ring_period = 1 / frequency(fitted["surface"], settled["vbn"], settled["vbp"])
+    ring_period = 1 / frequency(fitted["surface"], fitted["vbn_lock"], fitted["vbp_lock"])
     t_release = 4e-9 + 2.3 * ring_period
-    ph0, fb, prestart_cpu = ring_prestart(corner, folder, behavioural, fitted, ratio, settled["vctrl"], t_release)
+    ph0, fb, reference_delay, start_cpu = start_run(corner, folder, behavioural, fitted, ratio, vctrl, t_release, minutes)
     ring_period = float(np.median(np.diff(ph0[-6:])))
     first_fb = float(fb[0])
-    first_source = first_fb - settled["offset"] - settled["reference_delay"]
-    edges = first_source + T_REF * np.arange(CYCLES + 1)
+    edges = first_fb - reference_delay + T_REF * np.arange(CYCLES + 1)
     t_stop = edges[-1] + STEP + 3e-9
     counted = np.count_nonzero((ph0 > t_release) & (ph0 < first_fb))
-    log(f"transistor runs: ring {1e-6 / ring_period:.1f} MHz at vctrl {settled['vctrl']:.4f} V, divider released at "
-        f"{t_release * 1e9:.2f} ns, first fb edge at {first_fb * 1e9:.2f} ns, {counted} ph0 edges after release")
+    log(f"transistor runs: ring {1e-6 / ring_period:.1f} MHz at vctrl {vctrl:.4f} V, divider released at "
+        f"{t_release * 1e9:.2f} ns, first fb edge at {first_fb * 1e9:.2f} ns, {counted} ph0 edges after release, "
+        f"reference path {reference_delay * 1e12:.0f} ps")
 
     decks = []
-    for name, shift in (("plain", 0.0), ("step", STEP)):
+    for name, shift, ripple in (("plain", 0.0, 0.0), ("step", STEP, 0.0), ("ripple", 0.0, RIPPLE)):
         moved = np.where(np.arange(edges.size) >= MOVED_EDGE, edges + shift, edges)
-        decks.append((name, transistor_deck(corner, folder, behavioural, fitted, ratio, settled["vctrl"],
-                                            reference_source(vdd, moved), t_release, t_stop, name)))
-    before = cpu_now()
-    parallel(lambda name, deck: run_ngspice(deck, folder, name, minutes), decks)
-    cpu = cpu_now() - before
+        decks.append((name, transistor_deck(corner, folder, behavioural, fitted, ratio, vctrl,
+                                            reference_source(vdd, moved), t_release, t_stop, name, ripple=ripple)))
+    seconds = parallel(lambda name, deck: run_ngspice(deck, folder, name, minutes)[1], decks, workers=len(decks))
 
     runs = {}
     for name, _ in decks:
         t, waves, found = transistor_waves(folder, name, vdd)
+        for key in ("pin", "ref", "fb", "ph0"):
+            if found[key].size < 2:
+                raise BenchError(f"the {name} transistor run gives {found[key].size} {key} edges")
         times, errors = measure.phase_errors(found["ref"], found["fb"])
         runs[name] = {"t": t, "waves": waves, "edges": found, "times": times, "errors": errors,
                       "cycles": cycle_errors(times, errors, found["ref"][0], T_REF)}
 
-    plain, step = runs["plain"], runs["step"]
+    plain, step, rippled = runs["plain"], runs["step"], runs["ripple"]
     indices, difference = step_difference(step["cycles"], plain["cycles"], MOVED_EDGE)
     late = plain["t"] >= t_stop - 2e-9
     grid = plain["t"][late]
@@ -439,16 +476,20 @@ def transistor_runs(corner, folder, behavioural, fitted, ratio, settled, minutes
     skews = path_skew(plain["edges"]["pin"], plain["edges"]["ref"], plain["edges"]["ph0"], plain["edges"]["fb"][1:],
                       fitted["divider"]["divider_delay"])
     window = (edges[-1] - 5 * T_REF, edges[-1])
-    power = sum(measure.average_power(plain["t"], vdd, plain["waves"][vector][1], *window, source_current=True)
-                for vector in ("i(vdda)", "i(vddd)"))
+    power = {vector: measure.average_power(plain["t"], vdd, plain["waves"][vector][1], *window, source_current=True)
+             for vector in ("i(vdda)", "i(vddd)")}
+    ripple_pp = ripple_jitter_pp(plain["edges"]["ph0"], rippled["edges"]["ph0"], first_fb, edges[-1])
     stretch_from = locked_stretch(plain["times"], plain["errors"], BAND, cycles=5)
     log(f"transistor runs: first error {plain['errors'][0] * 1e12:.0f} ps, step difference "
         f"{', '.join(f'{value * 1e12:.0f}' for value in difference)} ps, vctrl difference {vctrl_difference * 1e3:.2f} mV, "
         f"count errors {errors_count[0][0]} of {errors_count[0][1]} and {errors_count[1][0]} of {errors_count[1][1]}, "
-        f"path skew {np.mean(skews) * 1e12:.1f} ps (spread {np.ptp(skews) * 1e12:.1f} ps over {skews.size} edges)")
+        f"path skew {np.mean(skews) * 1e12:.1f} ps (spread {np.ptp(skews) * 1e12:.1f} ps over {skews.size} edges), "
+        f"ripple {ripple_pp * 1e12:.1f} ps peak to peak on ph0, power {power['i(vdda)'] * 1e3:.3f} mW on vdda and "
+        f"{power['i(vddd)'] * 1e3:.3f} mW on vddd")
     return {"difference": difference, "indices": indices, "vctrl_difference": vctrl_difference, "correction_sign": sign,
             "count_errors": errors_count[0][0] + errors_count[1][0], "periods": errors_count[0][1] + errors_count[1][1],
-            "path_skew": float(np.mean(skews)), "power": power, "cpu": cpu, "prestart_cpu": prestart_cpu,
+            "path_skew": float(np.mean(skews)), "power": sum(power.values()), "power_vdda": power["i(vdda)"],
+            "power_vddd": power["i(vddd)"], "ripple_pp": ripple_pp, "cpu": start_cpu + sum(seconds),
             "ph0": plain["edges"]["ph0"], "locked_from": stretch_from, "locked_to": float(plain["times"][-1])}
 
 
@@ -466,22 +507,21 @@ def loop(arguments):
     fitted = fit(corner, folder, behavioural, ratio, target, band=arguments.band)
     fit_cpu = cpu_now() - start
 
-    mark = cpu_now()
-    settled = settling_run(corner, folder, behavioural, fitted, ratio, arguments.minutes)
-    blocks = model_blocks(corner, folder, behavioural, fitted, ratio, settled["vctrl"])
+    # The settling run and the transistor runs need only the fit, so they run side by side.
+    def settling():
+        settled = settling_run(corner, folder, behavioural, fitted, ratio, arguments.minutes)
+        return settled, model_blocks(corner, folder, behavioural, fitted, ratio, settled["vctrl"])
+
+    (settled, blocks), transistor = parallel(lambda job: job(), [(settling,), (
+        lambda: transistor_runs(corner, folder, behavioural, fitted, ratio, arguments.minutes),)])
     parameters = loop_parameters(blocks, ratio)
     first = model_error_pct(settled["response"], model_response(parameters, settled["response"].size), STEP)
-    settle_cpu = cpu_now() - mark
+    second = model_error_pct(transistor["difference"], model_response(parameters, transistor["difference"].size), STEP)
     log(f"model at {corner.name}: K_VCO {parameters.k_vco / 1e9:.3f} GHz/V, K_vbp {parameters.k_vbp / 1e9:.3f} GHz/V, "
         f"I_pump {parameters.i_pump * 1e6:.2f} uA, I2 {parameters.i_pump2 * 1e6:.2f} uA, r_vbp {parameters.r_vbp / 1e3:.2f} kohm, "
         f"vbp pole {parameters.vbp_pole_hz / 1e6:.0f} MHz, K_vbn {parameters.k_vbn / 1e9:.3f} GHz/V, "
         f"vbn kick {parameters.i_pump_vbn * 1e6:.2f} uA through {parameters.r_vbn:.0f} ohm, vbn pole {parameters.vbn_pole_hz / 1e6:.0f} MHz, "
         f"C on vctrl {parameters.c1 * 1e12:.2f} pF")
-
-    mark = cpu_now()
-    transistor = transistor_runs(corner, folder, behavioural, fitted, ratio, settled, arguments.minutes)
-    second = model_error_pct(transistor["difference"], model_response(parameters, transistor["difference"].size), STEP)
-    transistor_cpu = cpu_now() - mark
 
     stretches = {"settling run (fitted behavioural ring)": (settled["locked_to"] - settled["locked_from"], settled["ring_edges"]),
                  "transistor run without the step": (transistor["locked_to"] - transistor["locked_from"],
@@ -497,15 +537,17 @@ def loop(arguments):
                "count_errors": transistor["count_errors"],
                "correction_sign": transistor["correction_sign"],
                "reference_spur_dbc": spur,
-               "fit_cpu_min": fit_cpu / 60, "settle_cpu_min": settle_cpu / 60, "transistor_cpu_min": transistor_cpu / 60,
-               "loop_cpu_min": (cpu_now() - start) / 60,
+               "ripple_jitter_pp_ps": transistor["ripple_pp"] * 1e12,
+               "fit_cpu_min": fit_cpu / 60, "settle_cpu_min": (settled["cpu"] + blocks["cpu"]) / 60,
+               "transistor_cpu_min": transistor["cpu"] / 60, "loop_cpu_min": (cpu_now() - start) / 60,
                "band": fitted["band"], "settle_offset_ps": settled["offset"] * 1e12, "path_skew_ps": transistor["path_skew"] * 1e12,
+               "power_vdda_mw": transistor["power_vdda"] * 1e3, "power_vddd_mw": transistor["power_vddd"] * 1e3,
                "model_error_settle_pct": first, "model_error_transistor_pct": second,
                "kvco_mhz_per_v": parameters.k_vco / 1e6, "kvbp_mhz_per_v": parameters.k_vbp / 1e6,
                "pump_ua": parameters.i_pump * 1e6, "pump2_ua": parameters.i_pump2 * 1e6,
                "vbp_pole_mhz": parameters.vbp_pole_hz / 1e6, "kvbn_mhz_per_v": parameters.k_vbn / 1e6,
                "pump_vbn_ua": parameters.i_pump_vbn * 1e6, "vbn_pole_mhz": parameters.vbn_pole_hz / 1e6,
-               "lock_vctrl_v": settled["vctrl"]}
+               "lock_vctrl_v": settled["vctrl"], "fit_lock_vctrl_v": fitted["v_lock"]}
     (folder / "loop.json").write_text(json.dumps({"figures": figures, "stand_ins": behavioural,
                                                   "settle_response_ps": (settled["response"] * 1e12).tolist(),
                                                   "transistor_difference_ps": (transistor["difference"] * 1e12).tolist(),
@@ -514,11 +556,14 @@ def loop(arguments):
                             if name not in behavioural) or "none"
     log(f"settle_us, the first model comparison and the offset in phase_error_ps: settling run, ring and divider "
         f"behavioural (fitted at {corner.name}), transistors: {transistors}")
-    log(f"count_errors, correction_sign, power_mw, the path skew in phase_error_ps and the second model comparison: "
-        f"transistor runs, stand-ins: {', '.join(behavioural) or 'none'}")
+    log(f"count_errors, correction_sign, power_mw, ripple_jitter_pp_ps, the path skew in phase_error_ps and the second "
+        f"model comparison: transistor runs from the fit's lock point, stand-ins: {', '.join(behavioural) or 'none'}")
     log(f"reference_spur_dbc: {spur_run}, {stretches[spur_run][0] * 1e6:.2f} us locked")
     log(f"model_error_pct: settling run {first:.1f}%, transistor runs {second:.1f}%")
     if corner.name != "tt":
         log("power_mw is held at tt only")
+    log(f"loop at {corner.name}: CPU minutes: fit {fit_cpu / 60:.1f}, settling run and model blocks "
+        f"{figures['settle_cpu_min']:.1f}, transistor runs {figures['transistor_cpu_min']:.1f}, "
+        f"whole bench {figures['loop_cpu_min']:.1f}")
     log_cpu("loop", corner)
     print_figures(figures)

@@ -76,4 +76,5 @@ Each entry is a failure met while building the blocks and the first loop, with i
 - **Settling run at a variable step.** A gear run of the settling deck with a loose truncation test and steps up to a fiftieth of a reference cycle, and the reference buffer replaced by its fitted delay and edge, took about 9 CPU-minutes against 22. In CI on the bias of jitter attempt 3 it stopped with "Timestep too small" inside a PFD flip-flop at tt, and at ss it moved the settled offset from -91.3 to -96.4 ps, which put phase_error at 102.8 ps against 100 ps. The settling run keeps the transistor reference buffer and the fixed 33 ps step, and the loop bench stays at 37 to 41 CPU-minutes a corner. Open (pending `ci_cpu`).
 - **Static phase error 98 ps at ss against 100.** The reference path matched the divider within 7 ps, so the loop's own offset reached the pins whole: fb settles 62 to 91 ps ahead of the PFD's reference (tt, ss). A test of the PFD and main pump alone, vctrl held at the lock voltage and no error at the inputs, leaves about -260 aC a cycle at tt, against -33 aC with ideal equal pulses in place of the PFD, so most of it comes from how the PFD's complementary outputs steer the pump's switches; at ff that test gives the opposite sign to the closed loop, so the cause is not fully traced. Fixed with an offset delay in the reference path, a 19 fF MIM capacitor on q_copy (58, 92 and 38 ps at tt, ss and ff): 1.4, 2.5 and 13.9 ps (loop runs of commit a0d477f). The pump's steering itself was not changed.
 - **Loop bench over its CPU line.** The settling run's lock sampler took a third of its CPU and never fed a figure; it now runs without it, and the transistor runs take 33 points a ring period (`doc/attempts/ci_cpu.md`): 16.3 to 17.4 CPU-minutes a corner in runs of their own (commit a0d477f) against 37 to 42.
+- **Fit grid runs too short for a low band.** At N = 8 the loop bench stopped with "band 2 does not oscillate with a full swing at vbn 0.473 V, vbp 0.611 V". Band 2 runs near 350 MHz at the grid's high end, so a 12 ns run held two or three rising edges after its 4 ns settle, too few for the check, which read the point as a lost swing. Fixed with grid runs that hold five of the target's periods after the settle: the same grid then fits with no point lost (tt, N = 8, lock at 0.556 V). A grid point that does lose its swing now draws its end of the grid in, and a lock point outside the grid carries the nearer end past it, in place of failing the bench.
 - **Benches on the extracted delay cell and replica bias.** A trial with both cells' layout keys in the models configuration (branch extracted) held every range and band row at tt and ff, but read peaking_n8 at 1.52 dB at tt, stopped in the noise run at ss ("the spectrum has no white floor"), and read phase_error at 146 ps at tt and 240 ps at ss, with the model 15 and 11% off the loop's step response. The extracted replica bias carries 273 fF on vbp and 137 fF on vctrl against 10 fF estimated in its schematic, which moves the second pump's kicks and the loop's static offset; the benches also took about 2.2 times their CPU. Open: the models configuration stays on the schematics until the bias's layout and the loop are reworked (pending `layout`).
