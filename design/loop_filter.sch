@@ -11,8 +11,8 @@ C {ipin.sym} -400 90 0 0 {name=p4 lab=preset}
 C {ipin.sym} -400 120 0 0 {name=p5 lab=pd}
 C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=C1 model=cap_cmim w=66.6u l=66.6u m=6 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 1 {name=l_C1_P lab=vctrl}
-C {lab_pin.sym} 0 30 0 1 {name=l_C1_M lab=vss}
-T {6 x 6.67 pF, each under the 8 pF cell limit} -60 60 0 0 0.2 0.2 {}
+C {lab_pin.sym} 0 30 0 1 {name=l_C1_M lab=vdda}
+T {6 x 6.67 pF, each under the 8 pF cell limit. To vdda, so vctrl rides on supply ripple as the ring's loads do} -60 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 0 0 0 {name=MPD w=10u l=0.13u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 -30 0 1 {name=l_MPD_S lab=vdda}
 C {lab_pin.sym} 500 0 0 0 {name=l_MPD_G lab=pd}

@@ -48,6 +48,8 @@ Each entry is a failure met while building the blocks and the first loop, with i
 - **Preset leakage.** The first preset switches leaked 0.6 to 25 nA at 105 °C through an off wide pmos and an nmos enable. Fixed with a clamp and the enable's source tied to presetb (0.4 nA).
 - **Slow preset at ss** (168 to 195 ns) with the switch at the diode's source. Fixed by moving the switch into the drain loop and widening the diode.
 
+- **C1 to vss.** With 24 mV of 10 MHz sine on vdda and vddd, ph0's edges moved 5.6 ns peak to peak against the same run without ripple (tt, N = 8, ten-cycle transistor runs from the fit's lock point). vctrl sat on C1 to ground while the ring's symmetric loads and the replica's pmos sit on vdda, so each millivolt of ripple reached the ring as a millivolt of control voltage, at K_VCO, far above the loop's bandwidth. Fixed with C1 to vdda, so that vctrl rides on the supply: 341 ps peak to peak in the same runs. The stretch row's 20 ps is still missed.
+
 ## pfd
 - **upb led up by 31 ps.** Q_N is one inverter earlier than Q in the kit flip-flop, and the reset gate loads Q. Fixed with 8 fF of cap_cmim on upb and dnb (0 to 5 ps at every corner).
 - **Reset pulse over 300 ps.** The kit flip-flop's reset-to-Q alone is 248 ps at tt. A single a21oi in the reset path with no added delay took the pulse from 427 to 388 ps at tt (545 ps at ss). Closed when the plan's budget became 250 to 600 ps (402 ps at tt, 576 ps at ss, 287 ps at ff).
