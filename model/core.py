@@ -239,6 +239,7 @@ class AnalogCore:
         self._window = 0
         self._sampled = True
         self._loop = None
+        self._drifting = False
 
     @classmethod
     def from_file(cls, path):
@@ -278,6 +279,30 @@ class AnalogCore:
         if isinstance(duration, bool) or not isinstance(duration, (int, float)) or not 0 < duration < math.inf:
             raise CoreError("a pause must last a positive time")
         return self._advance(float(duration), reference_edge=False)
+
+    def drift(self, rate):
+        """Open the closed loop, as a pump that stops would, and run the divided clock at (1 + rate) times f_ref.
+
+        The free run starts from the last divided edge, so fb's phase walks rate
+        counts a reference cycle from where the loop held it (ahead for a
+        positive rate). It ends when the controls next open the loop.
+        """
+        if isinstance(rate, bool) or not isinstance(rate, (int, float)) or not math.isfinite(rate):
+            raise CoreError(f"a drift must be a finite rate, not {rate!r}")
+        if self._loop is None:
+            raise CoreError("a drift needs the loop closed")
+        frequency = self.target() * (1 + rate)
+        speed = (frequency - self.p.band_frequency[self._band]) / self.p.k_vco[self._band]
+        low, high = self.p.control_range
+        if not self.p.preset - high <= speed <= self.p.preset - low:
+            raise CoreError(f"a drift of {rate} needs vctrl outside the usable control range on band {self._band}")
+
+        loop = self._loop
+        last = loop.edges[self._loop_taken - 1] + self._loop_origin if self._loop_taken else self.time
+        self._speed = speed
+        self._ring_cycles = min(max((self.time - last) * frequency, 0.0), self._ratio * (1 - 1e-9))
+        self._loop = None
+        self._drifting = True
 
     def _sample(self):
         # The lock sampler flags a wide UP or DN pulse. With the PFD held off
@@ -322,7 +347,8 @@ class AnalogCore:
         # Preset and loop
         if controls.preset:
             self._speed = 0.0
-        closing = controls.pfd_en and self._divider_running and self.ring_running()
+        self._drifting = self._drifting and controls.pfd_en and self._divider_running and self.ring_running()
+        closing = controls.pfd_en and self._divider_running and self.ring_running() and not self._drifting
         if not closing:
             if self._loop is not None:
                 self._speed = self._loop_speed()

@@ -7,7 +7,9 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches" / "logic"))
 
+from harness import CheckError, drift_counts  # noqa: E402
 from model.core import AnalogCore, Controls, CoreError, load_parameters, parameters_from_dict  # noqa: E402
 
 CASES = ROOT / "tests" / "cases" / "logic"
@@ -163,6 +165,73 @@ def test_slow_part_rails_and_never_locks():
     _, frequency_error = part.loop_state()
     # 343 MHz plus 0.1 V at 2 GHz/V is 543 MHz at most
     assert frequency_error < 543 / 600 - 1 + 0.01
+
+
+# DRIFT WITH THE LOOP OPEN
+
+def edge_times(part, controls, cycles):
+    start = part.time
+    return [start + index * PERIOD + offset
+            for index, (edges, _) in enumerate(run(part, controls, cycles)) for offset in edges]
+
+
+@pytest.mark.parametrize("rate", [0.01, -0.01, 0.003])
+def test_drift_runs_fb_at_the_rate_from_its_last_edge(rate):
+    part = biased(core())
+    run(part, SEARCH, 36)
+    part.cycle(CLOSE)
+    last = edge_times(part, CLOSED, 300)[-1]
+    part.drift(rate)
+    start = part.time
+    cycles = run(part, CLOSED, 100)
+    edges = [start + index * PERIOD + offset for index, (found, _) in enumerate(cycles) for offset in found]
+    step = PERIOD / (1 + rate)
+    assert edges[0] == pytest.approx(last + step, abs=1e-15)
+    assert all(later - earlier == pytest.approx(step, rel=1e-9) for earlier, later in zip(edges, edges[1:]))
+    assert not any(ok for _, ok in cycles[1:])
+    assert part.loop_state() is None
+
+
+def test_drift_ends_when_the_loop_opens():
+    part = biased(core())
+    close(part, 300)
+    part.drift(0.01)
+    run(part, CLOSED, 50)
+    part.cycle(CLOSE)
+    cycles = run(part, CLOSED, 300)
+    assert part.loop_state() is not None
+    assert all(ok for _, ok in cycles[150:])
+
+
+def test_drift_needs_a_closed_loop_and_a_usable_rate():
+    with pytest.raises(CoreError, match="loop closed"):
+        biased(core()).drift(0.01)
+    for rate in (float("nan"), "0.01", True, 1.0, -0.9):
+        part = biased(core())
+        close(part, 50)
+        with pytest.raises(CoreError):
+            part.drift(rate)
+
+
+def test_drift_counts_known_walks():
+    ahead = [index * PERIOD / 1.01 for index in range(200)]
+    behind = [index * PERIOD / 0.99 for index in range(200)]
+    assert drift_counts(ahead, 0.0, 100 * PERIOD, PERIOD) == pytest.approx(1.0, abs=1e-9)
+    assert drift_counts(behind, 0.0, 100 * PERIOD, PERIOD) == pytest.approx(-1.0, abs=1e-9)
+    assert drift_counts(ahead, 0.3 * PERIOD, 50.3 * PERIOD, PERIOD) == pytest.approx(0.5, abs=1e-9)
+    assert drift_counts(ahead, 100 * PERIOD, 0.0, PERIOD) == pytest.approx(-1.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("rises, end, period", [
+    ([0.0, 20.0, 10.0, 30.0], 25.0, 20.0),
+    ([0.0], 0.0, 20.0),
+    ([0.0, 20.0, 40.0], 40.0, 20.0),
+    ([0.0, 20.0, 40.0], 30.0, 0.0),
+    ([0.0, 20.0, 40.0], 30.0, float("nan")),
+])
+def test_drift_counts_rejects_bad_input(rises, end, period):
+    with pytest.raises(CheckError):
+        drift_counts(rises, 0.0, end, period)
 
 
 # PAUSED REFERENCE

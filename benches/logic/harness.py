@@ -1,4 +1,6 @@
+import bisect
 import json
+import math
 import os
 from pathlib import Path
 
@@ -46,6 +48,23 @@ def record(name, **values):
         return
     with open(path, "a") as handle:
         handle.write(json.dumps({"case": name, **values}) + "\n")
+
+
+def drift_counts(rises, start, end, period):
+    """Divided-clock counts gained on the reference from start to end, interpolated between fb's rise times."""
+    rises = list(rises)
+    if len(rises) < 2 or any(later <= earlier for earlier, later in zip(rises, rises[1:])):
+        raise CheckError("drift needs two or more rising fb edges in time order")
+    if not (isinstance(period, (int, float)) and math.isfinite(period) and period > 0):
+        raise CheckError(f"drift needs a positive reference period, not {period!r}")
+
+    def phase(time):
+        if not rises[0] <= time < rises[-1]:
+            raise CheckError(f"time {time} lies outside the fb edges recorded")
+        index = bisect.bisect_right(rises, time) - 1
+        return index + (time - rises[index]) / (rises[index + 1] - rises[index])
+
+    return phase(end) - phase(start) - (end - start) / period
 
 
 def bits(handle):
