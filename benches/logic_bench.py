@@ -14,6 +14,7 @@ RTL = ROOT / "rtl" / "sylvan_tick_logic.sv"
 CASES = ROOT / "benches" / "logic"
 TOP = "sylvan_tick_logic"
 LOCK_CASES = {"lock_n8": 8, "lock_n10": 10, "lock_n12": 12}
+DRIFT_CASES = ("drift_ahead", "drift_behind")
 
 
 class BenchError(RuntimeError):
@@ -111,6 +112,10 @@ def run_cases():
     for name, ratio in LOCK_CASES.items():
         if "lock_time_us" in records.get(name, {}):
             print(f"lock time at N = {ratio}: {records[name]['lock_time_us']:.2f} us", file=sys.stderr)
+    for name in DRIFT_CASES:
+        if "lol_drift_counts" in records.get(name, {}):
+            print(f"{name}: lol at {records[name]['lol_drift_counts']:+.3f} counts of drift, lock held to "
+                  f"{records[name]['last_locked_drift_counts']:+.3f}", file=sys.stderr)
 
     reset_path = folder / "reset.json"
     reset_path.unlink(missing_ok=True)

@@ -70,11 +70,15 @@ module sylvan_tick_logic (
     end
 
   // COUNT IN THE REFERENCE DOMAIN
+  // The synchroniser runs on the falling edge, half a period from where the fb
+  // edge lands in lock, so that no capture in lock straddles a changing count
+  // and loss of lock needs the same drift either way. gray_sync therefore
+  // reaches the rising-edge logic through a half-period path.
   logic [7:0] gray_meta;
   logic [7:0] gray_sync;
   logic [7:0] fb_count;
 
-  always_ff @(posedge clk or negedge rst_core_n)
+  always_ff @(negedge clk or negedge rst_core_n)
     if (!rst_core_n) begin
       gray_meta <= 8'd0;
       gray_sync <= 8'd0;

@@ -118,7 +118,9 @@ class Bench:
         self.ok_history = {}
         self.drop_edges = 0            # divided-clock edges kept from the logic, as a glitch would
         self.fb_rises = 0
-        self.rises = {}                # divided-clock rises before each rising edge
+        self.fb_times = []             # ps, every divided-clock rise, bench time
+        self.falls = {}                # divided-clock rises before the falling edge ahead of each rising edge
+        self.fall_times = {}           # ps, that falling edge
         self.locked_at = None
         self.slip = None
         self.quiet = True
@@ -162,13 +164,14 @@ class Bench:
             self.restart_pending = True
             self.bias_run = 0
 
-        # Loss of lock exactly when the reference and divided counts, read as
-        # the logic reads them through its two flip-flops, move apart by two
+        # Loss of lock exactly when the reference and divided counts, captured
+        # on the falling edge and read through the logic's two flip-flops, move
+        # apart by two
         if sample.state == "LOCKED" and previous.state != "LOCKED":
             self.locked_at = sample.cycle
         if previous.state == "LOCKED" and self.quiet and not sample.pd_core:
             edge, entry = sample.cycle, self.locked_at
-            slip = (self.rises[edge - 2] - self.rises[entry - 2] - (edge - entry) + 128) % 256 - 128
+            slip = (self.falls[edge - 1] - self.falls[entry - 1] - (edge - entry) + 128) % 256 - 128
             self.slip = slip
             lost = abs(slip) >= 2
             self.check(bool(sample.lol) >= lost and bool(sample.lock) == (not lost),
@@ -271,6 +274,10 @@ class Bench:
                 self.drop_edges -= 1
                 continue
             rise = start + max(1, round(offset * 1e12))
+            # An edge on the falling edge itself is moved 1 ps later, so that
+            # the simulator's order of events never decides the count.
+            if rise == start + PERIOD // 2:
+                rise += 1
             events += [(rise, "fb", 1), (rise + FB_HIGH, "fb", 0)]
 
         self.quiet = not self.writes and not any(name == "rst_n" for _, name, _ in self.events)
@@ -315,7 +322,12 @@ class Bench:
                 now += 1
             else:
                 getattr(dut, name).value = value
-                self.fb_rises += name == "fb" and value == 1
+                if name == "fb" and value == 1:
+                    self.fb_rises += 1
+                    self.fb_times.append(time)
+                if name == "clk" and value == 0:
+                    self.falls[self.cycle + 1] = self.fb_rises
+                    self.fall_times[self.cycle + 1] = time
         if end > now:
             await Timer(end - now, unit="ps")
         dut.clk.value = 1
@@ -323,7 +335,6 @@ class Bench:
 
         self.cycle += 1
         self.time = end
-        self.rises[self.cycle] = self.fb_rises
         previous, self.sample = self.sample, Sample(self)
         self.samples.append(self.sample)
         self._monitor(self.sample, previous)

@@ -1,8 +1,9 @@
 import functools
+import math
 
 import cocotb
 
-from harness import BAND, CTRL, PERIOD, RATIO, RATIO_CODE, STATUS, Bench, bits, record
+from harness import BAND, CTRL, PERIOD, RATIO, RATIO_CODE, STATUS, Bench, bits, drift_counts, record
 
 LOCK_LIMIT = 10e-6               # s, lock from reset release
 LOCK_CYCLES = 1000               # cycles allowed to reach lock in a case
@@ -14,6 +15,9 @@ RESET_VALUES = {CTRL: 0x04, RATIO: 0x02, BAND: 0x00, STATUS: 0x00}
 RESET_OUTPUTS = {"lock": 0, "therm": 0, "ratio_sel": 2, "pd_core": 0, "bypass_core": 0, "startup_en": 0,
                  "preset": 1, "pfd_en": 0, "div_rst": 1}
 PAUSE_STATES = ("BIAS", "SEARCH", "CLOSE", "WAIT_LOCK", "LOCKED")
+DRIFT_RATE = 0.004               # counts a reference cycle, fb's walk with the loop open
+LOL_DRIFT = 1.5                  # counts, the second capture instant passed from lock
+DRIFT_TOLERANCE = 0.02           # counts, the loop's static error and the bench's 1 ps grid
 
 
 def case(calibration_failure=False):
@@ -421,6 +425,56 @@ async def lol_threshold(dut):
     await bench.run(5)
     bench.check(bench.sample.lol and not bench.sample.lock, "no loss of lock on a change of two counts")
     bench.finish()
+
+
+# LOSS OF LOCK BY DRIFT
+
+async def drift_case(dut, rate, name):
+    """Open the locked loop, let fb walk at rate counts a cycle, and find the drift at which lol sets."""
+    bench = Bench(dut)
+    await lock_from_release(bench, 12)
+    await bench.run(20)
+    bench.check(bench.sample.lock and bench.core.loop_state() is not None, "not locked before the drift")
+    entry = bench.locked_at
+    since = len(bench.samples)
+    bench.core.drift(rate)
+    found = await bench.run_until(lambda sample: sample.lol, round(3 / abs(rate)))
+    bench.check(found is not None, f"no loss of lock within {round(3 / abs(rate))} cycles of drift")
+    if found is None:
+        bench.finish()
+
+    # A sample after rising edge e reads the count captured on the falling edge before e - 1
+    def drift_at(sample):
+        reference = bench.fall_times[entry - 1]
+        return drift_counts(bench.fb_times, reference, bench.fall_times[sample.cycle - 1], PERIOD)
+
+    walk = [(drift_at(sample), sample) for sample in bench.samples[since:]]
+    lost, lost_sample = walk[-1]
+    held, _ = walk[-2]
+    sign = math.copysign(1, rate)
+    record(name, lol_drift_counts=lost, last_locked_drift_counts=held)
+    bench.check(bench.slip == 2 * sign, f"counts {bench.slip} apart at loss of lock, not {2 * sign:+.0f}")
+    bench.check(not lost_sample.lock, "lock still set with lol")
+    bench.check(lost * sign >= LOL_DRIFT - DRIFT_TOLERANCE and held * sign <= LOL_DRIFT + DRIFT_TOLERANCE,
+                f"lol set at {lost:+.3f} counts of drift, lock held to {held:+.3f}, not at {LOL_DRIFT * sign:+.1f}")
+    one_count = [sample for drift, sample in walk if abs(drift) <= 1.0]
+    bench.check(any(abs(drift) >= 1.0 - abs(rate) for drift, _ in walk[:-1]), "the walk skipped one count of drift")
+    bench.check(all(sample.lock and not sample.lol for sample in one_count), "lock lost within one count of drift")
+
+    await bench.run(3)
+    bench.check(bench.sample.state == "BIAS" and bench.sample.lol,
+                f"{bench.sample.state} after loss of lock, not BIAS")
+    bench.finish()
+
+
+@case()
+async def drift_ahead(dut):
+    await drift_case(dut, DRIFT_RATE, "drift_ahead")
+
+
+@case()
+async def drift_behind(dut):
+    await drift_case(dut, -DRIFT_RATE, "drift_behind")
 
 
 @case()
