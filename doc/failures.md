@@ -59,6 +59,9 @@ Each entry is a failure met while building the blocks and the first loop, with i
 - **Three stages with an AOI21 select** took 170 to 210 ps at tt. Fixed by putting the select on the first stage's output as a tri-state inverter.
 - **Delay sigma up to 2.4 ps** with a 0.15 um pair. Fixed with a 3.5/0.2 um pair and a 0.18 um mirror.
 
+## Control logic
+- **Count captured on the locked fb edge.** The two flip-flops that read the divided-clock Gray count ran on the rising edge of the reference, where the fb edge lands in lock, so every capture in lock straddled a changing count and the one count that loss of lock allows was spent unevenly. With the loop opened in the model and fb walking 0.004 counts a cycle, lol set at +2.0 counts of drift ahead and at -1.0 behind. Fixed by clocking the synchroniser on the falling edge, half a period from the locked fb edge. lol now sets at 1.50 counts of drift either way (cases drift_ahead and drift_behind), when the captured counts are two apart, and one count of drift leaves lock set.
+
 ## Benches and the loop
 - **Behavioural ring as one phase integrator.** The phase node grew to thousands of volts, so the relative tolerance allowed errors of whole cycles and the time step collapsed. Fixed with a quadrature oscillator whose amplitude stays near 1.
 - **XSPICE divider in the transistor loop.** Its events forced 2.6 times the time points of the transistor divider's run. The loop uses the transistor divider.
