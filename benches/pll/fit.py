@@ -218,12 +218,12 @@ def differential_edges(folder, name, settle, more=()):
     return edges[edges > settle], np.ptp(p0[t > settle])
 
 
-def ring_frequencies(corner, folder, behavioural, band, biases, name, buffers=True, length=12e-9, settle=4e-9):
+def ring_frequencies(corner, folder, behavioural, band, biases, name, buffers=True, length=12e-9, settle=4e-9, step=10e-12):
     """Frequency of the ring with vbn and vbp held at each (vbn, vbp), started near its orbit."""
     lines = ring_lines(corner, folder, behavioural, band, name, *biases[0], buffers) + [
         ".control", "set wr_singlescale", "set numdgt=12"]
     for index, (vbn, vbp) in enumerate(biases):
-        lines += [f"alter vvbn = {vbn}", f"alter vvbp = {vbp}", f"tran 10p {length:.4g}",
+        lines += [f"alter vvbn = {vbn}", f"alter vvbp = {vbp}", f"tran {step:.4g} {length:.4g}",
                   f"wrdata {name}_{index}.txt v(p0) v(p4)", "destroy all"]
     lines += [".endc", ".end"]
     run_ngspice("\n".join(lines) + "\n", folder, name, 30)
@@ -236,26 +236,27 @@ def ring_frequencies(corner, folder, behavioural, band, biases, name, buffers=Tr
     return result
 
 
-def pick_band(corner, folder, behavioural, v_preset, target):
+def pick_band(corner, folder, behavioural, v_preset, target, length=20e-9, settle=4e-9, step=10e-12, workers=2):
     """The band whose preset frequency lies nearest the target, in two rounds of two ring runs.
 
-    The bands rise monotonically, so after bands 2 and 5 the nearest lies among at most four.
+    The bands rise monotonically, so after bands 2 and 5 the nearest lies among at most four. length, settle and
+    step shape each ring run, and workers runs that many at once.
     """
     biases = {row["band"]: (row["vbn"], row["vbp"])
               for row in bias_points(corner, folder, behavioural, [(band, v_preset, "idle") for band in range(8)], "bias_bands")}
 
     def at_preset(band):
         return ring_frequencies(corner, folder, behavioural, band, [biases[band]], f"band{band}", buffers=False,
-                                length=20e-9, settle=4e-9)[0]
+                                length=length, settle=settle, step=step)[0]
 
-    presets = dict(zip((2, 5), parallel(at_preset, [(2,), (5,)])))
+    presets = dict(zip((2, 5), parallel(at_preset, [(2,), (5,)], workers)))
     if target < presets[2]:
         more = (0, 1)
     elif target > presets[5]:
         more = (6, 7)
     else:
         more = (3, 4)
-    presets |= dict(zip(more, parallel(at_preset, [(band,) for band in more])))
+    presets |= dict(zip(more, parallel(at_preset, [(band,) for band in more], workers)))
     band = min(presets, key=lambda number: abs(presets[number] - target))
     return band, presets
 
