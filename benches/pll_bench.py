@@ -11,12 +11,10 @@ from pll.drawn import drawn  # noqa: E402
 from pll.common import KNOWN_CORNERS, RATIO_CODES, BenchError, log  # noqa: E402
 from pll.loop import loop  # noqa: E402
 from pll.loop_full import loop_full  # noqa: E402
-from pll.mismatch import mismatch  # noqa: E402
 from pll.phases import phases  # noqa: E402
 from pll.pump import pump_ratio  # noqa: E402
 
-BENCHES = {"blocks": blocks, "drawn": drawn, "loop": loop, "loop-full": loop_full, "mismatch": mismatch, "phases": phases,
-           "pump-ratio": pump_ratio}
+BENCHES = {"blocks": blocks, "drawn": drawn, "loop": loop, "loop-full": loop_full, "phases": phases, "pump-ratio": pump_ratio}
 
 
 def main():

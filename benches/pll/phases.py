@@ -1,23 +1,43 @@
+import math
+
 import numpy as np
 
 import measure
 
-from pll.bias import preset_voltage
-from pll.common import (BenchError, band_lines, corner_from_environment, deck_head, log, oscillator_lines, print_figures,
-                        ring_start, run_folder, run_ngspice, supply_lines)
+from pll.common import (BenchError, LEDGER, corner_from_environment, deck_head, log, oscillator_lines, print_figures,
+                        ring_start, run_folder, run_ngspice, supply_lines, band_lines)
+from pll.fit import bias_points, pick_band, preset_voltage, ring_frequencies
 
 PHASES = 8
+STAGES = 4
 TARGET = 600e6
-BAND = 4
-CYCLES = 10
-SETTLE = 12e-9
+
+# MEASURED RUN
+# From the step and cycle study in doc/attempts/ci_cpu.md (phases bench, attempt 1)
+SETTLE = 8e-9
+CYCLES = 2
+STEP = 20e-12
+LAND = 0.01             # a measured run may land this far from the target, as a share of it
+
+# BAND PICK AND CHEAP POINTS
+# The loop's own pick (pick_band) on runs of the ring alone, cut from 20 ns at 10 ps to 14.5 ns at 33 ps: the
+# ring's vbn and vbp come from sources, so its period holds from the second cycle, and the preset frequencies
+# move by about 0.1%.
+PICK_LENGTH = 14.5e-9
+PICK_SETTLE = 2.5e-9
+PICK_STEP = 33e-12
+LOG_SLOPE = -5.4        # 1/V, d ln f / d vctrl near the preset at tt, for placing the second cheap point
+SLOPE_SPAN = (0.01, 0.08)   # V, least and most distance of the second cheap point from the preset
+
+# Buffered ring with its live bias in the measured run over the ring alone on held vbn and vbp, at one vctrl
+BUFFERED = {"tt": 1.0, "ss": 1.0, "ff": 1.0}
+
+# Probe of the drawn bench
 PROBE = 16e-9
 PROBE_SETTLE = 9e-9
-K_GUESS = -3e9          # Hz/V near the preset, for the first step toward the target
-STEP_LIMIT = 0.12       # V
-PROBES = 4
-PROBE_TOLERANCE = 0.005
 
+
+# SPACING
 
 def spacing_errors(edges, cycles=CYCLES):
     """Mean of each adjacent rising-edge spacing less a period's eighth, over the last cycles of ph0.
@@ -49,17 +69,64 @@ def spacing_errors(edges, cycles=CYCLES):
     return errors.mean(axis=0)
 
 
-def ring_deck(corner, folder, name, vctrl, length, saved, band=BAND, buffers=True):
+# STAGE AND BUFFER DELAYS
+
+def ring_outputs(waves):
+    """Differential output of each stage: p_k less p_(k+4)."""
+    return [waves[f"v(p{k})"][1] - waves[f"v(p{k + STAGES})"][1] for k in range(STAGES)]
+
+
+def mean_delay(starts, ends, first):
+    """Mean delay from each start edge after first to the next end edge."""
+    return float(np.mean(measure.edge_delays(starts[starts > first], ends)))
+
+
+def about_mean(delays, index=0):
+    """One delay less the mean of its sample's delays (R21), so that a shift of the whole ring's frequency cancels."""
+    delays = np.asarray(delays, dtype=float)
+    if delays.ndim != 1 or delays.size < 2 or not np.all(np.isfinite(delays)):
+        raise BenchError("a sample needs two or more finite delays")
+    if not 0 <= index < delays.size:
+        raise BenchError(f"no delay {index} among {delays.size}")
+    return float(delays[index] - np.mean(delays))
+
+
+def ring_delays(waves, vdd, first):
+    """Mean delay of each ring stage and of each phase buffer over the edges after first."""
+    missing = [name for name in [f"v(p{k})" for k in range(8)] + [f"v(ph{k})" for k in range(8)] if name not in waves]
+    if missing:
+        raise BenchError(f"no {', '.join(missing)} in the run")
+    t = waves["v(p0)"][0]
+    differential = ring_outputs(waves)
+
+    # STAGES
+    # Stage 1 takes p7 less p3, the last stage's output turned over; each later stage takes the one before
+    rising = [measure.crossings(t, output, 0.0, "rise") for output in differential]
+    falling = [measure.crossings(t, output, 0.0, "fall") for output in differential]
+    inputs = [falling[STAGES - 1]] + rising[:-1]
+    stages = [mean_delay(start, end, first) for start, end in zip(inputs, rising)]
+
+    # BUFFERS
+    # Buffer k takes p_k less p_(k+4), rising for k below 4 and falling for the rest
+    starts = rising + falling
+    buffers = [mean_delay(starts[k], measure.crossings(t, waves[f"v(ph{k})"][1], vdd / 2, "rise"), first)
+               for k in range(2 * STAGES)]
+    return stages, buffers
+
+
+# DECKS
+
+def ring_deck(corner, folder, name, vctrl, length, saved, band, buffers=True, step=10e-12):
     vdd = corner.vdd
     lines = deck_head(f"ring and phase buffers, band {band}", corner, folder) + supply_lines(vdd) + band_lines(vdd, band) + [
         f"vset vctrl 0 {vctrl:.6f}", *oscillator_lines(vdd, buffers=buffers), ring_start(vdd),
-        f".tran 10p {length:.4g}", ".save " + " ".join(saved),
+        f".tran {step:.4g} {length:.4g}", ".save " + " ".join(saved),
         ".control", "run", "set wr_singlescale", "set numdgt=12", f"wrdata {name}.txt " + " ".join(saved), ".endc", ".end"]
     _, cpu = run_ngspice("\n".join(lines) + "\n", folder, name, 10)
     return measure.read_wrdata(folder / f"{name}.txt", saved, single_scale=True), cpu
 
 
-def probe(corner, folder, name, vctrl, band=BAND, buffers=True):
+def probe(corner, folder, name, vctrl, band, buffers=True):
     """Ring frequency at vctrl from a short run."""
     waves, cpu = ring_deck(corner, folder, name, vctrl, PROBE, ["v(p0)", "v(p4)"], band, buffers)
     t = waves["v(p0)"][0]
@@ -70,52 +137,106 @@ def probe(corner, folder, name, vctrl, band=BAND, buffers=True):
     return measure.frequency(edges), cpu
 
 
-def toward(v_from, f_from, slope):
-    step = (TARGET - f_from) / slope
-    return v_from + float(np.clip(step, -STEP_LIMIT, STEP_LIMIT))
+PHASE_NETS = [f"v(ph{k})" for k in range(PHASES)]
+RING_NETS = [f"v(p{k})" for k in range(2 * STAGES)]
+
+
+def measured_run(corner, folder, name, vctrl, band, settle=SETTLE, cycles=CYCLES, step=STEP):
+    """Phases, frequency and delays of one run of the ring, bias and loaded buffers at vctrl."""
+    length = settle + (cycles + 2) * (1 + LAND) / TARGET
+    waves, _ = ring_deck(corner, folder, name, vctrl, length, RING_NETS + PHASE_NETS, band, step=step)
+    return figures(waves, corner.vdd, settle, cycles)
+
+
+def figures(waves, vdd, settle, cycles):
+    t = waves["v(ph0)"][0]
+    edges = [measure.crossings(t, waves[name][1], vdd / 2, "rise") for name in PHASE_NETS]
+    edges = [phase[phase > settle] for phase in edges]
+    errors = spacing_errors(edges, cycles)
+    stages, buffers = ring_delays(waves, vdd, settle)
+    return {"errors": errors, "frequency": measure.frequency(edges[0][-cycles - 1:]), "stages": stages, "buffers": buffers}
+
+
+# VCTRL FOR THE TARGET
+
+def log_slope(v_a, f_a, v_b, f_b):
+    """d ln f / d vctrl between two points; the ring must speed up as vctrl falls."""
+    if v_a == v_b or not (f_a > 0 and f_b > 0):
+        raise BenchError("two distinct points with positive frequencies are needed for a slope")
+    slope = math.log(f_b / f_a) / (v_b - v_a)
+    if not slope < 0:
+        raise BenchError(f"the ring does not speed up as vctrl falls ({f_a / 1e6:.1f} MHz at {v_a:.4f} V, "
+                         f"{f_b / 1e6:.1f} MHz at {v_b:.4f} V)")
+    return slope
+
+
+def toward(v_from, f_from, slope, target=TARGET):
+    """vctrl at which a ring of this log slope, running f_from at v_from, runs at the target."""
+    return v_from + math.log(target / f_from) / slope
+
+
+def second_point(v_preset, f_preset, buffered):
+    """vctrl of the second cheap point: where the guessed slope puts the target, at least and at most SLOPE_SPAN away."""
+    step = math.log(TARGET / (buffered * f_preset)) / LOG_SLOPE
+    low, high = SLOPE_SPAN
+    return v_preset + math.copysign(min(max(abs(step), low), high), step)
+
+
+def check_landing(frequency):
+    """The spacings are taken against the run's own period, but a run far from the target is another operating point."""
+    if not abs(frequency / TARGET - 1) <= LAND:
+        raise BenchError(f"the ring ran at {frequency / 1e6:.1f} MHz, more than {LAND:.0%} from {TARGET / 1e6:.0f} MHz")
 
 
 def phases(arguments):
-    """Eight phases at 600 MHz in one mismatch sample: band 4, with vctrl found by short probe runs of the same sample."""
+    """Eight phases at 600 MHz in one mismatch sample, on the band that the loop picks at this corner.
+
+    The band comes from the loop's own pick (pick_band): the replica bias's operating points at the preset for
+    all eight bands, then four short runs of the ring alone on held vbn and vbp. One more such run on the picked
+    band, at the vctrl where a guessed slope puts 600 MHz, gives the slope. With BUFFERED, the ratio of the loaded
+    ring with its live bias to the ring alone, they give the vctrl of the measured run. A measured run that lands
+    more than LAND from 600 MHz serves as the one probe, and the run is repeated at the vctrl that its frequency
+    and the slope give. At tt the pick takes about 20 s of CPU and the measured run about 20 s.
+    """
     corner = corner_from_environment(arguments.corner)
     folder = run_folder(corner, "phases")
-    vdd = corner.vdd
+    start = len(LEDGER)
 
-    # VCTRL FOR 600 MHZ
-    points = [(preset_voltage(corner, folder), None)]
-    cpu = 0.0
-    for index in range(PROBES):
-        v_probe = points[-1][0]
-        f_probe, cpu_probe = probe(corner, folder, f"probe{index}", v_probe)
-        cpu += cpu_probe
-        points[-1] = (v_probe, f_probe)
-        if abs(f_probe - TARGET) <= PROBE_TOLERANCE * TARGET:
-            break
-        if len(points) == 1:
-            slope = K_GUESS
-        else:
-            (v_a, f_a), (v_b, f_b) = points[-2:]
-            slope = (f_b - f_a) / (v_b - v_a)
-            if not slope < 0:
-                raise BenchError(f"the ring does not speed up as vctrl falls ({f_a / 1e6:.1f} MHz at {v_a:.3f} V, "
-                                 f"{f_b / 1e6:.1f} MHz at {v_b:.3f} V)")
-        points.append((toward(v_probe, f_probe, slope), None))
-    vctrl = points[-1][0]
+    # BAND
+    v_preset = preset_voltage(corner, folder, ())
+    band, presets = pick_band(corner, folder, (), v_preset, TARGET, length=PICK_LENGTH, settle=PICK_SETTLE,
+                              step=PICK_STEP, workers=1)
+    f_preset = presets[band]
 
-    # PHASES
-    saved = [f"v(ph{k})" for k in range(PHASES)]
-    length = SETTLE + (CYCLES + 2) / TARGET
-    waves, cpu_phases = ring_deck(corner, folder, "phases", vctrl, length, saved)
-    t = waves["v(ph0)"][0]
-    edges = [measure.crossings(t, waves[name][1], vdd / 2, "rise") for name in saved]
-    edges = [phase[phase > SETTLE] for phase in edges]
-    errors = spacing_errors(edges)
+    # VCTRL
+    buffered = BUFFERED.get(corner.name, 1.0)
+    v_second = second_point(v_preset, f_preset, buffered)
+    row = bias_points(corner, folder, (), [(band, v_second, "idle")], "bias_slope")[0]
+    f_second = ring_frequencies(corner, folder, (), band, [(row["vbn"], row["vbp"])], "slope", buffers=False,
+                                length=PICK_LENGTH, settle=PICK_SETTLE, step=PICK_STEP)[0]
+    slope = log_slope(v_preset, f_preset, v_second, f_second)
+    vctrl = toward(v_preset, buffered * f_preset, slope)
+
+    # MEASURED RUN
+    result = measured_run(corner, folder, "phases", vctrl, band)
+    runs = [(vctrl, result["frequency"])]
+    if abs(result["frequency"] / TARGET - 1) > LAND:
+        vctrl = toward(vctrl, result["frequency"], slope)
+        result = measured_run(corner, folder, "phases_again", vctrl, band)
+        runs.append((vctrl, result["frequency"]))
+    f_alone = f_preset * math.exp(slope * (runs[0][0] - v_preset))
+    cpu = sum(seconds for _, _, seconds in LEDGER[start:])
+    errors = result["errors"]
     worst = int(np.argmax(np.abs(errors)))
-    f_ring = measure.frequency(edges[0])
-    log(f"phases at {corner.name}: probes {', '.join(f'{f / 1e6:.1f} MHz at {v:.4f} V' for v, f in points if f)}, "
-        f"run at {vctrl:.4f} V gave {f_ring / 1e6:.1f} MHz; pair errors "
-        f"{', '.join(f'{error * 1e12:+.1f}' for error in errors)} ps")
-    if abs(f_ring - TARGET) > 0.02 * TARGET:
-        raise BenchError(f"the ring ran at {f_ring / 1e6:.1f} MHz, more than 2% from {TARGET / 1e6:.0f} MHz")
+    log(f"phases at {corner.name}: band {band} ({', '.join(f'{b}: {f / 1e6:.1f}' for b, f in sorted(presets.items()))} "
+        f"MHz at the preset {v_preset:.4f} V, ring alone), {f_second / 1e6:.1f} MHz at {v_second:.4f} V, "
+        f"runs {', '.join(f'{f / 1e6:.1f} MHz at {v:.4f} V' for v, f in runs)}, buffered over alone "
+        f"{runs[0][1] / f_alone:.4f}; pair errors {', '.join(f'{error * 1e12:+.1f}' for error in errors)} ps")
+    check_landing(result["frequency"])
     print_figures({"spacing_error_ps": 1e12 * float(np.abs(errors[worst])), "worst_pair": worst,
-                   "frequency_mhz": f_ring / 1e6, "vctrl_v": vctrl, "phases_cpu_s": cpu + cpu_phases})
+                   "stage_delay_ps": 1e12 * about_mean(result["stages"]),
+                   "buffer_delay_ps": 1e12 * about_mean(result["buffers"]),
+                   "stage_spread_ps": 1e12 * float(np.ptp(result["stages"])),
+                   "buffer_spread_ps": 1e12 * float(np.ptp(result["buffers"])),
+                   "band": band, "frequency_mhz": result["frequency"] / 1e6, "vctrl_v": vctrl, "probes": len(runs) - 1,
+                   "phases_cpu_s": cpu})
