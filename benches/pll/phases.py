@@ -29,8 +29,9 @@ PICK_STEP = 33e-12
 LOG_SLOPE = -5.4        # 1/V, d ln f / d vctrl near the preset at tt, for placing the second cheap point
 SLOPE_SPAN = (0.01, 0.08)   # V, least and most distance of the second cheap point from the preset
 
-# Buffered ring with its live bias in the measured run over the ring alone on held vbn and vbp, at one vctrl
-BUFFERED = {"tt": 1.0, "ss": 1.0, "ff": 1.0}
+# Frequency of the loaded ring on its live bias in the measured run's window over that of the ring alone on the
+# bias's operating point, at one vctrl (runs without mismatch at each corner, commit of this line)
+BUFFERED = {"tt": 1.002, "ss": 1.009, "ff": 0.994}
 
 # Probe of the drawn bench
 PROBE = 16e-9
