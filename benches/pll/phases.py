@@ -30,7 +30,7 @@ LOG_SLOPE = -5.4        # 1/V, d ln f / d vctrl near the preset at tt, for placi
 SLOPE_SPAN = (0.01, 0.08)   # V, least and most distance of the second cheap point from the preset
 
 # Frequency of the loaded ring on its live bias in the measured run's window over that of the ring alone on the
-# bias's operating point, at one vctrl (runs without mismatch at each corner, commit of this line)
+# bias's operating point at the same vctrl, from one run without mismatch at each corner
 BUFFERED = {"tt": 1.002, "ss": 1.009, "ff": 0.994}
 
 # Probe of the drawn bench
@@ -197,7 +197,8 @@ def phases(arguments):
     band, at the vctrl where a guessed slope puts 600 MHz, gives the slope. With BUFFERED, the ratio of the loaded
     ring with its live bias to the ring alone, they give the vctrl of the measured run. A measured run that lands
     more than LAND from 600 MHz serves as the one probe, and the run is repeated at the vctrl that its frequency
-    and the slope give. At tt the pick takes about 20 s of CPU and the measured run about 20 s.
+    and the slope give. A sample takes about a CPU-minute: 25 to 28 s for the pick (of which 5 to 7 s for the
+    operating points), 6 to 7 s for the slope and 21 to 23 s for the measured run.
     """
     corner = corner_from_environment(arguments.corner)
     folder = run_folder(corner, "phases")

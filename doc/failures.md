@@ -77,3 +77,4 @@ Each entry is a failure met while building the blocks and the first loop, with i
 - **Static phase error 98 ps at ss against 100.** The reference path matched the divider within 7 ps, so the loop's own offset reached the pins whole: fb settles 62 to 91 ps ahead of the PFD's reference (tt, ss). A test of the PFD and main pump alone, vctrl held at the lock voltage and no error at the inputs, leaves about -260 aC a cycle at tt, against -33 aC with ideal equal pulses in place of the PFD, so most of it comes from how the PFD's complementary outputs steer the pump's switches; at ff that test gives the opposite sign to the closed loop, so the cause is not fully traced. Fixed with an offset delay in the reference path, a 19 fF MIM capacitor on q_copy (58, 92 and 38 ps at tt, ss and ff): 1.4, 2.5 and 13.9 ps (loop runs of commit a0d477f). The pump's steering itself was not changed.
 - **Loop bench over its CPU line.** The settling run's lock sampler took a third of its CPU and never fed a figure; it now runs without it, and the transistor runs take 33 points a ring period (`doc/attempts/ci_cpu.md`): 16.3 to 17.4 CPU-minutes a corner in runs of their own (commit a0d477f) against 37 to 42.
 - **Benches on the extracted delay cell and replica bias.** A trial with both cells' layout keys in the models configuration (branch extracted) held every range and band row at tt and ff, but read peaking_n8 at 1.52 dB at tt, stopped in the noise run at ss ("the spectrum has no white floor"), and read phase_error at 146 ps at tt and 240 ps at ss, with the model 15 and 11% off the loop's step response. The extracted replica bias carries 273 fF on vbp and 137 fF on vctrl against 10 fF estimated in its schematic, which moves the second pump's kicks and the loop's static offset; the benches also took about 2.2 times their CPU. Open: the models configuration stays on the schematics until the bias's layout and the loop are reworked (pending `layout`).
+- **Phases bench off the loop's band and over its CPU line.** The bench ran band 4 at every corner, where the loop picks band 6 at ss and band 3 at ff (R32), and spent two to four buffered probe runs a sample looking for 600 MHz, half or more of its 78 to 174 CPU-seconds a sample, with the last run still 0.1 to 1% off. The probes settled for only 9 ns while the bias still moved the ring's period by about 0.5%, so each probe misjudged the next. Fixed with the loop's own band pick in each sample, vctrl from runs of the ring alone on held vbn and vbp with a fixed ratio to the loaded ring at each corner, no probe unless the run lands more than 1% off, and a shorter measured run at a 20 ps step (`doc/attempts/ci_cpu.md`, phases bench, attempt 1).

@@ -57,3 +57,70 @@ the offset by 4 to 5 ps and a variable step by up to 27 ps: the settling run kee
 keeps the settling run near 12 CPU-minutes against its line of 5; the only other lever, fewer devices, would take
 the replica bias or the main pump out of the run that measures their offset. The loop bench's figures after this
 attempt are in the README.
+
+## Phases bench, attempt 1
+
+Before: the bench ran band 4 at every corner and looked for 600 MHz with two to four buffered probe runs of 16 ns
+at a 10 ps step, then read the spacings over 10 cycles after 12 ns of settling (32 ns at 10 ps). One run without
+mismatch at tt took 121 CPU-seconds on this machine (two probes of 31 s and the measured run of 59 s) and still
+landed at 601.5 MHz. In the CI run of dc7f28a the bench took 15.5, 22.9 and 22.1 CPU-minutes for 12 samples at
+tt, ss and ff (78 to 115 s a sample).
+
+What was changed (`benches/pll/phases.py`):
+
+- The band is the loop's own pick (`pick_band` in `benches/pll/fit.py`), taken in each sample: the replica bias's
+  operating points at the preset for all eight bands, then four runs of the ring alone on held vbn and vbp. With
+  vbn and vbp held, the ring's period holds from its second cycle, so these runs are cut from 20 ns at 10 ps to
+  14.5 ns at 33 ps (2.5 ns of settling, enough for three edges of band 2 at ss, 283 MHz). At tt, band 4, the
+  preset frequency moves from 551.08 to 550.44 MHz (-0.12%) and the run's CPU from 17 to about 5 s. The loop
+  bench keeps its own defaults.
+- vctrl comes from the pick's preset frequency on the picked band, one more run of the ring alone where a guessed
+  slope puts 600 MHz, which gives the slope, and a fixed ratio at each corner of the loaded ring on its live bias
+  (in the measured run's window) to the ring alone: 1.002 at tt, 1.009 at ss and 0.994 at ff, from one run
+  without mismatch at each corner. No probe is run unless the measured run lands more than 1% from 600 MHz.
+  Then that run serves as the one probe and the run is repeated at the vctrl that its frequency and the slope
+  give.
+- The measured run also gives the stage and buffer delays, so the mismatch bench is gone.
+- The measured run's settling, cycles and step come from the study below.
+
+The study took three fixed-seed mismatch samples (seeds 1 to 3, the headers that signoff writes) at tt (bands 4,
+4 and 5) and at ss (band 6), each at the vctrl that the bench found for it. Each sample ran once for 34 ns at
+steps of 2, 10, 20 and 33 ps (seed 3 at 2 and 20 ps only), and each combination of settling and cycles was cut
+from those runs as the bench cuts its own run, which ends (cycles + 2) × 1.01 periods after the settling. The
+fine reference is 10 cycles after 12 ns at 2 ps. The table gives the largest difference from it over the samples:
+in the figure (the worst pair), in any of the eight pairs, and in any stage's or buffer's delay less its
+sample's mean.
+
+| Step | Settling | Cycles | Figure | Any pair | Any stage | Any buffer | Samples |
+|---|---|---|---|---|---|---|---|
+| 2 ps | 8 ns | 2 | 0.23 ps | 0.32 ps | 0.21 ps | 0.12 ps | 6 |
+| 10 ps | 8 ns | 2 | 0.22 ps | 0.32 ps | 0.21 ps | 0.10 ps | 4 |
+| 33 ps | 8 ns | 2 | 0.49 ps | 0.72 ps | 0.11 ps | 0.38 ps | 4 |
+| 20 ps | 3 ns | 2 | 0.48 ps | 0.71 ps | 0.23 ps | 0.30 ps | 6 |
+| 20 ps | 4 ns | 2 | 0.44 ps | 0.55 ps | 0.16 ps | 0.25 ps | 6 |
+| 20 ps | 6 ns | 1 | 0.43 ps | 0.46 ps | 0.14 ps | 0.20 ps | 6 |
+| 20 ps | 6 ns | 3 | 0.27 ps | 0.41 ps | 0.14 ps | 0.16 ps | 6 |
+| 20 ps | 8 ns | 1 | 0.28 ps | 0.42 ps | 0.12 ps | 0.19 ps | 6 |
+| 20 ps | 8 ns | 2 (kept) | 0.25 ps | 0.38 ps | 0.13 ps | 0.13 ps | 6 |
+| 20 ps | 8 ns | 3 | 0.19 ps | 0.34 ps | 0.19 ps | 0.15 ps | 6 |
+| 20 ps | 12 ns | 2 | 0.09 ps | 0.24 ps | 0.16 ps | 0.12 ps | 6 |
+| 20 ps | 12 ns | 10 | 0.05 ps | 0.07 ps | 0.06 ps | 0.05 ps | 6 |
+
+A 34 ns run took 294 to 338 CPU-seconds at 2 ps, 81 to 82 s at 10 ps, 44 to 54 s at 20 ps and 35 to 55 s at
+33 ps, where each time point takes more Newton iterations. A 10 or 20 ps step adds nothing over 2 ps, and 33 ps
+adds about 0.3 ps. The settling sets the rest. The bias's operating point is taken with the ring held still, and
+once the ring runs vbn rises about 5 mV over the first 20 ns through its filter and then falls back slowly, so
+the period moves by about 2% (1700 to 1661 ps at tt without mismatch, a 40 ns run at 10 ps). The kept window's
+frequency lies up to 0.7% below that of the fine run's. Against the
+fine run, the kept setting read 13.63, 15.42 and 12.44 ps at tt where the fine run read 13.49, 15.39 and 12.19 ps,
+and 11.65, 16.72 and 12.12 ps at ss against 11.49, 16.57 and 12.00 ps. Over the three samples at tt the stage
+sigma read 0.99 ps against 0.98 ps and the buffer sigma 3.60 ps against 3.52 ps.
+
+The kept setting is 8 ns of settling and two cycles at a 20 ps step, a 14.7 ns run of about 25 CPU-seconds.
+
+After: `signoff sim signoff/sylvan_tick.toml phases --corner C --samples 12 -j 1` with the bench of commit 84ce44f
+(schematic), one sample at a time on a machine shared with other runs, took 11.7, 11.2 and 10.5 CPU-minutes for
+the 12 samples at tt, ss and ff, 43 to 74 s a sample, against 12 a corner in the CPU table. On average a sample
+spent 25 to 28 s in the pick, 6 to 7 s on the slope point and 21 to 23 s in the measured run. The first measured
+run landed within 0.7% of 600 MHz in 35 samples of 36. In the other (ff, seed 11) it landed 1.1% off and served
+as the probe, and the repeated run landed at 600.2 MHz, at 74 s for the sample.

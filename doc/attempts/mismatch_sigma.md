@@ -43,3 +43,12 @@ run still read 2.83 and 4.80 ps.
 
 A second attempt at the phase buffer (a 5/0.3 um pair on a triode footer, with power-down) is on branch pb: buffer
 sigma 4.08 ps, stage sigma 1.43 ps. It is not merged; see `signoff/pending` (power_down).
+
+## Measured on the phases bench (not a new attempt)
+
+The mismatch bench is gone, and both rows now read the phases bench's own run at 600 MHz on the band that the loop
+picks in each sample (band 4 in 8 of the 12 samples at tt and band 5 in the other 4), over two cycles after 8 ns of
+settling at a 20 ps step. Run: `signoff sim signoff/sylvan_tick.toml phases --corner tt --samples 12` (schematic,
+phases bench of commit 84ce44f, same design as above): stage_sigma 1.20 ps (met), buffer_sigma
+3.56 ps against 2 ps. On three of these samples a run of 10 cycles after 12 ns at a 2 ps step read the stage sigma
+0.02 ps and the buffer sigma 0.08 ps lower (`doc/attempts/ci_cpu.md`, phases bench, attempt 1).

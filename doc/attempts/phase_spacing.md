@@ -1,15 +1,23 @@
 # phase_spacing
 
-The phases bench (`benches/pll/phases.py`, `signoff sim signoff/sylvan_tick.toml phases --corner C`) runs the ring and
-bias with the eight phase buffers and their serializer loads on band 4, in one fixed-seed mismatch sample a run.
-Short probe runs of the same sample set vctrl for 600 MHz (within 2%), and the last run reads the eight adjacent
-rising-edge spacings at the buffer outputs, each less a period's eighth and averaged over ten cycles. The figure is
-the worst magnitude over the eight pairs. Band 4 switches fewer slices than the band that the loop picks at ss
-(band 6), so its devices are smaller and its mismatch is the larger.
+The phases bench (`benches/pll/phases.py`, `signoff sim signoff/sylvan_tick.toml phases --corner C`) runs the ring
+and bias with the eight phase buffers and their serializer loads in one fixed-seed mismatch sample a run, on the
+band that the loop picks for 600 MHz in that sample. The band comes from the loop's own pick (the band whose
+preset frequency, on the ring alone, lies nearest 600 MHz), and vctrl for 600 MHz from those ring runs, one more
+run of the ring alone for the slope, and a fixed ratio of the loaded ring to the ring alone at each corner. The
+measured run reads the eight adjacent rising-edge spacings at the buffer outputs, each less the run's own period
+over eight and averaged over two cycles after 8 ns of settling at a 20 ps step (`doc/attempts/ci_cpu.md`, phases
+bench, attempt 1). The figure is the worst magnitude over the eight pairs. A run that lands more than 1% from
+600 MHz is repeated once at a corrected vctrl, and the bench fails if that run also misses. The same run gives
+each stage's and each buffer's delay less its sample's mean, which the rows stage_sigma and buffer_sigma judge at
+tt.
+
+The figures below under "Measured first" ran band 4 at every corner, which switches fewer slices than the band
+that the loop picks at ss (band 6), so its devices are smaller and its mismatch is the larger.
 
 ## Measured first (not an attempt)
 
-Runs on the design of commit afad317 with the phases bench of this file's commit, schematic ring, bias and buffers,
+Runs on the design of commit afad317 with the phases bench of commit 3e3dddd, schematic ring, bias and buffers,
 12 samples a corner, made outside CI with `-j 2` or `-j 3`:
 
 | Corner | Worst of 12 samples | Samples over 15 ps | Nominal (no mismatch) | CPU a sample |
@@ -21,3 +29,21 @@ Runs on the design of commit afad317 with the phases bench of this file's commit
 The nominal spacing errors are about 1 ps, so the misses come from mismatch. Over 12 samples at tt the
 mismatch bench reads buffer_sigma at 3.87 ps and stage_sigma at 1.31 ps (each delay less its sample's mean), so the
 phase buffers carry most of it (mismatch bench of commit 2ae80a3, same design). The row stays in `signoff/pending` until the phase buffer's rework (R21).
+
+## Measured on the loop's band (not an attempt)
+
+Runs of `signoff sim signoff/sylvan_tick.toml phases --corner C --samples 12 -j 1` with the phases bench of commit
+84ce44f on the same design as above (schematic ring, bias and buffers):
+
+| Corner | Worst of 12 samples | Samples over 15 ps | Band | Nominal (no mismatch) | CPU a sample |
+|---|---|---|---|---|---|
+| tt | 20.8 ps (seed 9, band 5) | 2 | 4 in 8 samples, 5 in 4 | 1.2 ps (band 4) | 51 to 68 s |
+| ss | 17.4 ps (seed 9) | 2 | 6 | 1.3 ps | 49 to 61 s |
+| ff | 24.2 ps (seed 9) | 3 | 3 | 1.0 ps | 43 to 74 s |
+
+At tt the presets of bands 4 and 5 lie nearly as far below and above 600 MHz (550 and 658 MHz on the ring alone
+without mismatch), so the sample's mismatch decides the band. Over the same runs the stage sigma reads 1.20 ps at
+tt (1.07 at ss and 1.33 at ff) and the buffer sigma 3.56 ps at tt (3.66 and 4.01), so the buffers still carry
+most of the error. The row stays in `signoff/pending`: it misses on the schematic, and it is judged on the
+extracted ring (R32).
+
