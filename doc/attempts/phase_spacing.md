@@ -41,7 +41,8 @@ Runs of `signoff sim signoff/sylvan_tick.toml phases --corner C --samples 12 -j 
 | ss | 17.4 ps (seed 9) | 2 | 6 | 1.3 ps | 49 to 61 s |
 | ff | 24.2 ps (seed 9) | 3 | 3 | 1.0 ps | 43 to 74 s |
 
-At tt the presets of bands 4 and 5 lie nearly as far below and above 600 MHz (550 and 658 MHz on the ring alone
+The nominal figures are single runs without mismatch of the same bench before its buffered-to-alone ratios were
+set, which landed at 601.1, 605.5 and 596.4 MHz. At tt the presets of bands 4 and 5 lie nearly as far below and above 600 MHz (550 and 658 MHz on the ring alone
 without mismatch), so the sample's mismatch decides the band. Over the same runs the stage sigma reads 1.20 ps at
 tt (1.07 at ss and 1.33 at ff) and the buffer sigma 3.56 ps at tt (3.66 and 4.01), so the buffers still carry
 most of the error. The row stays in `signoff/pending`: it misses on the schematic, and it is judged on the
