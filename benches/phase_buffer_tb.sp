@@ -40,11 +40,11 @@ vn6m n6m 0 pulse({vdd} {vctrl_mid} 0 {edge} {edge} {0.5/f_high-edge} {1/f_high})
 vref ref 0 pulse(0 {vdd} 3.3n {edge} {edge} {0.5/f_ref-edge} {1/f_ref})
 
 * BUFFERS WITH THE SERIALIZER LOAD
-.subckt bench_real ptop ntop ref vload vsel vdd_dut
+.subckt bench_real ptop ntop ref vload vsel vpd vdd_dut
 rp ptop inp {rsource}
 rn ntop inn {rsource}
 rb ref byp 50
-xdut vdd_dut 0 inp inn byp vsel out phase_buffer
+xdut vdd_dut 0 inp inn byp vsel vpd out phase_buffer
 xf0 q0 qn0 out 0 vload vload 0 sg13g2_dfrbp_1
 xf1 q1 qn1 out 0 vload vload 0 sg13g2_dfrbp_1
 xf2 q2 qn2 out 0 vload vload 0 sg13g2_dfrbp_1
@@ -55,52 +55,57 @@ xdiv div out vload 0 sg13g2_inv_1
 
 * BUFFERS WITH THE EQUIVALENT LOAD
 * 31.2 fF is four Liberty CLK pins of 2.8 fF plus 20 fF of wire.
-.subckt bench_equiv ptop ntop ref vload vsel vdd_dut
+.subckt bench_equiv ptop ntop ref vload vsel vpd vdd_dut
 rp ptop inp {rsource}
 rn ntop inn {rsource}
 rb ref byp 50
-xdut vdd_dut 0 inp inn byp vsel out phase_buffer
+xdut vdd_dut 0 inp inn byp vsel vpd out phase_buffer
 xload out 0 cparasitic C=31.2f
 xdiv div out vload 0 sg13g2_inv_1
 .ends
 
 v6l s6l 0 {vdd}
-x6l p6l n6l ref vload 0 s6l bench_real
+x6l p6l n6l ref vload 0 0 s6l bench_real
 v6le s6le 0 {vdd}
-x6le p6l n6l ref vload 0 s6le bench_equiv
+x6le p6l n6l ref vload 0 0 s6le bench_equiv
 v6h s6h 0 {vdd}
-x6h p6h n6h ref vload 0 s6h bench_real
+x6h p6h n6h ref vload 0 0 s6h bench_real
 v6he s6he 0 {vdd}
-x6he p6h n6h ref vload 0 s6he bench_equiv
+x6he p6h n6h ref vload 0 0 s6he bench_equiv
 v4l s4l 0 {vdd}
-x4l p4l n4l ref vload 0 s4l bench_real
+x4l p4l n4l ref vload 0 0 s4l bench_real
 v4le s4le 0 {vdd}
-x4le p4l n4l ref vload 0 s4le bench_equiv
+x4le p4l n4l ref vload 0 0 s4le bench_equiv
 v4h s4h 0 {vdd}
-x4h p4h n4h ref vload 0 s4h bench_real
+x4h p4h n4h ref vload 0 0 s4h bench_real
 v4he s4he 0 {vdd}
-x4he p4h n4h ref vload 0 s4he bench_equiv
+x4he p4h n4h ref vload 0 0 s4he bench_equiv
 
 * BYPASS
 * The ring is powered down in bypass, so both inputs sit at vdd.
 vsel sel 0 {vdd}
 vbyp sbyp 0 {vdd}
-xbyp vload vload ref vload sel sbyp bench_real
+xbyp vload vload ref vload sel 0 sbyp bench_real
+
+* POWER-DOWN
+* The ring's outputs sit near vdd in power-down, and the reference keeps running on byp.
+vpdn spdn 0 {vdd}
+xpdn vload vload ref vload 0 vload spdn bench_real
 
 * MISMATCH SAMPLES
 vmc smc 0 {vdd}
-xmc0 p6m n6m ref vload 0 smc bench_equiv
-xmc1 p6m n6m ref vload 0 smc bench_equiv
-xmc2 p6m n6m ref vload 0 smc bench_equiv
-xmc3 p6m n6m ref vload 0 smc bench_equiv
-xmc4 p6m n6m ref vload 0 smc bench_equiv
-xmc5 p6m n6m ref vload 0 smc bench_equiv
-xmc6 p6m n6m ref vload 0 smc bench_equiv
-xmc7 p6m n6m ref vload 0 smc bench_equiv
-xmc8 p6m n6m ref vload 0 smc bench_equiv
-xmc9 p6m n6m ref vload 0 smc bench_equiv
-xmc10 p6m n6m ref vload 0 smc bench_equiv
-xmc11 p6m n6m ref vload 0 smc bench_equiv
+xmc0 p6m n6m ref vload 0 0 smc bench_equiv
+xmc1 p6m n6m ref vload 0 0 smc bench_equiv
+xmc2 p6m n6m ref vload 0 0 smc bench_equiv
+xmc3 p6m n6m ref vload 0 0 smc bench_equiv
+xmc4 p6m n6m ref vload 0 0 smc bench_equiv
+xmc5 p6m n6m ref vload 0 0 smc bench_equiv
+xmc6 p6m n6m ref vload 0 0 smc bench_equiv
+xmc7 p6m n6m ref vload 0 0 smc bench_equiv
+xmc8 p6m n6m ref vload 0 0 smc bench_equiv
+xmc9 p6m n6m ref vload 0 0 smc bench_equiv
+xmc10 p6m n6m ref vload 0 0 smc bench_equiv
+xmc11 p6m n6m ref vload 0 0 smc bench_equiv
 
 .tran 10p 25n 0 10p
 
@@ -207,6 +212,20 @@ let byp_duty = (tf1 - tr1)/(tr2 - tr1)*100
 meas tran byp_max max v(xbyp.out) from=4n to=25n
 meas tran byp_min min v(xbyp.out) from=4n to=25n
 echo "bypass  rise_ps $&byp_rise_ps  fall_ps $&byp_fall_ps  duty_pct $&byp_duty  swing $&byp_min to $&byp_max"
+
+* STATIC CURRENT IN BYPASS AND POWER-DOWN
+* Averaged between the reference's edges (3.3 and 13.3 ns), so that only a static path is left.
+meas tran byp_high avg i(vbyp) from=6n to=12n
+meas tran byp_low avg i(vbyp) from=16n to=22n
+meas tran pd_high avg i(vpdn) from=6n to=12n
+meas tran pd_low avg i(vpdn) from=16n to=22n
+meas tran pd_max max v(xpdn.out) from=4n to=25n
+let byp_high_na = -byp_high*1e9
+let byp_low_na = -byp_low*1e9
+let pd_high_na = -pd_high*1e9
+let pd_low_na = -pd_low*1e9
+let pd_out_mv = pd_max*1e3
+echo "static  bypass_na $&byp_high_na $&byp_low_na  power_down_na $&pd_high_na $&pd_low_na  power_down_out_max_mv $&pd_out_mv"
 
 * MISMATCH
 let vdi = v(xmc0.inp) - v(xmc0.inn)

@@ -24,14 +24,14 @@ xring vdda vss vbn vbp t0 t1 t2 t3 t4 t5 t6 t0n t1n t2n t3n t4n t5n t6n p0 p1 p2
 
 * PHASE BUFFERS
 * Phases 0 to 3 carry the reference in bypass, phases 4 to 7 its complement.
-xbuf0 vddd vss p0 p4 refb bypass ph0 phase_buffer
-xbuf1 vddd vss p1 p5 refb bypass ph1 phase_buffer
-xbuf2 vddd vss p2 p6 refb bypass ph2 phase_buffer
-xbuf3 vddd vss p3 p7 refb bypass ph3 phase_buffer
-xbuf4 vddd vss p4 p0 refn bypass ph4 phase_buffer
-xbuf5 vddd vss p5 p1 refn bypass ph5 phase_buffer
-xbuf6 vddd vss p6 p2 refn bypass ph6 phase_buffer
-xbuf7 vddd vss p7 p3 refn bypass ph7 phase_buffer
+xbuf0 vddd vss p0 p4 refb bypass pd ph0 phase_buffer
+xbuf1 vddd vss p1 p5 refb bypass pd ph1 phase_buffer
+xbuf2 vddd vss p2 p6 refb bypass pd ph2 phase_buffer
+xbuf3 vddd vss p3 p7 refb bypass pd ph3 phase_buffer
+xbuf4 vddd vss p4 p0 refn bypass pd ph4 phase_buffer
+xbuf5 vddd vss p5 p1 refn bypass pd ph5 phase_buffer
+xbuf6 vddd vss p6 p2 refn bypass pd ph6 phase_buffer
+xbuf7 vddd vss p7 p3 refn bypass pd ph7 phase_buffer
 
 * DIVIDER
 xdiv vddd vss ph0 div_rst r1 r0 fb tspc_divider

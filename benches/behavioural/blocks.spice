@@ -123,8 +123,8 @@ adac [dout] [out] divdac
 .ends
 
 * PHASE BUFFER
-.subckt phase_buffer vddd vss inp inn byp sel out
-bout outi vss v = (v(sel)>0.6) ? v(byp) : v(vddd)/2*(1 + tanh(20*(v(inp) - v(inn))))
+.subckt phase_buffer vddd vss inp inn byp sel pd out
+bout outi vss v = (v(pd)>0.6) ? 0 : (v(sel)>0.6) ? v(byp) : v(vddd)/2*(1 + tanh(20*(v(inp) - v(inn))))
 rout outi out 100
 cout out vss 5f
 .ends

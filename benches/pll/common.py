@@ -247,7 +247,7 @@ def oscillator_lines(vdd, up=0, dn=0, startup=0, buffers=True, ring_bias=("vbn",
     if not buffers:
         lines += [f"xinput{k} p{k} vss cparasitic C=25f" for k in range(8)]
     for k in range(8 if buffers else 0):
-        lines += [f"xbuf{k} vddd vss p{k} p{(k + 4) % 8} byp sel ph{k} phase_buffer",
+        lines += [f"xbuf{k} vddd vss p{k} p{(k + 4) % 8} byp sel pd ph{k} phase_buffer",
                   f"xload{k} ph{k} vss cparasitic C={SERIALIZER_LOAD:.4g}",
                   f"xclock{k} dummy{k} ph{k} vddd vss sg13g2_inv_1"]
     return lines

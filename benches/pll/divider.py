@@ -200,9 +200,9 @@ def path_skew(corner, folder, ratio=12):
         f"vp4 p4_source 0 pulse({vdd} {low} {t_ph0 - edge:.4e} {edge} {edge} {ring})",
         "rp0 p0_source p0 100", "rp4 p4_source p4 100",
         "vbyp bypass 0 0", f"vstill_p still_p 0 {vdd}", f"vstill_n still_n 0 {low}",
-        "xbuf0 vddd vss p0 p4 refb bypass ph0 phase_buffer",
-        *(f"xbuf{k} vddd vss still_p still_n refb bypass ph{k} phase_buffer" for k in (1, 2, 3)),
-        *(f"xbuf{k} vddd vss still_p still_n refn bypass ph{k} phase_buffer" for k in (4, 5, 6, 7)),
+        "xbuf0 vddd vss p0 p4 refb bypass vss ph0 phase_buffer",
+        *(f"xbuf{k} vddd vss still_p still_n refb bypass vss ph{k} phase_buffer" for k in (1, 2, 3)),
+        *(f"xbuf{k} vddd vss still_p still_n refn bypass vss ph{k} phase_buffer" for k in (4, 5, 6, 7)),
         f"xserializer ph0 vss cparasitic C={SERIALIZER_LOAD:.4g}",
         # DIVIDER AND PFD
         f"vrst div_rst 0 {pwl([(0, 1), (t_release, 0)], vdd)}", f"vr1 r1 0 {vdd * r1}", f"vr0 r0 0 {vdd * r0}",

@@ -200,7 +200,7 @@ def ring_lines(corner, folder, behavioural, band, name, vbn, vbp, buffers=True):
         f"xring vdda_ring vss vbn vbp {THERM} p0 p1 p2 p3 p4 p5 p6 p7 ring", "vsel sel 0 0", "vbyp byp 0 0"]
     for k in range(8):
         if buffers:
-            lines += [f"xbuf{k} vddd vss p{k} p{(k + 4) % 8} byp sel ph{k} phase_buffer",
+            lines += [f"xbuf{k} vddd vss p{k} p{(k + 4) % 8} byp sel vss ph{k} phase_buffer",
                       f"xload{k} ph{k} vss cparasitic C={SERIALIZER_LOAD:.4g}",
                       f"xclock{k} dummy{k} ph{k} vddd vss sg13g2_inv_1"]
         else:
@@ -378,7 +378,7 @@ def divider_run(corner, folder, behavioural, ratio, f_ring, low):
         f"vinn inn 0 sin({middle:.4f} {swing:.4f} {f_ring:.6g} 0 0 180)",
         "vbyp byp 0 0", "vsel sel 0 0", f"vrst rst 0 {pwl([(0, 1), (t_release, 0)], vdd)}",
         f"vr1 r1 0 {vdd * r1}", f"vr0 r0 0 {vdd * r0}",
-        "xbuf vddd vss inp inn byp sel ph0 phase_buffer", f"xload ph0 vss cparasitic C={SERIALIZER_LOAD:.4g}",
+        "xbuf vddd vss inp inn byp sel vss ph0 phase_buffer", f"xload ph0 vss cparasitic C={SERIALIZER_LOAD:.4g}",
         "xdiv vddd vss ph0 rst r1 r0 fb tspc_divider", "xpfd_clock pfd_clock fb vddd vss sg13g2_inv_1",
         "xwire fb vss cparasitic C=10f",
         ".option method=trap", f".tran {period / 50:.4e} {t_end:.4e} 0 {period / 50:.4e}", ".save v(ph0) v(fb)",

@@ -537,9 +537,9 @@ def buffer_edge(corner, folder, kicks):
     load = lambda tag: [f"x{tag}_load {tag}_out vss cparasitic C={SERIALIZER_LOAD:.4g}",
                         f"x{tag}_clock {tag}_dummy {tag}_out vddd vss sg13g2_inv_1"]
     driven = [*sources, "va_byp a_byp 0 0", "va_sel a_sel 0 0",
-              "xa vddd vss a_inp a_inn a_byp a_sel a_out phase_buffer", *load("a")]
+              "xa vddd vss a_inp a_inn a_byp a_sel vss a_out phase_buffer", *load("a")]
     held = [f"vb_inp b_inp 0 {common:.6f}", f"vb_inn b_inn 0 {common:.6f}", "vb_byp b_byp 0 0", "vb_sel b_sel 0 0",
-            "xb vddd vss b_inp b_inn b_byp b_sel b_out phase_buffer", *load("b")]
+            "xb vddd vss b_inp b_inn b_byp b_sel vss b_out phase_buffer", *load("b")]
     return edge_jitter(corner, folder, "buffer", driven, held, "xb.amp", "b_out", kicks["period"] / 400,
                        span[1] - span[0])
 
