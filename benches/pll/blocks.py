@@ -6,6 +6,7 @@ from pll.divider import divider_check
 from pll.model_rows import RATIOS, core_parameters, dynamics_figures, jitter_figures, lock_time, measure_loops, operating_points
 from pll.pfd import pfd_check
 from pll.plan import band_hold, oscillator_plan, plan_figures, ring_constants
+from pll.power_down import power_down_check
 from pll.pump import bias_state, pump_check
 
 JITTER_CORNERS = ("ss",)
@@ -58,6 +59,7 @@ def blocks(arguments):
     # Temperature hold and divider
     more |= band_hold(corner, folder, plan, start=band)
     more |= divider_check(corner, folder, figures["range_high_mhz"])
+    more |= power_down_check(corner, folder)
 
     more["blocks_cpu_min"] = cpu_minutes()
     log_cpu("blocks", corner)
