@@ -36,6 +36,11 @@ CLOCK_TO_Q = 0.3e-9
 # Serializer load: four sg13g2_dfrbp_1 CLK pins (2.8 fF each in the kit's typical Liberty) and 20 fF of wire
 SERIALIZER_LOAD = 4 * 2.8e-15 + 20e-15
 
+# A phase's load from the two phase-buffer inputs on it, for decks without the buffers. The ring runs with the buffers
+# at ss, band 7, vctrl 0.52 V as with 23.6 fF of cap_cpara a phase (19.2 fF with the first cut's 3.5/0.2 um pair),
+# so 25 fF bounds it.
+BUFFER_INPUT = 25e-15
+
 
 # The bias and ring never reach their operating point by Newton's method from zero, so decks of them without a
 # nodeset go straight to gmin stepping in steps of 3. A nodeset of the bias's nets from a DC run nearby brings the
@@ -235,7 +240,7 @@ def ring_start(vdd, copies=("p",)):
 def oscillator_lines(vdd, up=0, dn=0, startup=0, buffers=True, ring_bias=("vbn", "vbp")):
     """Bias and ring with the eight phase buffers as their load, each buffer with its serializer load.
 
-    Without buffers each phase carries the buffers' input capacitance instead (25 fF, from the phase_buffer bench).
+    Without buffers each phase carries the buffers' input capacitance instead (BUFFER_INPUT).
     ring_bias names the nets on the ring's vbn and vbp ports.
     """
     lines = ["vpd pd 0 0", f"vstartup startup_en 0 {vdd * startup}",
@@ -245,7 +250,7 @@ def oscillator_lines(vdd, up=0, dn=0, startup=0, buffers=True, ring_bias=("vbn",
              f"vring vdda_ring 0 {vdd}",
              f"xring vdda_ring vss {ring_bias[0]} {ring_bias[1]} {THERM} p0 p1 p2 p3 p4 p5 p6 p7 ring"]
     if not buffers:
-        lines += [f"xinput{k} p{k} vss cparasitic C=25f" for k in range(8)]
+        lines += [f"xinput{k} p{k} vss cparasitic C={BUFFER_INPUT:.4g}" for k in range(8)]
     for k in range(8 if buffers else 0):
         lines += [f"xbuf{k} vddd vss p{k} p{(k + 4) % 8} byp sel pd ph{k} phase_buffer",
                   f"xload{k} ph{k} vss cparasitic C={SERIALIZER_LOAD:.4g}",

@@ -8,7 +8,7 @@ VCTRL = 0.52    # V, the loop filter's preset at ss
 def drawn(arguments):
     """The top band's frequency on the drawn ring and bias alone: the layout margin.
 
-    Each phase carries the phase buffers' input capacitance (25 fF) in place of the buffers, and vctrl is held at
+    Each phase carries the phase buffers' input capacitance (BUFFER_INPUT) in place of the buffers, and vctrl is held at
     the preset's value at ss, so that nothing but the drawn cells is simulated.
     """
     corner = corner_from_environment(arguments.corner)

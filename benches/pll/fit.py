@@ -8,7 +8,7 @@ import numpy as np
 
 import measure
 
-from pll.common import (BenchError, LEAF_CELLS, RATIO_CODES, SERIALIZER_LOAD, STDCELLS, band_lines,
+from pll.common import (BUFFER_INPUT, BenchError, LEAF_CELLS, RATIO_CODES, SERIALIZER_LOAD, STDCELLS, band_lines,
                         echo_values, header_lines, log, parallel, pwl, run_ngspice, subcircuits, supply_lines, THERM, therm_code)
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -192,7 +192,7 @@ def bias_points(corner, folder, behavioural, points, name="bias"):
 def ring_lines(corner, folder, behavioural, band, name, vbn, vbp, buffers=True):
     """The ring with vbn and vbp from sources, each phase with its phase buffer and serializer load.
 
-    Without buffers each phase carries 25 fF for the buffer's input.
+    Without buffers each phase carries BUFFER_INPUT for the buffers' inputs.
     """
     vdd = corner.vdd
     lines = deck_head(f"ring, band {band}", corner, folder, name, behavioural, extra=()) + supply_lines(vdd) + band_lines(vdd, band) + [
@@ -204,7 +204,7 @@ def ring_lines(corner, folder, behavioural, band, name, vbn, vbp, buffers=True):
                       f"xload{k} ph{k} vss cparasitic C={SERIALIZER_LOAD:.4g}",
                       f"xclock{k} dummy{k} ph{k} vddd vss sg13g2_inv_1"]
         else:
-            lines.append(f"xinput{k} p{k} vss cparasitic C=25f")
+            lines.append(f"xinput{k} p{k} vss cparasitic C={BUFFER_INPUT:.4g}")
     return lines + [ring_start("", vdd, behavioural)]
 
 

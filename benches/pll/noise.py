@@ -9,7 +9,7 @@ import numpy as np
 
 import measure
 
-from pll.common import (BenchError, RATIO_CODES, SERIALIZER_LOAD, THERM, T_REF, band_lines, deck_head, echo_values,
+from pll.common import (BUFFER_INPUT, BenchError, RATIO_CODES, SERIALIZER_LOAD, THERM, T_REF, band_lines, deck_head, echo_values,
                         oscillator_lines, ring_start, run_ngspice, supply_lines)
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -30,7 +30,6 @@ STEPS_PER_CYCLE = 200
 WARM_UP = 12e-9
 SETTLE_CYCLES = 0.75                 # after a kick, before its shift is read
 CYCLE_POINTS = 8                     # frozen points of one stage's cycle
-PHASE_LOAD = 25e-15                  # buffer input on each phase, as in the ring sweep
 NOISE_LOW, NOISE_HIGH = 1e3, 1e9
 CONTROL_HIGH = 100e6
 FIT_HIGH = 25e6                      # the bias and the pump roll off above the jitter band
@@ -323,7 +322,7 @@ def stage_lines(points, bias, holds):
         lines += [f"vinp{m} inp{m} 0 {point['inp']:.6f}", f"vinn{m} inn{m} 0 {point['inn']:.6f}",
                   f"xstage{m} vdda vss inp{m} inn{m} outp{m} outn{m} vbn_hold vbp_hold {THERM} delay_cell",
                   f"xnext{m} vdda vss outp{m} outn{m} nextp{m} nextn{m} vbn_hold vbp_hold {THERM} delay_cell",
-                  *(f"xload{m}{node} {node}{m} vss cparasitic C={PHASE_LOAD:g}" for node in ("outp", "outn", "nextp", "nextn"))]
+                  *(f"xload{m}{node} {node}{m} vss cparasitic C={BUFFER_INPUT:.4g}" for node in ("outp", "outn", "nextp", "nextn"))]
         if holds is None:
             lines += [f"vholdp{m} outp{m} 0 {point['outp']:.6f}", f"vholdn{m} outn{m} 0 {point['outn']:.6f}"]
         else:
