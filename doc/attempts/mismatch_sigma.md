@@ -41,5 +41,76 @@ The bench now measures all four stages and all eight buffers in each sample, and
 design as above: stage_sigma 1.31 ps (met), buffer_sigma 3.87 ps against 2 ps. The absolute delays over the same
 run still read 2.83 and 4.80 ps.
 
-A second attempt at the phase buffer (a 5/0.3 um pair on a triode footer, with power-down) is on branch pb: buffer
-sigma 4.08 ps, stage sigma 1.43 ps. It is not merged; see `signoff/pending` (power_down).
+## Attempt 2
+
+The power-down rework (R19) was built with a 5/0.3 um pair on triode footers driven from NOR(pd, sel), the first
+cut's 0.18 um mirror and 0.13 um output stage, and a footer for each side so that bypass leaves no static path. Run:
+`signoff sim signoff/sylvan_tick.toml mismatch --corner tt` (schematic, 12 fixed-seed samples, band 4, 510 to 532
+MHz).
+
+| Row | Sigma | Limit |
+|---|---|---|
+| stage_sigma | 1.38 ps | 1.5 ps |
+| buffer_sigma | 4.78 ps | 2 ps |
+
+Pooled over all eight buffers of the same run (each less its sample's mean) the row's sigma reads 3.92 ps, so the
+row's single buffer over 12 samples carries about 20% of sampling spread. An earlier build of the same rework read
+4.08 ps. Twice the pair's area gave nothing, and the pair loads the ring with 37 fF a phase against 19 fF, which
+costs the drawn ring its top band (R14).
+
+To find where the sigma comes from, the same run was repeated with the kit's mismatch switched off (mm_ok = 0) in
+the buffers and then in the ring and bias. The ring's own mismatch moves the buffers' delays by 1.0 ps (pooled row
+sigma), because a stage's crossing, common mode and slope differ from its neighbours'. The buffers alone gave 4.6 ps.
+A sensitivity run then moved one device in each buffer of an otherwise nominal ring by one sigma of the kit's
+mismatch: its threshold by A_VT/sqrt(WL) (3.9 mV um for nmos, 2.2 mV um for pmos) or its length by 2 nm. The length
+spread does not shrink with area, so short devices lose to it.
+
+| Device | Size (um) | Threshold, 1 sigma | Length, 1 sigma |
+|---|---|---|---|
+| M2, pair on amp | 5/0.3 | +2.49 ps | +0.82 ps |
+| M1, pair on mir | 5/0.3 | -0.75 ps | -0.26 ps |
+| M3, mirror diode | 4.5/0.18 | +0.83 ps | +1.28 ps |
+| M4, mirror | 9/0.18 | -1.33 ps | -2.72 ps |
+| M25, output pmos | 8/0.13 | +0.56 ps | +1.46 ps |
+| M26, output nmos | 4/0.13 | -0.20 ps | +0.19 ps |
+
+Their root sum of squares is 4.65 ps. The ring's differential slope at the crossing is 2.14 V/ns, so an ideal
+comparator would turn each pair device's 3.18 mV into 1.49 ps. M2 costs 2.49 ps and M1 only 0.75 ps because the
+mirror lags, so the buffer decides mostly on inp's own edge (1.07 V/ns).
+
+## Attempt 3
+
+The pair went back to about the first cut's load, the mirror and the output stage got longer devices, and the tails
+were joined again while enabled:
+
+- pair 4/0.25 um (23.6 fF a phase at ss, band 7, vctrl 0.52 V, against 19.2 fF for the first cut and the 25 fF of the
+  ring benches, so the drawn top band is not touched)
+- mirror 9/0.36 um and 16/0.36 um (1.8 x, because a full 2 x with the slower mirror put the duty at 45.3%)
+- output stage 11/0.18 and 5.5/0.18 um
+- a footer for each side with a 4 um bridge between the tails that is off with the footers
+
+The sensitivity run gives M2 +3.05 ps, M1 -1.07 ps, M4 -0.98 and -0.62 ps (length, threshold), M25 +0.77 ps, M2's
+length +0.70 ps, M3 +0.58 and +0.42 ps, in all 3.7 ps against 4.65 ps. The pair now holds most of what is left.
+
+Run: `signoff sim signoff/sylvan_tick.toml mismatch --corner tt` (schematic, 12 fixed-seed samples, band 4, 531 to
+554 MHz, 15.4 CPU-minutes on a loaded machine).
+
+| Row | Sigma | Limit |
+|---|---|---|
+| stage_sigma | 1.36 ps | 1.5 ps |
+| buffer_sigma | 3.73 ps | 2 ps |
+
+Pooled over all eight buffers the row's sigma reads 3.55 ps (3.92 ps for attempt 2). The buffer's delay from the
+ring's crossing rose from 157 to 219 ps, and its duty over the samples is 46.3 to 48.4% at tt. The phase-buffer
+testbench puts its power at 0.69 mW a buffer at 600 MHz and tt with a 0.55 V low level (0.66 mW for the first cut).
+
+## Why 2 ps is out of reach on this ring
+
+An nmos pair on the ring's outputs cannot go below the threshold mismatch of its own two devices over the ring's
+differential slope. At 2.14 V/ns an ideal comparator with the 4/0.25 um pair gives 1.82 ps a device, 2.6 ps for
+the pair, and the ring's own mismatch adds 1.0 ps. Reaching 2 ps in all needs the pair at about 1.5 ps, three times
+today's area, which loads each phase with roughly 40 fF more. The schematic ring at ss, band 7, loses 2.0 MHz for
+every fF a phase, and the drawn ring holds its top band 16 MHz above the 800 MHz row, so about 8 fF more is all the
+layout margin allows. A pmos pair matches 1.8 times better for its area but sees at most 0.6 V of gate drive from the
+ring's low level (first entry of the phase buffer in doc/failures.md). The row therefore stays in `signoff/pending`
+with attempt 3's 3.73 ps, unless the ring's slope rises or its load budget grows.
