@@ -37,7 +37,7 @@ CLOCK_TO_Q = 0.3e-9
 SERIALIZER_LOAD = 4 * 2.8e-15 + 20e-15
 
 # A phase's load from the two phase-buffer inputs on it, for decks without the buffers. The ring runs with the buffers
-# at ss, band 7, vctrl 0.52 V as with 23.6 fF of cap_cpara a phase (19.2 fF with the first cut's 3.5/0.2 um pair),
+# at ss, band 7, vctrl 0.52 V as with 22.2 fF of cap_cpara a phase (19.2 fF with the first cut's 3.5/0.2 um pair),
 # so 25 fF bounds it.
 BUFFER_INPUT = 25e-15
 

@@ -62,7 +62,8 @@ Each entry is a failure met while building the blocks and the first loop, with i
 - **Static path in bypass.** With the footer off and the ring powered down, both inputs sit near vdd, so current ran from vddd through the mirror diode, M1, the shared tail and M2 into amp whenever the select pulled amp low (0.74 to 1.3 mA a buffer in the first cut, 207 uA with the first rebuild, whose mir clamp fed the same path). Fixed with a footer for each side and a bridge between the tails that is off with the footers, so the two halves of the pair never join while disabled (8 nA with byp high at tt).
 - **Split tails slowed the pair.** Two footers without the bridge took the differential action out of the tail and added 8 ps of delay at 600 MHz. The bridge joins the tails while the buffer is enabled.
 - **Delay sigma from the mismatch of the mirror and output lengths.** Sensitivity runs in the ring (one device a buffer moved by one sigma of the kit's mismatch) showed that the kit's length spread of 2 nm, which does not shrink with area, gave 2.7 ps through the 0.18 um mirror and 1.5 ps through the 0.13 um output pmos, as much as the pair's threshold mismatch. Fixed with a 0.36 um mirror and a 0.18 um output stage (doc/attempts/mismatch_sigma.md). The pair's threshold term stays, because the ring's load sets its area.
-- **Duty below 45% with a slow mirror.** A 0.36 um mirror at a full 2 x ratio held amp high too long after the crossing (45.3% at tt in the ring, 44.0% with the 0.18 um output). Fixed with a 1.8 x mirror (47.1% at tt, 45.9% at ss, the same as the first cut's).
+- **Duty below 45% with a slow mirror.** A 0.36 um mirror at a full 2 x ratio held amp high too long after the crossing (45.3% at tt in the ring, 44.0% with the 0.18 um output). Fixed with a 1.8 x mirror.
+- **Power over the 14 mW row.** The first stage runs class A, and a 4/0.25 um pair with the slower mirror drew 888 uW a buffer in the ring at tt against 800 uW for the first cut, so the loop bench read 14.40 mW at tt. Fixed with the pair at 3/0.33 um, the same area at about half the current, and the mirror scaled with it (603 uW a buffer).
 
 ## Benches and the loop
 - **Behavioural ring as one phase integrator.** The phase node grew to thousands of volts, so the relative tolerance allowed errors of whole cycles and the time step collapsed. Fixed with a quadrature oscillator whose amplitude stays near 1.

@@ -81,36 +81,52 @@ mirror lags, so the buffer decides mostly on inp's own edge (1.07 V/ns).
 ## Attempt 3
 
 The pair went back to about the first cut's load, the mirror and the output stage got longer devices, and the tails
-were joined again while enabled:
+were joined again while enabled. A first build kept the pair's current:
 
-- pair 4/0.25 um (23.6 fF a phase at ss, band 7, vctrl 0.52 V, against 19.2 fF for the first cut and the 25 fF of the
-  ring benches, so the drawn top band is not touched)
+- pair 4/0.25 um (23.6 fF a phase at ss, band 7, vctrl 0.52 V, against 19.2 fF for the first cut)
 - mirror 9/0.36 um and 16/0.36 um (1.8 x, because a full 2 x with the slower mirror put the duty at 45.3%)
 - output stage 11/0.18 and 5.5/0.18 um
 - a footer for each side with a 4 um bridge between the tails that is off with the footers
 
-The sensitivity run gives M2 +3.05 ps, M1 -1.07 ps, M4 -0.98 and -0.62 ps (length, threshold), M25 +0.77 ps, M2's
-length +0.70 ps, M3 +0.58 and +0.42 ps, in all 3.7 ps against 4.65 ps. The pair now holds most of what is left.
+Its sensitivity run gives M2 +3.05 ps, M1 -1.07 ps, M4 -0.98 and -0.62 ps (length, threshold), M25 +0.77 ps, M2's
+length +0.70 ps, M3 +0.58 and +0.42 ps, in all 3.7 ps against 4.65 ps. The mismatch bench read buffer_sigma 3.73 ps
+and stage_sigma 1.36 ps (3.55 ps pooled over the eight buffers). The first stage runs class A, though, and with the
+slower mirror each buffer drew 888 uW in the ring at tt against 800 uW for the first cut. The loop bench
+(`signoff sim signoff/sylvan_tick.toml loop --corner tt`) read power_mw at 14.40 mW against the row's 14 mW, so this
+build spent the whole margin and more.
 
-Run: `signoff sim signoff/sylvan_tick.toml mismatch --corner tt` (schematic, 12 fixed-seed samples, band 4, 531 to
-554 MHz, 15.4 CPU-minutes on a loaded machine).
+The pair was therefore made longer and narrower at the same area, which halves its current, and the mirror was
+scaled with it:
+
+- pair 3/0.33 um (22.2 fF a phase at ss, band 7, vctrl 0.52 V, under the 25 fF of the ring benches, so the drawn
+  top band is not touched)
+- mirror 5/0.36 um and 9/0.36 um (1.8 x)
+- output stage, footers and bridge as above
+
+Each buffer now draws 603 uW in the ring at tt, its delay from the ring's crossing is 212 ps (157 ps for attempt 2)
+and its duty 50.5%. The sensitivity run gives M2 +3.28 ps, M1 -0.73 ps, M4 -1.02 and -0.77 ps, M2's length
++0.96 ps, M25 +0.87 ps, M3 +0.45 and +0.42 ps, in all 3.9 ps.
+
+Run: `signoff sim signoff/sylvan_tick.toml mismatch --corner tt` (schematic, 12 fixed-seed samples, band 4, 533 to
+556 MHz, 16.0 CPU-minutes on a loaded machine).
 
 | Row | Sigma | Limit |
 |---|---|---|
-| stage_sigma | 1.36 ps | 1.5 ps |
-| buffer_sigma | 3.73 ps | 2 ps |
+| stage_sigma | 1.35 ps | 1.5 ps |
+| buffer_sigma | 3.83 ps | 2 ps |
 
-Pooled over all eight buffers the row's sigma reads 3.55 ps (3.92 ps for attempt 2). The buffer's delay from the
-ring's crossing rose from 157 to 219 ps, and its duty over the samples is 46.3 to 48.4% at tt. The phase-buffer
-testbench puts its power at 0.69 mW a buffer at 600 MHz and tt with a 0.55 V low level (0.66 mW for the first cut).
+Pooled over all eight buffers the row's sigma reads 3.91 ps (3.92 ps for attempt 2), and the duty over the samples is
+49.4 to 51.9% at tt. The loop bench's plain ten-cycle transistor deck of the run above, run again with this buffer,
+reads 12.17 mW at tt (vdda 7.32 mW, vddd 4.84 mW), against 13.54 mW with the first cut. The matching is no better
+than the first cut's, but power-down, bypass, duty and power now hold.
 
 ## Why 2 ps is out of reach on this ring
 
 An nmos pair on the ring's outputs cannot go below the threshold mismatch of its own two devices over the ring's
-differential slope. At 2.14 V/ns an ideal comparator with the 4/0.25 um pair gives 1.82 ps a device, 2.6 ps for
+differential slope. At 2.23 V/ns an ideal comparator with the 3/0.33 um pair gives 1.76 ps a device, 2.5 ps for
 the pair, and the ring's own mismatch adds 1.0 ps. Reaching 2 ps in all needs the pair at about 1.5 ps, three times
 today's area, which loads each phase with roughly 40 fF more. The schematic ring at ss, band 7, loses 2.0 MHz for
 every fF a phase, and the drawn ring holds its top band 16 MHz above the 800 MHz row, so about 8 fF more is all the
 layout margin allows. A pmos pair matches 1.8 times better for its area but sees at most 0.6 V of gate drive from the
 ring's low level (first entry of the phase buffer in doc/failures.md). The row therefore stays in `signoff/pending`
-with attempt 3's 3.73 ps, unless the ring's slope rises or its load budget grows.
+with attempt 3's 3.83 ps, unless the ring's slope rises or its load budget grows.
