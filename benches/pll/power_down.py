@@ -56,10 +56,10 @@ def power_down_check(corner, folder):
         "+ r1 r0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 fb phase_ok sylvan_tick_core",
         *(f"xload{k} ph{k} vss cparasitic C={SERIALIZER_LOAD:.4g}" for k in range(8)),
         "xfb_load fb vss cparasitic C=20f", "xok_load phase_ok vss cparasitic C=10f",
-        # Nets that pd leaves to leakage stall the operating point at ss, where gmin and source stepping both failed
-        # in 70 s of CPU. A 1 TOhm shunt on every net with gmin stepped by 10 finds it in 12 s and draws under a
-        # nanoampere in all.
-        ".options noopiter gminfactor=10 rshunt=1e12", f".tran {step / 5:.4g} {t_end:.4e} 0 {step:.4g}", ".save i(vdda) i(vddd) v(ph0) v(ph4)",
+        # Nets that pd leaves to leakage stall the operating point at ss, where gmin stepping failed and source
+        # stepping took up to 70 s of CPU. A 1 TOhm shunt on every net with gmin stepped by 5 finds it in 3 to 6 s and
+        # draws under a nanoampere in all.
+        ".options noopiter gminfactor=5 rshunt=1e12", f".tran {step / 5:.4g} {t_end:.4e} 0 {step:.4g}", ".save i(vdda) i(vddd) v(ph0) v(ph4)",
         ".control", "run", "set wr_singlescale", "set numdgt=12", "wrdata power_down.txt i(vdda) i(vddd) v(ph0) v(ph4)",
         ".endc", ".end"]
     _, cpu = run_ngspice("\n".join(lines) + "\n", folder, "power_down", 10)

@@ -152,7 +152,7 @@ Run: `signoff sim signoff/sylvan_tick.toml logic` (RTL in Icarus 13 under cocotb
 
 ## Mismatch (tt)
 
-Run: `signoff sim signoff/sylvan_tick.toml mismatch --corner tt`, 12 fixed-seed samples, band 4 at its preset (530 to 567 MHz): ring stage delay 219 to 234 ps, sigma 4.72 ps (row 1.5 ps, missed); phase buffer delay 157 to 174 ps, sigma 4.82 ps (row 2 ps, missed).
+Run: `signoff sim signoff/sylvan_tick.toml mismatch --corner tt` of the reworked phase buffer, 12 fixed-seed samples, band 4 at its preset (533 to 556 MHz), each delay less the mean of its sample: stage sigma 1.35 ps (row 1.5 ps, met), phase buffer sigma 3.83 ps (row 2 ps, missed, doc/attempts/mismatch_sigma.md).
 
 ## Corner crossings
 
@@ -160,12 +160,20 @@ See `doc/crossings.md`: every figure met at slow and cold, fast and hot at low s
 
 ## Phase buffer
 
-Run: `benches/phase_buffer_tb.sp` at each corner, 600 MHz, 100 ps input edges, a serializer load of four sg13g2_dfrbp_1 CLK pins, 20 fF and one kit inverter.
+The buffer is a 3/0.33 um nmos pair on a 5/0.36 um and 9/0.36 um pmos mirror, with a footer for each side bridged while enabled, and an 11/5.5 um output stage at 0.18 um. Its footers follow NOR(pd, sel), its output is held low while pd is high, and the bypass select is gated by pd.
 
-| Corner | Delay rise / fall | Duty cycle | Power |
-|---|---|---|---|
-| tt | 88 / 84 ps | 49.8% | 0.66 mW |
-| ss | 125 / 123 ps | 49.9% | 0.60 mW |
-| ff | 69 / 76 ps | 50.4% | 1.56 mW |
+Run: `benches/phase_buffer_tb.sp` at each corner, 600 MHz, 100 ps input edges from vdd down to the low vctrl (0.55, 0.5 and 0.6 V at tt, ss and ff), a serializer load of four sg13g2_dfrbp_1 CLK pins, 20 fF and one kit inverter.
 
-Driven by the ring itself (mismatch bench, tt, no mismatch), the buffer's delay from the ring's crossing to its output is 156 ps, because the ring's edges are slower than the bench's. In the loop run each serializer load is its equivalent of 31.2 fF of cap_cpara (four CLK pins at the kit's Liberty capacitance plus 20 fF). Against the real flip-flop load this moves the buffer's delay by less than 2 ps and its power by less than 1% at tt, ss and ff.
+| Corner | Delay rise / fall | Duty cycle | Power | Duty, high vctrl |
+|---|---|---|---|---|
+| tt | 141 / 162 ps | 51.2% | 0.47 mW | 53.8% |
+| ss | 203 / 226 ps | 51.4% | 0.31 mW | 52.9% |
+| ff | 104 / 120 ps | 51.0% | 0.76 mW | 54.2% |
+
+The same runs put the static current at 8 to 14 nA with byp high and 78 to 142 nA with byp low in bypass, and under 11 nA in power-down with the output within 14 mV of ground. Driven by the ring itself (the mismatch bench's deck at tt without mismatch), the buffer's delay from the ring's crossing to its output is 212 ps and its duty 50.5%; at ss (band 4 at vctrl 0.52 V, 432 MHz) it is 328 ps and 48.2%. In the loop run each serializer load is its equivalent of 31.2 fF of cap_cpara (four CLK pins at the kit's Liberty capacitance plus 20 fF).
+
+The two buffer inputs on a phase load the ring as 22.2 fF of cap_cpara would (ring and bias at ss, band 7, vctrl 0.52 V), and the ring benches carry 25 fF a phase in their place. The loop bench's plain ten-cycle transistor deck, run again at tt with this buffer, reads 12.17 mW (13.54 mW with the first cut).
+
+## Power-down
+
+The power-down deck of the blocks bench runs the analog core with pd high, bypass low and ref_clk at 50 MHz through 50 ohm, and averages vdda plus vddd over two whole reference cycles after one: 11.27, 10.70 and 12.02 uA at tt, ss and ff (row power_down_current, at most 50 uA), almost all of it the reference path toggling. The deck was run alone at each corner, not within a whole blocks bench run, and took 19 to 31 s of CPU.
