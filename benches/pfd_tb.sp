@@ -35,7 +35,7 @@ ven enable_source 0 pwl(0 {vsupply} {tdisable} {vsupply} {tdisable+100p} 0)
 ren enable_source pfd_en 50
 
 * DEVICE UNDER TEST
-xpfd vddd vss ref fb pfd_en up upb dn dnb phase_ok pfd
+xpfd vddd vss ref fb pfd_en up upb dn dnb up2 up2b dn2 dn2b phase_ok pfd
 xload_ok phase_ok vss cparasitic C=5f
 
 * PUMP SWITCH LOADS

@@ -31,7 +31,7 @@ xbuffer vddd vss ref_clk refb ref_buffer
 * LOADS
 * The PFD is held off, so its ref pin shows only its clock inputs. The bypass inputs of the
 * four phase buffers on refb are left out, about 16 fF that the path skew bench carries.
-xpfd vddd vss refb vss vss up upb dn dnb phase_ok pfd
+xpfd vddd vss refb vss vss up upb dn dnb up2 up2b dn2 dn2b phase_ok pfd
 xrefn refn refb vddd vss sg13g2_inv_1
 xlogic logic_q logic_qn refb vss vddd vddd vss sg13g2_dfrbp_1
 xwire refb vss cparasitic C=20f

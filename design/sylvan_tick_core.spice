@@ -14,12 +14,12 @@ xtherm6 t6n t6 vddd vss sg13g2_inv_1
 * REFERENCE PATH
 xref vddd vss ref_clk refb ref_buffer
 xrefn refn refb vddd vss sg13g2_inv_1
-xpfd vddd vss refb fb pfd_en up upb dn dnb phase_ok pfd
+xpfd vddd vss refb fb pfd_en up upb dn dnb up2 up2b dn2 dn2b phase_ok pfd
 
 * LOOP
 xpump vdda vss up upb dn dnb vctrl vbn t0 t1 t2 t3 t4 t5 t6 t0n t1n t2n t3n t4n t5n t6n r1 r0 pd charge_pump
 xfilter vdda vss vctrl preset pd loop_filter
-xbias vdda vss vctrl vbn vbp t0 t1 t2 t3 t4 t5 t6 t0n t1n t2n t3n t4n t5n t6n pd startup_en up upb dn dnb replica_bias
+xbias vdda vss vctrl vbn vbp t0 t1 t2 t3 t4 t5 t6 t0n t1n t2n t3n t4n t5n t6n pd startup_en up2 up2b dn2 dn2b replica_bias
 xring vdda vss vbn vbp t0 t1 t2 t3 t4 t5 t6 t0n t1n t2n t3n t4n t5n t6n p0 p1 p2 p3 p4 p5 p6 p7 ring
 
 * PHASE BUFFERS

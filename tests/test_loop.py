@@ -210,7 +210,7 @@ def test_surface_gains_known_answer():
 
 # PFD WITHOUT ITS LOCK SAMPLER (settling run)
 
-PFD_CASE = """.subckt pfd vddd vss ref fb pfd_en up upb dn dnb phase_ok
+PFD_CASE = """.subckt pfd vddd vss ref fb pfd_en up upb dn dnb up2 up2b dn2 dn2b phase_ok
 x1 up upb ref vddd reset_n vddd vss sg13g2_dfrbp_1
 x2 dn dnb fb vddd reset_n vddd vss sg13g2_dfrbp_1
 x15 up_n up vddd vss sg13g2_inv_1

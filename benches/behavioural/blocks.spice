@@ -81,7 +81,7 @@ spre vctrl vp preset vss presetsw
 
 * PFD
 * phase_ok is low when OR(up, dn) is still high 0.75 ns after a reference edge, retimed to the next edge.
-.subckt pfd vddd vss ref fb pfd_en up upb dn dnb phase_ok
+.subckt pfd vddd vss ref fb pfd_en up upb dn dnb up2 up2b dn2 dn2b phase_ok
 aadc [ref fb pfd_en] [dref dfb den] pfdadc
 ahigh high pfdhigh
 aen den denb pfdinv
@@ -94,6 +94,7 @@ alate dref dlate pfdlate
 asample any dlate NULL NULL wide wideb pfdff
 aretime wideb dref NULL NULL ok okb pfdff
 adac [dup dupb ddn ddnb ok] [up upb dn dnb phase_ok] pfddac
+adac2 [dup dupb ddn ddnb] [up2 up2b dn2 dn2b] pfddac
 .model pfdadc adc_bridge(in_low=0.6 in_high=0.6 rise_delay=1p fall_delay=1p)
 .model pfdhigh d_pullup
 .model pfdinv d_inverter(rise_delay=1p fall_delay=1p)

@@ -210,7 +210,7 @@ def path_skew(corner, folder, ratio=12):
         "xcount count count_n fb vddd vddd vddd vss sg13g2_dfrbp_1",
         "xfb_wire fb vss cparasitic C=20f",
         f"ven pfd_en 0 {vdd}",
-        "xpfd vddd vss refb fb pfd_en up upb dn dnb phase_ok pfd",
+        "xpfd vddd vss refb fb pfd_en up upb dn dnb up2 up2b dn2 dn2b phase_ok pfd",
         *(f"xload_{node} {node} vss cparasitic C=10f" for node in ("up", "upb", "dn", "dnb")),
         f".tran {period / 100:.4e} {t_end:.4e} 0 {period / 100:.4e}", ".save v(ref_clk) v(refb) v(ph0) v(fb)",
         ".control", "run", "set wr_singlescale", "set numdgt=12",

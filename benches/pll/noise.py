@@ -566,13 +566,13 @@ def pfd_edge(corner, folder):
     vdd = corner.vdd
     clock = f"pulse(0 {vdd} 2n 100p 100p {T_REF / 2 - 100e-12} {T_REF})"
     late = f"pulse(0 {vdd} 3n 100p 100p {T_REF / 2 - 100e-12} {T_REF})"
-    load = lambda tag: [f"x{tag}_load_{name} {tag}_{name} vss cparasitic C=10f" for name in ("up", "upb", "dn", "dnb")]
+    load = lambda tag: [f"x{tag}_load_{name} {tag}_{name} vss cparasitic C=10f" for name in ("up", "upb", "dn", "dnb", "up2", "up2b", "dn2", "dn2b")]
     driven = [f"va_ref a_ref_source 0 {clock}", "ra_ref a_ref_source a_ref 50",
               f"va_fb a_fb_source 0 {late}", "ra_fb a_fb_source a_fb 50", f"va_en a_en 0 {vdd}",
-              "xa vddd vss a_ref a_fb a_en a_up a_upb a_dn a_dnb a_ok pfd", *load("a")]
+              "xa vddd vss a_ref a_fb a_en a_up a_upb a_dn a_dnb a_up2 a_up2b a_dn2 a_dn2b a_ok pfd", *load("a")]
     held = ["vb_ref b_ref 0 0", "vb_fb b_fb 0 0", f"vb_en b_en 0 {vdd}",
-            "xb vddd vss b_ref b_fb b_en b_up b_upb b_dn b_dnb b_ok pfd", *load("b")]
-    return edge_jitter(corner, folder, "pfd", driven, held, "xb.x1.net1", "b_up", 4e-12, 3.5e-9)
+            "xb vddd vss b_ref b_fb b_en b_up b_upb b_dn b_dnb b_up2 b_up2b b_dn2 b_dn2b b_ok pfd", *load("b")]
+    return edge_jitter(corner, folder, "pfd", driven, held, "xb.up_t", "b_up", 4e-12, 3.5e-9)
 
 
 # ALL SOURCES
