@@ -4,6 +4,7 @@ from pll.bias import bias_start, node_deck
 from pll.common import F_REF, corner_from_environment, log, log_cpu, parallel, print_figures, run_folder
 from pll.divider import divider_check
 from pll.model_rows import RATIOS, core_parameters, dynamics_figures, jitter_figures, lock_time, measure_loops, operating_points
+from pll.offset import offset_check
 from pll.pfd import pfd_check
 from pll.plan import band_hold, oscillator_plan, plan_figures, ring_constants
 from pll.pump import bias_state, pump_check
@@ -32,6 +33,7 @@ def blocks(arguments):
                              [(points[ratio]["band"], points[ratio]["v_lock"]) for ratio in RATIOS])
     more |= pump
     more |= pfd_check(corner, folder)
+    more |= offset_check(corner, folder, plan, points, pumps)
     loops, constants = measure_loops(corner, folder, plan, points, pumps, more["pfd_reset_pulse_ps"] * 1e-12)
     more |= constants
 
