@@ -9,6 +9,7 @@ import measure  # noqa: E402
 from pll.bias import bias_node, preset_voltage, start_time  # noqa: E402
 from pll.common import F_REF, ROOT, BenchError, Corner, log, parallel  # noqa: E402
 from pll.divider import divider_check, path_skew  # noqa: E402
+from pll.offset import offset_run, static_offset  # noqa: E402
 from pll.pfd import pfd_check  # noqa: E402
 from pll.pump import pump_at  # noqa: E402
 from pll.ring import ring_sweep  # noqa: E402
@@ -62,6 +63,10 @@ def crossing(corner, folder):
     pump = pump_at(corner, folder, v_preset, bands=[band], ratios=[12])[(band, 12)]
     mismatch = (pump["dn"] - pump["up"]) / (0.5 * (pump["up"] + pump["dn"]))
     row("charge_pump", f"UP/DN mismatch, band {band}, N = 12", f"{100 * mismatch:+.2f}%", "within 5%", abs(mismatch) <= 0.05)
+    charges, _ = offset_run(corner, folder, 12, band, v_preset, None)
+    offset = static_offset(charges, pump["up"])
+    row("pfd and pumps", f"static offset, band {band}, N = 12, at the preset (ps)", f"{1e12 * offset:+.1f}", "within 25",
+        abs(offset) <= 25e-12)
 
     pfd = pfd_check(corner, folder)
     row("pfd", "reset pulse (ps)", f"{pfd['pfd_reset_pulse_ps']:.0f}", "250 to 600", 250 <= pfd["pfd_reset_pulse_ps"] <= 600)
@@ -72,9 +77,7 @@ def crossing(corner, folder):
     divider = divider_check(corner, folder, top / 1e6)
     row("tspc_divider", f"miscounts at 1.25 x {top / 1e6:.0f} MHz", f"{divider['divider_failures']:.0f}", "0", divider["divider_failures"] == 0)
     skew = path_skew(corner, folder)
-    # The reference path carries the offset delay of design/ref_buffer.sch (38 to 92 ps over ff, tt and ss) on top of
-    # its match to the divider, which is held within 20 ps either way.
-    row("ref_buffer", "path skew (ps)", f"{skew['path_skew_ps']:+.1f}", "18 to 112", 18 <= skew["path_skew_ps"] <= 112)
+    row("ref_buffer", "path skew (ps)", f"{skew['path_skew_ps']:+.1f}", "within 20", abs(skew["path_skew_ps"]) <= 20)
     return rows
 
 

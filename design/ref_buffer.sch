@@ -125,11 +125,3 @@ C {sg13g2_pr/cap_cpara.sym} 600 800 0 0 {name=C3 model=cparasitic C=1f spicepref
 C {lab_pin.sym} 600 770 0 0 {name=l76 sig_type=std_logic lab=q_copy}
 C {lab_pin.sym} 600 830 0 0 {name=l77 sig_type=std_logic lab=vss}
 T {as q2} 580 845 0 0 0.15 0.15 {}
-T {OFFSET DELAY} 900 710 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 960 800 0 0 {name=C4 model=cap_cmim w=3.5e-6 l=3.5e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 960 770 0 0 {name=l78 sig_type=std_logic lab=q_copy}
-C {lab_pin.sym} 960 830 0 0 {name=l79 sig_type=std_logic lab=vss}
-T {MIM 3.5 x 3.5 um (about 19 fF) on q_copy slows the falling q_copy edge, so refb rises about 58 ps later
-at tt, 92 ps at ss and 38 ps at ff. It cancels the loop's static offset: fb locks 62, 87 and 32 ps ahead of
-refb at tt, ss and ff, mostly from how the PFD's outputs steer the main pump's switches at zero error, and
-ph0 led ref_clk by 64, 98 and 34 ps at the pins without it. The offset grows with gate delay, as this delay does.} 900 860 0 0 0.15 0.15 {}
