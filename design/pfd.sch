@@ -44,6 +44,14 @@ C {lab_pin.sym} 300 -380 0 0 {name=p20 lab=up_q}
 C {lab_pin.sym} 300 -340 0 0 {name=p21 lab=dn_q}
 C {lab_pin.sym} 300 -300 0 0 {name=p22 lab=pfd_en_n}
 C {lab_pin.sym} 460 -340 2 0 {name=p23 lab=reset_n}
+C {sg13g2_stdcells/sg13g2_a21oi_2.sym} 680 -340 0 0 {name=x5 VDD=vddd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} 600 -380 0 0 {name=p84 lab=dn_q}
+C {lab_pin.sym} 600 -340 0 0 {name=p85 lab=up_q}
+C {lab_pin.sym} 600 -300 0 0 {name=p86 lab=pfd_en_n}
+C {lab_pin.sym} 760 -340 2 0 {name=p87 lab=reset_dummy}
+T {a21oi_2 dummy with its A inputs swapped, so that up_q and dn_q each see
+one upper and one lower input of the nmos stack. With one gate alone, UP
+firing alone was 9 ps faster than DN at ss.} 560 -280 0 0 0.2 0.2 {}
 T {a21oi_2, one stage and no added delay. The flip-flop's own
 reset-to-Q time already gives a reset pulse of 290 ps at ff
 and 580 ps at ss, so the reset path is kept as short as the
@@ -257,6 +265,10 @@ C {sg13g2_pr/cap_cpara.sym} 960 -360 0 0 {name=C1 model=cparasitic C=3f spicepre
 C {lab_pin.sym} 960 -390 0 0 {name=p30 lab=reset_n}
 C {lab_pin.sym} 960 -330 0 0 {name=p31 lab=vss}
 T {3f, reset_n spans both flip-flops} 980 -370 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1160 -360 0 0 {name=C9 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 1160 -390 0 0 {name=p88 lab=reset_dummy}
+C {lab_pin.sym} 1160 -330 0 0 {name=p89 lab=vss}
+T {3f, as reset_n} 1180 -370 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 960 -260 0 0 {name=C2 model=cparasitic C=1f spiceprefix=X}
 C {lab_pin.sym} 960 -290 0 0 {name=p32 lab=up_q}
 C {lab_pin.sym} 960 -230 0 0 {name=p33 lab=vss}
