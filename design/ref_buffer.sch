@@ -11,8 +11,7 @@ C {ipin.sym} -300 -120 0 0 {name=p3 lab=in}
 C {opin.sym} -260 -80 0 0 {name=p4 lab=out}
 T {The reference takes the same four stages as the divider from its clock pin to out (inverter, two pmos in series,
 two nmos in series, output inverter), with the same devices and loads, so that refb follows ph0 to fb over the corners.
-Only the output inverter is wider, because refb carries more load than fb. The offset delay on q_copy is the one
-deliberate difference (see OFFSET DELAY).} -360 -320 0 0 0.2 0.2 {}
+Only the output inverter is wider, because refb carries more load than fb.} -360 -320 0 0 0.2 0.2 {}
 
 T {INPUT INVERTER} -40 -90 0 0 0.3 0.3 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 0 0 0 0 {name=x1 VDD=vddd VSS=vss prefix=sg13g2_ }
