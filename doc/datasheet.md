@@ -1,13 +1,14 @@
 # sylvan-tick datasheet
 
-Every figure below is from the schematic: xschem leaf cells and SPICE levels with the kit's junction areas and wire loads estimated from a floorplan of the stage (cap_cpara). Nothing is from an extracted layout yet. Model figures are computed by the phase-domain model (`model/`) from constants measured in the same run. Corners: tt (1.2 V, 27 °C, typ passives), ss (1.14 V, 105 °C, wcs), ff (1.26 V, -40 °C, bcs). The pin list, the start-up timing diagram, the mode table and the whole area come with the top level (`signoff/pending`: datasheet). The drawn cells so far are the delay cell, 67.75 x 18.27 um (1238 um², four in the ring), and the replica bias, 170.5 x 174.3 um (29730 um²), from `make layout`. The range, reach, hold, start-up and noise figures are from the blocks bench of CI on commit e22a7f1, on the replica bias of jitter attempt 3 (a 48/1 um input pair and a 9.1 pF dominant pole); CI on commit 55c8688 gave the same figures. The loop bench's figures are from runs of commit a0d477f, with the reference path's offset delay. The band presets, the loop constants and the whole loop (make loop-full) are from runs on the bias before jitter attempt 3 and were not made again.
+Every figure below is from the schematic: xschem leaf cells and SPICE levels with the kit's junction areas and wire loads estimated from a floorplan of the stage (cap_cpara). Nothing is from an extracted layout yet. Model figures are computed by the phase-domain model (`model/`) from constants measured in the same run. Corners: tt (1.2 V, 27 °C, typ passives), ss (1.14 V, 105 °C, wcs), ff (1.26 V, -40 °C, bcs). The pin list, the start-up timing diagram, the mode table and the whole area come with the top level (`signoff/pending`: datasheet). The drawn cells so far are the delay cell, 67.75 x 18.27 um (1238 um², four in the ring), and the replica bias, 170.5 x 174.3 um (29730 um²), from `make layout`. The range, reach, hold, start-up and noise figures are from the blocks bench of CI on commit e22a7f1, on the replica bias of jitter attempt 3 (a 48/1 um input pair and a 9.1 pF dominant pole); CI on commit 55c8688 gave the same figures. The loop bench's figures are from runs of commit a0d477f, with the reference path's offset delay, except where a section names later runs. The band presets, the loop constants and the whole loop (make loop-full) are from runs on the bias before jitter attempt 3 and were not made again.
 
 ## Design notes
 
 - Each delay cell has a base tail of 12 units and seven thermometer slices of 2, 4, 4, 6, 6, 8 and 8 units, switched by therm[6:0]; the replica, the vbp buffer, both pumps and the vbn kick carry the same slices, so every current follows the band.
 - The second pump kicks vbp (through the vbp buffer's output resistance) and vbn (through the vbn filter resistor R1, 1.1 kohm, steered against a dummy so that the bias amplifier's node sees no kick). The vbn kick carries most of the damping: with vctrl held the ring moves only 0.1 to 1.8 GHz/V on vbp but 1.7 to 3.6 GHz/V on vbn.
 - The bias amplifier has two stages and tracks vctrl within 10 mV to 0.89 V or more; a start-up injector runs until vbn is sensed high.
-- The divider resets to state 100 and the reference path carries a delay matched to the divider's clock-to-output (R22, R23), plus an offset delay that centres the static phase error over the corners.
+- The divider resets to state 100 and the reference path carries a delay matched to the divider's clock-to-output (R22, R23).
+- The PFD drives each pump's switch pair from Q alone through matched true and complement paths, and the second pump has output drivers of its own, so that the pumps leave almost no charge on vctrl at zero phase error (R24, R25).
 - In the loop runs each serializer input is its equivalent of 31.2 fF of cap_cpara (four CLK pins at the kit's Liberty capacitance and 20 fF of wire).
 
 ## Oscillator and bias
@@ -69,7 +70,7 @@ Rows met at every corner except the bandwidth at N = 12 at ff (4.06 MHz against 
 
 ## Pumps, PFD, divider and reference path
 
-Same runs.
+Same runs, except the PFD rows and the static offset, which come from the PFD bench and the offset deck of the blocks bench (`benches/pll/pfd.py`, `benches/pll/offset.py`) run on their own at each corner on the PFD with its switch drivers (commit 3782ffd, schematic). The static offset is the charge that the PFD, the main pump and the replica bias leave on a held vctrl each cycle with ref and fb edges aligned, over the UP current, at each ratio's locked point. A positive offset means that fb settles behind the reference.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -78,11 +79,12 @@ Same runs.
 | Main pump ratio to I_D, spread over the bands (%) | 3.9 | 3.8 | 3.5 |
 | 1/x = I_D / I_pump at N = 8, 10, 12 | 151, 189, 226 | 154, 192, 231 | 147, 184, 220 |
 | Main pump supply power (uW) | 335 | 279 | 372 |
-| PFD reset pulse (ps) | 402 | 576 | 287 |
-| PFD UP/DN path mismatch (ps) | -4.0 | 4.9 | 1.8 |
-| Lock sampler threshold, early (ns) | 0.47 | 0.63 | 0.33 |
+| PFD reset pulse (ps) | 375 | 523 | 269 |
+| PFD UP/DN path mismatch (ps) | -3.3 | 2.7 | -2.5 |
+| Lock sampler threshold, early (ns) | 0.45 | 0.63 | 0.31 |
 | Lock sampler threshold, late (ns) | 0.45 | 0.61 | 0.31 |
-| UP and DN peak with pfd_en low (mV) | 0.38 | 0.31 | 0.32 |
+| UP and DN peak with pfd_en low (mV) | 0.001 | 0.001 | 0.001 |
+| Static offset, N = 8, 10, 12 (ps) | +1.5, +1.9, -0.7 | +6.7, +3.3, +2.8 | +2.2, -0.3, -0.4 |
 | Divider miscounts from seeded power-up states at 1.25 times range_high | 0 | 0 | 0 |
 
 ## Loop bench (two-run form)
@@ -106,9 +108,26 @@ Figures from loop bench runs of commit a0d477f at tt, ss and ff (schematic). The
 | Reference spur (dBc, stretch row -40) | -36.3 | -33.8 | -40.9 |
 | CPU in CI (commit 55c8688): fit / settling run / transistor runs (min) | 2.6 / 8.2 / 7.5 | 2.5 / 8.4 / 6.5 | 2.7 / 8.2 / 7.8 |
 
-The reference path carries an offset delay (a 19 fF MIM capacitor on q_copy in `design/ref_buffer.sch`, 58, 92 and
-38 ps at tt, ss and ff) that cancels the loop's static offset at the PFD inputs; without it the static phase error
-at the pins was 64, 98 and 34 ps.
+The reference path then carried an offset delay (a 19 fF MIM capacitor on q_copy in `design/ref_buffer.sch`, 58, 92
+and 38 ps at tt, ss and ff) that cancelled the loop's static offset at the PFD inputs. Without it the static phase
+error at the pins was 64, 98 and 34 ps.
+
+The PFD now drives the pumps' switches through matched true and complement paths, and the offset delay is gone. Loop
+bench runs on that design (schematic) gave the figures below. The tt run is of commit 59cf3ac and the ss run of commit
+3782ffd, which adds the PFD's dummy reset gate. ff was not run.
+
+| Figure | tt | ss |
+|---|---|---|
+| Band for 600 MHz | 4 | 6 |
+| Settling time from CLOSE (us) | 2.24 | 2.34 |
+| Settled offset at the PFD inputs (ps) | -15.0 | -8.1 |
+| Path skew, ref_clk pin to ph0 against the PFD inputs (ps) | -1.2 | -7.8 |
+| Static phase error at the pins (ps) | 16.2 | 16.0 |
+| Power at 600 MHz, buffers loaded (mW) | 13.55 | 10.16 |
+| Model error, settling run and transistor runs (%) | 1.6, 2.8 | 3.1, 3.9 |
+| Count errors, correction sign | 0, 1 | 0, 1 |
+| Reference spur (dBc, stretch row -40) | -45.6 | -43.4 |
+| CPU on a shared machine: fit / settling run / transistor runs (min) | 5.2 / 21.4 / 18.7 | 4.5 / 22.4 / 20.9 |
 
 The power row is specified at tt only (14 mW); ss and ff are shown for reference.
 

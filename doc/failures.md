@@ -49,9 +49,10 @@ Each entry is a failure met while building the blocks and the first loop, with i
 - **Slow preset at ss** (168 to 195 ns) with the switch at the diode's source. Fixed by moving the switch into the drain loop and widening the diode.
 
 ## pfd
-- **upb led up by 31 ps.** Q_N is one inverter earlier than Q in the kit flip-flop, and the reset gate loads Q. Fixed with 8 fF of cap_cmim on upb and dnb (0 to 5 ps at every corner).
+- **Pump switches steered by Q and Q_N.** Q_N is one inverter earlier than Q in the kit flip-flop, and the reset gate loads Q, so upb led up by 31 ps. Trim capacitors of 8 fF, then 11 fF, of cap_cmim on upb and dnb lined the crossings up at one pump current and one N, but with vctrl held at the lock and ref and fb edges aligned the main pump still took -198 aC a cycle at tt, band 3, N = 12 (70 ps against 2.82 uA, R24), and the blocks bench's offset deck reads -298 aC (-73 ps) at the tt lock point of N = 12. The same nets also carried the second pump's switches, and the drawn replica bias's unequal wiring on them moved the charge to -1221 aC (R25). Trial runs with the PFD's outputs replayed into the pump showed that the charge follows the shape of the complement lines at the switches as well as their delay, and drivers matched within 5 ps at mid-swing but with slow, unlike edges still left -105 aC. Fixed by driving each pair from Q alone: a buffer, an inverter against an always-on transmission gate with a weak cross-coupled pair between their outputs, and equal output inverters with edges near 30 ps. The second pump has output inverters of its own (up2, up2b, dn2, dn2b), so its wiring no longer loads the main pump's switch nets, and the trim capacitors are gone. The static offset is now -0.7 to +6.7 ps at N = 8, 10 and 12 at tt, ss and ff (offset deck of the blocks bench, schematic), and -0.7 to +6.3 ps at tt and ss with R25's wiring (90, 61, 132 and 120 fF) put on up2, up2b, dn2 and dn2b as cap_cpara.
 - **Reset pulse over 300 ps.** The kit flip-flop's reset-to-Q alone is 248 ps at tt. A single a21oi in the reset path with no added delay took the pulse from 427 to 388 ps at tt (545 ps at ss). Closed when the plan's budget became 250 to 600 ps (402 ps at tt, 576 ps at ss, 287 ps at ff).
-- **UP and DN paths 7 ps apart** after the lock sampler was added: a nor2 in one path only. Fixed with matched inverters and the trim capacitors taken from 8 to 11 fF.
+- **UP and DN paths 7 ps apart** after the lock sampler was added: a nor2 in one path only. Fixed with matched inverters (and at the time the trim capacitors taken from 8 to 11 fF).
+- **UP alone 9 ps faster than DN alone at ss** once the switch drivers took the place of the bench's 10 fF load on Q. The reset gate's A1 and A2 sit at different places in its nmos stack, which shows once Q is lightly loaded: the path mismatch read 16.7 ps at ss (UP at +1 ns less DN at -1 ns). Fixed with a dummy a21oi whose A inputs are swapped (2.7, -3.3 and -2.5 ps at ss, tt and ff).
 
 ## phase_buffer
 - **pmos inputs on the ring outputs** gave about 700 ps of delay, because the ring's low level leaves only about 0.6 V of gate drive. Fixed with nmos inputs.
@@ -74,6 +75,6 @@ Each entry is a failure met while building the blocks and the first loop, with i
 - **ngspice notes inside an echoed line.** The bench scripts read ngspice's stdout and stderr through one pipe, and a gmin-stepping note on stderr can land inside an echoed line where stdout's buffer fills, as in the pump deck of a blocks run at ss (`unreadable line from ngspice: PUMP 7 10 0 1 ... -0.000288881Note: Starting dynamic gmin stepping`). Every op of that deck steps gmin, with the first cut too. Fixed in the ngspice runner, which now writes stderr to a file of its own and appends it to the log after the run.
 - **Bench CPU over the plan.** The blocks bench took 51 to 55 CPU-minutes a corner against the plan's 8, most of it in 40 ns ring transients that waited out the bias loop's ringing after the ring's start and in bisections of every band's end. The ring now starts on ideal copies of vbn and vbp and is switched onto the bias lines after one period, the ends are bracketed from a prediction, and the pump states share one DC sweep: 11 to 16 CPU-minutes a corner in CI (commit e22a7f1). Open: the plan's 8 minutes (pending `ci_cpu`).
 - **Settling run at a variable step.** A gear run of the settling deck with a loose truncation test and steps up to a fiftieth of a reference cycle, and the reference buffer replaced by its fitted delay and edge, took about 9 CPU-minutes against 22. In CI on the bias of jitter attempt 3 it stopped with "Timestep too small" inside a PFD flip-flop at tt, and at ss it moved the settled offset from -91.3 to -96.4 ps, which put phase_error at 102.8 ps against 100 ps. The settling run keeps the transistor reference buffer and the fixed 33 ps step, and the loop bench stays at 37 to 41 CPU-minutes a corner. Open (pending `ci_cpu`).
-- **Static phase error 98 ps at ss against 100.** The reference path matched the divider within 7 ps, so the loop's own offset reached the pins whole: fb settles 62 to 91 ps ahead of the PFD's reference (tt, ss). A test of the PFD and main pump alone, vctrl held at the lock voltage and no error at the inputs, leaves about -260 aC a cycle at tt, against -33 aC with ideal equal pulses in place of the PFD, so most of it comes from how the PFD's complementary outputs steer the pump's switches; at ff that test gives the opposite sign to the closed loop, so the cause is not fully traced. Fixed with an offset delay in the reference path, a 19 fF MIM capacitor on q_copy (58, 92 and 38 ps at tt, ss and ff): 1.4, 2.5 and 13.9 ps (loop runs of commit a0d477f). The pump's steering itself was not changed.
+- **Static phase error 98 ps at ss against 100.** The reference path matched the divider within 7 ps, so the loop's own offset reached the pins whole: fb settles 62 to 91 ps ahead of the PFD's reference (tt, ss). An offset delay in the reference path, a 19 fF MIM capacitor on q_copy (58, 92 and 38 ps at tt, ss and ff), hid it (1.4, 2.5 and 13.9 ps, loop runs of commit a0d477f), but it was tuned at N = 12 and followed neither the pump current nor N. The cause was the PFD's drive of the main pump's switches (see pfd): with vctrl held at each ratio's lock and ref and fb edges aligned, the offset deck of the blocks bench read -58, -55 and -73 ps at N = 8, 10 and 12 at tt, -89, -111 and -115 ps at ss and -10, -23 and -25 ps at ff on that PFD. Fixed in the PFD, where the same deck now reads -0.7 to +6.7 ps, and the offset delay is gone. The loop bench then read phase_error 16.2 ps at tt (settled offset -15.0 ps at the PFD inputs, path skew -1.2 ps, commit 59cf3ac, before the dummy reset gate) and 16.0 ps at ss (-8.1 ps and -7.8 ps, commit 3782ffd). The settled offset left at the PFD inputs is not the pumps' charge, which the offset deck puts within 3 ps at these points, and was not traced further.
 - **Loop bench over its CPU line.** The settling run's lock sampler took a third of its CPU and never fed a figure; it now runs without it, and the transistor runs take 33 points a ring period (`doc/attempts/ci_cpu.md`): 16.3 to 17.4 CPU-minutes a corner in runs of their own (commit a0d477f) against 37 to 42.
 - **Benches on the extracted delay cell and replica bias.** A trial with both cells' layout keys in the models configuration (branch extracted) held every range and band row at tt and ff, but read peaking_n8 at 1.52 dB at tt, stopped in the noise run at ss ("the spectrum has no white floor"), and read phase_error at 146 ps at tt and 240 ps at ss, with the model 15 and 11% off the loop's step response. The extracted replica bias carries 273 fF on vbp and 137 fF on vctrl against 10 fF estimated in its schematic, which moves the second pump's kicks and the loop's static offset; the benches also took about 2.2 times their CPU. Open: the models configuration stays on the schematics until the bias's layout and the loop are reworked (pending `layout`).
