@@ -86,3 +86,28 @@ def test_worst_offset_in_both_orders():
 def test_worst_offset_rejects_garbled_input(offsets):
     with pytest.raises(measure.MeasureError):
         worst_offset(offsets)
+
+
+# GLUE TO THE BLOCKS BENCH
+
+def test_offset_check_reads_each_ratio_at_its_own_point(monkeypatch):
+    import pll.offset as offset
+
+    grid = np.array([0.50, 0.55, 0.60])
+    plan = {"pumps": {(band, 12): {"vctrl": grid, "bias": {"vbn": grid - 0.05}} for band in (2, 4)}}
+    points = {8: {"band": 2, "v_lock": 0.52, "k_vco": 2e9}, 12: {"band": 4, "v_lock": 0.58, "k_vco": 3e9}}
+    pumps = {(2, 0.52, 8): {"up": 4e-6}, (2, 0.52, 12): {"up": 1.0}, (4, 0.58, 12): {"up": 2e-6},
+             (4, 0.58, 8): {"up": 1.0}}
+    seen = []
+
+    def fake_run(corner, folder, ratio, band, v_lock, state):
+        seen.append((ratio, band, v_lock, round(state["vbn"], 6)))
+        return np.array([40e-18, 40e-18]) if ratio == 8 else np.array([-30e-18, -30e-18]), 10.0
+
+    monkeypatch.setattr(offset, "offset_run", fake_run)
+    figures = offset.offset_check(None, None, plan, points, pumps)
+    assert sorted(seen) == [(8, 2, 0.52, 0.47), (12, 4, 0.58, 0.53)]
+    assert figures["static_offset_n8_ps"] == pytest.approx(10.0)
+    assert figures["static_offset_n12_ps"] == pytest.approx(-15.0)
+    assert figures["static_offset_ps"] == pytest.approx(15.0)
+    assert figures["static_offset_cpu_s"] == pytest.approx(20.0)
