@@ -130,11 +130,12 @@ def match_figures(t_ref, measured, up_table, dn_table, cycles):
 
 # DECKS
 
-def run_pfd(corner, folder, name, offsets, disabled, tight=True):
+def run_pfd(corner, folder, name, offsets, disabled):
     """One run with one fb offset a reference cycle, pfd_en low for the first `disabled` cycles.
 
-    With tight, a truncation tolerance of 1 keeps the widths within a few ps while idle stretches take long steps.
-    Without it the run reads the lock sampler's flags only, which came out the same at tt at the default tolerance.
+    A truncation tolerance of 1 keeps the widths within a few ps while idle stretches take long steps. The sweeps
+    that look for the lock sampler's threshold need it too: at the default tolerance a sample on the edge of deciding
+    stopped the coarse sweep at fast_hot_low with "Timestep too small".
 
     Returns the reference edges, the measured offsets, the UP and DN pulses, phase_ok
     as read for each cycle (true, false, or None where the run ends too soon) and the
@@ -157,7 +158,7 @@ def run_pfd(corner, folder, name, offsets, disabled, tight=True):
         "xpfd vddd vss ref fb pfd_en up upb dn dnb up2 up2b dn2 dn2b phase_ok pfd",
         *(f"xload_{node} {node} vss cparasitic C=10f" for node in ("up", "upb", "dn", "dnb", "up2", "up2b", "dn2", "dn2b")),
         "xload_ok phase_ok vss cparasitic C=5f",
-        *([".options trtol=1"] if tight else []),
+        ".options trtol=1",
         f".tran 20p {starts[-1] + PERIOD:.6e} 0 200p", ".save " + " ".join(NAMES),
         ".control", "run", "set wr_singlescale", "set numdgt=12", f"wrdata {name}.txt {' '.join(NAMES)}",
         *(peaks if disabled else []),
@@ -183,15 +184,15 @@ def run_pfd(corner, folder, name, offsets, disabled, tight=True):
 def pfd_check(corner, folder):
     """UP and DN with pfd_en low while both clocks run, the reset pulse and matching, and the lock sampler's thresholds.
 
-    A coarse sweep of the fb offset brackets each threshold, and a second run steps through the brackets at the
-    tight tolerance. The coarse sweep runs beside the matching cycles.
+    A coarse sweep of the fb offset brackets each threshold, and a second run steps through the brackets. The coarse
+    sweep runs beside the matching cycles.
     """
     disabled = [1e-9 if k % 2 else -1e-9 for k in range(DISABLED_CYCLES)]
     coarse = [value for offset in COARSE_OFFSETS for value in (offset, -offset)]
     tail = [0.0] * (RETIME_CYCLES + 1)
-    runs = [("pfd_match", disabled + [0.0] * SETTLE_CYCLES + MATCH_OFFSETS + tail, DISABLED_CYCLES, True),
-            ("pfd_coarse", [0.0] * SETTLE_CYCLES + coarse + tail, 0, False)]
-    first, sweep = parallel(lambda name, offsets, count, tight: run_pfd(corner, folder, name, offsets, count, tight), runs)
+    runs = [("pfd_match", disabled + [0.0] * SETTLE_CYCLES + MATCH_OFFSETS + tail, DISABLED_CYCLES),
+            ("pfd_coarse", [0.0] * SETTLE_CYCLES + coarse + tail, 0)]
+    first, sweep = parallel(lambda name, offsets, count: run_pfd(corner, folder, name, offsets, count), runs)
     up_off, dn_off, ok_off = first["peaks"]
     figures = {"pfd_disabled_peak_mv": 1e3 * max(up_off, dn_off), "pfd_disabled_phase_ok_mv": 1e3 * ok_off}
     start = DISABLED_CYCLES + SETTLE_CYCLES
@@ -199,7 +200,7 @@ def pfd_check(corner, folder):
                              np.arange(start, start + len(MATCH_OFFSETS)))
 
     measured, flags = [], []
-    for run, (_, offsets, count, _) in zip((first, sweep), runs):
+    for run, (_, offsets, count) in zip((first, sweep), runs):
         judged = [index for index in range(count + SETTLE_CYCLES, len(offsets)) if run["flags"][index] is not None]
         if not all(run["flags"][index] for index in judged if abs(offsets[index]) <= 100e-12):
             raise measure.MeasureError("phase_ok is low with a phase error of 100 ps or less")
