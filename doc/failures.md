@@ -76,5 +76,6 @@ Each entry is a failure met while building the blocks and the first loop, with i
 - **Bench CPU over the plan.** The blocks bench took 51 to 55 CPU-minutes a corner against the plan's 8, most of it in 40 ns ring transients that waited out the bias loop's ringing after the ring's start and in bisections of every band's end. The ring now starts on ideal copies of vbn and vbp and is switched onto the bias lines after one period, the ends are bracketed from a prediction, and the pump states share one DC sweep: 11 to 16 CPU-minutes a corner in CI (commit e22a7f1). Open: the plan's 8 minutes (pending `ci_cpu`).
 - **Settling run at a variable step.** A gear run of the settling deck with a loose truncation test and steps up to a fiftieth of a reference cycle, and the reference buffer replaced by its fitted delay and edge, took about 9 CPU-minutes against 22. In CI on the bias of jitter attempt 3 it stopped with "Timestep too small" inside a PFD flip-flop at tt, and at ss it moved the settled offset from -91.3 to -96.4 ps, which put phase_error at 102.8 ps against 100 ps. The settling run keeps the transistor reference buffer and the fixed 33 ps step, and the loop bench stays at 37 to 41 CPU-minutes a corner. Open (pending `ci_cpu`).
 - **Static phase error 98 ps at ss against 100.** The reference path matched the divider within 7 ps, so the loop's own offset reached the pins whole: fb settles 62 to 91 ps ahead of the PFD's reference (tt, ss). An offset delay in the reference path, a 19 fF MIM capacitor on q_copy (58, 92 and 38 ps at tt, ss and ff), hid it (1.4, 2.5 and 13.9 ps, loop runs of commit a0d477f), but it was tuned at N = 12 and followed neither the pump current nor N. The cause was the PFD's drive of the main pump's switches (see pfd): with vctrl held at each ratio's lock and ref and fb edges aligned, the offset deck of the blocks bench read -58, -55 and -73 ps at N = 8, 10 and 12 at tt, -89, -111 and -115 ps at ss and -10, -23 and -25 ps at ff on that PFD. Fixed in the PFD, where the same deck now reads -0.7 to +6.7 ps, and the offset delay is gone. The loop bench then read phase_error 16.2 ps at tt (settled offset -15.0 ps at the PFD inputs, path skew -1.2 ps, commit 59cf3ac, before the dummy reset gate) and 16.0 ps at ss (-8.1 ps and -7.8 ps, commit 3782ffd). The settled offset left at the PFD inputs is not the pumps' charge, which the offset deck puts within 3 ps at these points, and was not traced further.
+- **Timestep too small in the PFD bench's coarse sweep** at fast_hot_low (ff, 1.14 V, 105 C), on the PFD with its switch drivers: one of the sweep's offsets put the lock sampler's flip-flop on the edge of deciding, and at the default truncation tolerance ngspice stopped there (make crossings). The run at a truncation tolerance of 1 passed, so every run of the PFD bench now uses it.
 - **Loop bench over its CPU line.** The settling run's lock sampler took a third of its CPU and never fed a figure; it now runs without it, and the transistor runs take 33 points a ring period (`doc/attempts/ci_cpu.md`): 16.3 to 17.4 CPU-minutes a corner in runs of their own (commit a0d477f) against 37 to 42.
 - **Benches on the extracted delay cell and replica bias.** A trial with both cells' layout keys in the models configuration (branch extracted) held every range and band row at tt and ff, but read peaking_n8 at 1.52 dB at tt, stopped in the noise run at ss ("the spectrum has no white floor"), and read phase_error at 146 ps at tt and 240 ps at ss, with the model 15 and 11% off the loop's step response. The extracted replica bias carries 273 fF on vbp and 137 fF on vctrl against 10 fF estimated in its schematic, which moves the second pump's kicks and the loop's static offset; the benches also took about 2.2 times their CPU. Open: the models configuration stays on the schematics until the bias's layout and the loop are reworked (pending `layout`).
