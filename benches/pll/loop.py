@@ -37,8 +37,8 @@ MOVED_EDGE = 5
 RIPPLE = 24e-3
 F_RIPPLE = 10e6
 
-# Time steps, as points a ring period at N. The settling run's offset moves by 4 to 5 ps from 50 points
-# (33 ps at N = 12) to 33 points (50 ps), so it keeps 50. The transistor runs give no offset: at 33 points their
+# Time steps, as points a ring period at N. With the pump's static charge removed the settling run's offset still
+# moves by 10 ps at tt from 50 points (33 ps at N = 12) to 33 points (50 ps), so it keeps 50. The transistor runs give no offset: at 33 points their
 # path skew stays within 0.1 ps, the power within 0.1% and the step difference within 8 ps of the run at 50
 # points (doc/attempts/ci_cpu.md).
 SETTLE_POINTS = 50
