@@ -177,6 +177,27 @@ covering part is not built yet stand in ``signoff/pending`` under that part.
      - Reset state 100. Pumps benched at N = 10. Divider benched at 1.25 times the top band.
      - ``blocks`` bench: divider_power_up (own row) at 1.25 times range_high_mhz with the first edge
        checked at N = 8, 10 and 12, and the pump sweeps at N = 8, 10 and 12.
+   * - R26
+     - The divided clock's count was captured on the reference edge on which the locked fb edge lands, so
+       loss of lock came after one count of drift one way and two the other.
+     - costs margin
+     - The two synchroniser flip-flops of the Gray count run on the reference's falling edge, half a
+       period from the locked fb edge (``rtl/sylvan_tick_logic.sv``).
+     - ``logic`` bench, cases ``drift_ahead`` and ``drift_behind``: with the loop opened at lock, fb drifts
+       0.004 counts a cycle each way, lock holds through one count of drift and lol sets at 1.50 counts
+       either way, when the captured counts first stand two apart. With the old capture the same cases set
+       lol at +2.0 and -1.0 counts.
+   * - R27
+     - CI took 286 CPU-minutes, the loop bench ran its fit, settling run and transistor runs in sequence,
+       and the phases bench spent half of each sample in probe runs.
+     - blocks the specification
+     - The transistor runs start from the fit's lock point and run beside the settling run, with a third
+       run for supply ripple. The phases bench runs the loop's band with at most one probe and gives the
+       stage and buffer sigmas, in place of the mismatch bench. The two sign-off configurations run side
+       by side in CI.
+     - ``loop`` bench at N = 8, 10 and 12 at tt (fit 4 to 7, settling run 14 to 16 and transistor runs 23
+       to 26 CPU-minutes on a loaded machine); ``phases`` bench at 43 to 74 CPU-seconds a sample
+       (``doc/attempts/ci_cpu.md``). ``ci_cpu`` stays pending until the top level is built.
    * - A1
      - A band chosen at -40 °C need not reach its target at 105 °C. SEARCH can leave the target 12% from
        the preset and a band need reach only 15%, so little is left for drift.

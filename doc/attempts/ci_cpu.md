@@ -58,6 +58,30 @@ keeps the settling run near 12 CPU-minutes against its line of 5; the only other
 the replica bias or the main pump out of the run that measures their offset. The loop bench's figures after this
 attempt are in the README.
 
+## Loop bench, attempt 3
+
+The transistor runs no longer wait for the settling run. They start from the fit's lock point (the vctrl at which
+the fitted ring runs at N times the reference, on the idle bias line), with the reference placed so that its edges
+reach the PFD with the divider's, and a short start run of the same deck with the PFD disabled gives the divider's
+first edge and the reference path's delay. The settling run (with the model's block deck after it) and the chain
+of the start run and the three transistor runs (plain, step, ripple) run side by side, one ngspice process each.
+The fit's three long decks (two gate loads and the divider) also run together.
+
+Runs: `python3 benches/pll_bench.py loop --corner tt --ratio N` on the design of this attempt (C1 to vdda, PFD of
+before R24), on a machine shared with three to five other ngspice processes.
+
+| N | Fit | Settling run and block deck | Start run and transistor runs | Whole bench |
+|---|---|---|---|---|
+| 8 | 7.1 | 14.2 | 23.0 | 44.4 |
+| 10 | 4.9 | 16.2 | 24.3 | 45.4 |
+| 12 | 4.3 | 15.4 | 26.3 | 46.1 |
+
+Each transistor run took 6.9 to 8.5 CPU-minutes here, against 4.0 in the quieter runs of attempt 2: a run's CPU
+time grows with the load on the machine. The longest chain at one corner is now the fit and the settling run,
+about 20 minutes on this machine, where it was fit, settling run and transistor runs in sequence (31 minutes on
+8 cores in the CI of 8227942). At N = 12 the whole bench is over its line of 29 CPU-minutes by the third run,
+which the ripple row adds, and by the settling run's step, studied below.
+
 ## Phases bench, attempt 1
 
 Before: the bench ran band 4 at every corner and looked for 600 MHz with two to four buffered probe runs of 16 ns
