@@ -146,9 +146,11 @@ covering part is not built yet stand in ``signoff/pending`` under that part.
    * - R19
      - Power-down leaves the eight phase buffers on (9.3 mA at tt, 13.7 mA at ff).
      - blocks the specification
-     - Footers from NOR(pd, bypass), outputs held, no static path through the bypass select, and a
-       power-down current row.
-     - Comes with the phase buffer's rework before the layout (pending ``power_down``).
+     - Footers from NOR(pd, sel), outputs held low in power-down, pd gating the bypass select, and a
+       footer for each side so that bypass leaves no static path (``design/phase_buffer.sch``).
+     - Own row ``power_down_current`` (at most 50 uA): the blocks bench runs the core with pd high and the
+       reference running, 11.3, 10.7 and 12.0 uA at tt, ss and ff. ``benches/phase_buffer_tb.sp`` reads
+       8 to 142 nA in bypass.
    * - R20
      - The start-up takes 810 ns at ss, 1.14 V, -40 °C, past the 0.5 us row and the end of BIAS.
      - blocks the specification
@@ -160,8 +162,9 @@ covering part is not built yet stand in ``signoff/pending`` under that part.
        the real risk (13.8 ps of worst spacing in 8 samples).
      - blocks the specification
      - Sigma about each sample's own mean, and the matching work aimed at the phase buffer.
-     - Comes with the phase buffer's rework before the layout (pending ``stage_sigma``,
-       ``buffer_sigma`` and ``phases_bench``).
+     - ``phases`` bench at tt: stage_sigma and buffer_sigma from each sample's measured run. stage_sigma
+       is met. buffer_sigma misses after three attempts (``doc/attempts/mismatch_sigma.md``), and with it
+       phase_spacing (pending).
    * - R22
      - ph0 leads ref_clk by about 157 ps at the pins, which phase_error_ps at the PFD inputs never saw.
      - blocks the specification
@@ -177,6 +180,26 @@ covering part is not built yet stand in ``signoff/pending`` under that part.
      - Reset state 100. Pumps benched at N = 10. Divider benched at 1.25 times the top band.
      - ``blocks`` bench: divider_power_up (own row) at 1.25 times range_high_mhz with the first edge
        checked at N = 8, 10 and 12, and the pump sweeps at N = 8, 10 and 12.
+   * - R24
+     - The static phase error was centred by a fixed 19 fF delay in the reference path, cancelling about
+       -198 aC a cycle that the pump's switches, driven by the flip-flops' Q and QN, left on vctrl.
+     - blocks the specification
+     - Each switch pair is driven from Q alone through matched true and complement paths (a buffer, then
+       an inverter against an always-on transmission gate with a weak cross-coupled pair), with a dummy
+       a21oi on the reset gate so that UP and DN see like loads. The trim capacitors and the offset delay
+       are gone.
+     - Own row ``static_offset`` (at most 25 ps) on the blocks bench at N = 8, 10 and 12: -0.7 to +6.7 ps
+       at tt, ss and ff, against -115 to -10 ps before. Also run at the four crossings
+       (``doc/crossings.md``). phase_error on the ``loop`` bench at every corner.
+   * - R25
+     - On the drawn replica bias the PFD's outputs, which also steer the main pump, carry 61 to 132 fF of
+       unequal wiring, about -400 ps of offset.
+     - blocks the specification
+     - The second pump has output inverters of its own in the PFD (up2, up2b, dn2, dn2b), so its wiring
+       never loads the main pump's switch nets. The replica bias and its ports are unchanged.
+     - The static-offset deck with that wiring added on the second pump's nets reads -0.7 to +6.3 ps at
+       tt and ss. The extracted replica bias in every bench, with its four lines routed alike, comes with
+       the layout (pending ``layout``).
    * - R26
      - The divided clock's count was captured on the reference edge on which the locked fb edge lands, so
        loss of lock came after one count of drift one way and two the other.

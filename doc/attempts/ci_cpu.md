@@ -82,6 +82,24 @@ about 20 minutes on this machine, where it was fit, settling run and transistor 
 8 cores in the CI of 8227942). At N = 12 the whole bench is over its line of 29 CPU-minutes by the third run,
 which the ripple row adds, and by the settling run's step, studied below.
 
+### The settling run's step once the pump's static charge is gone
+
+With the PFD's matched switch drivers (R24) the pump leaves no static charge, so the settling run's step was tried
+again against the rule that a longer step may move the settled offset by less than 5 ps. Whole settling runs at
+N = 12 from the fits of this attempt (tt, band 4, and ss, band 6), each alone in its process on a machine shared
+with four to eight other ngspice runs:
+
+| Points a ring period | Step at 600 MHz | tt offset | tt settle | tt CPU-minutes | ss offset | ss settle | ss CPU-minutes |
+|---|---|---|---|---|---|---|---|
+| 50 (kept) | 33 ps | -17.4 ps | 2.243 us | 20.1 | not finished | | |
+| 33 | 50 ps | -7.5 ps | 2.283 us | 15.2 | not finished | | |
+| 25 | 67 ps | -6.2 ps | 2.123 us | 13.3 | -15.9 ps | 2.243 us | 11.8 |
+
+The offset moves by 10 ps at tt from 33 to 50 ps, twice the rule's 5 ps, so the settling run keeps 33 ps. The runs
+at ss with 50 and 33 points were stopped unfinished to free the machine for CI. The step buys only a quarter of the
+settling run's CPU in any case, because the run's time points are bound as much by the PFD's and the bias's
+edges as by the limit.
+
 ## Phases bench, attempt 1
 
 Before: the bench ran band 4 at every corner and looked for 600 MHz with two to four buffered probe runs of 16 ns
