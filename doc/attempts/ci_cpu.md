@@ -96,9 +96,8 @@ with four to eight other ngspice runs:
 | 25 | 67 ps | -6.2 ps | 2.123 us | 13.3 | -15.9 ps | 2.243 us | 11.8 |
 
 The offset moves by 10 ps at tt from 33 to 50 ps, twice the rule's 5 ps, so the settling run keeps 33 ps. The runs
-at ss with 50 and 33 points were stopped unfinished to free the machine for CI. The step buys only a quarter of the
-settling run's CPU in any case, because the run's time points are bound as much by the PFD's and the bias's
-edges as by the limit.
+at ss with 50 and 33 points were stopped unfinished to free the machine for CI. At tt the longer steps saved a quarter
+(50 ps) and a third (67 ps) of the settling run's CPU.
 
 ## Phases bench, attempt 1
 
