@@ -7,7 +7,7 @@ sylvan-tick is a self-biased ring PLL for the PHY of a wide stacked-memory inter
                | sequencer, band search, lock / loss of lock, registers; therm[6:0], ratio, preset,  |
                | pfd_en, div_rst, startup_en  <-- phase_ok, fb                                       |
                +--------------------------------------------------------------------------------------+
- ref_clk -> ref_buffer (matched + offset delay) --+
+ ref_clk -> ref_buffer (matched delay) ----------+
                                                   |
                    +------------------------------+
                    v
@@ -114,7 +114,7 @@ Required tools: ngspice 45, xschem, Magic (with the kit's magicrc) for the layou
 | layout/ | Magic scripts that draw the delay cell and the replica bias, and their plot scripts |
 | rtl/ | the control logic in SystemVerilog |
 | model/ | the phase-domain loop and noise model, and the model of the analog core that the logic bench runs |
-| benches/ | `pll_bench.py` (blocks, loop, loop-full, mismatch, phases, drawn, pump-ratio) with one module a block or run in `pll/`, `logic_bench.py` with its cocotb cases in `logic/`, `crossings.py`, `tuning.py`, plots, behavioural stand-ins, measurement code |
+| benches/ | `pll_bench.py` (blocks, loop, loop-full, phases, drawn, pump-ratio) with one module a block or run in `pll/`, `logic_bench.py` with its cocotb cases in `logic/`, `crossings.py`, `tuning.py`, plots, behavioural stand-ins, measurement code |
 | signoff/ | sign-off configuration, the locked limits copy, the pending list |
 | tests/ | unit tests, cases/ (inputs the project wrote), faults/ (planted circuit and layout bugs) |
 | doc/ | datasheet, design review table, design failures, attempts at missed rows, corner crossings, plots |
