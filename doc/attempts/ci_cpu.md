@@ -165,3 +165,25 @@ the 12 samples at tt, ss and ff, 43 to 74 s a sample, against 12 a corner in the
 spent 25 to 28 s in the pick, 6 to 7 s on the slope point and 21 to 23 s in the measured run. The first measured
 run landed within 0.7% of 600 MHz in 35 samples of 36. In the other (ff, seed 11) it landed 1.1% off and served
 as the probe, and the repeated run landed at 600.2 MHz, at 74 s for the sample.
+
+## Whole CI of 1d30882
+
+The whole `.ci/run` of commit 1d30882 ran on a clean clone with an empty HOME on 8 cores, with nothing else
+running. It took 41 minutes and 278 CPU-minutes (user and system time of all its processes). The two sign-off
+configurations ran side by side. signoff starts one command a core, but the loop bench runs up to four ngspice
+processes at once, so the load reached 20 and every run's CPU time grew with it.
+
+| Bench | tt | ss | ff | Line (CPU-minutes on two cores) |
+|---|---|---|---|---|
+| blocks | 17.5 | 23.2 | 16.4 | 12 a corner |
+| loop: fit | 7.0 | 7.0 | 7.2 | 4 |
+| loop: settling run and block deck | 20.9 | 20.9 | 21.2 | 10 |
+| loop: start run and transistor runs | 29.1 | 29.0 | 33.7 | 15 |
+| loop, whole | 57.0 | 56.9 | 62.0 | 29 a corner |
+| phases, 12 samples | 13.7 | 12.8 | 13.5 | 12 a corner |
+| logic | 0.2 | | | 10 with the flow |
+
+The longest chain at one corner was the loop bench's fit and settling run, each about as long in minutes as in
+CPU-minutes, near 28 minutes at the busiest time against the 25 that the plan allows. Every bench but phases is over
+its line, and the whole run is over the table's 190 CPU-minutes. ci_cpu stays pending with these figures until the
+top level is built and a whole CI run restricted to two cores judges it.

@@ -48,3 +48,22 @@ tt (1.07 at ss and 1.33 at ff) and the buffer sigma 3.56 ps at tt (3.66 and 4.01
 most of the error. The row stays in `signoff/pending`: it misses on the schematic, and it is judged on the
 extracted ring (R32).
 
+
+## With the reworked phase buffer
+
+The phase buffer of `doc/attempts/mismatch_sigma.md`, attempt 3 (a 3/0.33 um pair with longer mirror and output
+devices, 22.2 fF a phase against 19.2 fF), was measured on the same bench in the whole `.ci/run` of commit 1d30882
+(schematic ring, bias and buffers, 12 fixed-seed samples a corner, the loaded-over-alone ratios measured again on
+the new buffer):
+
+| Corner | Worst of 12 samples | Band | CPU for 12 samples |
+|---|---|---|---|
+| tt | 12.4 ps | 4 in 8 samples, 5 in 4 | 13.7 min |
+| ss | 14.3 ps | 6 | 12.8 min |
+| ff | 13.1 ps | 3 | 13.5 min |
+
+The buffer sigma over the same samples is 3.44 ps at tt (3.66 at ss and 3.65 at ff), hardly lower than before. Why the
+worst spacing fell from 20.8 to 12.4 ps at tt with the buffer sigma nearly unchanged was not traced. The row is met on the schematic at every corner, and signoff holds that a pending row with nothing
+failing under it must go, so the row left `signoff/pending`. The specification judges it on the extracted ring with
+schematic buffers, which the phases bench does not simulate yet (`signoff/pending`: layout), and ss is 0.7 ps inside
+the limit.
