@@ -89,7 +89,7 @@ CPU time of each bench a corner, from its own log, in the whole `.ci/run` of com
 | phases, 12 samples a corner (55 to 89 s a sample) | 13.7 | 12.8 | 13.5 | 1 a sample |
 | logic | 0.2 | | | 10 with the flow |
 
-That `.ci/run`, on a clean clone with an empty HOME, took 41 minutes on 8 cores and 278 CPU-minutes (user and system time of all its processes). signoff runs a command a core, but the loop bench runs up to four ngspice processes at once, so the load reached 20 on the 8 cores and every run's CPU time grew with it: the same transistor run took 4.0 CPU-minutes in a quiet run of an earlier design and 7 to 8.5 on a loaded machine here. It ended with `signoff/sylvan_tick.toml` in SIGNOFF FAIL on one item only, the pending row of phase_spacing, which the phases bench now meets on the schematic; that row was then removed. The whole `.ci/run` of the next commit, a0c9e79, whose only other changes are to documents, is the one that signs off this design (see the last paragraph of this section). `signoff/sylvan_tick_drawn.toml` ended in SIGNOFF PASS (drc, lvs, its row at 816 MHz and the layout fault). The CPU is over the table's lines and its 190 in all, so ci_cpu stays pending; it is judged once the top level is built, on a whole CI run restricted to two cores (`doc/attempts/ci_cpu.md`).
+That `.ci/run`, on a clean clone with an empty HOME, took 41 minutes on 8 cores and 278 CPU-minutes (user and system time of all its processes), and the loop bench's chain of fit and settling run took 39 minutes at each corner, against 30 and 25. signoff runs a command a core, but the loop bench runs up to four ngspice processes at once, so the load reached 20 on the 8 cores and every run's CPU time grew with it: the same transistor run took 4.0 CPU-minutes in a quiet run of an earlier design and 7 to 8.5 on a loaded machine here. It ended with `signoff/sylvan_tick.toml` in SIGNOFF FAIL on one item only, the pending row of phase_spacing, which the phases bench now meets on the schematic; that row was then removed. The whole `.ci/run` of the next commit, a0c9e79, whose only other changes are to documents, is the one that signs off this design (see the last paragraph of this section). `signoff/sylvan_tick_drawn.toml` ended in SIGNOFF PASS (drc, lvs, its row at 816 MHz and the layout fault). The CPU is over the table's lines and its 190 in all, so ci_cpu stays pending; it is judged once the top level is built, on a whole CI run restricted to two cores (`doc/attempts/ci_cpu.md`).
 
 ## Drawn cells
 

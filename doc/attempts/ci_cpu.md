@@ -183,7 +183,11 @@ processes at once, so the load reached 20 and every run's CPU time grew with it.
 | phases, 12 samples | 13.7 | 12.8 | 13.5 | 12 a corner |
 | logic | 0.2 | | | 10 with the flow |
 
-The longest chain at one corner was the loop bench's fit and settling run, each about as long in minutes as in
-CPU-minutes, near 28 minutes at the busiest time against the 25 that the plan allows. Every bench but phases is over
-its line, and the whole run is over the table's 190 CPU-minutes. ci_cpu stays pending with these figures until the
+The longest chain at one corner was the loop bench's fit and settling run: from the files' times, the fit ended 5 to
+6 minutes after the bench started and the settling run 39 minutes after it at every corner, while the start run and
+the three transistor runs had ended at 28 to 31 minutes. So the chain took 39 minutes against the 25 that the plan
+allows, and the whole run 41 against the aim of 30: the settling run, 21 CPU-minutes, shared the cores with the
+transistor runs of all three corners. Every bench but phases is over its line, and the whole run is over the
+table's 190 CPU-minutes. Not tried yet: running the transistor runs at a lower priority than the settling run, so
+that the chain keeps its core, and the settling run's CPU itself, which its step no longer cuts (see above). ci_cpu stays pending with these figures until the
 top level is built and a whole CI run restricted to two cores judges it.
