@@ -136,11 +136,12 @@ LEDGER = []
 LEDGER_LOCK = threading.Lock()
 
 
-def run_ngspice(deck, folder, name, minutes):
+def run_ngspice(deck, folder, name, minutes, niceness=0):
     """Runs one deck and returns its output and the CPU seconds of that ngspice process alone.
 
     os.wait4 reaps the one child and gives its own usage, so runs in parallel threads don't count each other.
-    Each run's CPU time goes into its log and into LEDGER as (folder, name, seconds).
+    Each run's CPU time goes into its log and into LEDGER as (folder, name, seconds). A run with a positive niceness
+    yields its core to the others, for runs that are off a bench's longest chain.
     """
     path = folder / f"{name}.sp"
     path.write_text(deck)
@@ -151,7 +152,8 @@ def run_ngspice(deck, folder, name, minutes):
     # ngspice's notes on stderr would otherwise break into the echoed lines on stdout, so stderr goes to a file.
     notes = folder / f"{name}.err"
     with notes.open("w") as errors:
-        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=subprocess.PIPE, stderr=errors,
+        process = subprocess.Popen(["nice", "-n", str(niceness), "ngspice", "-b", path.name], cwd=folder,
+                                   stdout=subprocess.PIPE, stderr=errors,
                                    text=True)
         timer = threading.Timer(minutes * 60, process.kill)
         timer.start()

@@ -36,6 +36,7 @@ CYCLES = 10
 MOVED_EDGE = 5
 RIPPLE = 24e-3
 F_RIPPLE = 10e6
+TRANSISTOR_NICENESS = 10
 
 # Time steps, as points a ring period at N. With the pump's static charge removed the settling run's offset still
 # moves by 10 ps at tt from 50 points (33 ps at N = 12) to 33 points (50 ps), so it keeps 50. The transistor runs give no offset: at 33 points their
@@ -414,7 +415,7 @@ def start_run(corner, folder, behavioural, fitted, ratio, vctrl, t_release, minu
     probes = FIRST_REFERENCE + T_REF * np.arange(2)
     deck = transistor_deck(corner, folder, behavioural, fitted, ratio, vctrl, reference_source(vdd, probes), t_release,
                            length, "start", pfd_on=False)
-    _, cpu = run_ngspice(deck, folder, "start", minutes)
+    _, cpu = run_ngspice(deck, folder, "start", minutes, niceness=TRANSISTOR_NICENESS)
     _, _, edges = transistor_waves(folder, "start", vdd)
     fb = edges["fb"][edges["fb"] > t_release]
     if not fb.size:
@@ -452,7 +453,9 @@ def transistor_runs(corner, folder, behavioural, fitted, ratio, minutes):
         moved = np.where(np.arange(edges.size) >= MOVED_EDGE, edges + shift, edges)
         decks.append((name, transistor_deck(corner, folder, behavioural, fitted, ratio, vctrl,
                                             reference_source(vdd, moved), t_release, t_stop, name, ripple=ripple)))
-    seconds = parallel(lambda name, deck: run_ngspice(deck, folder, name, minutes)[1], decks, workers=len(decks))
+    # The settling run beside them is the bench's longest chain, so these runs give way to it.
+    seconds = parallel(lambda name, deck: run_ngspice(deck, folder, name, minutes, niceness=TRANSISTOR_NICENESS)[1], decks,
+                       workers=len(decks))
 
     runs = {}
     for name, _ in decks:
