@@ -89,47 +89,28 @@ Same runs, except the PFD rows and the static offset, which come from the PFD be
 
 ## Loop bench (two-run form)
 
-Runs: `signoff sim signoff/sylvan_tick.toml loop --corner C`. The settling run has the ring and divider replaced by a stand-in fitted by the bench's own sweep and every other block on transistors; it gives settle_us, the offset in phase_error_ps, the spur and the first model comparison. The ten-cycle transistor runs (whole loop on transistors, with and without a 500 ps reference step) give the path skew added to phase_error_ps, power_mw, count_errors, correction_sign and the second model comparison.
+Runs: `signoff sim signoff/sylvan_tick.toml loop --corner C`, at N = 12 on the band that the bench's own sweep picks. After the fit, two chains run side by side. The settling run has the ring and divider replaced by a stand-in fitted by the bench's own sweep and every other block on transistors; it gives settle_us, the offset in phase_error_ps, the spur and the first model comparison. Three ten-cycle transistor runs start from the fit's lock point with the core's controls at their LOCKED values (whole loop on transistors: plain, with a 500 ps reference step after the fifth edge, and with a 24 mV sine at 10 MHz on vdda and vddd); they give the path skew added to phase_error_ps, power_mw, count_errors, correction_sign, ripple_jitter_pp_ps and the second model comparison.
 
-Figures from loop bench runs of commit a0d477f at tt, ss and ff (schematic). The whole `.ci/run` of commit 55c8688, whose design is the same, printed the same figures.
+Figures from the whole `.ci/run` of commit 1d30882 (schematic):
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | Band for 600 MHz | 4 | 6 | 3 |
-| Settling time from CLOSE (us) | 2.22 | 2.36 | 2.32 |
-| Settled offset at the PFD inputs (ps) | -61.6 | -86.8 | -31.8 |
-| Path skew, ref_clk pin to ph0 against the PFD inputs, with the offset delay (ps) | 60.2 | 89.3 | 45.6 |
-| Static phase error at the pins (ps) | 1.4 | 2.5 | 13.9 |
-| Power at 600 MHz, buffers loaded (mW) | 13.54 | 10.15 | 18.66 |
-| Model error, settling run (%) | 0.8 | 1.0 | 1.1 |
-| Model error, transistor runs (%) | 2.3 | 0.6 | 4.2 |
+| Fit's lock point, vctrl (V) | 0.552 | 0.530 | 0.628 |
+| Transistor ring at that point (MHz) | 599.3 | 599.7 | 599.4 |
+| Settling time from CLOSE (us) | 2.28 | 2.24 | 2.16 |
+| Settled offset at the PFD inputs (ps) | -17.1 | -7.7 | -13.8 |
+| Path skew, ref_clk pin to ph0 against the PFD inputs (ps) | -7.1 | -16.3 | -1.1 |
+| Static phase error at the pins (ps) | 24.2 | 24.0 | 14.9 |
+| Power at 600 MHz, buffers loaded, vdda + vddd (mW) | 7.31 + 4.85 = 12.16 | 6.16 + 3.16 = 9.33 | 7.94 + 8.22 = 16.16 |
+| Model error, worst of the two comparisons (%) | 4.1 | 3.1 | 4.4 |
 | Count errors | 0 | 0 | 0 |
 | Correction sign | 1 | 1 | 1 |
-| Reference spur (dBc, stretch row -40) | -36.3 | -33.8 | -40.9 |
-| CPU in CI (commit 55c8688): fit / settling run / transistor runs (min) | 2.6 / 8.2 / 7.5 | 2.5 / 8.4 / 6.5 | 2.7 / 8.2 / 7.8 |
+| Reference spur (dBc, stretch row -40) | -45.2 | -43.3 | -49.1 |
+| Supply-ripple jitter, ph0 peak to peak (ps, stretch row 20) | 374 | 639 | 255 |
+| CPU in that CI: fit / settling run / transistor runs (min) | 7.0 / 20.9 / 29.1 | 7.0 / 20.9 / 29.0 | 7.2 / 21.2 / 33.7 |
 
-The reference path then carried an offset delay (a 19 fF MIM capacitor on q_copy in `design/ref_buffer.sch`, 58, 92
-and 38 ps at tt, ss and ff) that cancelled the loop's static offset at the PFD inputs. Without it the static phase
-error at the pins was 64, 98 and 34 ps.
-
-The PFD now drives the pumps' switches through matched true and complement paths, and the offset delay is gone. Loop
-bench runs on that design (schematic) gave the figures below. The tt run is of commit 59cf3ac and the ss run of commit
-3782ffd, which adds the PFD's dummy reset gate. ff was not run.
-
-| Figure | tt | ss |
-|---|---|---|
-| Band for 600 MHz | 4 | 6 |
-| Settling time from CLOSE (us) | 2.24 | 2.34 |
-| Settled offset at the PFD inputs (ps) | -15.0 | -8.1 |
-| Path skew, ref_clk pin to ph0 against the PFD inputs (ps) | -1.2 | -7.8 |
-| Static phase error at the pins (ps) | 16.2 | 16.0 |
-| Power at 600 MHz, buffers loaded (mW) | 13.55 | 10.16 |
-| Model error, settling run and transistor runs (%) | 1.6, 2.8 | 3.1, 3.9 |
-| Count errors, correction sign | 0, 1 | 0, 1 |
-| Reference spur (dBc, stretch row -40) | -45.6 | -43.4 |
-| CPU on a shared machine: fit / settling run / transistor runs (min) | 5.2 / 21.4 / 18.7 | 4.5 / 22.4 / 20.9 |
-
-The power row is specified at tt only (14 mW); ss and ff are shown for reference.
+The power row is specified at tt only (14 mW); ss and ff are shown for reference. The PFD drives the pumps' switches through matched true and complement paths, so no delay in the reference path is tuned to cancel their charge.
 
 ## Whole transistor loop from reset release (make loop-full)
 
@@ -169,9 +150,15 @@ Run: the blocks bench of CI at ss (commit e22a7f1), on the replica bias of jitte
 
 Run: `signoff sim signoff/sylvan_tick.toml logic` (RTL in Icarus 13 under cocotb, the phase-domain model of the core in place of the analog blocks, typical constants from `tests/cases/logic/typical.json`): 32 cases, 0 failures, 3 cases in which calibration must fail, 0 unknown output bits after reset. Lock time from reset release in that run: 5.39, 5.20 and 5.46 us at N = 8, 10 and 12.
 
-## Mismatch (tt)
+## Mismatch and phase spacing
 
-Run: `signoff sim signoff/sylvan_tick.toml mismatch --corner tt` of the reworked phase buffer, 12 fixed-seed samples, band 4 at its preset (533 to 556 MHz), each delay less the mean of its sample: stage sigma 1.35 ps (row 1.5 ps, met), phase buffer sigma 3.83 ps (row 2 ps, missed, doc/attempts/mismatch_sigma.md).
+Run: the phases bench in the whole `.ci/run` of commit 1d30882, 12 fixed-seed samples a corner of the schematic ring, bias and loaded buffers at 600 MHz on the band that the loop picks in each sample (4 or 5 at tt, 6 at ss, 3 at ff). Each stage's and buffer's delay is taken less the mean of its sample.
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| Worst adjacent spacing error (ps) | 12.4 | 14.3 | 13.1 | 15 (judged on the extracted ring) |
+| Stage sigma (ps) | 1.21 | 1.08 | 1.33 | 1.5 at tt |
+| Buffer sigma (ps) | 3.44 | 3.66 | 3.65 | 2 at tt, missed (`doc/attempts/mismatch_sigma.md`) |
 
 ## Corner crossings
 
@@ -195,4 +182,4 @@ The two buffer inputs on a phase load the ring as 22.2 fF of cap_cpara would (ri
 
 ## Power-down
 
-The power-down deck of the blocks bench runs the analog core with pd high, bypass low and ref_clk at 50 MHz through 50 ohm, and averages vdda plus vddd over two whole reference cycles after one: 11.27, 10.70 and 12.02 uA at tt, ss and ff (row power_down_current, at most 50 uA), almost all of it the reference path toggling. The deck was run alone at each corner, not within a whole blocks bench run, and took 19 to 31 s of CPU.
+The power-down deck of the blocks bench runs the analog core with pd high, bypass low and ref_clk at 50 MHz through 50 ohm, and averages vdda plus vddd over two whole reference cycles after one: 10.1, 9.5 and 11.0 uA at tt, ss and ff in the whole `.ci/run` of commit 1d30882 (row power_down_current, at most 50 uA), almost all of it the reference path toggling. Run alone at each corner outside signoff, the same deck read 11.27, 10.70 and 12.02 uA, in 19 to 31 s of CPU.
