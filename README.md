@@ -25,7 +25,7 @@ sylvan-tick is a self-biased ring PLL for the PHY of a wide stacked-memory inter
 
 ## Results
 
-Every analog figure below is from the schematic: xschem leaf cells and SPICE levels with the kit's junction areas and wire loads estimated from a floorplan of the stage (cap_cpara). Only the drawn-cell figures under Drawn cells are from an extracted layout. A model row is computed by the phase-domain model (`model/`) from constants that the same blocks run measured at that corner. A loop row comes from the loop bench: a settling run with the ring and divider replaced by a behavioural stand-in fitted by the bench's own sweep and every other block on transistors, and beside it three ten-cycle runs of the whole transistor loop from the fit's lock point (plain, with a 0.5 ns reference step, and with 24 mV of 10 MHz sine on vdda and vddd). Every figure in the tables is from the whole `.ci/run` of commit 1d30882 on a clean clone (`signoff run signoff/sylvan_tick.toml`, which runs each bench at each corner, one command at a time for each corner and sample); the corners are tt (1.2 V, 27 °C), ss (1.14 V, 105 °C, wcs passives) and ff (1.26 V, -40 °C, bcs passives).
+Every analog figure below is from the schematic: xschem leaf cells and SPICE levels with the kit's junction areas and wire loads estimated from a floorplan of the stage (cap_cpara). Only the drawn-cell figures under Drawn cells are from an extracted layout. A model row is computed by the phase-domain model (`model/`) from constants that the same blocks run measured at that corner. A loop row comes from the loop bench: a settling run with the ring and divider replaced by a behavioural stand-in fitted by the bench's own sweep and every other block on transistors, and beside it three ten-cycle runs of the whole transistor loop from the fit's lock point (plain, with a 0.5 ns reference step, and with 24 mV of 10 MHz sine on vdda and vddd). Every figure in the tables is from the whole `.ci/run` of commit 5f14e14 on a clean clone (commit 1d30882, the same design, printed the same figures) (`signoff run signoff/sylvan_tick.toml`, which runs each bench at each corner, one command at a time for each corner and sample); the corners are tt (1.2 V, 27 °C), ss (1.14 V, 105 °C, wcs passives) and ff (1.26 V, -40 °C, bcs passives).
 
 | Row | Limit | tt | ss | ff | Run (view) |
 |---|---|---|---|---|---|
@@ -77,19 +77,19 @@ The supply-ripple row, a stretch row, misses by far: 24 mV of 10 MHz sine on bot
 
 The loop bench runs at N = 8, 10 and 12 (`python3 benches/pll_bench.py loop --corner tt --ratio N`). Outside CI at tt, on the C1 and PFD of before R24, the three ratios settled in 1.26, 2.38 and 2.22 us with 8.0, 11.5 and 0.4 ps of static phase error. The whole transistor loop from reset release is out of CI (`make loop-full CORNER=ss`); it was last run on the design before jitter attempt 3 and is not run again here; its figures are in `doc/datasheet.md`. The blocks' shortest benches at the crossings of the corners' ranges (slow and cold, fast and hot at low supply, and passives against transistors) are in `doc/crossings.md`, run again for the PFD and pumps with the new switch drivers; every figure there is met.
 
-CPU time of each bench a corner, from its own log, in the whole `.ci/run` of commit 1d30882 (CPU-minutes):
+CPU time of each bench a corner, from its own log, in the whole `.ci/run` of commit 5f14e14 (CPU-minutes):
 
 | Bench | tt | ss | ff | Line of the CPU table (architecture.md, on two cores) |
 |---|---|---|---|---|
-| blocks, with the model, and the noise at ss | 17.5 | 23.2 | 16.4 | 12 a corner |
-| loop: fit | 7.0 | 7.0 | 7.2 | 4 |
-| loop: settling run and the model's block deck | 20.9 | 20.9 | 21.2 | 10 |
-| loop: start run and three transistor runs | 29.1 | 29.0 | 33.7 | 15 |
-| loop, whole bench | 57.0 | 56.9 | 62.0 | 29 a corner |
-| phases, 12 samples a corner (55 to 89 s a sample) | 13.7 | 12.8 | 13.5 | 1 a sample |
+| blocks, with the model, and the noise at ss | 15.7 | 21.9 | 14.5 | 12 a corner |
+| loop: fit | 6.5 | 6.4 | 6.6 | 4 |
+| loop: settling run and the model's block deck | 20.6 | 20.2 | 20.7 | 10 |
+| loop: start run and three transistor runs | 27.6 | 27.4 | 32.2 | 15 |
+| loop, whole bench | 54.8 | 54.1 | 59.5 | 29 a corner |
+| phases, 12 samples a corner (52 to 95 s a sample) | 11.9 | 12.8 | 13.6 | 1 a sample |
 | logic | 0.2 | | | 10 with the flow |
 
-That `.ci/run`, on a clean clone with an empty HOME, took 41 minutes on 8 cores and 278 CPU-minutes (user and system time of all its processes), and the loop bench's chain of fit and settling run took 39 minutes at each corner, against 30 and 25. signoff runs a command a core, but the loop bench runs up to four ngspice processes at once, so the load reached 20 on the 8 cores and every run's CPU time grew with it: the same transistor run took 4.0 CPU-minutes in a quiet run of an earlier design and 7 to 8.5 on a loaded machine here. It ended with `signoff/sylvan_tick.toml` in SIGNOFF FAIL on one item only, the pending row of phase_spacing, which the phases bench now meets on the schematic; that row was then removed. The whole `.ci/run` of the next commit, a0c9e79, whose only other changes are to documents, is the one that signs off this design (see the last paragraph of this section). `signoff/sylvan_tick_drawn.toml` ended in SIGNOFF PASS (drc, lvs, its row at 816 MHz and the layout fault). The CPU is over the table's lines and its 190 in all, so ci_cpu stays pending; it is judged once the top level is built, on a whole CI run restricted to two cores (`doc/attempts/ci_cpu.md`).
+That `.ci/run`, on a clean clone with an empty HOME and shared/ beside it, took 35 minutes on 8 cores and 264 CPU-minutes (user and system time of all its processes), and exited 0. `signoff/sylvan_tick.toml` ended in SIGNOFF OPEN: 31 of the 41 spec items passed, the lock and the circuit fault passed, and every failed item stands in `signoff/pending`. `signoff/sylvan_tick_drawn.toml` ended in SIGNOFF PASS (drc, lvs, pex, its row at 816 MHz, the lock and the layout fault). Its design is that of commit 1d30882, whose whole `.ci/run` printed the same figures and failed on one item only, the pending row of phase_spacing, which the phases bench now meets on the schematic; that row was removed. signoff starts one command a core, but the loop bench runs up to four ngspice processes at once, so the load reached 20 on the 8 cores and each run's CPU time grew with it (a transistor run took 4.0 CPU-minutes in a quiet run of an earlier design and 7 to 8.5 here). In 5f14e14 the start and transistor runs give way (nice 10) to the settling run, which took the loop bench's chain of fit and settling run at each corner from 39 minutes (1d30882) to 27, against 25, and the whole run from 41 to 35 minutes, against 30. The CPU is over the table's lines and its 190 in all, so ci_cpu stays pending; it is judged once the top level is built, on a whole CI run restricted to two cores (`doc/attempts/ci_cpu.md`).
 
 ## Drawn cells
 

@@ -188,6 +188,25 @@ The longest chain at one corner was the loop bench's fit and settling run: from 
 the three transistor runs had ended at 28 to 31 minutes. So the chain took 39 minutes against the 25 that the plan
 allows, and the whole run 41 against the aim of 30: the settling run, 21 CPU-minutes, shared the cores with the
 transistor runs of all three corners. Every bench but phases is over its line, and the whole run is over the
-table's 190 CPU-minutes. Not tried yet: running the transistor runs at a lower priority than the settling run, so
-that the chain keeps its core, and the settling run's CPU itself, which its step no longer cuts (see above). ci_cpu stays pending with these figures until the
+table's 190 CPU-minutes. Not tried in this run: the transistor runs at a lower priority than the settling run (tried in the next run, below), and the settling run's CPU itself, which its step no longer cuts (see above). ci_cpu stays pending with these figures until the
 top level is built and a whole CI run restricted to two cores judges it.
+
+## Whole CI of 5f14e14
+
+The start run and the three transistor runs now run at nice 10, so that the settling run, the loop bench's longest
+chain, keeps its core. The design is that of 1d30882. Same conditions: clean clone, empty HOME, shared/ beside it, 8
+cores, nothing else running. The run took 35 minutes and 264 CPU-minutes and exited 0. From the files' times the fit
+ended 5 minutes after the loop bench started and the settling run 27 minutes after it at every corner (39 before),
+and the transistor runs 32 to 33 minutes after it.
+
+| Bench | tt | ss | ff | Line (CPU-minutes on two cores) |
+|---|---|---|---|---|
+| blocks | 15.7 | 21.9 | 14.5 | 12 a corner |
+| loop: fit | 6.5 | 6.4 | 6.6 | 4 |
+| loop: settling run and block deck | 20.6 | 20.2 | 20.7 | 10 |
+| loop: start run and transistor runs | 27.6 | 27.4 | 32.2 | 15 |
+| loop, whole | 54.8 | 54.1 | 59.5 | 29 a corner |
+| phases, 12 samples | 11.9 | 12.8 | 13.6 | 12 a corner |
+| logic | 0.2 | | | 10 with the flow |
+
+The chain is still 2 minutes over its 25, the whole run 5 minutes over the aim of 30, and the CPU over the table.
