@@ -26,15 +26,22 @@ build/netlist/%.spice: design/%.sch
 # LAYOUT
 # Magic draws each cell from its script in batch and writes the GDS into the working folder.
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(filter-out layout/extract.tcl,$(wildcard layout/*.tcl)))
 
-layout: $(LAYOUTS) $(LAYOUTS:.gds=.spice)
+layout: $(LAYOUTS) $(LAYOUTS:.gds=.spice) $(LAYOUTS:.gds=.pex.spice)
 
 build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
 	rm -f $@
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null >$*.log 2>&1
 	@test -s $@ || { tail -20 build/layout/$*.log; exit 1; }
+
+# Simulation netlist of a drawn cell: Magic's capacitance-only extraction, fingers merged by layout/netlist.py
+build/layout/%.pex.spice: build/layout/%.gds build/layout/%.spice layout/extract.tcl layout/netlist.py
+	@mkdir -p build/layout/$*.ext
+	cd build/layout && CELL=$* FOLDER=$*.ext magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/extract.tcl \
+	  </dev/null >$*.ext.log 2>&1
+	$(PYTHON) layout/netlist.py build/layout/$*.ext/$*.spice build/layout/$*.spice $* -o $@
 
 # The LVS reference of a drawn cell is its schematic netlist less the estimated wire loads
 # (cap_cpara), which the drawn wires replace.

@@ -109,6 +109,12 @@ proc reach {x y w yt {cover 100}} {
 
 proc track {x1 x2 y} {rect m3 $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]}
 
+# an inner net named as in the schematic, on its line at x
+proc name {net layer x y} {
+    box values [snap [expr {$x + 0.05}]]um [snap [expr {$y - 0.1}]]um [snap [expr {$x + 0.25}]]um [snap [expr {$y + 0.1}]]um
+    label $net c $layer
+}
+
 # Dummy with drain, source and gate joined on metal1, reaching out to the line at yt
 proc dummy {model w l x y side yt} {
     set topc [expr {$side > 0}]
@@ -122,7 +128,7 @@ proc dummy {model w l x y side yt} {
 
 # Band switch of n fingers from x: alternate contacts reach the rail and tap the track that the slice's
 # group shares from x0; returns the contacts and the gate's ends
-proc band_switch {model n x x0 y topc rail track_line} {
+proc band_switch {model n x x0 y topc rail track_line net} {
     global w_switch
     set xc [expr {$x + [width 0.13 $n] / 2}]
     lassign [device $model $w_switch 0.13 $n $xc $y $topc 1 1] contacts fingers
@@ -132,6 +138,7 @@ proc band_switch {model n x x0 y topc rail track_line} {
         incr i
     }
     track $x0 [expr {[lindex $contacts end] + 0.15}] $track_line
+    name $net m3 $x0 $track_line
     return [list $contacts [expr {[lindex $fingers 0] - 0.13}] [expr {[lindex $fingers end] + 0.13}]]
 }
 
@@ -217,11 +224,12 @@ rect m3 0 [expr {$track_outn - 0.2}] 0.6 [expr {$track_outn + 0.2}]
 # LOAD ROWS
 # Each group puts its diode and vbp loads on alternate fingers, drains shared between a
 # diode finger and a vbp finger, and its two pmos switches beside them. P2 mirrors P1.
-proc load_row {y side track_out track_source rail_vdd x} {
+proc load_row {y side track_out track_source rail_vdd x prefix} {
     global w_load w_switch gap units switches y_vbp load_cover
     dummy sg13_lv_pmos $w_load 0.3 [expr {$x + [width 0.3 1] / 2}] $y $side $rail_vdd
     set x [expr {$x + [width 0.3 1] + $gap}]
     set links {}
+    set k 0
     foreach m $units n $switches {
         # loads
         set xc [expr {$x + [width 0.3 $m] / 2}]
@@ -249,7 +257,8 @@ proc load_row {y side track_out track_source rail_vdd x} {
         if {$n == 0} continue
 
         # switches, sources to vdda
-        lassign [band_switch sg13_lv_pmos $n $x $x0 $y 1 $rail_vdd $track_source] contacts x1 x2
+        lassign [band_switch sg13_lv_pmos $n $x $x0 $y 1 $rail_vdd $track_source $prefix$k] contacts x1 x2
+        incr k
         gate_bus $x1 $x2 $y $w_switch $side
         set xl [expr {[lindex $contacts end] + 0.45}]
         gate_bus $x1 [expr {$xl + 0.15}] $y $w_switch [expr {-$side}]
@@ -262,8 +271,8 @@ proc load_row {y side track_out track_source rail_vdd x} {
     return [list $links [expr {$xd + [width 0.3 1] / 2}]]
 }
 
-lassign [load_row $y1 1 $track_outp $track_vp $rail_vdd1 $x_loads] links x_end
-load_row $y2 -1 $track_outn $track_vn $rail_vdd2 $x_loads
+lassign [load_row $y1 1 $track_outp $track_vp $rail_vdd1 $x_loads vp] links x_end
+load_row $y2 -1 $track_outn $track_vn $rail_vdd2 $x_loads vn
 set cell_w [snap [expr {$x_end + 0.9}]]
 
 # band switches of P1 and P2 share their gate, labelled on P1's outer bus
@@ -333,7 +342,7 @@ foreach m $units n $switches {
     set x [expr {$x + [width 0.5 $nf] + $gap}]
     if {$n == 0} continue
 
-    lassign [band_switch sg13_lv_nmos $n $x $x0 $y3 0 $rail_vss $track_ts] contacts x1 x2
+    lassign [band_switch sg13_lv_nmos $n $x $x0 $y3 0 $rail_vss $track_ts ts$k] contacts x1 x2
     gate_bus $x1 $x2 $y3 $w_switch -1
     pin t$k m1 $x1 [expr {$y3 - $w_switch / 2 - 0.44}] $x2 [expr {$y3 - $w_switch / 2 - 0.14}]
     incr k
@@ -344,6 +353,7 @@ dummy sg13_lv_nmos $w_switch 0.5 $xd $y3 -1 $rail_vss
 
 # tail trunk, joined to the pair's sources
 track [expr {min($x_tail0, $x_tail_link - 0.2)}] $x_tail1 $track_tail
+name tail m3 $x_tail0 $track_tail
 rect m4 [expr {$x_tail_link - 0.15}] [expr {$track_tail - 0.15}] [expr {$x_tail_link + 0.15}] [expr {$track_pair_tail + 0.15}]
 via via3 $x_tail_link $track_tail
 via via3 $x_tail_link $track_pair_tail

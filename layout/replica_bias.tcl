@@ -452,6 +452,12 @@ foreach channel $channels {
         }
         rect metal3 [expr {[tcl::mathfunc::min {*}$xs] - 0.15}] [expr {$track - 0.15}] \
             [expr {[tcl::mathfunc::max {*}$xs] + 0.15}] [expr {$track + 0.15}]
+        if {$net ni $ports && ![info exists named($net)]} {
+            set named($net) 1
+            set lx [tcl::mathfunc::min {*}$xs]
+            box [um [expr {$lx - 0.1}]] [um [expr {$track - 0.1}]] [um [expr {$lx + 0.1}]] [um [expr {$track + 0.1}]]
+            label $net c metal3
+        }
         foreach stub $stubs {
             lassign $stub sx sy snet
             if {$snet ne $net} {
