@@ -197,7 +197,7 @@ def ledger_minutes(start=0):
 def log_cpu(bench, corner, start=0):
     """Logs the CPU minutes of the bench's ngspice runs by deck family."""
     families = ledger_minutes(start)
-    log(f"{bench} at {corner.name}, CPU minutes of its ngspice runs: {sum(families.values()):.1f}, by deck: "
+    log(f"{bench} at {corner.name} ({view_note()}), CPU minutes of its ngspice runs: {sum(families.values()):.1f}, by deck: "
         + ", ".join(f"{name} {minutes:.2f}" for name, minutes in families.items()))
 
 
@@ -303,6 +303,15 @@ def netlist_text(folder):
         return Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     return "\n".join((ROOT / f"build/netlist/{cell}.spice").read_text() for cell in LEAF_CELLS
                      if (ROOT / f"build/netlist/{cell}.spice").exists())
+
+
+def view_note(folder=None):
+    """Which leaf cells the benches simulate as extracted, from the marks that signoff puts in its netlist."""
+    text = netlist_text(folder)
+    extracted = [cell for cell in LEAF_CELLS if re.search(rf"(?im)^\*\s*{cell}, extracted\b", text)]
+    if not extracted:
+        return "schematic cells"
+    return f"extracted {' and '.join(extracted)}, schematic other cells"
 
 
 def bias_nodes(folder):

@@ -11,6 +11,7 @@ from pll.bias import STEP_AT, pole_frequency, step_pole
 from pll.common import (F_REF, RATIO_CODES, SERIALIZER_LOAD, T_REF, THERM, BenchError, band_lines, corner_from_environment,
                         echo_values, log, log_cpu, oscillator_lines, parallel, print_figures, pwl, run_folder, run_ngspice, supply_lines,
                         therm_code)
+from pll import power
 from pll.fit import ROOT, deck_head, fit, frequency, ring_start, ring_terms, stand_ins, start_angle, vbn_gain, vbp_gain
 
 sys.path.insert(0, str(ROOT))
@@ -44,6 +45,8 @@ TRANSISTOR_NICENESS = 10
 # points (doc/attempts/ci_cpu.md).
 SETTLE_POINTS = 50
 TRANSISTOR_POINTS = 33
+WAVES = ["v(ref_clk)", "v(xcore.refb)", "v(fb)", "v(ph0)", "v(xcore.vctrl)", "v(xcore.vbp)", "i(vdda)", "i(vddd)"]
+CORE = ROOT / "design/sylvan_tick_core.spice"
 
 
 def time_step(ratio, points):
@@ -360,10 +363,11 @@ def model_response(parameters, cycles):
 # TRANSISTOR RUNS
 
 def transistor_deck(corner, folder, behavioural, fitted, ratio, vctrl, reference, t_release, t_stop, name, pfd_on=True,
-                    ripple=0.0):
+                    ripple=0.0, meters=None):
     """The whole core on transistors from the fit's lock point, the core's controls held at their LOCKED values.
 
     With pfd_on False the PFD stays disabled, as in the start run. ripple is the amplitude of the sine on vdda and vddd.
+    meters, from power.metered_core, runs the metered copy of the core (core_metered.spice) and saves its currents.
     """
     vdd = corner.vdd
     r1, r0 = RATIO_CODES[ratio]
@@ -371,8 +375,11 @@ def transistor_deck(corner, folder, behavioural, fitted, ratio, vctrl, reference
     supplies = supply_lines(vdd) if not ripple else [
         f"vdda vdda 0 sin({vdd} {ripple:.4g} {F_RIPPLE:.4g})", f"vddd vddd 0 sin({vdd} {ripple:.4g} {F_RIPPLE:.4g})", "vss vss 0 0"]
     pfd_en = pwl([(0, 0), (0.5e-9, 1)], vdd) if pfd_on else "0"
+    saved = " ".join(WAVES + [power.vector(source) for source in (meters or {}).values()])
+    core = "sylvan_tick_core_metered" if meters else "sylvan_tick_core"
     lines = deck_head(f"sylvan-tick transistor loop, N = {ratio}, band {fitted['band']}", corner, folder, name,
                       behavioural, extra=(), ring_terms=ring_terms(fitted), core=True) + [
+        *([f'.include "{(folder / "core_metered.spice").resolve()}"'] if meters else []),
         *supplies,
         f"vref ref_source 0 {reference}", "rref ref_source ref_clk 50",
         "vpd pd 0 0", "vbypass bypass 0 0", "vstartup startup_en 0 0", "vpreset preset 0 0",
@@ -381,19 +388,19 @@ def transistor_deck(corner, folder, behavioural, fitted, ratio, vctrl, reference
         *(f"vt{k} t{k} 0 {vdd * bit}" for k, bit in enumerate(therm_code(fitted["band"]))),
         f"vr1 r1 0 {vdd * r1}", f"vr0 r0 0 {vdd * r0}",
         "xcore vdda vddd vss ref_clk pd bypass startup_en preset pfd_en div_rst " + " ".join(f"t{k}" for k in range(7)),
-        "+ r1 r0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 fb phase_ok sylvan_tick_core",
+        f"+ r1 r0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 fb phase_ok {core}",
         "* SERIALIZER LOADS",
         *(f"xload{k} ph{k} vss cparasitic C={SERIALIZER_LOAD:.4g}" for k in range(8)),
         f".ic v(xcore.vctrl)={vctrl:.6f}", ring_start("xcore.", vdd, behavioural),
         ".option method=trap", f".tran {tstep:.4g} {t_stop:.6g} 0 {tstep:.4g}",
-        ".save v(ref_clk) v(xcore.refb) v(fb) v(ph0) v(xcore.vctrl) v(xcore.vbp) i(vdda) i(vddd)",
+        f".save {saved}",
         ".control", "run", "set wr_singlescale", "set wr_vecnames", "set numdgt=15",
-        f"wrdata {name}.txt v(ref_clk) v(xcore.refb) v(fb) v(ph0) v(xcore.vctrl) v(xcore.vbp) i(vdda) i(vddd)", ".endc", ".end"]
+        f"wrdata {name}.txt {saved}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def transistor_waves(folder, name, vdd):
-    names = ["v(ref_clk)", "v(xcore.refb)", "v(fb)", "v(ph0)", "v(xcore.vctrl)", "v(xcore.vbp)", "i(vdda)", "i(vddd)"]
+def transistor_waves(folder, name, vdd, meters=None):
+    names = WAVES + [power.vector(source) for source in (meters or {}).values()]
     waves = measure.read_wrdata(folder / f"{name}.txt", names, single_scale=True)
     t = waves["v(fb)"][0]
     edges = {}
@@ -448,18 +455,22 @@ def transistor_runs(corner, folder, behavioural, fitted, ratio, minutes):
         f"{t_release * 1e9:.2f} ns, first fb edge at {first_fb * 1e9:.2f} ns, {counted} ph0 edges after release, "
         f"reference path {reference_delay * 1e12:.0f} ps")
 
+    # The plain run meters each block's supplies.
+    metered, meters = power.metered_core(CORE.read_text())
+    (folder / "core_metered.spice").write_text(metered)
     decks = []
     for name, shift, ripple in (("plain", 0.0, 0.0), ("step", STEP, 0.0), ("ripple", 0.0, RIPPLE)):
         moved = np.where(np.arange(edges.size) >= MOVED_EDGE, edges + shift, edges)
         decks.append((name, transistor_deck(corner, folder, behavioural, fitted, ratio, vctrl,
-                                            reference_source(vdd, moved), t_release, t_stop, name, ripple=ripple)))
+                                            reference_source(vdd, moved), t_release, t_stop, name, ripple=ripple,
+                                            meters=meters if name == "plain" else None)))
     # The settling run beside them is the bench's longest chain, so these runs give way to it.
     seconds = parallel(lambda name, deck: run_ngspice(deck, folder, name, minutes, niceness=TRANSISTOR_NICENESS)[1], decks,
                        workers=len(decks))
 
     runs = {}
     for name, _ in decks:
-        t, waves, found = transistor_waves(folder, name, vdd)
+        t, waves, found = transistor_waves(folder, name, vdd, meters if name == "plain" else None)
         for key in ("pin", "ref", "fb", "ph0"):
             if found[key].size < 2:
                 raise BenchError(f"the {name} transistor run gives {found[key].size} {key} edges")
@@ -479,20 +490,28 @@ def transistor_runs(corner, folder, behavioural, fitted, ratio, minutes):
     skews = path_skew(plain["edges"]["pin"], plain["edges"]["ref"], plain["edges"]["ph0"], plain["edges"]["fb"][1:],
                       fitted["divider"]["divider_delay"])
     window = (edges[-1] - 5 * T_REF, edges[-1])
-    power = {vector: measure.average_power(plain["t"], vdd, plain["waves"][vector][1], *window, source_current=True)
-             for vector in ("i(vdda)", "i(vddd)")}
+    supplies = {vector: measure.average_power(plain["t"], vdd, plain["waves"][vector][1], *window, source_current=True)
+                for vector in ("i(vdda)", "i(vddd)")}
+    blocks = power.block_power(plain["t"], vdd, {key: wave[1] for key, wave in plain["waves"].items()}, meters, *window)
+    # The meters must account for what the supplies deliver, less the serializer loads' and sources' share.
+    if abs(power.total(blocks) - sum(supplies.values())) > 0.02 * sum(supplies.values()):
+        raise BenchError(f"the blocks draw {power.total(blocks) * 1e3:.3f} mW against the supplies' "
+                         f"{sum(supplies.values()) * 1e3:.3f} mW")
     ripple_pp = ripple_jitter_pp(plain["edges"]["ph0"], rippled["edges"]["ph0"], first_fb, edges[-1])
     stretch_from = locked_stretch(plain["times"], plain["errors"], BAND, cycles=5)
     log(f"transistor runs: first error {plain['errors'][0] * 1e12:.0f} ps, step difference "
         f"{', '.join(f'{value * 1e12:.0f}' for value in difference)} ps, vctrl difference {vctrl_difference * 1e3:.2f} mV, "
         f"count errors {errors_count[0][0]} of {errors_count[0][1]} and {errors_count[1][0]} of {errors_count[1][1]}, "
         f"path skew {np.mean(skews) * 1e12:.1f} ps (spread {np.ptp(skews) * 1e12:.1f} ps over {skews.size} edges), "
-        f"ripple {ripple_pp * 1e12:.1f} ps peak to peak on ph0, power {power['i(vdda)'] * 1e3:.3f} mW on vdda and "
-        f"{power['i(vddd)'] * 1e3:.3f} mW on vddd")
+        f"ripple {ripple_pp * 1e12:.1f} ps peak to peak on ph0, power {supplies['i(vdda)'] * 1e3:.3f} mW on vdda and "
+        f"{supplies['i(vddd)'] * 1e3:.3f} mW on vddd")
+    log(f"power by block and supply at {corner.name}, plain transistor run, last five reference cycles:")
+    for line in power.table(blocks):
+        log("  " + line)
     return {"difference": difference, "indices": indices, "vctrl_difference": vctrl_difference, "correction_sign": sign,
             "count_errors": errors_count[0][0] + errors_count[1][0], "periods": errors_count[0][1] + errors_count[1][1],
-            "path_skew": float(np.mean(skews)), "power": sum(power.values()), "power_vdda": power["i(vdda)"],
-            "power_vddd": power["i(vddd)"], "ripple_pp": ripple_pp, "cpu": start_cpu + sum(seconds),
+            "path_skew": float(np.mean(skews)), "power": sum(supplies.values()), "power_vdda": supplies["i(vdda)"],
+            "power_vddd": supplies["i(vddd)"], "power_blocks": blocks, "ripple_pp": ripple_pp, "cpu": start_cpu + sum(seconds),
             "ph0": plain["edges"]["ph0"], "locked_from": stretch_from, "locked_to": float(plain["times"][-1])}
 
 

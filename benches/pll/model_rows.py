@@ -9,7 +9,7 @@ import numpy as np
 import bands
 
 from pll.bias import node_deck
-from pll.common import BANDS, F_REF, ROOT, BenchError, log, parallel
+from pll.common import BANDS, F_REF, ROOT, BenchError, log, parallel, view_note
 from pll.pump import bias_state, locked_voltage
 from pll.ring import held_runs, vbn_figures, vbp_figures
 
@@ -165,7 +165,7 @@ def core_parameters(corner, plan, loops, bias_start_s):
     vbn_share = reference["parameters"].k_vbn / reference["point"]["k_vco"]
     low = max(plan["usable"][band][0] for band in range(BANDS))
     high = min(plan["usable"][band][1] for band in range(BANDS))
-    return {"source": f"blocks bench at {corner.name} ({corner.process}, {corner.vdd} V, {corner.temp} C), schematic",
+    return {"source": f"blocks bench at {corner.name} ({corner.process}, {corner.vdd} V, {corner.temp} C), {view_note()}",
             "f_ref_hz": F_REF, "band_frequency_hz": presets, "k_vco_hz_per_v": gains,
             "k_vbp_hz_per_v": [gain * vbp_share for gain in gains], "preset_v": plan["preset"],
             "control_range_v": [low, high], "tail_current_a": tails, "pump_ratio": x, "pump2_ratio": y,

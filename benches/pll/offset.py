@@ -9,7 +9,9 @@ from pll.pump import bias_state
 T_REF = 1 / F_REF
 EDGE = 100e-12
 FIRST_EDGE = 5e-9
-SETTLE_CYCLES = 1
+# The extracted replica bias moves the cycle charge for three cycles from the deck's start (N = 8 at tt: -2.0, 15.3,
+# 8.8, 12.0, 11.6 and 12.5 aC), so three cycles settle before the two that are measured.
+SETTLE_CYCLES = 3
 MEASURED_CYCLES = 2
 STEADY = 0.1                         # each cycle within 10% of the mean charge or within STEADY_FLOOR of it
 STEADY_FLOOR = 5e-18
