@@ -190,14 +190,28 @@ proc logic {net} {
     return [regexp {^(t[0-6]n?|pdb?|startup_en|upb?|dnb?)$} $net]
 }
 
+# The second pump's gate lines, routed alike
+proc control {net} {
+    return [expr {$net in {dn dnb up upb}}]
+}
+
+# Gate exit beyond the last strip. A control gate's riser keeps 0.95 um from the strip riser
+# beside it, which is an analog net.
+proc clearance {gate} {
+    return [expr {[control $gate] ? 1.2 : 0.6}]
+}
+
 # Tracks from the row upwards: bias nets each under a supply shield, other analog nets, another
-# shield, then logic nets
+# shield, logic nets, then the control lines in pairs between shields. An empty track lies on
+# each side of every control track.
 proc tracks {nets shield} {
     set bias {}
     set analog {}
     set digital {}
     foreach net $nets {
-        if {$net in {vbn vbp vbnd vbni vctrl}} {
+        if {[control $net]} {
+            continue
+        } elseif {$net in {vbn vbp vbnd vbni vctrl}} {
             lappend bias $net
         } elseif {[logic $net]} {
             lappend digital $net
@@ -212,7 +226,24 @@ proc tracks {nets shield} {
     if {$bias eq {}} {
         lappend order $shield
     }
-    return [concat $order $analog [list $shield] $digital]
+    set order [concat $order $analog [list $shield] $digital]
+    set group {}
+    foreach pair {{dn dnb} {up upb}} {
+        set lines [lmap net $pair {expr {$net in $nets ? $net : [continue]}}]
+        if {$lines ne {}} {
+            if {$group ne {}} {
+                lappend group {}
+            }
+            lappend group shield
+            foreach net $lines {
+                lappend group {} $net
+            }
+        }
+    }
+    if {$group ne {}} {
+        lappend group {} shield
+    }
+    return [concat $order $group]
 }
 
 # A shorted dummy at each end of a row, of its neighbour's width and length
@@ -241,10 +272,10 @@ proc generate {model name width length fingers} {
 # Room that a device takes in its row, its gate exit and the gap included
 proc footprint {device} {
     global gap
-    lassign $device name model width length fingers
+    lassign $device name model width length fingers gate
     lassign [shape [generate $model "" $width $length $fingers]] outline first pitch
     set last [expr {max($first, $first + $fingers * $pitch)}]
-    return [expr {max([lindex $outline 2], $last + 0.75) - [lindex $outline 0] + $gap}]
+    return [expr {max([lindex $outline 2], $last + [clearance $gate] + 0.15) - [lindex $outline 0] + $gap}]
 }
 
 set gap 1.2
@@ -359,7 +390,7 @@ foreach entry $rows {
         # gate risers from every finger's contact to a bar that ends beyond the last strip
         set gy [expr {[lindex $gatexy 1] + $dy}]
         set bar [expr {$gy + 0.55}]
-        set exit [expr {[lindex $strips end] + 0.6}]
+        set exit [expr {[lindex $strips end] + [clearance $gate]}]
         for {set finger 0} {$finger < $fingers} {incr finger} {
             set gx [expr {([lindex $strips $finger] + [lindex $strips $finger+1]) / 2}]
             rect metal1 [expr {$gx - 0.08}] $gy [expr {$gx + 0.08}] $bar
@@ -388,7 +419,7 @@ foreach entry $rows {
 
     set floor [expr {$highest + 1.0}]
     set order [tracks [lsort -unique [lmap stub $stubs {lindex $stub 2}]] $supply]
-    lappend channels [list $floor $stubs $order]
+    lappend channels [list $floor $stubs $order $supply]
     set y [expr {$floor + [llength $order] * $pitch_track + 1.0}]
 }
 
@@ -397,11 +428,14 @@ set ceiling $y
 # SPINES
 # One metal4 spine for each net that meets more than one channel, and for every port.
 # vbn sits between the supply spines with vbp beside vdda, and the logic spines lie farthest out.
+# A control line's own spine is only its port, from its top track up.
 set ports {vdda vss vctrl vbn vbp t0 t1 t2 t3 t4 t5 t6 t0n t1n t2n t3n t4n t5n t6n pd startup_en up upb dn dnb}
 array set seen {}
 foreach channel $channels {
     foreach net [lindex $channel 2] {
-        incr seen($net)
+        if {$net ni {"" shield}} {
+            incr seen($net)
+        }
     }
 }
 set global {}
@@ -421,7 +455,7 @@ foreach net [lsort $global] {
         lappend spines $net
     }
 }
-set x [expr {$widest + 3.0}]
+set x [expr {$widest + 1.8}] ;# 1.8 um, so that the ports stay at x = 145.86 to 169.96 um
 foreach net $spines {
     set half [expr {$net in {vss vdda} ? 0.6 : 0.15}]
     set spine($net) [expr {$x + $half}]
@@ -429,20 +463,95 @@ foreach net $spines {
     set x [expr {$x + 2 * $half + 0.35}]
 }
 
-# CHANNELS
+# CONTROL BUS
+# The control lines come down beyond the other spines, each pair between vss shields. Every line's
+# bus spans the same height, and its lower and upper tracks run the same lengths back from it, so
+# the four lines carry the same wiring. The up and upb bus therefore continues below their lower
+# track, and their lower track reaches past their gates to the left.
+set bus_pitch 1.95 ;# 1.65 um between neighbours
+set x [expr {$x + 0.8}] ;# 1 um from the last spine
+set shields {}
+foreach net {shield dn dnb shield up upb shield} {
+    if {$net eq "shield"} {
+        lappend shields $x
+    } else {
+        set bus($net) $x
+        set busy($net) {}
+    }
+    set x [expr {$x + $bus_pitch}]
+}
+
+# A control line's first channel holds its lower track and its last channel the upper one
+proc role {net index} {
+    global home
+    return [expr {$index == [lindex $home($net) end] ? "upper" : "lower"}]
+}
+
+set index 0
 foreach channel $channels {
     lassign $channel floor stubs order
-    set index 0
     foreach net $order {
-        set track [expr {$floor + 0.5 + $index * $pitch_track}]
-        incr index
+        if {[control $net]} {
+            lappend home($net) $index
+            set nearest($index,$net) [tcl::mathfunc::min {*}[lmap stub $stubs {
+                expr {[lindex $stub 2] eq $net ? [lindex $stub 0] : [continue]}}]]
+        }
+    }
+    incr index
+}
+array set span {lower 0 upper 0}
+foreach net [array names bus] {
+    foreach index $home($net) {
+        set role [role $net $index]
+        set span($role) [expr {max($span($role), $bus($net) - $nearest($index,$net))}]
+    }
+}
+
+# CHANNELS
+set index 0
+foreach channel $channels {
+    lassign $channel floor stubs order supply
+    set lines [lmap net $order {expr {[control $net] ? $net : [continue]}}]
+    set slot 0
+    foreach net $order {
+        set track [expr {$floor + 0.5 + $slot * $pitch_track}]
+        incr slot
+        if {$net eq ""} {
+            continue
+        }
+
+        # shield tracks reach one track pitch past the control lines on the left and span the bus
+        if {$net eq "shield"} {
+            set left [tcl::mathfunc::min {*}[lmap line $lines {expr {$bus($line) - $span([role $line $index])}}]]
+            rect metal3 [expr {$left - $pitch_track - 0.15}] [expr {$track - 0.15}] \
+                [expr {[lindex $shields end] + 0.15}] [expr {$track + 0.15}]
+            via via3 metal3 metal4 $spine($supply) $track
+            lappend reach($supply) $track
+            if {$supply eq "vss"} {
+                foreach sx $shields {
+                    via via3 metal3 metal4 $sx $track
+                }
+            }
+            lappend shieldy $track
+            continue
+        }
+
         set xs {}
         foreach stub $stubs {
             if {[lindex $stub 2] eq $net} {
                 lappend xs [lindex $stub 0]
             }
         }
-        if {[info exists spine($net)]} {
+        if {[control $net]} {
+            set role [role $net $index]
+            set xs [list [expr {$bus($net) - $span($role)}] $bus($net)]
+            via via3 metal3 metal4 $bus($net) $track
+            lappend busy($net) $track
+            if {$role eq "upper"} {
+                lappend reach($net) $track
+                via via3 metal3 metal4 $spine($net) $track
+            }
+        } elseif {[info exists spine($net)]} {
             lappend xs $spine($net)
             lappend reach($net) $track
             via via3 metal3 metal4 $spine($net) $track
@@ -461,6 +570,18 @@ foreach channel $channels {
             via via2 metal2 metal3 $sx $track
         }
     }
+    incr index
+}
+
+# control bus and its shields
+set low [tcl::mathfunc::min {*}[concat {*}[lmap net [array names busy] {set busy($net)}]]]
+set high [tcl::mathfunc::max {*}[concat {*}[lmap net [array names busy] {set busy($net)}]]]
+foreach net [array names bus] {
+    rect metal4 [expr {$bus($net) - 0.15}] [expr {$low - 0.15}] [expr {$bus($net) + 0.15}] [expr {$high + 0.15}]
+}
+foreach sx $shields {
+    rect metal4 [expr {$sx - 0.15}] [expr {[tcl::mathfunc::min {*}$shieldy] - 0.15}] \
+        [expr {$sx + 0.15}] [expr {[tcl::mathfunc::max {*}$shieldy] + 0.15}]
 }
 
 # supply taps at the row ends
