@@ -55,29 +55,29 @@ layout-png: $(LAYOUTS)
 	for gds in $(LAYOUTS); do $(KLAYOUT_PYTHON) layout/plot.py $$gds -o doc/$$(basename $$gds .gds).png; done
 
 # BENCHES AND TESTS
-loop: netlist
+loop: netlist layout
 	signoff sim signoff/sylvan_tick.toml loop --corner tt
 
 # Whole transistor loop from reset release, about 75 CPU-minutes a corner, so it stays out of CI
-loop-full: netlist
+loop-full: netlist layout
 	$(PYTHON) benches/pll_bench.py loop-full --corner $(CORNER) --minutes 240
 
-blocks: netlist
+blocks: netlist layout
 	signoff sim signoff/sylvan_tick.toml blocks --corner tt
 
 logic:
 	$(PYTHON) benches/logic_bench.py
 
 # The main pump's N-select at tt: I_pump(8) / I_pump(12) = 1.5 within 5% on every band (about 2 CPU-minutes)
-pump-ratio: netlist
+pump-ratio: netlist layout
 	$(PYTHON) benches/pll_bench.py pump-ratio --corner tt
 
 # Each block's shortest bench at the crossings of the corners' ranges, recorded in doc/crossings.md
-crossings: netlist
+crossings: netlist layout
 	$(PYTHON) benches/crossings.py
 
 # Every band at ten or more control voltages at each corner, for doc/tuning.png
-tuning: netlist
+tuning: netlist layout
 	$(PYTHON) benches/tuning.py
 
 # Plots committed in doc/: the lock transient of make loop-full at CORNER, and the phase noise by source from the
@@ -90,7 +90,7 @@ plots:
 test: netlist
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist
+signoff: netlist layout
 	signoff run signoff/sylvan_tick.toml
 
 clean:

@@ -10,7 +10,7 @@ tspc_divider testbench
 .csparam corner=0
 
 .include sg13g2_stdcell.spice
-.include /work/main/build/netlist/tspc_divider.spice
+.include ../build/netlist/tspc_divider.spice
 
 .param freq=600e6 r1=1 r0=0
 .csparam supply=supply

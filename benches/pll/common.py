@@ -16,6 +16,7 @@ MODELS = PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/models"
 STDCELLS = PDK_ROOT / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 BEHAVIOURAL = ROOT / "benches/behavioural/blocks.spice"
 LEAF_CELLS = ["delay_cell", "replica_bias", "charge_pump", "loop_filter", "pfd", "tspc_divider", "phase_buffer", "ref_buffer"]
+DRAWN_CELLS = ["delay_cell", "replica_bias"]
 
 F_REF = 50e6
 C1 = 40e-12
@@ -50,6 +51,13 @@ OP_OPTIONS = ".options noopiter gminfactor=3"
 
 class BenchError(RuntimeError):
     pass
+
+
+def cell_netlist(cell):
+    """A leaf cell's netlist for runs outside signoff: a drawn cell's extraction (make layout), else its schematic."""
+    if cell in DRAWN_CELLS:
+        return ROOT / f"build/layout/{cell}.pex.spice"
+    return ROOT / f"build/netlist/{cell}.spice"
 
 
 @dataclass
@@ -113,7 +121,7 @@ def cell_lines(folder, behavioural):
         for cell in LEAF_CELLS:
             if cell in behavioural or cell == "delay_cell" and "ring" in behavioural:
                 continue
-            path = ROOT / f"build/netlist/{cell}.spice"
+            path = cell_netlist(cell)
             if path.exists():
                 lines.append(f'.include "{path}"')
     if "ring" not in behavioural:
@@ -301,8 +309,7 @@ def parallel(function, arguments, workers=2):
 def netlist_text(folder):
     if "SIGNOFF_NETLIST" in os.environ:
         return Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-    return "\n".join((ROOT / f"build/netlist/{cell}.spice").read_text() for cell in LEAF_CELLS
-                     if (ROOT / f"build/netlist/{cell}.spice").exists())
+    return "\n".join(cell_netlist(cell).read_text() for cell in LEAF_CELLS if cell_netlist(cell).exists())
 
 
 def view_note(folder=None):

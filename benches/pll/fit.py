@@ -8,7 +8,7 @@ import numpy as np
 
 import measure
 
-from pll.common import (BUFFER_INPUT, BenchError, LEAF_CELLS, RATIO_CODES, SERIALIZER_LOAD, STDCELLS, band_lines,
+from pll.common import (BUFFER_INPUT, BenchError, LEAF_CELLS, cell_netlist, RATIO_CODES, SERIALIZER_LOAD, STDCELLS, band_lines,
                         echo_values, header_lines, log, parallel, pwl, run_ngspice, subcircuits, supply_lines, THERM, therm_code)
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -31,7 +31,7 @@ def netlists():
         return subcircuits(open(os.environ["SIGNOFF_NETLIST"]).read())
     found = {}
     for cell in LEAF_CELLS:
-        path = ROOT / f"build/netlist/{cell}.spice"
+        path = cell_netlist(cell)
         if path.exists():
             found.update(subcircuits(path.read_text()))
     return found
@@ -127,7 +127,7 @@ def cell_lines(folder, tag, behavioural, extra=("ring_divider",), ring_terms=Non
     else:
         for cell in LEAF_CELLS:
             block = "ring" if cell == "delay_cell" else cell
-            path = ROOT / f"build/netlist/{cell}.spice"
+            path = cell_netlist(cell)
             if block not in behavioural and path.exists():
                 lines.append(f'.include "{path}"')
     if "ring" not in behavioural:
