@@ -30,9 +30,9 @@ LOG_SLOPE = -5.4        # 1/V, d ln f / d vctrl near the preset at tt, for placi
 SLOPE_SPAN = (0.01, 0.08)   # V, least and most distance of the second cheap point from the preset
 
 # Frequency of the loaded ring on its live bias in the measured run's window over that of the ring alone on the
-# bias's operating point at the same vctrl, from one run without mismatch at each corner with the phase buffer
-# that has power-down (pair 3/0.33 um)
-BUFFERED = {"tt": 0.991, "ss": 1.000, "ff": 0.982}
+# bias's operating point at the same vctrl. Taken from one run without mismatch at each corner on the extracted
+# ring and bias, with the phase buffer of design/phase_buffer.sch.
+BUFFERED = {"tt": 0.988, "ss": 0.997, "ff": 0.982}
 
 # Probe of the drawn bench
 PROBE = 16e-9
