@@ -67,3 +67,45 @@ worst spacing fell from 20.8 to 12.4 ps at tt with the buffer sigma nearly uncha
 failing under it must go, so the row left `signoff/pending`. The specification judges it on the extracted ring with
 schematic buffers, which the phases bench does not simulate yet (`signoff/pending`: layout), and ss is 0.7 ps inside
 the limit.
+
+## On the extracted ring and bias
+
+The ring's delay cells and the replica bias are now simulated as extracted by Magic (capacitance only, parallel
+fingers merged by `layout/netlist.py`, built by `make netlist layout`), with schematic phase buffers and loop filter.
+The loaded-over-alone ratios were measured again on these cells. One run without mismatch at each corner
+(`signoff sim signoff/sylvan_tick.toml phases --corner tt,ss,ff --samples 0 -j 2`, commit f755597, which still
+held the schematic ratios) gave the ratios below. Each is the measured run's frequency over the ring-alone
+frequency that the bench's slope gives at the same vctrl, as the bench logs it.
+
+| Corner | Band | Measured run | Ratio | Was (schematic) | Nominal spacing error | CPU |
+|---|---|---|---|---|---|---|
+| tt | 5 | 598.2 MHz at 0.5798 V | 0.988 | 0.991 | 1.0 ps | 68 s |
+| ss | 6 | 598.0 MHz at 0.5208 V | 0.997 | 1.000 | 1.2 ps | 69 s |
+| ff | 3 | 599.9 MHz at 0.6229 V | 0.982 | 0.982 | 0.8 ps | 64 s |
+
+With these ratios in the bench (commit 8090281) we ran 12 fixed-seed samples at each corner
+(`signoff sim signoff/sylvan_tick.toml phases --corner C --samples 12 -j 2`):
+
+| Corner | Worst of 12 samples | Samples over 15 ps | Band | Probes | CPU a sample | CPU for 12 samples |
+|---|---|---|---|---|---|---|
+| tt | 13.1 ps (seed 10, band 5) | 0 | 5 in all 12 | 0 | 61 to 76 s | 14.2 min |
+| ss | 14.9 ps (seed 10, band 6) | 0 | 6 in all 12 | 0 | 60 to 78 s | 13.8 min |
+| ff | 12.5 ps (seed 6, band 4) | 0 | 3 in 6 samples, 4 in 6 | 0 | 69 to 79 s | 14.8 min |
+
+phase_spacing holds at all three corners on the extracted ring and bias, but ss is only 0.08 ps inside the limit
+(14.92 ps). Every measured run landed within 0.7% of 600 MHz, so no sample needed a probe. Without mismatch the
+ring alone runs band 5 at 634.5 MHz and band 4 at 535.4 MHz at the tt preset, so every tt sample picks band 5. At
+ff bands 3 and 4 lie about as far below and above 600 MHz (541.8 and 667.8 MHz), and the sample's mismatch decides
+the band.
+
+Over the same runs stage_sigma reads 2.03 ps at tt (2.00 at ss and 2.01 at ff) against its 1.5 ps limit, so that
+row, which read 1.20 ps at tt on the schematic (phases bench of commit 84ce44f), misses on the extracted ring.
+buffer_sigma reads 3.59 ps at tt (4.15 at ss and 3.53 at ff) against 2 ps, close to the 3.44 ps measured on the
+schematic. Seeds 1, 7 and 12 give the largest stage offsets at every corner (+4.2, -3.4 and +3.6 ps at tt), so
+the three corners' sigmas come from one set of draws. The extracted delay cell holds the same devices, lengths
+and total widths as its schematic (compared card by card), but lists them in another order, so a seed need not
+give a device the same draw. Whether the rise comes from the extracted parasitics or from how the 12 draws fall
+on the devices was not traced, and more samples were not run.
+
+signoff's tables call these rows "on the schematic" because the phase buffers and loop filter are still
+schematics. The ring and bias in every run are the extractions.
