@@ -204,7 +204,7 @@ def start_time(corner, folder, band, stop=0.2e-6, window=0.05e-6):
     """Time for vbn to settle within 1% of its final value from all nodes at zero, with the start-up enabled.
 
     The final value is vbn's mean over the run's last window. A run whose vbn leaves the band after its last
-    window has begun runs again three times as long.
+    window has begun, or is still outside it at the end, runs again three times as long.
     """
     vdd = corner.vdd
     for attempt in range(2):
@@ -215,7 +215,10 @@ def start_time(corner, folder, band, stop=0.2e-6, window=0.05e-6):
             ".control", "run", "set wr_singlescale", "set numdgt=12", "wrdata start.txt v(vbn)", ".endc", ".end"]
         run_ngspice("\n".join(lines) + "\n", folder, "bias_start", 15)
         t, vbn = measure.read_wrdata(folder / "start.txt", ["vbn"], single_scale=True)["vbn"]
-        settled = measure.settle_to_final(t, vbn, 0.01, window)
+        try:
+            settled = measure.settle_to_final(t, vbn, 0.01, window)
+        except measure.MeasureError:
+            settled = stop
         if settled < stop - window:
             return settled
         stop *= 3

@@ -36,6 +36,7 @@ Each entry is a failure met while building the blocks and the first loop, with i
 - **rppd without EXTBlock.** Magic writes no EXTBlock (111/0) for rppd, so LVS found no resistor. Each rppd cell now carries an EXTBlock mask hint (MASKHINTS_EXTBLOCK, in microns in the cell's own coordinates) over the body and its heads plus 0.18 um. A first hint only 0.36 um wide, from integer division in Tcl, made the resistors extract as W = 0.36 um.
 - **MIM squares above 30 um.** Magic's cap_cmim generator clamps a side to 30 um, so C1 (78 by 78 um) is drawn as nine 26 um squares and C3 (42 by 42 um) as four 21 um squares. LVS compares the total area, but the perimeter grows, from 312 to 936 um for C1, which adds about 25 fF (0.3%) at the model's sidewall of 0.04 fF/um.
 - **Wire loads in the schematic.** The estimated wire loads XW1 to XW3 (cparasitic) are ideal elements, which LVS refuses. LVS passes on the netlist without them. Open: the schematic still carries them for the simulations, and XW1 and XW2 stand for routes outside the cell.
+- **Second pump's lines routed apart** (R25). up, upb, dn and dnb carried 89, 59, 131 and 119 fF, dn coupled 18.5 fF into upleg, and up, dnb and dn coupled 19 to 24 fF into startup_en, pd and t0. The four lines now run in pairs between supply shields at the top of each channel, with an empty track either side, on spines of equal length: 49.0, 49.0, 50.5 and 51.4 fF, no coupling above 0.85 fF to an analog net, and up to upb like dn to dnb within 3%. The cell grew from 29730 to 33914 um².
 
 ## charge_pump
 - **Copy switch drop.** Band switches of 1 um dropped 0.28 V, so the copy ran low on high bands. Fixed by sizing each group's switch with its units.
@@ -90,5 +91,9 @@ Each entry is a failure met while building the blocks and the first loop, with i
 - **Timestep too small in the PFD bench's coarse sweep** at fast_hot_low (ff, 1.14 V, 105 C), on the PFD with its switch drivers: one of the sweep's offsets put the lock sampler's flip-flop on the edge of deciding, and at the default truncation tolerance ngspice stopped there (make crossings). The run at a truncation tolerance of 1 passed, so every run of the PFD bench now uses it.
 - **Loop bench over its CPU line.** The settling run's lock sampler took a third of its CPU and never fed a figure; it now runs without it, and the transistor runs take 33 points a ring period (`doc/attempts/ci_cpu.md`): 16.3 to 17.4 CPU-minutes a corner in runs of their own (commit a0d477f) against 37 to 42.
 - **Fit grid runs too short for a low band.** At N = 8 the loop bench stopped with "band 2 does not oscillate with a full swing at vbn 0.473 V, vbp 0.611 V". Band 2 runs near 350 MHz at the grid's high end, so a 12 ns run held two or three rising edges after its 4 ns settle, too few for the check, which read the point as a lost swing. Fixed with grid runs that hold five of the target's periods after the settle: the same grid then fits with no point lost (tt, N = 8, lock at 0.556 V). A grid point that does lose its swing now draws its end of the grid in, and a lock point outside the grid carries the nearer end past it, in place of failing the bench.
-- **Benches on the extracted delay cell and replica bias.** A trial with both cells' layout keys in the models configuration (branch extracted) held every range and band row at tt and ff, but read peaking_n8 at 1.52 dB at tt, stopped in the noise run at ss ("the spectrum has no white floor"), and read phase_error at 146 ps at tt and 240 ps at ss, with the model 15 and 11% off the loop's step response. The extracted replica bias carries 273 fF on vbp and 137 fF on vctrl against 10 fF estimated in its schematic, which moves the second pump's kicks and the loop's static offset; the benches also took about 2.2 times their CPU. Open: the models configuration stays on the schematics until the bias's layout and the loop are reworked (pending `layout`).
+- **Benches on the extracted delay cell and replica bias.** A trial with both cells' layout keys in the models configuration (branch extracted) held every range and band row at tt and ff, but read peaking_n8 at 1.52 dB at tt, stopped in the noise run at ss ("the spectrum has no white floor"), and read phase_error at 146 ps at tt and 240 ps at ss, with the model 15 and 11% off the loop's step response. The extracted replica bias carries 273 fF on vbp and 137 fF on vctrl against 10 fF estimated in its schematic, and its wiring loaded the PFD's outputs, which also steer the main pump, unequally (R25). The benches also took about 2.2 times their CPU, because Magic gave every finger as a device. Fixed with the second pump's own drivers in the PFD (R25), its four lines routed alike (replica_bias layout, below) and an extraction with parallel fingers merged (below).
+- **Magic's merge of parallel fingers.** `ext2spice merge aggressive` gave a merged device its node's whole junction area or none, and the kit's model puts its own estimate in place of an area of zero, so outp carried 86 um² of junction against 48 um² drawn. `layout/extract.tcl` now extracts every finger, and `layout/netlist.py` merges parallel fingers with each node's summed area and perimeter divided by m. The totals match signoff's own extraction exactly, with 66 and 173 transistors left in the delay cell and the replica bias and 98.5% of the delay cell's wiring capacitance kept at the 0.1 fF threshold.
+- **Fingers sharing one junction area.** Extracted without flattening, the fingers of a kit device's subcell gave their summed area to one finger and zero to the rest. The extraction flattens the cell first.
+- **Singular matrix on a resistor's body.** The body of each rppd extracts as a net of its own that only capacitances reach (about 0.9 fF to vss), which leaves the operating point singular. `layout/netlist.py` leaves such capacitances out and says how many (three in the replica bias).
+- **Static-offset deck not settled on the extracted bias.** The cycle charge moved for three cycles after the deck's start (N = 8 at tt: -2.0, 15.3, 8.8, 12.0, 11.6 and 12.5 aC), so two measured cycles after one settling cycle failed the steadiness check. The deck now settles three cycles.
 - **Phases bench off the loop's band and over its CPU line.** The bench ran band 4 at every corner, where the loop picks band 6 at ss and band 3 at ff (R32), and spent two to four buffered probe runs a sample looking for 600 MHz, half or more of its 78 to 174 CPU-seconds a sample, with the last run still 0.1 to 1% off. The probes settled for only 9 ns while the bias still moved the ring's period by about 0.5%, so each probe misjudged the next. Fixed with the loop's own band pick in each sample, vctrl from runs of the ring alone on held vbn and vbp with a fixed ratio to the loaded ring at each corner, no probe unless the run lands more than 1% off, and a shorter measured run at a 20 ps step (`doc/attempts/ci_cpu.md`, phases bench, attempt 1).
