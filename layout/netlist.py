@@ -87,9 +87,12 @@ def merge(body):
             raise NetlistError(f"cannot read the card {' '.join(words)!r}")
     devices = []
     for (model, gate, bulk, _, _), group in groups.items():
-        size = " ".join(f"{key}={text}" for key, text in group["size"].items() if key not in JUNCTIONS)
+        size = " ".join(f"{key}={text}" for key, text in group["size"].items() if key not in JUNCTIONS + ("pre_layout",))
         junctions = " ".join(f"{key}={group['sums'][key] / group['m']:.6g}" for key in JUNCTIONS)
-        devices.append(["X", group["drain"], gate, group["source"], bulk, model, size, junctions, f"m={group['m']}"])
+        # The kit's models add the gate's overlap and fringe to its contacts unless pre_layout=0, and the extraction
+        # holds them already.
+        devices.append(["X", group["drain"], gate, group["source"], bulk, model, size, junctions, f"m={group['m']}",
+                        "pre_layout=0"])
     return devices, others
 
 

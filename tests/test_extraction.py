@@ -44,6 +44,11 @@ def test_parallel_fingers_merge_with_their_junctions_summed_either_way_round():
     assert float(junctions["ps"]) == pytest.approx(7e-6)
 
 
+def test_every_transistor_is_marked_as_extracted():
+    devices, _ = cards(EXTRACTED)
+    assert all(words[-1] == "pre_layout=0" for words in devices)
+
+
 def test_another_width_stays_apart():
     devices, _ = cards(EXTRACTED)
     assert sum("w=1u" in words[6] for words in devices) == 2
