@@ -84,3 +84,46 @@ attempt 3). Run: the blocks bench of CI at tt, ss and ff (schematic, model), on 
 With the smaller K_vbp the spread of the damping over the corners shrinks, and the bandwidth at N = 12 at ff
 falls from 4.06 to 3.53 MHz, but both rows still miss. No design change was made for these rows here, so the
 attempts stay at three and the analysis above still stands.
+
+## Measured on the extracted ring and bias (not an attempt)
+
+The blocks bench on the extracted delay cell and replica bias (`make layout`, Magic capacitance extraction with the
+fingers merged and pre_layout=0), with the ring-level wire loads of `design/ring.spice` cut to the routes between
+stages, runs the ring about 25% faster than the schematic with its floorplan estimates: the band presets at tt go
+from 264 to 941 MHz on the schematic to 330 to 1108 MHz. N = 8 then locks on band 1 at tt (band 2 before) and
+band 3 at ss, where the vbp kick does nothing or works against the loop (K_vbp -0.42 GHz/V at tt and +0.10 at
+ss), and the vbn kick alone damps it. Runs: `signoff sim signoff/sylvan_tick.toml blocks --corner C` on commit
+4497c3b (tt) and 34ae5df (ss and ff), the same design (model, from the constants measured on the extracted cells).
+
+| Corner | bandwidth N = 8 / 12 (MHz) | peaking N = 8 / 12 (dB) | zeta N = 8 / 12 |
+|---|---|---|---|
+| tt | 1.74, missed / 2.40 | 1.82, missed / 0.89 | 0.80 / 1.28 |
+| ss | 1.66, missed / 2.13 | 1.87, missed / 1.05 | 0.78 / 1.14 |
+| ff | 2.12 / 2.97 | 1.35 / 0.68 | 0.98 / 1.50 |
+
+bandwidth_n12 now holds at every corner, and bandwidth_n8, met on the schematic, misses at tt and ss together
+with peaking_n8.
+
+## Attempt 4: the preset raised by 25 mV
+
+The loop filter's preset resistor R1 goes from 3 to 4.3 um, which raises the preset by 25, 22 and 25 mV at tt, ss
+and ff (0.595, 0.546 and 0.671 V) and puts the band presets back near the plan's places (band 2 at 399 MHz at
+tt), so that N = 8 locks on band 2 at tt, as it did on the schematic. Runs: the blocks bench at tt, ss and ff on
+that change (model, extracted cells), outside CI.
+
+| Corner | bandwidth N = 8 / 12 (MHz) | peaking N = 8 / 12 (dB) | zeta N = 8 / 12 |
+|---|---|---|---|
+| tt | 1.91 / 2.57 | 1.59, missed / 0.85 | 0.88 / 1.31 |
+| ss | 1.66, missed / 2.23 | 1.86, missed / 1.05 | 0.78 / 1.15 |
+| ff | 2.26 / 3.18, missed | 1.23 / 0.65 | 1.04 / 1.55 |
+
+At tt N = 8 moves to band 2 and gains damping, but at ss it stays on band 3 and nothing changes, while at ff
+N = 12 moves down to band 3, where the vbn kick is stronger, and its bandwidth leaves the row. The jitter at ss
+also rises from 12.21 to 13.14 ps, because N = 12 moves up to band 6 there. The change was not kept, and the
+preset stays at R1 = 3 um.
+
+The damping at N = 8 comes from the vbn kick alone on the low bands, and its product I2n r_vbn K_vbn falls with
+the band's tail current while the main pump's x N stays fixed. The kick needs a share at N = 8 of its own: the
+second pump's legs selected by the ratio code as the main pump's are (more legs at N = 8), which changes the
+drawn replica bias and its ports, or the kick through a resistance that tracks 1/g_m of the tail (analysis above).
+bandwidth_n8 and peaking_n8 stay in `signoff/pending` with the figures of the extracted cells.

@@ -166,3 +166,14 @@ The bias loop's gain by voltage injection at MA1's gate (short .ac decks kept ou
 phase margin within 2 degrees of attempt 2 (39 to 83 degrees over the corners and vctrl) and lost 1 to 2 dB of
 gain margin (13 to 23 dB). The bias's leakage into vctrl at ss, 105 °C, is 0.28 nA at most (0.21 nA in attempt 2).
 C1 grows by about 2000 um² more. The loop bench was run on this schematic only as part of CI.
+
+## Measured on the extracted ring and bias (not a new attempt)
+
+The blocks bench at ss on the extracted delay cell and replica bias (commit 34ae5df, model with the ISF and .noise
+of the extracted cells) reads 12.21 ps against 12 ps: bias 11.27 ps, ring 3.48 ps, main pump 3.07 ps, second pump
+0.70 ps, PFD and divider 0.21 ps, buffers 0.10 ps. The ring's own noise is about the schematic's (-100.9 dBc/Hz at
+1 MHz). The bias share rises from 10.37 ps because the loop at N = 12 is narrower on the extracted ring (2.13 MHz
+against 2.49 MHz at ss), so less of the bias's noise, which reaches the ring as vbn and vbp noise, is tracked out.
+With the preset raised (`doc/attempts/bandwidth.md`, attempt 4) the row read 13.14 ps, since N = 12 moved to band 6.
+No change aimed at this row has been made on the extracted cells yet, so it stands in `signoff/pending` with this
+figure. The loop's bandwidth at N = 12 at ss and the bias's first stage are where the margin must come from.

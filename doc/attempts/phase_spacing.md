@@ -68,10 +68,14 @@ failing under it must go, so the row left `signoff/pending`. The specification j
 schematic buffers, which the phases bench does not simulate yet (`signoff/pending`: layout), and ss is 0.7 ps inside
 the limit.
 
-## On the extracted ring and bias
+## On the extracted ring and bias, first run (not an attempt)
 
 The ring's delay cells and the replica bias are now simulated as extracted by Magic (capacitance only, parallel
 fingers merged by `layout/netlist.py`, built by `make netlist layout`), with schematic phase buffers and loop filter.
+These runs used an extraction whose transistors still carried the kit's pre-layout default (pre_layout=1), so the
+gates' overlap and fringe capacitance, which the extraction holds, were counted twice, and the ring-level wire
+loads of `design/ring.spice` still held the wiring inside each stage. The ring ran about 15% slow. The figures
+below are kept as measured on that netlist; the next section has the corrected one.
 The loaded-over-alone ratios were measured again on these cells. One run without mismatch at each corner
 (`signoff sim signoff/sylvan_tick.toml phases --corner tt,ss,ff --samples 0 -j 2`, commit f755597, which still
 held the schematic ratios) gave the ratios below. Each is the measured run's frequency over the ring-alone
