@@ -110,10 +110,11 @@ covering part is not built yet stand in ``signoff/pending`` under that part.
        on the ring, top band at 800 MHz or more at ss, divider checked at the top band's highest
        frequency.
      - ``blocks`` bench at tt, ss and ff (range_low, range_high, band_overlap, band_reach, the top band
-       printed as range_high_mhz, the divider at 1.25 times it). The drawn ring and bias run their
-       top band at 816 MHz at ss at vctrl 0.52 V (``drawn_top_band`` in
-       ``signoff/sylvan_tick_drawn.toml``, extracted layout). The refit of the other benches on the
-       extracted cells waits (pending ``layout``).
+       printed as range_high_mhz, the divider at 1.25 times it), all on the extracted ring and bias:
+       range_high 2015, 1395 and 2843 MHz at tt, ss and ff. The drawn ring and bias run their top band at
+       866 MHz at ss at vctrl 0.52 V (``drawn_top_band`` in ``signoff/sylvan_tick_drawn.toml``). The
+       extracted ring runs about 25% faster than the schematic with its floorplan loads, so N = 8 locks
+       on lower bands, where the damping misses (``doc/attempts/bandwidth.md``, attempt 4).
    * - R15
      - f_n = 0.75 MHz slows settling to about 2.97 us against 3 us, and 10% pump mismatch with a 600 ps
        reset pulse raises the static phase error to 105 ps.
@@ -198,8 +199,11 @@ covering part is not built yet stand in ``signoff/pending`` under that part.
      - The second pump has output inverters of its own in the PFD (up2, up2b, dn2, dn2b), so its wiring
        never loads the main pump's switch nets. The replica bias and its ports are unchanged.
      - The static-offset deck with that wiring added on the second pump's nets reads -0.7 to +6.3 ps at
-       tt and ss. The extracted replica bias in every bench, with its four lines routed alike, comes with
-       the layout (pending ``layout``).
+       tt and ss. The drawn replica bias now routes the four lines alike between supply shields (49.0 to
+       51.4 fF each, no coupling above 0.85 fF to an analog net), and every bench simulates the extracted
+       ring and bias: the own row ``static_offset`` on the blocks bench reads 3.0, 4.0 and 3.0 ps at tt, ss
+       and ff, and phase_error on the ``loop`` bench PHASE_ERROR_RUN, against 146 and 240 ps at tt and ss in
+       the first trial on the extracted cells.
    * - R26
      - The divided clock's count was captured on the reference edge on which the locked fb edge lands, so
        loss of lock came after one count of drift one way and two the other.
@@ -220,7 +224,10 @@ covering part is not built yet stand in ``signoff/pending`` under that part.
        by side in CI.
      - ``loop`` bench at N = 8, 10 and 12 at tt (fit 4 to 7, settling run 14 to 16 and transistor runs 23
        to 26 CPU-minutes on a loaded machine); ``phases`` bench at 43 to 74 CPU-seconds a sample
-       (``doc/attempts/ci_cpu.md``). ``ci_cpu`` stays pending until the top level is built.
+       (``doc/attempts/ci_cpu.md``). The extracted cells are Magic's fingers merged by
+       ``layout/netlist.py`` (66 and 173 transistors, 98.5% of the delay cell's wiring capacitance), so
+       the benches on them cost about what they cost on the schematics. ``ci_cpu`` stays pending until the
+       top level is built.
    * - A1
      - A band chosen at -40 °C need not reach its target at 105 °C. SEARCH can leave the target 12% from
        the preset and a band need reach only 15%, so little is left for drift.

@@ -93,12 +93,14 @@ That `.ci/run`, on a clean clone with an empty HOME and shared/ beside it, took 
 
 ## Drawn cells
 
-The ring's delay cell and the replica bias are drawn in Magic by `layout/delay_cell.tcl` and `layout/replica_bias.tcl` with the kit's devices (`make layout`); `doc/delay_cell_layout.md` describes the delay cell's floorplan. Both pass drc and lvs through `signoff run signoff/sylvan_tick_drawn.toml`, whose one row holds the layout margin: the drawn ring's top band at ss, with vctrl at 0.52 V (the preset at ss) and 25 fF a phase for the phase buffers, runs at 816 MHz against at least 800 MHz (extracted layout; the schematic with its estimated wire loads gives 728 MHz). Its fault (`tests/faults/delay_cell_switch_link.patch`) leaves out the metal2 link of the band switches' gates, and lvs catches it. The other benches still simulate the schematics of both cells (`signoff/pending`: layout).
+The ring's delay cell and the replica bias are drawn in Magic by `layout/delay_cell.tcl` and `layout/replica_bias.tcl` with the kit's devices (`make layout`); `doc/delay_cell_layout.md` describes the delay cell's floorplan. `make layout` also extracts both cells for simulation: `layout/extract.tcl` has Magic extract the flattened cell, capacitance only with a 0.1 fF threshold, and `layout/netlist.py` merges the parallel fingers into one device with m (summing each node's junction areas), marks the transistors pre_layout=0 as the kit's models expect of an extracted netlist, and writes the ports in the schematic's order (`build/layout/CELL.pex.spice`). Both configurations give signoff these netlists as the cells' `extracted` netlists, and signoff checks that they match the schematics and hold Magic's capacitance. Every bench of `signoff/sylvan_tick.toml` simulates them; the other cells stay schematics.
 
-| Cell | Area | Extracted wiring |
-|---|---|---|
-| delay_cell | 67.75 x 18.27 um (1238 um²) | 39.5 fF on each output, against 26 to 29 fF estimated a phase for the wires between stages |
-| replica_bias | 170.5 x 174.3 um (29730 um²) | 118 fF on vbn, 273 fF on vbp, 137 fF on vctrl |
+Both cells pass drc, lvs and pex through `signoff run signoff/sylvan_tick_drawn.toml`, whose one row holds the layout margin: the drawn ring's top band at ss, with vctrl at 0.52 V (the preset at ss) and 25 fF a phase for the phase buffers, runs at 866 MHz against at least 800 MHz (extracted layout, with the estimated routes between the stages in `design/ring.spice`). Its fault (`tests/faults/delay_cell_switch_link.patch`) leaves out the metal2 link of the band switches' gates, and lvs catches it.
+
+| Cell | Area | Extracted netlist | Extracted wiring |
+|---|---|---|---|
+| delay_cell | 67.75 x 18.27 um (1238 um²) | 66 transistors (200 fingers) | 39.0 fF on outp, 38.8 fF on outn, 205.7 fF in all |
+| replica_bias | 183.5 x 184.8 um (33914 um²) | 173 transistors (512 fingers), 16 MIM and rppd | 117 fF on vbn, 273 fF on vbp, 137 fF on vctrl; 49.0, 49.0, 50.5 and 51.4 fF on up, upb, dn and dnb |
 
 ![Delay cell layout](doc/delay_cell.png)
 
