@@ -113,3 +113,21 @@ on the devices was not traced, and more samples were not run.
 
 signoff's tables call these rows "on the schematic" because the phase buffers and loop filter are still
 schematics. The ring and bias in every run are the extractions.
+
+## On the extracted ring and bias (not an attempt)
+
+The same bench on the corrected extraction (transistors marked pre_layout=0, and `design/ring.spice` holding only
+the routes between stages), with the ratios measured again on it (0.988, 0.998 and 0.978), 12 fixed-seed samples
+a corner: `signoff sim signoff/sylvan_tick.toml phases --corner tt,ss,ff --samples 12 -j 2` on commit 34ae5df
+(extracted ring and bias, schematic buffers with the 3/0.33 um pair).
+
+| Corner | Worst of 12 samples | Samples over 15 ps | Band | Probes | CPU a sample | stage_sigma | buffer_sigma |
+|---|---|---|---|---|---|---|---|
+| tt | 13.97 ps (seed 10) | 0 | 3 in 7 samples, 4 in 5 | 0 | 78 to 87 s | 2.08 ps | 3.61 ps |
+| ss | 15.91 ps (seed 10), missed | 1 | 5 | 0 | 69 to 84 s | 2.08 ps | 4.16 ps |
+| ff | 13.33 ps | 0 | 2 | 0 | 69 to 81 s | 2.22 ps | 3.53 ps |
+
+The row misses at ss by 0.9 ps, and stage_sigma, met on the schematic at 1.21 ps, reads 2.08 ps at tt. The ring
+runs about 25% faster than the schematic with its floorplan loads, so 600 MHz falls on lower bands (3 or 4 at tt
+against 4 or 5), which switch fewer slices and run each slice's devices harder; the larger stage sigma was not
+traced further. Both sigma rows are judged at tt only; the other corners are printed by `--corner`.
