@@ -13,13 +13,13 @@ C {ipin.sym} -400 -400 0 0 {name=p6 lab=sel}
 C {ipin.sym} -400 -360 0 0 {name=p7 lab=pd}
 C {opin.sym} -400 -320 0 0 {name=p8 lab=out}
 T {INPUT STAGE} -60 -750 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -600 0 0 {name=M1 l=0.33u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -600 0 0 {name=M1 l=0.4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -630 0 0 {name=l1 sig_type=std_logic lab=mir}
 C {lab_pin.sym} 20 -570 0 0 {name=l2 sig_type=std_logic lab=tail_m}
 C {lab_pin.sym} -20 -600 0 0 {name=l3 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 20 -600 0 0 {name=l4 sig_type=std_logic lab=vss}
-T {pair area sets the delay sigma and loads the ring, 0.33u halves the current of 0.25u} -60 -550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -300 0 0 {name=M2 l=0.33u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {pair area sets the delay sigma and loads the ring, 4/0.4u for 1.6 um2 within the drawn top band} -60 -550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -300 0 0 {name=M2 l=0.4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -330 0 0 {name=l5 sig_type=std_logic lab=amp}
 C {lab_pin.sym} 20 -270 0 0 {name=l6 sig_type=std_logic lab=tail_a}
 C {lab_pin.sym} -20 -300 0 0 {name=l7 sig_type=std_logic lab=inp}

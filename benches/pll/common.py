@@ -37,10 +37,10 @@ CLOCK_TO_Q = 0.3e-9
 # Serializer load: four sg13g2_dfrbp_1 CLK pins (2.8 fF each in the kit's typical Liberty) and 20 fF of wire
 SERIALIZER_LOAD = 4 * 2.8e-15 + 20e-15
 
-# A phase's load from the two phase-buffer inputs on it, for decks without the buffers. The ring runs with the buffers
-# at ss, band 7, vctrl 0.52 V as with 22.2 fF of cap_cpara a phase (19.2 fF with the first cut's 3.5/0.2 um pair),
-# so 25 fF bounds it.
-BUFFER_INPUT = 25e-15
+# A phase's load from the two phase-buffer inputs on it, for decks without the buffers. The extracted ring runs with
+# the buffers at ss, band 7, vctrl 0.52 V as with 34.4 fF of cap_cpara a phase (4/0.4 um pair; 22.2 fF with the
+# 3/0.33 um pair), so 36 fF bounds it.
+BUFFER_INPUT = 36e-15
 
 
 # The bias and ring never reach their operating point by Newton's method from zero, so decks of them without a

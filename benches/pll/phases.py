@@ -32,7 +32,7 @@ SLOPE_SPAN = (0.01, 0.08)   # V, least and most distance of the second cheap poi
 # Frequency of the loaded ring on its live bias in the measured run's window over that of the ring alone on the
 # bias's operating point at the same vctrl. Taken from one run without mismatch at each corner on the extracted
 # ring and bias, with the phase buffer of design/phase_buffer.sch.
-BUFFERED = {"tt": 0.988, "ss": 0.998, "ff": 0.978}
+BUFFERED = {"tt": 0.972, "ss": 0.990, "ff": 0.957}
 
 # Probe of the drawn bench
 PROBE = 16e-9
