@@ -139,3 +139,22 @@ every fF a phase, and the drawn ring holds its top band 16 MHz above the 800 MHz
 layout margin allows. A pmos pair matches 1.8 times better for its area but sees at most 0.6 V of gate drive from the
 ring's low level (first entry of the phase buffer in doc/failures.md). The row therefore stays in `signoff/pending`
 with attempt 3's 3.83 ps, unless the ring's slope rises or its load budget grows.
+
+## Attempt 4: a 4/0.4 um pair on the extracted ring
+
+The ring's top band at ss rose from 816 to 866 MHz once the extracted ring and bias carried only the estimated
+routes between the stages (`design/ring.spice`), which leaves room for a larger pair. The pair goes from 3/0.33
+to 4/0.4 um (1.6 times the area, so about 0.79 times the threshold sigma). Measured on the extracted ring and bias
+at ss, band 7, vctrl 0.52 V, the two buffer inputs on a phase now load it as 34.4 fF of cap_cpara would (840.6 MHz
+with the buffers against 866.1 MHz with 25 fF and 852.5 MHz with 30 fF), so the ring benches carry 36 fF a phase
+and the drawn top band reads 836.7 MHz against at least 800. Runs: `signoff sim signoff/sylvan_tick.toml phases
+--corner tt,ss,ff --samples 12 -j 3` on the change (commit 63bacdd), extracted ring and bias, schematic buffers.
+
+| Corner | buffer_sigma | stage_sigma | Worst spacing of 12 samples |
+|---|---|---|---|
+| tt | 3.19 ps (3.61 with the 3/0.33 um pair) | 2.15 ps | 11.20 ps (13.97) |
+| ss | 3.29 ps (4.16) | 2.07 ps | 12.73 ps (15.91) |
+| ff | 3.37 ps (3.53) | 2.18 ps | 14.31 ps (13.33) |
+
+The rows are judged at tt. buffer_sigma still misses, by about what the analysis above gives for 1.6 times the
+area, and the row stays in `signoff/pending` with 3.19 ps. phase_spacing now holds at every corner.

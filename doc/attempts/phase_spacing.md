@@ -131,3 +131,11 @@ The row misses at ss by 0.9 ps, and stage_sigma, met on the schematic at 1.21 ps
 runs about 25% faster than the schematic with its floorplan loads, so 600 MHz falls on lower bands (3 or 4 at tt
 against 4 or 5), which switch fewer slices and run each slice's devices harder; the larger stage sigma was not
 traced further. Both sigma rows are judged at tt only; the other corners are printed by `--corner`.
+
+## With the 4/0.4 um buffer pair
+
+The phase buffer's pair grew to 4/0.4 um (`doc/attempts/mismatch_sigma.md`, attempt 4), with the ratios measured
+again (0.972, 0.990 and 0.957). Same command, commit 63bacdd: the worst of 12 samples is 11.20 ps at tt (band 4),
+12.73 ps at ss (band 5) and 14.31 ps at ff (bands 2 and 3), none over 15 ps, no probe, 57 to 82 CPU-seconds a
+sample. phase_spacing holds at every corner on the extracted ring and bias. stage_sigma reads 2.15 ps at tt and
+buffer_sigma 3.19 ps, both still over their rows.
