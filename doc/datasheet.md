@@ -178,19 +178,20 @@ See `doc/crossings.md` (`make crossings` on the schematic of commit 3782ffd): ev
 
 ## Phase buffer
 
-The figures here are from the schematic, in runs recorded with commit c492fa1. The buffer is a 3/0.33 um nmos pair on a 5/0.36 um and 9/0.36 um pmos mirror, with a footer for each side bridged while enabled, and an 11/5.5 um output stage at 0.18 um. Its footers follow NOR(pd, sel), its output is held low while pd is high, and the bypass select is gated by pd.
+The buffer is a 4/0.4 um nmos pair on a 5/0.36 um and 9/0.36 um pmos mirror, with a footer for each side bridged while enabled, and an 11/5.5 um output stage at 0.18 um. Its footers follow NOR(pd, sel), its output is held low while pd is high, and the bypass select is gated by pd. The pair grew from 3/0.33 um in `doc/attempts/mismatch_sigma.md`, attempt 4.
 
-Run: `benches/phase_buffer_tb.sp` at each corner, 600 MHz, 100 ps input edges from vdd down to the low vctrl (0.55, 0.5 and 0.6 V at tt, ss and ff), a serializer load of four sg13g2_dfrbp_1 CLK pins, 20 fF and one kit inverter.
+Run: `benches/phase_buffer_tb.sp` (schematic), 600 MHz, 100 ps input edges from vdd down to the low vctrl (0.55, 0.5 and 0.6 V at tt, ss and ff), a serializer load of four sg13g2_dfrbp_1 CLK pins, 20 fF and one kit inverter. The 4/0.4 um pair was run at tt only; the ss and ff rows are the 3/0.33 um pair's, recorded with commit c492fa1, and were not run again.
 
-| Corner | Delay rise / fall | Duty cycle | Power | Duty, high vctrl |
-|---|---|---|---|---|
-| tt | 141 / 162 ps | 51.2% | 0.47 mW | 53.8% |
-| ss | 203 / 226 ps | 51.4% | 0.31 mW | 52.9% |
-| ff | 104 / 120 ps | 51.0% | 0.76 mW | 54.2% |
+| Corner | Pair | Delay rise / fall | Duty cycle | Power | Duty, high vctrl |
+|---|---|---|---|---|---|
+| tt | 4/0.4 um | 127 / 166 ps | 52.3% | 0.53 mW | 57.4% |
+| tt | 3/0.33 um | 141 / 162 ps | 51.2% | 0.47 mW | 53.8% |
+| ss | 3/0.33 um | 203 / 226 ps | 51.4% | 0.31 mW | 52.9% |
+| ff | 3/0.33 um | 104 / 120 ps | 51.0% | 0.76 mW | 54.2% |
 
-The same runs put the static current at 8 to 14 nA with byp high and 78 to 142 nA with byp low in bypass, and under 11 nA in power-down with the output within 14 mV of ground. Driven by the ring itself (the mismatch bench's deck at tt without mismatch), the buffer's delay from the ring's crossing to its output is 212 ps and its duty 50.5%; at ss (band 4 at vctrl 0.52 V, 432 MHz) it is 328 ps and 48.2%. In the loop run each serializer load is its equivalent of 31.2 fF of cap_cpara (four CLK pins at the kit's Liberty capacitance plus 20 fF).
+With the 4/0.4 um pair the duty at the high end of the control range (vctrl 0.75 V at tt, the slowest part of the usable range) reads 57.4%, outside the 45 to 55% that the buffer is budgeted for; at the low vctrl where the loop locks for 600 MHz it reads 52.3%. The same run at tt puts the static current at 8 nA with byp high and 110 nA with byp low in bypass, and under 7 nA in power-down with the output within 13 mV of ground. In the loop run each serializer load is its equivalent of 31.2 fF of cap_cpara (four CLK pins at the kit's Liberty capacitance plus 20 fF).
 
-The two buffer inputs on a phase load the ring as 22.2 fF of cap_cpara would (ring and bias at ss, band 7, vctrl 0.52 V), and the ring benches carry 25 fF a phase in their place. The loop bench's plain ten-cycle transistor deck, run again at tt with this buffer, reads 12.17 mW (13.54 mW with the first cut).
+The two buffer inputs on a phase load the extracted ring as 34.4 fF of cap_cpara would (ring and bias at ss, band 7, vctrl 0.52 V: 840.6 MHz with the buffers, 866.1 MHz with 25 fF and 852.5 MHz with 30 fF), and the ring benches carry 36 fF a phase in their place. With the 3/0.33 um pair the load was 22.2 fF on the schematic ring.
 
 ## Power-down
 

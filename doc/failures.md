@@ -69,6 +69,8 @@ Each entry is a failure met while building the blocks and the first loop, with i
 - **Duty below 45% with a slow mirror.** A 0.36 um mirror at a full 2 x ratio held amp high too long after the crossing (45.3% at tt in the ring, 44.0% with the 0.18 um output). Fixed with a 1.8 x mirror.
 - **Power over the 14 mW row.** The first stage runs class A, and a 4/0.25 um pair with the slower mirror drew 888 uW a buffer in the ring at tt against 800 uW for the first cut, so the loop bench read 14.40 mW at tt. Fixed with the pair at 3/0.33 um, the same area at about half the current, and the mirror scaled with it (603 uW a buffer).
 
+- **Duty at the top of the control range with the 4/0.4 um pair.** The larger pair of mismatch attempt 4 holds amp high longer at small input swing: at tt the duty reads 57.4% at vctrl 0.75 V (53.8% with the 3/0.33 um pair) and 52.3% at 0.55 V, where the loop locks for 600 MHz. Open: the mirror ratio (1.8) was sized for the smaller pair.
+
 ## Control logic
 - **Count captured on the locked fb edge.** The two flip-flops that read the divided-clock Gray count ran on the rising edge of the reference, where the fb edge lands in lock, so every capture in lock straddled a changing count and the one count that loss of lock allows was spent unevenly. With the loop opened in the model and fb walking 0.004 counts a cycle, lol set at +2.0 counts of drift ahead and at -1.0 behind. Fixed by clocking the synchroniser on the falling edge, half a period from the locked fb edge. lol now sets at 1.50 counts of drift either way (cases drift_ahead and drift_behind), when the captured counts are two apart, and one count of drift leaves lock set.
 
