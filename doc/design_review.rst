@@ -201,9 +201,9 @@ covering part is not built yet stand in ``signoff/pending`` under that part.
      - The static-offset deck with that wiring added on the second pump's nets reads -0.7 to +6.3 ps at
        tt and ss. The drawn replica bias now routes the four lines alike between supply shields (49.0 to
        51.4 fF each, no coupling above 0.85 fF to an analog net), and every bench simulates the extracted
-       ring and bias: the own row ``static_offset`` on the blocks bench reads 3.0, 4.0 and 3.0 ps at tt, ss
-       and ff, and phase_error on the ``loop`` bench PHASE_ERROR_RUN, against 146 and 240 ps at tt and ss in
-       the first trial on the extracted cells.
+       ring and bias: in the whole ``.ci/run`` of commit e7bd311 the own row ``static_offset`` on the blocks
+       bench reads 1.2, 5.2 and 3.0 ps at tt, ss and ff, and phase_error on the ``loop`` bench 38.6, 15.7 and
+       13.6 ps, against 146 and 240 ps at tt and ss in the first trial on the extracted cells.
    * - R26
      - The divided clock's count was captured on the reference edge on which the locked fb edge lands, so
        loss of lock came after one count of drift one way and two the other.
@@ -225,9 +225,11 @@ covering part is not built yet stand in ``signoff/pending`` under that part.
      - ``loop`` bench at N = 8, 10 and 12 at tt (fit 4 to 7, settling run 14 to 16 and transistor runs 23
        to 26 CPU-minutes on a loaded machine); ``phases`` bench at 43 to 74 CPU-seconds a sample
        (``doc/attempts/ci_cpu.md``). The extracted cells are Magic's fingers merged by
-       ``layout/netlist.py`` (66 and 173 transistors, 98.5% of the delay cell's wiring capacitance), so
-       the benches on them cost about what they cost on the schematics. ``ci_cpu`` stays pending until the
-       top level is built.
+       ``layout/netlist.py`` (66 and 173 transistors, 98.5% of the delay cell's wiring capacitance). The
+       whole ``.ci/run`` of commit e7bd311, every bench on them, took 17 minutes and 126 CPU-minutes on 8
+       cores: blocks 7.6 to 10.9 and loop 24.6 to 28.2 CPU-minutes a corner, phases 28 to 35 CPU-seconds
+       a sample, against 264 CPU-minutes for the schematic's CI of commit 5f14e14. ``ci_cpu`` stays
+       pending until the top level is built and a CI run on two cores judges it.
    * - A1
      - A band chosen at -40 °C need not reach its target at 105 °C. SEARCH can leave the target 12% from
        the preset and a band need reach only 15%, so little is left for drift.

@@ -25,77 +25,92 @@ sylvan-tick is a self-biased ring PLL for the PHY of a wide stacked-memory inter
 
 ## Results
 
-Every analog figure below is from the schematic: xschem leaf cells and SPICE levels with the kit's junction areas and wire loads estimated from a floorplan of the stage (cap_cpara). Only the drawn-cell figures under Drawn cells are from an extracted layout. A model row is computed by the phase-domain model (`model/`) from constants that the same blocks run measured at that corner. A loop row comes from the loop bench: a settling run with the ring and divider replaced by a behavioural stand-in fitted by the bench's own sweep and every other block on transistors, and beside it three ten-cycle runs of the whole transistor loop from the fit's lock point (plain, with a 0.5 ns reference step, and with 24 mV of 10 MHz sine on vdda and vddd). Every figure in the tables is from the whole `.ci/run` of commit 5f14e14 on a clean clone (commit 1d30882, the same design, printed the same figures) (`signoff run signoff/sylvan_tick.toml`, which runs each bench at each corner, one command at a time for each corner and sample); the corners are tt (1.2 V, 27 °C), ss (1.14 V, 105 °C, wcs passives) and ff (1.26 V, -40 °C, bcs passives).
+Every analog figure below is from the extracted delay cell and replica bias (`make layout`: Magic, capacitance only, fingers merged) with the other cells as xschem schematics carrying the kit's junction areas and estimated wire loads (cap_cpara), and with the estimated routes between the stages in `design/ring.spice`. This view is written "extracted" in the tables. A model row is computed by the phase-domain model (`model/`) from constants that the same blocks run measured at that corner on that view. A loop row comes from the loop bench: a settling run with the ring and divider replaced by a behavioural stand-in fitted by the bench's own sweep and every other block on transistors, and beside it three ten-cycle runs of the whole transistor loop from the fit's lock point (plain, with a 0.5 ns reference step, and with 24 mV of 10 MHz sine on vdda and vddd). Every figure in the tables is from the whole `.ci/run` of commit e7bd311 on a clean clone (`signoff run signoff/sylvan_tick.toml`, which runs each bench at each corner, one command at a time for each corner and sample); the corners are tt (1.2 V, 27 °C), ss (1.14 V, 105 °C, wcs passives) and ff (1.26 V, -40 °C, bcs passives).
 
 | Row | Limit | tt | ss | ff | Run (view) |
 |---|---|---|---|---|---|
-| Lowest frequency in the usable range (range_low) | at most 400 MHz | 89 | 86 | 77 | blocks (schematic) |
-| Highest frequency in the usable range (range_high) | at least 600 MHz | 1791 | 1233 | 2539 | blocks (schematic) |
-| Least overlap of adjacent bands (band_overlap) | at least 15% | 96% | 96% | 99.8% | blocks (schematic) |
-| Closed-loop bandwidth, N = 8 (bandwidth_n8) | 1.875 to 3.125 MHz | 2.27 | 2.07 | 2.65 | blocks (model) |
-| Closed-loop bandwidth, N = 12 (bandwidth_n12) | 1.875 to 3.125 MHz | 2.88 | 2.49 | 3.53, missed | blocks (model) |
-| Peaking, N = 8 (peaking_n8) | at most 1.5 dB | 1.35 | 1.54, missed | 1.09 | blocks (model) |
-| Peaking, N = 12 (peaking_n12) | at most 1.5 dB | 0.82 | 1.01 | 0.64 | blocks (model) |
-| Lock time from reset release, worst of N = 8, 10, 12 (lock_time) | at most 10 us | 6.30 | 5.70 | 6.28 | blocks (RTL in Icarus against the model) |
-| Integrated jitter at 600 MHz, 10 kHz to 25 MHz (jitter), an estimate from simulated sensitivities and device noise | at most 12 ps | | 11.21 | | blocks (model with ISF and .noise of the schematic) |
-| Settling time from CLOSE (lock_typical at tt, lock_corners) | at most 3 us | 2.28 | 2.24 | 2.16 | loop, settling run (schematic, fitted ring and divider) |
-| Static phase error, ref_clk pin to ph0 (phase_error) | at most 100 ps | 24.2 | 24.0 | 14.9 | loop, settling run offset plus the transistor runs' path skew (schematic) |
-| Power at 600 MHz, buffers loaded (power, tt only) | at most 14 mW | 12.16 | (9.33) | (16.16) | loop, transistor runs (schematic) |
-| Model against the loop's step response (model_agreement) | at most 20% | 4.1% | 3.1% | 4.4% | loop, both runs against the model |
-| Reference spur (stretch) | at most -40 dBc | -45.2 | -43.3 | -49.1 | loop, settling run (schematic, fitted ring) |
-| Supply-ripple jitter, 24 mV at 10 MHz (stretch) | at most 20 ps | 374, missed | 639, missed | 255, missed | loop, ripple run less the plain run (schematic) |
+| Lowest frequency in the usable range (range_low) | at most 400 MHz | 91 | 88 | 72 | blocks (extracted) |
+| Highest frequency in the usable range (range_high) | at least 600 MHz | 1957 | 1351 | 2772 | blocks (extracted) |
+| Least overlap of adjacent bands (band_overlap) | at least 15% | 96.4% | 96.3% | 98.0% | blocks (extracted) |
+| Closed-loop bandwidth, N = 8 (bandwidth_n8) | 1.875 to 3.125 MHz | 1.80, missed | 1.71, missed | 2.18 | blocks (model, extracted) |
+| Closed-loop bandwidth, N = 12 (bandwidth_n12) | 1.875 to 3.125 MHz | 2.62 | 2.16 | 3.03 | blocks (model, extracted) |
+| Peaking, N = 8 (peaking_n8) | at most 1.5 dB | 1.74, missed | 1.78, missed | 1.32 | blocks (model, extracted) |
+| Peaking, N = 12 (peaking_n12) | at most 1.5 dB | 0.84 | 1.05 | 0.67 | blocks (model, extracted) |
+| Lock time from reset release, worst of N = 8, 10, 12 (lock_time) | at most 10 us | 6.24 | 5.88 | 6.40 | blocks (RTL in Icarus against the model) |
+| Integrated jitter at 600 MHz, 10 kHz to 25 MHz (jitter), an estimate from simulated sensitivities and device noise | at most 12 ps | | 11.75 | | blocks (model with ISF and .noise, extracted) |
+| Settling time from CLOSE (lock_typical at tt, lock_corners) | at most 3 us | 2.52 | 2.08 | 2.52 | loop, settling run (extracted, fitted ring and divider) |
+| Static phase error, ref_clk pin to ph0 (phase_error) | at most 100 ps | 38.6 | 15.7 | 13.6 | loop, settling run offset plus the transistor runs' path skew (extracted) |
+| Power at 600 MHz, buffers loaded (power, tt only) | at most 14 mW | 11.61 | (9.05) | (15.99) | loop, transistor runs (extracted) |
+| Model against the loop's step response (model_agreement) | at most 20% | 16.5% | 21.5%, missed | 11.6% | loop, both runs against the model |
+| Reference spur (stretch) | at most -40 dBc | -38.5, missed | -42.8 | -44.5 | loop, settling run (extracted, fitted ring) |
+| Supply-ripple jitter, 24 mV at 10 MHz (stretch) | at most 20 ps | 447, missed | 713, missed | 256, missed | loop, ripple run less the plain run (extracted) |
 | Lock-flag time against the co-simulated loop (lock_flag_timing) | at most 100 ns | not built | not built | not built | pending (behavioural model) |
-| Phase spacing, worst of 12 mismatch samples (phase_spacing) | at most 15 ps | 12.4 | 14.3 | 13.1 | phases, on the loop's band at 600 MHz (schematic ring, bias and buffers) |
+| Phase spacing, worst of 12 mismatch samples (phase_spacing) | at most 15 ps | 11.2 | 12.7 | 14.3 | phases, on the loop's band at 600 MHz (extracted ring and bias, schematic buffers) |
 
 Own rows of the design review, on the same runs:
 
 | Own row | Limit | tt | ss | ff | Run (view) |
 |---|---|---|---|---|---|
-| count_errors, ring cycles a divided period off N | at most 0 | 0 | 0 | 0 | loop, transistor runs |
-| correction_sign, the step corrected the right way | at least 1 | 1 | 1 | 1 | loop, transistor runs |
-| band_reach, least reach of a band about its preset | at least 15% | 66% | 57% | 64% | blocks (schematic) |
-| band_hold, band picked at one temperature end holds 600 MHz at the other | at least 0% | 80% | 80% | 82% | blocks (schematic) |
-| bias_start, worst of -40 and 105 °C | at most 0.5 us | 0.118 | 0.162 | 0.109 | blocks (schematic) |
-| pfd_reset_pulse | 250 to 600 ps | 375 | 523 | 269 | blocks (schematic) |
-| vbp_pole, least of the eight bands | at least 40 MHz | 137 | 107 | 167 | blocks (schematic) |
-| pump_mismatch, UP/DN at the locked point, worst N | at most 5% | 0.32% | 0.15% | 0.45% | blocks (schematic) |
-| pump_follows_band, main pump ratio to I_D over the bands | at most 10% | 3.9% | 3.8% | 3.5% | blocks (schematic) |
-| divider_power_up, miscounts from seeded states at 1.25 times range_high | at most 0 | 0 | 0 | 0 | blocks (schematic) |
-| pfd_disabled, UP and DN with pfd_en low | at most 60 mV | 0.001 | 0.001 | 0.001 | blocks (schematic) |
-| static_offset, charge left on a held vctrl at aligned edges over the UP current, worst of N = 8, 10, 12 | at most 25 ps | 1.9 | 6.7 | 2.2 | blocks (schematic) |
-| power_down_current, vdda and vddd with pd high and the reference running | at most 50 uA | 10.1 | 9.5 | 11.0 | blocks (schematic) |
-| stage_sigma, a stage's delay less its sample's mean, 12 fixed-seed samples | at most 1.5 ps | 1.21 | | | phases (schematic) |
-| buffer_sigma, a buffer's delay less its sample's mean, 12 fixed-seed samples | at most 2 ps | 3.44, missed | | | phases (schematic) |
+| count_errors, ring cycles a divided period off N | at most 0 | 0 | 0 | 0 | loop, transistor runs (extracted) |
+| correction_sign, the step corrected the right way | at least 1 | 1 | 1 | 1 | loop, transistor runs (extracted) |
+| band_reach, least reach of a band about its preset | at least 15% | 68% | 64% | 69% | blocks (extracted) |
+| band_hold, band picked at one temperature end holds 600 MHz at the other | at least 0% | 80% | 75% | 80% | blocks (extracted) |
+| bias_start, worst of -40 and 105 °C | at most 0.5 us | 0.144 | 0.166 | 0.119 | blocks (extracted) |
+| pfd_reset_pulse | 250 to 600 ps | 375 | 523 | 269 | blocks (schematic PFD) |
+| vbp_pole, least of the eight bands | at least 40 MHz | 137 | 106 | 168 | blocks (extracted) |
+| pump_mismatch, UP/DN at the locked point, worst N | at most 5% | 0.34% | 0.23% | 0.53% | blocks (extracted) |
+| pump_follows_band, main pump ratio to I_D over the bands | at most 10% | 1.7% | 2.2% | 1.5% | blocks (extracted) |
+| divider_power_up, miscounts from seeded states at 1.25 times range_high | at most 0 | 0 | 0 | 0 | blocks (schematic divider) |
+| pfd_disabled, UP and DN with pfd_en low | at most 60 mV | 0.001 | 0.001 | 0.001 | blocks (schematic PFD) |
+| static_offset, charge left on a held vctrl at aligned edges over the UP current, worst of N = 8, 10, 12 | at most 25 ps | 1.2 | 5.2 | 3.0 | blocks (extracted) |
+| power_down_current, vdda and vddd with pd high and the reference running | at most 50 uA | 10.1 | 9.5 | 11.0 | blocks (extracted) |
+| stage_sigma, a stage's delay less its sample's mean, 12 fixed-seed samples | at most 1.5 ps | 2.15, missed | | | phases (extracted) |
+| buffer_sigma, a buffer's delay less its sample's mean, 12 fixed-seed samples | at most 2 ps | 3.19, missed | | | phases (extracted) |
 
-The logic rows come from `signoff sim signoff/sylvan_tick.toml logic`, which runs the RTL in Icarus under cocotb with the phase-domain model (`model/core.py`) standing in for the analog core: 34 cases, 0 failures, 3 cases in which calibration must fail and says so, and 0 unknown output bits after reset (logic_failures, logic_cases, logic_calibration_failure and logic_reset, all met). Two of the cases open the loop at lock and drift fb by 0.004 counts a cycle each way: lock holds through one count of drift and loss of lock sets at 1.50 counts either way, because the divided clock's count is captured on the reference's falling edge, half a period from the locked fb edge. The flow rows wait for the OpenROAD flow script.
+The logic rows come from `signoff sim signoff/sylvan_tick.toml logic`, which runs the RTL in Icarus under cocotb with the phase-domain model (`model/core.py`) standing in for the analog core: 34 cases, 0 failures, 3 cases in which calibration must fail and says so, and 0 unknown output bits after reset (logic_failures, logic_cases, logic_calibration_failure and logic_reset, all met). The flow rows wait for the OpenROAD flow script.
 
-Two rows of the specification miss and stand in `signoff/pending` with their attempts in `doc/attempts/`: the bandwidth at N = 12 at ff (3.53 MHz against 3.125 MHz) and the peaking at N = 8 at ss (1.54 dB against 1.5 dB), because the vbn kick that damps the loop spreads over the corners. The jitter estimate at ss is met at 11.21 ps (`doc/attempts/jitter.md`).
+The drawn ring is faster than its schematic with the floorplan's wire estimates: the bands at the preset run 319 to 1072 MHz at tt against 264 to 941 MHz. N = 8 therefore locks on a low band, where the vbp kick adds little or works against the loop and the vbn kick alone damps it, and bandwidth_n8 and peaking_n8 miss at tt and ss. bandwidth_n12, which missed at ff on the schematic, now holds at every corner. A raised preset (attempt 4 in `doc/attempts/bandwidth.md`) moved the miss from tt to ff and was not kept; the kick needs a share of its own at N = 8. The model agrees with the extracted loop's step response less well than with the schematic's (16.5%, 21.5% and 11.6% at tt, ss and ff, against 4.1%, 3.1% and 4.4% on the schematic); the cause is not traced, and that row stands in `signoff/pending`.
 
-The static phase error is no longer centred by a tuned delay. The PFD drives each pump's switch pair from Q alone through matched true and complement paths, and the second pump has output drivers of its own, so the pumps leave 1.9, 6.7 and 2.2 ps of static offset at worst at tt, ss and ff where they left up to 73, 115 and 25 ps, and the 19 fF offset delay in the reference path is gone (`doc/failures.md`, pfd). The phase buffer now has a power-down (R19): its footers follow NOR(pd, sel) and its output is held low, which takes the core's supply current in power-down from about 9 mA to 10 uA, and the PLL's power at tt from 13.54 to 12.16 mW. Its matching was tried twice more and buffer_sigma still misses (3.44 ps against 2 ps, `doc/attempts/mismatch_sigma.md`), but with the lighter buffer and the loop's own band at each corner the worst phase spacing on the schematic is 12.4, 14.3 and 13.1 ps against 15 ps. The specification judges phase spacing on the extracted ring, which the benches do not simulate yet (`signoff/pending`: layout).
+The second pump's four lines are routed alike in the drawn replica bias (49 to 51 fF each, no more than 0.85 fF to an analog net), and with the pumps' switches driven through matched paths the static offset stays at 5.2 ps or less on the extracted bias, against up to 400 ps in the first trial on the extracted cells (R25). The phase buffer's pair grew to 4/0.4 um, since the drawn ring's top band, now carrying only the estimated routes between the stages, had the room: phase spacing holds at every corner on the extracted ring (11.2, 12.7 and 14.3 ps at worst at tt, ss and ff against 15 ps), while buffer_sigma still misses and stage_sigma, met on the schematic, misses on the extracted ring (`doc/attempts/mismatch_sigma.md`, `doc/attempts/phase_spacing.md`). The jitter estimate at ss is met at 11.75 ps.
 
-The supply-ripple row, a stretch row, misses by far: 24 mV of 10 MHz sine on both supplies moves ph0 by 255 to 639 ps peak to peak against 20 ps. With C1 on vss it moved ph0 by 5.6 ns at tt, N = 8, because vctrl held still while the ring's loads moved with vdda; C1 now sits on vdda (`doc/failures.md`, loop_filter). What is left comes from the replica bias and the buffers and was not traced further. The power row is specified at tt only; the figures at ss and ff are shown in brackets.
+The two stretch rows miss. The supply-ripple row misses by far (256 to 713 ps peak to peak against 20 ps); C1 sits on vdda (`doc/failures.md`, loop_filter), and what is left comes from the replica bias and the buffers and was not traced further. The reference spur reads -38.5 dBc at tt against -40 dBc (-45.2 dBc on the schematic); the settling run at tt also settles with the largest offset at the PFD inputs (-31.0 ps, against -0.6 and -12.3 ps at ss and ff), while the offset deck of the blocks bench leaves only 1.2 ps at tt, and the difference was not traced. The power row is specified at tt only; the figures at ss and ff are shown in brackets.
 
-The loop bench runs at N = 8, 10 and 12 (`python3 benches/pll_bench.py loop --corner tt --ratio N`). Outside CI at tt, on the C1 and PFD of before R24, the three ratios settled in 1.26, 2.38 and 2.22 us with 8.0, 11.5 and 0.4 ps of static phase error. The whole transistor loop from reset release is out of CI (`make loop-full CORNER=ss`); it was last run on the design before jitter attempt 3 and is not run again here; its figures are in `doc/datasheet.md`. The blocks' shortest benches at the crossings of the corners' ranges (slow and cold, fast and hot at low supply, and passives against transistors) are in `doc/crossings.md`, run again for the PFD and pumps with the new switch drivers; every figure there is met.
+The loop bench also prints the power at tt by block and supply, from a copy of the core with a 0 V source in each instance's supplies (`benches/pll/power.py`), in the plain transistor run's last five reference cycles:
 
-CPU time of each bench a corner, from its own log, in the whole `.ci/run` of commit 5f14e14 (CPU-minutes):
+| Block | vdda (mW) | vddd (mW) | Total (mW) |
+|---|---|---|---|
+| Phase buffers | 0.000 | 5.116 | 5.116 |
+| Ring | 4.150 | 0.000 | 4.150 |
+| Replica bias and second pump | 1.941 | 0.000 | 1.941 |
+| Main pump | 0.286 | 0.000 | 0.286 |
+| PFD and lock sampler | 0.000 | 0.063 | 0.063 |
+| Divider | 0.000 | 0.037 | 0.037 |
+| Divider clock dummies | 0.000 | 0.012 | 0.012 |
+| Reference buffer | 0.000 | 0.008 | 0.008 |
+| Loop filter and band inverters | 0.000 | 0.000 | 0.000 |
+| Core | 6.377 | 5.235 | 11.612 |
+
+The whole transistor loop from reset release is out of CI (`make loop-full CORNER=ss`); it was last run on the schematic before jitter attempt 3 and not again here; its figures are in `doc/datasheet.md`. The blocks' shortest benches at the crossings of the corners' ranges are in `doc/crossings.md` (schematic, commit 3782ffd), not run again on the extracted cells.
+
+CPU time of each bench a corner, from its own log, in the whole `.ci/run` of commit e7bd311 (CPU-minutes):
 
 | Bench | tt | ss | ff | Line of the CPU table (architecture.md, on two cores) |
 |---|---|---|---|---|
-| blocks, with the model, and the noise at ss | 15.7 | 21.9 | 14.5 | 12 a corner |
-| loop: fit | 6.5 | 6.4 | 6.6 | 4 |
-| loop: settling run and the model's block deck | 20.6 | 20.2 | 20.7 | 10 |
-| loop: start run and three transistor runs | 27.6 | 27.4 | 32.2 | 15 |
-| loop, whole bench | 54.8 | 54.1 | 59.5 | 29 a corner |
-| phases, 12 samples a corner (52 to 95 s a sample) | 11.9 | 12.8 | 13.6 | 1 a sample |
-| logic | 0.2 | | | 10 with the flow |
+| blocks, with the model, and the noise at ss | 8.4 | 10.9 | 7.6 | 12 a corner |
+| loop: fit | 3.1 | 3.0 | 3.1 | 4 |
+| loop: settling run and the model's block deck | 8.9 | 8.7 | 9.1 | 10 |
+| loop: start run and three transistor runs | 13.7 | 12.8 | 16.0 | 15 |
+| loop, whole bench | 25.6 | 24.6 | 28.2 | 29 a corner |
+| phases, 12 samples a corner (28 to 35 s a sample) | 6.4 | 5.9 | 6.1 | 1 a sample |
+| logic | 0.1 | | | 10 with the flow |
 
-That `.ci/run`, on a clean clone with an empty HOME and shared/ beside it, took 35 minutes on 8 cores and 264 CPU-minutes (user and system time of all its processes), and exited 0. `signoff/sylvan_tick.toml` ended in SIGNOFF OPEN: 31 of the 41 spec items passed, the lock and the circuit fault passed, and every failed item stands in `signoff/pending`. `signoff/sylvan_tick_drawn.toml` ended in SIGNOFF PASS (drc, lvs, pex, its row at 816 MHz, the lock and the layout fault). Its design is that of commit 1d30882, whose whole `.ci/run` printed the same figures and failed on one item only, the pending row of phase_spacing, which the phases bench now meets on the schematic; that row was removed. signoff starts one command a core, but the loop bench runs up to four ngspice processes at once, so the load reached 20 on the 8 cores and each run's CPU time grew with it (a transistor run took 4.0 CPU-minutes in a quiet run of an earlier design and 7 to 8.5 here). In 5f14e14 the start and transistor runs give way (nice 10) to the settling run, which took the loop bench's chain of fit and settling run at each corner from 39 minutes (1d30882) to 27, against 25, and the whole run from 41 to 35 minutes, against 30. The CPU is over the table's lines and its 190 in all, so ci_cpu stays pending; it is judged once the top level is built, on a whole CI run restricted to two cores (`doc/attempts/ci_cpu.md`).
+That `.ci/run`, on a clean clone with an empty HOME and shared/ beside it, took 17 minutes on 8 cores and 126 CPU-minutes (user and system time of all its processes, from `/usr/bin/time`), and exited 0. `signoff/sylvan_tick.toml` ended in SIGNOFF OPEN: 29 of the 41 spec items passed, the lock and the circuit fault passed, and every failed item stands in `signoff/pending`. `signoff/sylvan_tick_drawn.toml` ended in SIGNOFF PASS (drc, lvs, pex, its row at 836.7 MHz, the lock and the layout fault). From the files' times the loop bench's chain of fit and settling run took 12 to 13 minutes at each corner, against 15 in the table. Every bench is within its line but the transistor runs at ff (16.0 against 15), which the whole loop bench at ff still holds (28.2 against 29). The same benches took 264 CPU-minutes in the whole `.ci/run` of commit 5f14e14 on the schematic, where the loop bench ran 54 to 60 CPU-minutes a corner under a load of up to 20 on the 8 cores. Between the two runs the netlists (extracted cells in place of the schematics and their wire estimates) and the load on the machine both changed, and the share of the fall that each made was not measured. ci_cpu stays pending: it is judged once the top level is built, on a whole CI run restricted to two cores (`doc/attempts/ci_cpu.md`).
 
 ## Drawn cells
 
 The ring's delay cell and the replica bias are drawn in Magic by `layout/delay_cell.tcl` and `layout/replica_bias.tcl` with the kit's devices (`make layout`); `doc/delay_cell_layout.md` describes the delay cell's floorplan. `make layout` also extracts both cells for simulation: `layout/extract.tcl` has Magic extract the flattened cell, capacitance only with a 0.1 fF threshold, and `layout/netlist.py` merges the parallel fingers into one device with m (summing each node's junction areas), marks the transistors pre_layout=0 as the kit's models expect of an extracted netlist, and writes the ports in the schematic's order (`build/layout/CELL.pex.spice`). Both configurations give signoff these netlists as the cells' `extracted` netlists, and signoff checks that they match the schematics and hold Magic's capacitance. Every bench of `signoff/sylvan_tick.toml` simulates them; the other cells stay schematics.
 
-Both cells pass drc, lvs and pex through `signoff run signoff/sylvan_tick_drawn.toml`, whose one row holds the layout margin: the drawn ring's top band at ss, with vctrl at 0.52 V (the preset at ss) and 25 fF a phase for the phase buffers, runs at 866 MHz against at least 800 MHz (extracted layout, with the estimated routes between the stages in `design/ring.spice`). Its fault (`tests/faults/delay_cell_switch_link.patch`) leaves out the metal2 link of the band switches' gates, and lvs catches it.
+Both cells pass drc, lvs and pex through `signoff run signoff/sylvan_tick_drawn.toml`, whose one row holds the layout margin: the drawn ring's top band at ss, with vctrl at 0.52 V (the preset at ss) and 36 fF a phase bounding the phase buffers' inputs (which load it as 34.4 fF), runs at 836.7 MHz against at least 800 MHz in the same `.ci/run` (extracted layout, with the estimated routes between the stages in `design/ring.spice`). Its fault (`tests/faults/delay_cell_switch_link.patch`) leaves out the metal2 link of the band switches' gates, and lvs catches it.
 
 | Cell | Area | Extracted netlist | Extracted wiring |
 |---|---|---|---|

@@ -1,16 +1,14 @@
 # sylvan-tick datasheet
 
-The oscillator and bias, loop constants, pumps and noise sections are from the blocks bench on the extracted delay cell and replica bias (Magic, capacitance only, with the parallel fingers merged by `layout/netlist.py` and the transistors marked pre_layout=0) and the schematics of the other cells (charge_pump, loop_filter, pfd, tspc_divider, phase_buffer, ref_buffer). In this view `design/ring.spice` carries only the estimated wire loads of the routes between stages, since the wiring inside each stage is in its extraction. These runs are of commit 4497c3b at tt and 34ae5df at ss and ff. The two commits carry the same design and differ only in the phases bench's constants. Model figures are computed by the phase-domain model (`model/`) from constants measured in the same run. Corners: tt (1.2 V, 27 °C, typ passives), ss (1.14 V, 105 °C, wcs), ff (1.26 V, -40 °C, bcs).
+The oscillator and bias, loop constants, pumps, loop bench, noise, logic, mismatch and power-down sections are from the whole `.ci/run` of commit e7bd311 on a clean clone, on 8 cores. Every analog bench in it simulates the extracted delay cell and replica bias (Magic, capacitance only, with the parallel fingers merged by `layout/netlist.py` and the transistors marked pre_layout=0) and takes the other cells it uses (charge_pump, loop_filter, pfd, tspc_divider, phase_buffer, ref_buffer) from their schematics. We call this the extracted view. In it `design/ring.spice` carries only the estimated wire loads of the routes between stages, since the wiring inside each stage is in its extraction. Model figures are computed by the phase-domain model (`model/`) from constants measured in the same run. In that run the main configuration (`signoff/sylvan_tick.toml`) stays open on the rows listed in `signoff/pending`, and CI exits 0. Corners: tt (1.2 V, 27 °C, typ passives), ss (1.14 V, 105 °C, wcs), ff (1.26 V, -40 °C, bcs).
 
-The other sections keep their earlier runs on the schematic (xschem leaf cells and SPICE levels with the kit's junction areas and wire loads estimated from a floorplan of the stage, cap_cpara):
+The other sections keep their earlier runs on the schematic (xschem leaf cells and SPICE levels with the kit's junction areas and wire loads estimated from a floorplan of the stage, cap_cpara), and these were not run again:
 
-- loop bench, mismatch and phase spacing, power-down: the whole `.ci/run` of commit 1d30882
 - whole transistor loop: `make loop-full` on the design before jitter attempt 3, recorded with commits 41ecb86 (ss) and d23a4ea (ff)
 - corner crossings: `make crossings` on the design of commit 3782ffd
 - phase buffer: `benches/phase_buffer_tb.sp`, recorded with commit c492fa1
-- logic: RTL with the model in place of the analog blocks, recorded with commit 41ecb86
 
-The drawn cells are the delay cell, 67.75 x 18.27 um (1237.8 um², four in the ring), and the replica bias, 183.51 x 184.78 um (33914 um²), from `make layout`. The replica bias grew from 29730 um² when the second pump's four lines (up, upb, dn, dnb) were routed alike, at 49.0, 49.0, 50.5 and 51.4 fF. The pin list, the start-up timing diagram, the mode table and the whole area come with the top level (`signoff/pending`: datasheet).
+The drawn cells are the delay cell, 67.75 x 18.27 um (1237.8 um², four in the ring), and the replica bias, 183.51 x 184.78 um (33914 um²), from `make layout`. The replica bias grew from 29730 um² when the second pump's four lines (up, upb, dn, dnb) were routed alike, at 49.0, 49.0, 50.5 and 51.4 fF. In the same CI the drawn configuration (`signoff/sylvan_tick_drawn.toml`) passes drc, lvs, pex, spec and faults (SIGNOFF PASS). Its row, the top band at ss at vctrl 0.52 V on the drawn ring and bias alone with 36 fF a phase, reads 836.7 MHz against at least 800 MHz. The pin list, the start-up timing diagram, the mode table and the whole area come with the top level (`signoff/pending`: datasheet).
 
 ## Design notes
 
@@ -23,27 +21,27 @@ The drawn cells are the delay cell, 67.75 x 18.27 um (1237.8 um², four in the r
 
 ## Oscillator and bias
 
-Runs: `signoff sim signoff/sylvan_tick.toml blocks --corner C` (blocks bench) on commit 4497c3b at tt and 34ae5df at ss and ff, on the extracted delay cell and replica bias with the other cells from their schematics. The ring sweeps carry 25 fF on each phase for the phase-buffer inputs.
+Runs: `signoff sim signoff/sylvan_tick.toml blocks --corner C` (blocks bench) at tt, ss and ff, as run inside the whole `.ci/run` of commit e7bd311 on a clean clone, on the extracted view (extracted delay cell and replica bias, other cells schematic). The ring sweeps carry 36 fF on each phase in place of the phase buffers' inputs, which load the ring as 34.4 fF.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | Preset vctrl (V) | 0.571 | 0.525 | 0.647 |
-| Band 0 at the preset (MHz) | 330 | 252 | 410 |
-| Band 1 at the preset (MHz) | 372 | 284 | 463 |
-| Band 2 at the preset (MHz) | 457 | 349 | 569 |
-| Band 3 at the preset (MHz) | 541 | 414 | 676 |
-| Band 4 at the preset (MHz) | 666 | 510 | 834 |
-| Band 5 at the preset (MHz) | 790 | 605 | 989 |
-| Band 6 at the preset (MHz) | 951 | 730 | 1191 |
-| Band 7 at the preset (MHz) | 1108 | 851 | 1386 |
-| Lowest frequency in the usable range (MHz) | 92 | 88 | 73 |
-| Highest frequency in the usable range (MHz) | 2015 | 1395 | 2843 |
-| Least overlap of adjacent bands (%) | 96.5 | 96.2 | 97.9 |
-| Least reach of a band about its preset (%) | 68.6 | 63.9 | 69.4 |
-| Band hold margin, 600 MHz across -40 to 105 °C (%) | 76.7 | 80.0 | 83.1 |
-| K_VCO at the preset, band for 600 MHz (GHz/V) | 2.62 | 2.65 | 2.94 |
-| Tail current I_D there (uA) | 743 | 811 | 776 |
-| Bias start-up, worst of -40 and 105 °C (us) | 0.149 | 0.166 | 0.118 |
+| Band 0 at the preset (MHz) | 319 | 242 | 397 |
+| Band 1 at the preset (MHz) | 360 | 273 | 449 |
+| Band 2 at the preset (MHz) | 441 | 336 | 552 |
+| Band 3 at the preset (MHz) | 523 | 399 | 655 |
+| Band 4 at the preset (MHz) | 644 | 492 | 809 |
+| Band 5 at the preset (MHz) | 764 | 584 | 960 |
+| Band 6 at the preset (MHz) | 920 | 705 | 1156 |
+| Band 7 at the preset (MHz) | 1072 | 822 | 1346 |
+| Lowest frequency in the usable range (MHz) | 91 | 88 | 72 |
+| Highest frequency in the usable range (MHz) | 1957 | 1351 | 2772 |
+| Least overlap of adjacent bands (%) | 96.4 | 96.3 | 98.0 |
+| Least reach of a band about its preset (%) | 67.7 | 63.9 | 69.0 |
+| Band hold margin, 600 MHz across -40 to 105 °C (%) | 80.2 | 74.8 | 80.2 |
+| K_VCO at the preset, band for 600 MHz (GHz/V) | 3.00 | 2.57 | 2.82 |
+| Tail current I_D there (uA) | 917 | 811 | 775 |
+| Bias start-up, worst of -40 and 105 °C (us) | 0.144 | 0.166 | 0.119 |
 | vbp pole, least of eight bands (MHz) | 137 | 106 | 168 |
 | vbp less vctrl, band 0 (mV) | 0.7 | 1.3 | -0.2 |
 | vbp less vctrl, band 7 (mV) | 1.4 | 1.9 | 0.5 |
@@ -57,26 +55,26 @@ Same runs and view. The constants are measured on the extracted ring and bias an
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | N = 8: band | 1 | 3 | 0 |
-| N = 8: K_VCO / K_vbp / K_vbn (GHz/V) | 2.02 / -0.42 / 2.53 | 2.03 / 0.10 / 1.98 | 2.29 / -0.67 / 3.26 |
-| N = 8: main pump / vbp kick / vbn kick (uA) | 3.34 / 123 / 26.7 | 3.09 / 114 / 20.2 | 3.26 / 119 / 30.9 |
-| N = 8: vbp and vbn poles (MHz) | 159 / 65 | 157 / 55 | 165 / 73 |
-| N = 8: f_n (MHz), zeta | 0.73, 0.80 | 0.70, 0.78 | 0.77, 0.98 |
-| N = 8: bandwidth (MHz), peaking (dB) | 1.74, 1.82 | 1.66, 1.87 | 2.12, 1.35 |
+| N = 8: K_VCO / K_vbp / K_vbn (GHz/V) | 1.97 / -0.37 / 2.43 | 1.96 / 0.13 / 1.90 | 2.25 / -0.62 / 3.16 |
+| N = 8: main pump / vbp kick / vbn kick (uA) | 3.50 / 129 / 28.0 | 3.26 / 120 / 21.4 | 3.40 / 125 / 32.1 |
+| N = 8: vbp and vbn poles (MHz) | 163 / 65 | 161 / 55 | 169 / 73 |
+| N = 8: f_n (MHz), zeta | 0.74, 0.82 | 0.71, 0.81 | 0.78, 0.99 |
+| N = 8: bandwidth (MHz), peaking (dB) | 1.80, 1.74 | 1.71, 1.78 | 2.18, 1.32 |
 | N = 10: band | 3 | 4 | 1 |
-| N = 10: K_VCO / K_vbp / K_vbn (GHz/V) | 2.71 / 0.02 / 2.90 | 2.47 / 0.40 / 2.16 | 2.61 / -0.62 / 3.59 |
-| N = 10: main pump / vbp kick / vbn kick (uA) | 3.17 / 146 / 30.6 | 3.11 / 144 / 24.9 | 3.39 / 156 / 39.2 |
-| N = 10: vbp and vbn poles (MHz) | 197 / 60 | 189 / 52 | 196 / 71 |
-| N = 10: f_n (MHz), zeta | 0.74, 1.11 | 0.70, 0.99 | 0.75, 1.24 |
-| N = 10: bandwidth (MHz), peaking (dB) | 2.22, 1.11 | 1.91, 1.32 | 2.49, 0.93 |
-| N = 12: band | 3 | 5 | 2 |
-| N = 12: K_VCO / K_vbp / K_vbn (GHz/V) | 2.80 / 0.04 / 3.01 | 2.90 / 0.74 / 2.28 | 3.11 / -0.36 / 3.92 |
-| N = 12: main pump / vbp kick / vbn kick (uA) | 3.39 / 189 / 39.2 | 3.13 / 174 / 29.5 | 3.37 / 186 / 46.1 |
-| N = 12: vbp and vbn poles (MHz) | 222 / 59 | 221 / 49 | 230 / 68 |
-| N = 12: f_n (MHz), zeta | 0.71, 1.28 | 0.69, 1.14 | 0.74, 1.50 |
-| N = 12: bandwidth (MHz), peaking (dB) | 2.40, 0.89 | 2.13, 1.05 | 2.97, 0.68 |
-| Lock time from reset release, worst N (us), RTL against the model | 6.52 | 5.74 | 6.24 |
+| N = 10: K_VCO / K_vbp / K_vbn (GHz/V) | 2.65 / 0.05 / 2.81 | 2.39 / 0.42 / 2.08 | 2.56 / -0.56 / 3.47 |
+| N = 10: main pump / vbp kick / vbn kick (uA) | 3.32 / 153 / 32.0 | 3.28 / 152 / 26.3 | 3.53 / 162 / 40.7 |
+| N = 10: vbp and vbn poles (MHz) | 202 / 59 | 194 / 51 | 200 / 71 |
+| N = 10: f_n (MHz), zeta | 0.75, 1.12 | 0.70, 1.00 | 0.76, 1.25 |
+| N = 10: bandwidth (MHz), peaking (dB) | 2.27, 1.09 | 1.95, 1.29 | 2.54, 0.92 |
+| N = 12: band | 4 | 5 | 2 |
+| N = 12: K_VCO / K_vbp / K_vbn (GHz/V) | 3.19 / 0.40 / 3.07 | 2.82 / 0.74 / 2.20 | 3.04 / -0.32 / 3.81 |
+| N = 12: main pump / vbp kick / vbn kick (uA) | 3.29 / 182 / 37.3 | 3.30 / 183 / 31.1 | 3.51 / 194 / 47.8 |
+| N = 12: vbp and vbn poles (MHz) | 237 / 56 | 226 / 48 | 235 / 67 |
+| N = 12: f_n (MHz), zeta | 0.74, 1.32 | 0.70, 1.15 | 0.75, 1.51 |
+| N = 12: bandwidth (MHz), peaking (dB) | 2.62, 0.84 | 2.16, 1.05 | 3.03, 0.67 |
+| Lock time from reset release, worst N (us), RTL against the model | 6.24 | 5.88 | 6.40 |
 
-Rows met at every corner except bandwidth_n8 at tt (1.74 MHz) and ss (1.66 MHz) against at least 1.875 MHz, and peaking_n8 at tt (1.82 dB) and ss (1.87 dB) against at most 1.5 dB. bandwidth_n12 now holds at every corner. See `doc/attempts/bandwidth.md`. N = 10 has no row.
+Rows met at every corner except bandwidth_n8 at tt (1.80 MHz) and ss (1.71 MHz) against at least 1.875 MHz, and peaking_n8 at tt (1.74 dB) and ss (1.78 dB) against at most 1.5 dB. Both stand in `signoff/pending`, and `doc/attempts/bandwidth.md` records the attempts. bandwidth_n12 and peaking_n12 hold at every corner. N = 10 has no row.
 
 ## Pumps, PFD, divider and reference path
 
@@ -84,43 +82,59 @@ Same runs and view. The PFD rows and the static offset come from the PFD bench a
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| UP/DN mismatch at the locked point, worst N (%) | 0.42 | 0.24 | 0.53 |
-| UP/DN mismatch over the usable range, worst N (%) | 1.25 | 0.99 | 1.05 |
-| Main pump ratio to I_D, spread over the bands (%) | 2.0 | 2.1 | 1.5 |
-| 1/x = I_D / I_pump at N = 8, 10, 12 | 157, 197, 236 | 160, 200, 240 | 154, 193, 231 |
-| Main pump supply power (uW) | 291 | 241 | 319 |
+| UP/DN mismatch at the locked point, worst N (%) | 0.34 | 0.23 | 0.53 |
+| UP/DN mismatch over the usable range, worst N (%) | 1.20 | 0.99 | 1.05 |
+| Main pump ratio to I_D, spread over the bands (%) | 1.7 | 2.2 | 1.5 |
+| 1/x = I_D / I_pump at N = 8, 10, 12 | 158, 198, 237 | 160, 200, 240 | 154, 193, 231 |
+| Main pump supply power (uW) | 270 | 254 | 331 |
 | PFD reset pulse (ps) | 375 | 523 | 269 |
 | PFD UP/DN path mismatch (ps) | -3.3 | 2.7 | -2.5 |
 | Lock sampler threshold, early (ns) | 0.45 | 0.63 | 0.31 |
 | Lock sampler threshold, late (ns) | 0.45 | 0.61 | 0.31 |
-| UP and DN peak with pfd_en low (mV) | 0.001 | 0.001 | 0.001 |
-| Static offset, N = 8, 10, 12 (ps) | -1.7, -0.7, -3.0 | +4.0, +1.7, +0.8 | +2.7, -3.0, -1.8 |
+| UP and DN peak with pfd_en low (mV) | 0.0011 | 0.0014 | 0.0013 |
+| Static offset, N = 8, 10, 12 (ps) | +0.2, -1.2, -0.8 | +5.2, +2.5, +2.0 | +1.0, -3.0, -2.1 |
 | Divider miscounts from seeded power-up states at 1.25 times range_high | 0 | 0 | 0 |
 
 ## Loop bench (two-run form)
 
-Runs: `signoff sim signoff/sylvan_tick.toml loop --corner C` on the schematic in the whole `.ci/run` of commit 1d30882, at N = 12 on the band that the bench's own sweep picks. After the fit, two chains run side by side. The settling run has the ring and divider replaced by a stand-in fitted by the bench's own sweep and every other block on transistors; it gives settle_us, the offset in phase_error_ps, the spur and the first model comparison. Three ten-cycle transistor runs start from the fit's lock point with the core's controls at their LOCKED values (whole loop on transistors: plain, with a 500 ps reference step after the fifth edge, and with a 24 mV sine at 10 MHz on vdda and vddd); they give the path skew added to phase_error_ps, power_mw, count_errors, correction_sign, ripple_jitter_pp_ps and the second model comparison.
+Runs: `signoff sim signoff/sylvan_tick.toml loop --corner C`, as run inside the whole `.ci/run` of commit e7bd311 on a clean clone, on the extracted view (extracted delay cell and replica bias, other cells schematic), at N = 12 on the band that the bench's own sweep picks. After the fit, two chains run side by side. The settling run has the ring and divider replaced by a stand-in fitted by the bench's own sweep and every other block on transistors; it gives settle_us, the offset in phase_error_ps, the spur and the first model comparison. Three ten-cycle transistor runs start from the fit's lock point with the core's controls at their LOCKED values (whole loop on transistors: plain, with a 500 ps reference step after the fifth edge, and with a 24 mV sine at 10 MHz on vdda and vddd); they give the path skew added to phase_error_ps, power_mw, count_errors, correction_sign, ripple_jitter_pp_ps and the second model comparison.
 
-Figures from the whole `.ci/run` of commit 1d30882 (schematic):
+Figures from the whole `.ci/run` of commit e7bd311 on a clean clone (extracted view, model comparisons against the phase-domain model with the constants that the bench measures in the same run):
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Band for 600 MHz | 4 | 6 | 3 |
-| Fit's lock point, vctrl (V) | 0.552 | 0.530 | 0.628 |
-| Transistor ring at that point (MHz) | 599.3 | 599.7 | 599.4 |
-| Settling time from CLOSE (us) | 2.28 | 2.24 | 2.16 |
-| Settled offset at the PFD inputs (ps) | -17.1 | -7.7 | -13.8 |
-| Path skew, ref_clk pin to ph0 against the PFD inputs (ps) | -7.1 | -16.3 | -1.1 |
-| Static phase error at the pins (ps) | 24.2 | 24.0 | 14.9 |
-| Power at 600 MHz, buffers loaded, vdda + vddd (mW) | 7.31 + 4.85 = 12.16 | 6.16 + 3.16 = 9.33 | 7.94 + 8.22 = 16.16 |
-| Model error, worst of the two comparisons (%) | 4.1 | 3.1 | 4.4 |
+| Band for 600 MHz | 4 | 5 | 2 |
+| Fit's lock point, vctrl (V) | 0.580 | 0.520 | 0.622 |
+| Transistor ring at that point (MHz) | 599.8 | 601.5 | 599.9 |
+| Settling time from CLOSE (us) | 2.52 | 2.08 | 2.52 |
+| Settled offset at the PFD inputs (ps) | -31.0 | -0.6 | -12.3 |
+| Path skew, ref_clk pin to ph0 against the PFD inputs (ps) | -7.6 | -15.0 | -1.3 |
+| Static phase error at the pins (ps) | 38.6 | 15.7 | 13.6 |
+| Power at 600 MHz, buffers loaded, vdda + vddd (mW) | 6.377 + 5.235 = 11.612 | 5.817 + 3.236 = 9.052 | 7.461 + 8.529 = 15.990 |
+| Model error, settling run / transistor runs (%) | 14.1 / 16.5 | 18.4 / 21.5 | 9.4 / 11.6 |
 | Count errors | 0 | 0 | 0 |
 | Correction sign | 1 | 1 | 1 |
-| Reference spur (dBc, stretch row -40) | -45.2 | -43.3 | -49.1 |
-| Supply-ripple jitter, ph0 peak to peak (ps, stretch row 20) | 374 | 639 | 255 |
-| CPU in that CI: fit / settling run / transistor runs (min) | 7.0 / 20.9 / 29.1 | 7.0 / 20.9 / 29.0 | 7.2 / 21.2 / 33.7 |
+| Reference spur (dBc, stretch row -40) | -38.5 | -42.8 | -44.5 |
+| Supply-ripple jitter, ph0 peak to peak (ps, stretch row 20) | 447 | 713 | 256 |
+| CPU in that CI: fit / settling run and model blocks / transistor runs (min) | 3.1 / 8.9 / 13.7 | 3.0 / 8.7 / 12.8 | 3.1 / 9.1 / 16.0 |
 
-The power row is specified at tt only (14 mW); ss and ff are shown for reference. The PFD drives the pumps' switches through matched true and complement paths, so no delay in the reference path is tuned to cancel their charge.
+The power row is specified at tt only (14 mW); ss and ff are shown for reference. model_agreement (at most 20%, worst of the two comparisons) misses at ss with 21.5% in the transistor runs and stands in `signoff/pending`. The reference spur's stretch row misses at tt (-38.5 dBc against -40 dBc), and the supply-ripple stretch row misses at every corner. The PFD drives the pumps' switches through matched true and complement paths, so no delay in the reference path is tuned to cancel their charge.
+
+Power by block and supply at tt, from the plain transistor run over its last five reference cycles:
+
+| Block | vdda (mW) | vddd (mW) | Total (mW) |
+|---|---|---|---|
+| Phase buffers | 0.000 | 5.116 | 5.116 |
+| Ring | 4.150 | 0.000 | 4.150 |
+| Replica bias and second pump | 1.941 | 0.000 | 1.941 |
+| Main pump | 0.286 | 0.000 | 0.286 |
+| PFD and lock sampler | 0.000 | 0.063 | 0.063 |
+| Divider | 0.000 | 0.037 | 0.037 |
+| Divider clock dummies | 0.000 | 0.012 | 0.012 |
+| Reference buffer | 0.000 | 0.008 | 0.008 |
+| Loop filter | 0.000 | 0.000 | 0.000 |
+| Band inverters | 0.000 | 0.000 | 0.000 |
+| Core | 6.377 | 5.235 | 11.612 |
 
 ## Whole transistor loop from reset release (make loop-full)
 
@@ -144,33 +158,43 @@ not run again. Both runs lock and settle within the 3 us of lock_corners, and th
 
 ## Noise (model) at ss
 
-Run: `signoff sim signoff/sylvan_tick.toml blocks --corner ss` on commit 34ae5df, on the extracted delay cell and replica bias with the other cells from their schematics. An estimate from simulated sensitivities (the ring's impulse sensitivity function from charge kicks in one transient) and device noise (.noise at the cycle's bias points), each source shaped by the loop of the same run at N = 12; 10 kHz to 25 MHz at 600 MHz.
+Run: `signoff sim signoff/sylvan_tick.toml blocks --corner ss`, as run inside the whole `.ci/run` of commit e7bd311 on a clean clone, on the extracted view (extracted delay cell and replica bias, other cells schematic). An estimate from simulated sensitivities (the ring's impulse sensitivity function from charge kicks in one transient) and device noise (.noise at the cycle's bias points), each source shaped by the loop of the same run at N = 12; 10 kHz to 25 MHz at 600 MHz.
 
 | Source | Jitter (ps rms) |
 |---|---|
-| Replica bias (vbn, vbp) | 11.27 |
-| Ring | 3.48 |
-| Main pump | 3.07 |
-| Second pump | 0.70 |
+| Replica bias (vbn, vbp) | 10.82 |
+| Ring | 3.38 |
+| Main pump | 2.99 |
+| Second pump | 0.63 |
 | PFD and divider | 0.21 |
 | Buffers | 0.10 |
-| Total (row: at most 12 ps, missed) | 12.21 |
+| Total (row: at most 12 ps, met) | 11.75 |
 
-The total misses its 12 ps row by 0.21 ps. The loop at N = 12 is narrower on the extracted ring (2.13 MHz at ss, against 2.49 MHz on the schematic in the blocks bench of CI on commit e22a7f1), so more of the bias noise reaches the phase. The ring's own noise in the same run is -100.9 dBc/Hz at 1 MHz, with an ISF of 0.499 rms and 0.0122 dc. The row stands in `signoff/pending`, and `doc/attempts/jitter.md` records the attempts. The plot `doc/phase_noise.png` is from the schematic (blocks bench of CI at ss on commit e22a7f1) and was not drawn again.
+The total meets its row with 0.25 ps to spare. The loop at N = 12 is narrower on the extracted ring (2.16 MHz at ss in this run, against 2.49 MHz on the schematic in the blocks bench of CI on commit e22a7f1), and the replica bias gives 10.82 ps of the total. The ring's own noise in the same run is -101.1 dBc/Hz at 1 MHz, with an ISF of 0.504 rms and 0.00067 dc. `doc/attempts/jitter.md` records the attempts. The plot `doc/phase_noise.png` is from the schematic (blocks bench of CI at ss on commit e22a7f1) and was not drawn again.
 
 ## Logic
 
-Run: `signoff sim signoff/sylvan_tick.toml logic`, recorded with commit 41ecb86 (RTL in Icarus 13 under cocotb, the phase-domain model of the core in place of the analog blocks, typical constants from `tests/cases/logic/typical.json`): 32 cases, 0 failures, 3 cases in which calibration must fail, 0 unknown output bits after reset. Lock time from reset release in that run: 5.39, 5.20 and 5.46 us at N = 8, 10 and 12.
+Run: `signoff sim signoff/sylvan_tick.toml logic`, as run inside the whole `.ci/run` of commit e7bd311 on a clean clone (RTL in Icarus 13 under cocotb, the phase-domain model of the core in place of the analog blocks, typical constants from `tests/cases/logic/typical.json`, no process corner): 34 cases, 0 failures, 3 cases in which calibration must fail, 0 unknown output bits after reset. Lock time from reset release with the typical constants: 5.39, 5.20 and 5.46 us at N = 8, 10 and 12.
+
+The blocks bench of the same run drives the same RTL against the model with the constants that it measures on the extracted view at each corner:
+
+| Lock time from reset release (us) | tt | ss | ff |
+|---|---|---|---|
+| N = 8 | 5.93 | 4.88 | 4.88 |
+| N = 10 | 5.89 | 5.63 | 6.25 |
+| N = 12 | 6.24 | 5.88 | 6.40 |
 
 ## Mismatch and phase spacing
 
-Run: the phases bench in the whole `.ci/run` of commit 1d30882, 12 fixed-seed samples a corner of the schematic ring, bias and loaded buffers at 600 MHz on the band that the loop picks in each sample (4 or 5 at tt, 6 at ss, 3 at ff). Each stage's and buffer's delay is taken less the mean of its sample.
+Runs: `signoff sim signoff/sylvan_tick.toml phases --corner C`, 12 fixed-seed samples a corner, as run inside the whole `.ci/run` of commit e7bd311 on a clean clone. Each sample is the extracted ring and bias with the phase buffers from their schematic, each buffer loaded by its serializer input, at 600 MHz on the band that the loop picks in that sample (4 in every sample at tt, 5 in every sample at ss, 2 in eight samples and 3 in four at ff). Each stage's and buffer's delay is taken less the mean of its sample, and a sigma is the standard deviation of that figure over the 12 samples.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Worst adjacent spacing error (ps) | 12.4 | 14.3 | 13.1 | 15 (judged on the extracted ring) |
-| Stage sigma (ps) | 1.21 | 1.08 | 1.33 | 1.5 at tt |
-| Buffer sigma (ps) | 3.44 | 3.66 | 3.65 | 2 at tt, missed (`doc/attempts/mismatch_sigma.md`) |
+| Worst adjacent spacing error (ps) | 11.20 | 12.73 | 14.31 | 15, met at every corner |
+| Stage sigma (ps) | 2.15 | 2.07 | 2.18 | 1.5 at tt, missed (`doc/attempts/phase_spacing.md`) |
+| Buffer sigma (ps) | 3.19 | 3.29 | 3.37 | 2 at tt, missed (`doc/attempts/mismatch_sigma.md`) |
+
+The sigma rows are held at tt only, where signoff reports them. The ss and ff sigmas are computed in the same way from the same runs' stage_delay_ps and buffer_delay_ps and are shown for reference. Both sigma rows stand in `signoff/pending`.
 
 ## Corner crossings
 
@@ -195,4 +219,12 @@ The two buffer inputs on a phase load the extracted ring as 34.4 fF of cap_cpara
 
 ## Power-down
 
-The power-down deck of the blocks bench, in the whole `.ci/run` of commit 1d30882 on the schematic, runs the analog core with pd high, bypass low and ref_clk at 50 MHz through 50 ohm, and averages vdda plus vddd over two whole reference cycles after one: 10.1, 9.5 and 11.0 uA at tt, ss and ff (row power_down_current, at most 50 uA), almost all of it the reference path toggling. Run alone at each corner outside signoff, the same deck read 11.27, 10.70 and 12.02 uA, in 19 to 31 s of CPU.
+The power-down deck of the blocks bench, as run inside the whole `.ci/run` of commit e7bd311 on a clean clone, on the extracted view (extracted delay cell and replica bias, other cells schematic), runs the analog core with pd high, bypass low and ref_clk at 50 MHz through 50 ohm, and averages each supply's current over two whole reference cycles after one.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| vdda (uA) | 0.05 | 0.32 | 0.01 |
+| vddd (uA) | 10.01 | 9.20 | 11.03 |
+| Total (uA, row power_down_current: at most 50) | 10.07 | 9.52 | 11.04 |
+
+Almost all of the current is on vddd, where the reference path toggles. The deck takes 8.5 to 9.2 s of CPU a corner.

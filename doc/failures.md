@@ -36,7 +36,7 @@ Each entry is a failure met while building the blocks and the first loop, with i
 - **rppd without EXTBlock.** Magic writes no EXTBlock (111/0) for rppd, so LVS found no resistor. Each rppd cell now carries an EXTBlock mask hint (MASKHINTS_EXTBLOCK, in microns in the cell's own coordinates) over the body and its heads plus 0.18 um. A first hint only 0.36 um wide, from integer division in Tcl, made the resistors extract as W = 0.36 um.
 - **MIM squares above 30 um.** Magic's cap_cmim generator clamps a side to 30 um, so C1 (78 by 78 um) is drawn as nine 26 um squares and C3 (42 by 42 um) as four 21 um squares. LVS compares the total area, but the perimeter grows, from 312 to 936 um for C1, which adds about 25 fF (0.3%) at the model's sidewall of 0.04 fF/um.
 - **Wire loads in the schematic.** The estimated wire loads XW1 to XW3 (cparasitic) are ideal elements, which LVS refuses. LVS passes on the netlist without them. Open: the schematic still carries them for the simulations, and XW1 and XW2 stand for routes outside the cell.
-- **Second pump's lines routed apart** (R25). up, upb, dn and dnb carried 89, 59, 131 and 119 fF, dn coupled 18.5 fF into upleg, and up, dnb and dn coupled 19 to 24 fF into startup_en, pd and t0. The four lines now run in pairs between supply shields at the top of each channel, with an empty track either side, on spines of equal length: 49.0, 49.0, 50.5 and 51.4 fF, no coupling above 0.85 fF to an analog net, and up to upb like dn to dnb within 3%. The cell grew from 29730 to 33914 um².
+- **Second pump's lines routed apart** (R25). up, upb, dn and dnb carried 89, 59, 131 and 119 fF, dn coupled 18.5 fF into upleg, and up, dnb and dn coupled 19 to 24 fF into startup_en, pd and t0. The four lines now run in pairs between supply shields at the top of each channel, with an empty track either side, on spines of equal length: 49.0, 49.0, 50.5 and 51.4 fF, no coupling above 0.85 fF to an analog net, and up to upb like dn to dnb within 3%. The cell grew from 29730 to 33914 um². With the extracted bias in every bench, the static-offset row reads 1.2, 5.2 and 3.0 ps at tt, ss and ff, against -1221 aC (about -400 ps) a cycle at tt before (blocks bench, whole `.ci/run` of commit e7bd311).
 
 ## charge_pump
 - **Copy switch drop.** Band switches of 1 um dropped 0.28 V, so the copy ran low on high bands. Fixed by sizing each group's switch with its units.

@@ -127,3 +127,17 @@ the band's tail current while the main pump's x N stays fixed. The kick needs a 
 second pump's legs selected by the ratio code as the main pump's are (more legs at N = 8), which changes the
 drawn replica bias and its ports, or the kick through a resistance that tracks 1/g_m of the tail (analysis above).
 bandwidth_n8 and peaking_n8 stay in `signoff/pending` with the figures of the extracted cells.
+
+## Measured with the 4/0.4 um buffer pair (not an attempt)
+
+With the phase buffer's 4/0.4 um pair (`doc/attempts/mismatch_sigma.md`, attempt 4) the blocks bench's ring decks
+carry 36 fF a phase, and the bands at the preset run 319 to 1072 MHz at tt. Blocks bench of the whole `.ci/run` of
+commit e7bd311 on a clean clone (model, extracted ring and bias):
+
+| Corner | bandwidth N = 8 / 10 / 12 (MHz) | peaking N = 8 / 10 / 12 (dB) |
+|---|---|---|
+| tt | 1.80, missed / 2.27 / 2.62 | 1.74, missed / 1.09 / 0.84 |
+| ss | 1.71, missed / 1.95 / 2.16 | 1.78, missed / 1.29 / 1.05 |
+| ff | 2.18 / 2.54 / 3.03 | 1.32 / 0.92 / 0.67 |
+
+bandwidth_n8 and peaking_n8 stay in `signoff/pending` with these figures.

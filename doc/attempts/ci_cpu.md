@@ -210,3 +210,30 @@ and the transistor runs 32 to 33 minutes after it.
 | logic | 0.2 | | | 10 with the flow |
 
 The chain is still 2 minutes over its 25, the whole run 5 minutes over the aim of 30, and the CPU over the table.
+
+## Whole CI of e7bd311
+
+Every bench now simulates the extracted delay cell and replica bias, their fingers merged by `layout/netlist.py`, in
+place of the schematics with the floorplan's wire estimates. The offset deck settles for three cycles, and the loop
+bench prints the power by block from a metered copy of the core in the plain transistor run. Same conditions: clean
+clone, empty HOME, shared/ beside it, 8 cores, nothing else running. The run took 17 minutes (1028 s) and 126
+CPU-minutes (`/usr/bin/time`: 7512 s user, 42 s system) and exited 0. From the files' times the fit ended 2.5 to 2.8
+minutes after the loop bench started and the settling run 11.9 to 12.6 minutes after it, and the loop bench ended
+15 to 16.4 minutes after it.
+
+| Bench | tt | ss | ff | Line (CPU-minutes on two cores) |
+|---|---|---|---|---|
+| blocks | 8.4 | 10.9 | 7.6 | 12 a corner |
+| loop: fit | 3.1 | 3.0 | 3.1 | 4 |
+| loop: settling run and block deck | 8.9 | 8.7 | 9.1 | 10 |
+| loop: start run and transistor runs | 13.7 | 12.8 | 16.0 | 15 |
+| loop, whole | 25.6 | 24.6 | 28.2 | 29 a corner |
+| phases, 12 samples | 6.4 | 5.9 | 6.1 | 12 a corner |
+| logic | 0.1 | | | 10 with the flow |
+
+Every line holds but the transistor runs at ff, 1.0 CPU-minute over, inside a loop bench that holds its line. The
+chain of fit and settling run is within its 15 minutes, the whole run within the aim of 30 minutes and the CPU within
+the table's 190. The netlists, the offset deck and the load on the machine all changed since 5f14e14, and the share of the fall that
+each made was not measured. Not run: the whole CI restricted to two cores. The top level with the logic in d_cosim
+and the lock sampler back in the settling run will add to the loop bench, so ci_cpu stays pending until a CI run on
+two cores judges the whole specification built.
