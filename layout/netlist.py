@@ -59,7 +59,7 @@ def parameters(words):
 def merge(body):
     """Parallel MOS fingers (same model, size, gate and bulk, same two channel nodes either way round) as one device
     with m, each junction carrying its node's summed area and perimeter divided by m, so the totals stay as drawn."""
-    groups, others = OrderedDict(), []
+    groups, others, capacitors = OrderedDict(), [], []
     for words in body:
         kind = words[0][0].lower()
         if kind == "x" and len(words) > 5 and words[5].lower() in MOS:
@@ -78,9 +78,9 @@ def merge(body):
                 group["sums"][junction] += count * value(named.get(junction, "0"))
             group["m"] += count
         elif kind == "c":
-            first, second = node(words[1]), node(words[2])
+            first, second = sorted((node(words[1]), node(words[2])))
             if first != second:
-                others.append(["C", first, second, words[3]])
+                capacitors.append(["C", first, second, words[3]])
         elif kind in "xr":
             others.append(["X"] + [word if "=" in word else node(word) for word in words[1:]])
         else:
@@ -93,7 +93,11 @@ def merge(body):
         # holds them already.
         devices.append(["X", group["drain"], gate, group["source"], bulk, model, size, junctions, f"m={group['m']}",
                         "pre_layout=0"])
-    return devices, others
+
+    # Magic writes the coupling capacitances in an order that changes from run to run, and ngspice's figures move
+    # slightly with the order of the cards, so they go out sorted.
+    capacitors.sort(key=lambda words: (words[1], words[2], value(words[3])))
+    return devices, others + capacitors
 
 
 def write(cell, ports, devices, others, source):

@@ -86,3 +86,17 @@ def test_an_unreadable_card_fails():
         cards(EXTRACTED.replace("C0 a b 0.5f", "L0 a b 1n"))
     with pytest.raises(NetlistError):
         cards(EXTRACTED.replace("ad=1p pd=4u as=2p", "ad=1q pd=4u as=2p"))
+
+
+def test_capacitances_come_out_in_one_order_whatever_order_magic_wrote(tmp_path):
+    shuffled = EXTRACTED.replace("C0 a b 0.5f\nC1 R1/a_n100_n400# vss 0.8f\n", "C1 vss vdd 0.3f\nC0 b a 0.5f\n")
+    ordered = EXTRACTED.replace("C0 a b 0.5f\nC1 R1/a_n100_n400# vss 0.8f\n", "C0 a b 0.5f\nC1 vdd vss 0.3f\n")
+    assert shuffled != ordered
+    (tmp_path / "schematic.spice").write_text(SCHEMATIC)
+    outputs = []
+    for name, text in (("shuffled", shuffled), ("ordered", ordered)):
+        (tmp_path / f"{name}.spice").write_text(text)
+        main([str(tmp_path / f"{name}.spice"), str(tmp_path / "schematic.spice"), "cell", "-o", str(tmp_path / f"{name}.out")])
+        outputs.append((tmp_path / f"{name}.out").read_text().split("\n", 1)[1])
+    assert outputs[0] == outputs[1]
+    assert "Cw1 a b 0.5f" in outputs[0] and "Cw2 vdd vss 0.3f" in outputs[0]
