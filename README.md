@@ -25,7 +25,7 @@ sylvan-tick is a self-biased ring PLL for the PHY of a wide stacked-memory inter
 
 ## Results
 
-Every analog figure below is from the extracted delay cell and replica bias (`make layout`: Magic, capacitance only, fingers merged) with the other cells as xschem schematics carrying the kit's junction areas and estimated wire loads (cap_cpara), and with the estimated routes between the stages in `design/ring.spice`. This view is written "extracted" in the tables. A model row is computed by the phase-domain model (`model/`) from constants that the same blocks run measured at that corner on that view. A loop row comes from the loop bench: a settling run with the ring and divider replaced by a behavioural stand-in fitted by the bench's own sweep and every other block on transistors, and beside it three ten-cycle runs of the whole transistor loop from the fit's lock point (plain, with a 0.5 ns reference step, and with 24 mV of 10 MHz sine on vdda and vddd). Every figure in the tables is from the whole `.ci/run` of commit e7bd311 on a clean clone (`signoff run signoff/sylvan_tick.toml`, which runs each bench at each corner, one command at a time for each corner and sample); the corners are tt (1.2 V, 27 °C), ss (1.14 V, 105 °C, wcs passives) and ff (1.26 V, -40 °C, bcs passives).
+Every analog figure below is from the extracted delay cell and replica bias (`make layout`: Magic, capacitance only, fingers merged) with the other cells as xschem schematics carrying the kit's junction areas and estimated wire loads (cap_cpara), and with the estimated routes between the stages in `design/ring.spice`. This view is written "extracted" in the tables. A model row is computed by the phase-domain model (`model/`) from constants that the same blocks run measured at that corner on that view. A loop row comes from the loop bench: a settling run with the ring and divider replaced by a behavioural stand-in fitted by the bench's own sweep and every other block on transistors, and beside it three ten-cycle runs of the whole transistor loop from the fit's lock point (plain, with a 0.5 ns reference step, and with 24 mV of 10 MHz sine on vdda and vddd). Every figure in the tables is from the whole `.ci/run` of commit 4783bdc on a clean clone (`signoff run signoff/sylvan_tick.toml`, which runs each bench at each corner, one command at a time for each corner and sample); the corners are tt (1.2 V, 27 °C), ss (1.14 V, 105 °C, wcs passives) and ff (1.26 V, -40 °C, bcs passives).
 
 | Row | Limit | tt | ss | ff | Run (view) |
 |---|---|---|---|---|---|
@@ -39,11 +39,11 @@ Every analog figure below is from the extracted delay cell and replica bias (`ma
 | Lock time from reset release, worst of N = 8, 10, 12 (lock_time) | at most 10 us | 6.24 | 5.88 | 6.40 | blocks (RTL in Icarus against the model) |
 | Integrated jitter at 600 MHz, 10 kHz to 25 MHz (jitter), an estimate from simulated sensitivities and device noise | at most 12 ps | | 11.75 | | blocks (model with ISF and .noise, extracted) |
 | Settling time from CLOSE (lock_typical at tt, lock_corners) | at most 3 us | 2.52 | 2.08 | 2.52 | loop, settling run (extracted, fitted ring and divider) |
-| Static phase error, ref_clk pin to ph0 (phase_error) | at most 100 ps | 38.6 | 15.7 | 13.6 | loop, settling run offset plus the transistor runs' path skew (extracted) |
+| Static phase error, ref_clk pin to ph0 (phase_error) | at most 100 ps | 38.0 | 15.7 | 13.6 | loop, settling run offset plus the transistor runs' path skew (extracted) |
 | Power at 600 MHz, buffers loaded (power, tt only) | at most 14 mW | 11.61 | (9.05) | (15.99) | loop, transistor runs (extracted) |
-| Model against the loop's step response (model_agreement) | at most 20% | 16.5% | 21.5%, missed | 11.6% | loop, both runs against the model |
+| Model against the loop's step response (model_agreement) | at most 20% | 16.9% | 21.5%, missed | 11.6% | loop, both runs against the model |
 | Reference spur (stretch) | at most -40 dBc | -38.5, missed | -42.8 | -44.5 | loop, settling run (extracted, fitted ring) |
-| Supply-ripple jitter, 24 mV at 10 MHz (stretch) | at most 20 ps | 447, missed | 713, missed | 256, missed | loop, ripple run less the plain run (extracted) |
+| Supply-ripple jitter, 24 mV at 10 MHz (stretch) | at most 20 ps | 449, missed | 713, missed | 256, missed | loop, ripple run less the plain run (extracted) |
 | Lock-flag time against the co-simulated loop (lock_flag_timing) | at most 100 ns | not built | not built | not built | pending (behavioural model) |
 | Phase spacing, worst of 12 mismatch samples (phase_spacing) | at most 15 ps | 11.2 | 12.7 | 14.3 | phases, on the loop's band at 600 MHz (extracted ring and bias, schematic buffers) |
 
@@ -62,25 +62,25 @@ Own rows of the design review, on the same runs:
 | pump_follows_band, main pump ratio to I_D over the bands | at most 10% | 1.7% | 2.2% | 1.5% | blocks (extracted) |
 | divider_power_up, miscounts from seeded states at 1.25 times range_high | at most 0 | 0 | 0 | 0 | blocks (schematic divider) |
 | pfd_disabled, UP and DN with pfd_en low | at most 60 mV | 0.001 | 0.001 | 0.001 | blocks (schematic PFD) |
-| static_offset, charge left on a held vctrl at aligned edges over the UP current, worst of N = 8, 10, 12 | at most 25 ps | 1.2 | 5.2 | 3.0 | blocks (extracted) |
+| static_offset, charge left on a held vctrl at aligned edges over the UP current, worst of N = 8, 10, 12 | at most 25 ps | 1.4 | 5.2 | 3.0 | blocks (extracted) |
 | power_down_current, vdda and vddd with pd high and the reference running | at most 50 uA | 10.1 | 9.5 | 11.0 | blocks (extracted) |
 | stage_sigma, a stage's delay less its sample's mean, 12 fixed-seed samples | at most 1.5 ps | 2.15, missed | | | phases (extracted) |
 | buffer_sigma, a buffer's delay less its sample's mean, 12 fixed-seed samples | at most 2 ps | 3.19, missed | | | phases (extracted) |
 
 The logic rows come from `signoff sim signoff/sylvan_tick.toml logic`, which runs the RTL in Icarus under cocotb with the phase-domain model (`model/core.py`) standing in for the analog core: 34 cases, 0 failures, 3 cases in which calibration must fail and says so, and 0 unknown output bits after reset (logic_failures, logic_cases, logic_calibration_failure and logic_reset, all met). The flow rows wait for the OpenROAD flow script.
 
-The drawn ring is faster than its schematic with the floorplan's wire estimates: the bands at the preset run 319 to 1072 MHz at tt against 264 to 941 MHz. N = 8 therefore locks on a low band, where the vbp kick adds little or works against the loop and the vbn kick alone damps it, and bandwidth_n8 and peaking_n8 miss at tt and ss. bandwidth_n12, which missed at ff on the schematic, now holds at every corner. A raised preset (attempt 4 in `doc/attempts/bandwidth.md`) moved the miss from tt to ff and was not kept; the kick needs a share of its own at N = 8. The model agrees with the extracted loop's step response less well than with the schematic's (16.5%, 21.5% and 11.6% at tt, ss and ff, against 4.1%, 3.1% and 4.4% on the schematic); the cause is not traced, and that row stands in `signoff/pending`.
+The drawn ring is faster than its schematic with the floorplan's wire estimates: the bands at the preset run 319 to 1072 MHz at tt against 264 to 941 MHz. N = 8 therefore locks on a low band, where the vbp kick adds little or works against the loop and the vbn kick alone damps it, and bandwidth_n8 and peaking_n8 miss at tt and ss. bandwidth_n12, which missed at ff on the schematic, now holds at every corner. A raised preset (attempt 4 in `doc/attempts/bandwidth.md`) moved the miss from tt to ff and was not kept; the kick needs a share of its own at N = 8. The model agrees with the extracted loop's step response less well than with the schematic's (16.9%, 21.5% and 11.6% at tt, ss and ff, against 4.1%, 3.1% and 4.4% on the schematic); the cause is not traced, and that row stands in `signoff/pending`.
 
 The second pump's four lines are routed alike in the drawn replica bias (49 to 51 fF each, no more than 0.85 fF to an analog net), and with the pumps' switches driven through matched paths the static offset stays at 5.2 ps or less on the extracted bias, against up to 400 ps in the first trial on the extracted cells (R25). The phase buffer's pair grew to 4/0.4 um, since the drawn ring's top band, now carrying only the estimated routes between the stages, had the room: phase spacing holds at every corner on the extracted ring (11.2, 12.7 and 14.3 ps at worst at tt, ss and ff against 15 ps), while buffer_sigma still misses and stage_sigma, met on the schematic, misses on the extracted ring (`doc/attempts/mismatch_sigma.md`, `doc/attempts/phase_spacing.md`). The jitter estimate at ss is met at 11.75 ps.
 
-The two stretch rows miss. The supply-ripple row misses by far (256 to 713 ps peak to peak against 20 ps); C1 sits on vdda (`doc/failures.md`, loop_filter), and what is left comes from the replica bias and the buffers and was not traced further. The reference spur reads -38.5 dBc at tt against -40 dBc (-45.2 dBc on the schematic); the settling run at tt also settles with the largest offset at the PFD inputs (-31.0 ps, against -0.6 and -12.3 ps at ss and ff), while the offset deck of the blocks bench leaves only 1.2 ps at tt, and the difference was not traced. The power row is specified at tt only; the figures at ss and ff are shown in brackets.
+The two stretch rows miss. The supply-ripple row misses by far (256 to 713 ps peak to peak against 20 ps); C1 sits on vdda (`doc/failures.md`, loop_filter), and what is left comes from the replica bias and the buffers and was not traced further. The reference spur reads -38.5 dBc at tt against -40 dBc (-45.2 dBc on the schematic); the settling run at tt also settles with the largest offset at the PFD inputs (-31.0 ps, against -0.6 and -12.3 ps at ss and ff), while the offset deck of the blocks bench leaves only 1.4 ps at tt, and the difference was not traced. The power row is specified at tt only; the figures at ss and ff are shown in brackets.
 
 The loop bench also prints the power at tt by block and supply, from a copy of the core with a 0 V source in each instance's supplies (`benches/pll/power.py`), in the plain transistor run's last five reference cycles:
 
 | Block | vdda (mW) | vddd (mW) | Total (mW) |
 |---|---|---|---|
 | Phase buffers | 0.000 | 5.116 | 5.116 |
-| Ring | 4.150 | 0.000 | 4.150 |
+| Ring | 4.149 | 0.000 | 4.149 |
 | Replica bias and second pump | 1.941 | 0.000 | 1.941 |
 | Main pump | 0.286 | 0.000 | 0.286 |
 | PFD and lock sampler | 0.000 | 0.063 | 0.063 |
@@ -88,23 +88,23 @@ The loop bench also prints the power at tt by block and supply, from a copy of t
 | Divider clock dummies | 0.000 | 0.012 | 0.012 |
 | Reference buffer | 0.000 | 0.008 | 0.008 |
 | Loop filter and band inverters | 0.000 | 0.000 | 0.000 |
-| Core | 6.377 | 5.235 | 11.612 |
+| Core | 6.377 | 5.236 | 11.613 |
 
 The whole transistor loop from reset release is out of CI (`make loop-full CORNER=ss`); it was last run on the schematic before jitter attempt 3 and not again here; its figures are in `doc/datasheet.md`. The blocks' shortest benches at the crossings of the corners' ranges are in `doc/crossings.md` (schematic, commit 3782ffd), not run again on the extracted cells.
 
-CPU time of each bench a corner, from its own log, in the whole `.ci/run` of commit e7bd311 (CPU-minutes):
+CPU time of each bench a corner, from its own log, in the whole `.ci/run` of commit 4783bdc (CPU-minutes):
 
 | Bench | tt | ss | ff | Line of the CPU table (architecture.md, on two cores) |
 |---|---|---|---|---|
-| blocks, with the model, and the noise at ss | 8.4 | 10.9 | 7.6 | 12 a corner |
-| loop: fit | 3.1 | 3.0 | 3.1 | 4 |
-| loop: settling run and the model's block deck | 8.9 | 8.7 | 9.1 | 10 |
-| loop: start run and three transistor runs | 13.7 | 12.8 | 16.0 | 15 |
-| loop, whole bench | 25.6 | 24.6 | 28.2 | 29 a corner |
-| phases, 12 samples a corner (28 to 35 s a sample) | 6.4 | 5.9 | 6.1 | 1 a sample |
+| blocks, with the model, and the noise at ss | 7.8 | 10.3 | 7.1 | 12 a corner |
+| loop: fit | 3.0 | 2.9 | 3.0 | 4 |
+| loop: settling run and the model's block deck | 8.4 | 8.4 | 8.6 | 10 |
+| loop: start run and three transistor runs | 13.4 | 12.2 | 16.1 | 15 |
+| loop, whole bench | 24.8 | 23.5 | 27.7 | 29 a corner |
+| phases, 12 samples a corner (27 to 33 s a sample) | 5.9 | 5.6 | 5.9 | 1 a sample |
 | logic | 0.1 | | | 10 with the flow |
 
-That `.ci/run`, on a clean clone with an empty HOME and shared/ beside it, took 17 minutes on 8 cores and 126 CPU-minutes (user and system time of all its processes, from `/usr/bin/time`), and exited 0. `signoff/sylvan_tick.toml` ended in SIGNOFF OPEN: 29 of the 41 spec items passed, the lock and the circuit fault passed, and every failed item stands in `signoff/pending`. `signoff/sylvan_tick_drawn.toml` ended in SIGNOFF PASS (drc, lvs, pex, its row at 836.7 MHz, the lock and the layout fault). From the files' times the loop bench's chain of fit and settling run took 12 to 13 minutes at each corner, against 15 in the table. Every bench is within its line but the transistor runs at ff (16.0 against 15), which the whole loop bench at ff still holds (28.2 against 29). The same benches took 264 CPU-minutes in the whole `.ci/run` of commit 5f14e14 on the schematic, where the loop bench ran 54 to 60 CPU-minutes a corner under a load of up to 20 on the 8 cores. Between the two runs the netlists (extracted cells in place of the schematics and their wire estimates) and the load on the machine both changed, and the share of the fall that each made was not measured. ci_cpu stays pending: it is judged once the top level is built, on a whole CI run restricted to two cores (`doc/attempts/ci_cpu.md`).
+That `.ci/run`, on a clean clone with an empty HOME and shared/ beside it, took 17 minutes on 8 cores and 121 CPU-minutes (user and system time of all its processes, from `/usr/bin/time`), and exited 0. `signoff/sylvan_tick.toml` ended in SIGNOFF OPEN: 29 of the 41 spec items passed, the lock and the circuit fault passed, and every failed item stands in `signoff/pending`. `signoff/sylvan_tick_drawn.toml` ended in SIGNOFF PASS (drc, lvs, pex, its row at 836.7 MHz, the lock and the layout fault). From the files' times the loop bench's chain of fit and settling run took 12 minutes at each corner, against 15 in the table. Every bench is within its line but the transistor runs at ff (16.1 against 15), which the whole loop bench at ff still holds (27.7 against 29). A whole `.ci/run` of the same design before the extracted netlists' capacitances were sorted (commit e7bd311) took 17 minutes and 126 CPU-minutes, and read the tt transistor runs slightly differently (`doc/failures.md`, Benches and the loop). The same benches took 264 CPU-minutes in the whole `.ci/run` of commit 5f14e14 on the schematic, where the loop bench ran 54 to 60 CPU-minutes a corner under a load of up to 20 on the 8 cores. Between the two runs the netlists (extracted cells in place of the schematics and their wire estimates) and the load on the machine both changed, and the share of the fall that each made was not measured. ci_cpu stays pending: it is judged once the top level is built, on a whole CI run restricted to two cores (`doc/attempts/ci_cpu.md`).
 
 ## Drawn cells
 

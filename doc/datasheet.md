@@ -1,6 +1,6 @@
 # sylvan-tick datasheet
 
-The oscillator and bias, loop constants, pumps, loop bench, noise, logic, mismatch and power-down sections are from the whole `.ci/run` of commit e7bd311 on a clean clone, on 8 cores. Every analog bench in it simulates the extracted delay cell and replica bias (Magic, capacitance only, with the parallel fingers merged by `layout/netlist.py` and the transistors marked pre_layout=0) and takes the other cells it uses (charge_pump, loop_filter, pfd, tspc_divider, phase_buffer, ref_buffer) from their schematics. We call this the extracted view. In it `design/ring.spice` carries only the estimated wire loads of the routes between stages, since the wiring inside each stage is in its extraction. Model figures are computed by the phase-domain model (`model/`) from constants measured in the same run. In that run the main configuration (`signoff/sylvan_tick.toml`) stays open on the rows listed in `signoff/pending`, and CI exits 0. Corners: tt (1.2 V, 27 °C, typ passives), ss (1.14 V, 105 °C, wcs), ff (1.26 V, -40 °C, bcs).
+The oscillator and bias, loop constants, pumps, loop bench, noise, logic, mismatch and power-down sections are from the whole `.ci/run` of commit 4783bdc on a clean clone, on 8 cores. Every analog bench in it simulates the extracted delay cell and replica bias (Magic, capacitance only, with the parallel fingers merged by `layout/netlist.py` and the transistors marked pre_layout=0) and takes the other cells it uses (charge_pump, loop_filter, pfd, tspc_divider, phase_buffer, ref_buffer) from their schematics. We call this the extracted view. In it `design/ring.spice` carries only the estimated wire loads of the routes between stages, since the wiring inside each stage is in its extraction. Model figures are computed by the phase-domain model (`model/`) from constants measured in the same run. In that run the main configuration (`signoff/sylvan_tick.toml`) stays open on the rows listed in `signoff/pending`, and CI exits 0. Corners: tt (1.2 V, 27 °C, typ passives), ss (1.14 V, 105 °C, wcs), ff (1.26 V, -40 °C, bcs).
 
 The other sections keep their earlier runs on the schematic (xschem leaf cells and SPICE levels with the kit's junction areas and wire loads estimated from a floorplan of the stage, cap_cpara), and these were not run again:
 
@@ -21,7 +21,7 @@ The drawn cells are the delay cell, 67.75 x 18.27 um (1237.8 um², four in the r
 
 ## Oscillator and bias
 
-Runs: `signoff sim signoff/sylvan_tick.toml blocks --corner C` (blocks bench) at tt, ss and ff, as run inside the whole `.ci/run` of commit e7bd311 on a clean clone, on the extracted view (extracted delay cell and replica bias, other cells schematic). The ring sweeps carry 36 fF on each phase in place of the phase buffers' inputs, which load the ring as 34.4 fF.
+Runs: `signoff sim signoff/sylvan_tick.toml blocks --corner C` (blocks bench) at tt, ss and ff, as run inside the whole `.ci/run` of commit 4783bdc on a clean clone, on the extracted view (extracted delay cell and replica bias, other cells schematic). The ring sweeps carry 36 fF on each phase in place of the phase buffers' inputs, which load the ring as 34.4 fF.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -92,31 +92,31 @@ Same runs and view. The PFD rows and the static offset come from the PFD bench a
 | Lock sampler threshold, early (ns) | 0.45 | 0.63 | 0.31 |
 | Lock sampler threshold, late (ns) | 0.45 | 0.61 | 0.31 |
 | UP and DN peak with pfd_en low (mV) | 0.0011 | 0.0014 | 0.0013 |
-| Static offset, N = 8, 10, 12 (ps) | +0.2, -1.2, -0.8 | +5.2, +2.5, +2.0 | +1.0, -3.0, -2.1 |
+| Static offset, N = 8, 10, 12 (ps) | -0.9, -1.4, -1.0 | +5.2, +2.5, +2.0 | +1.4, -3.0, -2.1 |
 | Divider miscounts from seeded power-up states at 1.25 times range_high | 0 | 0 | 0 |
 
 ## Loop bench (two-run form)
 
-Runs: `signoff sim signoff/sylvan_tick.toml loop --corner C`, as run inside the whole `.ci/run` of commit e7bd311 on a clean clone, on the extracted view (extracted delay cell and replica bias, other cells schematic), at N = 12 on the band that the bench's own sweep picks. After the fit, two chains run side by side. The settling run has the ring and divider replaced by a stand-in fitted by the bench's own sweep and every other block on transistors; it gives settle_us, the offset in phase_error_ps, the spur and the first model comparison. Three ten-cycle transistor runs start from the fit's lock point with the core's controls at their LOCKED values (whole loop on transistors: plain, with a 500 ps reference step after the fifth edge, and with a 24 mV sine at 10 MHz on vdda and vddd); they give the path skew added to phase_error_ps, power_mw, count_errors, correction_sign, ripple_jitter_pp_ps and the second model comparison.
+Runs: `signoff sim signoff/sylvan_tick.toml loop --corner C`, as run inside the whole `.ci/run` of commit 4783bdc on a clean clone, on the extracted view (extracted delay cell and replica bias, other cells schematic), at N = 12 on the band that the bench's own sweep picks. After the fit, two chains run side by side. The settling run has the ring and divider replaced by a stand-in fitted by the bench's own sweep and every other block on transistors; it gives settle_us, the offset in phase_error_ps, the spur and the first model comparison. Three ten-cycle transistor runs start from the fit's lock point with the core's controls at their LOCKED values (whole loop on transistors: plain, with a 500 ps reference step after the fifth edge, and with a 24 mV sine at 10 MHz on vdda and vddd); they give the path skew added to phase_error_ps, power_mw, count_errors, correction_sign, ripple_jitter_pp_ps and the second model comparison.
 
-Figures from the whole `.ci/run` of commit e7bd311 on a clean clone (extracted view, model comparisons against the phase-domain model with the constants that the bench measures in the same run):
+Figures from the whole `.ci/run` of commit 4783bdc on a clean clone (extracted view, model comparisons against the phase-domain model with the constants that the bench measures in the same run):
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | Band for 600 MHz | 4 | 5 | 2 |
 | Fit's lock point, vctrl (V) | 0.580 | 0.520 | 0.622 |
-| Transistor ring at that point (MHz) | 599.8 | 601.5 | 599.9 |
+| Transistor ring at that point (MHz) | 599.9 | 601.5 | 599.9 |
 | Settling time from CLOSE (us) | 2.52 | 2.08 | 2.52 |
 | Settled offset at the PFD inputs (ps) | -31.0 | -0.6 | -12.3 |
-| Path skew, ref_clk pin to ph0 against the PFD inputs (ps) | -7.6 | -15.0 | -1.3 |
-| Static phase error at the pins (ps) | 38.6 | 15.7 | 13.6 |
-| Power at 600 MHz, buffers loaded, vdda + vddd (mW) | 6.377 + 5.235 = 11.612 | 5.817 + 3.236 = 9.052 | 7.461 + 8.529 = 15.990 |
-| Model error, settling run / transistor runs (%) | 14.1 / 16.5 | 18.4 / 21.5 | 9.4 / 11.6 |
+| Path skew, ref_clk pin to ph0 against the PFD inputs (ps) | -7.0 | -15.0 | -1.3 |
+| Static phase error at the pins (ps) | 38.0 | 15.7 | 13.6 |
+| Power at 600 MHz, buffers loaded, vdda + vddd (mW) | 6.377 + 5.236 = 11.613 | 5.817 + 3.236 = 9.052 | 7.461 + 8.529 = 15.990 |
+| Model error, settling run / transistor runs (%) | 14.1 / 16.9 | 18.4 / 21.5 | 9.4 / 11.6 |
 | Count errors | 0 | 0 | 0 |
 | Correction sign | 1 | 1 | 1 |
 | Reference spur (dBc, stretch row -40) | -38.5 | -42.8 | -44.5 |
-| Supply-ripple jitter, ph0 peak to peak (ps, stretch row 20) | 447 | 713 | 256 |
-| CPU in that CI: fit / settling run and model blocks / transistor runs (min) | 3.1 / 8.9 / 13.7 | 3.0 / 8.7 / 12.8 | 3.1 / 9.1 / 16.0 |
+| Supply-ripple jitter, ph0 peak to peak (ps, stretch row 20) | 449 | 713 | 256 |
+| CPU in that CI: fit / settling run and model blocks / transistor runs (min) | 3.0 / 8.4 / 13.4 | 2.9 / 8.4 / 12.2 | 3.0 / 8.6 / 16.1 |
 
 The power row is specified at tt only (14 mW); ss and ff are shown for reference. model_agreement (at most 20%, worst of the two comparisons) misses at ss with 21.5% in the transistor runs and stands in `signoff/pending`. The reference spur's stretch row misses at tt (-38.5 dBc against -40 dBc), and the supply-ripple stretch row misses at every corner. The PFD drives the pumps' switches through matched true and complement paths, so no delay in the reference path is tuned to cancel their charge.
 
@@ -125,7 +125,7 @@ Power by block and supply at tt, from the plain transistor run over its last fiv
 | Block | vdda (mW) | vddd (mW) | Total (mW) |
 |---|---|---|---|
 | Phase buffers | 0.000 | 5.116 | 5.116 |
-| Ring | 4.150 | 0.000 | 4.150 |
+| Ring | 4.149 | 0.000 | 4.149 |
 | Replica bias and second pump | 1.941 | 0.000 | 1.941 |
 | Main pump | 0.286 | 0.000 | 0.286 |
 | PFD and lock sampler | 0.000 | 0.063 | 0.063 |
@@ -134,7 +134,7 @@ Power by block and supply at tt, from the plain transistor run over its last fiv
 | Reference buffer | 0.000 | 0.008 | 0.008 |
 | Loop filter | 0.000 | 0.000 | 0.000 |
 | Band inverters | 0.000 | 0.000 | 0.000 |
-| Core | 6.377 | 5.235 | 11.612 |
+| Core | 6.377 | 5.236 | 11.613 |
 
 ## Whole transistor loop from reset release (make loop-full)
 
@@ -158,7 +158,7 @@ not run again. Both runs lock and settle within the 3 us of lock_corners, and th
 
 ## Noise (model) at ss
 
-Run: `signoff sim signoff/sylvan_tick.toml blocks --corner ss`, as run inside the whole `.ci/run` of commit e7bd311 on a clean clone, on the extracted view (extracted delay cell and replica bias, other cells schematic). An estimate from simulated sensitivities (the ring's impulse sensitivity function from charge kicks in one transient) and device noise (.noise at the cycle's bias points), each source shaped by the loop of the same run at N = 12; 10 kHz to 25 MHz at 600 MHz.
+Run: `signoff sim signoff/sylvan_tick.toml blocks --corner ss`, as run inside the whole `.ci/run` of commit 4783bdc on a clean clone, on the extracted view (extracted delay cell and replica bias, other cells schematic). An estimate from simulated sensitivities (the ring's impulse sensitivity function from charge kicks in one transient) and device noise (.noise at the cycle's bias points), each source shaped by the loop of the same run at N = 12; 10 kHz to 25 MHz at 600 MHz.
 
 | Source | Jitter (ps rms) |
 |---|---|
@@ -174,7 +174,7 @@ The total meets its row with 0.25 ps to spare. The loop at N = 12 is narrower on
 
 ## Logic
 
-Run: `signoff sim signoff/sylvan_tick.toml logic`, as run inside the whole `.ci/run` of commit e7bd311 on a clean clone (RTL in Icarus 13 under cocotb, the phase-domain model of the core in place of the analog blocks, typical constants from `tests/cases/logic/typical.json`, no process corner): 34 cases, 0 failures, 3 cases in which calibration must fail, 0 unknown output bits after reset. Lock time from reset release with the typical constants: 5.39, 5.20 and 5.46 us at N = 8, 10 and 12.
+Run: `signoff sim signoff/sylvan_tick.toml logic`, as run inside the whole `.ci/run` of commit 4783bdc on a clean clone (RTL in Icarus 13 under cocotb, the phase-domain model of the core in place of the analog blocks, typical constants from `tests/cases/logic/typical.json`, no process corner): 34 cases, 0 failures, 3 cases in which calibration must fail, 0 unknown output bits after reset. Lock time from reset release with the typical constants: 5.39, 5.20 and 5.46 us at N = 8, 10 and 12.
 
 The blocks bench of the same run drives the same RTL against the model with the constants that it measures on the extracted view at each corner:
 
@@ -186,7 +186,7 @@ The blocks bench of the same run drives the same RTL against the model with the 
 
 ## Mismatch and phase spacing
 
-Runs: `signoff sim signoff/sylvan_tick.toml phases --corner C`, 12 fixed-seed samples a corner, as run inside the whole `.ci/run` of commit e7bd311 on a clean clone. Each sample is the extracted ring and bias with the phase buffers from their schematic, each buffer loaded by its serializer input, at 600 MHz on the band that the loop picks in that sample (4 in every sample at tt, 5 in every sample at ss, 2 in eight samples and 3 in four at ff). Each stage's and buffer's delay is taken less the mean of its sample, and a sigma is the standard deviation of that figure over the 12 samples.
+Runs: `signoff sim signoff/sylvan_tick.toml phases --corner C`, 12 fixed-seed samples a corner, as run inside the whole `.ci/run` of commit 4783bdc on a clean clone. Each sample is the extracted ring and bias with the phase buffers from their schematic, each buffer loaded by its serializer input, at 600 MHz on the band that the loop picks in that sample (4 in every sample at tt, 5 in every sample at ss, 2 in eight samples and 3 in four at ff). Each stage's and buffer's delay is taken less the mean of its sample, and a sigma is the standard deviation of that figure over the 12 samples.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
@@ -219,7 +219,7 @@ The two buffer inputs on a phase load the extracted ring as 34.4 fF of cap_cpara
 
 ## Power-down
 
-The power-down deck of the blocks bench, as run inside the whole `.ci/run` of commit e7bd311 on a clean clone, on the extracted view (extracted delay cell and replica bias, other cells schematic), runs the analog core with pd high, bypass low and ref_clk at 50 MHz through 50 ohm, and averages each supply's current over two whole reference cycles after one.
+The power-down deck of the blocks bench, as run inside the whole `.ci/run` of commit 4783bdc on a clean clone, on the extracted view (extracted delay cell and replica bias, other cells schematic), runs the analog core with pd high, bypass low and ref_clk at 50 MHz through 50 ohm, and averages each supply's current over two whole reference cycles after one.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -227,4 +227,4 @@ The power-down deck of the blocks bench, as run inside the whole `.ci/run` of co
 | vddd (uA) | 10.01 | 9.20 | 11.03 |
 | Total (uA, row power_down_current: at most 50) | 10.07 | 9.52 | 11.04 |
 
-Almost all of the current is on vddd, where the reference path toggles. The deck takes 8.5 to 9.2 s of CPU a corner.
+Almost all of the current is on vddd, where the reference path toggles. The deck takes 8.0 to 8.4 s of CPU a corner.

@@ -36,7 +36,7 @@ Each entry is a failure met while building the blocks and the first loop, with i
 - **rppd without EXTBlock.** Magic writes no EXTBlock (111/0) for rppd, so LVS found no resistor. Each rppd cell now carries an EXTBlock mask hint (MASKHINTS_EXTBLOCK, in microns in the cell's own coordinates) over the body and its heads plus 0.18 um. A first hint only 0.36 um wide, from integer division in Tcl, made the resistors extract as W = 0.36 um.
 - **MIM squares above 30 um.** Magic's cap_cmim generator clamps a side to 30 um, so C1 (78 by 78 um) is drawn as nine 26 um squares and C3 (42 by 42 um) as four 21 um squares. LVS compares the total area, but the perimeter grows, from 312 to 936 um for C1, which adds about 25 fF (0.3%) at the model's sidewall of 0.04 fF/um.
 - **Wire loads in the schematic.** The estimated wire loads XW1 to XW3 (cparasitic) are ideal elements, which LVS refuses. LVS passes on the netlist without them. Open: the schematic still carries them for the simulations, and XW1 and XW2 stand for routes outside the cell.
-- **Second pump's lines routed apart** (R25). up, upb, dn and dnb carried 89, 59, 131 and 119 fF, dn coupled 18.5 fF into upleg, and up, dnb and dn coupled 19 to 24 fF into startup_en, pd and t0. The four lines now run in pairs between supply shields at the top of each channel, with an empty track either side, on spines of equal length: 49.0, 49.0, 50.5 and 51.4 fF, no coupling above 0.85 fF to an analog net, and up to upb like dn to dnb within 3%. The cell grew from 29730 to 33914 um². With the extracted bias in every bench, the static-offset row reads 1.2, 5.2 and 3.0 ps at tt, ss and ff, against -1221 aC (about -400 ps) a cycle at tt before (blocks bench, whole `.ci/run` of commit e7bd311).
+- **Second pump's lines routed apart** (R25). up, upb, dn and dnb carried 89, 59, 131 and 119 fF, dn coupled 18.5 fF into upleg, and up, dnb and dn coupled 19 to 24 fF into startup_en, pd and t0. The four lines now run in pairs between supply shields at the top of each channel, with an empty track either side, on spines of equal length: 49.0, 49.0, 50.5 and 51.4 fF, no coupling above 0.85 fF to an analog net, and up to upb like dn to dnb within 3%. The cell grew from 29730 to 33914 um². With the extracted bias in every bench, the static-offset row reads 1.4, 5.2 and 3.0 ps at tt, ss and ff, against -1221 aC (about -400 ps) a cycle at tt before (blocks bench, whole `.ci/run` of commit 4783bdc).
 
 ## charge_pump
 - **Copy switch drop.** Band switches of 1 um dropped 0.28 V, so the copy ran low on high bands. Fixed by sizing each group's switch with its units.
@@ -97,6 +97,6 @@ Each entry is a failure met while building the blocks and the first loop, with i
 - **Magic's merge of parallel fingers.** `ext2spice merge aggressive` gave a merged device its node's whole junction area or none, and the kit's model puts its own estimate in place of an area of zero, so outp carried 86 um² of junction against 48 um² drawn. `layout/extract.tcl` now extracts every finger, and `layout/netlist.py` merges parallel fingers with each node's summed area and perimeter divided by m. The totals match signoff's own extraction exactly, with 66 and 173 transistors left in the delay cell and the replica bias and 98.5% of the delay cell's wiring capacitance kept at the 0.1 fF threshold.
 - **Fingers sharing one junction area.** Extracted without flattening, the fingers of a kit device's subcell gave their summed area to one finger and zero to the rest. The extraction flattens the cell first.
 - **Singular matrix on a resistor's body.** The body of each rppd extracts as a net of its own that only capacitances reach (about 0.9 fF to vss), which leaves the operating point singular. `layout/netlist.py` leaves such capacitances out and says how many (three in the replica bias).
-- **Extracted netlist in a new order each run.** Magic writes the coupling capacitances of a cell in an order that changes from run to run, and two whole CI runs of the same commit read the tt transistor runs differently (the ring at 599.8 and 600.0 MHz at the same vctrl, model_error_pct 16.5 and 15.6%) because ngspice's figures move slightly with the order of the cards. The sorted cards were the same in both. `layout/netlist.py` now writes each capacitance with its nodes in order and the list sorted, so the same layout gives the same netlist.
+- **Extracted netlist in a new order each run.** Magic writes the coupling capacitances of a cell in an order that changes from run to run, and two whole CI runs of the same commit read the tt transistor runs differently (the ring at 599.8 and 600.0 MHz at the same vctrl, model_error_pct 16.5 and 15.6%) because ngspice's figures move slightly with the order of the cards. The sorted cards were the same in both. `layout/netlist.py` now writes each capacitance with its nodes in order and the list sorted, so the same layout gives the same netlist. The offset deck of the blocks bench at tt, run twice more on the sorted netlist outside CI, wrote the same file as in CI both times.
 - **Static-offset deck not settled on the extracted bias.** The cycle charge moved for three cycles after the deck's start (N = 8 at tt: -2.0, 15.3, 8.8, 12.0, 11.6 and 12.5 aC), so two measured cycles after one settling cycle failed the steadiness check. The deck now settles three cycles.
 - **Phases bench off the loop's band and over its CPU line.** The bench ran band 4 at every corner, where the loop picks band 6 at ss and band 3 at ff (R32), and spent two to four buffered probe runs a sample looking for 600 MHz, half or more of its 78 to 174 CPU-seconds a sample, with the last run still 0.1 to 1% off. The probes settled for only 9 ns while the bias still moved the ring's period by about 0.5%, so each probe misjudged the next. Fixed with the loop's own band pick in each sample, vctrl from runs of the ring alone on held vbn and vbp with a fixed ratio to the loaded ring at each corner, no probe unless the run lands more than 1% off, and a shorter measured run at a 20 ps step (`doc/attempts/ci_cpu.md`, phases bench, attempt 1).

@@ -132,7 +132,7 @@ bandwidth_n8 and peaking_n8 stay in `signoff/pending` with the figures of the ex
 
 With the phase buffer's 4/0.4 um pair (`doc/attempts/mismatch_sigma.md`, attempt 4) the blocks bench's ring decks
 carry 36 fF a phase, and the bands at the preset run 319 to 1072 MHz at tt. Blocks bench of the whole `.ci/run` of
-commit e7bd311 on a clean clone (model, extracted ring and bias):
+commit 4783bdc on a clean clone (model, extracted ring and bias):
 
 | Corner | bandwidth N = 8 / 10 / 12 (MHz) | peaking N = 8 / 10 / 12 (dB) |
 |---|---|---|

@@ -237,3 +237,23 @@ the table's 190. The netlists, the offset deck and the load on the machine all c
 each made was not measured. Not run: the whole CI restricted to two cores. The top level with the logic in d_cosim
 and the lock sampler back in the settling run will add to the loop bench, so ci_cpu stays pending until a CI run on
 two cores judges the whole specification built.
+
+## Whole CI of 4783bdc
+
+The same design, with the extracted netlists' capacitances written in one order (`doc/failures.md`). Same
+conditions. The run took 16.5 minutes (992 s) and 121 CPU-minutes (7204 s user, 39 s system) and exited 0. The fit
+ended 2.6 to 2.7 minutes after the loop bench started, the settling run 11.6 to 11.8 minutes after it, and the loop
+bench 14.3 to 16 minutes after it.
+
+| Bench | tt | ss | ff | Line (CPU-minutes on two cores) |
+|---|---|---|---|---|
+| blocks | 7.8 | 10.3 | 7.1 | 12 a corner |
+| loop: fit | 3.0 | 2.9 | 3.0 | 4 |
+| loop: settling run and block deck | 8.4 | 8.4 | 8.6 | 10 |
+| loop: start run and transistor runs | 13.4 | 12.2 | 16.1 | 15 |
+| loop, whole | 24.8 | 23.5 | 27.7 | 29 a corner |
+| phases, 12 samples | 5.9 | 5.6 | 5.9 | 12 a corner |
+| logic | 0.1 | | | 10 with the flow |
+
+The transistor runs at ff stay 1.1 CPU-minutes over their line, and everything else holds. ci_cpu stays pending for
+the reason above.

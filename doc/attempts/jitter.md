@@ -183,5 +183,5 @@ figure. The loop's bandwidth at N = 12 at ss and the bias's first stage are wher
 With the phase buffer's pair at 4/0.4 um (`doc/attempts/mismatch_sigma.md`, attempt 4) the ring carries 36 fF a
 phase in the blocks bench's ring decks, 600 MHz falls on other bands, and the loop at N = 12 at ss widens to 2.16 MHz.
 The row then reads 11.75 ps at ss: bias 10.82 ps, ring 3.38 ps, main pump 2.99 ps (blocks bench of the whole
-`.ci/run` of commit e7bd311 on a clean clone, model with the ISF and .noise of the extracted cells). It is met, with
+`.ci/run` of commit 4783bdc on a clean clone, model with the ISF and .noise of the extracted cells). It is met, with
 0.25 ps to spare, and left `signoff/pending`.
