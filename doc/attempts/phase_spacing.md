@@ -139,3 +139,109 @@ again (0.972, 0.990 and 0.957). Same command, commit 63bacdd: the worst of 12 sa
 12.73 ps at ss (band 5) and 14.31 ps at ff (bands 2 and 3), none over 15 ps, no probe, 57 to 82 CPU-seconds a
 sample. phase_spacing holds at every corner on the extracted ring and bias. stage_sigma reads 2.15 ps at tt and
 buffer_sigma 3.19 ps, both still over their rows.
+
+## Attempt 3 on stage_sigma on the extracted ring: more samples, the kit's draws and a longer pair
+
+stage_sigma read 1.21 ps on the schematic ring (CI of commit 1d30882) and 2.15 ps on the extracted ring (CI of
+commit 4783bdc, 2.07 at ss and 2.18 at ff from the same seeds). buffer_sigma, whose buffers are schematics in
+both, fell from 3.44 to 3.19 ps, so we looked for the rise in the ring. Every run below is on the design of
+commit ef15055, and nothing in the design, the benches or the extraction was changed.
+
+### What the kit draws on merged fingers
+
+The extracted delay cell holds the schematic's 63 transistors one for one and three dummies. layout/netlist.py
+writes each as one finger's width with m, where the schematic gives the total width with ng (the pair half as
+10/0.13 um m=5 against 50/0.13 um ng=5) or a finger of two units (loads 3.9/0.3 um m=6 against 1.95/0.3 um m=12,
+tail 4/0.5 um m=6 against 2/0.5 um m=12). The kit's sg13_lv_nmos and sg13_lv_pmos draw once an instance:
+
+- delvto with a sigma of 3.9 mV (nmos) or 2.2 mV (pmos) over sqrt(m w l) in um², and factuo with 0.5% or 0.33%
+  over the same root, so both forms draw the same (6.5 um² for a pair half either way)
+- dl of 2 nm on the instance's length, whatever its width, ng or m, which is 1.5% of the pair's length in both forms
+- dw of 4 nm on the instance's width, which is 0.04% of a 10 um finger against 0.008% of 50 um, far below dl
+
+One operating-point run with 200 copies of each form (seed 1, nmos at 0.65 V gate and 0.6 V drain, pmos at 0.75 V
+and 0.7 V) confirms it. A sigma from 200 copies carries about 5%.
+
+| Device | Schematic form | Merged form | Separate m=1 fingers |
+|---|---|---|---|
+| Pair half, 50/0.13 um | 2.03% | 1.95% | 1.37% |
+| Base diode load, 23.4/0.3 um | 0.72% | 0.70% | 0.47% |
+| Base tail, 24/0.5 um | 0.64% | 0.63% | 0.53% |
+
+The figures are the sigma of the drain current over its mean. The merged netlist draws what the schematic draws.
+Only separate instances would average dl and dw over the fingers, and the pair is drawn as one ten-finger device
+(`doc/delay_cell_layout.md`) that the kit draws once a side, so layout/netlist.py stays as it is.
+
+### More samples
+
+We ran the phases bench by hand (`python3 benches/pll_bench.py phases`) with the environment that signoff gives it:
+signoff's tt header with the mismatch libraries and `.option seed=N`, and the cells' netlists in one file. Seed 1
+on the extracted cells gave stage_delay_ps = 4.43316, as in the CI. The schematic ring used
+build/netlist/delay_cell.spice and replica_bias.spice with their wire estimates, as the schematic CI did, with
+the routes of design/ring.spice. Each sample picks its own band and vctrl as the bench does. The extracted ring ran
+band 4 in 48 of 49 samples (band 3 once) at 0.540 to 0.585 V, and the schematic ring, which its wire estimates
+make slower, ran band 4 in 56 of 60 (band 5 in 4) at 0.550 to 0.585 V.
+
+| Ring | Seeds | stage_sigma | 95% interval |
+|---|---|---|---|
+| Extracted | 1 to 12 (the CI's) | 2.15 ps | 1.52 to 3.65 ps |
+| Extracted | 13 to 60 | 1.71 ps | 1.42 to 2.14 ps |
+| Extracted | 1 to 60 | 1.82 ps | 1.54 to 2.22 ps |
+| Schematic | 1 to 12 | 1.12 ps | 0.79 to 1.90 ps |
+| Schematic | 13 to 60 | 1.58 ps | 1.31 to 1.97 ps |
+| Schematic | 1 to 60 | 1.51 ps | 1.28 to 1.84 ps |
+
+The intervals are those of a normal sigma (chi-square). Over 60 samples the two rings differ by 20%, which an F test
+does not tell from chance (p = 0.16). Seeds 13 to 60 are the fairer comparison, since the question came from how
+seeds 1 to 12 read, and there the rings differ by 8%. Most of the rise is the draw. The judged seeds drew high on
+the extracted ring (samples 1, 12 and 7 at +4.4, +3.9 and -3.4 ps) and low on the schematic, and both rings sit at
+1.5 to 1.8 ps over 60 samples, so the row was never met with margin. Over the same runs buffer_sigma reads 2.89 ps
+(extracted) and 3.35 ps (schematic).
+
+The same runs put phase_spacing over 15 ps in 3 of the 48 further extracted samples (18.4, 15.7 and 15.5 ps at
+seeds 24, 27 and 52) and in 2 of the 60 schematic samples (16.4 and 16.2 ps at seeds 15 and 36). The judged
+seeds hold at 11.2 ps.
+
+### Which devices carry it
+
+Without mismatch, in the measured run of the phases bench on band 4 near the samples' vctrl (0.5795 V extracted,
+0.5515 V schematic), we moved one device of stage 1 at a time, its threshold by 5 mV (a source in series with its gate) and its length by 10 nm.
+The four stage delays of each run give the device's part in a stage's offset about its sample's mean, and by the
+ring's symmetry the same device in the other stages. Scaled by the kit's sigmas (delvto, and dl with factuo and
+dw folded into it) and summed in quadrature:
+
+| Devices of a stage | Threshold | Length | Both | Share |
+|---|---|---|---|---|
+| Input pair | 0.78 ps | 1.05 ps | 1.30 ps | 76% (79%) |
+| Slice tails 0 to 3 | 0.39 ps | 0.04 ps | 0.39 ps | 7% (4%) |
+| Base tail | 0.37 ps | 0.07 ps | 0.38 ps | 6% (5%) |
+| vbp loads, base and slices | 0.39 ps | 0.21 ps | 0.45 ps | 9% (11%) |
+| Diode loads and switches | 0.14 ps | 0.15 ps | 0.20 ps | 2% (2%) |
+| All | 1.03 ps | 1.08 ps | 1.49 ps | |
+
+The figures are the extracted ring's, with the schematic's shares in brackets. The schematic's sum is 1.50 ps. A 5 ps step
+moved every stage delay by 0.1 ps against the bench's 20 ps and their differences by no more than 0.02 ps. The
+linear sums read up to 20% below the samples, which was not traced. The input pair carries three quarters of the
+variance, a third of it from its threshold and two thirds from the kit's 2 nm length draw.
+
+### A longer pair
+
+At a fixed width the pair's threshold part falls as 1/sqrt(L) and its length part as 1/L, since dl does not shrink
+with width or fingers. A longer pair is therefore the one change that reaches both. We edited the pair's length in
+the extracted netlists (X8 and X18 of the delay cell, and the replica's half pair X36 so that the replica still
+matches the ring), kept its 50 um width and left the layout as drawn. The top band is the drawn bench at ss without mismatch, and the ring
+power is 1.2 V times the mean current of the ring's own supply over the measured run of the phases bench at tt
+without mismatch. The sigmas come from the same seeds as above, so the ratio to the drawn pair is close to a paired
+figure.
+
+| Pair | Top band at ss | Ring power at tt | stage_sigma, seeds 1 to 12 | Seeds | stage_sigma | Ratio to 0.13 um |
+|---|---|---|---|---|---|---|
+| 50/0.13 um (drawn) | 836.7 MHz | 4.12 mW (600.1 MHz) | 2.15 ps | 1 to 60 | 1.82 ps | 1 |
+| 50/0.16 um | 809.0 MHz | 4.28 mW (601.3 MHz) | 2.02 ps | 1 to 60 | 1.66 ps | 0.914 (0.90 to 0.94) |
+| 50/0.2 um | 770.6 MHz, under 800 | 4.54 mW (602.7 MHz) | 1.60 ps | 1 to 24 | 1.34 ps | 0.684 (0.63 to 0.77) |
+
+The ratio's interval is a bootstrap over the seeds. A 0.16 um pair is about the longest that the drawn row's
+800 MHz allows, and it takes 9% off the sigma, which leaves the judged seeds at 2.02 ps. A 0.2 um pair takes 32% off
+but still reads 1.60 ps on the judged seeds, and it loses the top band. Neither was kept. Meeting the row on the
+judged seeds would need a pair longer than 0.2 um, with the top band given back by more tail current in the upper
+slices, and a redrawn cell and replica through DRC and LVS. That was not tried.
