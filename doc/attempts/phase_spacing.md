@@ -140,7 +140,7 @@ again (0.972, 0.990 and 0.957). Same command, commit 63bacdd: the worst of 12 sa
 sample. phase_spacing holds at every corner on the extracted ring and bias. stage_sigma reads 2.15 ps at tt and
 buffer_sigma 3.19 ps, both still over their rows.
 
-## Attempt 3 on stage_sigma on the extracted ring: more samples, the kit's draws and a longer pair
+## Attempt 1 on stage_sigma on the extracted ring: more samples, the kit's draws and a longer pair
 
 stage_sigma read 1.21 ps on the schematic ring (CI of commit 1d30882) and 2.15 ps on the extracted ring (CI of
 commit 4783bdc, 2.07 at ss and 2.18 at ff from the same seeds). buffer_sigma, whose buffers are schematics in
@@ -174,7 +174,7 @@ Only separate instances would average dl and dw over the fingers, and the pair i
 
 ### More samples
 
-We ran the phases bench by hand (`python3 benches/pll_bench.py phases`) with the environment that signoff gives it:
+We ran the phases bench outside signoff (`python3 benches/pll_bench.py phases`) with the environment that signoff gives it:
 signoff's tt header with the mismatch libraries and `.option seed=N`, and the cells' netlists in one file. Seed 1
 on the extracted cells gave stage_delay_ps = 4.43316, as in the CI. The schematic ring used
 build/netlist/delay_cell.spice and replica_bias.spice with their wire estimates, as the schematic CI did, with
