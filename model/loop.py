@@ -29,6 +29,11 @@ class LoopParameters:
     ring. A loop with i_pump_vbn = 0 has the vbp kick alone. K_vbp is -df/dvbp with vctrl held, positive
     when the ring slows as vbp rises; on a low band it can come out negative, and then the vbp kick works
     against the vbn kick. The kicks together must speed the ring on UP.
+
+    The PFD's net pulse is not the phase error e alone. When the edges arrive apart, the reset follows the later
+    one sooner than when they arrive together, so the leading pump's pulse outlasts the other by
+    e + excess (1 - exp(-|e| / spread)). pfd_excess and pfd_spread hold this for the main pump, pfd_excess2 and
+    pfd_spread2 for the second pump, whose drivers carry another load.
     """
     ratio: int               # N
     k_vco: float             # Hz/V, vbp following vctrl
@@ -46,6 +51,10 @@ class LoopParameters:
     r_vbn: float = 0.0       # ohm, vbn filter resistor
     k_vbn: float = 0.0       # Hz/V, vctrl and vbp held
     vbn_pole_hz: float = 0.0 # Hz
+    pfd_excess: float = 0.0  # s, main pump
+    pfd_spread: float = 0.0  # s
+    pfd_excess2: float = 0.0 # s, second pump
+    pfd_spread2: float = 0.0 # s
 
     def __post_init__(self):
         if isinstance(self.ratio, bool) or not isinstance(self.ratio, (int, np.integer)) or self.ratio not in RATIOS:
@@ -67,6 +76,11 @@ class LoopParameters:
         if self.i_pump_vbn > 0:
             for name in vbn[1:]:
                 _check(name, getattr(self, name), positive=True)
+        for excess, spread in (("pfd_excess", "pfd_spread"), ("pfd_excess2", "pfd_spread2")):
+            if _check(excess, getattr(self, excess)) < 0 or _check(spread, getattr(self, spread)) < 0:
+                raise ModelError(f"{excess} and {spread} must not be negative")
+            if getattr(self, excess) > 0 and getattr(self, spread) <= 0:
+                raise ModelError(f"{spread} must be positive where {excess} is")
         if sum(gain * drop for gain, drop, _ in self.kick_paths) <= 0:
             raise ModelError("the second pump's kicks must speed the ring on UP (K_vbp I2 r_vbp + K_vbn I2n r_vbn > 0)")
 
@@ -99,6 +113,16 @@ class LoopParameters:
         if self.i_pump_vbn > 0:
             paths.append((self.k_vbn, self.i_pump_vbn * self.r_vbn, 1 / (2 * math.pi * self.vbn_pole_hz)))
         return paths
+
+    def pfd_extra(self, gap, second=False):
+        """Time (s) by which the leading pump's pulse outlasts the gap between the edges, main or second pump."""
+        excess, spread = (self.pfd_excess2, self.pfd_spread2) if second else (self.pfd_excess, self.pfd_spread)
+        return excess * -math.expm1(-gap / spread) if excess > 0 else 0.0
+
+    def pfd_gain(self, second=False):
+        """Net pulse over a small phase error."""
+        excess, spread = (self.pfd_excess2, self.pfd_spread2) if second else (self.pfd_excess, self.pfd_spread)
+        return 1 + excess / spread if excess > 0 else 1.0
 
 
 def _check(name, value, positive=False):
@@ -146,8 +170,9 @@ def _state_space(p):
 
     State [x, u, w...] just before reference edge k: x is the divided clock's
     lag (s), u the speed-up step of vctrl (V), and one w for each kicked node
-    (vbp, vbn), its speed-up step (V). The edge adds I e / C1 to u and I2 r e /
-    tau to w, with e = x - r_k. Over the cycle u holds, w decays by
+    (vbp, vbn), its speed-up step (V). The edge adds g I e / C1 to u and
+    g2 I2 r e / tau to w, with e = x - r_k and g, g2 the PFD's gains at small
+    errors (pfd_gain). Over the cycle u holds, w decays by
     a = exp(-T / tau), and the ring gains (K u T + sum K_w w tau (1 - a)) / f_out,
     by which its edges come earlier.
     """
@@ -158,12 +183,12 @@ def _state_space(p):
     transition = np.eye(size)
     transition[0, 1] = -p.k_vco * period / f_out
     charge = np.zeros(size)
-    charge[1] = p.i_pump / p.c1
+    charge[1] = p.pfd_gain() * p.i_pump / p.c1
     for row, (gain, drop, tau) in enumerate(paths, start=2):
         decay = math.exp(-period / tau)
         transition[0, row] = -gain * tau * (1 - decay) / f_out
         transition[row, row] = decay
-        charge[row] = drop / tau
+        charge[row] = p.pfd_gain(second=True) * drop / tau
     sense = np.zeros(size)
     sense[0] = 1.0
     a = transition @ (np.eye(size) + np.outer(charge, sense))
@@ -257,6 +282,9 @@ class SampledLoop:
         self._kick = (0.0,) * len(self._paths)
         self._up = self._dn = False
         self._reset_end = None
+        self._first_edge = 0.0
+        self._lead = 0
+        self._lead_end = (0.0, 0.0)
         self._shift = 0.0
         self._index = 0
         self._fb_times = {}
@@ -322,6 +350,7 @@ class SampledLoop:
         if not enabled:
             self._up = self._dn = False
             self._reset_end = None
+            self._lead_end = (0.0, 0.0)
         self._run(start, enabled)
         if enabled and not self._enabled:
             self._dropped = index - self._fb_count
@@ -367,10 +396,12 @@ class SampledLoop:
 
     def _snapshot(self):
         return (self._time, self._speed, self._kick, self._cycles, self._up, self._dn, self._reset_end,
+                self._first_edge, self._lead, self._lead_end,
                 self._index, self._fb_count, self._dropped, self._enabled, dict(self._fb_times))
 
     def _restore(self, saved):
         (self._time, self._speed, self._kick, self._cycles, self._up, self._dn, self._reset_end,
+         self._first_edge, self._lead, self._lead_end,
          self._index, self._fb_count, self._dropped, self._enabled, fb_times) = saved
         self._fb_times = dict(fb_times)
 
@@ -384,7 +415,9 @@ class SampledLoop:
             return
         self._up = True
         if self._dn:
-            self._start_reset()
+            self._start_reset(lead=-1)
+        else:
+            self._first_edge = self._time
 
     def _divided_edge(self, enabled):
         self._fb_times[self._fb_count] = self._time
@@ -396,9 +429,15 @@ class SampledLoop:
             return
         self._dn = True
         if self._up:
-            self._start_reset()
+            self._start_reset(lead=1)
+        else:
+            self._first_edge = self._time
 
-    def _start_reset(self):
+    def _start_reset(self, lead):
+        # The leading pump runs on alone for the PFD's extra time (pfd_extra) from here.
+        gap = self._time - self._first_edge
+        self._lead = lead
+        self._lead_end = (self._time + self.p.pfd_extra(gap), self._time + self.p.pfd_extra(gap, second=True))
         if self.p.reset_pulse > 0:
             self._reset_end = self._time + self.p.reset_pulse
         else:
@@ -410,6 +449,10 @@ class SampledLoop:
         """(speed-up current into C1, sign of the second pump's kick: +1 UP, -1 DN, 0 idle or both)."""
         main = self._i_up * self._up - self._i_dn * self._dn + self.p.leakage
         second = int(self._up) - int(self._dn)
+        if self._time < self._lead_end[0]:
+            main += self._i_up if self._lead > 0 else -self._i_dn
+        if self._time < self._lead_end[1]:
+            second += self._lead
         return main, second
 
     def _evolve(self, s, main, second):
@@ -440,6 +483,7 @@ class SampledLoop:
                 return
 
             stop = end if self._reset_end is None else min(end, self._reset_end)
+            stop = min([stop] + [until for until in self._lead_end if until > self._time])
             length = stop - self._time
             main, second = self._currents()
             speed, kick, cycles, frequency = self._evolve(length, main, second)

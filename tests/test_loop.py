@@ -6,8 +6,8 @@ import pytest
 from measure import MeasureError
 from pll.common import BenchError
 from pll.fit import extended_grid, grid_points, moved_grid, pfd_without_sampler, vbn_gain, vbp_gain
-from pll.loop import (correction_sign, count_errors, cycle_errors, locked_stretch, model_error_pct, path_skew, ring_edges,
-                      ripple_jitter_pp, step_difference)
+from pll.loop import (correction_sign, count_errors, cycle_errors, locked_stretch, model_error_pct, path_skew, pfd_excess,
+                      pulse_widths, ring_edges, ripple_jitter_pp, step_difference)
 
 PS = 1e-12
 NS = 1e-9
@@ -175,6 +175,50 @@ def test_model_error_garbled(simulated, model, step):
 
 
 # RING EDGES AND LOCKED STRETCH
+
+# PFD PULSES
+
+def test_pulse_widths_known_answer():
+    t = np.linspace(0, 30 * NS, 30001)
+    v = np.zeros_like(t)
+    v[(t > 5 * NS) & (t < 5.6 * NS)] = 1.2
+    v[(t > 15 * NS) & (t < 16 * NS)] = 1.2
+    widths = pulse_widths(t, v, 0.6, [4 * NS, 14 * NS, 24 * NS], 5 * NS)
+    assert widths[:2] == pytest.approx([0.6 * NS, 1.0 * NS], abs=2 * PS)
+    assert math.isnan(widths[2])
+
+
+def pfd_cycles(excess, spread, offsets, base=(4 * PS, 3 * PS)):
+    offsets = np.array(offsets)
+    nets = offsets + excess * np.sign(offsets) * -np.expm1(-np.abs(offsets) / spread) + base[0]
+    return offsets + base[1], nets, offsets == 0
+
+
+OFFSETS = [0, 0, 25 * PS, -25 * PS, 50 * PS, -50 * PS, 100 * PS, -100 * PS, 200 * PS, -200 * PS, 500 * PS, -500 * PS]
+
+
+def test_pfd_excess_known_answer():
+    excess, spread = pfd_excess(*pfd_cycles(40 * PS, 120 * PS, OFFSETS))
+    assert excess == pytest.approx(40 * PS, rel=0.02)
+    assert spread == pytest.approx(120 * PS, rel=0.03)
+    assert pfd_excess(*pfd_cycles(0.0, 120 * PS, OFFSETS))[0] == pytest.approx(0.0, abs=0.01 * PS)
+
+
+def test_pfd_excess_keeps_its_sign():
+    assert pfd_excess(*pfd_cycles(-30 * PS, 80 * PS, OFFSETS))[0] == pytest.approx(-30 * PS, rel=0.02)
+
+
+@pytest.mark.parametrize("garble", [
+    lambda errors, nets, aligned: (errors, np.where(np.arange(nets.size) == 4, math.nan, nets), aligned),
+    lambda errors, nets, aligned: (errors, nets, np.zeros_like(aligned)),
+    lambda errors, nets, aligned: (np.abs(errors), nets, aligned),
+    lambda errors, nets, aligned: (errors, nets[:-1], aligned),
+    lambda errors, nets, aligned: (errors[:5], nets[:5], aligned[:5]),
+])
+def test_pfd_excess_garbled(garble):
+    with pytest.raises(MeasureError):
+        pfd_excess(*garble(*pfd_cycles(40 * PS, 120 * PS, OFFSETS)))
+
 
 def test_ring_edges_from_divided_angle():
     t = np.linspace(0, 100 * NS, 20001)

@@ -186,6 +186,32 @@ def test_cycle_model_matches_the_sampled_model_on_small_steps():
         assert np.max(np.abs(difference)) < 2e-3 * abs(step)
 
 
+def test_pfd_excess_adds_to_the_first_correction_by_hand():
+    # A saturated excess lengthens the DN pulses, 100 ps on the main pump and 200 ps on the second.
+    p = LoopParameters(**(asdict(aimed()) | dict(pfd_excess=100 * PS, pfd_spread=1 * PS, pfd_excess2=200 * PS,
+                                                 pfd_spread2=1 * PS)))
+    main = p.k_vco * p.i_pump * T_REF / p.c1 / p.f_out
+    kick = p.k_vbp * p.i_pump2 * p.r_vbp / p.f_out
+    errors = step_response(p, 0.5 * NS, 2)
+    assert errors[1] == pytest.approx(-0.5 * NS + main * 0.6 * NS + kick * 0.7 * NS, rel=2e-3, abs=0)
+
+
+def test_pfd_without_excess_is_the_plain_loop():
+    p = aimed()
+    same = LoopParameters(**(asdict(p) | dict(pfd_spread=50 * PS, pfd_spread2=50 * PS)))
+    assert np.array_equal(step_response(p, 0.5 * NS, 20), step_response(same, 0.5 * NS, 20))
+
+
+def test_pfd_gain_at_small_errors_matches_the_sampled_model():
+    p = LoopParameters(**(asdict(aimed()) | dict(pfd_excess=30 * PS, pfd_spread=100 * PS, pfd_excess2=60 * PS,
+                                                 pfd_spread2=80 * PS)))
+    assert p.pfd_gain() == pytest.approx(1.3) and p.pfd_gain(second=True) == pytest.approx(1.75)
+    step = 0.2 * PS
+    difference = step_response(p, step, 80) - linear_step_response(p, step, 80)
+    assert np.max(np.abs(difference)) < 5e-3 * step
+    assert np.max(np.abs(step_response(aimed(), step, 80) - step_response(p, step, 80))) > 0.05 * step
+
+
 @pytest.mark.parametrize("mismatch, reset, leakage, expected", [
     # (0.05 * 3.44 uA * 400 ps - 1 nA * 20 ns) / (0.975 * 3.44 uA)
     (0.05, 400e-12, 1e-9, 14.549 * PS),
@@ -305,6 +331,7 @@ GOOD = dict(ratio=12, k_vco=4e9, k_vbp=1.6e9, i_pump=6e-6, i_pump2=150e-6, r_vbp
     dict(k_vbp=float("inf")), dict(r_vbp=0.0), dict(vbp_pole_hz=-1.0), dict(c1=0.0), dict(ratio=9),
     dict(ratio=12.0), dict(ratio=True), dict(i_pump="6u"), dict(leakage=float("nan")),
     dict(reset_pulse=-1e-12), dict(reset_pulse=15e-9), dict(pump_mismatch=1.5),
+    dict(pfd_excess=-1e-12, pfd_spread=1e-10), dict(pfd_excess=1e-11), dict(pfd_excess2=1e-11, pfd_spread2=float("nan")),
 ])
 def test_parameters_reject_garbled_values(change):
     with pytest.raises(ModelError):
