@@ -99,4 +99,5 @@ Each entry is a failure met while building the blocks and the first loop, with i
 - **Singular matrix on a resistor's body.** The body of each rppd extracts as a net of its own that only capacitances reach (about 0.9 fF to vss), which leaves the operating point singular. `layout/netlist.py` leaves such capacitances out and says how many (three in the replica bias).
 - **Extracted netlist in a new order each run.** Magic writes the coupling capacitances of a cell in an order that changes from run to run, and two whole CI runs of the same commit read the tt transistor runs differently (the ring at 599.8 and 600.0 MHz at the same vctrl, model_error_pct 16.5 and 15.6%) because ngspice's figures move slightly with the order of the cards. The sorted cards were the same in both. `layout/netlist.py` now writes each capacitance with its nodes in order and the list sorted, so the same layout gives the same netlist. The offset deck of the blocks bench at tt, run twice more on the sorted netlist outside CI, wrote the same file as in CI both times.
 - **Static-offset deck not settled on the extracted bias.** The cycle charge moved for three cycles after the deck's start (N = 8 at tt: -2.0, 15.3, 8.8, 12.0, 11.6 and 12.5 aC), so two measured cycles after one settling cycle failed the steadiness check. The deck now settles three cycles.
+- **Model without the PFD's pulse excess.** On the extracted cells the model missed the loop's step response by up to 21.5% (model_agreement over 20% at ss), because the loop corrected faster from the first cycle after the step. When the PFD's edges arrive apart, the reset follows the later one 34 to 47 ps sooner than in lock, so the leading pulse outlasts the lagging one by more than the phase error. At ss the excess reaches 80 ps on the second pump's drivers and 38 ps on the main pump's, over a spread of about 110 and 140 ps, and the model took the net pulse as the error alone. The kick constants themselves were right. Fixed by measuring the excess of both pairs in a PFD deck of the loop bench and carrying it in the model (`doc/attempts/model_agreement.md`).
 - **Phases bench off the loop's band and over its CPU line.** The bench ran band 4 at every corner, where the loop picks band 6 at ss and band 3 at ff (R32), and spent two to four buffered probe runs a sample looking for 600 MHz, half or more of its 78 to 174 CPU-seconds a sample, with the last run still 0.1 to 1% off. The probes settled for only 9 ns while the bias still moved the ring's period by about 0.5%, so each probe misjudged the next. Fixed with the loop's own band pick in each sample, vctrl from runs of the ring alone on held vbn and vbp with a fixed ratio to the loaded ring at each corner, no probe unless the run lands more than 1% off, and a shorter measured run at a 20 ps step (`doc/attempts/ci_cpu.md`, phases bench, attempt 1).
