@@ -201,7 +201,7 @@ covering part is not built yet stand in ``signoff/pending`` under that part.
      - The static-offset deck with that wiring added on the second pump's nets reads -0.7 to +6.3 ps at
        tt and ss. The drawn replica bias now routes the four lines alike between supply shields (49.0 to
        51.4 fF each, no coupling above 0.85 fF to an analog net), and every bench simulates the extracted
-       ring and bias: in the whole ``.ci/run`` of commit 4783bdc the own row ``static_offset`` on the blocks
+       ring and bias: in the whole ``.ci/run`` of commit ca379df the own row ``static_offset`` on the blocks
        bench reads 1.4, 5.2 and 3.0 ps at tt, ss and ff, and phase_error on the ``loop`` bench 38.0, 15.7 and
        13.6 ps, against 146 and 240 ps at tt and ss in the first trial on the extracted cells.
    * - R26
@@ -226,8 +226,8 @@ covering part is not built yet stand in ``signoff/pending`` under that part.
        to 26 CPU-minutes on a loaded machine); ``phases`` bench at 43 to 74 CPU-seconds a sample
        (``doc/attempts/ci_cpu.md``). The extracted cells are Magic's fingers merged by
        ``layout/netlist.py`` (66 and 173 transistors, 98.5% of the delay cell's wiring capacitance). The
-       whole ``.ci/run`` of commit 4783bdc, every bench on them, took 17 minutes and 121 CPU-minutes on 8
-       cores: blocks 7.1 to 10.3 and loop 23.5 to 27.7 CPU-minutes a corner, phases 27 to 33 CPU-seconds
+       whole ``.ci/run`` of commit ca379df, every bench on them, took 19 minutes and 134 CPU-minutes on 8
+       cores: blocks 7.4 to 10.7 and loop 27.2 to 31.4 CPU-minutes a corner, phases 28 to 36 CPU-seconds
        a sample, against 264 CPU-minutes for the schematic's CI of commit 5f14e14. ``ci_cpu`` stays
        pending until the top level is built and a CI run on two cores judges it.
    * - A1

@@ -25,7 +25,7 @@ sylvan-tick is a self-biased ring PLL for the PHY of a wide stacked-memory inter
 
 ## Results
 
-Every analog figure below is from the extracted delay cell and replica bias (`make layout`: Magic, capacitance only, fingers merged) with the other cells as xschem schematics carrying the kit's junction areas and estimated wire loads (cap_cpara), and with the estimated routes between the stages in `design/ring.spice`. This view is written "extracted" in the tables. A model row is computed by the phase-domain model (`model/`) from constants that the same blocks run measured at that corner on that view. A loop row comes from the loop bench: a settling run with the ring and divider replaced by a behavioural stand-in fitted by the bench's own sweep and every other block on transistors, and beside it three ten-cycle runs of the whole transistor loop from the fit's lock point (plain, with a 0.5 ns reference step, and with 24 mV of 10 MHz sine on vdda and vddd). Every figure in the tables is from the whole `.ci/run` of commit 4783bdc on a clean clone (`signoff run signoff/sylvan_tick.toml`, which runs each bench at each corner, one command at a time for each corner and sample); the corners are tt (1.2 V, 27 °C), ss (1.14 V, 105 °C, wcs passives) and ff (1.26 V, -40 °C, bcs passives).
+Every analog figure below is from the extracted delay cell and replica bias (`make layout`: Magic, capacitance only, fingers merged) with the other cells as xschem schematics carrying the kit's junction areas and estimated wire loads (cap_cpara), and with the estimated routes between the stages in `design/ring.spice`. This view is written "extracted" in the tables. A model row is computed by the phase-domain model (`model/`) from constants that the same blocks run measured at that corner on that view. A loop row comes from the loop bench: a settling run with the ring and divider replaced by a behavioural stand-in fitted by the bench's own sweep and every other block on transistors, and beside it three ten-cycle runs of the whole transistor loop from the fit's lock point (plain, with a 0.5 ns reference step, and with 24 mV of 10 MHz sine on vdda and vddd). Every figure in the tables is from the whole `.ci/run` of commit ca379df on a clean clone (`signoff run signoff/sylvan_tick.toml`, which runs each bench at each corner, one command at a time for each corner and sample); the corners are tt (1.2 V, 27 °C), ss (1.14 V, 105 °C, wcs passives) and ff (1.26 V, -40 °C, bcs passives).
 
 | Row | Limit | tt | ss | ff | Run (view) |
 |---|---|---|---|---|---|
@@ -33,7 +33,7 @@ Every analog figure below is from the extracted delay cell and replica bias (`ma
 | Highest frequency in the usable range (range_high) | at least 600 MHz | 1957 | 1351 | 2772 | blocks (extracted) |
 | Least overlap of adjacent bands (band_overlap) | at least 15% | 96.4% | 96.3% | 98.0% | blocks (extracted) |
 | Closed-loop bandwidth, N = 8 (bandwidth_n8) | 1.875 to 3.125 MHz | 1.80, missed | 1.71, missed | 2.18 | blocks (model, extracted) |
-| Closed-loop bandwidth, N = 12 (bandwidth_n12) | 1.875 to 3.125 MHz | 2.62 | 2.16 | 3.03 | blocks (model, extracted) |
+| Closed-loop bandwidth, N = 12 (bandwidth_n12) | 1.875 to 3.125 MHz | 2.62 | 2.16 | 3.03 | blocks (model, extracted, PFD gain taken as 1: see below) |
 | Peaking, N = 8 (peaking_n8) | at most 1.5 dB | 1.74, missed | 1.78, missed | 1.32 | blocks (model, extracted) |
 | Peaking, N = 12 (peaking_n12) | at most 1.5 dB | 0.84 | 1.05 | 0.67 | blocks (model, extracted) |
 | Lock time from reset release, worst of N = 8, 10, 12 (lock_time) | at most 10 us | 6.24 | 5.88 | 6.40 | blocks (RTL in Icarus against the model) |
@@ -41,7 +41,7 @@ Every analog figure below is from the extracted delay cell and replica bias (`ma
 | Settling time from CLOSE (lock_typical at tt, lock_corners) | at most 3 us | 2.52 | 2.08 | 2.52 | loop, settling run (extracted, fitted ring and divider) |
 | Static phase error, ref_clk pin to ph0 (phase_error) | at most 100 ps | 38.0 | 15.7 | 13.6 | loop, settling run offset plus the transistor runs' path skew (extracted) |
 | Power at 600 MHz, buffers loaded (power, tt only) | at most 14 mW | 11.61 | (9.05) | (15.99) | loop, transistor runs (extracted) |
-| Model against the loop's step response (model_agreement) | at most 20% | 16.9% | 21.5%, missed | 11.6% | loop, both runs against the model |
+| Model against the loop's step response (model_agreement) | at most 20% | 11.3% | 13.8% | 5.9% | loop, both runs against the model with the PFD deck's pulse excess |
 | Reference spur (stretch) | at most -40 dBc | -38.5, missed | -42.8 | -44.5 | loop, settling run (extracted, fitted ring) |
 | Supply-ripple jitter, 24 mV at 10 MHz (stretch) | at most 20 ps | 449, missed | 713, missed | 256, missed | loop, ripple run less the plain run (extracted) |
 | Lock-flag time against the co-simulated loop (lock_flag_timing) | at most 100 ns | not built | not built | not built | pending (behavioural model) |
@@ -69,9 +69,11 @@ Own rows of the design review, on the same runs:
 
 The logic rows come from `signoff sim signoff/sylvan_tick.toml logic`, which runs the RTL in Icarus under cocotb with the phase-domain model (`model/core.py`) standing in for the analog core: 34 cases, 0 failures, 3 cases in which calibration must fail and says so, and 0 unknown output bits after reset (logic_failures, logic_cases, logic_calibration_failure and logic_reset, all met). The flow rows wait for the OpenROAD flow script.
 
-The drawn ring is faster than its schematic with the floorplan's wire estimates: the bands at the preset run 319 to 1072 MHz at tt against 264 to 941 MHz. N = 8 therefore locks on a low band, where the vbp kick adds little or works against the loop and the vbn kick alone damps it, and bandwidth_n8 and peaking_n8 miss at tt and ss. bandwidth_n12, which missed at ff on the schematic, now holds at every corner. A raised preset (attempt 4 in `doc/attempts/bandwidth.md`) moved the miss from tt to ff and was not kept; the kick needs a share of its own at N = 8. The model agrees with the extracted loop's step response less well than with the schematic's (16.9%, 21.5% and 11.6% at tt, ss and ff, against 4.1%, 3.1% and 4.4% on the schematic); the cause is not traced, and that row stands in `signoff/pending`.
+The drawn ring is faster than its schematic with the floorplan's wire estimates: the bands at the preset run 319 to 1072 MHz at tt against 264 to 941 MHz. N = 8 therefore locks on a low band, where the vbp kick adds little or works against the loop and the vbn kick alone damps it, and bandwidth_n8 and peaking_n8 miss at tt and ss. bandwidth_n12, which missed at ff on the schematic, now holds at every corner. A raised preset (attempt 4 in `doc/attempts/bandwidth.md`) moved the miss from tt to ff and was not kept; the kick needs a share of its own at N = 8.
 
-The second pump's four lines are routed alike in the drawn replica bias (49 to 51 fF each, no more than 0.85 fF to an analog net), and with the pumps' switches driven through matched paths the static offset stays at 5.2 ps or less on the extracted bias, against up to 400 ps in the first trial on the extracted cells (R25). The phase buffer's pair grew to 4/0.4 um, since the drawn ring's top band, now carrying only the estimated routes between the stages, had the room: phase spacing holds at every corner on the extracted ring (11.2, 12.7 and 14.3 ps at worst at tt, ss and ff against 15 ps), while buffer_sigma still misses and stage_sigma, met on the schematic, misses on the extracted ring (`doc/attempts/mismatch_sigma.md`, `doc/attempts/phase_spacing.md`). The jitter estimate at ss is met at 11.75 ps.
+The model met the extracted loop's step response only once it took in the PFD's pulse excess. When the PFD's edges arrive apart, its reset follows the later edge sooner than in lock, so the leading pulse outlasts the phase error: at 25 ps of error by about 4 ps on the main pump and 13 ps on the second pump, whose kick damps the loop. A PFD deck in the loop bench measures this at each corner, and the model error falls from 16.9, 21.5 and 11.6% to 11.3, 13.8 and 5.9% at tt, ss and ff (`doc/attempts/model_agreement.md`). The blocks bench's model, which gives the bandwidth and peaking rows, still takes the PFD's gain as 1. Put into it outside any bench, the gains of that deck at small errors (1.16 to 1.18 on the main pump, 1.48 to 1.56 on the second) give 2.44 to 3.13 MHz and at most 1.05 dB at N = 8, and 3.35 to 4.79 MHz at N = 12 against at most 3.125 MHz (`doc/attempts/bandwidth.md`). So the loop is likely wider than the table's model rows say, with bandwidth_n12 over its row at every corner and bandwidth_n8 and peaking_n8 within theirs. The lock time and the jitter estimate also come from that model and move with it. The PFD's gain measured in the blocks bench, and a design answer to the second pump's excess, are not done yet.
+
+The second pump's four lines are routed alike in the drawn replica bias (49 to 51 fF each, no more than 0.85 fF to an analog net), and with the pumps' switches driven through matched paths the static offset stays at 5.2 ps or less on the extracted bias, against up to 400 ps in the first trial on the extracted cells (R25). The phase buffer's pair grew to 4/0.4 um, since the drawn ring's top band, now carrying only the estimated routes between the stages, had the room: phase spacing holds at every corner on the extracted ring (11.2, 12.7 and 14.3 ps at worst at tt, ss and ff against 15 ps), while buffer_sigma still misses and stage_sigma, met on the schematic's 12 seeds, misses on the extracted ring's (`doc/attempts/mismatch_sigma.md`, `doc/attempts/phase_spacing.md`). Over 48 more seeds at tt, run outside signoff, stage_sigma reads 1.71 ps on the extracted ring and 1.58 ps on the schematic, so the ring sits at its 1.5 ps budget on either view, and the input pair carries three quarters of it. The same runs put phase spacing over 15 ps in 3 of the 48 samples on the extracted ring (at worst 18.4 ps), so the row holds on its 12 judged samples with little to spare. The jitter estimate at ss is met at 11.75 ps.
 
 The two stretch rows miss. The supply-ripple row misses by far (256 to 713 ps peak to peak against 20 ps); C1 sits on vdda (`doc/failures.md`, loop_filter), and what is left comes from the replica bias and the buffers and was not traced further. The reference spur reads -38.5 dBc at tt against -40 dBc (-45.2 dBc on the schematic); the settling run at tt also settles with the largest offset at the PFD inputs (-31.0 ps, against -0.6 and -12.3 ps at ss and ff), while the offset deck of the blocks bench leaves only 1.4 ps at tt, and the difference was not traced. The power row is specified at tt only; the figures at ss and ff are shown in brackets.
 
@@ -92,19 +94,19 @@ The loop bench also prints the power at tt by block and supply, from a copy of t
 
 The whole transistor loop from reset release is out of CI (`make loop-full CORNER=ss`); it was last run on the schematic before jitter attempt 3 and not again here; its figures are in `doc/datasheet.md`. The blocks' shortest benches at the crossings of the corners' ranges are in `doc/crossings.md` (schematic, commit 3782ffd), not run again on the extracted cells.
 
-CPU time of each bench a corner, from its own log, in the whole `.ci/run` of commit 4783bdc (CPU-minutes):
+CPU time of each bench a corner, from its own log, in the whole `.ci/run` of commit ca379df (CPU-minutes):
 
 | Bench | tt | ss | ff | Line of the CPU table (architecture.md, on two cores) |
 |---|---|---|---|---|
-| blocks, with the model, and the noise at ss | 7.8 | 10.3 | 7.1 | 12 a corner |
-| loop: fit | 3.0 | 2.9 | 3.0 | 4 |
-| loop: settling run and the model's block deck | 8.4 | 8.4 | 8.6 | 10 |
-| loop: start run and three transistor runs | 13.4 | 12.2 | 16.1 | 15 |
-| loop, whole bench | 24.8 | 23.5 | 27.7 | 29 a corner |
-| phases, 12 samples a corner (27 to 33 s a sample) | 5.9 | 5.6 | 5.9 | 1 a sample |
+| blocks, with the model, and the noise at ss | 8.1 | 10.7 | 7.4 | 12 a corner |
+| loop: fit | 3.1 | 3.1 | 3.1 | 4 |
+| loop: settling run and the model's block deck | 9.1 | 9.1 | 9.1 | 10 |
+| loop: start run, three transistor runs and the PFD deck | 16.5 | 15.0 | 19.3 | 15 |
+| loop, whole bench | 28.7 | 27.2 | 31.4 | 29 a corner |
+| phases, 12 samples a corner (28 to 36 s a sample) | 6.1 | 5.9 | 6.2 | 1 a sample |
 | logic | 0.1 | | | 10 with the flow |
 
-That `.ci/run`, on a clean clone with an empty HOME and shared/ beside it, took 17 minutes on 8 cores and 121 CPU-minutes (user and system time of all its processes, from `/usr/bin/time`), and exited 0. `signoff/sylvan_tick.toml` ended in SIGNOFF OPEN: 29 of the 41 spec items passed, the lock and the circuit fault passed, and every failed item stands in `signoff/pending`. `signoff/sylvan_tick_drawn.toml` ended in SIGNOFF PASS (drc, lvs, pex, its row at 836.7 MHz, the lock and the layout fault). From the files' times the loop bench's chain of fit and settling run took 12 minutes at each corner, against 15 in the table. Every bench is within its line but the transistor runs at ff (16.1 against 15), which the whole loop bench at ff still holds (27.7 against 29). A whole `.ci/run` of the same design before the extracted netlists' capacitances were sorted (commit e7bd311) took 17 minutes and 126 CPU-minutes, and read the tt transistor runs slightly differently (`doc/failures.md`, Benches and the loop). The same benches took 264 CPU-minutes in the whole `.ci/run` of commit 5f14e14 on the schematic, where the loop bench ran 54 to 60 CPU-minutes a corner under a load of up to 20 on the 8 cores. Between the two runs the netlists (extracted cells in place of the schematics and their wire estimates) and the load on the machine both changed, and the share of the fall that each made was not measured. ci_cpu stays pending: it is judged once the top level is built, on a whole CI run restricted to two cores (`doc/attempts/ci_cpu.md`).
+That `.ci/run`, on a clean clone with an empty HOME and shared/ beside it, took 19 minutes on 8 cores and 134 CPU-minutes (user and system time of all its processes, from `/usr/bin/time`), and exited 0. `signoff/sylvan_tick.toml` ended in SIGNOFF OPEN: 30 of the 41 spec items passed, the lock and the circuit fault passed, and every failed item stands in `signoff/pending`. `signoff/sylvan_tick_drawn.toml` ended in SIGNOFF PASS (drc, lvs, pex, its row at 836.7 MHz, the lock and the layout fault). From the files' times the loop bench's chain of fit and settling run took 12.5 minutes at each corner, against 15 in the table. The blocks and phases benches are within their lines. The loop bench is over at ff (31.4 against 29): its transistor runs and the PFD deck take 15.0 to 19.3 CPU-minutes against 15, and the PFD deck adds about 1 CPU-minute a corner. The same design without the PFD deck (commit 4783bdc) took 17 minutes and 121 CPU-minutes, with the loop bench at 23.5 to 27.7 CPU-minutes a corner, and a run before the extracted netlists' capacitances were sorted (commit e7bd311) read the tt transistor runs slightly differently (`doc/failures.md`, Benches and the loop). The same benches took 264 CPU-minutes in the whole `.ci/run` of commit 5f14e14 on the schematic, where the loop bench ran 54 to 60 CPU-minutes a corner under a load of up to 20 on the 8 cores. Between the two runs the netlists (extracted cells in place of the schematics and their wire estimates) and the load on the machine both changed, and the share of the fall that each made was not measured. ci_cpu stays pending: it is judged once the top level is built, on a whole CI run restricted to two cores (`doc/attempts/ci_cpu.md`).
 
 ## Drawn cells
 

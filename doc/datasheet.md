@@ -1,6 +1,6 @@
 # sylvan-tick datasheet
 
-The oscillator and bias, loop constants, pumps, loop bench, noise, logic, mismatch and power-down sections are from the whole `.ci/run` of commit 4783bdc on a clean clone, on 8 cores. Every analog bench in it simulates the extracted delay cell and replica bias (Magic, capacitance only, with the parallel fingers merged by `layout/netlist.py` and the transistors marked pre_layout=0) and takes the other cells it uses (charge_pump, loop_filter, pfd, tspc_divider, phase_buffer, ref_buffer) from their schematics. We call this the extracted view. In it `design/ring.spice` carries only the estimated wire loads of the routes between stages, since the wiring inside each stage is in its extraction. Model figures are computed by the phase-domain model (`model/`) from constants measured in the same run. In that run the main configuration (`signoff/sylvan_tick.toml`) stays open on the rows listed in `signoff/pending`, and CI exits 0. Corners: tt (1.2 V, 27 °C, typ passives), ss (1.14 V, 105 °C, wcs), ff (1.26 V, -40 °C, bcs).
+The oscillator and bias, loop constants, pumps, loop bench, noise, logic, mismatch and power-down sections are from the whole `.ci/run` of commit ca379df on a clean clone, on 8 cores. Every analog bench in it simulates the extracted delay cell and replica bias (Magic, capacitance only, with the parallel fingers merged by `layout/netlist.py` and the transistors marked pre_layout=0) and takes the other cells it uses (charge_pump, loop_filter, pfd, tspc_divider, phase_buffer, ref_buffer) from their schematics. We call this the extracted view. In it `design/ring.spice` carries only the estimated wire loads of the routes between stages, since the wiring inside each stage is in its extraction. Model figures are computed by the phase-domain model (`model/`) from constants measured in the same run. In that run the main configuration (`signoff/sylvan_tick.toml`) stays open on the rows listed in `signoff/pending`, and CI exits 0. Corners: tt (1.2 V, 27 °C, typ passives), ss (1.14 V, 105 °C, wcs), ff (1.26 V, -40 °C, bcs).
 
 The other sections keep their earlier runs on the schematic (xschem leaf cells and SPICE levels with the kit's junction areas and wire loads estimated from a floorplan of the stage, cap_cpara), and these were not run again:
 
@@ -21,7 +21,7 @@ The drawn cells are the delay cell, 67.75 x 18.27 um (1237.8 um², four in the r
 
 ## Oscillator and bias
 
-Runs: `signoff sim signoff/sylvan_tick.toml blocks --corner C` (blocks bench) at tt, ss and ff, as run inside the whole `.ci/run` of commit 4783bdc on a clean clone, on the extracted view (extracted delay cell and replica bias, other cells schematic). The ring sweeps carry 36 fF on each phase in place of the phase buffers' inputs, which load the ring as 34.4 fF.
+Runs: `signoff sim signoff/sylvan_tick.toml blocks --corner C` (blocks bench) at tt, ss and ff, as run inside the whole `.ci/run` of commit ca379df on a clean clone, on the extracted view (extracted delay cell and replica bias, other cells schematic). The ring sweeps carry 36 fF on each phase in place of the phase buffers' inputs, which load the ring as 34.4 fF.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -74,7 +74,7 @@ Same runs and view. The constants are measured on the extracted ring and bias an
 | N = 12: bandwidth (MHz), peaking (dB) | 2.62, 0.84 | 2.16, 1.05 | 3.03, 0.67 |
 | Lock time from reset release, worst N (us), RTL against the model | 6.24 | 5.88 | 6.40 |
 
-Rows met at every corner except bandwidth_n8 at tt (1.80 MHz) and ss (1.71 MHz) against at least 1.875 MHz, and peaking_n8 at tt (1.74 dB) and ss (1.78 dB) against at most 1.5 dB. Both stand in `signoff/pending`, and `doc/attempts/bandwidth.md` records the attempts. bandwidth_n12 and peaking_n12 hold at every corner. N = 10 has no row.
+Rows met at every corner except bandwidth_n8 at tt (1.80 MHz) and ss (1.71 MHz) against at least 1.875 MHz, and peaking_n8 at tt (1.74 dB) and ss (1.78 dB) against at most 1.5 dB. Both stand in `signoff/pending`, and `doc/attempts/bandwidth.md` records the attempts. The model here takes the PFD's gain as 1. The loop bench's PFD deck reads gains at small errors of 1.16 to 1.18 on the main pump and 1.48 to 1.56 on the second pump, and with them the same constants give 2.44 to 3.13 MHz and at most 1.05 dB at N = 8 and 3.35 to 4.79 MHz at N = 12 (computed outside the bench, `doc/attempts/bandwidth.md`), so bandwidth_n12 is likely over its row at every corner. bandwidth_n12 and peaking_n12 hold at every corner. N = 10 has no row.
 
 ## Pumps, PFD, divider and reference path
 
@@ -97,9 +97,9 @@ Same runs and view. The PFD rows and the static offset come from the PFD bench a
 
 ## Loop bench (two-run form)
 
-Runs: `signoff sim signoff/sylvan_tick.toml loop --corner C`, as run inside the whole `.ci/run` of commit 4783bdc on a clean clone, on the extracted view (extracted delay cell and replica bias, other cells schematic), at N = 12 on the band that the bench's own sweep picks. After the fit, two chains run side by side. The settling run has the ring and divider replaced by a stand-in fitted by the bench's own sweep and every other block on transistors; it gives settle_us, the offset in phase_error_ps, the spur and the first model comparison. Three ten-cycle transistor runs start from the fit's lock point with the core's controls at their LOCKED values (whole loop on transistors: plain, with a 500 ps reference step after the fifth edge, and with a 24 mV sine at 10 MHz on vdda and vddd); they give the path skew added to phase_error_ps, power_mw, count_errors, correction_sign, ripple_jitter_pp_ps and the second model comparison.
+Runs: `signoff sim signoff/sylvan_tick.toml loop --corner C`, as run inside the whole `.ci/run` of commit ca379df on a clean clone, on the extracted view (extracted delay cell and replica bias, other cells schematic), at N = 12 on the band that the bench's own sweep picks. After the fit, two chains run side by side. The settling run has the ring and divider replaced by a stand-in fitted by the bench's own sweep and every other block on transistors; it gives settle_us, the offset in phase_error_ps, the spur and the first model comparison. Three ten-cycle transistor runs start from the fit's lock point with the core's controls at their LOCKED values (whole loop on transistors: plain, with a 500 ps reference step after the fifth edge, and with a 24 mV sine at 10 MHz on vdda and vddd); they give the path skew added to phase_error_ps, power_mw, count_errors, correction_sign, ripple_jitter_pp_ps and the second model comparison.
 
-Figures from the whole `.ci/run` of commit 4783bdc on a clean clone (extracted view, model comparisons against the phase-domain model with the constants that the bench measures in the same run):
+Figures from the whole `.ci/run` of commit ca379df on a clean clone (extracted view, model comparisons against the phase-domain model with the constants that the bench measures in the same run):
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -111,14 +111,16 @@ Figures from the whole `.ci/run` of commit 4783bdc on a clean clone (extracted v
 | Path skew, ref_clk pin to ph0 against the PFD inputs (ps) | -7.0 | -15.0 | -1.3 |
 | Static phase error at the pins (ps) | 38.0 | 15.7 | 13.6 |
 | Power at 600 MHz, buffers loaded, vdda + vddd (mW) | 6.377 + 5.236 = 11.613 | 5.817 + 3.236 = 9.052 | 7.461 + 8.529 = 15.990 |
-| Model error, settling run / transistor runs (%) | 14.1 / 16.9 | 18.4 / 21.5 | 9.4 / 11.6 |
+| PFD excess over its spread, main pump (ps) | 27.6 over 97 | 37.7 over 144 | 19.8 over 69 |
+| PFD excess over its spread, second pump (ps) | 55.5 over 79 | 80.2 over 111 | 39.1 over 57 |
+| Model error, settling run / transistor runs (%) | 6.9 / 11.3 | 9.5 / 13.8 | 3.7 / 5.9 |
 | Count errors | 0 | 0 | 0 |
 | Correction sign | 1 | 1 | 1 |
 | Reference spur (dBc, stretch row -40) | -38.5 | -42.8 | -44.5 |
 | Supply-ripple jitter, ph0 peak to peak (ps, stretch row 20) | 449 | 713 | 256 |
-| CPU in that CI: fit / settling run and model blocks / transistor runs (min) | 3.0 / 8.4 / 13.4 | 2.9 / 8.4 / 12.2 | 3.0 / 8.6 / 16.1 |
+| CPU in that CI: fit / settling run and model blocks / transistor runs and PFD deck (min) | 3.1 / 9.1 / 16.5 | 3.1 / 9.1 / 15.0 | 3.1 / 9.1 / 19.3 |
 
-The power row is specified at tt only (14 mW); ss and ff are shown for reference. model_agreement (at most 20%, worst of the two comparisons) misses at ss with 21.5% in the transistor runs and stands in `signoff/pending`. The reference spur's stretch row misses at tt (-38.5 dBc against -40 dBc), and the supply-ripple stretch row misses at every corner. The PFD drives the pumps' switches through matched true and complement paths, so no delay in the reference path is tuned to cancel their charge.
+The power row is specified at tt only (14 mW); ss and ff are shown for reference. The PFD deck of the loop bench drives the pumps and the replica bias at the fit's lock point with ref and fb edges 0 to ±500 ps apart. The leading pump's pulse outlasts the lagging one by e + excess (1 - exp(-|e| / spread)), and the model takes both pumps' excess from this deck (`doc/attempts/model_agreement.md`). model_agreement (at most 20%, worst of the two comparisons) is met at every corner. The reference spur's stretch row misses at tt (-38.5 dBc against -40 dBc), and the supply-ripple stretch row misses at every corner. The PFD drives the pumps' switches through matched true and complement paths, so no delay in the reference path is tuned to cancel their charge.
 
 Power by block and supply at tt, from the plain transistor run over its last five reference cycles:
 
@@ -158,7 +160,7 @@ not run again. Both runs lock and settle within the 3 us of lock_corners, and th
 
 ## Noise (model) at ss
 
-Run: `signoff sim signoff/sylvan_tick.toml blocks --corner ss`, as run inside the whole `.ci/run` of commit 4783bdc on a clean clone, on the extracted view (extracted delay cell and replica bias, other cells schematic). An estimate from simulated sensitivities (the ring's impulse sensitivity function from charge kicks in one transient) and device noise (.noise at the cycle's bias points), each source shaped by the loop of the same run at N = 12; 10 kHz to 25 MHz at 600 MHz.
+Run: `signoff sim signoff/sylvan_tick.toml blocks --corner ss`, as run inside the whole `.ci/run` of commit ca379df on a clean clone, on the extracted view (extracted delay cell and replica bias, other cells schematic). An estimate from simulated sensitivities (the ring's impulse sensitivity function from charge kicks in one transient) and device noise (.noise at the cycle's bias points), each source shaped by the loop of the same run at N = 12; 10 kHz to 25 MHz at 600 MHz.
 
 | Source | Jitter (ps rms) |
 |---|---|
@@ -174,7 +176,7 @@ The total meets its row with 0.25 ps to spare. The loop at N = 12 is narrower on
 
 ## Logic
 
-Run: `signoff sim signoff/sylvan_tick.toml logic`, as run inside the whole `.ci/run` of commit 4783bdc on a clean clone (RTL in Icarus 13 under cocotb, the phase-domain model of the core in place of the analog blocks, typical constants from `tests/cases/logic/typical.json`, no process corner): 34 cases, 0 failures, 3 cases in which calibration must fail, 0 unknown output bits after reset. Lock time from reset release with the typical constants: 5.39, 5.20 and 5.46 us at N = 8, 10 and 12.
+Run: `signoff sim signoff/sylvan_tick.toml logic`, as run inside the whole `.ci/run` of commit ca379df on a clean clone (RTL in Icarus 13 under cocotb, the phase-domain model of the core in place of the analog blocks, typical constants from `tests/cases/logic/typical.json`, no process corner): 34 cases, 0 failures, 3 cases in which calibration must fail, 0 unknown output bits after reset. Lock time from reset release with the typical constants: 5.39, 5.20 and 5.46 us at N = 8, 10 and 12.
 
 The blocks bench of the same run drives the same RTL against the model with the constants that it measures on the extracted view at each corner:
 
@@ -186,7 +188,7 @@ The blocks bench of the same run drives the same RTL against the model with the 
 
 ## Mismatch and phase spacing
 
-Runs: `signoff sim signoff/sylvan_tick.toml phases --corner C`, 12 fixed-seed samples a corner, as run inside the whole `.ci/run` of commit 4783bdc on a clean clone. Each sample is the extracted ring and bias with the phase buffers from their schematic, each buffer loaded by its serializer input, at 600 MHz on the band that the loop picks in that sample (4 in every sample at tt, 5 in every sample at ss, 2 in eight samples and 3 in four at ff). Each stage's and buffer's delay is taken less the mean of its sample, and a sigma is the standard deviation of that figure over the 12 samples.
+Runs: `signoff sim signoff/sylvan_tick.toml phases --corner C`, 12 fixed-seed samples a corner, as run inside the whole `.ci/run` of commit ca379df on a clean clone. Each sample is the extracted ring and bias with the phase buffers from their schematic, each buffer loaded by its serializer input, at 600 MHz on the band that the loop picks in that sample (4 in every sample at tt, 5 in every sample at ss, 2 in eight samples and 3 in four at ff). Each stage's and buffer's delay is taken less the mean of its sample, and a sigma is the standard deviation of that figure over the 12 samples.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
@@ -194,7 +196,7 @@ Runs: `signoff sim signoff/sylvan_tick.toml phases --corner C`, 12 fixed-seed sa
 | Stage sigma (ps) | 2.15 | 2.07 | 2.18 | 1.5 at tt, missed (`doc/attempts/phase_spacing.md`) |
 | Buffer sigma (ps) | 3.19 | 3.29 | 3.37 | 2 at tt, missed (`doc/attempts/mismatch_sigma.md`) |
 
-The sigma rows are held at tt only, where signoff reports them. The ss and ff sigmas are computed in the same way from the same runs' stage_delay_ps and buffer_delay_ps and are shown for reference. Both sigma rows stand in `signoff/pending`.
+The sigma rows are held at tt only, where signoff reports them. The ss and ff sigmas are computed in the same way from the same runs' stage_delay_ps and buffer_delay_ps and are shown for reference. Both sigma rows stand in `signoff/pending`. Over 48 more seeds at tt (13 to 60, run outside signoff on commit ef15055), stage_sigma reads 1.71 ps, buffer_sigma 2.89 ps over seeds 1 to 60, and the worst spacing exceeds 15 ps in 3 of the 48 samples (18.4, 15.7 and 15.5 ps), `doc/attempts/phase_spacing.md`.
 
 ## Corner crossings
 
@@ -219,7 +221,7 @@ The two buffer inputs on a phase load the extracted ring as 34.4 fF of cap_cpara
 
 ## Power-down
 
-The power-down deck of the blocks bench, as run inside the whole `.ci/run` of commit 4783bdc on a clean clone, on the extracted view (extracted delay cell and replica bias, other cells schematic), runs the analog core with pd high, bypass low and ref_clk at 50 MHz through 50 ohm, and averages each supply's current over two whole reference cycles after one.
+The power-down deck of the blocks bench, as run inside the whole `.ci/run` of commit ca379df on a clean clone, on the extracted view (extracted delay cell and replica bias, other cells schematic), runs the analog core with pd high, bypass low and ref_clk at 50 MHz through 50 ohm, and averages each supply's current over two whole reference cycles after one.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|

@@ -141,3 +141,31 @@ commit 4783bdc on a clean clone (model, extracted ring and bias):
 | ff | 2.18 / 2.54 / 3.03 | 1.32 / 0.92 / 0.67 |
 
 bandwidth_n8 and peaking_n8 stay in `signoff/pending` with these figures.
+
+## The PFD's gain at small errors (analysis, not an attempt)
+
+The loop bench's PFD deck (`doc/attempts/model_agreement.md`, attempt 1) showed that the PFD's net pulse outlasts
+the phase error: at 25 ps of error the main pump's pair gains 4 to 4.5 ps beyond it and the second pump's 12 to
+14 ps, nearly in proportion up to 50 ps. The gains at small errors are therefore about 1.16 to 1.18 on the main pump
+and 1.48 to 1.56 on the second pump, where the blocks bench's model takes both as 1. The PFD bench of the blocks
+bench reads the main pair's gain over ±25 ps as 1.13, 1.10 and 1.19 at tt, ss and ff (pfd_gain_near_zero), which
+its model does not use either.
+
+We put those gains into the model with the rest of the constants that the blocks bench measured in the whole
+`.ci/run` of commit 4783bdc, outside any bench (the sampled linear model of `model/loop.py` scales each pump's
+charge by its gain). The gains are the ±25 ps slopes of the loop bench's PFD deck at N = 12 (commit 7ef5644),
+applied at every N:
+
+| Corner | Gains, main / second pump | bandwidth N = 8 (MHz) | peaking N = 8 (dB) | bandwidth N = 12 (MHz) | peaking N = 12 (dB) |
+|---|---|---|---|---|---|
+| tt | 1.18 / 1.52 | 2.53 (1.80) | 1.05 (1.74) | 4.14 (2.62) | 0.49 (0.84) |
+| ss | 1.16 / 1.56 | 2.44 (1.71) | 1.02 (1.78) | 3.35 (2.16) | 0.58 (1.05) |
+| ff | 1.16 / 1.48 | 3.13 (2.18) | 0.80 (1.32) | 4.79 (3.03) | 0.40 (0.67) |
+
+The blocks bench's figures are in brackets. With the main pump's gain alone the figures move little (N = 8 at tt:
+1.87 MHz and 1.97 dB). The second pump's excess is what widens the loop: with it, N = 8 meets both rows at tt and
+ss, and N = 12 misses its bandwidth at every corner, by 7% at ss and 53% at ff. The rows still take the blocks
+bench's figures, whose model leaves the PFD's gain out. Not done: the PFD's gain measured in the blocks bench at each
+N's locked point and used by its model, and a design answer to the second pump's excess (the second pump's share
+cut by about a third, or its drivers made to follow the phase error without the excess). Which part of the excess
+comes from the extracted wiring on up2, up2b, dn2 and dn2b was not measured.

@@ -257,3 +257,25 @@ bench 14.3 to 16 minutes after it.
 
 The transistor runs at ff stay 1.1 CPU-minutes over their line, and everything else holds. ci_cpu stays pending for
 the reason above.
+
+## Whole CI of ca379df
+
+The loop bench gains the PFD deck (`doc/attempts/model_agreement.md`), about 1 CPU-minute a corner, run after the
+transistor runs. Same conditions, nothing else running. The run took 18.7 minutes (1124 s) and 134 CPU-minutes
+(7986 s user, 41 s system) and exited 0. The fit ended 2.5 to 2.7 minutes after the loop bench started, the settling
+run 12.3 to 12.4 minutes after it, and the loop bench 16.5 to 18.1 minutes after it.
+
+| Bench | tt | ss | ff | Line (CPU-minutes on two cores) |
+|---|---|---|---|---|
+| blocks | 8.1 | 10.7 | 7.4 | 12 a corner |
+| loop: fit | 3.1 | 3.1 | 3.1 | 4 |
+| loop: settling run and block deck | 9.1 | 9.1 | 9.1 | 10 |
+| loop: start run, transistor runs and PFD deck | 16.5 | 15.0 | 19.3 | 15 |
+| loop, whole | 28.7 | 27.2 | 31.4 | 29 a corner |
+| phases, 12 samples | 6.1 | 5.9 | 6.2 | 12 a corner |
+| logic | 0.1 | | | 10 with the flow |
+
+The same decks at ff took 5 to 14% more CPU than in the run of 4783bdc (the settling run 8.87 against 8.42
+CPU-minutes, each transistor run 5.6 to 5.8 against 5.0), with the same inputs and figures, so part of the rise
+is the machine, which was not separated. The loop bench
+is over its line at ff and the transistor runs at tt and ff. ci_cpu stays pending for the reason above.
