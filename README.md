@@ -69,7 +69,7 @@ Own rows of the design review, on the same runs:
 
 The logic rows come from `signoff sim signoff/sylvan_tick.toml logic`, which runs the RTL in Icarus under cocotb with the phase-domain model (`model/core.py`) standing in for the analog core: 34 cases, 0 failures, 3 cases in which calibration must fail and says so, and 0 unknown output bits after reset (logic_failures, logic_cases, logic_calibration_failure and logic_reset, all met). The flow rows wait for the OpenROAD flow script.
 
-The drawn ring is faster than its schematic with the floorplan's wire estimates: the bands at the preset run 319 to 1072 MHz at tt against 264 to 941 MHz. N = 8 therefore locks on a low band, where the vbp kick adds little or works against the loop and the vbn kick alone damps it, and bandwidth_n8 and peaking_n8 miss at tt and ss. bandwidth_n12, which missed at ff on the schematic, now holds at every corner. A raised preset (attempt 4 in `doc/attempts/bandwidth.md`) moved the miss from tt to ff and was not kept; the kick needs a share of its own at N = 8.
+The drawn ring is faster than its schematic with the floorplan's wire estimates: the bands at the preset run 319 to 1072 MHz at tt against 264 to 941 MHz. N = 8 therefore locks on a low band, where the vbp kick adds little or works against the loop and the vbn kick alone damps it, and bandwidth_n8 and peaking_n8 miss at tt and ss. bandwidth_n12, which missed at ff on the schematic, now holds at every corner on the blocks bench's model, which leaves out the PFD's gain (below). A raised preset (attempt 4 in `doc/attempts/bandwidth.md`) moved the miss from tt to ff and was not kept; the kick needs a share of its own at N = 8.
 
 The model met the extracted loop's step response only once it took in the PFD's pulse excess. When the PFD's edges arrive apart, its reset follows the later edge sooner than in lock, so the leading pulse outlasts the phase error: at 25 ps of error by about 4 ps on the main pump and 13 ps on the second pump, whose kick damps the loop. A PFD deck in the loop bench measures this at each corner, and the model error falls from 16.9, 21.5 and 11.6% to 11.3, 13.8 and 5.9% at tt, ss and ff (`doc/attempts/model_agreement.md`). The blocks bench's model, which gives the bandwidth and peaking rows, still takes the PFD's gain as 1. Put into it outside any bench, the gains of that deck at small errors (1.16 to 1.18 on the main pump, 1.48 to 1.56 on the second) give 2.44 to 3.13 MHz and at most 1.05 dB at N = 8, and 3.35 to 4.79 MHz at N = 12 against at most 3.125 MHz (`doc/attempts/bandwidth.md`). So the loop is likely wider than the table's model rows say, with bandwidth_n12 over its row at every corner and bandwidth_n8 and peaking_n8 within theirs. The lock time and the jitter estimate also come from that model and move with it. The PFD's gain measured in the blocks bench, and a design answer to the second pump's excess, are not done yet.
 
