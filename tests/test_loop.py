@@ -7,7 +7,7 @@ from measure import MeasureError
 from pll.common import BenchError
 from pll.fit import extended_grid, grid_points, moved_grid, pfd_without_sampler, vbn_gain, vbp_gain
 from pll.loop import (correction_sign, count_errors, cycle_errors, locked_stretch, model_error_pct, path_skew, pfd_excess,
-                      pulse_widths, ring_edges, ripple_jitter_pp, step_difference)
+                      ring_edges, ripple_jitter_pp, step_difference)
 
 PS = 1e-12
 NS = 1e-9
@@ -177,16 +177,6 @@ def test_model_error_garbled(simulated, model, step):
 # RING EDGES AND LOCKED STRETCH
 
 # PFD PULSES
-
-def test_pulse_widths_known_answer():
-    t = np.linspace(0, 30 * NS, 30001)
-    v = np.zeros_like(t)
-    v[(t > 5 * NS) & (t < 5.6 * NS)] = 1.2
-    v[(t > 15 * NS) & (t < 16 * NS)] = 1.2
-    widths = pulse_widths(t, v, 0.6, [4 * NS, 14 * NS, 24 * NS], 5 * NS)
-    assert widths[:2] == pytest.approx([0.6 * NS, 1.0 * NS], abs=2 * PS)
-    assert math.isnan(widths[2])
-
 
 def pfd_cycles(excess, spread, offsets, base=(4 * PS, 3 * PS)):
     offsets = np.array(offsets)

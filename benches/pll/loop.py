@@ -12,6 +12,7 @@ from pll.common import (F_REF, RATIO_CODES, SERIALIZER_LOAD, T_REF, THERM, Bench
                         echo_values, log, log_cpu, oscillator_lines, parallel, print_figures, pwl, run_folder, run_ngspice, supply_lines,
                         therm_code)
 from pll import power
+from pll.pfd import cycle_pulses, pulses
 from pll.fit import ROOT, deck_head, fit, frequency, ring_start, ring_terms, stand_ins, start_angle, vbn_gain, vbp_gain
 
 sys.path.insert(0, str(ROOT))
@@ -348,17 +349,6 @@ def model_blocks(corner, folder, behavioural, fitted, ratio, vctrl, probe=2e-6, 
     return figures
 
 
-def pulse_widths(t, v, level, starts, span):
-    """Width of the first high pulse that rises in each window [start, start + span); NaN where none does."""
-    rises, falls = measure.crossings(t, v, level, "rise"), measure.crossings(t, v, level, "fall")
-    widths = []
-    for start in starts:
-        rise = rises[(rises >= start) & (rises < start + span)]
-        fall = falls[falls > rise[0]] if rise.size else falls[:0]
-        widths.append(float(fall[0] - rise[0]) if fall.size else math.nan)
-    return np.array(widths)
-
-
 def pfd_excess(errors, nets, aligned):
     """Excess and spread (s) of net = e + excess (1 - exp(-|e| / spread)) sign(e), fitted by least squares.
 
@@ -428,8 +418,9 @@ def pfd_transfer(corner, folder, behavioural, fitted, ratio, vctrl, minutes):
     if refb.size != len(PFD_OFFSETS) or fb.size != len(PFD_OFFSETS):
         raise BenchError(f"the PFD deck gave {refb.size} reference and {fb.size} divided edges for {len(PFD_OFFSETS)}")
     errors = fb - refb
-    starts = np.minimum(refb, fb) - 1e-9
-    widths = {name: pulse_widths(t, waves[f"v({name})"][1], vdd / 2, starts, PFD_PERIOD / 2) for name in ("up", "dn", "up2", "dn2")}
+    first = np.minimum(refb, fb)
+    widths = {name: cycle_pulses(first, PFD_PERIOD, pulses(t, waves[f"v({name})"][1], vdd / 2))[0]
+              for name in ("up", "dn", "up2", "dn2")}
     aligned = np.array(PFD_OFFSETS) == 0
     nets = {"main pump": widths["up"] - widths["dn"], "second pump": widths["up2"] - widths["dn2"]}
     main, kick = (pfd_excess(errors, net, aligned) for net in nets.values())
