@@ -279,3 +279,24 @@ The same decks at ff took 5 to 14% more CPU than in the run of 4783bdc (the sett
 CPU-minutes, each transistor run 5.6 to 5.8 against 5.0), with the same inputs and figures, so part of the rise
 is the machine, which was not separated. The loop bench
 is over its line at ff and the transistor runs at tt and ff. ci_cpu stays pending for the reason above.
+
+## Whole CI of b84b1f8
+
+The same decks as ca379df (the PFD deck now reads its pulses with the PFD bench's functions), with every figure the
+same to the last digit. Same conditions, nothing else running. The run took 22.7 minutes and 162 CPU-minutes (9650
+s user, 49 s system) and exited 0.
+
+| Bench | tt | ss | ff | Line (CPU-minutes on two cores) |
+|---|---|---|---|---|
+| blocks | 10.1 | 12.9 | 9.4 | 12 a corner |
+| loop: fit | 3.9 | 3.8 | 3.9 | 4 |
+| loop: settling run and block deck | 11.0 | 11.1 | 10.9 | 10 |
+| loop: start run, transistor runs and PFD deck | 19.7 | 18.2 | 22.9 | 15 |
+| loop, whole | 34.7 | 33.1 | 37.7 | 29 a corner |
+| phases, 12 samples | 7.8 | 7.0 | 6.7 | 12 a corner |
+| logic | 0.1 | | | 10 with the flow |
+
+The same inputs took 121 CPU-minutes in the run of 4783bdc (without the PFD deck, about 3 CPU-minutes less), 134 in
+that of ca379df, 141 in that of 568f154 and 162 here, so the CPU of one deck moves by a quarter or more from run
+to run on this machine, which was not explained. The chain of fit and settling run took 15 minutes, at its line.
+A figure for ci_cpu must therefore come from the two-core run itself, not from a sum of these logs.
