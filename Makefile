@@ -6,7 +6,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard design/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist layout layout-png loop loop-full blocks logic crossings tuning pump-ratio plots test signoff clean
+.PHONY: all netlist layout layout-png loop loop-full blocks logic flow crossings tuning pump-ratio plots test signoff clean
 
 CORNER ?= tt
 
@@ -67,6 +67,11 @@ blocks: netlist layout
 
 logic:
 	$(PYTHON) benches/logic_bench.py
+
+# The control logic through the stock OpenROAD flow into build/flow, timed at the slow and fast Liberty corners
+export FLOW_HOME ?= /opt/orfs/flow
+flow:
+	$(PYTHON) benches/flow_bench.py
 
 # The main pump's N-select at tt: I_pump(8) / I_pump(12) = 1.5 within 5% on every band (about 2 CPU-minutes)
 pump-ratio: netlist layout

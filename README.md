@@ -67,7 +67,18 @@ Own rows of the design review, on the same runs:
 | stage_sigma, a stage's delay less its sample's mean, 12 fixed-seed samples | at most 1.5 ps | 2.15, missed | | | phases (extracted) |
 | buffer_sigma, a buffer's delay less its sample's mean, 12 fixed-seed samples | at most 2 ps | 3.19, missed | | | phases (extracted) |
 
-The logic rows come from `signoff sim signoff/sylvan_tick.toml logic`, which runs the RTL in Icarus under cocotb with the phase-domain model (`model/core.py`) standing in for the analog core: 34 cases, 0 failures, 3 cases in which calibration must fail and says so, and 0 unknown output bits after reset (logic_failures, logic_cases, logic_calibration_failure and logic_reset, all met). The flow rows wait for the OpenROAD flow script.
+The logic rows come from `signoff sim signoff/sylvan_tick.toml logic`, which runs the RTL in Icarus under cocotb with the phase-domain model (`model/core.py`) standing in for the analog core: 34 cases, 0 failures, 3 cases in which calibration must fail and says so, and 0 unknown output bits after reset (logic_failures, logic_cases, logic_calibration_failure and logic_reset, all met). The flow rows come from `signoff sim signoff/sylvan_tick.toml flow`, which takes the same RTL through the kit's stock OpenROAD flow (`flow/run.sh`) and times the routed block with its extracted wiring at the slow and fast Liberty corners with a 5% derate (`flow/sta.tcl`):
+
+| Row | Limit | Figure | Run (view) |
+|---|---|---|---|
+| Routing violations (flow_violations) | at most 0 | 0 | flow (routed layout) |
+| Derate in the flow's timing (flow_derate) | at least 5% | 5.0%, measured | flow (routed layout) |
+| Setup slack, slow corner (flow_setup_slow) | at least 0 | 1.059 ns | flow (routed, OpenRCX) |
+| Hold slack, slow corner (flow_hold_slow) | at least 0 | 0.394 ns | flow (routed, OpenRCX) |
+| Setup slack, fast corner (flow_setup_fast) | at least 0 | 2.107 ns | flow (routed, OpenRCX) |
+| Hold slack, fast corner (flow_hold_fast) | at least 0 | 0.135 ns | flow (routed, OpenRCX) |
+
+The divided clock is constrained at 2.886 ns, N = 8 on the top band's highest frequency at ff (2772 MHz). The routed logic has 952 cells in 13,599 um² on a die of 180.5 x 180.5 um, and two own rows hold it to no slew, capacitance or fanout violation and no line from check_setup. The logic fault (`tests/faults/lol_threshold.patch`) lets the locked loop slip by three counts before loss of lock, and the logic bench fails on it.
 
 The drawn ring is faster than its schematic with the floorplan's wire estimates: the bands at the preset run 319 to 1072 MHz at tt against 264 to 941 MHz. N = 8 therefore locks on a low band, where the vbp kick adds little or works against the loop and the vbn kick alone damps it, and bandwidth_n8 and peaking_n8 miss at tt and ss. bandwidth_n12, which missed at ff on the schematic, now holds at every corner on the blocks bench's model, which leaves out the PFD's gain (below). A raised preset (attempt 4 in `doc/attempts/bandwidth.md`) moved the miss from tt to ff and was not kept; the kick needs a share of its own at N = 8.
 
@@ -130,9 +141,9 @@ python3 -m pip install -r requirements.txt && make loop
 make test
 ```
 
-`make loop` builds the netlists from the xschem sources and runs `signoff sim signoff/sylvan_tick.toml loop --corner tt`. `make test` builds the netlists and runs the unit tests of the measurement code, the bench modules, the model and the logic's model of the core. `.ci/run` checks the tools, installs the Python packages, calls `make test`, draws the layouts (`make layout`), prints `signoff/pending` and ends in `signoff run` on `signoff/sylvan_tick.toml` and `signoff/sylvan_tick_drawn.toml`, which start together and print their logs in that order. Other targets: `make blocks` (blocks bench at tt), `make logic`, `make loop-full CORNER=ss`, `make crossings`, `make tuning`, `make pump-ratio` (the main pump's N-select, the own check that the circuit fault in `tests/faults/` trips) and `make plots`.
+`make loop` builds the netlists from the xschem sources and runs `signoff sim signoff/sylvan_tick.toml loop --corner tt`. `make test` builds the netlists and runs the unit tests of the measurement code, the bench modules, the model and the logic's model of the core. `.ci/run` checks the tools, installs the Python packages, calls `make test`, draws the layouts (`make layout`), prints `signoff/pending` and ends in `signoff run` on `signoff/sylvan_tick.toml` and `signoff/sylvan_tick_drawn.toml`, which start together and print their logs in that order. Other targets: `make blocks` (blocks bench at tt), `make logic`, `make loop-full CORNER=ss`, `make crossings`, `make tuning`, `make pump-ratio` (the main pump's N-select, the own check that the circuit fault in `tests/faults/` trips), `make flow` (the logic through OpenROAD into `build/flow`) and `make plots`.
 
-Required tools: ngspice 45, xschem, Magic (with the kit's magicrc) for the layouts, Icarus Verilog 13 (iverilog and vvp) for the logic bench, GNU make, Python 3 with the packages in `requirements.txt` (numpy, scipy, matplotlib, pytest, cocotb), the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), and `signoff`, the project's sign-off command. The last line that `signoff run` prints decides: only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list (`signoff/pending`), which CI prints.
+Required tools: ngspice 45, xschem, Magic (with the kit's magicrc) for the layouts, Icarus Verilog 13 (iverilog and vvp) for the logic bench, OpenROAD-flow-scripts with the ihp-sg13g2 platform under `$FLOW_HOME` (default `/opt/orfs/flow`) with openroad, Yosys (with read_slang) and KLayout on the PATH for the flow bench, GNU make, Python 3 with the packages in `requirements.txt` (numpy, scipy, matplotlib, pytest, cocotb), the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), and `signoff`, the project's sign-off command. The last line that `signoff run` prints decides: only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list (`signoff/pending`), which CI prints.
 
 ## Layout of the project
 
@@ -141,8 +152,9 @@ Required tools: ngspice 45, xschem, Magic (with the kit's magicrc) for the layou
 | design/ | xschem leaf cells, the ring and the analog core in SPICE |
 | layout/ | Magic scripts that draw the delay cell and the replica bias, and their plot scripts |
 | rtl/ | the control logic in SystemVerilog |
+| flow/ | the OpenROAD flow's settings, constraints, track and routing scripts, the script that runs it and the timing script |
 | model/ | the phase-domain loop and noise model, and the model of the analog core that the logic bench runs |
-| benches/ | `pll_bench.py` (blocks, loop, loop-full, phases, drawn, pump-ratio) with one module a block or run in `pll/`, `logic_bench.py` with its cocotb cases in `logic/`, `crossings.py`, `tuning.py`, plots, behavioural stand-ins, measurement code |
+| benches/ | `pll_bench.py` (blocks, loop, loop-full, phases, drawn, pump-ratio) with one module a block or run in `pll/`, `logic_bench.py` with its cocotb cases in `logic/`, `flow_bench.py` with its report readers in `flow_reports.py`, `crossings.py`, `tuning.py`, plots, behavioural stand-ins, measurement code |
 | signoff/ | sign-off configuration, the locked limits copy, the pending list |
-| tests/ | unit tests, cases/ (inputs the project wrote), faults/ (planted circuit and layout bugs) |
+| tests/ | unit tests, cases/ (inputs the project wrote), faults/ (planted circuit, logic and layout bugs) |
 | doc/ | datasheet, design review table, design failures, attempts at missed rows, corner crossings, plots |

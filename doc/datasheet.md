@@ -186,6 +186,25 @@ The blocks bench of the same run drives the same RTL against the model with the 
 | N = 10 | 5.89 | 5.63 | 6.25 |
 | N = 12 | 6.24 | 5.88 | 6.40 |
 
+## Logic through the OpenROAD flow
+
+Run: `signoff sim signoff/sylvan_tick.toml flow` (`benches/flow_bench.py`), as run inside the whole `.ci/run` of commit CICOMMIT on a clean clone. `flow/run.sh` takes `rtl/sylvan_tick_logic.sv` through the stock OpenROAD-flow-scripts on the ihp-sg13g2 platform (Yosys with its slang front end, then floorplan, placement, clock tree, routing and OpenRCX extraction), with the settings in `flow/config.mk`, and stops before the flow's make lvs, which fails as installed. `flow/sta.tcl` then times the routed block at each Liberty corner in a session of its own, with the flow's final constraints and its extracted wiring. The view is the routed layout with OpenRCX's single set of rules for the platform, so the parasitics are the same at both corners.
+
+| Figure | Value |
+|---|---|
+| Cells, fill left out | 952 (92 flip-flops, 52 clock buffers and inverters, 99 buffers from timing repair) |
+| Cell area | 13,599 um² |
+| Core | 144.96 x 143.64 um (20,822 um², 65% filled by cells) |
+| Die, with the power ring | 180.5 x 180.5 um (32,580 um²) |
+| Routing DRC violations and antenna-violating nets (flow_violations) | 0 |
+| Derate measured on the worst paths (flow_derate) | 5.0% late and early |
+| Setup and hold slack, slow corner (1.08 V, 125 °C) | 1.059 ns, 0.394 ns |
+| Setup and hold slack, fast corner (1.32 V, -40 °C) | 2.107 ns, 0.135 ns |
+| Slew, capacitance and fanout violations, both corners (own row flow_electrical) | 0 |
+| check_setup lines: unconstrained endpoints, unclocked registers, ports without delays (own row flow_constraints) | 0 |
+
+The constraints (`flow/constraint.sdc`) put the reference at 50 MHz and the divided clock at 2.886 ns, which is N = 8 on the top band's highest frequency at ff, 2772 MHz (blocks bench range_high, CI of commit ca379df). The Gray count into the reference domain and div_rst into the divided-clock counter's resets are each held to one divided-clock period without clock latency, and hold is not checked across the two clocks. Register inputs and phase_ok arrive 4 ns after the reference edge and the outputs are given 4 ns, rst_n is a false path into its synchroniser, and the derate is 0.95 early and 1.05 late on every cell and net. The worst setup path at the slow corner is the divided-clock counter's carry (fb_binary[0] to fb_binary[7]). The derate figure is measured, not read from the constraints: each corner's worst setup and hold paths are timed again with the derate removed, and the figure is the smaller change in their data delay. The flow took about 4 CPU-minutes and 3 minutes of wall time on two threads (`FLOW_CORES`, default 2), and the timing at both corners a few seconds more.
+
 ## Mismatch and phase spacing
 
 Runs: `signoff sim signoff/sylvan_tick.toml phases --corner C`, 12 fixed-seed samples a corner, as run inside the whole `.ci/run` of commit ca379df on a clean clone. Each sample is the extracted ring and bias with the phase buffers from their schematic, each buffer loaded by its serializer input, at 600 MHz on the band that the loop picks in that sample (4 in every sample at tt, 5 in every sample at ss, 2 in eight samples and 3 in four at ff). Each stage's and buffer's delay is taken less the mean of its sample, and a sigma is the standard deviation of that figure over the 12 samples.

@@ -74,6 +74,11 @@ Each entry is a failure met while building the blocks and the first loop, with i
 ## Control logic
 - **Count captured on the locked fb edge.** The two flip-flops that read the divided-clock Gray count ran on the rising edge of the reference, where the fb edge lands in lock, so every capture in lock straddled a changing count and the one count that loss of lock allows was spent unevenly. With the loop opened in the model and fb walking 0.004 counts a cycle, lol set at +2.0 counts of drift ahead and at -1.0 behind. Fixed by clocking the synchroniser on the falling edge, half a period from the locked fb edge. lol now sets at 1.50 counts of drift either way (cases drift_ahead and drift_behind), when the captured counts are two apart, and one count of drift leaves lock set.
 
+## Logic through the OpenROAD flow
+- **Die sized for far fewer cells.** The first floorplan fixed a 150 um die, and global placement stopped at 122% utilisation. Synthesis gives 897 cells and 12,700 um², a third of it in the 92 flip-flops at 49 um² each. Fixed by sizing the core from a utilisation (CORE_UTILIZATION).
+- **Clock root over Liberty's fanout limit.** With the core at 60% utilisation and CTS_BUF_DISTANCE at 100 um, the tree's root buffer on clk drove 16 pins against the kit's limit of 8, and the flow bench's electrical count read 2 (one at each corner). At 40% the same setting had passed. Fixed with CTS_BUF_DISTANCE at 60 um.
+- **Slow pin access on the platform's tracks.** The platform's tracks do not fall on the cells' 0.48 um site grid, and pin access took 3 CPU-minutes in each of global and detailed routing, with 10.8 CPU-minutes for the whole flow. Fixed with tracks of the flow's own on the site grid and a global-routing adjustment of 0.3 (`flow/make_tracks.tcl`, `flow/fastroute.tcl`), after which the flow takes about 4 CPU-minutes.
+
 ## Benches and the loop
 - **Behavioural ring as one phase integrator.** The phase node grew to thousands of volts, so the relative tolerance allowed errors of whole cycles and the time step collapsed. Fixed with a quadrature oscillator whose amplitude stays near 1.
 - **XSPICE divider in the transistor loop.** Its events forced 2.6 times the time points of the transistor divider's run. The loop uses the transistor divider.
