@@ -67,7 +67,7 @@ Own rows of the design review, on the same runs:
 | stage_sigma, a stage's delay less its sample's mean, 12 fixed-seed samples | at most 1.5 ps | 2.15, missed | | | phases (extracted) |
 | buffer_sigma, a buffer's delay less its sample's mean, 12 fixed-seed samples | at most 2 ps | 3.19, missed | | | phases (extracted) |
 
-The logic rows come from `signoff sim signoff/sylvan_tick.toml logic`, which runs the RTL in Icarus under cocotb with the phase-domain model (`model/core.py`) standing in for the analog core: 34 cases, 0 failures, 3 cases in which calibration must fail and says so, and 0 unknown output bits after reset (logic_failures, logic_cases, logic_calibration_failure and logic_reset, all met). The flow rows come from `signoff sim signoff/sylvan_tick.toml flow`, which takes the same RTL through the kit's stock OpenROAD flow (`flow/run.sh`) and times the routed block with its extracted wiring at the slow and fast Liberty corners with a 5% derate (`flow/sta.tcl`):
+The logic rows come from `signoff sim signoff/sylvan_tick.toml logic`, which runs the RTL in Icarus under cocotb with the phase-domain model (`model/core.py`) standing in for the analog core: 34 cases, 0 failures, 3 cases in which calibration must fail and says so, and 0 unknown output bits after reset (logic_failures, logic_cases, logic_calibration_failure and logic_reset, all met). The flow rows come from `signoff sim signoff/sylvan_tick.toml flow`, which takes the same RTL through the kit's stock OpenROAD flow (`flow/run.sh`) and times the routed block with its extracted wiring at the slow and fast Liberty corners with a 5% derate (`flow/sta.tcl`); the figures below are from the whole `.ci/run` of commit 6f1dba4, and three runs before it gave the same figures to the last digit:
 
 | Row | Limit | Figure | Run (view) |
 |---|---|---|---|
@@ -105,19 +105,20 @@ The loop bench also prints the power at tt by block and supply, from a copy of t
 
 The whole transistor loop from reset release is out of CI (`make loop-full CORNER=ss`); it was last run on the schematic before jitter attempt 3 and not again here; its figures are in `doc/datasheet.md`. The blocks' shortest benches at the crossings of the corners' ranges are in `doc/crossings.md` (schematic, commit 3782ffd), not run again on the extracted cells.
 
-CPU time of each bench a corner, from its own log, in the whole `.ci/run` of commit ca379df (CPU-minutes):
+CPU time of each bench a corner, from its own log, in the whole `.ci/run` of commit 6f1dba4 (CPU-minutes):
 
 | Bench | tt | ss | ff | Line of the CPU table (architecture.md, on two cores) |
 |---|---|---|---|---|
-| blocks, with the model, and the noise at ss | 8.1 | 10.7 | 7.4 | 12 a corner |
-| loop: fit | 3.1 | 3.1 | 3.1 | 4 |
-| loop: settling run and the model's block deck | 9.1 | 9.1 | 9.1 | 10 |
-| loop: start run, three transistor runs and the PFD deck | 16.5 | 15.0 | 19.3 | 15 |
-| loop, whole bench | 28.7 | 27.2 | 31.4 | 29 a corner |
-| phases, 12 samples a corner (28 to 36 s a sample) | 6.1 | 5.9 | 6.2 | 1 a sample |
+| blocks, with the model, and the noise at ss | 10.6 | 14.3 | 9.8 | 12 a corner |
+| loop: fit | 3.9 | 3.8 | 3.9 | 4 |
+| loop: settling run and the model's block deck | 11.6 | 11.6 | 11.6 | 10 |
+| loop: start run, three transistor runs and the PFD deck | 19.2 | 17.1 | 22.4 | 15 |
+| loop, whole bench | 34.8 | 32.4 | 37.9 | 29 a corner |
+| phases, 12 samples a corner (34 to 46 s a sample) | 7.9 | 7.6 | 7.9 | 1 a sample |
 | logic | 0.1 | | | 10 with the flow |
+| flow (synthesis to routing on two threads, and the timing at both Liberty corners) | 4.0 | | | (in the line above) |
 
-That `.ci/run`, on a clean clone with an empty HOME and shared/ beside it, took 19 minutes on 8 cores and 134 CPU-minutes (user and system time of all its processes, from `/usr/bin/time`), and exited 0. `signoff/sylvan_tick.toml` ended in SIGNOFF OPEN: 30 of the 41 spec items passed, the lock and the circuit fault passed, and every failed item stands in `signoff/pending`. `signoff/sylvan_tick_drawn.toml` ended in SIGNOFF PASS (drc, lvs, pex, its row at 836.7 MHz, the lock and the layout fault). From the files' times the loop bench's chain of fit and settling run took 12.5 minutes at each corner, against 15 in the table. The blocks and phases benches are within their lines. The loop bench is over at ff (31.4 against 29): its transistor runs and the PFD deck take 15.0 to 19.3 CPU-minutes against 15, and the PFD deck adds about 1 CPU-minute a corner. The same design without the PFD deck (commit 4783bdc) took 17 minutes and 121 CPU-minutes, with the loop bench at 23.5 to 27.7 CPU-minutes a corner, and a run before the extracted netlists' capacitances were sorted (commit e7bd311) read the tt transistor runs slightly differently (`doc/failures.md`, Benches and the loop). The same benches took 264 CPU-minutes in the whole `.ci/run` of commit 5f14e14 on the schematic, where the loop bench ran 54 to 60 CPU-minutes a corner under a load of up to 20 on the 8 cores. Between the two runs the netlists (extracted cells in place of the schematics and their wire estimates) and the load on the machine both changed, and the share of the fall that each made was not measured. ci_cpu stays pending: it is judged once the top level is built, on a whole CI run restricted to two cores (`doc/attempts/ci_cpu.md`).
+That `.ci/run`, on a clean clone with an empty HOME and shared/ beside it, took 24 minutes on 8 cores and 170 CPU-minutes (user and system time of all its processes, from `/usr/bin/time`), and exited 0. `signoff/sylvan_tick.toml` ended in SIGNOFF OPEN: 38 of the 43 spec items passed, the lock and both faults (the circuit fault and the logic fault) passed, and every failed item stands in `signoff/pending`. `signoff/sylvan_tick_drawn.toml` ended in SIGNOFF PASS (drc, lvs, pex, its row at 836.7 MHz, the lock and the layout fault). The flow took 3.1 minutes of wall time. The logic and phases benches are within their lines; the blocks bench is over at ss (14.3 against 12) and the loop bench at every corner (32.4 to 37.9 against 29). The same decks took 121 to 162 CPU-minutes in earlier whole runs (commits 4783bdc, ca379df, 568f154 and b84b1f8), with every figure the same, so the CPU of one deck moves by a quarter or more from run to run on this machine (`doc/attempts/ci_cpu.md`). ci_cpu stays pending: it is judged once the top level is built, on a whole CI run restricted to two cores (`doc/attempts/ci_cpu.md`).
 
 ## Drawn cells
 

@@ -188,7 +188,7 @@ The blocks bench of the same run drives the same RTL against the model with the 
 
 ## Logic through the OpenROAD flow
 
-Run: `signoff sim signoff/sylvan_tick.toml flow` (`benches/flow_bench.py`), as run inside the whole `.ci/run` of commit CICOMMIT on a clean clone. `flow/run.sh` takes `rtl/sylvan_tick_logic.sv` through the stock OpenROAD-flow-scripts on the ihp-sg13g2 platform (Yosys with its slang front end, then floorplan, placement, clock tree, routing and OpenRCX extraction), with the settings in `flow/config.mk`, and stops before the flow's make lvs, which fails as installed. `flow/sta.tcl` then times the routed block at each Liberty corner in a session of its own, with the flow's final constraints and its extracted wiring. The view is the routed layout with OpenRCX's single set of rules for the platform, so the parasitics are the same at both corners.
+Run: `signoff sim signoff/sylvan_tick.toml flow` (`benches/flow_bench.py`), as run inside the whole `.ci/run` of commit 6f1dba4 on a clean clone. `flow/run.sh` takes `rtl/sylvan_tick_logic.sv` through the stock OpenROAD-flow-scripts on the ihp-sg13g2 platform (Yosys with its slang front end, then floorplan, placement, clock tree, routing and OpenRCX extraction), with the settings in `flow/config.mk`, and stops before the flow's make lvs, which fails as installed. `flow/sta.tcl` then times the routed block at each Liberty corner in a session of its own, with the flow's final constraints and its extracted wiring. The view is the routed layout with OpenRCX's single set of rules for the platform, so the parasitics are the same at both corners.
 
 | Figure | Value |
 |---|---|

@@ -300,3 +300,26 @@ The same inputs took 121 CPU-minutes in the run of 4783bdc (without the PFD deck
 that of ca379df, 141 in that of 568f154 and 162 here, so the CPU of one deck moves by a quarter or more from run
 to run on this machine, which was not explained. The chain of fit and settling run took 15 minutes, at its line.
 A figure for ci_cpu must therefore come from the two-core run itself, not from a sum of these logs.
+
+## Whole CI of 6f1dba4
+
+The decks of b84b1f8 and the flow bench (the control logic through the stock OpenROAD flow on two threads, then
+its timing at the slow and fast Liberty corners), with every figure of the earlier benches the same to the last digit.
+A clean clone with an empty HOME, nothing else running. The run took 23.9 minutes and 170 CPU-minutes (10136 s user,
+67 s system) and exited 0. The flow bench took 237 s of CPU and 188 s of wall time.
+
+| Bench | tt | ss | ff | Line (CPU-minutes on two cores) |
+|---|---|---|---|---|
+| blocks | 10.6 | 14.3 | 9.8 | 12 a corner |
+| loop: fit | 3.9 | 3.8 | 3.9 | 4 |
+| loop: settling run and block deck | 11.6 | 11.6 | 11.6 | 10 |
+| loop: start run, transistor runs and PFD deck | 19.2 | 17.1 | 22.4 | 15 |
+| loop, whole | 34.8 | 32.4 | 37.9 | 29 a corner |
+| phases, 12 samples | 7.9 | 7.6 | 7.9 | 12 a corner |
+| logic | 0.1 | | | 10 with the flow |
+| flow | 4.0 | | | (in the line above) |
+
+The logic and the flow together took 4.1 CPU-minutes against their line of 10. Without the flow the same decks
+would stand near 166 CPU-minutes, against 162 in the run of b84b1f8 and 134 in that of ca379df, inside the spread
+noted above. The loop bench is over its line at every corner and the blocks bench at ss; ci_cpu stays pending, to
+be judged on the two-core run once the top level is built.
