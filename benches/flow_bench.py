@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import os
-import resource
 import shutil
 import subprocess
 import sys
@@ -10,6 +9,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from flow_reports import (ReportError, count_report_lines, derate_pct, design_figures, parse_sta,  # noqa: E402
                           route_violations)
+from usage import cpu_seconds  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = "sylvan_tick_logic"
@@ -19,12 +19,6 @@ LIBERTY = {"slow": "sg13g2_stdcell_slow_1p08V_125C.lib", "fast": "sg13g2_stdcell
 
 class BenchError(RuntimeError):
     pass
-
-
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def platform_dir():

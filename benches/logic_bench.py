@@ -2,12 +2,13 @@
 import argparse
 import json
 import os
-import resource
 import shutil
 import sys
 import time
 from pathlib import Path
 from xml.etree import ElementTree
+
+from usage import cpu_seconds
 
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl" / "sylvan_tick_logic.sv"
@@ -84,12 +85,6 @@ def read_records(path):
             entry = json.loads(line)
             records.setdefault(entry.pop("case"), {}).update(entry)
     return records
-
-
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 # CASES AND RESET TEST

@@ -1,5 +1,3 @@
-import resource
-
 from pll.bias import bias_start, node_deck
 from pll.common import F_REF, corner_from_environment, log, log_cpu, parallel, print_figures, run_folder
 from pll.divider import divider_check
@@ -9,13 +7,9 @@ from pll.pfd import pfd_check
 from pll.plan import band_hold, oscillator_plan, plan_figures, ring_constants
 from pll.power_down import power_down_check
 from pll.pump import bias_state, pump_check
+from usage import cpu_seconds
 
 JITTER_CORNERS = ("ss",)
-
-
-def cpu_minutes():
-    used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
-    return sum(usage.ru_utime + usage.ru_stime for usage in used) / 60
 
 
 def blocks(arguments):
@@ -63,7 +57,7 @@ def blocks(arguments):
     more |= divider_check(corner, folder, figures["range_high_mhz"])
     more |= power_down_check(corner, folder)
 
-    more["blocks_cpu_min"] = cpu_minutes()
+    more["blocks_cpu_min"] = cpu_seconds() / 60
     log_cpu("blocks", corner)
     print_figures(more)
     log(f"blocks at {corner.name}: band {band} holds {F_REF * 12 / 1e6:.0f} MHz, preset {100 * margin:+.1f}% off, "

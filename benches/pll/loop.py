@@ -212,11 +212,17 @@ def cpu_now():
     return usage.ru_utime + usage.ru_stime
 
 
+def held_controls(vdd, band, ratio):
+    """Supplies, band, N-select, power-down and start-up lines that the loop's decks hold static."""
+    r1, r0 = RATIO_CODES[ratio]
+    return [*supply_lines(vdd), *band_lines(vdd, band), f"vr1 r1 0 {vdd * r1}", f"vr0 r0 0 {vdd * r0}",
+            "vpd pd 0 0", "vstartup startup_en 0 0"]
+
+
 # SETTLING RUN
 
 def settling_run(corner, folder, behavioural, fitted, ratio, minutes):
     vdd = corner.vdd
-    r1, r0 = RATIO_CODES[ratio]
     tstep = time_step(ratio, SETTLE_POINTS)
     t_step = T_CLOSE + STEP_AFTER_CLOSE
     edges = FIRST_REFERENCE + T_REF * np.arange(int((t_step + AFTER_STEP) / T_REF) + 1)
@@ -228,8 +234,7 @@ def settling_run(corner, folder, behavioural, fitted, ratio, minutes):
     ring = " ".join(f"{key}={value:.9g}" for key, value in terms.items())
     lines = deck_head(f"sylvan-tick settling run, N = {ratio}, band {fitted['band']}, behavioural ring and divider fitted",
                       corner, folder, "settle", behavioural, sampler=False) + [
-        *supply_lines(vdd), *band_lines(vdd, fitted["band"]), f"vr1 r1 0 {vdd * r1}", f"vr0 r0 0 {vdd * r0}",
-        "vpd pd 0 0", "vstartup startup_en 0 0",
+        *held_controls(vdd, fitted["band"], ratio),
         f"vpreset preset 0 {pwl([(0, 1), (T_CLOSE, 0)], vdd)}", f"vpfd_en pfd_en 0 {pwl([(0, 0), (T_CLOSE, 1)], vdd)}",
         f"vref ref_source 0 {reference_source(vdd, edges)}", "rref ref_source ref_clk 50",
         "* TRANSISTOR BLOCKS",
@@ -286,11 +291,9 @@ def model_blocks(corner, folder, behavioural, fitted, ratio, vctrl, probe=2e-6, 
     The ring's gate load on vbn and vbp is the fitted stand-in's, as in the settling run.
     """
     vdd = corner.vdd
-    r1, r0 = RATIO_CODES[ratio]
     terms = " ".join(f"{key}={value:.9g}" for key, value in ring_terms(fitted).items())
     lines = deck_head(f"loop blocks at vctrl {vctrl:.4f} V", corner, folder, "blocks", behavioural) + [
-        *supply_lines(vdd), *band_lines(vdd, fitted["band"]), f"vr1 r1 0 {vdd * r1}", f"vr0 r0 0 {vdd * r0}",
-        "vpd pd 0 0", "vstartup startup_en 0 0", "vpreset preset 0 0", f"vset vctrl 0 {vctrl} ac 0", "iprobe vbp 0 0 ac 0", "iprobe_n vbn 0 0",
+        *held_controls(vdd, fitted["band"], ratio), "vpreset preset 0 0", f"vset vctrl 0 {vctrl} ac 0", "iprobe vbp 0 0 ac 0", "iprobe_n vbn 0 0",
         "vup up 0 0", f"vupb upb 0 {vdd}", "vdn dn 0 0", f"vdnb dnb 0 {vdd}",
         "vup2 up2 0 0", f"vupb2 upb2 0 {vdd}", "vdn2 dn2 0 0", f"vdnb2 dnb2 0 {vdd}",
         f"xpump vdda vss up upb dn dnb vctrl vbn {THERM} r1 r0 pd charge_pump",
@@ -389,13 +392,11 @@ def pfd_transfer(corner, folder, behavioural, fitted, ratio, vctrl, minutes):
     sources reaches the PFD unchanged.
     """
     vdd = corner.vdd
-    r1, r0 = RATIO_CODES[ratio]
     terms = " ".join(f"{key}={value:.9g}" for key, value in ring_terms(fitted).items())
     references = FIRST_REFERENCE + PFD_PERIOD * np.arange(len(PFD_OFFSETS))
     t_stop = references[-1] + PFD_PERIOD
     lines = deck_head(f"PFD pulses at vctrl {vctrl:.4f} V", corner, folder, "pfd_pulses", behavioural, sampler=False) + [
-        *supply_lines(vdd), *band_lines(vdd, fitted["band"]), f"vr1 r1 0 {vdd * r1}", f"vr0 r0 0 {vdd * r0}",
-        "vpd pd 0 0", "vstartup startup_en 0 0", "vpreset preset 0 0", f"vpfd_en pfd_en 0 {vdd}", f"vset vctrl 0 {vctrl}",
+        *held_controls(vdd, fitted["band"], ratio), "vpreset preset 0 0", f"vpfd_en pfd_en 0 {vdd}", f"vset vctrl 0 {vctrl}",
         f"vref ref_source 0 {reference_source(vdd, references, PFD_PERIOD)}", "rref ref_source ref_clk 50",
         f"vfb fb_source 0 {reference_source(vdd, references + np.array(PFD_OFFSETS), PFD_PERIOD)}", "rfb fb_source fb_clk 50",
         "xref vddd vss ref_clk refb ref_buffer", "xrefn refn refb vddd vss sg13g2_inv_1",
