@@ -323,3 +323,24 @@ The logic and the flow together took 4.1 CPU-minutes against their line of 10. W
 would stand near 166 CPU-minutes, against 162 in the run of b84b1f8 and 134 in that of ca379df, inside the spread
 noted above. The loop bench is over its line at every corner and the blocks bench at ss; ci_cpu stays pending, to
 be judged on the two-core run once the top level is built.
+
+## Whole CI of b219ba6
+
+The decks of 6f1dba4 with the bench scripts' CPU counter in one module and the loop decks' held controls in one
+helper (the three decks' text checked equal before and after). Same conditions. Every figure in values.csv is the
+same as in the run of 6f1dba4 except the CPU figures. The run took 21.5 minutes and 152 CPU-minutes (9086 s user, 56 s
+system) and exited 0; the flow bench took 233 s of CPU and 182 s of wall time.
+
+| Bench | tt | ss | ff | Line (CPU-minutes on two cores) |
+|---|---|---|---|---|
+| blocks | 9.1 | 12.0 | 8.4 | 12 a corner |
+| loop: fit | 3.6 | 3.6 | 3.6 | 4 |
+| loop: settling run and block deck | 9.8 | 9.8 | 10.2 | 10 |
+| loop: start run, transistor runs and PFD deck | 18.2 | 16.4 | 21.6 | 15 |
+| loop, whole | 31.6 | 29.8 | 35.3 | 29 a corner |
+| phases, 12 samples | 7.0 | 6.3 | 6.5 | 12 a corner |
+| logic | 0.1 | | | 10 with the flow |
+| flow | 3.9 | | | (in the line above) |
+
+The same decks took 170 CPU-minutes in the run of 6f1dba4, another instance of the spread noted above. The loop
+bench stays over its line at every corner, most in the transistor runs at ff.
