@@ -7,9 +7,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import bands  # noqa: E402
 import measure  # noqa: E402
 from pll.bias import bias_node, preset_voltage, start_time  # noqa: E402
-from pll.common import F_REF, ROOT, BenchError, Corner, log, parallel  # noqa: E402
+from pll.common import F_REF, ROOT, BenchError, Corner, log, in_turn  # noqa: E402
 from pll.divider import divider_check, path_skew  # noqa: E402
-from pll.offset import offset_run, static_offset  # noqa: E402
+from pll.offset import charge_run, static_offset  # noqa: E402
 from pll.pfd import pfd_check  # noqa: E402
 from pll.pump import pump_at  # noqa: E402
 from pll.ring import ring_sweep  # noqa: E402
@@ -42,7 +42,7 @@ def crossing(corner, folder):
     v_preset = preset_voltage(corner, folder)
     row("loop_filter", "preset vctrl (V)", f"{v_preset:.3f}", "inside the usable range", 0.25 < v_preset < corner.vdd - 0.25)
 
-    sweeps = parallel(lambda band: ring_sweep(corner, folder, band, [v_preset, TOP_VCTRL], tag="_crossing"),
+    sweeps = in_turn(lambda band: ring_sweep(corner, folder, band, [v_preset, TOP_VCTRL], tag="_crossing"),
                       [(band,) for band in range(8)])
     presets = [sweep[0]["f"] for sweep in sweeps]
     for target in TARGETS:
@@ -63,8 +63,8 @@ def crossing(corner, folder):
     pump = pump_at(corner, folder, v_preset, bands=[band], ratios=[12])[(band, 12)]
     mismatch = (pump["dn"] - pump["up"]) / (0.5 * (pump["up"] + pump["dn"]))
     row("charge_pump", f"UP/DN mismatch, band {band}, N = 12", f"{100 * mismatch:+.2f}%", "within 5%", abs(mismatch) <= 0.05)
-    charges, _ = offset_run(corner, folder, 12, band, v_preset, None)
-    offset = static_offset(charges, pump["up"])
+    aligned = charge_run(corner, folder, 12, band, v_preset, None, errors=())["aligned"]
+    offset = static_offset(aligned, pump["up"])
     row("pfd and pumps", f"static offset, band {band}, N = 12, at the preset (ps)", f"{1e12 * offset:+.1f}", "within 25",
         abs(offset) <= 25e-12)
 

@@ -1,9 +1,10 @@
+import copy
 import json
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
-from model.loop import LoopParameters, ModelError, SampledLoop
+from model.loop import PATHS, LoopParameters, ModelError, SampledLoop
 
 BANDS = 8
 RATIOS = {0: 8, 1: 10, 2: 12}
@@ -39,6 +40,7 @@ class CoreParameters:
     k_vbn: tuple = (0.0,) * BANDS
     r_vbn: tuple = (0.0,) * BANDS
     vbn_pole: tuple = (0.0,) * BANDS
+    path_gains: dict = field(default_factory=dict)  # {ratio: {path: (gain, spread)}}
 
     @property
     def period(self):
@@ -52,7 +54,9 @@ class CoreParameters:
                               r_vbp=self.r_vbp[band], vbp_pole_hz=self.vbp_pole[band], c1=self.c1,
                               f_ref=self.f_ref, leakage=self.leakage, reset_pulse=self.reset_pulse,
                               pump_mismatch=self.pump_mismatch, i_pump_vbn=tail * self.pump_vbn_ratio,
-                              k_vbn=self.k_vbn[band], r_vbn=self.r_vbn[band], vbn_pole_hz=self.vbn_pole[band])
+                              k_vbn=self.k_vbn[band], r_vbn=self.r_vbn[band], vbn_pole_hz=self.vbn_pole[band],
+                              **{f"{key}_{path}": value for path, pair in self.path_gains.get(ratio, {}).items()
+                                 for key, value in zip(("gain", "spread"), pair)})
 
 
 def _number(values, key, positive=True):
@@ -81,7 +85,7 @@ def parameters_from_dict(values):
     known = {"source", "f_ref_hz", "band_frequency_hz", "k_vco_hz_per_v", "k_vbp_hz_per_v", "preset_v",
              "control_range_v", "tail_current_a", "pump_ratio", "pump2_ratio", "r_vbp_ohm", "vbp_pole_hz",
              "c1_f", "bias_start_s", "leakage_a", "reset_pulse_s", "pump_mismatch", "pump_vbn_ratio",
-             "k_vbn_hz_per_v", "r_vbn_ohm", "vbn_pole_hz"}
+             "k_vbn_hz_per_v", "r_vbn_ohm", "vbn_pole_hz", "path_gains"}
     unknown = sorted(set(values) - known)
     if unknown:
         raise CoreError(f"unknown parameters {unknown}")
@@ -120,6 +124,22 @@ def parameters_from_dict(values):
         vbn = dict(pump_vbn_ratio=_number(values, "pump_vbn_ratio"), k_vbn=_per_band(values, "k_vbn_hz_per_v"),
                    r_vbn=_per_band(values, "r_vbn_ohm"), vbn_pole=_per_band(values, "vbn_pole_hz"))
 
+    path_gains = {}
+    if "path_gains" in values:
+        given = values["path_gains"]
+        if not isinstance(given, dict) or sorted(given) != ["10", "12", "8"]:
+            raise CoreError('path_gains must give the kick paths for "8", "10" and "12"')
+        for ratio, paths in given.items():
+            if not isinstance(paths, dict) or sorted(paths) != sorted(PATHS):
+                raise CoreError(f"path_gains at N = {ratio} must give {list(PATHS)}")
+            pairs = {}
+            for path, pair in paths.items():
+                if not isinstance(pair, list) or len(pair) != 2:
+                    raise CoreError(f"path_gains at N = {ratio}, {path}, must be [gain, spread]")
+                key = f"path_gains {ratio} {path}"
+                pairs[path] = (_number({key: pair[0]}, key), _number({key: pair[1]}, key, positive=False))
+            path_gains[int(ratio)] = pairs
+
     return CoreParameters(
         source=source, f_ref=_number(values, "f_ref_hz"), band_frequency=band_frequency,
         k_vco=_per_band(values, "k_vco_hz_per_v"), k_vbp=_per_band(values, "k_vbp_hz_per_v", positive=False),
@@ -130,7 +150,7 @@ def parameters_from_dict(values):
         leakage=_number(values, "leakage_a", positive=False) if "leakage_a" in values else 0.0,
         reset_pulse=_number(values, "reset_pulse_s", positive=False) if "reset_pulse_s" in values else 0.0,
         pump_mismatch=_number(values, "pump_mismatch", positive=False) if "pump_mismatch" in values else 0.0,
-        **vbn)
+        path_gains=path_gains, **vbn)
 
 
 def load_parameters(path):
@@ -156,7 +176,10 @@ def load_parameters(path):
     and may add leakage_a, reset_pulse_s and pump_mismatch as the loop model
     takes them, and the vbn kick as four keys together: pump_vbn_ratio (its
     current over I_D), k_vbn_hz_per_v, r_vbn_ohm and vbn_pole_hz (per band or
-    one value). A missing, unknown or malformed key raises CoreError.
+    one value). path_gains may give each kick path's measured gain and spread
+    at each ratio, {"8": {"main": [gain, spread_s], "vbp": [...], "vbn": [...]},
+    "10": ..., "12": ...}; without it every path's gain is 1. A missing, unknown
+    or malformed key raises CoreError.
     """
     path = Path(path)
     try:
@@ -193,10 +216,22 @@ class _RecordingLoop(SampledLoop):
 
     def __init__(self, *args, **kwargs):
         self.edges = []
+        self.foreseen = 0              # edges recorded from a copy run ahead, not yet met
         super().__init__(*args, **kwargs)
 
+    def foresee(self, times):
+        """Record edges that a copy of this loop found ahead; the loop must meet each of them again."""
+        self.edges.extend(times)
+        self.foreseen += len(times)
+
     def _divided_edge(self, enabled):
-        self.edges.append(self._time)
+        if self.foreseen:
+            known = self.edges[len(self.edges) - self.foreseen]
+            if known != self._time:
+                raise CoreError(f"the loop met a divided edge at {self._time:.15g} s, its copy at {known:.15g} s")
+            self.foreseen -= 1
+        else:
+            self.edges.append(self._time)
         super()._divided_edge(enabled)
 
     def limit_speed(self, highest):
@@ -240,6 +275,7 @@ class AnalogCore:
         self._sampled = True
         self._loop = None
         self._drifting = False
+        self._held = None              # (loop, state) that the last long pause left
 
     @classmethod
     def from_file(cls, path):
@@ -275,7 +311,13 @@ class AnalogCore:
         return edges, ok
 
     def pause(self, duration):
-        """Divided-clock edges (offsets) while the reference stops for duration seconds."""
+        """Divided-clock edges (offsets) while the reference stops for duration seconds.
+
+        With the loop closed, a pause shorter than a reference period delays
+        the loop's next reference edge. A longer one holds DN from the first
+        divided edge that has no reference edge to meet until the reference
+        returns.
+        """
         if isinstance(duration, bool) or not isinstance(duration, (int, float)) or not 0 < duration < math.inf:
             raise CoreError("a pause must last a positive time")
         return self._advance(float(duration), reference_edge=False)
@@ -371,6 +413,7 @@ class AnalogCore:
         self._loop_origin = origin
         self._loop_window = window
         self._loop_steps = 0
+        self._loop_shift = 0.0
         self._loop_covered = -math.inf
         self._loop_taken = 0
         self._loop_speed0 = -self._loop.vctrl_offset - self._speed
@@ -410,11 +453,13 @@ class AnalogCore:
                 error = loop.step()
                 self._errors[self._loop_window + self._loop_steps] = error
                 self._loop_steps += 1
-                self._loop_covered = self._loop_origin + self._loop_steps * self.p.period
+                self._loop_covered = self._loop_origin + self._loop_shift + self._loop_steps * self.p.period
                 self._check_range()
         except ModelError:
             self._collapse()
+        return self._take_edges(loop, start, end)
 
+    def _take_edges(self, loop, start, end):
         edges = []
         for local in loop.edges[self._loop_taken:]:
             absolute = local + self._loop_origin
@@ -424,50 +469,96 @@ class AnalogCore:
             self._loop_taken += 1
         return edges
 
-    def _pause_loop(self, start, end, step=20e-12):
-        """The closed loop with the reference stopped: the first divided edge sets DN, and DN stays on."""
+    def _pause_loop(self, start, end):
+        resumed = self._held is not None and self._held[0] is self._loop and self._loop_covered == -math.inf
+        # Right after closing, the loop has already met the reference edge that the pause removes.
+        ahead = self._loop_covered > start + self.p.period / 2
+        if end - start < self.p.period and not resumed and not ahead:
+            return self._shift_loop(start, end)
+        return self._hold_down(start, end, resumed, ahead)
+
+    def _shift_loop(self, start, end):
+        loop = self._loop
+        loop.shift_reference(end - start)
+        self._loop_shift += end - start
+        self._loop_covered = end
+
+        # The divided edges inside the pause come from a copy run through the
+        # returning reference edge. The loop meets them again on its next step.
+        probe = copy.deepcopy(loop)
+        try:
+            probe.step()
+        except ModelError:
+            pass
+        loop.foresee([local for local in probe.edges[len(loop.edges):] if local + self._loop_origin < end])
+        return self._take_edges(loop, start, end)
+
+    def _hold_down(self, start, end, resumed, ahead, step=20e-12):
+        """The closed loop with the reference stopped: the first divided edge left unmet sets DN, and DN stays on."""
         loop = self._loop
         parameters = loop.p
         band = self._band
-        frequency = self.target() * (1 + loop.frequency_error)
-        speed = self._loop_speed()
-        kick = frequency - self.p.band_frequency[band] - self.p.k_vco[band] * speed
-        last = loop.edges[-1] + self._loop_origin if loop.edges else start
-        cycles = min(max((start - last) * frequency, 0.0), self._ratio * (1 - 1e-9))
+        paths = parameters.kick_paths
+        if resumed:
+            speed, kicks, rest, cycles, down_since = self._held[1]
+        else:
+            frequency = self.target() * (1 + loop.frequency_error)
+            speed = self._loop_speed()
+            kicks = loop.kick_frequencies
+            # What the ring's frequency holds beyond the preset line and the kicks stays as it was.
+            rest = frequency - self.p.band_frequency[band] - self.p.k_vco[band] * speed - sum(kicks)
+            last = loop.edges[self._loop_taken - 1] + self._loop_origin if self._loop_taken else start
+            cycles = min(max((start - last) * frequency, 0.0), self._ratio * (1 - 1e-9))
+            down_since = None
+            if not ahead:
+                # A divided edge that came before the removed reference edge has set DN already.
+                probe = copy.deepcopy(loop)
+                try:
+                    error = probe.step()
+                except ModelError:
+                    error = math.inf
+                if error <= 0:
+                    down_since = start + error
         self._loop = None
 
         slope = (parameters.leakage - parameters.i_pump * (1 + parameters.pump_mismatch / 2)) / parameters.c1
         # Each second-pump node (vbp, vbn) carries its kick in Hz from the loop, and DN pulls it toward -K I r.
-        paths = parameters.kick_paths
         targets = [-gain * drop for gain, drop, _ in paths]
-        decays = [step / tau for _, _, tau in paths]
-        kicks = loop.kick_frequencies
-        # What the ring's frequency holds beyond the preset line and the kicks stays as it was.
-        rest = kick - sum(kicks)
         slow_end = self.p.preset - self.p.control_range[1]
         edges = []
-        down = False
         time = start
         while time < end:
-            frequency = self.p.band_frequency[band] + self.p.k_vco[band] * speed + kick
+            length = min(step, end - time)
+            frequency = self.p.band_frequency[band] + self.p.k_vco[band] * speed + rest + sum(kicks)
             if frequency <= 0 or speed < slow_end:
                 self._collapse()
                 return edges
-            cycles += frequency * step
+            cycles += frequency * length
             if cycles >= self._ratio:
                 cycles -= self._ratio
                 edges.append(time)
-                down = True
-            speed += (slope if down else parameters.leakage / parameters.c1) * step
-            kicks = [kick + ((target if down else 0.0) - kick) * min(decay, 1.0)
-                     for kick, target, decay in zip(kicks, targets, decays)]
-            kick = rest + sum(kicks)
-            time += step
+                if down_since is None:
+                    down_since = time
+            down = down_since is not None
+            speed += (slope if down else parameters.leakage / parameters.c1) * length
+            kicks = [kick + ((target if down else 0.0) - kick) * min(length / tau, 1.0)
+                     for kick, target, (_, _, tau) in zip(kicks, targets, paths)]
+            time += length
 
-        # The returning reference edge ends DN and pairs with the next divided edge.
+        # The kicks decay once DN ends, and what they still take from the
+        # ring's phase goes into its count, because the new loop starts them
+        # at zero.
         self._speed = speed
-        self._ring_cycles = cycles
-        self._open_loop(origin=end, now=end)
+        self._ring_cycles = cycles + sum(kick * tau for kick, (_, _, tau) in zip(kicks, paths))
+        if down_since is None:
+            # The returning reference edge sets UP and meets the next divided edge.
+            self._open_loop(origin=end, now=end)
+        else:
+            # The returning reference edge ends DN, so the next divided edge meets the one after it.
+            self._open_loop(origin=end + self.p.period, now=end)
+            self._loop_window += 1
+            self._errors[self._window] = down_since - end
+        self._held = (self._loop, (speed, kicks, rest, cycles, down_since))
         return edges
 
     def _check_range(self):

@@ -10,6 +10,7 @@ class ModelError(ValueError):
 
 
 RATIOS = (8, 10, 12)
+PATHS = ("main", "vbp", "vbn")
 
 
 # PARAMETERS
@@ -30,10 +31,11 @@ class LoopParameters:
     when the ring slows as vbp rises; on a low band it can come out negative, and then the vbp kick works
     against the vbn kick. The kicks together must speed the ring on UP.
 
-    The PFD's net pulse is not the phase error e alone. When the edges arrive apart, the reset follows the later
-    one sooner than when they arrive together, so the leading pump's pulse outlasts the other by
-    e + excess (1 - exp(-|e| / spread)). pfd_excess and pfd_spread hold this for the main pump, pfd_excess2 and
-    pfd_spread2 for the second pump, whose drivers carry another load.
+    The charge that a kick path delivers for a phase error e is not I e. Its switch lines do not settle inside the
+    reset pulse, so a longer pulse delivers more than its width's share: each path (main pump into C1, second pump
+    into vbp and into vbn) delivers I (e + (g - 1) s (1 - exp(-|e| / s)) sgn e), with g its gain at small errors
+    and s the spread beyond which it grows by I a second. gain_main and spread_main hold this for the main pump,
+    gain_vbp, spread_vbp, gain_vbn and spread_vbn for the second pump's kicks.
     """
     ratio: int               # N
     k_vco: float             # Hz/V, vbp following vctrl
@@ -51,10 +53,12 @@ class LoopParameters:
     r_vbn: float = 0.0       # ohm, vbn filter resistor
     k_vbn: float = 0.0       # Hz/V, vctrl and vbp held
     vbn_pole_hz: float = 0.0 # Hz
-    pfd_excess: float = 0.0  # s, main pump
-    pfd_spread: float = 0.0  # s
-    pfd_excess2: float = 0.0 # s, second pump
-    pfd_spread2: float = 0.0 # s
+    gain_main: float = 1.0   # charge over I e at small errors, main pump
+    spread_main: float = 0.0 # s
+    gain_vbp: float = 1.0    # second pump into vbp
+    spread_vbp: float = 0.0  # s
+    gain_vbn: float = 1.0    # second pump into vbn
+    spread_vbn: float = 0.0  # s
 
     def __post_init__(self):
         if isinstance(self.ratio, bool) or not isinstance(self.ratio, (int, np.integer)) or self.ratio not in RATIOS:
@@ -76,12 +80,13 @@ class LoopParameters:
         if self.i_pump_vbn > 0:
             for name in vbn[1:]:
                 _check(name, getattr(self, name), positive=True)
-        for excess, spread in (("pfd_excess", "pfd_spread"), ("pfd_excess2", "pfd_spread2")):
-            if _check(excess, getattr(self, excess)) < 0 or _check(spread, getattr(self, spread)) < 0:
-                raise ModelError(f"{excess} and {spread} must not be negative")
-            if getattr(self, excess) > 0 and getattr(self, spread) <= 0:
-                raise ModelError(f"{spread} must be positive where {excess} is")
-        if sum(gain * drop for gain, drop, _ in self.kick_paths) <= 0:
+        for path in PATHS:
+            _check(f"gain_{path}", getattr(self, f"gain_{path}"), positive=True)
+            if _check(f"spread_{path}", getattr(self, f"spread_{path}")) < 0:
+                raise ModelError(f"spread_{path} must not be negative")
+            if getattr(self, f"gain_{path}") != 1 and getattr(self, f"spread_{path}") <= 0:
+                raise ModelError(f"spread_{path} must be positive where gain_{path} is not 1")
+        if sum(self.path_gain(name) * gain * drop for name, (gain, drop, _) in zip(self.kick_names, self.kick_paths)) <= 0:
             raise ModelError("the second pump's kicks must speed the ring on UP (K_vbp I2 r_vbp + K_vbn I2n r_vbn > 0)")
 
     @classmethod
@@ -114,15 +119,22 @@ class LoopParameters:
             paths.append((self.k_vbn, self.i_pump_vbn * self.r_vbn, 1 / (2 * math.pi * self.vbn_pole_hz)))
         return paths
 
-    def pfd_extra(self, gap, second=False):
-        """Time (s) by which the leading pump's pulse outlasts the gap between the edges, main or second pump."""
-        excess, spread = (self.pfd_excess2, self.pfd_spread2) if second else (self.pfd_excess, self.pfd_spread)
-        return excess * -math.expm1(-gap / spread) if excess > 0 else 0.0
+    @property
+    def kick_names(self):
+        """The paths of kick_paths: vbp, then vbn where its kick is built."""
+        return ["vbp", "vbn"][:len(self.kick_paths)]
 
-    def pfd_gain(self, second=False):
-        """Net pulse over a small phase error."""
-        excess, spread = (self.pfd_excess2, self.pfd_spread2) if second else (self.pfd_excess, self.pfd_spread)
-        return 1 + excess / spread if excess > 0 else 1.0
+    def path_gain(self, path):
+        """Charge over I e at small errors of a path: main, vbp or vbn."""
+        if path not in PATHS:
+            raise ModelError(f"no kick path {path!r}")
+        return getattr(self, f"gain_{path}")
+
+    def pfd_extra(self, gap, path):
+        """Time (s) for which the leading pump's current runs on beyond the gap between the edges, on a path, so that
+        the path delivers its measured charge; negative where it delivers less than I gap."""
+        gain, spread = self.path_gain(path), getattr(self, f"spread_{path}")
+        return (gain - 1) * spread * -math.expm1(-gap / spread) if gain != 1 else 0.0
 
 
 def _check(name, value, positive=False):
@@ -138,13 +150,15 @@ def _check(name, value, positive=False):
 # CONTINUOUS CONSTANTS
 
 def natural_frequency(p):
-    """f_n (Hz) from omega_n^2 = I_pump K_VCO / (N C1), with K_VCO in Hz/V."""
-    return math.sqrt(p.i_pump * p.k_vco / (p.ratio * p.c1)) / (2 * math.pi)
+    """f_n (Hz) from omega_n^2 = g I_pump K_VCO / (N C1), with K_VCO in Hz/V and g the main pump's gain."""
+    return math.sqrt(p.gain_main * p.i_pump * p.k_vco / (p.ratio * p.c1)) / (2 * math.pi)
 
 
 def loop_resistance(p):
-    """R = (I2 r_vbp K_vbp + I2n r_vbn K_vbn) / (K_VCO I_pump), the resistor in series with C1 that gives the same kick."""
-    return sum(gain * drop for gain, drop, _ in p.kick_paths) / (p.k_vco * p.i_pump)
+    """R = (g_vbp I2 r_vbp K_vbp + g_vbn I2n r_vbn K_vbn) / (g K_VCO I_pump), the resistor in series with C1 that
+    gives the same kick."""
+    kick = sum(p.path_gain(name) * gain * drop for name, (gain, drop, _) in zip(p.kick_names, p.kick_paths))
+    return kick / (p.k_vco * p.gain_main * p.i_pump)
 
 
 def damping(p):
@@ -160,7 +174,7 @@ def static_offset(p):
     """
     charge = p.pump_mismatch * p.i_pump * p.reset_pulse - p.leakage * p.period
     current = p.i_pump * (1 - p.pump_mismatch / 2) if charge >= 0 else p.i_pump * (1 + p.pump_mismatch / 2)
-    return charge / current
+    return charge / (p.gain_main * current)
 
 
 # SAMPLED LINEAR MODEL
@@ -172,7 +186,7 @@ def _state_space(p):
     lag (s), u the speed-up step of vctrl (V), and one w for each kicked node
     (vbp, vbn), its speed-up step (V). The edge adds g I e / C1 to u and
     g2 I2 r e / tau to w, with e = x - r_k and g, g2 the PFD's gains at small
-    errors (pfd_gain). Over the cycle u holds, w decays by
+    errors (path_gain). Over the cycle u holds, w decays by
     a = exp(-T / tau), and the ring gains (K u T + sum K_w w tau (1 - a)) / f_out,
     by which its edges come earlier.
     """
@@ -183,12 +197,12 @@ def _state_space(p):
     transition = np.eye(size)
     transition[0, 1] = -p.k_vco * period / f_out
     charge = np.zeros(size)
-    charge[1] = p.pfd_gain() * p.i_pump / p.c1
-    for row, (gain, drop, tau) in enumerate(paths, start=2):
+    charge[1] = p.gain_main * p.i_pump / p.c1
+    for row, (name, (gain, drop, tau)) in enumerate(zip(p.kick_names, paths), start=2):
         decay = math.exp(-period / tau)
         transition[0, row] = -gain * tau * (1 - decay) / f_out
         transition[row, row] = decay
-        charge[row] = p.pfd_gain(second=True) * drop / tau
+        charge[row] = p.path_gain(name) * drop / tau
     sense = np.zeros(size)
     sense[0] = 1.0
     a = transition @ (np.eye(size) + np.outer(charge, sense))
@@ -284,7 +298,7 @@ class SampledLoop:
         self._reset_end = None
         self._first_edge = 0.0
         self._lead = 0
-        self._lead_end = (0.0, 0.0)
+        self._lead_end = self._no_lead()
         self._shift = 0.0
         self._index = 0
         self._fb_times = {}
@@ -350,7 +364,7 @@ class SampledLoop:
         if not enabled:
             self._up = self._dn = False
             self._reset_end = None
-            self._lead_end = (0.0, 0.0)
+            self._lead_end = self._no_lead()
         self._run(start, enabled)
         if enabled and not self._enabled:
             self._dropped = index - self._fb_count
@@ -433,11 +447,15 @@ class SampledLoop:
         else:
             self._first_edge = self._time
 
+    def _no_lead(self):
+        return ((-math.inf, 0.0),) * (1 + len(self._paths))
+
     def _start_reset(self, lead):
-        # The leading pump runs on alone for the PFD's extra time (pfd_extra) from here.
+        # On each path the leading pump's current runs on (or, for a negative extra, stops) for its extra time.
         gap = self._time - self._first_edge
         self._lead = lead
-        self._lead_end = (self._time + self.p.pfd_extra(gap), self._time + self.p.pfd_extra(gap, second=True))
+        extras = [self.p.pfd_extra(gap, path) for path in ["main"] + self.p.kick_names]
+        self._lead_end = tuple((self._time + abs(extra), math.copysign(1.0, extra)) for extra in extras)
         if self.p.reset_pulse > 0:
             self._reset_end = self._time + self.p.reset_pulse
         else:
@@ -446,25 +464,25 @@ class SampledLoop:
     # Continuous part
 
     def _currents(self):
-        """(speed-up current into C1, sign of the second pump's kick: +1 UP, -1 DN, 0 idle or both)."""
+        """(speed-up current into C1, [drive of each kicked node: +1 UP, -1 DN, 0 idle or both])."""
         main = self._i_up * self._up - self._i_dn * self._dn + self.p.leakage
-        second = int(self._up) - int(self._dn)
-        if self._time < self._lead_end[0]:
-            main += self._i_up if self._lead > 0 else -self._i_dn
-        if self._time < self._lead_end[1]:
-            second += self._lead
+        (until, sign), *kicks = self._lead_end
+        if self._time < until:
+            main += sign * (self._i_up if self._lead > 0 else -self._i_dn)
+        second = [int(self._up) - int(self._dn) + (sign * self._lead if self._time < until else 0.0)
+                  for until, sign in kicks]
         return main, second
 
     def _evolve(self, s, main, second):
-        """(u, (w...), ring cycles, frequency) after s seconds at constant currents."""
+        """(u, (w...), ring cycles, frequency) after s seconds at constant currents, second the drive of each node."""
         p = self.p
         slope = main / p.c1
         speed = self._speed + slope * s
         cycles = self._cycles + self._f_out * s + p.k_vco * (self._speed * s + slope * s * s / 2)
         frequency = self._f_out + p.k_vco * speed
         kicks = []
-        for (gain, drop, tau), old in zip(self._paths, self._kick):
-            target = second * drop
+        for (gain, drop, tau), old, drive in zip(self._paths, self._kick, second):
+            target = drive * drop
             settled = -math.expm1(-s / tau)
             kick = target + (old - target) * (1 - settled)
             cycles += gain * (target * s + (old - target) * tau * settled)
@@ -483,7 +501,7 @@ class SampledLoop:
                 return
 
             stop = end if self._reset_end is None else min(end, self._reset_end)
-            stop = min([stop] + [until for until in self._lead_end if until > self._time])
+            stop = min([stop] + [until for until, _ in self._lead_end if until > self._time])
             length = stop - self._time
             main, second = self._currents()
             speed, kick, cycles, frequency = self._evolve(length, main, second)
@@ -526,7 +544,7 @@ def linear_step_response(p, step, cycles):
     step = _check("step", step)
     cycles = _count("cycles", cycles)
     a, b, c = _state_space(p)
-    state = np.zeros(3)
+    state = np.zeros(a.shape[0])
     errors = []
     for _ in range(cycles):
         errors.append(c @ state - step)

@@ -1,9 +1,11 @@
+import copy
 import json
 import math
 import sys
 from pathlib import Path
 
 import pytest
+from scipy.optimize import brentq
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
@@ -247,6 +249,105 @@ def test_pause_slows_the_ring_and_a_long_one_collapses_the_bias(pause, survives)
     assert part.bias_ok == survives
 
 
+def locked(**changes):
+    part = biased(core(**changes))
+    close(part, 400)
+    return part
+
+
+def errors_after(part, cycles):
+    """Phase error that the loop reads after each of cycles closed cycles."""
+    errors = []
+    for _ in range(cycles):
+        part.cycle(CLOSED)
+        errors.append(part.loop_state()[0])
+    return errors
+
+
+@pytest.mark.parametrize("leakage", [0.0, -50e-9])
+@pytest.mark.parametrize("pause", [0.4e-9, 5e-9, 15e-9])
+def test_short_pause_delays_the_next_reference_edge(pause, leakage):
+    # 50 nA into vctrl makes the divided clock lag by about 0.17 ns, so its edge falls inside the pause
+    part = locked(leakage_a=leakage)
+    reference = copy.deepcopy(part._loop)
+    reference.shift_reference(pause)
+    expected = [reference.step() for _ in range(6)]
+
+    edges = part.pause(pause)
+    errors = errors_after(part, 6)
+    assert errors == pytest.approx(expected, abs=1e-15)
+    assert part._loop.edges == reference.edges
+
+    assert len(edges) <= 1
+    paired = edges[0] if edges else 0.0
+    if leakage:
+        assert 0.1e-9 < paired < 0.3e-9
+    else:
+        assert paired < 1e-12
+    assert errors[0] == pytest.approx(paired - pause, abs=1e-15)
+
+
+def test_pauses_in_a_row_make_one_pause():
+    for first, second in ((5e-9, 10e-9), (0.2e-6, 0.1e-6)):
+        split, whole = locked(), locked()
+        start = split.time
+        edges = [start + edge for edge in split.pause(first)]
+        edges += [start + first + edge for edge in split.pause(second)]
+        assert edges == pytest.approx([start + edge for edge in whole.pause(first + second)], abs=25e-12)
+        assert errors_after(split, 4) == pytest.approx(errors_after(whole, 4), abs=25e-12)
+
+
+@pytest.mark.parametrize("leakage", [50e-9, 0.0, -50e-9])
+def test_pause_longer_than_a_period_holds_dn_from_the_unmet_edge(leakage):
+    # The divided edge that the removed reference edge would have met sets DN
+    # and nothing ends it: vbp steps toward -K_vbp I2 r_vbp and vctrl ramps.
+    # The next divided edge comes when the ring has counted N from it. 50 nA
+    # out of vctrl puts that edge about 0.17 ns before the pause, 50 nA in puts
+    # it inside.
+    part = biased(core(leakage_a=leakage))
+    close(part, 399)
+    before = part.time
+    last, _ = part.cycle(CLOSED)
+    start = part.time
+    loop = part._loop.p
+    ring = loop.f_out * (1 + part._loop.frequency_error) - sum(part._loop.kick_frequencies)
+    edges = [start + edge for edge in part.pause(1.5 * PERIOD)]
+    assert 1 <= len(edges) <= 2
+    unmet = ([before + edge for edge in last] + edges)[-2]
+    assert abs(unmet - start) < 0.3e-9
+    assert (unmet < start - 0.1e-9) if leakage > 0 else (unmet > start + 0.1e-9) if leakage < 0 else True
+
+    kick = loop.k_vbp * loop.i_pump2 * loop.r_vbp
+    tau = 1 / (2 * math.pi * loop.vbp_pole_hz)
+    ramp = loop.k_vco * (loop.i_pump - loop.leakage) / loop.c1
+    ring += ramp * max(start - unmet, 0.0)
+
+    def counted(time):
+        return ring * time - kick * (time + tau * math.expm1(-time / tau)) - ramp * time**2 / 2 - loop.ratio
+    expected = unmet + brentq(counted, 0.5 * PERIOD, 2 * PERIOD)
+    assert start + 1.3 * PERIOD < expected < start + 1.5 * PERIOD
+    assert expected - 25e-12 < edges[-1] < expected + 2e-12
+    flags = [ok for _, ok in run(part, CLOSED, 2)]
+    assert flags == [True, False]
+
+
+def test_pause_across_a_period_hands_the_loop_back_without_a_slip():
+    # Just short of a period the pause is a shift, just past it DN is held.
+    # Both end with the same pairing, so the edges and errors that follow agree.
+    first = []
+    errors = []
+    for pause in (0.999 * PERIOD, 1.001 * PERIOD):
+        part = locked()
+        start = part.time
+        part.pause(pause)
+        edges, _ = part.cycle(CLOSED)
+        first.append(start + pause + edges[0])
+        errors.append(errors_after(part, 3))
+    assert first[1] == pytest.approx(first[0], abs=50e-12)
+    assert all(-0.7 * PERIOD < error < 0 for error in errors[0] + errors[1])
+    assert errors[1] == pytest.approx(errors[0], abs=1e-9)
+
+
 def test_pause_rejects_a_bad_length():
     part = core()
     for length in (0.0, -1e-6, math.inf, "1e-6"):
@@ -324,4 +425,34 @@ def test_vbn_kick_reaches_the_loop():
 def test_vbn_kick_needs_all_four_keys(missing):
     values = typical() | {key: value for key, value in VBN.items() if key != missing}
     with pytest.raises(CoreError, match="vbn kick needs all"):
+        parameters_from_dict(values)
+
+
+# KICK PATHS' GAINS
+
+GAINS = {"path_gains": {str(ratio): {"main": [1.2 + ratio / 100, 20e-12], "vbp": [2.5, 90e-12], "vbn": [2.4, 100e-12]}
+                        for ratio in (8, 10, 12)}}
+
+
+def test_path_gains_reach_the_loop_at_their_own_ratio():
+    parameters = parameters_from_dict(typical() | GAINS)
+    assert parameters.loop(6, 8).gain_main == pytest.approx(1.28)
+    assert parameters.loop(6, 12).gain_main == pytest.approx(1.32)
+    loop = parameters.loop(3, 10)
+    assert (loop.gain_vbp, loop.spread_vbp, loop.gain_vbn, loop.spread_vbn) == (2.5, 90e-12, 2.4, 100e-12)
+    assert parameters_from_dict(typical()).loop(6, 12).gain_main == 1.0
+
+
+@pytest.mark.parametrize("change", [
+    lambda gains: gains.pop("10"),
+    lambda gains: gains["8"].pop("vbn"),
+    lambda gains: gains["8"].__setitem__("main", [1.2]),
+    lambda gains: gains["12"].__setitem__("vbp", [-1.0, 1e-10]),
+    lambda gains: gains["12"].__setitem__("vbp", ["2", 1e-10]),
+    lambda gains: gains.__setitem__("6", gains["8"]),
+])
+def test_garbled_path_gains_are_refused(change):
+    values = typical() | json.loads(json.dumps(GAINS))
+    change(values["path_gains"])
+    with pytest.raises(CoreError):
         parameters_from_dict(values)

@@ -6,7 +6,7 @@ import pytest
 from measure import MeasureError
 from pll.common import BenchError
 from pll.fit import extended_grid, grid_points, moved_grid, pfd_without_sampler, vbn_gain, vbp_gain
-from pll.loop import (correction_sign, count_errors, cycle_errors, locked_stretch, model_error_pct, path_skew, pfd_excess,
+from pll.loop import (correction_sign, count_errors, cycle_errors, locked_stretch, model_error_pct, path_skew,
                       ring_edges, ripple_jitter_pp, step_difference)
 
 PS = 1e-12
@@ -175,40 +175,6 @@ def test_model_error_garbled(simulated, model, step):
 
 
 # RING EDGES AND LOCKED STRETCH
-
-# PFD PULSES
-
-def pfd_cycles(excess, spread, offsets, base=(4 * PS, 3 * PS)):
-    offsets = np.array(offsets)
-    nets = offsets + excess * np.sign(offsets) * -np.expm1(-np.abs(offsets) / spread) + base[0]
-    return offsets + base[1], nets, offsets == 0
-
-
-OFFSETS = [0, 0, 25 * PS, -25 * PS, 50 * PS, -50 * PS, 100 * PS, -100 * PS, 200 * PS, -200 * PS, 500 * PS, -500 * PS]
-
-
-def test_pfd_excess_known_answer():
-    excess, spread = pfd_excess(*pfd_cycles(40 * PS, 120 * PS, OFFSETS))
-    assert excess == pytest.approx(40 * PS, rel=0.02)
-    assert spread == pytest.approx(120 * PS, rel=0.03)
-    assert pfd_excess(*pfd_cycles(0.0, 120 * PS, OFFSETS))[0] == pytest.approx(0.0, abs=0.01 * PS)
-
-
-def test_pfd_excess_keeps_its_sign():
-    assert pfd_excess(*pfd_cycles(-30 * PS, 80 * PS, OFFSETS))[0] == pytest.approx(-30 * PS, rel=0.02)
-
-
-@pytest.mark.parametrize("garble", [
-    lambda errors, nets, aligned: (errors, np.where(np.arange(nets.size) == 4, math.nan, nets), aligned),
-    lambda errors, nets, aligned: (errors, nets, np.zeros_like(aligned)),
-    lambda errors, nets, aligned: (np.abs(errors), nets, aligned),
-    lambda errors, nets, aligned: (errors, nets[:-1], aligned),
-    lambda errors, nets, aligned: (errors[:5], nets[:5], aligned[:5]),
-])
-def test_pfd_excess_garbled(garble):
-    with pytest.raises(MeasureError):
-        pfd_excess(*garble(*pfd_cycles(40 * PS, 120 * PS, OFFSETS)))
-
 
 def test_ring_edges_from_divided_angle():
     t = np.linspace(0, 100 * NS, 20001)

@@ -186,30 +186,74 @@ def test_cycle_model_matches_the_sampled_model_on_small_steps():
         assert np.max(np.abs(difference)) < 2e-3 * abs(step)
 
 
-def test_pfd_excess_adds_to_the_first_correction_by_hand():
-    # A saturated excess lengthens the DN pulses, 100 ps on the main pump and 200 ps on the second.
-    p = LoopParameters(**(asdict(aimed()) | dict(pfd_excess=100 * PS, pfd_spread=1 * PS, pfd_excess2=200 * PS,
-                                                 pfd_spread2=1 * PS)))
+def test_path_gains_add_to_the_first_correction_by_hand():
+    # Gains of 101 and 201 over 1 ps saturate at once: the DN pulses run 100 ps longer on the main pump and 200 ps
+    # longer on the second.
+    p = LoopParameters(**(asdict(aimed()) | dict(gain_main=101.0, spread_main=1 * PS, gain_vbp=201.0, spread_vbp=1 * PS)))
     main = p.k_vco * p.i_pump * T_REF / p.c1 / p.f_out
     kick = p.k_vbp * p.i_pump2 * p.r_vbp / p.f_out
     errors = step_response(p, 0.5 * NS, 2)
     assert errors[1] == pytest.approx(-0.5 * NS + main * 0.6 * NS + kick * 0.7 * NS, rel=2e-3, abs=0)
 
 
-def test_pfd_without_excess_is_the_plain_loop():
+def test_a_gain_under_one_shortens_the_first_correction():
+    # Gain 0.5 over 200 ps: at 500 ps the main pump delivers I (500 - 0.5 * 200 * (1 - exp(-2.5))) ps.
+    p = LoopParameters(**(asdict(aimed()) | dict(gain_main=0.5, spread_main=200 * PS)))
+    main = p.k_vco * p.i_pump * T_REF / p.c1 / p.f_out
+    kick = p.k_vbp * p.i_pump2 * p.r_vbp / p.f_out
+    delivered = 0.5 * NS - 100 * PS * (1 - math.exp(-2.5))
+    errors = step_response(p, 0.5 * NS, 2)
+    assert errors[1] == pytest.approx(-0.5 * NS + main * delivered + kick * 0.5 * NS, rel=2e-3, abs=0)
+
+
+def test_unit_gains_are_the_plain_loop():
     p = aimed()
-    same = LoopParameters(**(asdict(p) | dict(pfd_spread=50 * PS, pfd_spread2=50 * PS)))
+    same = LoopParameters(**(asdict(p) | dict(spread_main=50 * PS, spread_vbp=50 * PS, spread_vbn=50 * PS)))
     assert np.array_equal(step_response(p, 0.5 * NS, 20), step_response(same, 0.5 * NS, 20))
 
 
-def test_pfd_gain_at_small_errors_matches_the_sampled_model():
-    p = LoopParameters(**(asdict(aimed()) | dict(pfd_excess=30 * PS, pfd_spread=100 * PS, pfd_excess2=60 * PS,
-                                                 pfd_spread2=80 * PS)))
-    assert p.pfd_gain() == pytest.approx(1.3) and p.pfd_gain(second=True) == pytest.approx(1.75)
+def test_path_gains_at_small_errors_match_the_sampled_model():
+    p = LoopParameters(**(asdict(aimed()) | dict(gain_main=1.3, spread_main=100 * PS, gain_vbp=1.75, spread_vbp=80 * PS)))
+    assert p.path_gain("main") == 1.3 and p.path_gain("vbp") == 1.75 and p.path_gain("vbn") == 1.0
     step = 0.2 * PS
     difference = step_response(p, step, 80) - linear_step_response(p, step, 80)
     assert np.max(np.abs(difference)) < 5e-3 * step
     assert np.max(np.abs(step_response(aimed(), step, 80) - step_response(p, step, 80))) > 0.05 * step
+
+
+def test_each_kick_path_takes_its_own_gain():
+    # The vbn kick alone at gain 2 moves the loop as the same kick with twice its current.
+    base = LoopParameters(**(asdict(aimed()) | dict(i_pump_vbn=20e-6, r_vbn=1000.0, k_vbn=2e9, vbn_pole_hz=60e6)))
+    doubled = LoopParameters(**(asdict(base) | dict(gain_vbn=2.0, spread_vbn=1.0)))
+    twice = LoopParameters(**(asdict(base) | dict(i_pump_vbn=40e-6)))
+    small = 0.2 * PS
+    assert linear_step_response(doubled, small, 40) == pytest.approx(linear_step_response(twice, small, 40), rel=1e-9, abs=1e-24)
+    assert loop_resistance(doubled) == pytest.approx(loop_resistance(twice), rel=1e-12)
+    assert loop_resistance(doubled) > loop_resistance(base)
+
+
+def test_main_gain_sets_the_natural_frequency_and_the_resistance():
+    p = aimed()
+    gained = LoopParameters(**(asdict(p) | dict(gain_main=1.44, spread_main=1 * NS)))
+    assert natural_frequency(gained) == pytest.approx(1.2 * natural_frequency(p), rel=1e-12)
+    assert loop_resistance(gained) == pytest.approx(loop_resistance(p) / 1.44, rel=1e-12)
+    assert damping(gained) == pytest.approx(damping(p) / 1.2, rel=1e-12)
+
+
+def test_static_offset_takes_the_main_gain():
+    # (0.05 * 3.44 uA * 400 ps - 1 nA * 20 ns) / (1.5 * 0.975 * 3.44 uA), spread long against the offset
+    p = LoopParameters(**(asdict(aimed()) | dict(pump_mismatch=0.05, reset_pulse=400e-12, leakage=1e-9,
+                                                  gain_main=1.5, spread_main=2 * NS)))
+    assert static_offset(p) == pytest.approx(14.549 * PS / 1.5, rel=1e-3, abs=0)
+    assert SampledLoop.locked(p).phase_error == pytest.approx(14.549 * PS / 1.5, abs=0.05 * PS)
+
+
+def test_a_loop_started_with_fb_ahead_runs_dn_once():
+    # Divided edge 0 comes 5 ns before reference edge 0, so DN runs alone for 5 ns and then both reset.
+    p = aimed()
+    loop = SampledLoop(p, phase_error=-5 * NS)
+    loop._run(0.0, True)
+    assert -loop._speed == pytest.approx(p.i_pump * 5 * NS / p.c1, rel=1e-6)
 
 
 @pytest.mark.parametrize("mismatch, reset, leakage, expected", [
@@ -331,7 +375,8 @@ GOOD = dict(ratio=12, k_vco=4e9, k_vbp=1.6e9, i_pump=6e-6, i_pump2=150e-6, r_vbp
     dict(k_vbp=float("inf")), dict(r_vbp=0.0), dict(vbp_pole_hz=-1.0), dict(c1=0.0), dict(ratio=9),
     dict(ratio=12.0), dict(ratio=True), dict(i_pump="6u"), dict(leakage=float("nan")),
     dict(reset_pulse=-1e-12), dict(reset_pulse=15e-9), dict(pump_mismatch=1.5),
-    dict(pfd_excess=-1e-12, pfd_spread=1e-10), dict(pfd_excess=1e-11), dict(pfd_excess2=1e-11, pfd_spread2=float("nan")),
+    dict(gain_main=0.0), dict(gain_vbp=-1.2, spread_vbp=1e-10), dict(gain_vbn=float("nan")), dict(gain_main=1.2),
+    dict(gain_vbp=1.5, spread_vbp=-1e-11), dict(spread_main=float("inf")), dict(gain_vbn="1.5", spread_vbn=1e-10),
 ])
 def test_parameters_reject_garbled_values(change):
     with pytest.raises(ModelError):

@@ -102,10 +102,12 @@ def test_offset_check_reads_each_ratio_at_its_own_point(monkeypatch):
 
     def fake_run(corner, folder, ratio, band, v_lock, state):
         seen.append((ratio, band, v_lock, round(state["vbn"], 6)))
-        return np.array([40e-18, 40e-18]) if ratio == 8 else np.array([-30e-18, -30e-18]), 10.0
+        aligned = np.array([40e-18, 40e-18]) if ratio == 8 else np.array([-30e-18, -30e-18])
+        return {"aligned": aligned, "errors": None, "charges": {"ratio": ratio}, "cpu": 10.0}
 
-    monkeypatch.setattr(offset, "offset_run", fake_run)
-    figures = offset.offset_check(None, None, plan, points, pumps)
+    monkeypatch.setattr(offset, "charge_run", fake_run)
+    figures, runs = offset.offset_check(None, None, plan, points, pumps)
+    assert {ratio: run["charges"]["ratio"] for ratio, run in runs.items()} == {8: 8, 12: 12}
     assert sorted(seen) == [(8, 2, 0.52, 0.47), (12, 4, 0.58, 0.53)]
     assert figures["static_offset_n8_ps"] == pytest.approx(10.0)
     assert figures["static_offset_n12_ps"] == pytest.approx(-15.0)

@@ -5,7 +5,7 @@ import numpy as np
 import measure
 
 from pll.common import (THERM, BenchError, band_alters, band_lines, deck_head, echo_values, nodeset_lines, oscillator_lines,
-                        parallel, run_ngspice, supply_lines)
+                        in_turn, run_ngspice, supply_lines)
 
 EXTREMES = (-40.0, 105.0)
 KICKED = {"vbp": 1, "vbn": -1}
@@ -241,7 +241,7 @@ def bias_start(corner, folder, band, extremes=EXTREMES):
     places = [folder / f"start{temperature:+.0f}" for temperature in extremes]
     for place in places:
         place.mkdir(exist_ok=True)
-    found = parallel(lambda temperature, place: start_time(dataclasses.replace(corner, temp=temperature), place, band),
+    found = in_turn(lambda temperature, place: start_time(dataclasses.replace(corner, temp=temperature), place, band),
                      list(zip(extremes, places)))
     return worst_start(dict(zip(extremes, found)))[0]
 

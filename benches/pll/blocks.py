@@ -1,5 +1,5 @@
 from pll.bias import bias_start, node_deck
-from pll.common import F_REF, corner_from_environment, log, log_cpu, parallel, print_figures, run_folder
+from pll.common import F_REF, corner_from_environment, log, log_cpu, in_turn, print_figures, run_folder
 from pll.divider import divider_check
 from pll.model_rows import RATIOS, core_parameters, dynamics_figures, jitter_figures, lock_time, measure_loops, operating_points
 from pll.offset import offset_check
@@ -28,12 +28,13 @@ def blocks(arguments):
                              [(points[ratio]["band"], points[ratio]["v_lock"]) for ratio in RATIOS])
     more |= pump
     more |= pfd_check(corner, folder)
-    more |= offset_check(corner, folder, plan, points, pumps)
-    loops, constants = measure_loops(corner, folder, plan, points, pumps, more["pfd_reset_pulse_ps"] * 1e-12)
+    offsets, charges = offset_check(corner, folder, plan, points, pumps)
+    more |= offsets
+    loops, constants = measure_loops(corner, folder, plan, points, pumps, charges, more["pfd_reset_pulse_ps"] * 1e-12)
     more |= constants
 
     # vbp node of every band at the preset
-    found = parallel(lambda number: node_deck(corner, folder, [(number, plan["preset"])], f"nodes_b{number}",
+    found = in_turn(lambda number: node_deck(corner, folder, [(number, plan["preset"])], f"nodes_b{number}",
                                               nodeset=bias_state(plan["pumps"][(number, 12)], plan["preset"]))[0],
                      [(number,) for number in range(8)])
     nodes = {number: result["vbp"] for number, result in enumerate(found)}

@@ -1,4 +1,3 @@
-import concurrent.futures
 import os
 import re
 import signal
@@ -147,7 +146,7 @@ LEDGER_LOCK = threading.Lock()
 def run_ngspice(deck, folder, name, minutes, niceness=0):
     """Runs one deck and returns its output and the CPU seconds of that ngspice process alone.
 
-    os.wait4 reaps the one child and gives its own usage, so runs in parallel threads don't count each other.
+    os.wait4 reaps the one child and gives its own usage.
     Each run's CPU time goes into its log and into LEDGER as (folder, name, seconds). A run with a positive niceness
     yields its core to the others, for runs that are off a bench's longest chain.
     """
@@ -290,7 +289,7 @@ def run_folder(corner, bench):
 
 
 def subfolder(folder, name):
-    """A folder of its own for a deck that writes files under fixed names, so that parallel runs keep apart."""
+    """A folder of its own for a deck that writes files under fixed names, so that its runs keep apart."""
     place = Path(folder) / name
     place.mkdir(parents=True, exist_ok=True)
     return place
@@ -301,9 +300,9 @@ def print_figures(figures):
         print(f"{name} = {value:.6g}", flush=True)
 
 
-def parallel(function, arguments, workers=2):
-    with concurrent.futures.ThreadPoolExecutor(workers) as pool:
-        return list(pool.map(lambda item: function(*item), arguments))
+def in_turn(function, arguments):
+    """function(*item) for each item, one after another, so that a bench runs one ngspice process at a time."""
+    return [function(*item) for item in arguments]
 
 
 def netlist_text(folder):

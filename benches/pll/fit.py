@@ -9,7 +9,7 @@ import numpy as np
 import measure
 
 from pll.common import (BUFFER_INPUT, BenchError, LEAF_CELLS, cell_netlist, RATIO_CODES, SERIALIZER_LOAD, STDCELLS, band_lines,
-                        echo_values, header_lines, log, parallel, pwl, run_ngspice, subcircuits, supply_lines, THERM, therm_code)
+                        echo_values, header_lines, log, in_turn, pwl, run_ngspice, subcircuits, supply_lines, THERM, therm_code)
 
 ROOT = Path(__file__).resolve().parents[2]
 BEHAVIOURAL = ROOT / "benches/behavioural/blocks.spice"
@@ -243,11 +243,11 @@ def ring_frequencies(corner, folder, behavioural, band, biases, name, buffers=Tr
     return result
 
 
-def pick_band(corner, folder, behavioural, v_preset, target, length=20e-9, settle=4e-9, step=10e-12, workers=2):
+def pick_band(corner, folder, behavioural, v_preset, target, length=20e-9, settle=4e-9, step=10e-12):
     """The band whose preset frequency lies nearest the target, in two rounds of two ring runs.
 
     The bands rise monotonically, so after bands 2 and 5 the nearest lies among at most four. length, settle and
-    step shape each ring run, and workers runs that many at once.
+    step shape each ring run.
     """
     biases = {row["band"]: (row["vbn"], row["vbp"])
               for row in bias_points(corner, folder, behavioural, [(band, v_preset, "idle") for band in range(8)], "bias_bands")}
@@ -256,14 +256,14 @@ def pick_band(corner, folder, behavioural, v_preset, target, length=20e-9, settl
         return ring_frequencies(corner, folder, behavioural, band, [biases[band]], f"band{band}", buffers=False,
                                 length=length, settle=settle, step=step)[0]
 
-    presets = dict(zip((2, 5), parallel(at_preset, [(2,), (5,)], workers)))
+    presets = dict(zip((2, 5), in_turn(at_preset, [(2,), (5,)])))
     if target < presets[2]:
         more = (0, 1)
     elif target > presets[5]:
         more = (6, 7)
     else:
         more = (3, 4)
-    presets |= dict(zip(more, parallel(at_preset, [(band,) for band in more], workers)))
+    presets |= dict(zip(more, in_turn(at_preset, [(band,) for band in more])))
     band = min(presets, key=lambda number: abs(presets[number] - target))
     return band, presets
 
@@ -485,12 +485,9 @@ def grid_fit(corner, folder, behavioural, band, grid, target, settle=4e-9):
         kick = grid["kick_low"] if row["vctrl"] == grid["low"] else grid["kick_high"]
         row["vbp_held"] = row["vbp"]
         row["vbp"] = held[(row["vctrl"], "idle")] + kick * (row["vbp"] - held[(row["vctrl"], "idle")])
-    halves = [rows[:4], rows[4:]]
-    frequencies = parallel(lambda index, part: ring_frequencies(corner, folder, behavioural, band,
-                                                                [(row["vbn"], row["vbp"]) for row in part], f"grid{index}",
-                                                                length=settle + 5 / target, settle=settle, strict=False),
-                           list(enumerate(halves)))
-    for row, f in zip(rows, frequencies[0] + frequencies[1]):
+    frequencies = ring_frequencies(corner, folder, behavioural, band, [(row["vbn"], row["vbp"]) for row in rows], "grid0",
+                                   length=settle + 5 / target, settle=settle, strict=False)
+    for row, f in zip(rows, frequencies):
         row["f"] = f
     idle = {row["vctrl"]: row["vbp"] for row in rows[:3]}
     return rows, [(row["vctrl"], row["state"], row["vbp"] - idle[row["vctrl"]]) for row in rows if row["f"] is None]
@@ -544,10 +541,9 @@ def fit(corner, folder, behavioural, ratio, target, band=None, span=0.04, kick=0
     vbn_lock = float(np.polyval(line["vbn"], v_lock))
     vbp_lock = float(np.polyval(line["vbp"], v_lock))
 
-    (cvbn, _), (cvbp, _), (divider, _) = parallel(
+    (cvbn, _), (cvbp, _), (divider, _) = in_turn(
         lambda kind: gate_load(corner, folder, behavioural, band, kind, vbn_lock, vbp_lock) if kind != "divider"
-        else divider_run(corner, folder, behavioural, ratio, target, vbp_lock), [("vbn",), ("vbp",), ("divider",)],
-        workers=3)
+        else divider_run(corner, folder, behavioural, ratio, target, vbp_lock), [("vbn",), ("vbp",), ("divider",)])
     surface |= {"cvbn": cvbn, "cvbp": cvbp}
     result = {"corner": corner.name, "band": band, "preset": v_preset, "presets": presets, "rows": rows,
               "surface": surface, "line": line, "v_lock": v_lock, "vbn_lock": vbn_lock, "vbp_lock": vbp_lock,

@@ -9,14 +9,16 @@ import measure
 
 from pll.bias import STEP_AT, pole_frequency, step_pole
 from pll.common import (F_REF, RATIO_CODES, SERIALIZER_LOAD, T_REF, THERM, BenchError, band_lines, corner_from_environment,
-                        echo_values, log, log_cpu, oscillator_lines, parallel, print_figures, pwl, run_folder, run_ngspice, supply_lines,
+                        echo_values, log, log_cpu, in_turn, print_figures, pwl, run_folder, run_ngspice, supply_lines,
                         therm_code)
 from pll import power
-from pll.pfd import cycle_pulses, pulses
+from pll.gain import path_gains
+from pll.model_rows import gain_figures, kick_scales, loop_constants
+from pll.offset import charge_run
 from pll.fit import ROOT, deck_head, fit, frequency, ring_start, ring_terms, stand_ins, start_angle, vbn_gain, vbp_gain
 
 sys.path.insert(0, str(ROOT))
-from model.loop import LoopParameters, static_offset, step_response  # noqa: E402
+from model.loop import static_offset, step_response  # noqa: E402
 
 STEP = 0.5e-9
 START_ERROR = 2e-9
@@ -38,7 +40,6 @@ CYCLES = 10
 MOVED_EDGE = 5
 RIPPLE = 24e-3
 F_RIPPLE = 10e6
-TRANSISTOR_NICENESS = 10
 
 # Time steps, as points a ring period at N. With the pump's static charge removed the settling run's offset still
 # moves by 10 ps at tt from 50 points (33 ps at N = 12) to 33 points (50 ps), so it keeps 50. The transistor runs give no offset: at 33 points their
@@ -352,95 +353,19 @@ def model_blocks(corner, folder, behavioural, fitted, ratio, vctrl, probe=2e-6, 
     return figures
 
 
-def pfd_excess(errors, nets, aligned):
-    """Excess and spread (s) of net = e + excess (1 - exp(-|e| / spread)) sign(e), fitted by least squares.
-
-    errors are fb less ref at the PFD's inputs and nets the UP less the DN pulse width of each cycle, both taken
-    against the mean of the cycles flagged aligned.
-    """
-    errors, nets, aligned = np.asarray(errors, dtype=float), np.asarray(nets, dtype=float), np.asarray(aligned, dtype=bool)
-    if errors.ndim != 1 or errors.shape != nets.shape or errors.shape != aligned.shape:
-        raise measure.MeasureError("errors, nets and the aligned flags must be equal 1-D arrays")
-    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(nets))):
-        raise measure.MeasureError("a cycle lost its pulse or its edges")
-    if not aligned.any() or np.count_nonzero(~aligned) < 4:
-        raise measure.MeasureError("the fit needs aligned cycles and four offset cycles or more")
-    offset = errors[~aligned] - np.mean(errors[aligned])
-    extra = nets[~aligned] - np.mean(nets[aligned]) - offset
-    if np.any(np.abs(offset) < 5e-12) or (offset > 0).all() or (offset < 0).all():
-        raise measure.MeasureError("the offset cycles must lie 5 ps or more from the aligned ones, on both sides")
-    best = None
-    for spread in np.geomspace(2e-12, 2e-9, 300):
-        shape = np.sign(offset) * -np.expm1(-np.abs(offset) / spread)
-        excess = float(shape @ extra / (shape @ shape))
-        residual = float(np.sum((extra - excess * shape) ** 2))
-        if best is None or residual < best[2]:
-            best = (excess, float(spread), residual)
-    return best[0], best[1]
-
-
-# The offsets span the errors of a 0.5 ns step's first cycles and of the locked loop.
-PFD_OFFSETS = (0.0, 0.0, 0.0, 25e-12, -25e-12, 50e-12, -50e-12, 100e-12, -100e-12, 200e-12, -200e-12, 500e-12, -500e-12)
-PFD_PERIOD = 10e-9
-
-
-def pfd_transfer(corner, folder, behavioural, fitted, ratio, vctrl, minutes):
-    """Excess and spread of the main pump's and the second pump's net pulse against the phase error at the PFD.
-
-    The PFD drives the pumps and the replica bias at vctrl, with the fitted ring's gate load on vbn and vbp, the
-    reference and the divided clock each through a copy of the reference buffer, so that a cycle's offset at the
-    sources reaches the PFD unchanged.
-    """
-    vdd = corner.vdd
-    terms = " ".join(f"{key}={value:.9g}" for key, value in ring_terms(fitted).items())
-    references = FIRST_REFERENCE + PFD_PERIOD * np.arange(len(PFD_OFFSETS))
-    t_stop = references[-1] + PFD_PERIOD
-    lines = deck_head(f"PFD pulses at vctrl {vctrl:.4f} V", corner, folder, "pfd_pulses", behavioural, sampler=False) + [
-        *held_controls(vdd, fitted["band"], ratio), "vpreset preset 0 0", f"vpfd_en pfd_en 0 {vdd}", f"vset vctrl 0 {vctrl}",
-        f"vref ref_source 0 {reference_source(vdd, references, PFD_PERIOD)}", "rref ref_source ref_clk 50",
-        f"vfb fb_source 0 {reference_source(vdd, references + np.array(PFD_OFFSETS), PFD_PERIOD)}", "rfb fb_source fb_clk 50",
-        "xref vddd vss ref_clk refb ref_buffer", "xrefn refn refb vddd vss sg13g2_inv_1",
-        "xfbbuf vddd vss fb_clk fb ref_buffer", "xfbn fbn fb vddd vss sg13g2_inv_1",
-        "xpfd vddd vss refb fb pfd_en up upb dn dnb up2 up2b dn2 dn2b phase_ok pfd",
-        f"xpump vdda vss up upb dn dnb vctrl vbn {THERM} r1 r0 pd charge_pump",
-        f"xbias vdda vss vctrl vbn vbp {THERM} pd startup_en up2 up2b dn2 dn2b replica_bias",
-        f"xring vdda vddd vss vbn vbp out ring_divider {terms} ratio={ratio}",
-        ".option method=trap", f".tran 10p {t_stop:.6g} 0 10p",
-        ".save v(refb) v(fb) v(up) v(dn) v(up2) v(dn2)",
-        ".control", "run", "set wr_singlescale", "set wr_vecnames", "set numdgt=15",
-        "wrdata pfd_pulses.txt v(refb) v(fb) v(up) v(dn) v(up2) v(dn2)", ".endc", ".end"]
-    _, cpu = run_ngspice("\n".join(lines) + "\n", folder, "pfd_pulses", minutes)
-
-    names = ["v(refb)", "v(fb)", "v(up)", "v(dn)", "v(up2)", "v(dn2)"]
-    waves = measure.read_wrdata(folder / "pfd_pulses.txt", names, single_scale=True)
-    t = waves["v(refb)"][0]
-    refb = measure.crossings(t, waves["v(refb)"][1], vdd / 2, "rise")
-    fb = measure.crossings(t, waves["v(fb)"][1], vdd / 2, "rise")
-    if refb.size != len(PFD_OFFSETS) or fb.size != len(PFD_OFFSETS):
-        raise BenchError(f"the PFD deck gave {refb.size} reference and {fb.size} divided edges for {len(PFD_OFFSETS)}")
-    errors = fb - refb
-    first = np.minimum(refb, fb)
-    widths = {name: cycle_pulses(first, PFD_PERIOD, pulses(t, waves[f"v({name})"][1], vdd / 2))[0]
-              for name in ("up", "dn", "up2", "dn2")}
-    aligned = np.array(PFD_OFFSETS) == 0
-    nets = {"main pump": widths["up"] - widths["dn"], "second pump": widths["up2"] - widths["dn2"]}
-    main, kick = (pfd_excess(errors, net, aligned) for net in nets.values())
-    extras = {name: (net - errors) - np.mean((net - errors)[aligned]) for name, net in nets.items()}
-    log(f"PFD at {corner.name}: net pulse less the error, against the aligned cycles, at "
-        + ", ".join(f"{offset * 1e12:+.0f}" for offset in PFD_OFFSETS if offset) + " ps: "
-        + "; ".join(f"{name} " + ", ".join(f"{value * 1e12:.0f}" for value in extra[~aligned]) for name, extra in extras.items())
-        + f" ps; excess {main[0] * 1e12:.1f} and {kick[0] * 1e12:.1f} ps over {main[1] * 1e12:.0f} and {kick[1] * 1e12:.0f} ps")
-    return {"main_excess": main[0], "main_spread": main[1], "kick_excess": kick[0], "kick_spread": kick[1], "cpu": cpu}
-
-
-def loop_parameters(blocks, pfd, ratio):
-    return LoopParameters(ratio=ratio, k_vco=blocks["k_vco"], k_vbp=blocks["k_vbp"],
-                          i_pump=(blocks["i_up"] + blocks["i_dn"]) / 2, i_pump2=(blocks["i2_up"] + blocks["i2_dn"]) / 2,
-                          r_vbp=blocks["r_vbp"], vbp_pole_hz=blocks["vbp_pole"], c1=blocks["c1"], f_ref=F_REF,
-                          i_pump_vbn=(blocks["i2n_up"] + blocks["i2n_dn"]) / 2, r_vbn=blocks["r_vbn"],
-                          k_vbn=blocks["k_vbn"], vbn_pole_hz=blocks["vbn_pole"],
-                          pfd_excess=pfd["main_excess"], pfd_spread=pfd["main_spread"],
-                          pfd_excess2=pfd["kick_excess"], pfd_spread2=pfd["kick_spread"])
+def model_constants(corner, folder, blocks, fitted, ratio, vctrl):
+    """The model's constants at the settled vctrl through the blocks bench's builder, with each kick path's gain from
+    the blocks bench's charge run on the fitted band at this vctrl (its PFD, pumps and bias on transistors)."""
+    pump = {"up": blocks["i_up"], "dn": blocks["i_dn"]}
+    vbp = {"i_up": blocks["i2_up"], "i_dn": blocks["i2_dn"], "r": blocks["r_vbp"], "pole": blocks["vbp_pole"]}
+    vbn = {"i_up": blocks["i2n_up"], "i_dn": blocks["i2n_dn"], "r": blocks["r_vbn"], "pole": blocks["vbn_pole"]}
+    run = charge_run(corner, folder, ratio, fitted["band"], vctrl, {"vbn": blocks["vbn"], "vbp": blocks["vbp"]})
+    try:
+        gains = path_gains(run, kick_scales(pump, vbp, vbn))
+    except measure.MeasureError as error:
+        raise BenchError(f"the pumps' gains at vctrl {vctrl:.4f} V: {error}") from None
+    ring = {name: blocks[name] for name in ("k_vco", "k_vbp", "k_vbn")}
+    return loop_constants(ratio, ring, pump, vbp, vbn, gains, c1=blocks["c1"]), run["cpu"]
 
 
 def model_response(parameters, cycles):
@@ -509,7 +434,7 @@ def start_run(corner, folder, behavioural, fitted, ratio, vctrl, t_release, minu
     probes = FIRST_REFERENCE + T_REF * np.arange(2)
     deck = transistor_deck(corner, folder, behavioural, fitted, ratio, vctrl, reference_source(vdd, probes), t_release,
                            length, "start", pfd_on=False)
-    _, cpu = run_ngspice(deck, folder, "start", minutes, niceness=TRANSISTOR_NICENESS)
+    _, cpu = run_ngspice(deck, folder, "start", minutes)
     _, _, edges = transistor_waves(folder, "start", vdd)
     fb = edges["fb"][edges["fb"] > t_release]
     if not fb.size:
@@ -551,9 +476,7 @@ def transistor_runs(corner, folder, behavioural, fitted, ratio, minutes):
         decks.append((name, transistor_deck(corner, folder, behavioural, fitted, ratio, vctrl,
                                             reference_source(vdd, moved), t_release, t_stop, name, ripple=ripple,
                                             meters=meters if name == "plain" else None)))
-    # The settling run beside them is the bench's longest chain, so these runs give way to it.
-    seconds = parallel(lambda name, deck: run_ngspice(deck, folder, name, minutes, niceness=TRANSISTOR_NICENESS)[1], decks,
-                       workers=len(decks))
+    seconds = in_turn(lambda name, deck: run_ngspice(deck, folder, name, minutes)[1], decks)
 
     runs = {}
     for name, _ in decks:
@@ -616,27 +539,21 @@ def loop(arguments):
     fitted = fit(corner, folder, behavioural, ratio, target, band=arguments.band)
     fit_cpu = cpu_now() - start
 
-    # The settling run and the transistor runs need only the fit, so they run side by side.
-    def settling():
-        settled = settling_run(corner, folder, behavioural, fitted, ratio, arguments.minutes)
-        return settled, model_blocks(corner, folder, behavioural, fitted, ratio, settled["vctrl"])
+    # One ngspice process at a time: the settling run, the model's blocks at its settled vctrl, then the transistor runs
+    settled = settling_run(corner, folder, behavioural, fitted, ratio, arguments.minutes)
+    blocks = model_blocks(corner, folder, behavioural, fitted, ratio, settled["vctrl"])
+    parameters, charge_cpu = model_constants(corner, folder, blocks, fitted, ratio, settled["vctrl"])
+    transistor = transistor_runs(corner, folder, behavioural, fitted, ratio, arguments.minutes)
 
-    # The PFD deck follows the transistor runs, the shorter chain, so that four runs at most go at once.
-    def transistors():
-        runs = transistor_runs(corner, folder, behavioural, fitted, ratio, arguments.minutes)
-        return runs, pfd_transfer(corner, folder, behavioural, fitted, ratio, fitted["v_lock"], arguments.minutes)
-
-    (settled, blocks), (transistor, pfd) = parallel(lambda job: job(), [(settling,), (transistors,)])
-    parameters = loop_parameters(blocks, pfd, ratio)
     first = model_error_pct(settled["response"], model_response(parameters, settled["response"].size), STEP)
     second = model_error_pct(transistor["difference"], model_response(parameters, transistor["difference"].size), STEP)
     log(f"model at {corner.name}: K_VCO {parameters.k_vco / 1e9:.3f} GHz/V, K_vbp {parameters.k_vbp / 1e9:.3f} GHz/V, "
         f"I_pump {parameters.i_pump * 1e6:.2f} uA, I2 {parameters.i_pump2 * 1e6:.2f} uA, r_vbp {parameters.r_vbp / 1e3:.2f} kohm, "
         f"vbp pole {parameters.vbp_pole_hz / 1e6:.0f} MHz, K_vbn {parameters.k_vbn / 1e9:.3f} GHz/V, "
         f"vbn kick {parameters.i_pump_vbn * 1e6:.2f} uA through {parameters.r_vbn:.0f} ohm, vbn pole {parameters.vbn_pole_hz / 1e6:.0f} MHz, "
-        f"C on vctrl {parameters.c1 * 1e12:.2f} pF, PFD excess {parameters.pfd_excess * 1e12:.1f} ps over "
-        f"{parameters.pfd_spread * 1e12:.0f} ps (main pump) and {parameters.pfd_excess2 * 1e12:.1f} ps over "
-        f"{parameters.pfd_spread2 * 1e12:.0f} ps (second pump)")
+        f"C on vctrl {parameters.c1 * 1e12:.2f} pF, gains at small errors {parameters.gain_main:.2f} (main pump, spread "
+        f"{parameters.spread_main * 1e12:.0f} ps), {parameters.gain_vbp:.2f} and {parameters.gain_vbn:.2f} (second pump on vbp "
+        f"and vbn, spreads {parameters.spread_vbp * 1e12:.0f} and {parameters.spread_vbn * 1e12:.0f} ps)")
 
     stretches = {"settling run (fitted behavioural ring)": (settled["locked_to"] - settled["locked_from"], settled["ring_edges"]),
                  "transistor run without the step": (transistor["locked_to"] - transistor["locked_from"],
@@ -653,8 +570,9 @@ def loop(arguments):
                "correction_sign": transistor["correction_sign"],
                "reference_spur_dbc": spur,
                "ripple_jitter_pp_ps": transistor["ripple_pp"] * 1e12,
-               "fit_cpu_min": fit_cpu / 60, "settle_cpu_min": (settled["cpu"] + blocks["cpu"]) / 60,
-               "transistor_cpu_min": (transistor["cpu"] + pfd["cpu"]) / 60, "loop_cpu_min": (cpu_now() - start) / 60,
+               "fit_cpu_min": fit_cpu / 60, "settle_cpu_min": settled["cpu"] / 60,
+               "model_cpu_min": (blocks["cpu"] + charge_cpu) / 60, "transistor_cpu_min": transistor["cpu"] / 60,
+               "loop_cpu_min": (cpu_now() - start) / 60,
                "band": fitted["band"], "settle_offset_ps": settled["offset"] * 1e12, "path_skew_ps": transistor["path_skew"] * 1e12,
                "power_vdda_mw": transistor["power_vdda"] * 1e3, "power_vddd_mw": transistor["power_vddd"] * 1e3,
                "model_error_settle_pct": first, "model_error_transistor_pct": second,
@@ -662,8 +580,7 @@ def loop(arguments):
                "pump_ua": parameters.i_pump * 1e6, "pump2_ua": parameters.i_pump2 * 1e6,
                "vbp_pole_mhz": parameters.vbp_pole_hz / 1e6, "kvbn_mhz_per_v": parameters.k_vbn / 1e6,
                "pump_vbn_ua": parameters.i_pump_vbn * 1e6, "vbn_pole_mhz": parameters.vbn_pole_hz / 1e6,
-               "pfd_excess_ps": parameters.pfd_excess * 1e12, "pfd_spread_ps": parameters.pfd_spread * 1e12,
-               "pfd_excess2_ps": parameters.pfd_excess2 * 1e12, "pfd_spread2_ps": parameters.pfd_spread2 * 1e12,
+               **gain_figures(ratio, parameters),
                "lock_vctrl_v": settled["vctrl"], "fit_lock_vctrl_v": fitted["v_lock"]}
     (folder / "loop.json").write_text(json.dumps({"figures": figures, "stand_ins": behavioural,
                                                   "settle_response_ps": (settled["response"] * 1e12).tolist(),
@@ -679,8 +596,8 @@ def loop(arguments):
     log(f"model_error_pct: settling run {first:.1f}%, transistor runs {second:.1f}%")
     if corner.name != "tt":
         log("power_mw is held at tt only")
-    log(f"loop at {corner.name}: CPU minutes: fit {fit_cpu / 60:.1f}, settling run and model blocks "
-        f"{figures['settle_cpu_min']:.1f}, transistor runs {figures['transistor_cpu_min']:.1f}, "
-        f"whole bench {figures['loop_cpu_min']:.1f}")
+    log(f"loop at {corner.name}: CPU minutes: fit {fit_cpu / 60:.1f}, settling run {figures['settle_cpu_min']:.1f}, "
+        f"model's blocks and charge run {figures['model_cpu_min']:.1f}, start and transistor runs "
+        f"{figures['transistor_cpu_min']:.1f}, whole bench {figures['loop_cpu_min']:.1f}")
     log_cpu("loop", corner)
     print_figures(figures)

@@ -7,9 +7,11 @@ import sys
 import numpy as np
 
 import bands
+from measure import MeasureError
 
 from pll.bias import node_deck
-from pll.common import BANDS, F_REF, ROOT, BenchError, log, parallel, view_note
+from pll.common import BANDS, F_REF, ROOT, BenchError, log, in_turn, view_note
+from pll.gain import path_gains
 from pll.pump import bias_state, locked_voltage
 from pll.ring import held_runs, vbn_figures, vbp_figures
 
@@ -65,36 +67,58 @@ def operating_points(corner, folder, plan):
                          nodeset=bias_state(plan["pumps"][(band, 12)], v_guess))
 
     points = {}
-    for ratio, rows in zip(RATIOS, parallel(pair, [(ratio,) for ratio in RATIOS])):
+    for ratio, rows in zip(RATIOS, in_turn(pair, [(ratio,) for ratio in RATIOS])):
         k_vco, _ = local_gain(rows)
         points[ratio] = {"band": guesses[ratio][0], "v_lock": lock_point(rows, ratio * F_REF), "k_vco": k_vco}
     return points
 
 
-def loop_parameters(point, pump, node, gain_vbp, ratio, reset_pulse=0.0, vbn=None, gain_vbn=0.0):
-    """Loop constants at one ratio from the block figures measured at its operating point.
+def node_kick(figures):
+    """A second-pump kick in loop_constants' form from bias.node_deck's figures of its node."""
+    return {"i_up": figures["i2_up"], "i_dn": figures["i2_dn"], "r": figures["r_vbp"], "pole": figures["vbp_pole"]}
 
-    node and vbn are bias_node's figures of the vbp and the vbn node; the vbn kick is left out when vbn is None.
+
+def kick_scales(pump, vbp, vbn):
+    """Each kick path's scale for pll.gain: the main pump's current, and each second-pump kick's current times the
+    resistance of its node."""
+    return {"vctrl": 0.5 * (pump["up"] + pump["dn"]), "vbp": 0.5 * (vbp["i_up"] + vbp["i_dn"]) * vbp["r"],
+            "vbn": 0.5 * (vbn["i_up"] + vbn["i_dn"]) * vbn["r"]}
+
+
+def loop_constants(ratio, gains, pump, vbp, vbn, gains_by_path, c1=C1, reset_pulse=0.0):
+    """The phase-domain model's constants at one ratio, for the blocks bench's rows and the loop bench's comparison.
+
+    gains holds the ring's k_vco, k_vbp and k_vbn (Hz/V), pump the main pump's up and dn currents (A), vbp and vbn
+    each kick's i_up, i_dn (A), r (ohm) and pole (Hz), and gains_by_path pll.gain.path_gains' {node: (gain, spread)}.
     """
     i_pump = 0.5 * (pump["up"] + pump["dn"])
-    kick = {}
-    if vbn is not None:
-        kick = dict(i_pump_vbn=0.5 * (vbn["i2_up"] + vbn["i2_dn"]), r_vbn=vbn["r_vbp"], k_vbn=gain_vbn,
-                    vbn_pole_hz=vbn["vbp_pole"])
+    paths = {"main": gains_by_path["vctrl"], "vbp": gains_by_path["vbp"], "vbn": gains_by_path["vbn"]}
     try:
-        return LoopParameters(ratio=ratio, k_vco=point["k_vco"], k_vbp=gain_vbp, i_pump=i_pump,
-                              i_pump2=0.5 * (node["i2_up"] + node["i2_dn"]), r_vbp=node["r_vbp"],
-                              vbp_pole_hz=node["vbp_pole"], c1=C1, f_ref=F_REF, reset_pulse=reset_pulse,
-                              pump_mismatch=(pump["dn"] - pump["up"]) / i_pump, **kick)
+        return LoopParameters(ratio=ratio, k_vco=gains["k_vco"], k_vbp=gains["k_vbp"], i_pump=i_pump,
+                              i_pump2=0.5 * (vbp["i_up"] + vbp["i_dn"]), r_vbp=vbp["r"], vbp_pole_hz=vbp["pole"],
+                              c1=c1, f_ref=F_REF, reset_pulse=reset_pulse, pump_mismatch=(pump["dn"] - pump["up"]) / i_pump,
+                              i_pump_vbn=0.5 * (vbn["i_up"] + vbn["i_dn"]), r_vbn=vbn["r"], k_vbn=gains["k_vbn"],
+                              vbn_pole_hz=vbn["pole"],
+                              **{f"{key}_{path}": value for path, pair in paths.items() for key, value in zip(("gain", "spread"), pair)})
     except ModelError as error:
         raise BenchError(f"loop constants at N = {ratio}: {error}") from None
 
 
-def measure_loops(corner, folder, plan, points, pumps, reset_pulse):
+def gain_figures(ratio, parameters):
+    """Each kick path's measured gain and spread, as the blocks and loop benches print them."""
+    figures = {}
+    for path in ("main", "vbp", "vbn"):
+        figures[f"gain_{path}_n{ratio}"] = getattr(parameters, f"gain_{path}")
+        figures[f"spread_{path}_n{ratio}_ps"] = getattr(parameters, f"spread_{path}") * 1e12
+    return figures
+
+
+def measure_loops(corner, folder, plan, points, pumps, charges, reset_pulse):
     """Loop constants at N = 8, 10 and 12, each on the band the search keeps and at its locked vctrl.
 
-    points come from operating_points and pumps holds the main pump at each (band, v_lock, ratio). K_vbp, K_vbn and
-    the vbp and vbn nodes each come from a deck a ratio.
+    points come from operating_points, pumps holds the main pump at each (band, v_lock, ratio) and charges the
+    charge run of pll.offset at each ratio, whose offset cycles give each kick path's gain. K_vbp, K_vbn and the vbp
+    and vbn nodes each come from a deck a ratio.
     """
     states = {ratio: bias_state(plan["pumps"][(points[ratio]["band"], 12)], points[ratio]["v_lock"]) for ratio in RATIOS}
 
@@ -115,17 +139,20 @@ def measure_loops(corner, folder, plan, points, pumps, reset_pulse):
         point = (points[ratio]["band"], points[ratio]["v_lock"])
         return node_deck(corner, folder, [point], f"nodes_n{ratio}", nodes=("vbp", "vbn"), nodeset=states[ratio])[0]
 
-    found = parallel(lambda kind, ratio: (gains if kind == "gains" else nodes)(ratio),
-                     [(kind, ratio) for ratio in RATIOS for kind in ("gains", "nodes")])
     loops, figures = {}, {}
-    for index, ratio in enumerate(RATIOS):
+    for ratio in RATIOS:
         point = points[ratio]
-        gain, gain_vbn = found[2 * index]
-        node, vbn = found[2 * index + 1]["vbp"], found[2 * index + 1]["vbn"]
+        gain, gain_vbn = gains(ratio)
+        found = nodes(ratio)
+        vbp, vbn = node_kick(found["vbp"]), node_kick(found["vbn"])
         pump = pumps[(point["band"], point["v_lock"], ratio)]
-        parameters = loop_parameters(point, pump, node, gain["k_vbp_hz_per_v"], ratio, reset_pulse, vbn,
-                                     gain_vbn["k_vbn_hz_per_v"])
-        loops[ratio] = {"parameters": parameters, "point": point, "pump": pump, "node": node, "vbn": vbn}
+        try:
+            by_path = path_gains(charges[ratio], kick_scales(pump, vbp, vbn))
+        except MeasureError as error:
+            raise BenchError(f"the pumps' gains at N = {ratio}: {error}") from None
+        ring = {"k_vco": point["k_vco"], "k_vbp": gain["k_vbp_hz_per_v"], "k_vbn": gain_vbn["k_vbn_hz_per_v"]}
+        parameters = loop_constants(ratio, ring, pump, vbp, vbn, by_path, reset_pulse=reset_pulse)
+        loops[ratio] = {"parameters": parameters, "point": point, "pump": pump}
         figures |= {f"band_n{ratio}": point["band"], f"lock_vctrl_n{ratio}_v": point["v_lock"],
                     f"kvco_n{ratio}_ghz_per_v": point["k_vco"] / 1e9, f"kvbp_n{ratio}_ghz_per_v": parameters.k_vbp / 1e9,
                     f"id_n{ratio}_ua": pump["tail"] * 1e6, f"pump_n{ratio}_ua": parameters.i_pump * 1e6,
@@ -133,7 +160,11 @@ def measure_loops(corner, folder, plan, points, pumps, reset_pulse):
                     f"vbp_pole_n{ratio}_mhz": parameters.vbp_pole_hz / 1e6,
                     f"kvbn_n{ratio}_ghz_per_v": parameters.k_vbn / 1e9, f"pump_vbn_n{ratio}_ua": parameters.i_pump_vbn * 1e6,
                     f"r_vbn_n{ratio}_ohm": parameters.r_vbn, f"vbn_pole_n{ratio}_mhz": parameters.vbn_pole_hz / 1e6,
+                    **gain_figures(ratio, parameters),
                     f"fn_n{ratio}_mhz": natural_frequency(parameters) / 1e6, f"zeta_n{ratio}": damping(parameters)}
+    log("pumps' gains at small errors (main, vbp, vbn): " + "; ".join(
+        f"N = {ratio} {loop['parameters'].gain_main:.2f}, {loop['parameters'].gain_vbp:.2f}, {loop['parameters'].gain_vbn:.2f}"
+        for ratio, loop in loops.items()))
     return loops, figures
 
 
@@ -174,7 +205,10 @@ def core_parameters(corner, plan, loops, bias_start_s):
             "pump_mismatch": reference["parameters"].pump_mismatch,
             "pump_vbn_ratio": reference["parameters"].i_pump_vbn / reference["pump"]["tail"],
             "k_vbn_hz_per_v": [gain * vbn_share for gain in gains], "r_vbn_ohm": reference["parameters"].r_vbn,
-            "vbn_pole_hz": reference["parameters"].vbn_pole_hz}
+            "vbn_pole_hz": reference["parameters"].vbn_pole_hz,
+            "path_gains": {str(ratio): {path: [getattr(loop["parameters"], f"gain_{path}"),
+                                               getattr(loop["parameters"], f"spread_{path}")] for path in ("main", "vbp", "vbn")}
+                           for ratio, loop in loops.items()}}
 
 
 def lock_time(folder, parameters, minutes=10):

@@ -2,7 +2,7 @@ import numpy as np
 
 import measure
 
-from pll.common import BenchError, deck_head, log, parallel, pwl, run_ngspice, supply_lines
+from pll.common import BenchError, deck_head, log, in_turn, pwl, run_ngspice, supply_lines
 
 # The PFD resets itself every cycle, so a short reference period serves every case
 PERIOD = 10e-9
@@ -192,7 +192,7 @@ def pfd_check(corner, folder):
     tail = [0.0] * (RETIME_CYCLES + 1)
     runs = [("pfd_match", disabled + [0.0] * SETTLE_CYCLES + MATCH_OFFSETS + tail, DISABLED_CYCLES),
             ("pfd_coarse", [0.0] * SETTLE_CYCLES + coarse + tail, 0)]
-    first, sweep = parallel(lambda name, offsets, count: run_pfd(corner, folder, name, offsets, count), runs)
+    first, sweep = in_turn(lambda name, offsets, count: run_pfd(corner, folder, name, offsets, count), runs)
     up_off, dn_off, ok_off = first["peaks"]
     figures = {"pfd_disabled_peak_mv": 1e3 * max(up_off, dn_off), "pfd_disabled_phase_ok_mv": 1e3 * ok_off}
     start = DISABLED_CYCLES + SETTLE_CYCLES

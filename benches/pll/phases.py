@@ -208,7 +208,7 @@ def phases(arguments):
     # BAND
     v_preset = preset_voltage(corner, folder, ())
     band, presets = pick_band(corner, folder, (), v_preset, TARGET, length=PICK_LENGTH, settle=PICK_SETTLE,
-                              step=PICK_STEP, workers=1)
+                              step=PICK_STEP)
     f_preset = presets[band]
 
     # VCTRL

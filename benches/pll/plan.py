@@ -6,7 +6,7 @@ import numpy as np
 import bands
 
 from pll.bias import preset_voltage
-from pll.common import BANDS, BenchError, F_REF, log, parallel
+from pll.common import BANDS, BenchError, F_REF, log
 from pll.pump import pump_sweeps, tail_currents
 from pll.ring import held_runs, nearest_band, range_ends
 
@@ -50,17 +50,9 @@ def balanced(requests, cost, parts=2):
     return [[requests[index] for index in sorted(part)] for part in chosen if part]
 
 
-def held_in_parallel(corner, folder, requests, name):
-    """held_runs of the requests in two decks side by side where there are four or more, rows in the requests' order."""
-    parts = balanced(list(enumerate(requests)), lambda item: 1 / item[1][3] if item[1][3] else 40e-9,
-                     parts=2 if len(requests) >= 4 else 1)
-    rows = parallel(lambda part, items: held_runs(corner, folder, [request for _, request in items], f"{name}_{part}"),
-                    list(enumerate(parts)))
-    found = {}
-    for items, part_rows in zip(parts, rows):
-        for (index, _), row in zip(items, part_rows):
-            found[index] = row
-    return [found[index] for index in range(len(requests))]
+def held_together(corner, folder, requests, name):
+    """held_runs of the requests in one deck, rows in the requests' order."""
+    return held_runs(corner, folder, requests, f"{name}_0")
 
 
 def band_sweeps(corner, folder, wanted, v_preset, pumps, presets=None, name="ring"):
@@ -75,7 +67,7 @@ def band_sweeps(corner, folder, wanted, v_preset, pumps, presets=None, name="rin
     guess = {band: expected_frequency(pumps[(band, 12)]["vctrl"], pumps[(band, 12)]["tail"], vdd, v_preset) for band in wanted}
     requests = [(band, usable[band][0], (0.0, 0.0), guess[band](usable[band][0])) for band in wanted]
     requests += [(band, v_preset, (0.0, 0.0), guess[band](v_preset)) for band in wanted if band not in presets]
-    rows = held_in_parallel(corner, folder, requests, name)
+    rows = held_together(corner, folder, requests, name)
     lows = {band: rows[index] for index, band in enumerate(wanted)}
     for request, row in zip(requests[len(wanted):], rows[len(wanted):]):
         presets[request[0]] = row
@@ -169,7 +161,7 @@ def temperature_side(corner, folder, plan, temperature, target, start):
         numbers = [number for number in numbers if number not in presets]
         requests = [(number, v_preset, (0.0, 0.0), estimates[number]) for number in numbers]
         if requests:
-            rows = held_in_parallel(here, place, requests, "ring_preset_" + "_".join(map(str, numbers)))
+            rows = held_together(here, place, requests, "ring_preset_" + "_".join(map(str, numbers)))
             presets.update(zip(numbers, rows))
         return [presets[number]["f"] for number in numbers]
 

@@ -3,7 +3,7 @@ import numpy as np
 import measure
 
 from pll.bias import vbn_gain
-from pll.common import (BenchError, band_alters, band_lines, deck_head, nodeset_lines, oscillator_lines, parallel, ring_start,
+from pll.common import (BenchError, band_alters, band_lines, deck_head, nodeset_lines, oscillator_lines, in_turn, ring_start,
                          run_ngspice, supply_lines)
 
 # HELD START
@@ -218,9 +218,8 @@ def range_ends(corner, folder, searches, name):
         asked = [(key, volts) for key, state in states.items() if not end_done(state) for volts in end_probes(state)]
         if not asked:
             break
-        # Two decks side by side where there are enough tests to pay for a second deck's parsing
-        halves = [asked[0::2], asked[1::2]] if len(asked) >= 4 else [asked]
-        rows = parallel(lambda part, half: window_runs(corner, folder,
+        halves = [asked]
+        rows = in_turn(lambda part, half: window_runs(corner, folder,
                                                        [(states[key]["band"], volts, states[key]["predict"](volts))
                                                         for key, volts in half], f"{name}_{count}{part}"),
                         list(enumerate(halves)))
@@ -348,6 +347,6 @@ def tuning_curves(corner, folder, points=10, usable=None):
     if missing:
         raise BenchError(f"no usable range for band {missing[0]}")
     voltages = {band: control_points(*usable[band], points) for band in range(8)}
-    sweeps = parallel(lambda band: ring_sweep(corner, folder, band, voltages[band], tag="_curve"),
+    sweeps = in_turn(lambda band: ring_sweep(corner, folder, band, voltages[band], tag="_curve"),
                       [(band,) for band in range(8)])
     return {band: [(row["vctrl"], row["f"]) for row in sweep] for band, sweep in enumerate(sweeps)}
