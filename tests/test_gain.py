@@ -5,7 +5,7 @@ import measure
 from model.loop import natural_frequency
 
 from pll.common import BenchError
-from pll.gain import SIGNS, charge_gain, path_gains
+from pll.gain import SIGNS, charge_gain, path_gains, side_gains
 from pll.model_rows import kick_scales, loop_constants
 from pll.offset import GAIN_ERRORS
 
@@ -151,3 +151,23 @@ def test_a_larger_main_gain_widens_the_loop():
 def test_loop_constants_refuse_a_bad_gain():
     with pytest.raises(BenchError):
         loop_constants(12, RING, PUMP, VBP, VBN, {"vctrl": (-1.2, 20 * PS), "vbp": (2.6, 90 * PS), "vbn": (2.4, 100 * PS)})
+
+
+# UNEQUAL SIDES
+
+def test_unequal_sides_read_their_mean_slope():
+    # DN (fb early) 1.4 times as strong as UP, each side straight: the slope through both is their mean
+    scale = 4.9e-6
+    gains = np.where(ERRORS < 0, 1.4, 1.0)
+    charges = -3.5e-18 - scale * gains * ERRORS
+    gain, _ = charge_gain(ERRORS, charges, scale, -1)
+    assert gain == pytest.approx(1.2, rel=0.02)
+    up, dn = side_gains(ERRORS, charges, scale, -1)
+    assert up == pytest.approx([1.0, 1.0]) and dn == pytest.approx([1.4, 1.4])
+
+
+def test_sides_apart_by_more_than_twice_fail():
+    scale = 4.9e-6
+    charges = -scale * np.where(ERRORS < 0, 2.5, 1.0) * ERRORS
+    with pytest.raises(measure.MeasureError, match="differ"):
+        charge_gain(ERRORS, charges, scale, -1)

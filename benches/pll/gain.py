@@ -5,6 +5,8 @@ import measure
 # Errors within SMALL of zero give the gain, the larger ones the spread over which the PFD's excess builds.
 SMALL = 25e-12
 SPREADS = np.geomspace(2e-12, 2e-9, 300)
+BENT = 1.5                           # largest ratio of two small-error gains on one side
+SIDES = 2.0                          # largest ratio of the two sides' gains
 # Sign of what UP (fb late) puts into each node: UP sinks charge from vctrl, pulls vbp down and pushes vbn up.
 SIGNS = {"vctrl": -1, "vbp": -1, "vbn": 1}
 
@@ -26,15 +28,23 @@ def charge_gain(errors, charges, scale, sign):
     if not (np.isfinite(scale) and scale > 0) or sign not in (-1, 1):
         raise measure.MeasureError("the path's scale must be positive and its sign -1 or 1")
     small = np.abs(errors) <= 1.05 * SMALL
+    aligned = np.abs(errors) < 0.5e-12
+    if not aligned.any():
+        raise measure.MeasureError("the gain needs cycles with aligned edges")
     if np.count_nonzero(errors[small] > 5e-12) < 2 or np.count_nonzero(errors[small] < -5e-12) < 2:
         raise measure.MeasureError("the small errors need two cycles or more on each side of zero")
     slope, intercept = np.polyfit(errors[small], charges[small], 1)
     gain = sign * slope / scale
     if gain <= 0:
         raise measure.MeasureError(f"the charge moves the wrong way with the phase error (gain {gain:.3g})")
-    residual = charges[small] - (slope * errors[small] + intercept)
-    if np.max(np.abs(residual)) > 0.1 * abs(slope) * SMALL:
-        raise measure.MeasureError("the charge is not linear in the phase error within the small errors")
+    # UP and DN may differ, but each point's own gain must agree with the others on its side
+    sides = side_gains(errors, charges, scale, sign)
+    for name, points in zip(("fb late", "fb early"), sides):
+        if np.min(points) <= 0 or np.max(points) > BENT * np.min(points):
+            raise measure.MeasureError(f"the charge is not steady in the phase error with {name} "
+                                       f"(gains {', '.join(f'{value:.3g}' for value in points)})")
+    if max(np.mean(side) for side in sides) > SIDES * min(np.mean(side) for side in sides):
+        raise measure.MeasureError("the UP and DN sides' gains differ by more than a factor of 2")
 
     large = ~small
     if not (errors[large] > 0).any() or not (errors[large] < 0).any():
@@ -49,7 +59,23 @@ def charge_gain(errors, charges, scale, sign):
     return float(gain), best[0]
 
 
+def side_gains(errors, charges, scale, sign):
+    """Each small error's own gain, (charge less the aligned cycles' mean) over sign scale e, for fb late (UP) and
+    for fb early (DN)."""
+    errors, charges = np.asarray(errors, dtype=float), np.asarray(charges, dtype=float)
+    base = float(np.mean(charges[np.abs(errors) < 0.5e-12]))
+    small = (np.abs(errors) <= 1.05 * SMALL) & (np.abs(errors) > 5e-12)
+    gains = sign * (charges[small] - base) / (scale * errors[small])
+    return gains[errors[small] > 0], gains[errors[small] < 0]
+
+
 def path_gains(run, scales):
     """{node: (gain, spread)} of the main pump on vctrl and the second pump on vbp and vbn, from a charge run of
     pll.offset and {node: scale} (the main pump's current, and each kick's current times its node's resistance)."""
     return {node: charge_gain(run["errors"], run["charges"][node], scales[node], SIGNS[node]) for node in SIGNS}
+
+
+def path_sides(run, scales):
+    """{node: (mean gain with fb late, mean gain with fb early)} over the small errors."""
+    return {node: tuple(float(np.mean(side)) for side in side_gains(run["errors"], run["charges"][node], scales[node],
+                                                                     SIGNS[node])) for node in SIGNS}

@@ -11,7 +11,7 @@ from measure import MeasureError
 
 from pll.bias import node_deck
 from pll.common import BANDS, F_REF, ROOT, BenchError, log, in_turn, view_note
-from pll.gain import path_gains
+from pll.gain import path_gains, path_sides
 from pll.pump import bias_state, locked_voltage
 from pll.ring import held_runs, vbn_figures, vbp_figures
 
@@ -146,10 +146,14 @@ def measure_loops(corner, folder, plan, points, pumps, charges, reset_pulse):
         found = nodes(ratio)
         vbp, vbn = node_kick(found["vbp"]), node_kick(found["vbn"])
         pump = pumps[(point["band"], point["v_lock"], ratio)]
+        scales = kick_scales(pump, vbp, vbn)
         try:
-            by_path = path_gains(charges[ratio], kick_scales(pump, vbp, vbn))
+            by_path = path_gains(charges[ratio], scales)
         except MeasureError as error:
             raise BenchError(f"the pumps' gains at N = {ratio}: {error}") from None
+        sides = path_sides(charges[ratio], scales)
+        log(f"pumps' gains at N = {ratio}, fb late and fb early: " + ", ".join(
+            f"{node} {up:.2f} and {dn:.2f}" for node, (up, dn) in sides.items()))
         ring = {"k_vco": point["k_vco"], "k_vbp": gain["k_vbp_hz_per_v"], "k_vbn": gain_vbn["k_vbn_hz_per_v"]}
         parameters = loop_constants(ratio, ring, pump, vbp, vbn, by_path, reset_pulse=reset_pulse)
         loops[ratio] = {"parameters": parameters, "point": point, "pump": pump}
