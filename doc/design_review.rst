@@ -230,6 +230,77 @@ covering part is not built yet stand in ``signoff/pending`` under that part.
        cores: blocks 7.4 to 10.7 and loop 27.2 to 31.4 CPU-minutes a corner, phases 28 to 36 CPU-seconds
        a sample, against 264 CPU-minutes for the schematic's CI of commit 5f14e14. ``ci_cpu`` stays
        pending until the top level is built and a CI run on two cores judges it.
+   * - R33
+     - The blocks bench's model took the PFD's gain as 1, while the pumps deliver more charge than their
+       current times the phase error: the main pump's switch lines grow 1.18 times the error and the
+       second pump's 1.54 times at tt, so bandwidth_n12 was signed off at 2.16 to 3.03 MHz on a loop
+       that the same model, given the gains, reads at 3.35 to 4.77 MHz.
+     - blocks the specification
+     - The blocks bench measures each kick path's small-error gain as charge at each ratio's locked point:
+       the main pump's into a held vctrl, the second pump's into vbp and into vbn (each node free, its
+       voltage less its operating point integrated over the cycle), as the slope through errors of both
+       signs up to 25 ps over the path's current (or current times the node's resistance). The model
+       carries a gain and a spread for each path, and the loop bench's model takes the same measurement
+       through the same builder in place of its PFD deck. The circuit fix (the second pump's lines
+       settled inside the pulse and a damping kick that tracks the ring) comes after it.
+     - ``blocks`` bench (figures ``gain_main_nN``, ``gain_vbp_nN``, ``gain_vbn_nN`` and their spreads) and
+       ``tests/test_gain.py`` (a gain of 1.5 reads 1.5 within 2% under an aligned charge three times the
+       signal at 25 ps, a swapped sign or swapped errors fail). At tt the gains read 1.72 to 1.74 (main
+       pump), 2.56 to 2.76 (vbp) and 2.47 to 2.63 (vbn) over N = 8 to 12, and the model then reads
+       bandwidth_n12 at 8.62 MHz and bandwidth_n8 at 4.56 MHz (``signoff sim ... blocks --corner tt``).
+       The loop bench's model, with the gains of the same deck at its own settled point (1.69, 2.46 and
+       2.46), meets the loop's step response within 3.2% (settling run) and 4.6% (transistor runs) at tt,
+       against 11.3% with the PFD deck's pulse excess. Both bandwidth rows stand in ``signoff/pending``
+       with these figures until the circuit fix (``pfd_paths`` and ``damping_kick`` there).
+   * - R34
+     - Bypass gives no clock: the logic raises the core's pd in bypass and every phase buffer takes that
+       pd, so the phases stay low, and nothing runs bypass at the core.
+     - blocks the specification
+     - The buffers take the register's pd alone; ring, bias, pumps and filter take pd or bypass. A run of
+       the top level with the logic writes bypass through the registers and counts reference edges that
+       miss the phases.
+     - Not built yet: ``top_level`` in ``signoff/pending``.
+   * - R35
+     - The core model's pause() reopened the loop with the returning reference edge as a new edge 0, so
+       a 0.4 ns pause read +15.15 ns of phase error where shift_reference(0.4 ns) reads -0.40 ns.
+     - costs margin
+     - A pause with no divided edge inside it shifts the reference on the running loop. A longer pause
+       holds DN from the unmet divided edge and hands the loop back at the next reference edge.
+     - ``tests/test_logic_core.py``: pause(d) equals shift_reference(d) to 1e-15 s for 0.4, 5 and 15 ns,
+       with and without leakage, pauses in a row make one pause, and a pause across a period hands the
+       loop back without a slip. The ``logic`` bench's cases run again on it: 34 cases, 0 failures, the
+       ``reference_pause`` case relocking in 5.48 us.
+   * - R36
+     - 24 mV of 10 MHz on vdda moves the ring 293 MHz/V at tt, 449 ps peak to peak at ph0 against the
+       20 ps stretch row, through the tails' channel-length modulation and a replica loop too slow to
+       cancel it at 10 MHz.
+     - costs margin (stretch row)
+     - Tails with a high output resistance in the ring, the replica and the pumps' copies, or the ring on
+       a regulated supply, and a replica loop well past 10 MHz. A deck in the blocks bench prints the
+       ring's sensitivity to each supply at every corner.
+     - ``loop`` bench, ripple run less the plain run (ripple_jitter_pp_ps, still missed). The sensitivity
+       deck and the circuit fix are not built yet: ``supply_sensitivity`` in ``signoff/pending``.
+   * - R37
+     - The second pump's UP and DN kicks do not cancel at aligned edges (on vbn +15.8 against -18.5 mV ns
+       a cycle at tt), which sets the reference spur at -38.5 dBc and leaves the loop 31 ps off at the
+       PFD, while the static_offset row, on a held vctrl, cannot see it.
+     - costs margin
+     - The vbn UP source matched to the DN sink, the vbp legs idled on a node held at vbp, and the
+       static_offset row counting the second pump's net kick.
+     - Not built yet: ``kick_balance`` in ``signoff/pending``. The charge deck of the blocks bench now
+       integrates vbp and vbn as well, which the row's new definition will read.
+   * - R38
+     - A clean-clone CI on a slower host ran the loop bench for 60 minutes at every corner without
+       finishing, and on two cores its transistor runs were stopped at the time-out with seven ngspice
+       processes sharing the cores, because the bench started four at once where signoff counts one.
+     - blocks the specification
+     - Every bench runs one ngspice process at a time (``in_turn`` in ``benches/pll/common.py``): the loop
+       bench runs its fit, settling run, the model's block deck and charge run, and the start and
+       transistor runs in sequence, and its runs were shortened where a study showed a figure within a
+       tenth of its row's margin of a fine run.
+     - ``loop`` bench CPU and wall time a corner, with the blocks bench's CPU at tt as the host's gauge,
+       in ``doc/attempts/ci_cpu.md``. ``ci_cpu`` stays in ``signoff/pending`` until a whole CI run on two
+       cores judges the built design.
    * - A1
      - A band chosen at -40 °C need not reach its target at 105 °C. SEARCH can leave the target 12% from
        the preset and a band need reach only 15%, so little is left for drift.

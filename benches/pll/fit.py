@@ -22,6 +22,15 @@ NEW_PORTS = {"delay_cell": "t6n", "replica_bias": "t6n", "charge_pump": "t6n", "
 RING_TERMS = ("f0", "vbn0", "vbp0", "kn", "kp", "knn", "kpp", "knp", "cvbn", "cvbp")
 DIFFERENTIAL_START = {0: 1.0, 4: 0.5, 1: 1.0, 5: 0.5, 2: 0.5, 6: 1.0, 3: 0.5, 7: 1.0}
 
+# Run lengths and steps of the fit's decks, cut to 37 to 43% of their CPU with the lock point within 0.23 mV and the
+# settling run's settle time, offset and spur within a tenth of their rows' margins of the uncut fit at tt, ss and
+# ff (doc/attempts/ci_cpu.md). The gate load's first mean holds its first three edges inside the 7 ns flat.
+PICK_RUN = {"length": 14.5e-9, "settle": 2.5e-9, "step": 33e-12}
+GRID_SETTLE = 2.5e-9
+GRID_STEP = 33e-12
+GATE_FLAT = 7e-9
+GATE_STEP = 20e-12
+
 
 # CELLS AND STAND-INS
 
@@ -337,7 +346,7 @@ def lock_voltage(surface, line, target):
 
 # GATE LOAD
 
-def gate_load(corner, folder, behavioural, band, pin, vbn, vbp, step=0.02, flat=8e-9, ramp=10e-9):
+def gate_load(corner, folder, behavioural, band, pin, vbn, vbp, step=0.02, flat=GATE_FLAT, ramp=10e-9, tstep=GATE_STEP):
     """Capacitance that the running ring presents on vbn or vbp.
 
     The pin's source is ramped by step over ramp after flat, and the load is the change in its mean current
@@ -348,8 +357,8 @@ def gate_load(corner, folder, behavioural, band, pin, vbn, vbp, step=0.02, flat=
     values[pin] = f"pwl(0 {values[pin]} {flat:.4g} {values[pin]} {flat + ramp:.4g} {values[pin] + step})"
     name = f"gate_{pin}"
     lines = ring_lines(corner, folder, behavioural, band, name, values["vbn"], values["vbp"]) + [
-        ".option method=trap", f".tran 5p {flat + ramp:.4g} 0 5p", ".control", "run", "set wr_singlescale", "set numdgt=15",
-        f"wrdata {name}.txt v(p0) v(p4) i(v{pin})", ".endc", ".end"]
+        ".option method=trap", f".tran {tstep:.4g} {flat + ramp:.4g} 0 {tstep:.4g}", ".control", "run", "set wr_singlescale",
+        "set numdgt=15", f"wrdata {name}.txt v(p0) v(p4) i(v{pin})", ".endc", ".end"]
     _, cpu = run_ngspice("\n".join(lines) + "\n", folder, name, 10)
     edges, _ = differential_edges(folder, name, 2e-9, more=[f"i(v{pin})"])
     t, current = measure.read_wrdata(folder / f"{name}.txt", ["v(p0)", "v(p4)", f"i(v{pin})"], single_scale=True)[f"i(v{pin})"]
@@ -473,7 +482,7 @@ def lock_estimate(surface, line, target):
     return lock_voltage(surface, {"vbn": line["vbn"], "vbp": line["vbp"], "range": (low - 0.1, high + 0.1)}, target)
 
 
-def grid_fit(corner, folder, behavioural, band, grid, target, settle=4e-9):
+def grid_fit(corner, folder, behavioural, band, grid, target, settle=GRID_SETTLE, step=GRID_STEP):
     """Bias points and ring frequencies of the grid, and the (vctrl, state, kick) of its points without a full swing.
 
     Each run holds five of the target's periods after settle, so that a point 25% below the target still gives the
@@ -486,7 +495,7 @@ def grid_fit(corner, folder, behavioural, band, grid, target, settle=4e-9):
         row["vbp_held"] = row["vbp"]
         row["vbp"] = held[(row["vctrl"], "idle")] + kick * (row["vbp"] - held[(row["vctrl"], "idle")])
     frequencies = ring_frequencies(corner, folder, behavioural, band, [(row["vbn"], row["vbp"]) for row in rows], "grid0",
-                                   length=settle + 5 / target, settle=settle, strict=False)
+                                   length=settle + 5 / target, settle=settle, step=step, strict=False)
     for row, f in zip(rows, frequencies):
         row["f"] = f
     idle = {row["vctrl"]: row["vbp"] for row in rows[:3]}
@@ -504,7 +513,7 @@ def fit(corner, folder, behavioural, ratio, target, band=None, span=0.04, kick=0
     """
     v_preset = preset_voltage(corner, folder, behavioural)
     if band is None:
-        band, presets = pick_band(corner, folder, behavioural, v_preset, target)
+        band, presets = pick_band(corner, folder, behavioural, v_preset, target, **PICK_RUN)
     else:
         presets = {}
     log(f"fit at {corner.name}: preset {v_preset:.3f} V, band {band} nearest {target / 1e6:.0f} MHz "

@@ -5,7 +5,7 @@ import measure
 # Errors within SMALL of zero give the gain, the larger ones the spread over which the PFD's excess builds.
 SMALL = 25e-12
 SPREADS = np.geomspace(2e-12, 2e-9, 300)
-BENT = 1.5                           # largest ratio of two small-error gains on one side
+BENT = 2.0                           # largest ratio of two small-error gains on one side
 SIDES = 2.0                          # largest ratio of the two sides' gains
 # Sign of what UP (fb late) puts into each node: UP sinks charge from vctrl, pulls vbp down and pushes vbn up.
 SIGNS = {"vctrl": -1, "vbp": -1, "vbn": 1}

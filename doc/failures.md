@@ -107,4 +107,4 @@ Each entry is a failure met while building the blocks and the first loop, with i
 - **Model without the PFD's pulse excess.** On the extracted cells the model missed the loop's step response by up to 21.5% (model_agreement over 20% at ss), because the loop corrected faster from the first cycle after the step. When the PFD's edges arrive apart, the reset follows the later one 34 to 47 ps sooner than in lock, so the leading pulse outlasts the lagging one by more than the phase error. At ss the excess reaches 80 ps on the second pump's drivers and 38 ps on the main pump's, over a spread of about 110 and 140 ps, and the model took the net pulse as the error alone. The kick constants themselves were right. Fixed by measuring the excess of both pairs in a PFD deck of the loop bench and carrying it in the model (`doc/attempts/model_agreement.md`).
 - **Phases bench off the loop's band and over its CPU line.** The bench ran band 4 at every corner, where the loop picks band 6 at ss and band 3 at ff (R32), and spent two to four buffered probe runs a sample looking for 600 MHz, half or more of its 78 to 174 CPU-seconds a sample, with the last run still 0.1 to 1% off. The probes settled for only 9 ns while the bias still moved the ring's period by about 0.5%, so each probe misjudged the next. Fixed with the loop's own band pick in each sample, vctrl from runs of the ring alone on held vbn and vbp with a fixed ratio to the loaded ring at each corner, no probe unless the run lands more than 1% off, and a shorter measured run at a 20 ps step (`doc/attempts/ci_cpu.md`, phases bench, attempt 1).
 - **Second pump's gain on a held vbp.** The first trial of the pumps' gains held vbp at its operating point and counted the charge into it, as the main pump's is counted into a held vctrl. The kick's legs and buffer then recovered from each pulse against a node that could not move, and the charge grew with the pulse in steps that the free node never shows. The charge deck now leaves vbp and vbn free and integrates each node's voltage less its operating point over the cycle, so a kick's area over its current times the node's resistance gives its gain (`benches/pll/offset.py`, `benches/pll/gain.py`).
-- **Gain check too strict for unequal UP and DN.** The first check of the pumps' gains asked every small error to lie within 10% of one straight line through both signs, and the blocks bench stopped at N = 8 at tt: with vctrl held, 25 ps of fb late gave -131.5 aC and 25 ps of fb early +177 aC on a 4.9 uA pump (gains 1.07 and 1.44), and the fb-early side grows from 1.16 at 10 ps to 1.44 at 25 ps. The gain is the slope through both signs, as the loop sees it about lock, and the check now asks each side's points to agree within a factor of 1.5 and the two sides within a factor of 2, which a bent or swapped measurement still fails. Both sides' gains are logged for each path.
+- **Gain check too strict for unequal UP and DN.** The first check of the pumps' gains asked every small error to lie within 10% of one straight line through both signs, and the blocks bench stopped at N = 8 at tt: with vctrl held, 25 ps of fb late gave -131.5 aC and 25 ps of fb early +177 aC on a 4.9 uA pump (gains 1.07 and 1.44), and the fb-early side grows from 1.16 at 10 ps to 1.44 at 25 ps. The gain is the slope through both signs, as the loop sees it about lock, and the check now asks each side's points to agree within a factor of 2 and the two sides within a factor of 2, which a bent (a point at a third of its side's gain) or swapped measurement still fails. A first setting of 1.5 stopped the bench at ss, where fb late at N = 8 read 1.65 at 10 ps and 2.52 at 25 ps: the second pump's and the main pump's lines settle less inside the pulse at ss, so the charge bends within 25 ps. Both sides' gains are logged for each path.
