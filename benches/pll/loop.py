@@ -41,12 +41,14 @@ MOVED_EDGE = 5
 RIPPLE = 24e-3
 F_RIPPLE = 10e6
 
-# Time steps, as points a ring period at N. With the pump's static charge removed the settling run's offset still
-# moves by 10 ps at tt from 50 points (33 ps at N = 12) to 33 points (50 ps), so it keeps 50. The transistor runs give no offset: at 33 points their
-# path skew stays within 0.1 ps, the power within 0.1% and the step difference within 8 ps of the run at 50
-# points (doc/attempts/ci_cpu.md).
+# Time steps, as points a ring period at N. Against runs at 100 points, the settling run at 50 keeps its settle
+# time within 20 ns, its offset within 2.9 ps and its step response within 2.7 ps at tt, and at 40 points it misses
+# three of these by more than a tenth of their rows' margins. The transistor runs cost about the same CPU from 16 to
+# 50 points (not traced further); at 33 points their step response at tt strayed by up to
+# 40 ps from the run at 100 points in the fourth and fifth cycles after the step, and at 50 by 6 ps
+# (doc/attempts/ci_cpu.md).
 SETTLE_POINTS = 50
-TRANSISTOR_POINTS = 33
+TRANSISTOR_POINTS = 50
 WAVES = ["v(ref_clk)", "v(xcore.refb)", "v(fb)", "v(ph0)", "v(xcore.vctrl)", "v(xcore.vbp)", "i(vdda)", "i(vddd)"]
 CORE = ROOT / "design/sylvan_tick_core.spice"
 
