@@ -169,3 +169,25 @@ bench's figures, whose model leaves the PFD's gain out. Not done: the PFD's gain
 N's locked point and used by its model, and a design answer to the second pump's excess (the second pump's share
 cut by about a third, or its drivers made to follow the phase error without the excess). Which part of the excess
 comes from the extracted wiring on up2, up2b, dn2 and dn2b was not measured.
+
+## The pumps' gains measured as charge in the blocks bench
+
+The blocks bench now measures each kick path's gain at each ratio's locked point as charge (`benches/pll/offset.py`,
+`benches/pll/gain.py`): the main pump's into a held vctrl, the second pump's into vbp and into vbn, each node free,
+as the slope through phase errors of ±10 and ±25 ps over the path's current (or current times its node's
+resistance). Its model takes the three gains and their spreads. Runs: `signoff sim signoff/sylvan_tick.toml blocks`
+at each corner, extracted ring and bias.
+
+| Corner | Gains at N = 8, main / vbp / vbn | Gains at N = 12 | bandwidth N = 8 (MHz) | peaking N = 8 (dB) | bandwidth N = 12 (MHz) | peaking N = 12 (dB) |
+|---|---|---|---|---|---|---|
+| tt | 1.74 / 2.76 / 2.63 | 1.72 / 2.56 / 2.47 | 4.56 | 0.62 | 8.62 | 0.30 |
+| ss | 1.39 / 2.69 / 2.97 | 1.36 / 2.41 / 2.65 | 4.84 | 0.42 | 6.45 | 0.28 |
+| ff | 2.44 / 2.76 / 1.97 | 2.41 / 2.24 / 1.85 | 4.03 | 1.17 | 6.69 | 0.54 |
+
+Measured as charge, the gains are larger than the PFD's net pulse widths suggested (1.16 to 1.18 and 1.48 to 1.56),
+and both bandwidth rows now miss high at every corner while both peaking rows hold. The loop bench's model, with the
+same measurement at its own settled point at tt (1.69, 2.46 and 2.46), meets the transistor loop's step response
+within 3.2% (settling run) and 4.6% (transistor runs), against 11.3% with the PFD deck's pulse excess, so the wider
+loop is the circuit's and not the measurement's. UP and DN differ: at N = 8 at ss, fb late reads 2.26 on vbp and
+2.08 on vbn, fb early 3.06 and 3.73. The fix is in the circuit: the PFD's lines settled inside the pulse and a
+damping kick redesigned on the measured gains.

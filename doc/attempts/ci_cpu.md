@@ -344,3 +344,110 @@ system) and exited 0; the flow bench took 233 s of CPU and 182 s of wall time.
 
 The same decks took 170 CPU-minutes in the run of 6f1dba4, another instance of the spread noted above. The loop
 bench stays over its line at every corner, most in the transistor runs at ff.
+
+## Loop bench, attempt 4: one ngspice process at a time, and the steps studied against fine runs
+
+The loop bench started four ngspice processes at once (the settling run beside the start and transistor runs, and
+the fit's three long decks together), where signoff counts one core for each bench command. On a slower host with
+two cores it was stopped at its 60-minute time-out (R38). Every bench now runs its decks one after another
+(`in_turn` in `benches/pll/common.py`): the loop bench runs the fit, the settling run, the model's block deck and
+the charge run, then the start run and the three transistor runs. The PFD deck is gone: the model's gains come from
+the blocks bench's charge run (`benches/pll/offset.py`, `benches/pll/gain.py`) at the settled vctrl, about 0.5
+CPU-minute where the PFD deck took about 1.
+
+Each run's step and length were then studied against a fine run, at N = 12, with the rule that every figure that a
+run gives stays within a tenth of its row's margin of the fine run. The studies ran outside signoff on the decks of
+this design with signoff's corner headers and netlists, each run in its own folder, up to five ngspice processes at
+once on 8 cores, so the CPU of one deck moved by 5 to 25% between batches.
+
+### Settling run
+
+One fit at tt, settling runs at 100 (fine), 50 and 40 points a ring period. A tenth of the margins: settle 48 ns,
+offset 6.2 ps, spur 0.15 dB, step response 4.3 ps a cycle.
+
+| Points a period | Settle (us) | Offset (ps) | Spur (dBc) | Largest response difference (ps) | CPU (s) |
+|---|---|---|---|---|---|
+| 100 | 2.543 | -28.14 | -38.610 | | 976 |
+| 50 | 2.523 | -31.00 | -38.476 | 2.7 | 543 |
+| 40 | 2.363 | -30.97 | -38.254 | 14.7 | 497 |
+
+50 points holds every figure (the spur by 0.133 of its 0.15 dB, most of it from the two runs settling one reference
+cycle apart) and 40 misses three, so the settling run keeps 50. The step response overshoots to +28.6 ps at cycle 11
+and decays by 0.4 ps a cycle, so 24 of its 25 cycles after the step carry more than 2% of the step, and AFTER_STEP
+stays at 25 cycles. Cut to 10 cycles, the run gave the same settle, offset, spur and model comparison at tt and cost
+522 against 543 CPU-seconds, within the spread, so it was not taken.
+
+### Fit
+
+The fit's decks at tt cost 204 CPU-seconds: the grid 86, the two gate loads 76 and the band pick's four runs 32.
+Cut: the band pick's runs at 14.5 ns with 2.5 ns of settling at a 33 ps step (the phases bench's), the grid's runs
+with 2.5 ns of settling at 33 ps, and the gate loads with a 7 ns flat at 20 ps.
+
+| Corner | Fit CPU, whole / cut (s) | Lock point moved | Settle moved | Offset moved (ps) | Spur moved (dB) |
+|---|---|---|---|---|---|
+| tt | 204 / 75 | -0.19 mV | 0 | +0.07 | -0.005 |
+| ss | 164 / 63 | -0.23 mV | 0 | +0.23 | -0.113 |
+| ff | 170 / 73 | -0.06 mV | 0 | +0.004 | -0.001 |
+
+Each settling run here is at 50 points from the whole or the cut fit. The spur at ss moves by 0.11 dB against a
+tenth of 0.28 dB. The cut is taken (`benches/pll/fit.py`).
+
+### Transistor runs
+
+One fit a corner, the start run and the three ten-cycle runs at each step. A tenth of the margins: path skew 6.2 ps
+at tt and 8.6 at ff, power 0.24 mW, the step difference 4.3 ps a cycle at tt and 7.0 at ff, ripple 43 ps at tt and
+24 at ff. The step difference column gives its worst change against the run at 50 points.
+
+| Corner | Points | Path skew (ps) | Power (mW) | Step difference (ps) | Ripple (ps) | CPU start, plain, step, ripple (s) | Total (s) |
+|---|---|---|---|---|---|---|---|
+| tt | 200 | -4.22 | 11.592 | +6.3 | 447.1 | 103, 585, 628, 548 | 1865 |
+| tt | 100 | -4.62 | 11.594 | +6.2 | 448.5 | 94, 369, 353, 338 | 1154 |
+| tt | 50 | -7.29 | 11.602 | | 453.5 | 54, 236, 255, 246 | 790 |
+| tt | 33 | -6.98 | 11.613 | -34.7 | 449.4 | 59, 256, 276, 247 | 839 |
+| tt | 25 | -8.58 | 11.613 | -42.0 | 458.1 | 57, 270, 296, 274 | 897 |
+| tt | 20 | -6.22 | 11.612 | -34.1 | 458.7 | 59, 300, 294, 305 | 958 |
+| tt | 16 | -6.36 | 11.611 | -32.5 | 460.7 | 59, 308, 297, 302 | 966 |
+| ff | 200 | 3.76 | | -5.6 | 261.7 | 106, 598, 630, 575 | 1909 |
+| ff | 100 | 2.87 | | +8.7 | 260.4 | 83, 389, 359, 343 | 1175 |
+| ff | 50 | 2.08 | | | 265.4 | 64, 323, 291, 315 | 992 |
+| ff | 33 | -1.26 | | -9.6 | 256.2 | 70, 343, 312, 304 | 1028 |
+
+correction_sign stayed 1 and count_errors 0 at every step. The step is not what sets these runs' CPU: from 33
+points down every run took about 6100 accepted points, and a longer limit only added rejected points and iterations
+(at tt 144 rejected points and 6546 iterations at 50 points, 385 and 6902 at 33, 573 and 7877 at 16). Today's 33
+points moves the step difference by up to 35 ps at tt, because the transistor ring's own frequency at the fit's lock
+point moves with the step (601.9, 601.8, 601.2 and 599.9 MHz at 200, 100, 50 and 33 points), and the loop drifts
+from there before the step. The transistor runs therefore go back to 50 points, for the same CPU. Against the run at
+200 points, 50 holds at ff and misses its tenth at tt by a little (6.3 ps at cycle 6 against 4.3); 100 points would
+hold at both at 46% more CPU at tt. model_error_pct itself, with the model of the loop bench at tt, reads 5.07% at
+50 points, 4.69% at 100 and 4.60% at 33, within its tenth of 0.87% of each other, since its largest cycle comes
+early.
+
+A start run of 30 ns in place of 40 gave the same first divided edge and reference delay at tt and ff and saves 11
+to 13 CPU-seconds; 25 ns is too short (the first divided edge comes at 26.9 to 27.2 ns). It was not run at ss and
+not taken.
+
+### The loop bench on one quiet core
+
+`taskset -c 2 signoff sim signoff/sylvan_tick.toml loop --corner tt` on the decks of this attempt (the fit cut,
+50 points in both runs), with the helpers' runs held to cores 3 to 7 and the blocks bench at tt on core 1 as the
+host's gauge (`taskset -c 1 signoff sim signoff/sylvan_tick.toml blocks --corner tt`): the loop bench took 24.5
+CPU-minutes and 24.6 minutes of wall time (fit 1.2, settling run 9.2, the model's block deck and charge run 0.7,
+start and transistor runs 13.3), and the blocks bench 9.2 CPU-minutes, against 9.1 in the whole CI of b219ba6 on
+decks without the charge runs (about 0.5 CPU-minute of the 9.2), so this host runs at about the developers' pace.
+Its figures: settle_us 2.523, phase_error_ps 37.7, power_mw 11.60, model_error_pct 3.7 (settling run 3.2),
+reference_spur_dbc -38.48, ripple_jitter_pp_ps 448.4.
+
+The bench is at 24.5 against about 13 that the table needs to leave room for the lock-flag run: the fit was cut by
+60% and the PFD deck replaced by a charge run half its size, but the step is not the transistor runs' lever and the
+settling run keeps its step and length. On the slower host (2.2 times) the bench would take about 54 minutes, over
+three quarters of its 60-minute time-out. The next cuts, not tried:
+
+- The plain and step runs are the same deck up to the step after the fifth reference edge. Run once to just
+  before the step and carried on twice, they would save about 2 CPU-minutes a corner, if ngspice's saved state
+  carries the kit's OSDI devices across.
+- The settling run places the step 3.3 us after CLOSE so that a settle time up to 3.1 us can be read. Placed a few
+  hundred nanoseconds after the model's settle time, with a second run at 3.3 us only when the first has not
+  settled, it would save 0.3 to 0.7 us of its 3.8 us (1 to 2 CPU-minutes) at the corners run so far.
+- The ripple run is the one transistor run that no model row needs; a row of its own on a shorter deck (the
+  ring, bias and buffers without the loop) would serve the supply-ripple row.
