@@ -449,5 +449,3 @@ three quarters of its 60-minute time-out. The next cuts, not tried:
 - The settling run places the step 3.3 us after CLOSE so that a settle time up to 3.1 us can be read. Placed a few
   hundred nanoseconds after the model's settle time, with a second run at 3.3 us only when the first has not
   settled, it would save 0.3 to 0.7 us of its 3.8 us (1 to 2 CPU-minutes) at the corners run so far.
-- The ripple run is the one transistor run that no model row needs; a row of its own on a shorter deck (the
-  ring, bias and buffers without the loop) would serve the supply-ripple row.
