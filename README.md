@@ -80,11 +80,11 @@ The logic rows come from `signoff sim signoff/sylvan_tick.toml logic`, which run
 
 The divided clock is constrained at 2.886 ns, N = 8 on the top band's highest frequency at ff (2772 MHz). The routed logic has 952 cells in 13,599 um² on a die of 180.5 x 180.5 um, and two own rows hold it to no slew, capacitance or fanout violation and no line from check_setup. The logic fault (`tests/faults/lol_threshold.patch`) lets the locked loop slip by three counts before loss of lock, and the logic bench fails on it.
 
-The drawn ring is faster than its schematic with the floorplan's wire estimates: the bands at the preset run 319 to 1072 MHz at tt against 264 to 941 MHz. N = 8 therefore locks on a low band, where the vbp kick adds little or works against the loop and the vbn kick alone damps it, and bandwidth_n8 and peaking_n8 miss at tt and ss. bandwidth_n12, which missed at ff on the schematic, now holds at every corner on the blocks bench's model, which leaves out the PFD's gain (below). A raised preset (attempt 4 in `doc/attempts/bandwidth.md`) moved the miss from tt to ff and was not kept; the kick needs a share of its own at N = 8.
+The drawn ring is faster than its schematic with the floorplan's wire estimates: the bands at the preset run 319 to 1072 MHz at tt against 264 to 941 MHz, so N = 8 locks on a low band, where the vbp kick adds little and the vbn kick alone damps the loop.
 
-The model met the extracted loop's step response only once it took in the PFD's pulse excess. When the PFD's edges arrive apart, its reset follows the later edge sooner than in lock, so the leading pulse outlasts the phase error: at 25 ps of error by about 4 ps on the main pump and 13 ps on the second pump, whose kick damps the loop. A PFD deck in the loop bench measures this at each corner, and the model error falls from 16.9, 21.5 and 11.6% to 11.3, 13.8 and 5.9% at tt, ss and ff (`doc/attempts/model_agreement.md`). The blocks bench's model, which gives the bandwidth and peaking rows, still takes the PFD's gain as 1. Put into it outside any bench, the gains of that deck at small errors (1.16 to 1.18 on the main pump, 1.48 to 1.56 on the second) give 2.44 to 3.13 MHz and at most 1.05 dB at N = 8, and 3.35 to 4.79 MHz at N = 12 against at most 3.125 MHz (`doc/attempts/bandwidth.md`). So the loop is likely wider than the table's model rows say, with bandwidth_n12 over its row at every corner and bandwidth_n8 and peaking_n8 within theirs. The lock time and the jitter estimate also come from that model and move with it. The PFD's gain measured in the blocks bench, and a design answer to the second pump's excess, are not done yet.
+The pumps deliver more charge than their current times the phase error, because the PFD's lines do not settle inside the reset pulse (R33). The blocks bench measures each kick path's gain at each ratio's locked point as charge (the main pump's into a held vctrl, the second pump's into vbp and into vbn) and its model takes them: at N = 12 the main pump reads 1.36 to 2.41 and the second pump 2.24 to 2.56 on vbp and 1.85 to 2.65 on vbn over the corners. With them the model's loop is wider than its rows allow, bandwidth_n8 at 4.03 to 4.84 MHz and bandwidth_n12 at 6.45 to 8.62 MHz against at most 3.125 MHz, while both peaking rows hold; with every gain taken as 1 the same model read 1.71 to 2.18 and 2.16 to 3.03 MHz. The loop bench's model takes the same measurement at its own settled point and meets the transistor loop's step response within 3.2% (settling run) and 3.7% (transistor runs) at tt, against 11.3% with the PFD deck's pulse excess that it used before, so the wider loop is the circuit's. Both bandwidth rows stand in `signoff/pending` until the PFD's lines and the damping kick are redesigned on the measured gains (`doc/attempts/bandwidth.md`). The lock time and the jitter estimate come from the same model and moved with it.
 
-The second pump's four lines are routed alike in the drawn replica bias (49 to 51 fF each, no more than 0.85 fF to an analog net), and with the pumps' switches driven through matched paths the static offset stays at 5.2 ps or less on the extracted bias, against up to 400 ps in the first trial on the extracted cells (R25). The phase buffer's pair grew to 4/0.4 um, since the drawn ring's top band, now carrying only the estimated routes between the stages, had the room: phase spacing holds at every corner on the extracted ring (11.2, 12.7 and 14.3 ps at worst at tt, ss and ff against 15 ps), while buffer_sigma still misses and stage_sigma, met on the schematic's 12 seeds, misses on the extracted ring's (`doc/attempts/mismatch_sigma.md`, `doc/attempts/phase_spacing.md`). Over 48 more seeds at tt, run outside signoff, stage_sigma reads 1.71 ps on the extracted ring and 1.58 ps on the schematic, so the ring sits at its 1.5 ps budget on either view, and the input pair carries three quarters of it. The same runs put phase spacing over 15 ps in 3 of the 48 samples on the extracted ring (at worst 18.4 ps), so the row holds on its 12 judged samples with little to spare. The jitter estimate at ss is met at 11.75 ps.
+The second pump's four lines are routed alike in the drawn replica bias (49 to 51 fF each, no more than 0.85 fF to an analog net), and with the pumps' switches driven through matched paths the static offset stays at 5.2 ps or less on the extracted bias, against up to 400 ps in the first trial on the extracted cells (R25). The phase buffer's pair grew to 4/0.4 um, since the drawn ring's top band, now carrying only the estimated routes between the stages, had the room: phase spacing holds at every corner on the extracted ring (11.2, 12.7 and 14.3 ps at worst at tt, ss and ff against 15 ps), while buffer_sigma still misses and stage_sigma, met on the schematic's 12 seeds, misses on the extracted ring's (`doc/attempts/mismatch_sigma.md`, `doc/attempts/phase_spacing.md`). Over 48 more seeds at tt, run outside signoff, stage_sigma reads 1.71 ps on the extracted ring and 1.58 ps on the schematic, so the ring sits at its 1.5 ps budget on either view, and the input pair carries three quarters of it. The same runs put phase spacing over 15 ps in 3 of the 48 samples on the extracted ring (at worst 18.4 ps), so the row holds on its 12 judged samples with little to spare. The jitter estimate at ss is met at 8.38 ps (11.75 ps before the measured gains, whose wider loop suppresses more of the ring's noise).
 
 The two stretch rows miss. The supply-ripple row misses by far (256 to 713 ps peak to peak against 20 ps); C1 sits on vdda (`doc/failures.md`, loop_filter), and what is left comes from the replica bias and the buffers and was not traced further. The reference spur reads -38.5 dBc at tt against -40 dBc (-45.2 dBc on the schematic); the settling run at tt also settles with the largest offset at the PFD inputs (-31.0 ps, against -0.6 and -12.3 ps at ss and ff), while the offset deck of the blocks bench leaves only 1.4 ps at tt, and the difference was not traced. The power row is specified at tt only; the figures at ss and ff are shown in brackets.
 
