@@ -128,10 +128,10 @@ def test_run_plan_known_answer():
     release, stop, step = run_plan(500e6, edges=4, slow=0.8)
     assert release == pytest.approx(2.5e-9)
     assert stop == pytest.approx(2.5e-9 + 4 * 2.5e-9)
-    assert step == pytest.approx(25e-12)
-    # Below 400 MHz the step is a hundredth of the expected period
-    assert run_plan(200e6)[2] == pytest.approx(50e-12)
-    assert run_plan(None) == (10e-9, 40e-9, 25e-12)
+    assert step == pytest.approx(50e-12)
+    # Below 200 MHz the step is a hundredth of the expected period
+    assert run_plan(100e6)[2] == pytest.approx(100e-12)
+    assert run_plan(None) == (10e-9, 40e-9, 50e-12)
 
 
 @pytest.mark.parametrize("frequency", [0.0, -5e8, math.nan, math.inf])

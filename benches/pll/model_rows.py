@@ -128,7 +128,7 @@ def measure_loops(corner, folder, plan, points, pumps, charges, reset_pulse):
         # moves the ring by 10%, and two periods right after release serve.
         point = points[ratio]
         requests = [(point["band"], point["v_lock"], pair, ratio * F_REF) for pair in ((PROBE, 0.0), (-PROBE, 0.0))]
-        vbp = held_runs(corner, folder, requests, f"ring_kvbp_n{ratio}", measured=3, slow=0.8, skip=1,
+        vbp = held_runs(corner, folder, requests, f"ring_kvbp_n{ratio}", measured=3, slow=0.9, skip=1,
                         nodeset=states[ratio])
         requests = [(point["band"], point["v_lock"], pair, ratio * F_REF) for pair in ((0.0, PROBE), (0.0, -PROBE))]
         vbn = held_runs(corner, folder, requests, f"ring_kvbn_n{ratio}", measured=2, slow=PROBED_ESTIMATE, skip=0,

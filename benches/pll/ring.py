@@ -11,10 +11,10 @@ from pll.common import (BenchError, band_alters, band_lines, deck_head, nodeset_
 # tail gates, and the bias loop then rings for some 40 ns at 0.1 to 0.3% of the frequency. So the ring runs its
 # first cycles on ideal copies of vbn and vbp and is switched onto the bias lines at release, with the bias still
 # at its operating point, which the oscillating ring leaves within a few ppm.
-STEP = 25e-12
-STEPS_PER_PERIOD = 100               # below 400 MHz; 50 read 0.16% low at 263 MHz
+STEP = 50e-12                        # 0.2% slow at 640 MHz and 1.9% at 1.5 GHz against 25 ps, at tt
+STEPS_PER_PERIOD = 100               # below 200 MHz; 50 read 0.16% low at 263 MHz
 RELEASE_PERIODS = 1
-MEASURED_PERIODS = 2
+MEASURED_PERIODS = 1
 SLOW_ESTIMATE = 0.9                  # a run is sized for a ring this much slower than its estimate
 DEFAULT_RELEASE = 10e-9              # without an estimate: released at 10 ns, stopped at 40 ns
 DEFAULT_STOP = 40e-9
@@ -24,7 +24,7 @@ DEFAULT_STOP = 40e-9
 # 10 ns of a 40 ns run from the initial state. It counts slow rings only, which need no 25 ps steps.
 WINDOW_SKIP = 10e-9
 WINDOW_STOP = 40e-9
-WINDOW_STEP = 200e-12
+WINDOW_STEP = 800e-12
 WINDOW_FREQUENCY = 78e6              # expected frequency at which the window test stops counting three crossings
 END_RESOLUTION = 0.02
 END_ROUNDS = 5
@@ -37,7 +37,7 @@ def run_plan(frequency, edges=MEASURED_PERIODS + 1, slow=SLOW_ESTIMATE, steps=ST
     """(release, stop, step) of a held-start run of a ring expected near frequency (Hz), or the 40 ns window for None.
 
     The run is sized for a ring `slow` times its expected frequency: released after RELEASE_PERIODS, then long
-    enough for `edges` rising crossings. The step is 25 ps, or 1/steps of the expected period where that is longer.
+    enough for `edges` rising crossings. The step is STEP, or 1/steps of the expected period where that is longer.
     """
     if frequency is None:
         return DEFAULT_RELEASE, DEFAULT_STOP, STEP
@@ -162,8 +162,8 @@ def ring_sweep(corner, folder, band, voltages, tag="", frequencies=None):
 def window_runs(corner, folder, requests, name):
     """The window test at each (band, vctrl, expected frequency): a row with the frequency over the last three
     periods, or two where it counts only three rising crossings, as the first cut measured it. The step is
-    WINDOW_STEP, or a fiftieth of the expected period where that is shorter."""
-    runs = [(band, volts, (0.0, 0.0), 0.0, WINDOW_STOP, min(WINDOW_STEP, max(STEP, 0.02 / frequency)))
+    WINDOW_STEP, or 8% of the expected period where that is shorter."""
+    runs = [(band, volts, (0.0, 0.0), 0.0, WINDOW_STOP, min(WINDOW_STEP, max(STEP, 0.08 / frequency)))
             for band, volts, frequency in requests]
     waves = ring_deck(corner, folder, runs, name, held=False)
     return [ring_row(wave, volts, 0.0, WINDOW_SKIP, 3, measured=3) for wave, (_, volts, _) in zip(waves, requests)]

@@ -449,3 +449,25 @@ three quarters of its 60-minute time-out. The next cuts, not tried:
 - The settling run places the step 3.3 us after CLOSE so that a settle time up to 3.1 us can be read. Placed a few
   hundred nanoseconds after the model's settle time, with a second run at 3.3 us only when the first has not
   settled, it would save 0.3 to 0.7 us of its 3.8 us (1 to 2 CPU-minutes) at the corners run so far.
+
+## Blocks bench, attempt 2: the ring decks' step and length
+
+The blocks bench took 9.0 CPU-minutes at tt and 11.1 at ss in runs outside signoff on this design (8.8 at tt under
+signoff), against its line of 7. The charge runs that now give the pumps' gains (offset_n, 1.5 CPU-minutes) stay
+as they are. Cut, after runs of the whole bench with and without each cut at tt and then at ss:
+
+- The held ring runs (`benches/pll/ring.py`) take a 50 ps step in place of 25 ps (100 points a period below
+  200 MHz), and read their frequency over one period in place of two. The ring then reads 0.2% slow at 640 MHz
+  and 1.9% slow at 1.5 GHz against 25 ps at tt, which moves range_high by -28 MHz at tt against a tenth of its
+  margin of 136.
+- The window test of the range ends steps at 800 ps (8% of the expected period where that is shorter) in place of
+  200 ps, since it only counts the slow rings' crossings.
+- The K_vbp runs are sized for a ring 0.9 times its estimate in place of 0.8.
+
+| Corner | CPU before / after (min) | Largest move of a row, as a share of a tenth of its margin |
+|---|---|---|
+| tt | 9.0 / 7.5 | range_high -28.2 MHz (21%), band_hold +0.31% (4%) |
+| ss | 11.1 / 10.3 | range_high -16.5 MHz (22%), static_offset +0.64 ps (32%), band_hold -1.37% (18%) |
+
+Every other row moved by less; the jitter estimate at ss moved by -0.04 ps, though its ISF's DC term, a printed
+figure, went from 0.0007 to -0.053. ff was not run before CI. The bench stays over its line at ss.
