@@ -470,4 +470,7 @@ as they are. Cut, after runs of the whole bench with and without each cut at tt 
 | ss | 11.1 / 10.3 | range_high -16.5 MHz (22%), static_offset +0.64 ps (32%), band_hold -1.37% (18%) |
 
 Every other row moved by less; the jitter estimate at ss moved by -0.04 ps, though its ISF's DC term, a printed
-figure, went from 0.0007 to -0.053. ff was not run before CI. The bench stays over its line at ss.
+figure, went from 0.0007 to -0.053. ff was not run before CI. The bench stays over its line at ss. The divider's
+seeded runs at 10 points a period in place of 20 also held every row at tt and ss (35.6 to 28.0 CPU-seconds at tt)
+but came after the CI run below was started, so they are not taken yet. The ring's constants also serve `make
+loop-full`, `make tuning` and `make crossings`, which were not run again.
