@@ -245,12 +245,12 @@ covering part is not built yet stand in ``signoff/pending`` under that part.
        settled inside the pulse and a damping kick that tracks the ring) comes after it.
      - ``blocks`` bench (figures ``gain_main_nN``, ``gain_vbp_nN``, ``gain_vbn_nN`` and their spreads) and
        ``tests/test_gain.py`` (a gain of 1.5 reads 1.5 within 2% under an aligned charge three times the
-       signal at 25 ps, a swapped sign or swapped errors fail). At tt the gains read 1.72 to 1.74 (main
-       pump), 2.56 to 2.76 (vbp) and 2.47 to 2.63 (vbn) over N = 8 to 12, and the model then reads
-       bandwidth_n12 at 8.62 MHz and bandwidth_n8 at 4.56 MHz (``signoff sim ... blocks --corner tt``).
-       The loop bench's model, with the gains of the same deck at its own settled point (1.69, 2.46 and
-       2.46), meets the loop's step response within 3.2% (settling run) and 4.6% (transistor runs) at tt,
-       against 11.3% with the PFD deck's pulse excess. Both bandwidth rows stand in ``signoff/pending``
+       signal at 25 ps, a swapped sign or swapped errors fail). In the whole ``.ci/run`` of commit 5c5b8ab the
+       gains read 1.37 to 2.51 (main pump), 2.23 to 2.77 (vbp) and 1.84 to 2.96 (vbn) over N = 8 to 12 and
+       the three corners, and the model then reads bandwidth_n8 at 4.01 to 4.81 MHz and bandwidth_n12 at
+       6.50 to 8.49 MHz, with both peaking rows met. The loop bench's model, with the gains of the same deck
+       at its own settled point, meets the loop's step response within 3.7, 5.3 and 5.3% at tt, ss and ff in
+       the same run, against 11.3, 13.8 and 5.9% with the PFD deck's pulse excess. Both bandwidth rows stand in ``signoff/pending``
        with these figures until the circuit fix (``pfd_paths`` and ``damping_kick`` there).
    * - R34
      - Bypass gives no clock: the logic raises the core's pd in bypass and every phase buffer takes that

@@ -25,25 +25,25 @@ sylvan-tick is a self-biased ring PLL for the PHY of a wide stacked-memory inter
 
 ## Results
 
-Every analog figure below is from the extracted delay cell and replica bias (`make layout`: Magic, capacitance only, fingers merged) with the other cells as xschem schematics carrying the kit's junction areas and estimated wire loads (cap_cpara), and with the estimated routes between the stages in `design/ring.spice`. This view is written "extracted" in the tables. A model row is computed by the phase-domain model (`model/`) from constants that the same blocks run measured at that corner on that view. A loop row comes from the loop bench: a settling run with the ring and divider replaced by a behavioural stand-in fitted by the bench's own sweep and every other block on transistors, and beside it three ten-cycle runs of the whole transistor loop from the fit's lock point (plain, with a 0.5 ns reference step, and with 24 mV of 10 MHz sine on vdda and vddd). Every figure in the tables is from the whole `.ci/run` of commit ca379df on a clean clone (`signoff run signoff/sylvan_tick.toml`, which runs each bench at each corner, one command at a time for each corner and sample); the corners are tt (1.2 V, 27 °C), ss (1.14 V, 105 °C, wcs passives) and ff (1.26 V, -40 °C, bcs passives).
+Every analog figure below is from the extracted delay cell and replica bias (`make layout`: Magic, capacitance only, fingers merged) with the other cells as xschem schematics carrying the kit's junction areas and estimated wire loads (cap_cpara), and with the estimated routes between the stages in `design/ring.spice`. This view is written "extracted" in the tables. A model row is computed by the phase-domain model (`model/`) from constants that the same blocks run measured at that corner on that view. A loop row comes from the loop bench: a settling run with the ring and divider replaced by a behavioural stand-in fitted by the bench's own sweep and every other block on transistors, and beside it three ten-cycle runs of the whole transistor loop from the fit's lock point (plain, with a 0.5 ns reference step, and with 24 mV of 10 MHz sine on vdda and vddd). Every figure in the tables is from the whole `.ci/run` of commit 5c5b8ab on a clean clone (`signoff run signoff/sylvan_tick.toml`, which runs each bench at each corner, one command at a time for each corner and sample); the corners are tt (1.2 V, 27 °C), ss (1.14 V, 105 °C, wcs passives) and ff (1.26 V, -40 °C, bcs passives).
 
 | Row | Limit | tt | ss | ff | Run (view) |
 |---|---|---|---|---|---|
-| Lowest frequency in the usable range (range_low) | at most 400 MHz | 91 | 88 | 72 | blocks (extracted) |
-| Highest frequency in the usable range (range_high) | at least 600 MHz | 1957 | 1351 | 2772 | blocks (extracted) |
-| Least overlap of adjacent bands (band_overlap) | at least 15% | 96.4% | 96.3% | 98.0% | blocks (extracted) |
-| Closed-loop bandwidth, N = 8 (bandwidth_n8) | 1.875 to 3.125 MHz | 1.80, missed | 1.71, missed | 2.18 | blocks (model, extracted) |
-| Closed-loop bandwidth, N = 12 (bandwidth_n12) | 1.875 to 3.125 MHz | 2.62 | 2.16 | 3.03 | blocks (model, extracted, PFD gain taken as 1: see below) |
-| Peaking, N = 8 (peaking_n8) | at most 1.5 dB | 1.74, missed | 1.78, missed | 1.32 | blocks (model, extracted) |
-| Peaking, N = 12 (peaking_n12) | at most 1.5 dB | 0.84 | 1.05 | 0.67 | blocks (model, extracted) |
-| Lock time from reset release, worst of N = 8, 10, 12 (lock_time) | at most 10 us | 6.24 | 5.88 | 6.40 | blocks (RTL in Icarus against the model) |
-| Integrated jitter at 600 MHz, 10 kHz to 25 MHz (jitter), an estimate from simulated sensitivities and device noise | at most 12 ps | | 11.75 | | blocks (model with ISF and .noise, extracted) |
+| Lowest frequency in the usable range (range_low) | at most 400 MHz | 91 | 87 | 73 | blocks (extracted) |
+| Highest frequency in the usable range (range_high) | at least 600 MHz | 1929 | 1334 | 2757 | blocks (extracted) |
+| Least overlap of adjacent bands (band_overlap) | at least 15% | 96.3% | 96.4% | 98.0% | blocks (extracted) |
+| Closed-loop bandwidth, N = 8 (bandwidth_n8) | 1.875 to 3.125 MHz | 4.53, missed | 4.81, missed | 4.01, missed | blocks (model with the pumps' measured gains, extracted) |
+| Closed-loop bandwidth, N = 12 (bandwidth_n12) | 1.875 to 3.125 MHz | 8.49, missed | 6.50, missed | 6.63, missed | blocks (model with the pumps' measured gains, extracted) |
+| Peaking, N = 8 (peaking_n8) | at most 1.5 dB | 0.61 | 0.43 | 1.16 | blocks (model with the pumps' measured gains, extracted) |
+| Peaking, N = 12 (peaking_n12) | at most 1.5 dB | 0.30 | 0.28 | 0.54 | blocks (model with the pumps' measured gains, extracted) |
+| Lock time from reset release, worst of N = 8, 10, 12 (lock_time) | at most 10 us | 6.20 | 5.83 | 6.36 | blocks (RTL in Icarus against the model) |
+| Integrated jitter at 600 MHz, 10 kHz to 25 MHz (jitter), an estimate from simulated sensitivities and device noise | at most 12 ps | | 8.34 | | blocks (model with ISF and .noise, extracted) |
 | Settling time from CLOSE (lock_typical at tt, lock_corners) | at most 3 us | 2.52 | 2.08 | 2.52 | loop, settling run (extracted, fitted ring and divider) |
-| Static phase error, ref_clk pin to ph0 (phase_error) | at most 100 ps | 38.0 | 15.7 | 13.6 | loop, settling run offset plus the transistor runs' path skew (extracted) |
-| Power at 600 MHz, buffers loaded (power, tt only) | at most 14 mW | 11.61 | (9.05) | (15.99) | loop, transistor runs (extracted) |
-| Model against the loop's step response (model_agreement) | at most 20% | 11.3% | 13.8% | 5.9% | loop, both runs against the model with the PFD deck's pulse excess |
-| Reference spur (stretch) | at most -40 dBc | -38.5, missed | -42.8 | -44.5 | loop, settling run (extracted, fitted ring) |
-| Supply-ripple jitter, 24 mV at 10 MHz (stretch) | at most 20 ps | 449, missed | 713, missed | 256, missed | loop, ripple run less the plain run (extracted) |
+| Static phase error, ref_clk pin to ph0 (phase_error) | at most 100 ps | 37.7 | 15.7 | 10.5 | loop, settling run offset plus the transistor runs' path skew (extracted) |
+| Power at 600 MHz, buffers loaded (power, tt only) | at most 14 mW | 11.60 | (9.05) | (15.99) | loop, transistor runs (extracted) |
+| Model against the loop's step response (model_agreement) | at most 20% | 3.7% | 5.3% | 5.3% | loop, both runs against the model with the pumps' gains measured at the settled vctrl |
+| Reference spur (stretch) | at most -40 dBc | -38.5, missed | -42.9 | -44.5 | loop, settling run (extracted, fitted ring) |
+| Supply-ripple jitter, 24 mV at 10 MHz (stretch) | at most 20 ps | 448, missed | 713, missed | 264, missed | loop, ripple run less the plain run (extracted) |
 | Lock-flag time against the co-simulated loop (lock_flag_timing) | at most 100 ns | not built | not built | not built | pending (behavioural model) |
 | Phase spacing, worst of 12 mismatch samples (phase_spacing) | at most 15 ps | 11.2 | 12.7 | 14.3 | phases, on the loop's band at 600 MHz (extracted ring and bias, schematic buffers) |
 
@@ -53,8 +53,8 @@ Own rows of the design review, on the same runs:
 |---|---|---|---|---|---|
 | count_errors, ring cycles a divided period off N | at most 0 | 0 | 0 | 0 | loop, transistor runs (extracted) |
 | correction_sign, the step corrected the right way | at least 1 | 1 | 1 | 1 | loop, transistor runs (extracted) |
-| band_reach, least reach of a band about its preset | at least 15% | 68% | 64% | 69% | blocks (extracted) |
-| band_hold, band picked at one temperature end holds 600 MHz at the other | at least 0% | 80% | 75% | 80% | blocks (extracted) |
+| band_reach, least reach of a band about its preset | at least 15% | 68% | 63% | 69% | blocks (extracted) |
+| band_hold, band picked at one temperature end holds 600 MHz at the other | at least 0% | 81% | 73% | 81% | blocks (extracted) |
 | bias_start, worst of -40 and 105 °C | at most 0.5 us | 0.144 | 0.166 | 0.119 | blocks (extracted) |
 | pfd_reset_pulse | 250 to 600 ps | 375 | 523 | 269 | blocks (schematic PFD) |
 | vbp_pole, least of the eight bands | at least 40 MHz | 137 | 106 | 168 | blocks (extracted) |
@@ -62,7 +62,7 @@ Own rows of the design review, on the same runs:
 | pump_follows_band, main pump ratio to I_D over the bands | at most 10% | 1.7% | 2.2% | 1.5% | blocks (extracted) |
 | divider_power_up, miscounts from seeded states at 1.25 times range_high | at most 0 | 0 | 0 | 0 | blocks (schematic divider) |
 | pfd_disabled, UP and DN with pfd_en low | at most 60 mV | 0.001 | 0.001 | 0.001 | blocks (schematic PFD) |
-| static_offset, charge left on a held vctrl at aligned edges over the UP current, worst of N = 8, 10, 12 | at most 25 ps | 1.4 | 5.2 | 3.0 | blocks (extracted) |
+| static_offset, charge left on a held vctrl at aligned edges over the UP current, worst of N = 8, 10, 12 | at most 25 ps | 1.2 | 5.3 | 2.4 | blocks (extracted) |
 | power_down_current, vdda and vddd with pd high and the reference running | at most 50 uA | 10.1 | 9.5 | 11.0 | blocks (extracted) |
 | stage_sigma, a stage's delay less its sample's mean, 12 fixed-seed samples | at most 1.5 ps | 2.15, missed | | | phases (extracted) |
 | buffer_sigma, a buffer's delay less its sample's mean, 12 fixed-seed samples | at most 2 ps | 3.19, missed | | | phases (extracted) |
@@ -82,9 +82,9 @@ The divided clock is constrained at 2.886 ns, N = 8 on the top band's highest fr
 
 The drawn ring is faster than its schematic with the floorplan's wire estimates: the bands at the preset run 319 to 1072 MHz at tt against 264 to 941 MHz, so N = 8 locks on a low band, where the vbp kick adds little and the vbn kick alone damps the loop.
 
-The pumps deliver more charge than their current times the phase error, because the PFD's lines do not settle inside the reset pulse (R33). The blocks bench measures each kick path's gain at each ratio's locked point as charge (the main pump's into a held vctrl, the second pump's into vbp and into vbn) and its model takes them: at N = 12 the main pump reads 1.36 to 2.41 and the second pump 2.24 to 2.56 on vbp and 1.85 to 2.65 on vbn over the corners. With them the model's loop is wider than its rows allow, bandwidth_n8 at 4.03 to 4.84 MHz and bandwidth_n12 at 6.45 to 8.62 MHz against at most 3.125 MHz, while both peaking rows hold; with every gain taken as 1 the same model read 1.71 to 2.18 and 2.16 to 3.03 MHz. The loop bench's model takes the same measurement at its own settled point and meets the transistor loop's step response within 3.2% (settling run) and 3.7% (transistor runs) at tt, against 11.3% with the PFD deck's pulse excess that it used before, so the wider loop is the circuit's. Both bandwidth rows stand in `signoff/pending` until the PFD's lines and the damping kick are redesigned on the measured gains (`doc/attempts/bandwidth.md`). The lock time and the jitter estimate come from the same model and moved with it.
+The pumps deliver more charge than their current times the phase error, because the PFD's lines do not settle inside the reset pulse (R33). The blocks bench measures each kick path's gain at each ratio's locked point as charge (the main pump's into a held vctrl, the second pump's into vbp and into vbn) and its model takes them: at N = 12 the main pump reads 1.37 to 2.40 and the second pump 2.23 to 2.56 on vbp and 1.84 to 2.66 on vbn over the corners. With them the model's loop is wider than its rows allow, bandwidth_n8 at 4.01 to 4.81 MHz and bandwidth_n12 at 6.50 to 8.49 MHz against at most 3.125 MHz, while both peaking rows hold; with every gain taken as 1 the same model read 1.71 to 2.18 and 2.16 to 3.03 MHz. The loop bench's model takes the same measurement at its own settled point and meets the transistor loop's step response within 3.7, 5.3 and 5.3% at tt, ss and ff, against 11.3, 13.8 and 5.9% with the PFD deck's pulse excess that it used before, so the wider loop is the circuit's. Both bandwidth rows stand in `signoff/pending` until the PFD's lines and the damping kick are redesigned on the measured gains (`doc/attempts/bandwidth.md`). The lock time and the jitter estimate come from the same model and moved with it.
 
-The second pump's four lines are routed alike in the drawn replica bias (49 to 51 fF each, no more than 0.85 fF to an analog net), and with the pumps' switches driven through matched paths the static offset stays at 5.2 ps or less on the extracted bias, against up to 400 ps in the first trial on the extracted cells (R25). The phase buffer's pair grew to 4/0.4 um, since the drawn ring's top band, now carrying only the estimated routes between the stages, had the room: phase spacing holds at every corner on the extracted ring (11.2, 12.7 and 14.3 ps at worst at tt, ss and ff against 15 ps), while buffer_sigma still misses and stage_sigma, met on the schematic's 12 seeds, misses on the extracted ring's (`doc/attempts/mismatch_sigma.md`, `doc/attempts/phase_spacing.md`). Over 48 more seeds at tt, run outside signoff, stage_sigma reads 1.71 ps on the extracted ring and 1.58 ps on the schematic, so the ring sits at its 1.5 ps budget on either view, and the input pair carries three quarters of it. The same runs put phase spacing over 15 ps in 3 of the 48 samples on the extracted ring (at worst 18.4 ps), so the row holds on its 12 judged samples with little to spare. The jitter estimate at ss is met at 8.38 ps (11.75 ps before the measured gains, whose wider loop suppresses more of the ring's noise).
+The second pump's four lines are routed alike in the drawn replica bias (49 to 51 fF each, no more than 0.85 fF to an analog net), and with the pumps' switches driven through matched paths the static offset stays at 5.3 ps or less on the extracted bias, against up to 400 ps in the first trial on the extracted cells (R25). The phase buffer's pair grew to 4/0.4 um, since the drawn ring's top band, now carrying only the estimated routes between the stages, had the room: phase spacing holds at every corner on the extracted ring (11.2, 12.7 and 14.3 ps at worst at tt, ss and ff against 15 ps), while buffer_sigma still misses and stage_sigma, met on the schematic's 12 seeds, misses on the extracted ring's (`doc/attempts/mismatch_sigma.md`, `doc/attempts/phase_spacing.md`). Over 48 more seeds at tt, run outside signoff, stage_sigma reads 1.71 ps on the extracted ring and 1.58 ps on the schematic, so the ring sits at its 1.5 ps budget on either view, and the input pair carries three quarters of it. The same runs put phase spacing over 15 ps in 3 of the 48 samples on the extracted ring (at worst 18.4 ps), so the row holds on its 12 judged samples with little to spare. The jitter estimate at ss is met at 8.38 ps (11.75 ps before the measured gains, whose wider loop suppresses more of the ring's noise).
 
 The two stretch rows miss. The supply-ripple row misses by far (256 to 713 ps peak to peak against 20 ps); C1 sits on vdda (`doc/failures.md`, loop_filter), and what is left comes from the replica bias and the buffers and was not traced further. The reference spur reads -38.5 dBc at tt against -40 dBc (-45.2 dBc on the schematic); the settling run at tt also settles with the largest offset at the PFD inputs (-31.0 ps, against -0.6 and -12.3 ps at ss and ff), while the offset deck of the blocks bench leaves only 1.4 ps at tt, and the difference was not traced. The power row is specified at tt only; the figures at ss and ff are shown in brackets.
 
@@ -92,33 +92,34 @@ The loop bench also prints the power at tt by block and supply, from a copy of t
 
 | Block | vdda (mW) | vddd (mW) | Total (mW) |
 |---|---|---|---|
-| Phase buffers | 0.000 | 5.116 | 5.116 |
-| Ring | 4.149 | 0.000 | 4.149 |
-| Replica bias and second pump | 1.941 | 0.000 | 1.941 |
-| Main pump | 0.286 | 0.000 | 0.286 |
-| PFD and lock sampler | 0.000 | 0.063 | 0.063 |
+| Phase buffers | 0.000 | 5.118 | 5.118 |
+| Ring | 4.138 | 0.000 | 4.138 |
+| Replica bias and second pump | 1.942 | 0.000 | 1.942 |
+| Main pump | 0.285 | 0.000 | 0.285 |
+| PFD and lock sampler | 0.000 | 0.062 | 0.062 |
 | Divider | 0.000 | 0.037 | 0.037 |
 | Divider clock dummies | 0.000 | 0.012 | 0.012 |
 | Reference buffer | 0.000 | 0.008 | 0.008 |
 | Loop filter and band inverters | 0.000 | 0.000 | 0.000 |
-| Core | 6.377 | 5.236 | 11.613 |
+| Core | 6.366 | 5.238 | 11.604 |
 
 The whole transistor loop from reset release is out of CI (`make loop-full CORNER=ss`); it was last run on the schematic before jitter attempt 3 and not again here; its figures are in `doc/datasheet.md`. The blocks' shortest benches at the crossings of the corners' ranges are in `doc/crossings.md` (schematic, commit 3782ffd), not run again on the extracted cells.
 
-CPU time of each bench a corner, from its own log, in the whole `.ci/run` of commit 6f1dba4 (CPU-minutes):
+CPU time of each bench a corner, from its own log, in the whole `.ci/run` of commit 5c5b8ab (CPU-minutes). Every bench now runs one ngspice process at a time, so a bench's wall time on a free core is its CPU; in this run each loop bench ended 0.9 minutes after its CPU time had run.
 
-| Bench | tt | ss | ff | Line of the CPU table (architecture.md, on two cores) |
+| Bench | tt | ss | ff | Line of the CPU table (architecture.md) |
 |---|---|---|---|---|
-| blocks, with the model, and the noise at ss | 10.6 | 14.3 | 9.8 | 12 a corner |
-| loop: fit | 3.9 | 3.8 | 3.9 | 4 |
-| loop: settling run and the model's block deck | 11.6 | 11.6 | 11.6 | 10 |
-| loop: start run, three transistor runs and the PFD deck | 19.2 | 17.1 | 22.4 | 15 |
-| loop, whole bench | 34.8 | 32.4 | 37.9 | 29 a corner |
-| phases, 12 samples a corner (34 to 46 s a sample) | 7.9 | 7.6 | 7.9 | 1 a sample |
-| logic | 0.1 | | | 10 with the flow |
-| flow (synthesis to routing on two threads, and the timing at both Liberty corners) | 4.0 | | | (in the line above) |
+| blocks, with the model, the pumps' gains, and the noise at ss | 8.2 | 12.0 | 7.9 | 7 a corner |
+| loop: fit | 1.3 | 1.2 | 1.4 | |
+| loop: settling run | 10.4 | 10.5 | 10.8 | |
+| loop: the model's block deck and charge run | 0.6 | 0.6 | 0.7 | |
+| loop: start run and three transistor runs | 13.6 | 11.3 | 17.0 | |
+| loop, whole bench | 26.0 | 23.6 | 29.8 | 18 a corner, with the lock-flag run still to come |
+| phases, 12 samples a corner (30 to 49 s a sample) | 6.7 | 6.7 | 8.7 | 4.2 a corner |
+| logic | 0.2 | | | 5 with the flow |
+| flow (synthesis to routing on two threads, and the timing at both Liberty corners) | 3.7 | | | (in the line above) |
 
-That `.ci/run`, on a clean clone with an empty HOME and shared/ beside it, took 24 minutes on 8 cores and 170 CPU-minutes (user and system time of all its processes, from `/usr/bin/time`), and exited 0. `signoff/sylvan_tick.toml` ended in SIGNOFF OPEN: 38 of the 43 spec items passed, the lock and both faults (the circuit fault and the logic fault) passed, and every failed item stands in `signoff/pending`. `signoff/sylvan_tick_drawn.toml` ended in SIGNOFF PASS (drc, lvs, pex, its row at 836.7 MHz, the lock and the layout fault). The flow took 3.1 minutes of wall time. The logic and phases benches are within their lines; the blocks bench is over at ss (14.3 against 12) and the loop bench at every corner (32.4 to 37.9 against 29). The same decks took 121 to 162 CPU-minutes in earlier whole runs (commits 4783bdc, ca379df, 568f154 and b84b1f8), with every figure the same, so the CPU of one deck moves by a quarter or more from run to run on this machine (`doc/attempts/ci_cpu.md`). ci_cpu stays pending: it is judged once the top level is built, on a whole CI run restricted to two cores (`doc/attempts/ci_cpu.md`).
+That `.ci/run`, on a clean clone with an empty HOME and shared/ beside it, took 31.5 minutes on 8 cores and 136 CPU-minutes (user and system time of all its processes, from `/usr/bin/time`), and exited 0. `signoff/sylvan_tick.toml` ended in SIGNOFF OPEN: 38 of the 43 spec items passed, the lock and both faults (the circuit fault and the logic fault) passed, and every failed item stands in `signoff/pending`. `signoff/sylvan_tick_drawn.toml` ended in SIGNOFF PASS (drc, lvs, pex, its row, the lock and the layout fault). The loop bench at ff was the longest chain (30.7 minutes). On one quiet core of this machine the loop bench at tt took 24.5 CPU-minutes and 24.6 minutes, with the blocks bench at 9.2 CPU-minutes at tt as the machine's gauge. The loop bench is over its line at every corner, the blocks bench at every corner and the phases bench too; what was cut, what each cut moved and the next cuts are in `doc/attempts/ci_cpu.md`. ci_cpu stays pending: it is judged once the top level is built, on a whole CI run restricted to two cores.
 
 ## Drawn cells
 

@@ -50,31 +50,34 @@ The usable control range is where the main pump's UP and DN currents stay within
 
 ## Loop constants and model
 
-Same runs and view. The constants are measured on the extracted ring and bias and the rest of the core's schematics, and f_n, zeta, bandwidth, peaking and lock time are model figures computed from them. Each N runs on the band that the search keeps (nearest preset) at its locked vctrl.
+From the blocks bench in the whole `.ci/run` of commit 5c5b8ab (the other tables of this sheet are from earlier runs, as each says). The constants are measured on the extracted ring and bias and the rest of the core's schematics, and f_n, zeta, bandwidth, peaking and lock time are model figures computed from them. Each N runs on the band that the search keeps (nearest preset) at its locked vctrl. The gains are each kick path's charge against the phase error at small errors, over its current (or current times its node's resistance), from the charge deck with ref and fb offset by ±10 and ±25 ps; the model takes them.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | N = 8: band | 1 | 3 | 0 |
-| N = 8: K_VCO / K_vbp / K_vbn (GHz/V) | 1.97 / -0.37 / 2.43 | 1.96 / 0.13 / 1.90 | 2.25 / -0.62 / 3.16 |
+| N = 8: K_VCO / K_vbp / K_vbn (GHz/V) | 1.97 / -0.37 / 2.43 | 1.96 / 0.13 / 1.90 | 2.24 / -0.63 / 3.15 |
 | N = 8: main pump / vbp kick / vbn kick (uA) | 3.50 / 129 / 28.0 | 3.26 / 120 / 21.4 | 3.40 / 125 / 32.1 |
 | N = 8: vbp and vbn poles (MHz) | 163 / 65 | 161 / 55 | 169 / 73 |
-| N = 8: f_n (MHz), zeta | 0.74, 0.82 | 0.71, 0.81 | 0.78, 0.99 |
-| N = 8: bandwidth (MHz), peaking (dB) | 1.80, 1.74 | 1.71, 1.78 | 2.18, 1.32 |
-| N = 10: band | 3 | 4 | 1 |
-| N = 10: K_VCO / K_vbp / K_vbn (GHz/V) | 2.65 / 0.05 / 2.81 | 2.39 / 0.42 / 2.08 | 2.56 / -0.56 / 3.47 |
-| N = 10: main pump / vbp kick / vbn kick (uA) | 3.32 / 153 / 32.0 | 3.28 / 152 / 26.3 | 3.53 / 162 / 40.7 |
-| N = 10: vbp and vbn poles (MHz) | 202 / 59 | 194 / 51 | 200 / 71 |
-| N = 10: f_n (MHz), zeta | 0.75, 1.12 | 0.70, 1.00 | 0.76, 1.25 |
-| N = 10: bandwidth (MHz), peaking (dB) | 2.27, 1.09 | 1.95, 1.29 | 2.54, 0.92 |
+| N = 8: gains, main pump / vbp / vbn | 1.72 / 2.75 / 2.63 | 1.40 / 2.70 / 2.96 | 2.41 / 2.77 / 1.98 |
+| N = 8: f_n (MHz), zeta | 0.97, 1.62 | 0.84, 1.99 | 1.21, 1.10 |
+| N = 8: bandwidth (MHz), peaking (dB) | 4.53, 0.61 | 4.81, 0.43 | 4.01, 1.16 |
+| N = 10: band | 3 | 4 | 2 |
+| N = 10: K_VCO / K_vbp / K_vbn (GHz/V) | 2.64 / 0.04 / 2.80 | 2.38 / 0.42 / 2.07 | 2.87 / -0.26 / 3.57 |
+| N = 10: main pump / vbp kick / vbn kick (uA) | 3.32 / 153 / 32.1 | 3.28 / 152 / 26.4 | 3.30 / 151 / 38.2 |
+| N = 10: vbp and vbn poles (MHz) | 202 / 59 | 194 / 51 | 209 / 68 |
+| N = 10: gains, main pump / vbp / vbn | 1.74 / 2.73 / 2.60 | 1.36 / 2.56 / 2.87 | 2.51 / 2.59 / 1.89 |
+| N = 10: f_n (MHz), zeta | 0.98, 2.20 | 0.82, 2.42 | 1.23, 1.54 |
+| N = 10: bandwidth (MHz), peaking (dB) | 6.99, 0.37 | 6.02, 0.31 | 5.99, 0.68 |
 | N = 12: band | 4 | 5 | 2 |
-| N = 12: K_VCO / K_vbp / K_vbn (GHz/V) | 3.19 / 0.40 / 3.07 | 2.82 / 0.74 / 2.20 | 3.04 / -0.32 / 3.81 |
-| N = 12: main pump / vbp kick / vbn kick (uA) | 3.29 / 182 / 37.3 | 3.30 / 183 / 31.1 | 3.51 / 194 / 47.8 |
+| N = 12: K_VCO / K_vbp / K_vbn (GHz/V) | 3.18 / 0.39 / 3.06 | 2.81 / 0.75 / 2.18 | 3.03 / -0.32 / 3.79 |
+| N = 12: main pump / vbp kick / vbn kick (uA) | 3.30 / 183 / 37.4 | 3.30 / 184 / 31.2 | 3.52 / 194 / 48.0 |
 | N = 12: vbp and vbn poles (MHz) | 237 / 56 | 226 / 48 | 235 / 67 |
-| N = 12: f_n (MHz), zeta | 0.74, 1.32 | 0.70, 1.15 | 0.75, 1.51 |
-| N = 12: bandwidth (MHz), peaking (dB) | 2.62, 0.84 | 2.16, 1.05 | 3.03, 0.67 |
-| Lock time from reset release, worst N (us), RTL against the model | 6.24 | 5.88 | 6.40 |
+| N = 12: gains, main pump / vbp / vbn | 1.72 / 2.56 / 2.46 | 1.37 / 2.42 / 2.66 | 2.40 / 2.23 / 1.84 |
+| N = 12: f_n (MHz), zeta | 0.97, 2.48 | 0.82, 2.54 | 1.16, 1.76 |
+| N = 12: bandwidth (MHz), peaking (dB) | 8.49, 0.30 | 6.50, 0.28 | 6.63, 0.54 |
+| Lock time from reset release, worst N (us), RTL against the model | 6.20 | 5.83 | 6.36 |
 
-Rows met at every corner except bandwidth_n8 at tt (1.80 MHz) and ss (1.71 MHz) against at least 1.875 MHz, and peaking_n8 at tt (1.74 dB) and ss (1.78 dB) against at most 1.5 dB. Both stand in `signoff/pending`, and `doc/attempts/bandwidth.md` records the attempts. The model here takes the PFD's gain as 1. The loop bench's PFD deck reads gains at small errors of 1.16 to 1.18 on the main pump and 1.48 to 1.56 on the second pump, and with them the same constants give 2.44 to 3.13 MHz and at most 1.05 dB at N = 8 and 3.35 to 4.79 MHz at N = 12 (computed outside the bench, `doc/attempts/bandwidth.md`), so bandwidth_n12 is likely over its row at every corner. bandwidth_n12 and peaking_n12 hold at every corner. N = 10 has no row.
+bandwidth_n8 and bandwidth_n12 miss at every corner, over their 3.125 MHz, and stand in `signoff/pending`; both peaking rows and the lock time hold. With every gain taken as 1 the same constants read 1.71 to 2.18 MHz and up to 1.78 dB at N = 8 and 2.16 to 3.03 MHz at N = 12 (whole CI of ca379df). The loop bench's model, with the same measurement at its own settled point, meets the transistor loop's step response within 3.2 to 5.3% at the three corners in the same CI run. The second pump's gains come from its lines, which do not settle inside the reset pulse, and the repair is in the PFD and the damping kick (`doc/attempts/bandwidth.md`). N = 10 has no row.
 
 ## Pumps, PFD, divider and reference path
 
@@ -97,30 +100,29 @@ Same runs and view. The PFD rows and the static offset come from the PFD bench a
 
 ## Loop bench (two-run form)
 
-Runs: `signoff sim signoff/sylvan_tick.toml loop --corner C`, as run inside the whole `.ci/run` of commit ca379df on a clean clone, on the extracted view (extracted delay cell and replica bias, other cells schematic), at N = 12 on the band that the bench's own sweep picks. After the fit, two chains run side by side. The settling run has the ring and divider replaced by a stand-in fitted by the bench's own sweep and every other block on transistors; it gives settle_us, the offset in phase_error_ps, the spur and the first model comparison. Three ten-cycle transistor runs start from the fit's lock point with the core's controls at their LOCKED values (whole loop on transistors: plain, with a 500 ps reference step after the fifth edge, and with a 24 mV sine at 10 MHz on vdda and vddd); they give the path skew added to phase_error_ps, power_mw, count_errors, correction_sign, ripple_jitter_pp_ps and the second model comparison.
+Runs: `signoff sim signoff/sylvan_tick.toml loop --corner C`, as run inside the whole `.ci/run` of commit 5c5b8ab on a clean clone, on the extracted view (extracted delay cell and replica bias, other cells schematic), at N = 12 on the band that the bench's own sweep picks. The bench runs one ngspice process at a time: the fit, the settling run, the model's block deck and charge run at the settled vctrl, then the start run and the transistor runs. The settling run has the ring and divider replaced by a stand-in fitted by the bench's own sweep and every other block on transistors; it gives settle_us, the offset in phase_error_ps, the spur and the first model comparison. Three ten-cycle transistor runs start from the fit's lock point with the core's controls at their LOCKED values (whole loop on transistors: plain, with a 500 ps reference step after the fifth edge, and with a 24 mV sine at 10 MHz on vdda and vddd); they give the path skew added to phase_error_ps, power_mw, count_errors, correction_sign, ripple_jitter_pp_ps and the second model comparison.
 
-Figures from the whole `.ci/run` of commit ca379df on a clean clone (extracted view, model comparisons against the phase-domain model with the constants that the bench measures in the same run):
+Figures from the whole `.ci/run` of commit 5c5b8ab on a clean clone (extracted view, model comparisons against the phase-domain model with the constants that the bench measures in the same run):
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | Band for 600 MHz | 4 | 5 | 2 |
-| Fit's lock point, vctrl (V) | 0.580 | 0.520 | 0.622 |
-| Transistor ring at that point (MHz) | 599.9 | 601.5 | 599.9 |
+| Fit's lock point, vctrl (V) | 0.580 | 0.519 | 0.621 |
+| Transistor ring at that point (MHz) | 601.9 | 603.0 | 600.4 |
 | Settling time from CLOSE (us) | 2.52 | 2.08 | 2.52 |
-| Settled offset at the PFD inputs (ps) | -31.0 | -0.6 | -12.3 |
-| Path skew, ref_clk pin to ph0 against the PFD inputs (ps) | -7.0 | -15.0 | -1.3 |
-| Static phase error at the pins (ps) | 38.0 | 15.7 | 13.6 |
-| Power at 600 MHz, buffers loaded, vdda + vddd (mW) | 6.377 + 5.236 = 11.613 | 5.817 + 3.236 = 9.052 | 7.461 + 8.529 = 15.990 |
-| PFD excess over its spread, main pump (ps) | 27.6 over 97 | 37.7 over 144 | 19.8 over 69 |
-| PFD excess over its spread, second pump (ps) | 55.5 over 79 | 80.2 over 111 | 39.1 over 57 |
-| Model error, settling run / transistor runs (%) | 6.9 / 11.3 | 9.5 / 13.8 | 3.7 / 5.9 |
+| Settled offset at the PFD inputs (ps) | -30.9 | -0.4 | -12.3 |
+| Path skew, ref_clk pin to ph0 against the PFD inputs (ps) | -6.8 | -15.3 | 1.9 |
+| Static phase error at the pins (ps) | 37.7 | 15.7 | 10.5 |
+| Power at 600 MHz, buffers loaded, vdda + vddd (mW) | 6.366 + 5.238 = 11.604 | 5.811 + 3.235 = 9.047 | 7.459 + 8.529 = 15.988 |
+| Gains at small errors, main pump / vbp / vbn | 1.69 / 2.46 / 2.46 | 1.37 / 2.37 / 2.67 | 2.33 / 2.13 / 1.86 |
+| Model error, settling run / transistor runs (%) | 3.2 / 3.7 | 5.3 / 5.1 | 5.3 / 4.7 |
 | Count errors | 0 | 0 | 0 |
 | Correction sign | 1 | 1 | 1 |
-| Reference spur (dBc, stretch row -40) | -38.5 | -42.8 | -44.5 |
-| Supply-ripple jitter, ph0 peak to peak (ps, stretch row 20) | 449 | 713 | 256 |
-| CPU in that CI: fit / settling run and model blocks / transistor runs and PFD deck (min) | 3.1 / 9.1 / 16.5 | 3.1 / 9.1 / 15.0 | 3.1 / 9.1 / 19.3 |
+| Reference spur (dBc, stretch row -40) | -38.5 | -42.9 | -44.5 |
+| Supply-ripple jitter, ph0 peak to peak (ps, stretch row 20) | 448 | 713 | 264 |
+| CPU in that CI: fit / settling run / model's blocks and charge run / start and transistor runs (min) | 1.3 / 10.4 / 0.6 / 13.6 | 1.2 / 10.5 / 0.6 / 11.3 | 1.4 / 10.8 / 0.7 / 17.0 |
 
-The power row is specified at tt only (14 mW); ss and ff are shown for reference. The PFD deck of the loop bench drives the pumps and the replica bias at the fit's lock point with ref and fb edges 0 to ±500 ps apart. The leading pump's pulse outlasts the lagging one by e + excess (1 - exp(-|e| / spread)), and the model takes both pumps' excess from this deck (`doc/attempts/model_agreement.md`). model_agreement (at most 20%, worst of the two comparisons) is met at every corner. The reference spur's stretch row misses at tt (-38.5 dBc against -40 dBc), and the supply-ripple stretch row misses at every corner. The PFD drives the pumps' switches through matched true and complement paths, so no delay in the reference path is tuned to cancel their charge.
+The power row is specified at tt only (14 mW); ss and ff are shown for reference. The model takes each kick path's gain from the blocks bench's charge deck run at the settled vctrl (`benches/pll/offset.py`, `benches/pll/gain.py`), in place of the PFD deck's pulse excess, which left it 5.9 to 13.8% off (`doc/attempts/model_agreement.md`). model_agreement (at most 20%, worst of the two comparisons) is met at every corner. The reference spur's stretch row misses at tt (-38.5 dBc against -40 dBc), and the supply-ripple stretch row misses at every corner. The PFD drives the pumps' switches through matched true and complement paths, so no delay in the reference path is tuned to cancel their charge.
 
 Power by block and supply at tt, from the plain transistor run over its last five reference cycles:
 
@@ -160,19 +162,19 @@ not run again. Both runs lock and settle within the 3 us of lock_corners, and th
 
 ## Noise (model) at ss
 
-Run: `signoff sim signoff/sylvan_tick.toml blocks --corner ss`, as run inside the whole `.ci/run` of commit ca379df on a clean clone, on the extracted view (extracted delay cell and replica bias, other cells schematic). An estimate from simulated sensitivities (the ring's impulse sensitivity function from charge kicks in one transient) and device noise (.noise at the cycle's bias points), each source shaped by the loop of the same run at N = 12; 10 kHz to 25 MHz at 600 MHz.
+Run: `signoff sim signoff/sylvan_tick.toml blocks --corner ss`, as run inside the whole `.ci/run` of commit 5c5b8ab on a clean clone, on the extracted view (extracted delay cell and replica bias, other cells schematic). An estimate from simulated sensitivities (the ring's impulse sensitivity function from charge kicks in one transient) and device noise (.noise at the cycle's bias points), each source shaped by the loop of the same run at N = 12 with the pumps' measured gains; 10 kHz to 25 MHz at 600 MHz.
 
 | Source | Jitter (ps rms) |
 |---|---|
-| Replica bias (vbn, vbp) | 10.82 |
-| Ring | 3.38 |
-| Main pump | 2.99 |
-| Second pump | 0.63 |
-| PFD and divider | 0.21 |
+| Replica bias (vbn, vbp) | 6.36 |
+| Main pump | 4.92 |
+| Ring | 2.19 |
+| Second pump | 0.31 |
+| PFD and divider | 0.26 |
 | Buffers | 0.10 |
-| Total (row: at most 12 ps, met) | 11.75 |
+| Total (row: at most 12 ps, met) | 8.34 |
 
-The total meets its row with 0.25 ps to spare. The loop at N = 12 is narrower on the extracted ring (2.16 MHz at ss in this run, against 2.49 MHz on the schematic in the blocks bench of CI on commit e22a7f1), and the replica bias gives 10.82 ps of the total. The ring's own noise in the same run is -101.1 dBc/Hz at 1 MHz, with an ISF of 0.504 rms and 0.00067 dc. `doc/attempts/jitter.md` records the attempts. The plot `doc/phase_noise.png` is from the schematic (blocks bench of CI at ss on commit e22a7f1) and was not drawn again.
+The total meets its row. It fell from 11.75 ps (CI of ca379df) because the model's loop with the measured gains is wider (6.50 MHz at N = 12 at ss against 2.16 MHz), which suppresses more of the replica bias's and the ring's noise and passes more of the main pump's. Once the damping kick is redesigned into the bandwidth row the estimate will move back toward the earlier figure. The ring's own noise in the same run is -101.2 dBc/Hz at 1 MHz, with an ISF of 0.491 rms and -0.053 dc. `doc/attempts/jitter.md` records the attempts. The plot `doc/phase_noise.png` is from the schematic (blocks bench of CI at ss on commit e22a7f1) and was not drawn again.
 
 ## Logic
 
