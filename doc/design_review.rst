@@ -246,7 +246,7 @@ covering part is not built yet stand in ``signoff/pending`` under that part.
      - ``blocks`` bench (figures ``gain_main_nN``, ``gain_vbp_nN``, ``gain_vbn_nN`` and their spreads) and
        ``tests/test_gain.py`` (a gain of 1.5 reads 1.5 within 2% under an aligned charge three times the
        signal at 25 ps, a swapped sign or swapped errors fail). In the whole ``.ci/run`` of commit 5c5b8ab the
-       gains read 1.37 to 2.51 (main pump), 2.23 to 2.77 (vbp) and 1.84 to 2.96 (vbn) over N = 8 to 12 and
+       gains read 1.36 to 2.51 (main pump), 2.23 to 2.77 (vbp) and 1.84 to 2.96 (vbn) over N = 8 to 12 and
        the three corners, and the model then reads bandwidth_n8 at 4.01 to 4.81 MHz and bandwidth_n12 at
        6.50 to 8.49 MHz, with both peaking rows met. The loop bench's model, with the gains of the same deck
        at its own settled point, meets the loop's step response within 3.7, 5.3 and 5.3% at tt, ss and ff in

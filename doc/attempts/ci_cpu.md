@@ -474,3 +474,28 @@ figure, went from 0.0007 to -0.053. ff was not run before CI. The bench stays ov
 seeded runs at 10 points a period in place of 20 also held every row at tt and ss (35.6 to 28.0 CPU-seconds at tt)
 but came after the CI run below was started, so they are not taken yet. The ring's constants also serve `make
 loop-full`, `make tuning` and `make crossings`, which were not run again.
+
+## Whole CI of 5c5b8ab
+
+Every bench runs one ngspice process at a time, the pumps' gains are measured in the blocks bench, and the fit, the
+transistor runs and the blocks bench's ring decks carry the cuts above. A clean clone with an empty HOME, shared/
+beside it, nothing else running. The run took 31.5 minutes and 136 CPU-minutes (8096 s user, 61 s system) and
+exited 0. From the files' times every loop bench started with the run and ended 0.9 minutes after its CPU time had
+run (tt 26.9, ss 24.6 and ff 30.7 minutes), so the longest chain was the loop bench at ff.
+
+| Bench | tt | ss | ff | Line of the CPU table |
+|---|---|---|---|---|
+| blocks | 8.2 | 12.0 | 7.9 | 7 a corner |
+| loop: fit | 1.3 | 1.2 | 1.4 | |
+| loop: settling run | 10.4 | 10.5 | 10.8 | |
+| loop: the model's block deck and charge run | 0.6 | 0.6 | 0.7 | |
+| loop: start run and transistor runs | 13.6 | 11.3 | 17.0 | |
+| loop, whole | 26.0 | 23.6 | 29.8 | 18 a corner, with the lock-flag run |
+| phases, 12 samples | 6.7 | 6.7 | 8.7 | 4.2 a corner |
+| logic | 0.2 | | | 5 with the flow |
+| flow | 3.7 | | | (in the line above) |
+
+Against the run of b219ba6 the loop bench fell by 5.6, 6.2 and 5.5 CPU-minutes at tt, ss and ff (fit 2.3, PFD deck
+about 0.4 net of the charge run, the rest the spread between runs), and the blocks bench moved by -0.9, 0 and -0.5
+while it gained the charge runs (about 1.5 CPU-minutes). The settling run, 10.4 to 10.8 here against 9.2 on a quiet
+core, is the bench's largest single run. Every bench is over its line; ci_cpu stays pending.
