@@ -105,7 +105,7 @@ The loop bench also prints the power at tt by block and supply, from a copy of t
 
 The whole transistor loop from reset release is out of CI (`make loop-full CORNER=ss`); it was last run on the schematic before jitter attempt 3 and not again here; its figures are in `doc/datasheet.md`. The blocks' shortest benches at the crossings of the corners' ranges are in `doc/crossings.md` (schematic, commit 3782ffd), not run again on the extracted cells.
 
-CPU time of each bench a corner, from its own log, in the whole `.ci/run` of commit 5c5b8ab (CPU-minutes). Every bench now runs one ngspice process at a time, so a bench's wall time on a free core is its CPU; in this run each loop bench ended 0.9 minutes after its CPU time had run.
+CPU time of each bench a corner, from its own log, in the whole `.ci/run` of commit 5c5b8ab (CPU-minutes). Every bench now runs one ngspice process at a time, so a bench's wall time on a free core is about its CPU; in this run each loop bench ended 0.9 minutes later than its CPU time from when signoff wrote its command files.
 
 | Bench | tt | ss | ff | Line of the CPU table (architecture.md) |
 |---|---|---|---|---|

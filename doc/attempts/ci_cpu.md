@@ -480,8 +480,8 @@ loop-full`, `make tuning` and `make crossings`, which were not run again.
 Every bench runs one ngspice process at a time, the pumps' gains are measured in the blocks bench, and the fit, the
 transistor runs and the blocks bench's ring decks carry the cuts above. A clean clone with an empty HOME, shared/
 beside it, nothing else running. The run took 31.5 minutes and 136 CPU-minutes (8096 s user, 61 s system) and
-exited 0. From the files' times every loop bench started with the run and ended 0.9 minutes after its CPU time had
-run (tt 26.9, ss 24.6 and ff 30.7 minutes), so the longest chain was the loop bench at ff.
+exited 0. From the files' times each loop bench ended 26.9, 24.6 and 30.7 minutes (tt, ss, ff) after signoff wrote
+its command files, 0.9 minutes more than its CPU time, so the longest chain was the loop bench at ff.
 
 | Bench | tt | ss | ff | Line of the CPU table |
 |---|---|---|---|---|
