@@ -1,6 +1,6 @@
 # sylvan-tick datasheet
 
-The oscillator and bias, loop constants, pumps, loop bench, noise, logic, mismatch and power-down sections are from the whole `.ci/run` of commit ca379df on a clean clone, on 8 cores. Every analog bench in it simulates the extracted delay cell and replica bias (Magic, capacitance only, with the parallel fingers merged by `layout/netlist.py` and the transistors marked pre_layout=0) and takes the other cells it uses (charge_pump, loop_filter, pfd, tspc_divider, phase_buffer, ref_buffer) from their schematics. We call this the extracted view. In it `design/ring.spice` carries only the estimated wire loads of the routes between stages, since the wiring inside each stage is in its extraction. Model figures are computed by the phase-domain model (`model/`) from constants measured in the same run. In that run the main configuration (`signoff/sylvan_tick.toml`) stays open on the rows listed in `signoff/pending`, and CI exits 0. Corners: tt (1.2 V, 27 °C, typ passives), ss (1.14 V, 105 °C, wcs), ff (1.26 V, -40 °C, bcs).
+The loop constants, loop bench and noise sections are from the whole `.ci/run` of commit 5c5b8ab, and the oscillator and bias, pumps, logic, mismatch and power-down sections from that of commit ca379df, each on a clean clone on 8 cores. The blocks bench's ring decks took a coarser step in 5c5b8ab, which moved range_high by -28 MHz at tt and the other oscillator figures by less (`doc/attempts/ci_cpu.md`). Every analog bench in it simulates the extracted delay cell and replica bias (Magic, capacitance only, with the parallel fingers merged by `layout/netlist.py` and the transistors marked pre_layout=0) and takes the other cells it uses (charge_pump, loop_filter, pfd, tspc_divider, phase_buffer, ref_buffer) from their schematics. We call this the extracted view. In it `design/ring.spice` carries only the estimated wire loads of the routes between stages, since the wiring inside each stage is in its extraction. Model figures are computed by the phase-domain model (`model/`) from constants measured in the same run. In that run the main configuration (`signoff/sylvan_tick.toml`) stays open on the rows listed in `signoff/pending`, and CI exits 0. Corners: tt (1.2 V, 27 °C, typ passives), ss (1.14 V, 105 °C, wcs), ff (1.26 V, -40 °C, bcs).
 
 The other sections keep their earlier runs on the schematic (xschem leaf cells and SPICE levels with the kit's junction areas and wire loads estimated from a floorplan of the stage, cap_cpara), and these were not run again:
 
