@@ -25,7 +25,7 @@ sylvan-tick is a self-biased ring PLL for the PHY of a wide stacked-memory inter
 
 ## Results
 
-Every analog figure below is from the extracted delay cell and replica bias (`make layout`: Magic, capacitance only, fingers merged) with the other cells as xschem schematics carrying the kit's junction areas and estimated wire loads (cap_cpara), and with the estimated routes between the stages in `design/ring.spice`. This view is written "extracted" in the tables. A model row is computed by the phase-domain model (`model/`) from constants that the same blocks run measured at that corner on that view. A loop row comes from the loop bench: a settling run with the ring and divider replaced by a behavioural stand-in fitted by the bench's own sweep and every other block on transistors, and beside it three ten-cycle runs of the whole transistor loop from the fit's lock point (plain, with a 0.5 ns reference step, and with 24 mV of 10 MHz sine on vdda and vddd). Every figure in the tables is from the whole `.ci/run` of commit 5c5b8ab on a clean clone (`signoff run signoff/sylvan_tick.toml`, which runs each bench at each corner, one command at a time for each corner and sample); the corners are tt (1.2 V, 27 °C), ss (1.14 V, 105 °C, wcs passives) and ff (1.26 V, -40 °C, bcs passives).
+Every analog figure below is from the extracted delay cell and replica bias (`make layout`: Magic, capacitance only, fingers merged) with the other cells as xschem schematics carrying the kit's junction areas and estimated wire loads (cap_cpara), and with the estimated routes between the stages in `design/ring.spice`. This view is written "extracted" in the tables. A model row is computed by the phase-domain model (`model/`) from constants that the same blocks run measured at that corner on that view. A loop row comes from the loop bench: a settling run with the ring and divider replaced by a behavioural stand-in fitted by the bench's own sweep and every other block on transistors, and after it three ten-cycle runs of the whole transistor loop from the fit's lock point (plain, with a 0.5 ns reference step, and with 24 mV of 10 MHz sine on vdda and vddd). Every figure in the tables is from the whole `.ci/run` of commit 5c5b8ab on a clean clone (`signoff run signoff/sylvan_tick.toml`, which runs each bench at each corner, one command at a time for each corner and sample); the corners are tt (1.2 V, 27 °C), ss (1.14 V, 105 °C, wcs passives) and ff (1.26 V, -40 °C, bcs passives).
 
 | Row | Limit | tt | ss | ff | Run (view) |
 |---|---|---|---|---|---|
