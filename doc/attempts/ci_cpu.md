@@ -499,3 +499,7 @@ Against the run of b219ba6 the loop bench fell by 5.6, 6.2 and 5.5 CPU-minutes a
 about 0.4 net of the charge run, the rest the spread between runs), and the blocks bench moved by -0.9, 0 and -0.5
 while it gained the charge runs (about 1.5 CPU-minutes). The settling run, 10.4 to 10.8 here against 9.2 on a quiet
 core, is the bench's largest single run. Every bench is over its line; ci_cpu stays pending.
+
+A second whole CI of commit 38a68ae (documents only changed since 5c5b8ab), same conditions, gave every row's
+figure the same, took 31.6 minutes and 139 CPU-minutes and exited 0, with the loop bench at 27.3, 24.6 and 30.8
+CPU-minutes at tt, ss and ff.
