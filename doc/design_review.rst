@@ -251,7 +251,7 @@ covering part is not built yet stand in ``signoff/pending`` under that part.
        6.50 to 8.49 MHz, with both peaking rows met. The loop bench's model, with the gains of the same deck
        at its own settled point, meets the loop's step response within 3.7, 5.3 and 5.3% at tt, ss and ff in
        the same run, against 11.3, 13.8 and 5.9% with the PFD deck's pulse excess. Both bandwidth rows stand in ``signoff/pending``
-       with these figures until the circuit fix (``pfd_paths`` and ``damping_kick`` there).
+       with these figures until the circuit fix is built.
    * - R34
      - Bypass gives no clock: the logic raises the core's pd in bypass and every phase buffer takes that
        pd, so the phases stay low, and nothing runs bypass at the core.

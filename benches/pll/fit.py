@@ -24,7 +24,9 @@ DIFFERENTIAL_START = {0: 1.0, 4: 0.5, 1: 1.0, 5: 0.5, 2: 0.5, 6: 1.0, 3: 0.5, 7:
 
 # Run lengths and steps of the fit's decks, cut to 37 to 43% of their CPU with the lock point within 0.23 mV and the
 # settling run's settle time, offset and spur within a tenth of their rows' margins of the uncut fit at tt, ss and
-# ff (doc/attempts/ci_cpu.md). The gate load's first mean holds its first three edges inside the 7 ns flat.
+# ff (doc/attempts/ci_cpu.md). The gate load's first mean holds its first three edges inside the 7 ns flat. The
+# band pick's runs are those of the phases bench's pick: the ring's vbn and vbp come from sources, so its period
+# holds from the second cycle, and the preset frequencies move by about 0.1% from 20 ns at 10 ps.
 PICK_RUN = {"length": 14.5e-9, "settle": 2.5e-9, "step": 33e-12}
 GRID_SETTLE = 2.5e-9
 GRID_STEP = 33e-12

@@ -4,6 +4,7 @@ import measure
 
 # Errors within SMALL of zero give the gain, the larger ones the spread over which the PFD's excess builds.
 SMALL = 25e-12
+ALIGNED = 0.5e-12                    # an error this close to zero counts as aligned edges
 SPREADS = np.geomspace(2e-12, 2e-9, 300)
 BENT = 2.0                           # largest ratio of two small-error gains on one side
 SIDES = 2.0                          # largest ratio of the two sides' gains
@@ -28,9 +29,6 @@ def charge_gain(errors, charges, scale, sign):
     if not (np.isfinite(scale) and scale > 0) or sign not in (-1, 1):
         raise measure.MeasureError("the path's scale must be positive and its sign -1 or 1")
     small = np.abs(errors) <= 1.05 * SMALL
-    aligned = np.abs(errors) < 0.5e-12
-    if not aligned.any():
-        raise measure.MeasureError("the gain needs cycles with aligned edges")
     if np.count_nonzero(errors[small] > 5e-12) < 2 or np.count_nonzero(errors[small] < -5e-12) < 2:
         raise measure.MeasureError("the small errors need two cycles or more on each side of zero")
     slope, intercept = np.polyfit(errors[small], charges[small], 1)
@@ -63,7 +61,10 @@ def side_gains(errors, charges, scale, sign):
     """Each small error's own gain, (charge less the aligned cycles' mean) over sign scale e, for fb late (UP) and
     for fb early (DN)."""
     errors, charges = np.asarray(errors, dtype=float), np.asarray(charges, dtype=float)
-    base = float(np.mean(charges[np.abs(errors) < 0.5e-12]))
+    aligned = np.abs(errors) < ALIGNED
+    if not aligned.any():
+        raise measure.MeasureError("the gain needs cycles with aligned edges")
+    base = float(np.mean(charges[aligned]))
     small = (np.abs(errors) <= 1.05 * SMALL) & (np.abs(errors) > 5e-12)
     gains = sign * (charges[small] - base) / (scale * errors[small])
     return gains[errors[small] > 0], gains[errors[small] < 0]

@@ -43,9 +43,10 @@ F_RIPPLE = 10e6
 
 # Time steps, as points a ring period at N. Against runs at 100 points, the settling run at 50 keeps its settle
 # time within 20 ns, its offset within 2.9 ps and its step response within 2.7 ps at tt, and at 40 points it misses
-# three of these by more than a tenth of their rows' margins. The transistor runs cost about the same CPU from 16 to
-# 50 points (not traced further); at 33 points their step response at tt strayed by up to
-# 40 ps from the run at 100 points in the fourth and fifth cycles after the step, and at 50 by 6 ps
+# three of these by more than a tenth of their rows' margins. The transistor runs take about 6100 accepted points
+# at any limit of 33 points or fewer, so a longer limit only adds rejected points and iterations, and 50 points costs
+# no more than 33. At 33 points their step response at tt strayed by up to 35 ps from the run at 50 points, which
+# stays within 6.3 ps of a run at 200, because the transistor ring's own frequency moves with the step
 # (doc/attempts/ci_cpu.md).
 SETTLE_POINTS = 50
 TRANSISTOR_POINTS = 50

@@ -6,7 +6,7 @@ import measure
 
 from pll.common import (BenchError, LEDGER, corner_from_environment, deck_head, log, oscillator_lines, print_figures,
                         ring_start, run_folder, run_ngspice, supply_lines, band_lines)
-from pll.fit import bias_points, pick_band, preset_voltage, ring_frequencies
+from pll.fit import PICK_RUN, bias_points, pick_band, preset_voltage, ring_frequencies
 
 PHASES = 8
 STAGES = 4
@@ -20,12 +20,7 @@ STEP = 20e-12
 LAND = 0.01             # a measured run may land this far from the target, as a share of it
 
 # BAND PICK AND CHEAP POINTS
-# The loop's own pick (pick_band) on runs of the ring alone, cut from 20 ns at 10 ps to 14.5 ns at 33 ps: the
-# ring's vbn and vbp come from sources, so its period holds from the second cycle, and the preset frequencies
-# move by about 0.1%.
-PICK_LENGTH = 14.5e-9
-PICK_SETTLE = 2.5e-9
-PICK_STEP = 33e-12
+# The loop's own pick (pick_band) and the slope run take the fit's short runs of the ring alone (PICK_RUN).
 LOG_SLOPE = -5.4        # 1/V, d ln f / d vctrl near the preset at tt, for placing the second cheap point
 SLOPE_SPAN = (0.01, 0.08)   # V, least and most distance of the second cheap point from the preset
 
@@ -207,8 +202,7 @@ def phases(arguments):
 
     # BAND
     v_preset = preset_voltage(corner, folder, ())
-    band, presets = pick_band(corner, folder, (), v_preset, TARGET, length=PICK_LENGTH, settle=PICK_SETTLE,
-                              step=PICK_STEP)
+    band, presets = pick_band(corner, folder, (), v_preset, TARGET, **PICK_RUN)
     f_preset = presets[band]
 
     # VCTRL
@@ -216,7 +210,7 @@ def phases(arguments):
     v_second = second_point(v_preset, f_preset, buffered)
     row = bias_points(corner, folder, (), [(band, v_second, "idle")], "bias_slope")[0]
     f_second = ring_frequencies(corner, folder, (), band, [(row["vbn"], row["vbp"])], "slope", buffers=False,
-                                length=PICK_LENGTH, settle=PICK_SETTLE, step=PICK_STEP)[0]
+                                **PICK_RUN)[0]
     slope = log_slope(v_preset, f_preset, v_second, f_second)
     vctrl = toward(v_preset, buffered * f_preset, slope)
 
