@@ -225,7 +225,7 @@ See `doc/crossings.md` (`make crossings` on the schematic of commit 3782ffd): ev
 
 ## Phase buffer
 
-The buffer is a 4/0.4 um nmos pair on a 5/0.36 um and 9/0.36 um pmos mirror, with a footer for each side bridged while enabled, and an 11/5.5 um output stage at 0.18 um. Its footers follow NOR(pd, sel), its output is held low while pd is high, and the bypass select is gated by pd. The pair grew from 3/0.33 um in `doc/attempts/mismatch_sigma.md`, attempt 4.
+The buffer is a 4/0.4 um nmos pair on a 5/0.36 um and 9/0.36 um pmos mirror, with a footer for each side bridged while enabled, and an 11/5.5 um output stage at 0.18 um. Its footers follow NOR(pd, sel), its output is held low while pd is high, and the bypass select is gated by pd. The control logic raises the core's pd in bypass, so with the shipped logic bypass gives no clock at the phases (R34). The pair grew from 3/0.33 um in `doc/attempts/mismatch_sigma.md`, attempt 4.
 
 Run: `benches/phase_buffer_tb.sp` (schematic), 600 MHz, 100 ps input edges from vdd down to the low vctrl (0.55, 0.5 and 0.6 V at tt, ss and ff), a serializer load of four sg13g2_dfrbp_1 CLK pins, 20 fF and one kit inverter. The 4/0.4 um pair was run at tt only; the ss and ff rows are the 3/0.33 um pair's, recorded with commit c492fa1, and were not run again.
 
